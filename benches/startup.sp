@@ -1,0 +1,29 @@
+* startup: 10 us supply ramp at 0 C (the row sets the temperature), code 00000, mode {fast}
+* t_ms: time after the ramp after which vref and the supply current both stay within 1 % of final; the run is
+* 40 ms and final is its last 10 %, which must be flat (recava.post startup); with fast = 1
+* the figure counts only if the fast loop regulates, abs(v(vr) - v(vc)) <= 2 % of v(vc) (design review R9).
+.param fast=0
+.include spice/recava.spice
+Vdd vdd 0 pwl(0 0 10u {vdd})
+* pins: static levels from the always-on domain, rising with the supply, through 1 k
+Vmp mp 0 pwl(0 0 10u {vdd*fast})
+Rmp mp mode 1k
+Vtp tp 0 0
+Rt0 tp trim0 1k
+Rt1 tp trim1 1k
+Rt2 tp trim2 1k
+Rt3 tp trim3 1k
+Rt4 tp trim4 1k
+Xdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava
+* 2 pF load, kit MIM
+Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+.save v(vdd) v(mode) v(vref) i(vdd) v(xdut.vr) v(xdut.vc)
+.control
+set num_threads=1
+tran 10u 40m
+let idd = -i(vdd)
+set wr_vecnames
+set wr_singlescale
+wrdata startup.txt v(vdd) v(mode) v(vref) idd v(xdut.vr) v(xdut.vc)
+.endc
+.end

@@ -1,0 +1,210 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {written by cells/recava_buf_gen.py: edit the script, not this file} -400 -600 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -600 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -400 -570 0 0 {name=p1 lab=vss}
+C {ipin.sym} -400 -540 0 0 {name=p2 lab=inp}
+C {ipin.sym} -400 -510 0 0 {name=p3 lab=inn}
+C {opin.sym} -400 -480 0 0 {name=p4 lab=out}
+C {ipin.sym} -400 -450 0 0 {name=p5 lab=pb}
+C {ipin.sym} -400 -420 0 0 {name=p6 lab=mode}
+T {recava_buf: PMOS-input two-stage Miller buffer, unity gain at the level above (inn = out).} -400 -700 0 0 0.15 0.15 {}
+T {Every bias current is a copy of the pb unit (pfet W=2 L=2, I_pb/4 each): slow 1.5 nA, fast 150 nA. All currents scale together, so GBW/p2 is mode independent.} -400 -680 0 0 0.15 0.15 {}
+T {mode is not used inside: the bias block scales I_pb by ~100 and every current here follows it, so one Cc holds the phase margin in both modes (tt: slow 64 deg, fast 63 deg); no switch, hence no switch charge on any node.} -400 -660 0 0 0.15 0.15 {}
+T {Units: 4 tail + 24 load pb copies = 28 * I_pb/4 = 7*I_pb: 10.6 nA slow, 1.06 uA fast. CW1..CW3 are wire-capacitance estimates (not extracted).} -400 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MT1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -270 0 1 {name=l2 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {tail: 4 pb units = I_pb (fast 150 nA, slow 1.5 nA); L=2 matches the bias diode} 80 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -300 0 0 {name=MT2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 -270 0 1 {name=l6 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 200 -300 0 0 {name=l7 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 240 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -300 0 0 {name=MT3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -330 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 -270 0 1 {name=l10 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 -300 0 0 {name=l11 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 460 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -300 0 0 {name=MT4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 -270 0 1 {name=l14 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 640 -300 0 0 {name=l15 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 680 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 30 0 1 {name=l18 sig_type=std_logic lab=o1}
+C {lab_pin.sym} -20 0 0 0 {name=l19 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {inp side: W*L=16 um2 for offset (MC sigma ~2.5 mV); W/L=64: 75 nA stays weak inversion; short L: inversion charge ~L^2, so the mode-edge charge on inp is mostly overlap, which CX cancels; body vdd: no gate-body swing at mode edges} 80 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l21 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 30 0 1 {name=l22 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 580 0 0 0 {name=l23 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 620 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {inn side: copy of MP1} 680 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l25 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 620 330 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 300 0 0 {name=l27 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 620 300 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {mirror diode: W*L=16 um2 for offset; long L so its density sets the driver's gate voltage} 680 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l29 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 20 330 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 300 0 0 {name=l31 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 20 300 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {mirror output: copy of MN1} 80 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN3 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l33 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1220 330 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 300 0 0 {name=l35 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1220 300 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {driver: W/L=3.00 ~ 2*I2/Itail*(W/L)mirror=3.00 (zero systematic offset); short L keeps C(o1) small for p2} 1280 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=ML1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -730 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -670 0 1 {name=l38 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1180 -700 0 0 {name=l39 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1220 -700 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {2nd-stage load: 24 pb units = 6*I_pb; gm2/gm1=2*I2/Itail=12 puts p2 and the RHP zero well above GBW} 1280 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -700 0 0 {name=ML2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 -730 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 -670 0 1 {name=l42 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1400 -700 0 0 {name=l43 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1440 -700 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -700 0 0 {name=ML3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -730 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 -670 0 1 {name=l46 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1620 -700 0 0 {name=l47 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1660 -700 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -700 0 0 {name=ML4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -730 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 -670 0 1 {name=l50 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1840 -700 0 0 {name=l51 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1880 -700 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -700 0 0 {name=ML5 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 -730 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 -670 0 1 {name=l54 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2060 -700 0 0 {name=l55 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2100 -700 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -700 0 0 {name=ML6 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -730 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -670 0 1 {name=l58 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2280 -700 0 0 {name=l59 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2320 -700 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -700 0 0 {name=ML7 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 -730 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 -670 0 1 {name=l62 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2500 -700 0 0 {name=l63 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2540 -700 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -700 0 0 {name=ML8 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 -730 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 -670 0 1 {name=l66 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2720 -700 0 0 {name=l67 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2760 -700 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=ML9 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -930 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -870 0 1 {name=l70 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1180 -900 0 0 {name=l71 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1220 -900 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -900 0 0 {name=ML10 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 -930 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 -870 0 1 {name=l74 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1400 -900 0 0 {name=l75 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1440 -900 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -900 0 0 {name=ML11 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -930 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 -870 0 1 {name=l78 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1620 -900 0 0 {name=l79 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1660 -900 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -900 0 0 {name=ML12 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -930 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 -870 0 1 {name=l82 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1840 -900 0 0 {name=l83 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1880 -900 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -900 0 0 {name=ML13 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 -930 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 -870 0 1 {name=l86 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2060 -900 0 0 {name=l87 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2100 -900 0 1 {name=l88 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -900 0 0 {name=ML14 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -930 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -870 0 1 {name=l90 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2280 -900 0 0 {name=l91 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2320 -900 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -900 0 0 {name=ML15 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 -930 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 -870 0 1 {name=l94 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2500 -900 0 0 {name=l95 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2540 -900 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -900 0 0 {name=ML16 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 -930 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 -870 0 1 {name=l98 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2720 -900 0 0 {name=l99 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2760 -900 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1100 0 0 {name=ML17 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -1130 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -1070 0 1 {name=l102 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1180 -1100 0 0 {name=l103 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1220 -1100 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -1100 0 0 {name=ML18 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 -1130 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 -1070 0 1 {name=l106 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1400 -1100 0 0 {name=l107 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1440 -1100 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -1100 0 0 {name=ML19 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -1130 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 -1070 0 1 {name=l110 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1620 -1100 0 0 {name=l111 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1660 -1100 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -1100 0 0 {name=ML20 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -1130 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 -1070 0 1 {name=l114 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1840 -1100 0 0 {name=l115 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1880 -1100 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -1100 0 0 {name=ML21 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 -1130 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 -1070 0 1 {name=l118 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2060 -1100 0 0 {name=l119 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2100 -1100 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -1100 0 0 {name=ML22 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -1130 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -1070 0 1 {name=l122 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2280 -1100 0 0 {name=l123 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2320 -1100 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -1100 0 0 {name=ML23 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 -1130 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 -1070 0 1 {name=l126 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2500 -1100 0 0 {name=l127 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2540 -1100 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -1100 0 0 {name=ML24 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 -1130 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 -1070 0 1 {name=l130 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2720 -1100 0 0 {name=l131 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2760 -1100 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 1 {name=l133 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 900 30 0 1 {name=l134 sig_type=std_logic lab=out}
+T {Miller Cc ~0.70 pF MIM: GBW=gm1/Cc: 343 kHz fast (>=300), PM 61..65 deg over corners; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance out} 940 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CX model=cap_mim_m3_1 W=1.92 L=1.92 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 1 {name=l135 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1400 30 0 1 {name=l136 sig_type=std_logic lab=pb}
+T {charge cancel: 8.6 fF MIM ~ C(gate MP1 to tail,o1) * dV(tail)/dV(pb), set for equal residue at ss/ff (tt 0.08 fC, ss/ff ~0.2 fC per edge, 4 fC without it); relies on pb being the 4-unit diode of the contract; top plate on inp} 1440 -10 0 0 0.15 0.15 {}
+C {capa.sym} -300 -100 0 0 {name=CW1 m=1 value=2f}
+C {lab_pin.sym} -300 -130 0 1 {name=l137 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -300 -70 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {wire estimate (not extracted): tail 2 fF} -270 -110 0 0 0.15 0.15 {}
+C {capa.sym} -300 100 0 0 {name=CW2 m=1 value=1f}
+C {lab_pin.sym} -300 70 0 1 {name=l139 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -300 130 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {wire estimate (not extracted): d1 1 fF} -270 90 0 0 0.15 0.15 {}
+C {capa.sym} -300 300 0 0 {name=CW3 m=1 value=2f}
+C {lab_pin.sym} -300 270 0 1 {name=l141 sig_type=std_logic lab=o1}
+C {lab_pin.sym} -300 330 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {wire estimate (not extracted): o1 2 fF} -270 290 0 0 0.15 0.15 {}

@@ -1,0 +1,142 @@
+"""Command benches `trim` and `trim_mc` (architecture, "Benches and their figures").
+
+Both run the production trim procedure on DC operating points of the whole IP in slow mode, then measure the
+trimmed part. They read the corner from signoff's environment, include $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
+every deck they write, and exit non-zero when a simulation fails.
+
+trim:    code, tc_ppm, out27_mv, out27_dev_pct (against the trimmed typical-corner schematic value, simulated in
+         the same run), line_pct_per_v (1.62 to 1.98 V at the corner's temperature)
+trim_mc: code, tc_ppm, dev_pct (against the trimmed nominal of the same corner: MC_MM_SWITCH=0 in the same run),
+         ok (1 when tc <= 250 ppm/C and abs(dev) <= 5 %)
+
+    python3 -m recava.bench_trim trim|trim_mc
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure, spice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPS_BOX = list(range(0, 71, 5))
+SUPPLIES = (1.62, 1.80, 1.98)
+MC_TC_MAX = 250.0       # ppm/C, the specification's mismatch row
+MC_DEV_MAX = 5.0        # %
+
+
+def _env(name: str) -> str:
+    v = os.environ.get(name)
+    if not v:
+        raise SystemExit(f"bench_trim: ${name} is not set; run me through signoff")
+    return v
+
+
+def _deck(models: str, vdd: float, control: list[str], nominal: bool = False) -> str:
+    """A deck of the whole IP in slow mode; trim pins and the supply are altered from `control`."""
+    pins = "\n".join(f"Vt{b} tp{b} 0 0\nRt{b} tp{b} trim{b} 1k" for b in range(5))
+    return f"""* recava: slow-mode DC readings for the trim procedure (written by recava/bench_trim.py)
+{models}
+{spice.OPTIONS}
+{'.param MC_MM_SWITCH=0' if nominal else ''}
+.include {_env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/recava.spice
+Vdd vdd 0 {vdd}
+Vmode mp 0 0
+Rmode mp mode 1k
+{pins}
+Xdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava
+Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def _set_code(code: int, vhigh: float) -> list[str]:
+    return [f"alter vt{b} dc={vhigh if bit else 0}" for b, bit in enumerate(trim.code_bits(code))]
+
+
+def _readings(models: str, vdd: float, folder: Path, tag: str, nominal: bool = False) -> dict[int, tuple]:
+    ctl = []
+    for t in (trim.T_COLD, trim.T_HOT):
+        ctl.append(f"set temp={t:g}")
+        for c in range(trim.N_CODES):
+            ctl += _set_code(c, vdd) + ["op", f"echo \"r_{c}_{int(t)} = $&v(vref)\""]
+    want = [f"r_{c}_{int(t)}" for c in range(trim.N_CODES) for t in (trim.T_COLD, trim.T_HOT)]
+    f = spice.run(_deck(models, vdd, ctl, nominal), folder, f"{tag}_readings", want)
+    return {c: (f[f"r_{c}_0"], f[f"r_{c}_70"]) for c in range(trim.N_CODES)}
+
+
+def _trimmed(models: str, vdd: float, temp: float, code: int, folder: Path, tag: str, line: bool,
+             nominal: bool = False) -> dict[str, float]:
+    """Box sweep 0..70 C, the 27 C output, and (line) the output at three supplies at `temp`."""
+    ctl = _set_code(code, vdd)
+    for k, t in enumerate(TEMPS_BOX):
+        ctl += [f"set temp={t}", "op", f"echo \"box_{k} = $&v(vref)\""]
+    ctl += ["set temp=27", "op", "echo \"out27 = $&v(vref)\""]
+    want = [f"box_{k}" for k in range(len(TEMPS_BOX))] + ["out27"]
+    if line:
+        ctl.append(f"set temp={temp:g}")
+        for k, s in enumerate(SUPPLIES):
+            ctl += [f"alter vdd dc={s}"] + _set_code(code, s) + ["op", f"echo \"line_{k} = $&v(vref)\""]
+        want += [f"line_{k}" for k in range(len(SUPPLIES))]
+    return spice.run(_deck(models, vdd, ctl, nominal), folder, f"{tag}_trimmed", want)
+
+
+def _trim_and_measure(models, vdd, temp, folder, tag, line, nominal=False):
+    picked = trim.pick_code(_readings(models, vdd, folder, tag, nominal))
+    f = _trimmed(models, vdd, temp, picked.code, folder, tag, line, nominal)
+    tc = measure.box_tc_ppm(TEMPS_BOX, [f[f"box_{k}"] for k in range(len(TEMPS_BOX))])
+    out = {"code": picked.code, "tc_ppm": tc, "out27": f["out27"], "slope_uv_per_c": picked.slope_uv_per_c,
+           "bracketed": picked.bracketed}
+    if line:
+        out["line"] = measure.line_reg_pct_per_v(f["line_0"], f["line_2"], f["line_1"])
+    return out
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in ("trim", "trim_mc"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    kind = argv[0]
+    folder = Path(_env("SIGNOFF_DIR"))
+    vdd = float(_env("SIGNOFF_VDD"))
+    temp = float(_env("SIGNOFF_TEMP"))
+    header = f".include {_env('SIGNOFF_HEADER')}"
+    try:
+        here = _trim_and_measure(header, vdd, temp, folder, "corner", line=(kind == "trim"))
+        if kind == "trim":
+            # the typical-corner schematic value: the kit's typical models, 1.8 V, trimmed the same way
+            pdk = _env("PDK_ROOT")
+            tt = f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+            ref = _trim_and_measure(tt, 1.8, 27.0, folder, "typical", line=False)
+            dev = (here["out27"] - ref["out27"]) / ref["out27"] * 100
+            print(f"code = {here['code']}")
+            print(f"tc_ppm = {here['tc_ppm']:.4g}")
+            print(f"out27_mv = {here['out27'] * 1e3:.5g}")
+            print(f"out27_dev_pct = {dev:.4g}")
+            print(f"line_pct_per_v = {here['line']:.4g}")
+            print(f"# typical reference: code {ref['code']}, {ref['out27'] * 1e3:.5g} mV; "
+                  f"slope at the picked code {here['slope_uv_per_c']:.3g} uV/C, bracketed {here['bracketed']}")
+        else:
+            nom = _trim_and_measure(header, vdd, temp, folder, "nominal", line=False, nominal=True)
+            dev = (here["out27"] - nom["out27"]) / nom["out27"] * 100
+            ok = int(here["tc_ppm"] <= MC_TC_MAX and abs(dev) <= MC_DEV_MAX)
+            print(f"code = {here['code']}")
+            print(f"tc_ppm = {here['tc_ppm']:.4g}")
+            print(f"dev_pct = {dev:.4g}")
+            print(f"ok = {ok}")
+            print(f"# nominal at this corner: code {nom['code']}, {nom['out27'] * 1e3:.5g} mV")
+    except (spice.SpiceError, trim.TrimError, measure.MeasureError) as e:
+        print(f"bench_trim: {kind} failed: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,185 @@
+"""Figures of Recava's transient and AC decks, computed from what each deck wrote in $SIGNOFF_DIR.
+
+signoff runs `python3 -m recava.post BENCH` after each run of the deck (the bench's `post`). Each deck writes
+its waveforms with ngspice's wrdata (one file, named after the bench) and echoes a few scalars into run.log.
+A figure that cannot be trusted is not printed: the row then fails, as the architecture asks (design review R9).
+
+    supply       idd_na        mean supply current over the last 20 % of a settled transient
+    startup      t_ms          time after the ramp after which vref and the supply current stay within 1 %
+    kick         err_mv        worst abs(vref 5 us after each connect - the fast-mode DC operating point)
+    system       hold_pct, wake_us
+    buffer_loop  pm_deg, gbw_khz
+    fast_loop    pm_deg        (g_margin_mv is echoed by the deck itself)
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+RAMP_S = 10e-6              # every supply ramp of the benches
+REGULATES = 0.02            # R9: abs(v(vr) - v(vc)) <= 2 % of v(vc)
+SETTLE_TOL = 0.01           # startup: within 1 % of final
+FLAT_TOL = 0.01             # the last share of a record must be this flat to count as settled
+# sampling schedule shared with benches/kick.sp and benches/system.sp
+KICK_FIRST = 200e-6         # first connect, after mode rises
+KICK_PERIOD = 10e-6
+KICKS = 6
+READ_AFTER = 5e-6           # reading, after each connect
+WAKE_TOL = 0.5e-3           # V
+BEFORE_RISE = 1e-6         # the slow-mode level is read this long before mode rises
+BEFORE_CONNECT = 20e-9      # "200 us after the rise" is read just before the first connect starts moving vref
+AFTER_FALL = 2e-3
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def _folder() -> Path:
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise PostError("$SIGNOFF_DIR is not set; run me through signoff")
+    return Path(d)
+
+
+def _log_figures(folder: Path) -> dict[str, float]:
+    log = folder / "run.log"
+    if not log.is_file():
+        raise PostError(f"{log}: no such file")
+    return spice.parse_figures(log.read_text())
+
+
+def _need(figs: dict, name: str) -> float:
+    if name not in figs or not np.isfinite(figs[name]):
+        raise PostError(f"the deck printed no finite {name}")
+    return figs[name]
+
+
+def regulates(vr: float, vc: float) -> bool:
+    return abs(vr - vc) <= REGULATES * abs(vc)
+
+
+def fast_at_end(d: dict) -> bool:
+    """The mode pin's level at the end of the record, against half the supply."""
+    return bool(d["mode"][-1] > 0.5 * d["vdd"][-1])
+
+
+def supply(d: dict) -> dict[str, float]:
+    t, idd = d["time"], d["idd"]
+    # settled: the mean of the last 10 % within 1 % of the 10 % before it
+    n = t[-1] - t[0]
+    late = measure.mean_over_last(t, idd, 0.1)
+    sel = t <= t[-1] - 0.1 * n
+    earlier = measure.mean_over_last(t[sel], idd[sel], 0.1 / 0.9)
+    if abs(late - earlier) > FLAT_TOL * abs(late):
+        raise PostError(f"the supply current has not settled ({earlier:.4g} A then {late:.4g} A)")
+    if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
+        raise PostError(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, vc {d['vc'][-1]:.4g} V")
+    return {"idd_na": measure.mean_over_last(t, idd, 0.2) * 1e9}
+
+
+def startup(d: dict) -> dict[str, float]:
+    t = d["time"]
+    if t[-1] < 40e-3 * 0.999:
+        raise PostError(f"the record is {t[-1] * 1e3:.3g} ms long; startup needs 40 ms or more")
+    if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
+        raise PostError(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, vc {d['vc'][-1]:.4g} V")
+    tv = measure.settle_time(t, d["vref"], SETTLE_TOL, RAMP_S)
+    ti = measure.settle_time(t, d["idd"], SETTLE_TOL, RAMP_S)
+    return {"t_ms": max(tv, ti) * 1e3}
+
+
+def kick_times(t_rise: float) -> list[float]:
+    """Reading times: 5 us after each connect."""
+    return [t_rise + KICK_FIRST + k * KICK_PERIOD + READ_AFTER for k in range(KICKS)]
+
+
+def kick(d: dict, vref_fast_op: float) -> dict[str, float]:
+    return {"err_mv": measure.worst_deviation(d["time"], d["vref"], kick_times(0.0), vref_fast_op) * 1e3}
+
+
+def mode_edges(t, mode) -> tuple[float, float]:
+    """(rise, fall): the mode pin's first rise through half its swing and the first fall after it."""
+    t = np.asarray(t, float)
+    m = np.asarray(mode, float)
+    half = 0.5 * (np.max(m) + np.min(m))
+    if np.max(m) - np.min(m) <= 0:
+        raise PostError("the mode pin never moves")
+    up = np.nonzero((m[:-1] < half) & (m[1:] >= half))[0]
+    if up.size == 0:
+        raise PostError("the mode pin never rises")
+    dn = np.nonzero((m[:-1] >= half) & (m[1:] < half))[0]
+    dn = dn[dn > up[0]]
+    if dn.size == 0:
+        raise PostError("the mode pin never falls after its rise")
+
+    def cross(k):
+        return float(t[k] + (half - m[k]) / (m[k + 1] - m[k]) * (t[k + 1] - t[k]))
+    return cross(int(up[0])), cross(int(dn[0]))
+
+
+def system(d: dict, t_rise: float, t_fall: float) -> dict[str, float]:
+    t, v = d["time"], d["vref"]
+    level = measure.at(t, v, t_rise - BEFORE_RISE)          # the slow-mode level, before the rise
+    t_200 = t_rise + KICK_FIRST - BEFORE_CONNECT
+    checks = [t_200] + kick_times(t_rise) + [t_fall + AFTER_FALL]
+    hold = measure.worst_deviation(t, v, checks, level) / level * 100
+    wake = measure.wake_time(t, v, t_rise, t_200, WAKE_TOL)
+    return {"hold_pct": hold, "wake_us": wake * 1e6}
+
+
+def loop(d: dict) -> dict[str, float]:
+    pm, fu = measure.loop_margin(d["frequency"], d["mag_db"], d["phase_deg"])
+    return {"pm_deg": pm, "gbw_khz": fu / 1e3}
+
+
+def _rename(d: dict, names: list[str]) -> dict:
+    cols = list(d)
+    if len(cols) != len(names):
+        raise PostError(f"expected columns {names}, found {cols}")
+    return {n: d[c] for n, c in zip(names, cols)}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        folder = _folder()
+        if bench in ("supply", "startup"):
+            d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["time", "vdd", "mode", "vref", "idd", "vr", "vc"])
+            out = supply(d) if bench == "supply" else startup(d)
+        elif bench == "kick":
+            figs = _log_figures(folder)
+            ref = _need(figs, "vref_fast_op")
+            if not regulates(_need(figs, "vr_fast_op"), _need(figs, "vc_fast_op")):
+                raise PostError("the fast-mode operating point does not regulate (vr far from vc)")
+            d = _rename(measure.read_wrdata(folder / "kick.txt"), ["time", "vref"])
+            out = kick(d, ref)
+        elif bench == "system":
+            d = _rename(measure.read_wrdata(folder / "system.txt"), ["time", "mode", "vref"])
+            t_rise, t_fall = mode_edges(d["time"], d["mode"])
+            out = system(d, t_rise, t_fall)
+        elif bench in ("buffer_loop", "fast_loop"):
+            d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["frequency", "mag_db", "phase_deg"])
+            out = loop(d)
+        else:
+            print(f"recava.post: unknown bench {bench}", file=sys.stderr)
+            return 2
+    except (PostError, measure.MeasureError) as e:
+        print(f"# {bench}: no figure: {e}")
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

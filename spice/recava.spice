@@ -1,0 +1,11 @@
+* Recava: the top level, written by hand. The four leaves wired as the architecture's block diagram shows;
+* no devices of its own. Leaves come from the xschem netlists (build/*.spice, made by `make`).
+*   vc  the core's output, a picoamp node that never leaves the IP: buffer inp and OTA inp (gates only)
+*   g   OTA output, the follower's gate;  vr  the follower's source on the fast-mode resistor
+*   pb  bias line of the buffer (tail, second-stage load);  pt  the OTA tail's bias line
+.subckt recava vdd vss vref mode trim0 trim1 trim2 trim3 trim4
+xcore vdd vss vc trim0 trim1 trim2 trim3 trim4 recava_core
+xbias vdd vss mode g vr pb pt recava_bias
+xota vdd vss vc vr g pt recava_ota
+xbuf vdd vss vc vref vref pb mode recava_buf
+.ends recava

@@ -1,0 +1,111 @@
+"""Figures of the transient decks (recava.post) on synthetic records with known answers."""
+
+import numpy as np
+import pytest
+
+from recava import post
+
+
+def rec(t_end, idd, vref, fast=False, vr=0.28, vc=0.28, n=40001):
+    t = np.linspace(0, t_end, n)
+    one = np.ones_like(t)
+    return {"time": t, "vdd": 1.8 * one, "mode": (1.8 if fast else 0.0) * one,
+            "vref": vref(t) if callable(vref) else vref * one,
+            "idd": idd(t) if callable(idd) else idd * one, "vr": vr * one, "vc": vc * one}
+
+
+def test_supply_mean_and_unit():
+    d = rec(10e-3, lambda t: 12e-9 + 0 * t, 0.28)
+    assert post.supply(d)["idd_na"] == pytest.approx(12.0)
+
+
+def test_supply_refuses_an_unsettled_current():
+    d = rec(10e-3, lambda t: 12e-9 * (1 + np.exp(-t / 5e-3)), 0.28)
+    with pytest.raises(post.PostError):
+        post.supply(d)
+
+
+@pytest.mark.parametrize("vr,ok", [(0.2800, True), (0.2855, True), (0.2745, True), (0.2860, False), (0.0, False)])
+def test_r9_fast_loop_must_regulate(vr, ok):
+    d = rec(10e-3, 1.2e-6, 0.28, fast=True, vr=vr, vc=0.28)
+    if ok:
+        assert post.supply(d)["idd_na"] == pytest.approx(1200.0)
+    else:
+        with pytest.raises(post.PostError):
+            post.supply(d)
+        d40 = rec(40e-3, 1.2e-6, 0.28, fast=True, vr=vr, vc=0.28)
+        with pytest.raises(post.PostError):
+            post.startup(d40)
+
+
+def test_slow_mode_is_not_held_to_r9():
+    d = rec(10e-3, 12e-9, 0.28, fast=False, vr=0.0)
+    assert post.supply(d)["idd_na"] == pytest.approx(12.0)
+
+
+def test_startup_takes_the_later_of_vref_and_current():
+    tau_v, tau_i = 2e-3, 3e-3
+    d = rec(40e-3, lambda t: 12e-9 * (1 + 0.5 * np.exp(-t / tau_i)), lambda t: 0.28 * (1 + 0.5 * np.exp(-t / tau_v)))
+    # within 1 %: tau * ln(50), counted after the 10 us ramp
+    assert post.startup(d)["t_ms"] == pytest.approx((tau_i * np.log(50) - 10e-6) * 1e3, rel=2e-3)
+    d2 = rec(40e-3, lambda t: 12e-9 * (1 + 0.5 * np.exp(-t / tau_v)), lambda t: 0.28 * (1 + 0.5 * np.exp(-t / tau_i)))
+    assert post.startup(d2)["t_ms"] == pytest.approx((tau_i * np.log(50) - 10e-6) * 1e3, rel=2e-3)
+
+
+def test_startup_needs_40_ms():
+    with pytest.raises(post.PostError):
+        post.startup(rec(20e-3, 12e-9, 0.28))
+
+
+def kicked(t, base=0.28, dip=0.027, tau=0.4e-6, t_rise=0.0):
+    v = np.full_like(t, base)
+    for k in range(post.KICKS):
+        tk = t_rise + post.KICK_FIRST + k * post.KICK_PERIOD
+        sel = t > tk + 2e-9          # the transmission gate closes over a 2 ns edge
+        v[sel] -= dip * np.exp(-(t[sel] - tk) / tau)
+    return v
+
+
+def test_kick_error_against_the_operating_point():
+    t = np.linspace(0, 260e-6, 260001)
+    d = {"time": t, "vref": kicked(t)}
+    # 27 mV * exp(-5/0.4) = 0.1 uV: the error is the offset from the reference
+    assert post.kick(d, 0.28)["err_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert post.kick(d, 0.2812)["err_mv"] == pytest.approx(1.2, abs=1e-3)
+    # a slow tail that is still 2 mV high 5 us after the kicks counts against the settled level
+    d2 = {"time": t, "vref": kicked(t, base=0.282)}
+    assert post.kick(d2, 0.28)["err_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_kick_error_reads_5us_after_each_connect():
+    t = np.linspace(0, 260e-6, 260001)
+    v = kicked(t, tau=2e-6)            # slow buffer: 27 mV * exp(-2.5) = 2.216 mV left at the reading
+    # the last reading also holds the tails of the five kicks before it, 10 us apart
+    worst = 27 * sum(np.exp(-(5e-6 + 10e-6 * j) / 2e-6) for j in range(post.KICKS))
+    assert post.kick({"time": t, "vref": v}, 0.28)["err_mv"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_mode_edges_and_system_figures():
+    t = np.linspace(0, 33e-3, 330001)
+    tr, tf = 30e-3, 30e-3 + 270e-6
+    mode = np.where((t > tr) & (t < tf), 1.8, 0.0)
+    v = kicked(t, tau=0.4e-6, t_rise=tr)
+    wake = (t > tr) & (t < tr + 200e-6)
+    v[wake] += 3e-3 * np.exp(-(t[wake] - tr) / 10e-6)        # mode edge: 3 mV decaying with 10 us
+    r, f = post.mode_edges(t, mode)
+    assert r == pytest.approx(tr, abs=2e-7) and f == pytest.approx(tf, abs=2e-7)
+    out = post.system({"time": t, "vref": v, "mode": mode}, r, f)
+    assert out["wake_us"] == pytest.approx(10 * np.log(6), rel=0.01)
+    assert out["hold_pct"] < 0.01
+    v2 = v.copy()
+    v2[t > tf] += 2.8e-3                                      # 1 % high after the fall
+    out2 = post.system({"time": t, "vref": v2, "mode": mode}, r, f)
+    assert out2["hold_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_mode_edges_refuse_a_still_pin():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(post.PostError):
+        post.mode_edges(t, np.zeros(11))
+    with pytest.raises(post.PostError):
+        post.mode_edges(t, np.where(t > 0.5, 1.8, 0.0))

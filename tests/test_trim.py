@@ -1,0 +1,93 @@
+"""The production trim procedure on synthetic readings with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from recava.trim import TrimError, code_bits, pick_code
+
+V0 = 0.28
+
+
+def readings_from_slopes(slopes_uv):
+    """{code: (v_0C, v_70C)} for given slopes in uV/C, centred on V0 at 35 C."""
+    return {c: (V0 - 35e-6 * s, V0 + 35e-6 * s) for c, s in enumerate(slopes_uv)}
+
+
+def log_law(zero_code):
+    """A threshold-difference slope: proportional to ln(N / N*), N = 24 + 2 code."""
+    n = 24 + 2 * np.arange(32)
+    n_star = 24 + 2 * zero_code
+    return 90.0 * np.log(n / n_star)
+
+
+def test_known_code_on_a_log_law():
+    r = pick_code(readings_from_slopes(log_law(12.3)))
+    assert r.code == 12
+    assert r.bracketed
+    assert r.ideal_code == pytest.approx(12.3, abs=0.02)
+
+
+def test_next_code_when_the_zero_is_past_the_middle():
+    r = pick_code(readings_from_slopes(log_law(12.7)))
+    assert r.code == 13
+
+
+@pytest.mark.parametrize("pair,expected", [((-1.0, 0.5), 13), ((-0.5, 1.0), 12)])
+def test_unequal_candidates_in_both_orders(pair, expected):
+    s = [-50.0] * 12 + list(pair) + [50.0] * 18
+    assert pick_code(readings_from_slopes(s)).code == expected
+
+
+def test_tie_takes_the_lower_code():
+    s = [-50.0] * 12 + [-1.0, 1.0] + [50.0] * 18
+    assert pick_code(readings_from_slopes(s)).code == 12
+
+
+def test_slope_sign_follows_the_temperature_order():
+    # the output rises with temperature at the picked code: positive slope; swapping the pair flips it
+    s = [-50.0] * 20 + [2.0] + [50.0] * 11
+    rd = readings_from_slopes(s)
+    r = pick_code(rd)
+    assert r.code == 20 and r.slope_uv_per_c == pytest.approx(2.0, rel=1e-6)
+    swapped = {c: (hot, cold) for c, (cold, hot) in rd.items()}
+    r2 = pick_code(swapped)
+    assert r2.code == 20 and r2.slope_uv_per_c == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_unbracketed_range_is_reported():
+    r = pick_code(readings_from_slopes([10.0 + c for c in range(32)]))
+    assert r.code == 0 and not r.bracketed and math.isnan(r.ideal_code)
+
+
+def test_code_bits_lsb_first():
+    assert code_bits(16) == [0, 0, 0, 0, 1]
+    assert code_bits(1) == [1, 0, 0, 0, 0]
+    assert code_bits(31) == [1, 1, 1, 1, 1]
+    for bad in (-1, 32, 1.0, True, "3"):
+        with pytest.raises(TrimError):
+            code_bits(bad)
+
+
+def good():
+    return readings_from_slopes(log_law(12.3))
+
+
+@pytest.mark.parametrize("mutate,words", [
+    (lambda r: {}, "no readings"),
+    (lambda r: {k: v for k, v in r.items() if k != 7}, "missing readings for codes [7]"),
+    (lambda r: {**r, 32: (0.28, 0.28)}, "outside 0..31"),
+    (lambda r: {**r, 5: (float("nan"), 0.28)}, "not finite"),
+    (lambda r: {**r, 5: (0.28, float("inf"))}, "not finite"),
+    (lambda r: {**r, 5: ("0.28x", 0.28)}, "not a pair of numbers"),
+    (lambda r: {**r, 5: (0.28,)}, "not a pair of numbers"),
+    (lambda r: {**r, 5: "0.28 0.29"}, "not a pair of numbers"),
+    (lambda r: {**r, 5: (280.0, 281.0)}, "outside"),          # millivolts where volts are expected
+    (lambda r: {**r, 5: (0.0, 0.28)}, "outside"),
+    (lambda r: {**{k: v for k, v in r.items() if k != 5}, "5": (0.28, 0.28)}, "not an integer"),
+])
+def test_bad_input_raises(mutate, words):
+    with pytest.raises(TrimError) as e:
+        pick_code(mutate(good()))
+    assert words in str(e.value)
