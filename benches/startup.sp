@@ -18,6 +18,9 @@ Xdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava
 * 2 pF load, kit MIM
 Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 .save v(vdd) v(mode) v(vref) i(vdd) v(xdut.vr) v(xdut.vc)
+* Gear integration: the trapezoidal rule rang from step to step in the supply current (+-7 % at 10 us steps),
+* which a 1 % band reads as never settled.
+.option method=gear
 .control
 set num_threads=1
 tran 10u 40m

@@ -47,7 +47,7 @@ Rrst rsts rst 1k
 .save v(mode) v(vref)
 .control
 set num_threads=1
-tran 100n 32.3m
+tran 1u 32.3m
 set wr_vecnames
 set wr_singlescale
 wrdata system.txt v(mode) v(vref)

@@ -1,0 +1,81 @@
+# Recava design notes
+
+Each design failure met on the way, with its cause and fix, a few lines each; then the budgets of the
+architecture that the first cut misses, and by how much. Figures name the run that made them: `signoff sim
+signoff/recava.toml BENCH --corner C` (folders under build/signoff/), or a block bench of the first cut, run outside
+the project while each leaf was built (those decks are not part of the project and are named as block runs).
+
+## Core (recava_core)
+
+1. **The zero-TC output sat at 0.14 V with a short M2.** Cause: with M2 at L = 1 um, the threshold difference between
+   the 5 V diode and the lvt leakers is small, so the ratio that cancels the slope leaves little V_GS. Fix: M2 at
+   L = 5 um, whose threshold is higher; the zero-TC output is about 0.28 V at N = 48 (exploratory core runs with m=
+   copies, 0..70 C in 5 C steps).
+2. **M2 dominates C(vc), and tau is over budget.** Cause: at the zero-TC point the 5 V diode runs at a current density
+   fixed by the threshold difference, so its gate area per picoamp is fixed too (about 450 fF for W = 75, L = 5).
+   A longer M2 raises the output but costs L^2 in area. Not fixed in the first cut: tau = 5.39 ms at ss, 0 C, code
+   00000 against the 4 ms budget (`tau` at ss). Ways for the corner closure: M2 at L = 4 (lower output, about 15 %
+   less C), a larger fixed count N0 with a narrower trim range, one well outline for the fixed units (perimeter
+   about 90 um in place of the summed 432 um: 4.4 ms in a block run).
+3. **The kit's well junction broke Kirchhoff's current law.** Cause: the kit's card for the p-well to deep-n-well
+   junction divides rs = 900e-12 ohm um^2 by the area in um^2, about 2e-12 ohm for the core's wells; that 5e11 S
+   internal node leaves microamps unaccounted in double precision, and the core fell into false operating points
+   (vc = 0.86 V with a 2.6 uA internal loop). Fix: `spice/make_pw2dn.py` writes the kit's card with rs = 0 from
+   $PDK_ROOT at build time (`recava_pw2dn`); every other parameter, with its corner dependence, is the kit's.
+4. **The well diodes were nearly absent at first.** Cause: the card scales cj by 1e-12 and cjsw by 1e-6, so area and
+   perimeter are in um^2 and um, not m^2 and m. Fix: the generator writes them in um^2 and um (20 um^2 and 18 um per
+   unit, an estimate until drawn: about 10 fF a unit at 1.5 V reverse bias).
+5. **vc dipped below its final value after the ramp (tt, code 12: -2 % at 1.5 ms).** Cause: the off groups' wells,
+   parked on d, couple d up to about 1.53 V on the ramp; d then falls only at I/C and pulls vc down through M1's
+   drain junctions. Fix: CD, a 660 fF kit MIM from d to vss, so that d starts below its final value and MS pulls it
+   up; 300 fF was not enough at ss, 0 C, code 0, 600 fF was (block runs). vc now approaches from above at every code
+   tried, so no start-up capacitor on vc was needed: the well junctions to vdd overshoot it (623 mV peak at ss, 0 C).
+6. **Trim step over budget.** Cause: the simulated slope moves about 5.4 uV/C per unit at N = 48 (19 ppm/C), three
+   times the U_T/N estimate; with the corner spread of the zero-TC count (N = 34 at ff to 68 at ss) and five bits,
+   w = 2 units per LSB is needed to cover the range, giving a step of about 38 ppm/C at the typical code against the
+   15 ppm/C budget. Kept: the specification's tempco row is what binds, and it is met at tt with the step
+   (105 ppm/C, `trim` at tt); half a step adds up to 19 ppm/C to the curvature.
+
+## Bias loop (recava_bias, recava_ota)
+
+7. **Fast current 125 nA in place of 150 nA.** Cause: the kit model's effective width of res_xhigh_po (0.35 -
+   0.056 um, less a narrow-width term) gives 2.42 Mohm for 4 x 82 um. Fix: 4 x 64 um, 1.88 Mohm.
+8. **Leakage floor spread 4000:1 with short lvt leakers.** Cause: short-channel lvt leakage (barrier lowering,
+   threshold roll-off) spreads far more over corners than a long channel does; at ff, 70 C slow mode drew 146 nA.
+   Fix: 88 x nfet_01v8_lvt W = 20, L = 0.5 at V_GS = 0: 116 pA at ss 0 C, 1.44 nA at tt 27 C, 29.6 nA at ff 70 C
+   (255:1; block runs). A native floor over an NMOS diode spread 1500:1 and was dropped.
+9. **0.70 fC into vc per mode edge through the OTA.** Cause: a regular-threshold PMOS pair with its body on vdd
+   swings its common source from 0.85 to 1.27 V as the tail current scales. Fix: an lvt pair (0.49 to 0.86 V):
+   0.05 to 0.06 fC per edge at ss, tt and ff (block runs), within the 0.15 fC budget.
+10. **vr - vc reached 3.1 % of vc at ff, 70 C (design review R9 asks for 2 %).** Cause: systematic offset of a
+    29 dB 5T OTA whose mirror node sat 0.24 V from its output. Fix: pair L = 2 and an lvt mirror: worst 1.1 % at
+    the corners run. Under mismatch sigma(vr - vc) is 10 to 12 mV (about 4 % of vc) in a 30-draw block run, so R9 is
+    met nominally but not at 3 sigma; larger devices trade it against edge charge and settling (W2 L2 + W2 L8:
+    8 mV, 0.11 fC, 185 us). Open for the corner closure.
+
+## Buffer (recava_buf)
+
+11. **3.9 fC into inp per mode edge.** Cause: the input pair's source and drain rise about 0.19 V as every current
+    scales by 100, and couple through the pair's gate capacitance. Fix: CX, an 8.6 fF kit MIM from pb to inp: pb
+    falls by a swing that tracks the pair's (ratio 0.76 to 0.79 at every corner).
+12. **With CX, the cancellation held at tt only (-0.9 fC at ss, +0.46 fC at ff).** Cause: the pair's inversion charge,
+    which grows with L^2, follows the inversion level, which the pb swing does not track. Fix: the pair went from
+    W = 8, L = 2 to W = 32, L = 0.5 (same area, same offset) and CX was resized: 0.08 fC at tt, 0.20 to 0.21 fC at
+    ss and ff (block runs), still over the 0.15 fC budget there. Open for the corner closure.
+13. **GBW 206 kHz with Cc = 1 pF, then 58 to 60 degrees with the short pair.** Cause: the pair ran in moderate
+    inversion, then the short pair's higher gm pushed GBW to 390 kHz. Fix: Cc = 0.70 pF: 351 kHz and 63 degrees at tt
+    fast (`buffer_loop` at tt).
+14. **The mode pin is unused in the buffer.** Every current follows pb, so one Cc holds the phase margin in both
+    modes (64 degrees slow, 63 fast at tt), and with no switch there is no switch charge on the output or on inp.
+    The port stays, as the architecture gives it.
+
+## Benches
+
+15. **The start-up bench read the slow-mode supply current as never settled.** Cause: with the trapezoidal rule the
+    current rang from step to step by +-7 % at 10 us steps around a flat 1.85 nA. Fix: Gear integration in the
+    supply and startup decks; startup_slow then reads 6.4 ms at tt, 0 C.
+16. **ngspice stores a measure under its own name**, and a measure named like a node hid that node's vector
+    (block benches). Fix: no measure shares a node's name; the project's decks write waveforms with wrdata and the
+    figures are computed in `recava/post.py`.
+17. **A value kept before a second `op` belongs to the previous plot.** Fix: the gmin deck carries the first
+    reading in a string variable across the second operating point.
