@@ -2,6 +2,7 @@
 #   make                  netlists of the xschem leaves into build/, then every bench at tt (results table)
 #   make test             pytest, then `signoff run` on each configuration in signoff/
 #   make sim BENCH=x CORNER=tt [AT=fast=1]   one bench at one corner
+#   make review           the design-review runs (gmin, tau, edge, fast_loop's g_margin) at every corner
 #   make schematics       type out the generated schematics again (core array; bias loop)
 SHELL := /bin/bash
 CELLS := recava_core recava_bias recava_ota recava_buf
@@ -14,7 +15,7 @@ CORNER ?= tt
 TT_RUNS := trim supply:fast=0 supply:fast=1 kick buffer_loop:fast=0 buffer_loop:fast=1 fast_loop psrr \
            startup:fast=0 startup:fast=1 system
 
-.PHONY: all netlists typical test pytest signoff sim schematics clean
+.PHONY: all netlists typical test pytest signoff sim review schematics clean
 
 all: netlists typical
 
@@ -58,6 +59,9 @@ signoff: netlists
 sim: netlists
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name CORNER=tt [AT=fast=1]"; exit 2; }
 	signoff sim signoff/recava.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+
+review: netlists
+	signoff sim signoff/recava.toml gmin tau edge fast_loop --corner tt,ss,ff 2>&1 | tee build/review.txt
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
     system       hold_pct, wake_us
     buffer_loop  pm_deg, gbw_khz
     fast_loop    pm_deg        (g_margin_mv is echoed by the deck itself)
+    edge         q_rise_fc, q_fall_fc   charge into vc over each mode edge
 """
 
 from __future__ import annotations
@@ -134,6 +135,25 @@ def system(d: dict, t_rise: float, t_fall: float) -> dict[str, float]:
     return {"hold_pct": hold, "wake_us": wake * 1e6}
 
 
+EDGE_WINDOW = 550e-6        # edge: charge integrated over this long after each mode edge
+
+
+def edge(d: dict) -> dict[str, float]:
+    """Charge (fC) into the vc source over EDGE_WINDOW after each mode edge; i is the current into vc."""
+    t, i = d["time"], d["i"]
+    t_rise, t_fall = mode_edges(t, d["mode"])
+    out = {}
+    for name, t0 in (("q_rise_fc", t_rise), ("q_fall_fc", t_fall)):
+        t1 = t0 + EDGE_WINDOW
+        if t1 > t[-1]:
+            raise PostError(f"the record ends before {name}'s window closes")
+        sel = (t >= t0) & (t <= t1)
+        tt = np.concatenate(([t0], t[sel], [t1]))
+        ii = np.concatenate(([measure.at(t, i, t0)], i[sel], [measure.at(t, i, t1)]))
+        out[name] = float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 * 1e15)
+    return out
+
+
 def loop(d: dict) -> dict[str, float]:
     pm, fu = measure.loop_margin(d["frequency"], d["mag_db"], d["phase_deg"])
     return {"pm_deg": pm, "gbw_khz": fu / 1e3}
@@ -167,6 +187,9 @@ def main(argv: list[str]) -> int:
             d = _rename(measure.read_wrdata(folder / "system.txt"), ["time", "mode", "vref"])
             t_rise, t_fall = mode_edges(d["time"], d["mode"])
             out = system(d, t_rise, t_fall)
+        elif bench == "edge":
+            d = _rename(measure.read_wrdata(folder / "edge.txt"), ["time", "vdd", "mode", "i"])
+            out = edge(d)
         elif bench in ("buffer_loop", "fast_loop"):
             d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["frequency", "mag_db", "phase_deg"])
             out = loop(d)

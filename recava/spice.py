@@ -12,8 +12,10 @@ import subprocess
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-# ngspice's own words for a run that went wrong; a deck's figures are not trusted after any of them
-FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|singular matrix|timestep too small|no convergence|"
+# ngspice's own words for a run that went wrong; a deck's figures are not trusted after any of them. A passing
+# "Warning: singular matrix" during gmin stepping is not among them: ngspice goes on to a converged point, and a
+# run that does not converge ends in one of these.
+FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|no convergence|"
                    r"could not find a valid modelname|unknown (subckt|model|parameter)")
 
 OPTIONS = ".option gmin=1e-15 abstol=1e-15"   # every deck a command writes (design review R1)
