@@ -3,7 +3,8 @@
 #   make test             pytest, then `signoff run` on each configuration in signoff/
 #   make sim BENCH=x CORNER=tt [AT=fast=1]   one bench at one corner
 #   make review           the design-review runs (gmin, tau, edge, fast_loop's g_margin) at every corner
-#   make schematics       type out the generated schematics again (core array; bias loop)
+#   make schematics       type out the generated schematics again (core array; bias loop; buffer)
+#   make plots            the README's plots from the last `signoff run` (docs/plots.py)
 SHELL := /bin/bash
 CELLS := recava_core recava_bias recava_ota recava_buf
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -15,7 +16,7 @@ CORNER ?= tt
 TT_RUNS := trim supply:fast=0 supply:fast=1 kick buffer_loop:fast=0 buffer_loop:fast=1 fast_loop psrr \
            startup:fast=0 startup:fast=1 system
 
-.PHONY: all netlists typical test pytest signoff sim review schematics clean
+.PHONY: all netlists typical test pytest signoff sim review schematics plots clean
 
 all: netlists typical
 
@@ -62,6 +63,9 @@ sim: netlists
 
 review: netlists
 	signoff sim signoff/recava.toml gmin tau edge fast_loop --corner tt,ss,ff 2>&1 | tee build/review.txt
+
+plots:
+	$(PYTHON) docs/plots.py
 
 clean:
 	rm -rf build

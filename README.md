@@ -36,7 +36,8 @@ not use its `mode` pin: all its currents follow pb, so one compensation capacito
 
 ## Results
 
-Figures from CI's run, `signoff run signoff/recava.toml` (tables in build/signoff/recava/spec/), on 2026-12-24, at
+Figures from `signoff run signoff/recava.toml` (the run that `make test` and CI make; tables in
+build/signoff/recava/spec/), run on 2026-12-24 on the committed circuit, at
 the three corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R
 and C). Every figure is from the **schematic** (kit transistors, estimated junction areas and wire loads); nothing is
 extracted yet and there is no model yet. The worst corner is named.
@@ -61,7 +62,10 @@ extracted yet and there is no model yet. The worst corner is named.
 | line_reg_stretch (stretch) | ≤ 3 %/V | 5.96 %/V | ss | missed, gates nothing | schematic |
 | psrr_1k (stretch) | ≥ 40 dB | 4.8 dB (tt 7.0, ff 25.1) | ss | missed, gates nothing | schematic |
 
-Other figures that the benches print at tt (`make`, which writes build/typical.txt): trim code 13 at tt,
+![system at tt](docs/system_tt.png)
+![trimmed output against temperature at tt](docs/tempco_tt.png)
+
+The plots come from that run's typical corner (`make plots`, docs/plots.py). Other figures that the benches print at tt (`make`, which writes build/typical.txt): trim code 13 at tt,
 out27_mv = 283.6 mV, buffer GBW 4.7 kHz slow and 351 kHz fast, fast-loop unity gain at 60 kHz with
 g_margin_mv = 453 mV, wake_us = 9.6 µs. The design-review runs (`make review`) and their budgets are in
 docs/review.md; what is missed is in signoff/pending.

@@ -79,3 +79,12 @@ the project while each leaf was built (those decks are not part of the project a
     figures are computed in `recava/post.py`.
 17. **A value kept before a second `op` belongs to the previous plot.** Fix: the gmin deck carries the first
     reading in a string variable across the second operating point.
+
+## Seen, not yet judged
+
+18. **vref jumps at the mode edges** (docs/system_tt.png, from the system run at tt): about +105 mV for a few
+    microseconds when mode rises, and -25 mV when it falls, back within 1 mV some 150 us later. The system bench reads
+    at fixed times after each edge (200 us after the rise, 2 ms after the fall), as the architecture defines
+    function, so these do not count against it; a converter that samples within 150 us of a fall would see them.
+    Cause to be found at the corner closure: the buffer's currents step by 100 while its compensation node holds
+    its old charge.
