@@ -88,3 +88,21 @@ the project while each leaf was built (those decks are not part of the project a
     function, so these do not count against it; a converter that samples within 150 us of a fall would see them.
     Cause to be found at the corner closure: the buffer's currents step by 100 while its compensation node holds
     its old charge.
+
+## The architecture's budgets in the first cut
+
+At tt, 27 C unless named. Runs: `signoff run` (README's table), `make review`, and the block runs of the first cut.
+
+| budget | value | first cut | |
+|---|---|---|---|
+| slow mode, code 11111 | core <= 3 nA, leakage branch <= 2 nA, buffer <= 12 nA, fast path off <= 0.5 nA: <= 18 nA | 0.24 nA, 1.44 nA, 10.6 nA, 0.20 nA (block runs); whole IP 12.0 nA (`supply`, iq_slow) | met |
+| fast mode | resistor branch and OTA <= 0.4 uA, buffer <= 1.6 uA: <= 2.0 uA | 0.18 uA, 1.06 uA (block runs); whole IP 1.33 uA (`supply`, iq_fast) | met |
+| simulator floor | vc moves <= 0.1 mV when gmin / 10, ss 0 C | 0.088 mV (`gmin` at ss) | met |
+| core start-up | tau <= 4 ms, ss 0 C, code 00000 | 5.39 ms (`tau` at ss) | **missed by 35 %**; startup_slow still 15.3 ms |
+| headroom | V_SG(pair) - V_GS(follower) >= 0.2 V | 0.53 to 0.57 V at tt, ss, ff (g_margin + 0.1 V, `fast_loop`) | met |
+| mode edges | <= 0.15 fC into vc per edge | 0.149 / -0.146 fC at tt; up to 0.85 fC at ss (`edge`) | met at tt only |
+| kick | GBW >= 300 kHz with 2.2 pF, PM >= 60 deg | 351 kHz, 63 deg at tt; 60 deg at ff (`buffer_loop`) | met |
+| line regulation | <= 4 %/V (design target) | 3.7 %/V at tt; 5.96 %/V at ss (`trim`) | met at tt; over the target at ss (the 8 %/V limit holds) |
+| accuracy | buffer offset sigma <= 3 mV | 2.5 mV fast, 2.2 mV slow (120 draws, block run) | met; the mismatch row is 40 of 40 |
+| trim | step <= 15 ppm/C at the typical code | about 38 ppm/C (item 6) | **missed** |
+| mode change | fast bias within 1 % <= 50 us, ss 0 C | 13.3 us (block run) | met |
