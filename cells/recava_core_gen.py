@@ -123,7 +123,7 @@ note("its capacitance also couples the vdd ramp onto vc so vc starts above its f
 note("DW0..DW4: each trim group's own p-well, same per-unit estimate. area/perim are um^2/um (kit card scales cj by 1e-12:", 1540, -300)
 note("20 um^2 + 18 um gives ~10 fF at 1.5 V reverse; in m^2 the diode would be 1e12 too small). Simulate with an rs = 0 copy", 1540, -270)
 note("of the kit card: its rs/area ~1e-12 ohm breaks KCL in ngspice (uA of false current, false operating points).", 1540, -240)
-note("Well perimeter is summed per unit (brief's estimate): a shared outline is ~5x shorter, about -90 fF on vc.", 1540, -210)
+note("Well perimeter is summed per unit (a pessimistic estimate): a shared outline is ~5x shorter, about -90 fF on vc.", 1540, -210)
 capa("CWvc", 1700, -600, "vc", "vss", C_WIRE)
 capa("CWd", 1850, -600, "d", "vss", C_WIRE)
 note("CW*: estimated wire load 1 fF per internal net (vc, d, s0..s4) until extracted", 1540, -530)
