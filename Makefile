@@ -41,7 +41,7 @@ build/recava_pw2dn.spice: spice/make_pw2dn.py
 
 # Every bench at the typical corner, one at a time, each with its own run folder; results in build/typical.txt.
 typical: netlists
-	@rm -f build/typical.txt; fail=0; \
+	@set -o pipefail; rm -f build/typical.txt; fail=0; \
 	for r in $(TT_RUNS); do b=$${r%%:*}; a=$${r#*:}; [ "$$a" = "$$r" ] && a=""; \
 	  echo "== $$b $${a:+($$a)}" | tee -a build/typical.txt; \
 	  signoff sim signoff/recava.toml $$b --corner tt $${a:+--at $$a} 2>&1 | tee -a build/typical.txt \
@@ -62,7 +62,7 @@ sim: netlists
 	signoff sim signoff/recava.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 review: netlists
-	signoff sim signoff/recava.toml gmin tau edge fast_loop --corner tt,ss,ff 2>&1 | tee build/review.txt
+	set -o pipefail; signoff sim signoff/recava.toml gmin tau edge fast_loop --corner tt,ss,ff 2>&1 | tee build/review.txt
 
 plots:
 	$(PYTHON) docs/plots.py

@@ -100,12 +100,20 @@ def mean_over_last(t, y, share: float = 0.2) -> float:
     if not 0 < share <= 1:
         raise MeasureError("share must lie in (0, 1]")
     t0 = t[-1] - share * (t[-1] - t[0])
-    tt = np.concatenate(([t0], t[t > t0]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[t > t0]))
-    span = tt[-1] - tt[0]
-    if span <= 0:
+    if t[-1] <= t0:
         raise MeasureError("the averaging window is empty")
-    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / (2 * span))
+    return integral(t, y, t0, t[-1]) / (t[-1] - t0)
+
+
+def integral(t, y, t0: float, t1: float) -> float:
+    """Integral of y from t0 to t1 (trapezoids, both ends interpolated); the window must lie inside the record."""
+    t, y = _time_axis(t, y)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:g} .. {t1:g} s does not lie inside the record ({t[0]:g} .. {t[-1]:g} s)")
+    sel = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[sel], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[sel], [np.interp(t1, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
 
 
 def final_value(t, y, tol: float, share: float = 0.1) -> float:

@@ -139,19 +139,11 @@ EDGE_WINDOW = 550e-6        # edge: charge integrated over this long after each 
 
 
 def edge(d: dict) -> dict[str, float]:
-    """Charge (fC) into the vc source over EDGE_WINDOW after each mode edge; i is the current into vc."""
+    """Charge (fC) into vc over EDGE_WINDOW after each mode edge; i is the current the loads put into vc."""
     t, i = d["time"], d["i"]
     t_rise, t_fall = mode_edges(t, d["mode"])
-    out = {}
-    for name, t0 in (("q_rise_fc", t_rise), ("q_fall_fc", t_fall)):
-        t1 = t0 + EDGE_WINDOW
-        if t1 > t[-1]:
-            raise PostError(f"the record ends before {name}'s window closes")
-        sel = (t >= t0) & (t <= t1)
-        tt = np.concatenate(([t0], t[sel], [t1]))
-        ii = np.concatenate(([measure.at(t, i, t0)], i[sel], [measure.at(t, i, t1)]))
-        out[name] = float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 * 1e15)
-    return out
+    return {name: measure.integral(t, i, t0, t0 + EDGE_WINDOW) * 1e15
+            for name, t0 in (("q_rise_fc", t_rise), ("q_fall_fc", t_fall))}
 
 
 def loop(d: dict) -> dict[str, float]:

@@ -133,3 +133,13 @@ def test_read_wrdata_case_files():
     for bad in ("wrdata_garbled.txt", "wrdata_short_row.txt", "missing.txt"):
         with pytest.raises(MeasureError):
             measure.read_wrdata(CASES / bad)
+
+
+def test_integral_known_value_and_window():
+    t = np.linspace(0, 1e-3, 1001)
+    y = 2e-9 * np.ones_like(t)
+    assert measure.integral(t, y, 0.2e-3, 0.7e-3) == pytest.approx(1e-12)
+    assert measure.integral(t, t, 0.0, 1e-3) == pytest.approx(0.5e-6)
+    for bad in ((0.7e-3, 0.2e-3), (-1e-6, 0.5e-3), (0.5e-3, 1.1e-3)):
+        with pytest.raises(MeasureError):
+            measure.integral(t, y, *bad)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from recava import post
+from recava import measure, post
 
 
 def rec(t_end, idd, vref, fast=False, vr=0.28, vc=0.28, n=40001):
@@ -109,3 +109,27 @@ def test_mode_edges_refuse_a_still_pin():
         post.mode_edges(t, np.zeros(11))
     with pytest.raises(post.PostError):
         post.mode_edges(t, np.where(t > 0.5, 1.8, 0.0))
+
+
+def edge_record(q_rise, q_fall, t_end=1.3e-3):
+    """Mode high from 100 to 700 us; a current pulse after each edge that carries the given charge (C)."""
+    t = np.linspace(0, t_end, 130001)
+    mode = np.where((t > 100e-6) & (t < 700e-6), 1.8, 0.0)
+    tau = 20e-6
+    i = np.zeros_like(t)
+    for q, t0 in ((q_rise, 100e-6), (q_fall, 700e-6)):
+        sel = t > t0
+        i[sel] += q / tau * np.exp(-(t[sel] - t0) / tau)
+    return {"time": t, "mode": mode, "i": i}
+
+
+@pytest.mark.parametrize("q_rise,q_fall", [(0.15e-15, -0.05e-15), (-0.85e-15, 0.74e-15)])
+def test_edge_charge_per_edge_with_its_sign(q_rise, q_fall):
+    out = post.edge(edge_record(q_rise, q_fall))
+    assert out["q_rise_fc"] == pytest.approx(q_rise * 1e15, rel=2e-3)
+    assert out["q_fall_fc"] == pytest.approx(q_fall * 1e15, rel=2e-3)
+
+
+def test_edge_refuses_a_record_shorter_than_the_window():
+    with pytest.raises(measure.MeasureError):
+        post.edge(edge_record(0.1e-15, -0.1e-15, t_end=1.0e-3))
