@@ -151,6 +151,16 @@ def worst_deviation(t, y, times, ref: float) -> float:
     return max(abs(at(t, y, w) - ref) for w in times)
 
 
+def worst_deviation_over(t, y, t0: float, t1: float, ref: float) -> float:
+    """Largest abs(y - ref) over the window [t0, t1], both ends interpolated; the window must lie inside the record."""
+    t, y = _time_axis(t, y)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:g} .. {t1:g} s does not lie inside the record ({t[0]:g} .. {t[-1]:g} s)")
+    sel = (t > t0) & (t < t1)
+    yy = np.concatenate(([np.interp(t0, t, y)], y[sel], [np.interp(t1, t, y)]))
+    return float(np.max(np.abs(yy - ref)))
+
+
 def wake_time(t, y, t_rise: float, t_check: float, tol: float) -> float:
     """Time from t_rise until y stays within tol of y(t_check), judged over [t_rise, t_check]."""
     t, y = _time_axis(t, y)

@@ -7,7 +7,7 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
     supply       idd_na        mean supply current over the last 20 % of a settled transient
     startup      t_ms          time after the ramp after which vref and the supply current stay within 1 %
     kick         err_mv        worst abs(vref 5 us after each connect - the fast-mode DC operating point)
-    system       hold_pct, wake_us
+    system       hold_pct, wake_us, fall_dev_pct, rise_dev_pct
     buffer_loop  pm_deg, gbw_khz
     fast_loop    pm_deg        (g_margin_mv is echoed by the deck itself)
     edge         q_rise_fc, q_fall_fc   charge into vc over each mode edge
@@ -36,6 +36,7 @@ WAKE_TOL = 0.5e-3           # V
 BEFORE_RISE = 1e-6         # the slow-mode level is read this long before mode rises
 BEFORE_CONNECT = 20e-9      # "200 us after the rise" is read just before the first connect starts moving vref
 AFTER_FALL = 2e-3
+RISE_WINDOW = 20e-6         # rise_dev_pct: the window after the rise
 
 
 class PostError(RuntimeError):
@@ -132,7 +133,15 @@ def system(d: dict, t_rise: float, t_fall: float) -> dict[str, float]:
     checks = [t_200] + kick_times(t_rise) + [t_fall + AFTER_FALL]
     hold = measure.worst_deviation(t, v, checks, level) / level * 100
     wake = measure.wake_time(t, v, t_rise, t_200, WAKE_TOL)
-    return {"hold_pct": hold, "wake_us": wake * 1e6}
+    # the mode changes themselves (architecture, "After the first cut"): from the fall to the end of the record,
+    # which must reach 2 ms past the fall, against the slow level; and over the 20 us after the rise, against
+    # the settled fast level (the level that wake_us holds to)
+    if t[-1] < t_fall + AFTER_FALL:
+        raise PostError(f"the record ends {(t[-1] - t_fall) * 1e3:.3g} ms after the fall; 2 ms or more are needed")
+    fall = measure.worst_deviation_over(t, v, t_fall, t[-1], level) / level * 100
+    fast = measure.at(t, v, t_200)
+    rise = measure.worst_deviation_over(t, v, t_rise, t_rise + RISE_WINDOW, fast) / fast * 100
+    return {"hold_pct": hold, "wake_us": wake * 1e6, "fall_dev_pct": fall, "rise_dev_pct": rise}
 
 
 EDGE_WINDOW = 550e-6        # edge: charge integrated over this long after each mode edge

@@ -103,6 +103,54 @@ def test_mode_edges_and_system_figures():
     assert out2["hold_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
+def mode_record(fall_dip=0.0, rise_jump=0.0, t_end=32.3e-3):
+    """Slow level 0.28 V, fast level 0.281 V from the rise to the fall; a dip after the fall and a jump after the
+    rise, each decaying with 5 us."""
+    t = np.linspace(0, t_end, int(t_end / 0.1e-6) + 1)
+    tr, tf = 30e-3, 30e-3 + 270e-6
+    mode = np.where((t > tr) & (t < tf), 1.8, 0.0)
+    v = np.full_like(t, 0.28)
+    v[(t > tr) & (t < tf)] = 0.281
+    for a, t0 in ((rise_jump, tr), (-fall_dip, tf)):
+        sel = t > t0
+        v[sel] += a * np.exp(-(t[sel] - t0) / 5e-6)
+    return {"time": t, "vref": v, "mode": mode}
+
+
+@pytest.mark.parametrize("dip,jump", [(14e-3, 2.81e-3), (2.8e-3, 28.1e-3)])
+def test_mode_transition_figures(dip, jump):
+    d = mode_record(dip, jump)
+    r, f = post.mode_edges(d["time"], d["mode"])
+    out = post.system(d, r, f)
+    # the fall is judged against the slow level (0.28 V), the rise against the settled fast level (0.281 V)
+    assert out["fall_dev_pct"] == pytest.approx(dip / 0.28 * 100, rel=2e-3)
+    assert out["rise_dev_pct"] == pytest.approx(jump / 0.281 * 100, rel=2e-3)
+
+
+def test_rise_deviation_reads_only_20us():
+    d = mode_record(0.0, 0.0)
+    d["vref"][:] = 0.28                                       # one level in both modes
+    late = (d["time"] > 30e-3 + 25e-6) & (d["time"] < 30e-3 + 30e-6)
+    d["vref"][late] += 10e-3                                  # a swing after the window does not count
+    r, f = post.mode_edges(d["time"], d["mode"])
+    assert post.system(d, r, f)["rise_dev_pct"] < 1e-9
+
+
+def test_fall_deviation_swapped_edge_counts_the_fast_level():
+    # a record whose mode pin stays high to the end has no fall: refused, never a zero
+    d = mode_record(0.0, 0.0)
+    d["mode"] = np.where(d["time"] > 30e-3, 1.8, 0.0)
+    with pytest.raises(post.PostError):
+        post.mode_edges(d["time"], d["mode"])
+
+
+def test_fall_deviation_needs_2ms_after_the_fall():
+    d = mode_record(1e-3, 0.0, t_end=31.5e-3)
+    r, f = post.mode_edges(d["time"], d["mode"])
+    with pytest.raises((post.PostError, measure.MeasureError)):
+        post.system(d, r, f)
+
+
 def test_mode_edges_refuse_a_still_pin():
     t = np.linspace(0, 1, 11)
     with pytest.raises(post.PostError):
