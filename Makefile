@@ -12,9 +12,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
-# benches and the `at` values their typical rows use
-TT_RUNS := trim supply:fast=0 supply:fast=1 kick buffer_loop:fast=0 buffer_loop:fast=1 fast_loop psrr \
-           startup:fast=0 startup:fast=1 system
+# every bench that a row names; with no --at, `signoff sim` runs each row under its own conditions (iq_slow at
+# fast = 0, iq_fast at fast = 1, startup at 0 C), so a row is judged only where it applies (review of the first
+# cut, C9: `--at fast=1` judged iq_slow against the fast-mode current)
+TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system
 
 .PHONY: all netlists typical test pytest signoff sim review schematics plots clean
 
@@ -42,11 +43,11 @@ build/recava_pw2dn.spice: spice/make_pw2dn.py
 # Every bench at the typical corner, one at a time, each with its own run folder; results in build/typical.txt.
 typical: netlists
 	@set -o pipefail; rm -f build/typical.txt; fail=0; \
-	for r in $(TT_RUNS); do b=$${r%%:*}; a=$${r#*:}; [ "$$a" = "$$r" ] && a=""; \
-	  echo "== $$b $${a:+($$a)}" | tee -a build/typical.txt; \
-	  signoff sim signoff/recava.toml $$b --corner tt $${a:+--at $$a} 2>&1 | tee -a build/typical.txt \
-	    || fail=1; \
-	done; exit $$fail
+	for b in $(TT_RUNS); do \
+	  echo "== $$b" | tee -a build/typical.txt; \
+	  signoff sim signoff/recava.toml $$b --corner tt 2>&1 | tee -a build/typical.txt || { fail=1; echo "== $$b FAILED"; }; \
+	done; \
+	echo "== rows at tt (build/typical.txt)"; grep '^row ' build/typical.txt || fail=1; exit $$fail
 
 test: pytest signoff
 
