@@ -4,6 +4,7 @@
 #   make sim BENCH=x CORNER=tt [AT=fast=1]   one bench at one corner
 #   make review           the design-review runs (gmin, tau, edge, fast_loop's g_margin) at every corner
 #   make schematics       type out the generated schematics again (core array; bias loop; buffer)
+#   make crossings        each block's shortest bench at the crossings (outside CI; recorded in docs/review.md)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
 SHELL := /bin/bash
 CELLS := recava_core recava_bias recava_ota recava_buf
@@ -17,7 +18,7 @@ CORNER ?= tt
 # cut, C9: `--at fast=1` judged iq_slow against the fast-mode current)
 TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system
 
-.PHONY: all netlists typical test pytest signoff sim review schematics plots clean
+.PHONY: all netlists typical test pytest signoff sim review crossings schematics plots clean
 
 all: netlists typical
 
@@ -64,6 +65,15 @@ sim: netlists
 
 review: netlists
 	set -o pipefail; signoff sim signoff/recava.toml gmin tau edge fast_loop --corner tt,ss,ff 2>&1 | tee build/review.txt
+
+# The crossings that the specification's ranges allow (signoff/crossings/crossings.toml: slow and cold, fast and hot
+# at the low supply, passives against transistors), each block's shortest bench: the core's trim (tempco, out27,
+# line regulation), the buffer's loop, the fast bias loop, start-up of the self-biased core and bias, the mode-edge
+# charge and the kick. Rows are judged there as at the locked corners; the results go in docs/review.md.
+XCORNERS := x_ss_cold,x_ff_hot_low,x_ss_rc_low,x_ff_rc_high
+crossings: netlists
+	set -o pipefail; signoff sim signoff/crossings/crossings.toml trim buffer_loop fast_loop startup edge kick \
+	  --corner $(XCORNERS) 2>&1 | tee build/crossings.txt
 
 plots:
 	$(PYTHON) docs/plots.py
