@@ -15,8 +15,8 @@ import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = os.path.join(HERE, "recava_core.sch")
 
-N_FIXED = 24               # fixed M1 units on vc
-GROUPS = [2, 4, 8, 16, 32]  # trim group k: 2*2^k units, N = 24 + 2*code
+N_FIXED = 20               # fixed M1 units on vc
+GROUPS = [1, 2, 4, 8, 16]  # trim group k: 2*2^k units, N = 24 + 2*code
 UNIT_AREA_UM2 = 20.0       # p-well/deep-n-well estimate per M1 unit (until drawn)
 UNIT_PERIM_UM = 18.0
 C_WIRE = "1f"              # estimated wire load per internal net (until extracted)
@@ -88,6 +88,7 @@ for i in range(5):
     mos("nfet_g5v0d10v5", f"M2_{i}", 700 + 140 * i, -820, 15, 5, "nfet_g5v0d10v5", "vc", "vc", "vss", "vss")
 note("M2 5x 15/5 (W 75 total): long L raises V_T so the zero-TC V(vc) is ~0.28 V; W sets the ratio to M1 (TC trim point)",
      700, -900)
+mos("nfet_01v8", "M3", 1500, -820, 0.84, 16, "nfet_01v8", "vc", "vc", "vss", "vss")
 note("its ~450 fF gate area is most of C(vc): tau = C(vc) n U_T / I_M1, 5.1 ms at ss 0 C code 0", 700, -870)
 
 # fixed M1 units on vc
