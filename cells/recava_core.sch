@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Written by recava_core_gen.py (same folder): do not edit by hand, edit the script and rerun it.} -400 -1000 0 0 0.4 0.4 {}
-T {recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 24 + 2*code zero-V_GS lvt leakers into a long-L diode.} -400 -960 0 0 0.3 0.3 {}
+T {recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 20 + code zero-V_GS lvt leakers into a long-L diode (M2 || M3).} -400 -960 0 0 0.3 0.3 {}
 C {iopin.sym} -380 -880 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -380 -850 0 0 {name=p1 lab=vss}
 C {iopin.sym} -380 -820 0 0 {name=p2 lab=vc}
@@ -51,8 +51,11 @@ C {lab_pin.sym} 1520 -850 0 1 {name=l25 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1480 -820 0 0 {name=l26 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1520 -790 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -820 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {its ~450 fF gate area is most of C(vc): tau = C(vc) n U_T / I_M1, 5.1 ms at ss 0 C code 0} 700 -870 0 0 0.3 0.3 {}
-T {M1 fixed 24x 4/0.5 lvt at V_GS=0 in one p-well on vc: 24 + 2*code units, zero TC near N=48 at tt, 66 ss, 34 ff} 0 -680 0 0 0.3 0.3 {}
+T {M3 0.84/16 regular nfet diode beside M2: its threshold and slope move with temperature unlike the 5 V M2's, so the} 1540 -900 0 0 0.3 0.3 {}
+T {current's share between them shifts over 0..70 C and bends vc the other way: the trimmed bow falls from 1.8 to 0.4 mV} 1540 -870 0 0 0.3 0.3 {}
+T {(block runs, continuous trim, tt); L=12 0.69 mV, L=16 0.40 mV; W 0.84 for matching (sigma V_T ~1.4 mV)} 1540 -840 0 0 0.3 0.3 {}
+T {its ~450 fF gate area is most of C(vc): tau = C(vc) n U_T / I_M1, 6.4 ms at ss 0 C code 0 (tau bench)} 700 -870 0 0 0.3 0.3 {}
+T {M1 fixed 20x 4/0.5 lvt at V_GS=0 on vc: N = 20 + code units, zero TC near N=32 at tt, 40 ss, 24 ff (with M3)} 0 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M1_0 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l29 sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 -600 0 0 {name=l30 sig_type=std_logic lab=vc}
@@ -397,7 +400,7 @@ T {switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on 
 C {recava_pw2dn.sym} 1500 -600 0 0 {name=DW area=400 perim=360 spiceprefix=X}
 C {lab_pin.sym} 1500 -570 0 0 {name=l293 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1500 -630 0 0 {name=l294 sig_type=std_logic lab=vdd}
-T {DW: p-well of the 24 fixed units to deep n-well on vdd; estimate 20 um^2 + 18 um per unit until drawn;} 1540 -660 0 0 0.3 0.3 {}
+T {DW: p-well of the 20 fixed units to deep n-well on vdd; estimate 20 um^2 + 18 um per unit until drawn;} 1540 -660 0 0 0.3 0.3 {}
 T {its capacitance also couples the vdd ramp onto vc so vc starts above its final value} 1540 -630 0 0 0.3 0.3 {}
 T {DW0..DW4: each trim group's own p-well, same per-unit estimate. area/perim are um^2/um (kit card scales cj by 1e-12:} 1540 -300 0 0 0.3 0.3 {}
 T {20 um^2 + 18 um gives ~10 fF at 1.5 V reverse; in m^2 the diode would be 1e12 too small). Simulate with an rs = 0 copy} 1540 -270 0 0 0.3 0.3 {}
@@ -413,7 +416,7 @@ T {CW*: estimated wire load 1 fF per internal net (vc, d, s0..s4) until extracte
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=CD model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -630 0 0 {name=l299 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2100 -570 0 0 {name=l300 sig_type=std_logic lab=vss}
-T {CD MIM 18x18 (~660 fF) d->vss: the off groups' well diodes (up to 62 units, ~600 fF) couple d up to ~vdd on the ramp;} 1540 -480 0 0 0.3 0.3 {}
+T {CD MIM 18x18 (~660 fF) d->vss: the off groups' well diodes (up to 31 units, ~300 fF) couple d up to ~vdd on the ramp;} 1540 -480 0 0 0.3 0.3 {}
 T {d can then only fall at I_M1/C, and its fall pulls vc below its final value through the M1 drain junctions for ms.} 1540 -450 0 0 0.3 0.3 {}
 T {CD makes d start below its final value at every code so MS pulls it up fast and vc settles from above. Sized: 300 fF not} 1540 -420 0 0 0.3 0.3 {}
 T {enough at ss 0 C code 0 (d started 1.19 V > 0.96 V final), 600 fF started 0.86 V; 660 fF for margin. Adds nothing on vc.} 1540 -390 0 0 0.3 0.3 {}

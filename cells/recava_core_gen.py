@@ -8,7 +8,8 @@ net labels on the device pins, the trim switches, the well diodes and the
 estimated wire loads, and puts the size reasons as notes beside each group.
 
 Core: V(vc) = threshold difference between a zero-V_GS lvt leaker array M1
-(N units, N = 24 + 2*code) and a long-L 5 V diode M2 carrying its current.
+(N units, N = 20 + code) and a long-L 5 V diode M2 carrying its current, with a long regular-threshold
+1.8 V diode M3 beside M2 that takes out most of the curvature (design notes, curvature).
 """
 import os
 
@@ -16,7 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = os.path.join(HERE, "recava_core.sch")
 
 N_FIXED = 20               # fixed M1 units on vc
-GROUPS = [1, 2, 4, 8, 16]  # trim group k: 2*2^k units, N = 24 + 2*code
+GROUPS = [1, 2, 4, 8, 16]  # trim group k: 2^k units, N = 20 + code
 UNIT_AREA_UM2 = 20.0       # p-well/deep-n-well estimate per M1 unit (until drawn)
 UNIT_PERIM_UM = 18.0
 C_WIRE = "1f"              # estimated wire load per internal net (until extracted)
@@ -71,7 +72,7 @@ def capa(name, x, y, p, m, value):
 lines += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 note("Written by recava_core_gen.py (same folder): do not edit by hand, edit the script and rerun it.",
      -400, -1000, 0.4)
-note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 24 + 2*code zero-V_GS lvt leakers into a long-L diode.",
+note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 20 + code zero-V_GS lvt leakers into a long-L diode (M2 || M3).",
      -400, -960, 0.3)
 
 # ports
@@ -89,11 +90,16 @@ for i in range(5):
 note("M2 5x 15/5 (W 75 total): long L raises V_T so the zero-TC V(vc) is ~0.28 V; W sets the ratio to M1 (TC trim point)",
      700, -900)
 mos("nfet_01v8", "M3", 1500, -820, 0.84, 16, "nfet_01v8", "vc", "vc", "vss", "vss")
-note("its ~450 fF gate area is most of C(vc): tau = C(vc) n U_T / I_M1, 5.1 ms at ss 0 C code 0", 700, -870)
+note("M3 0.84/16 regular nfet diode beside M2: its threshold and slope move with temperature unlike the 5 V M2's, so the",
+     1540, -900)
+note("current's share between them shifts over 0..70 C and bends vc the other way: the trimmed bow falls from 1.8 to 0.4 mV",
+     1540, -870)
+note("(block runs, continuous trim, tt); L=12 0.69 mV, L=16 0.40 mV; W 0.84 for matching (sigma V_T ~1.4 mV)", 1540, -840)
+note("its ~450 fF gate area is most of C(vc): tau = C(vc) n U_T / I_M1, 6.4 ms at ss 0 C code 0 (tau bench)", 700, -870)
 
 # fixed M1 units on vc
 X0, Y0, DX, DY, PER_ROW = 0, -600, 140, 140, 12
-note("M1 fixed 24x 4/0.5 lvt at V_GS=0 in one p-well on vc: 24 + 2*code units, zero TC near N=48 at tt, 66 ss, 34 ff",
+note("M1 fixed 20x 4/0.5 lvt at V_GS=0 on vc: N = 20 + code units, zero TC near N=32 at tt, 40 ss, 24 ff (with M3)",
      X0, Y0 - 80)
 for i in range(N_FIXED):
     mos("nfet_01v8_lvt", f"M1_{i}", X0 + DX * (i % PER_ROW), Y0 + DY * (i // PER_ROW), 4, 0.5,
@@ -119,7 +125,7 @@ note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); 
 
 # well diode of the fixed p-well and wire loads
 diode("DW", 1500, -600, "vc", "vdd", N_FIXED)
-note("DW: p-well of the 24 fixed units to deep n-well on vdd; estimate 20 um^2 + 18 um per unit until drawn;", 1540, -660)
+note("DW: p-well of the 20 fixed units to deep n-well on vdd; estimate 20 um^2 + 18 um per unit until drawn;", 1540, -660)
 note("its capacitance also couples the vdd ramp onto vc so vc starts above its final value", 1540, -630)
 note("DW0..DW4: each trim group's own p-well, same per-unit estimate. area/perim are um^2/um (kit card scales cj by 1e-12:", 1540, -300)
 note("20 um^2 + 18 um gives ~10 fF at 1.5 V reverse; in m^2 the diode would be 1e12 too small). Simulate with an rs = 0 copy", 1540, -270)
@@ -133,7 +139,7 @@ lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 2100 -600 0 0 {{name=CD model
              f"W={C_D_MIM[0]} L={C_D_MIM[1]} MF=1 spiceprefix=X}}")
 lab(2100, -630, "d", 0)
 lab(2100, -570, "vss", 0)
-note("CD MIM 18x18 (~660 fF) d->vss: the off groups' well diodes (up to 62 units, ~600 fF) couple d up to ~vdd on the ramp;", 1540, -480)
+note("CD MIM 18x18 (~660 fF) d->vss: the off groups' well diodes (up to 31 units, ~300 fF) couple d up to ~vdd on the ramp;", 1540, -480)
 note("d can then only fall at I_M1/C, and its fall pulls vc below its final value through the M1 drain junctions for ms.", 1540, -450)
 note("CD makes d start below its final value at every code so MS pulls it up fast and vc settles from above. Sized: 300 fF not", 1540, -420)
 note("enough at ss 0 C code 0 (d started 1.19 V > 0.96 V final), 600 fF started 0.86 V; 660 fF for margin. Adds nothing on vc.", 1540, -390)
