@@ -1,0 +1,63 @@
+* currents: every current into vc at tt, 0 / 35 / 70 C, at the trimmed code of tt (13: N = 33), slow mode
+* (review of the first cut, C5: which currents bend the trimmed curve). The leaves wired as in recava; a .dc
+* temperature sweep, device currents read per unit and multiplied by the count (no mismatch: units are equal).
+* Names need the schematic: `signoff sim signoff/recava.toml currents --corner tt --schematic` (`make review`).
+* Printed in pA, sign: + into vc. Categories:
+*   ch    M1 channels (20 fixed + 13 switched-in units)      dj   M1 drain junctions (d to the p-well on vc)
+*   well  p-well to deep n-well junctions of the wells on vc  sw   switches: off NMOS channels, switch junctions
+*   m2    M2 channels and drain junctions (out of vc)         m3   M3 channel and drain junction (out of vc)
+.param fast=0
+Vdd vdd 0 {vdd}
+Rmp mode 0 1k
+Vhi hi 0 {vdd}
+Rt0 trim0 hi 1k
+Rt1 trim1 0 1k
+Rt2 trim2 hi 1k
+Rt3 trim3 hi 1k
+Rt4 trim4 0 1k
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 recava_core
+xbias vdd 0 mode g vr pb pt recava_bias
+xota vdd 0 vc vr g pt recava_ota
+xbuf vdd 0 vc vref vref pb mode recava_buf
+Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+.save v(vc) v(vref)
+.save @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+.save @d.xcore.xdw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+.save @d.xcore.xdw0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+.save @d.xcore.xdw2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+.save @d.xcore.xdw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+.save @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibd] @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibs]
+.save @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[ibs]
+.save @m.xcore.xmp0.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp0.msky130_fd_pr__pfet_01v8[ibd]
+.save @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[ibd]
+.save @m.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xcore.xm3.msky130_fd_pr__nfet_01v8[ibd]
+.control
+set num_threads=1
+dc temp 0 70 35
+let n_on = 33
+let ch = n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let dj = -n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+* the on groups' wells (0, 2, 3) have areas of 1, 4, 8 units; the fixed well 20
+let well = -(@d.xcore.xdw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xcore.xdw0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xcore.xdw2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xcore.xdw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id])
+* on NMOS switches (3): both junctions on vc, to the substrate; off NMOS switches (2): channel from s_k on d into vc,
+* source junction on vc; PMOS switches of the on groups (3): channel from d into s_k = vc, drain junction on vc
+let sw = 3 * (@m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibd] + @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibs]) + 2 * (@m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[ibs]) + 3 * (-@m.xcore.xmp0.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp0.msky130_fd_pr__pfet_01v8[ibd])
+let m2 = -5 * (@m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[ibd])
+let m3 = -(@m.xcore.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xm3.msky130_fd_pr__nfet_01v8[ibd])
+let bal = ch + dj + well + sw + m2 + m3
+let t = 0
+repeat 3
+  let vcm = v(vc)[t] * 1e3
+  let a = ch[t] * 1e12
+  let b = dj[t] * 1e12
+  let c = well[t] * 1e12
+  let e = sw[t] * 1e12
+  let f = m2[t] * 1e12
+  let g = m3[t] * 1e12
+  let h = bal[t] * 1e12
+  let tc = 35 * t
+  echo "T = $&tc C  vc = $&vcm mV  ch = $&a  dj = $&b  well = $&c  sw = $&e  m2 = $&f  m3 = $&g  sum = $&h pA"
+  let t = t + 1
+end
+.endc
+.end
