@@ -28,7 +28,7 @@ Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 .save @d.xcore.xdw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibd] @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibs]
 .save @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[ibs]
-.save @m.xcore.xmp0.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp0.msky130_fd_pr__pfet_01v8[ibd]
+.save @m.xcore.xmq0.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmq0.msky130_fd_pr__nfet_01v8[ibs]
 .save @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[ibd]
 .save @m.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xcore.xm3.msky130_fd_pr__nfet_01v8[ibd]
 .control
@@ -40,8 +40,8 @@ let dj = -n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 * the on groups' wells (0, 2, 3) have areas of 1, 4, 8 units; the fixed well 20
 let well = -(@d.xcore.xdw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xcore.xdw0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xcore.xdw2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xcore.xdw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id])
 * on NMOS switches (3): both junctions on vc, to the substrate; off NMOS switches (2): channel from s_k on d into vc,
-* source junction on vc; PMOS switches of the on groups (3): channel from d into s_k = vc, drain junction on vc
-let sw = 3 * (@m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibd] + @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibs]) + 2 * (@m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[ibs]) + 3 * (-@m.xcore.xmp0.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp0.msky130_fd_pr__pfet_01v8[ibd])
+* source junction on vc; park NMOS switches of the on groups (3, off): channel from d into s_k = vc, source junction on vc
+let sw = 3 * (@m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibd] + @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibs]) + 2 * (@m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[ibs]) + 3 * (@m.xcore.xmq0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmq0.msky130_fd_pr__nfet_01v8[ibs])
 let m2 = -5 * (@m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[ibd])
 let m3 = -(@m.xcore.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xm3.msky130_fd_pr__nfet_01v8[ibd])
 let bal = ch + dj + well + sw + m2 + m3

@@ -113,7 +113,14 @@ for k, n in enumerate(GROUPS):
          X0, y - 80)
     # switches
     mos("nfet_01v8", f"MN{k}", -300, y, 0.42, 1, "nfet_01v8", s, f"trim{k}", "vc", "vss")
-    mos("pfet_01v8", f"MP{k}", -160, y, 0.42, 1, "pfet_01v8", s, f"trim{k}", "d", "vdd", pmos=True)
+    # park switch: an NMOS from s_k to d on the complement of trim_k. A PMOS here (the first cut) put its
+    # gate-induced drain leakage into vc whenever its group was on (gate at vdd over a drain at vc: 0.12 pA a
+    # switch at tt, 0 C, 2.5 % of the core current; review C5); an off NMOS sends its GIDL from d to the substrate
+    mos("nfet_01v8", f"MQ{k}", -160, y, 0.42, 1, "nfet_01v8", "d", f"trim{k}_b", s, "vss")
+    # the complement, made here (a min 0.42/1 inverter: static, pA of leakage)
+    mos("pfet_01v8", f"MIP{k}", -440, y, 0.42, 1, "pfet_01v8", f"trim{k}_b", f"trim{k}", "vdd", "vdd", pmos=True)
+    mos("nfet_01v8", f"MIN{k}", -440, y + 70, 0.42, 1, "nfet_01v8", f"trim{k}_b", f"trim{k}", "vss", "vss")
+    capa(f"CWB{k}", -20, y + 140, f"trim{k}_b", "vss", C_WIRE)
     for i in range(n):
         mos("nfet_01v8_lvt", f"M1_g{k}_{i}", X0 + DX * (i % PER_ROW), y + DY * (i // PER_ROW), 4, 0.5,
             "nfet_01v8_lvt", "d", s, s, s)
@@ -121,7 +128,8 @@ for k, n in enumerate(GROUPS):
     diode(f"DW{k}", -300, y + 140, s, "vdd", n)
     capa(f"CW{k}", -160, y + 140, s, "vss", C_WIRE)
     y += DY * max(rows, 2) + 100
-note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA", -400, y)
+note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA;", -400, y)
+note("the park NMOS MQ only needs to hold s_k near d (no current flows there): weak inversion at ss, 1.62 V is enough", -400, y + 30)
 
 # well diode of the fixed p-well and wire loads
 diode("DW", 1500, -600, "vc", "vdd", N_FIXED)
