@@ -89,6 +89,42 @@ the project while each leaf was built (those decks are not part of the project a
     Cause to be found at the corner closure: the buffer's currents step by 100 while its compensation node holds
     its old charge.
 
+## Corner closure (after the first cut)
+
+19. **The trimmed curve was curvature (review C5).** At tt the trimmed output was a 2.1 mV bow with its minimum
+    near 35 C: 105 of the 150 ppm/C. The currents into vc (bench `currents`, `signoff sim signoff/recava.toml
+    currents --corner tt --schematic`, tt, code 13) name the cause: at 0 / 35 / 70 C the M1 channels carry
+    14.8 / 153.6 / 990 pA, the M1 drain junctions add 0.03 / 0.39 / 15.0 pA (1.5 % at 70 C), the wells'
+    junctions 0.006 / 0.04 / 2.9 pA, the switches' junctions take out 0.003 / 0.02 / 0.8 pA. The bow is the
+    channel law itself: the lvt leakers against the 5 V diode, whose slope factors and threshold terms differ, so
+    V(vc) is not linear in T; block runs of the bare pair (M1 units against M2, continuous trim, 0..70 C, tt) bow
+    1.81 mV with the junctions and 1.91 mV without them, and 1.7 to 2.0 mV for M1 at L = 0.35 to 1 um and M2 at
+    L = 4 to 8 um, so no size of the pair removes it. Fix (one attempt, kept): M3, a regular-threshold nfet_01v8
+    diode of W 0.84 / L 16 beside M2. The two diodes share the core current in a ratio that moves with
+    temperature, which bends V(vc) the other way: the bare pair's bow fell to 0.40 mV at tt, 0.51 mV at ss and
+    0.34 mV at ff (block runs; L = 12: 0.69 mV, L = 8 with W 0.42: 0.78 mV). M3 takes part of the current, so
+    the zero-TC count fell from 48 to 32 at tt (40 at ss, 24 at ff) and the output from 282 to 262 mV; the trim
+    became N = N0 + code with one unit per LSB.
+    - Attempt 1, N0 = 16: tempco 23.8 / 33.1 / 34.1 ppm/C (tt / ss / ff, `trim`), but tau = 7.37 ms and
+      startup_slow 20.3 ms at ss (`tau`, `startup` at ss): missed, not kept.
+    - Attempt 2, N0 = 20 (kept): tempco 30.3 / 33.1 / 34.1 ppm/C, startup_slow 18.2 ms at ss, tau 6.40 ms;
+      line_reg rose to 7.32 %/V at ss (item 20 names why). Every other row held (`signoff run` of the branch).
+20. **The PMOS park switches put gate-induced drain leakage into vc.** The currents of item 19 did not balance:
+    0.37 pA more left vc through M2 and M3 than entered through M1 at 0 C. Cause: an on group's PMOS park switch
+    has its gate at vdd over its drain at vc, 1.5 V, and the kit's model gives it 0.12 pA of GIDL into vc, nearly
+    independent of temperature (2.5 % of the core current at tt, 0 C; far more at ss, 0 C) and rising with the
+    supply: it tilted the cold end, moved with the code, and set line regulation at ss. Fix: the park switch is an
+    NMOS (0.42/1) from d to s_k on the complement of trim_k, made by a minimum inverter per bit inside the core;
+    an off NMOS sends its GIDL from d to the substrate. The currents then balance within 0.5 fA, and (`signoff run`
+    on the schematic) tempco is 30.8 / 38.8 / 19.9 ppm/C, line_reg 3.48 / 3.23 / 4.14 %/V (from 7.32 at ss),
+    out27 within -0.73 .. +0.55 %, startup_slow 18.2 ms at ss, mismatch 40 of 40 (codes 17 to 21 at ss, tempco
+    31.7 to 42.3 ppm/C, output within -1.4 .. +1.7 % of nominal).
+21. **`make` exited 1 on a clean clone (review C9).** Cause: the typical target ran `signoff sim ... supply --at
+    fast=1`, and `--at` puts every row of the bench at that condition, so iq_slow (a row at fast = 0) was judged
+    against the fast-mode current. Not the tool's fault: without `--at`, `signoff sim` runs each row under its own
+    conditions. Fix: `make` runs each bench once with no `--at`, prints the rows at tt and exits 1 only when a bench
+    fails or a row misses; `.ci/run` runs `make` and then `make test`.
+
 ## The architecture's budgets in the first cut
 
 At tt, 27 C unless named. Runs: `signoff run` (README's table), `make review`, and the block runs of the first cut.
