@@ -4,8 +4,12 @@
 recava_core.sch is the OUTPUT of this script: do not edit the .sch by hand,
 edit this file and run   python3 recava_core_gen.py   in /work/main/cells.
 It types out the unit array (86 separate M1 units, 5 M2 units, no m=) with
-net labels on the device pins, the trim switches, the well diodes and the
-estimated wire loads, and puts the size reasons as notes beside each group.
+net labels on the device pins and the trim switches, and puts the size reasons
+as notes beside each group. Devices only: this is the schematic that LVS compares
+with the drawn core (layout/core.tcl). The p-well to deep-n-well junctions, which
+SKY130's Magic extraction writes as no device, sit beside the core in the top
+level (recava_wells, written by layout/core.tcl from the drawn wells); the wire
+loads come from the extraction. Ports d and s0..s4 exist for those junctions.
 
 Core: V(vc) = threshold difference between a zero-V_GS lvt leaker array M1
 (N units, N = 24 + 2*code) and a long-L 5 V diode M2 carrying its current.
@@ -17,9 +21,6 @@ OUT = os.path.join(HERE, "recava_core.sch")
 
 N_FIXED = 24               # fixed M1 units on vc
 GROUPS = [2, 4, 8, 16, 32]  # trim group k: 2*2^k units, N = 24 + 2*code
-UNIT_AREA_UM2 = 20.0       # p-well/deep-n-well estimate per M1 unit (until drawn)
-UNIT_PERIM_UM = 18.0
-C_WIRE = "1f"              # estimated wire load per internal net (until extracted)
 C_START = None             # MIM start-up cap vdd->vc: None = not needed, the well diodes overshoot vc (see note)
 C_D_MIM = (18, 18)         # MIM d->vss, W x L um: ~660 fF, d must start below its final value (see note)
 
@@ -50,23 +51,6 @@ def mos(sym, name, x, y, W, L, model, d, g, s, b, pmos=False):
     lab(x + 20, y, b, 1)
 
 
-def diode(name, x, y, anode, cathode, n_units):
-    a = UNIT_AREA_UM2 * n_units
-    p = UNIT_PERIM_UM * n_units
-    # the kit's pw2dn junction (recava_pw2dn: the kit's card with rs = 0, written from $PDK_ROOT by
-    # spice/make_pw2dn.py, since the kit's 2e-12 ohm breaks KCL in ngspice). Area in um^2, perim in um:
-    # the card scales cj by 1e-12 and cjsw by 1e-6 (checked by a run)
-    lines.append(f"C {{recava_pw2dn.sym}} {x} {y} 0 0 {{name={name} "
-                 f"area={a:g} perim={p:g} spiceprefix=X}}")
-    lab(x, y + 30, anode, 0)
-    lab(x, y - 30, cathode, 0)
-
-
-def capa(name, x, y, p, m, value):
-    lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-    lab(x, y - 30, p, 0)
-    lab(x, y + 30, m, 0)
-
 
 lines += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 note("Written by recava_core_gen.py (same folder): do not edit by hand, edit the script and rerun it.",
@@ -76,7 +60,9 @@ note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 24 + 
 
 # ports
 for i, (pin, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vc")] +
-                               [("ipin", f"trim{k}") for k in range(5)]):
+                               [("ipin", f"trim{k}") for k in range(5)] +
+                               # well nets, for the junctions beside the core (recava_wells)
+                               [("iopin", "d")] + [("iopin", f"s{k}") for k in range(5)]):
     lines.append(f"C {{{pin}.sym}} -380 {-880 + 30 * i} 0 0 {{name=p{i} lab={net}}}")
 
 # shield MS
@@ -111,22 +97,11 @@ for k, n in enumerate(GROUPS):
         mos("nfet_01v8_lvt", f"M1_g{k}_{i}", X0 + DX * (i % PER_ROW), y + DY * (i // PER_ROW), 4, 0.5,
             "nfet_01v8_lvt", "d", s, s, s)
     rows = (n + PER_ROW - 1) // PER_ROW
-    diode(f"DW{k}", -300, y + 140, s, "vdd", n)
-    capa(f"CW{k}", -160, y + 140, s, "vss", C_WIRE)
     y += DY * max(rows, 2) + 100
 note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA", -400, y)
 
-# well diode of the fixed p-well and wire loads
-diode("DW", 1500, -600, "vc", "vdd", N_FIXED)
-note("DW: p-well of the 24 fixed units to deep n-well on vdd; estimate 20 um^2 + 18 um per unit until drawn;", 1540, -660)
-note("its capacitance also couples the vdd ramp onto vc so vc starts above its final value", 1540, -630)
-note("DW0..DW4: each trim group's own p-well, same per-unit estimate. area/perim are um^2/um (kit card scales cj by 1e-12:", 1540, -300)
-note("20 um^2 + 18 um gives ~10 fF at 1.5 V reverse; in m^2 the diode would be 1e12 too small). Simulate with an rs = 0 copy", 1540, -270)
-note("of the kit card: its rs/area ~1e-12 ohm breaks KCL in ngspice (uA of false current, false operating points).", 1540, -240)
-note("Well perimeter is summed per unit (a pessimistic estimate): a shared outline is ~5x shorter, about -90 fF on vc.", 1540, -210)
-capa("CWvc", 1700, -600, "vc", "vss", C_WIRE)
-capa("CWd", 1850, -600, "d", "vss", C_WIRE)
-note("CW*: estimated wire load 1 fF per internal net (vc, d, s0..s4) until extracted", 1540, -530)
+note("Drawn (layout/core.tcl): each group in 2 or 4 mirrored multi-unit p-well islands, the fixed units in 4, one deep n-well", 1540, -660)
+note("on d (design review C4). The islands' junctions to it are recava_wells beside this cell (ports d, s0..s4): LVS compares devices only.", 1540, -630)
 # d hold-down MIM (top plate c0 on d, bottom plate c1 on vss)
 lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 2100 -600 0 0 {{name=CD model=cap_mim_m3_1 "
              f"W={C_D_MIM[0]} L={C_D_MIM[1]} MF=1 spiceprefix=X}}")
@@ -136,7 +111,7 @@ note("CD MIM 18x18 (~660 fF) d->vss: the off groups' well diodes (up to 62 units
 note("d can then only fall at I_M1/C, and its fall pulls vc below its final value through the M1 drain junctions for ms.", 1540, -450)
 note("CD makes d start below its final value at every code so MS pulls it up fast and vc settles from above. Sized: 300 fF not", 1540, -420)
 note("enough at ss 0 C code 0 (d started 1.19 V > 0.96 V final), 600 fF started 0.86 V; 660 fF for margin. Adds nothing on vc.", 1540, -390)
-note("No MIM vdd->vc: the well diodes alone take vc to ~0.63 V on the ramp (ss 0 C code 0), above its 0.26 V final value.", 1540, -350)
+note("No MIM vdd->vc: the island junctions (recava_wells) couple the ramp onto vc.", 1540, -350)
 if C_START:
     lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 2000 -600 0 0 {{name=CST model=cap_mim_m3_1 "
                  f"W={C_START[0]} L={C_START[1]} MF=1 spiceprefix=X}}")

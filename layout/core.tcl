@@ -1,0 +1,267 @@
+# recava_core drawn in Magic (SKY130A), and its well junctions written beside it.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# run from the project's root (make layout). Writes build/layout/recava_core.mag (+ .gds) and
+# build/recava_wells.spice, the p-well to deep-n-well junctions sized from the wells drawn here.
+# Devices come from the kit's generators (sky130::*_draw), which draw at the origin: each is drawn
+# there, selected and moved, so nothing is ever placed within 16 um of the origin.
+#
+# Floor plan (x right, y up; um):
+#   deep n-well  two rows of M1 p-well islands, row B = row A turned 180 deg about the array's
+#                centre (common centroid at island level); one m2 channel of island nets above each
+#                row, one m2 drain bus (d) over each row; dummies (vss) at both ends of each row
+#   left         m3 risers from the channels and drain buses down to the bank
+#   bank         m2 tracks vdd d vc s0..s4 vss under the deep n-well, ports labelled at its left end
+#   below        MN_k / MP_k switch pairs (gates joined on m1: trim_k), M2 x5, MS, CD (MIM)
+
+# ---- the one choice that can go back: the net of the deep n-well (its n-well ring and taps) ----
+# d, not vdd (design review C4): d is held by MS and CD and carries almost no supply ripple; vdd
+# would couple the supply onto vc and s0..s4 through the island junctions.
+set dnw_net d
+
+# ---- constants --------------------------------------------------------------------------------
+set mag build/layout/recava_core
+set wells_out build/recava_wells.spice
+set C_MAGIC_AREA 0.12     ;# fF/um^2: Magic's linear p-well to deep-n-well area capacitance (kit-notes)
+
+proc bx {x1 y1 x2 y2} { box values ${x1}um ${y1}um ${x2}um ${y2}um }
+proc pt {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+# via1 (m1-m2) and via2 (m2-m3), with metal pads, centred at x y
+proc v1 {x y} {
+    pt metal1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    pt metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    pt via1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+}
+proc v2 {x y} {
+    pt metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    pt metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    pt via2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# draw a kit device at the origin, then move it to x y
+proc place {gen params x y} {
+    box 0 0 0 0
+    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
+    bx -16 -16 16 16
+    select area
+    move e ${x}um
+    move n ${y}um
+    select clear
+}
+proc lbl {name layer x y} { bx $x $y $x $y; label $name c $layer }
+
+cellname rename (UNNAMED) recava_core
+snap internal
+
+# ---- the M1 array ------------------------------------------------------------------------------
+# units: nfet_01v8_lvt W 4 / L 0.5 (one finger = one unit of the schematic). Island = one kit device
+# of n fingers with its p-tap ring, in its own p-well. Row A left to right (D = dummy, 1 finger):
+set rowA {{1 vss} {8 s4} {6 vc} {8 s3} {4 s2} {2 s1} {1 s0} {6 vc} {8 s4} {1 vss}}
+set rowB [lreverse $rowA]
+set PITCH 0.79            ;# finger pitch of the kit's lvt generator at L = 0.5
+set GAP 1.0               ;# n-well strip between islands (>= 0.84; taps then 1.36 apart, > 1.1)
+set X0 60.0
+set cyB 100.0
+set cyA 111.5
+set nets_ch {vc s0 s1 s2 s3 s4 vss}     ;# channel tracks, bottom up
+# risers left of the deep n-well, one per net
+set XV [dict create d 56 s4 55 s3 54 s2 53 s1 52 s0 51 vc 50 vss 49]
+# bank tracks under the deep n-well
+set bank_nets {vdd d vc s0 s1 s2 s3 s4 vss}
+set YB [dict create]
+set j 0
+foreach n $bank_nets { dict set YB $n [expr {92.0 - 0.9*$j}]; incr j }
+
+proc hw {n} { expr {$n*0.395 + 0.835} }   ;# half width of an island's p-well
+
+# island centres
+set xend 0
+foreach rowname {A B} {
+    set x $X0
+    set isl {}
+    foreach it [set row$rowname] {
+        lassign $it n net
+        set cx [expr {$x + [hw $n]}]
+        lappend isl [list $n $net $cx]
+        set x [expr {$cx + [hw $n] + $GAP}]
+    }
+    set islands($rowname) $isl
+    set xend [expr {$x - $GAP}]
+}
+
+# deep n-well with its n-well ring and n-tap ring; n-well everywhere between the islands
+set dl [expr {$X0 - 1.6}]
+set dr [expr {$xend + 1.6}]
+set db [expr {$cyB - 2.895 - 1.6}]
+set dt [expr {$cyA + 2.895 + 1.6}]
+bx $dl $db $dr $dt
+sky130::deep_nwell_draw
+pt nwell $dl $db $dr $dt
+
+set chan_top 0
+foreach rowname {A B} {
+    set cy [set cy$rowname]
+    foreach it $islands($rowname) {
+        lassign $it n net cx
+        place sky130_fd_pr__nfet_01v8_lvt [list w 4 l 0.5 nf $n guard 1 topc 1 botc 0] $cx $cy
+        set c0 [expr {$cx - $n*$PITCH/2.0}]
+        set cn [expr {$cx + $n*$PITCH/2.0}]
+        # gate strip on m1 over the gate contacts; sources (even columns) up into it; the gates' li
+        # joined to the p-tap ring: gate = source = body = the island's net
+        pt metal1 [expr {$c0-0.115}] [expr {$cy+2.005}] [expr {$cn+0.115}] [expr {$cy+2.235}]
+        pt locali [expr {$c0+$PITCH/2-0.25}] [expr {$cy+2.035}] [expr {$cn-$PITCH/2+0.25}] [expr {$cy+2.715}]
+        for {set i 0} {$i <= $n} {incr i} {
+            set xc [expr {$c0 + $i*$PITCH}]
+            if {$i % 2 == 0 || $net eq "vss"} {
+                # a source, or any column of a dummy (all its terminals on vss)
+                pt metal1 [expr {$xc-0.115}] [expr {$cy+1.8}] [expr {$xc+0.115}] [expr {$cy+2.05}]
+            } else {
+                # a drain: via1 to the row's drain bus (d)
+                pt metal1 [expr {$xc-0.2}] [expr {$cy-1.2}] [expr {$xc+0.2}] [expr {$cy-0.6}]
+                pt via1 [expr {$xc-0.13}] [expr {$cy-1.05}] [expr {$xc+0.13}] [expr {$cy-0.75}]
+            }
+        }
+        # stub up to the island's channel track
+        set ty [expr {$cy + 3.3 + 0.8*[lsearch $nets_ch $net]}]
+        pt metal1 [expr {$cx-0.15}] [expr {$cy+2.1}] [expr {$cx+0.15}] $ty
+        v1 $cx $ty
+        lbl $net metal1 $cx [expr {$cy+2.9}]
+        # record the island's p-well, read back from the layout
+        bx [expr {$cx-[hw $n]-0.3}] [expr {$cy-3.2}] [expr {$cx+[hw $n]+0.3}] [expr {$cy+3.2}]
+        select area pwell
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        set w [expr {($x2-$x1)/200.0}]
+        set h [expr {($y2-$y1)/200.0}]
+        dict lappend wells $net [list $w $h]
+    }
+    # drain bus over the row
+    set xd [dict get $XV d]
+    pt metal2 [expr {$xd-0.2}] [expr {$cy-1.2}] [expr {$xend+0.5}] [expr {$cy-0.6}]
+    v2 $xd [expr {$cy-0.9}]
+    # channel tracks above the row, each joined to its riser
+    set k 0
+    foreach net $nets_ch {
+        set ty [expr {$cy + 3.3 + 0.8*$k}]
+        set xv [dict get $XV $net]
+        pt metal2 [expr {$xv-0.2}] [expr {$ty-0.2}] [expr {$xend+0.5}] [expr {$ty+0.2}]
+        v2 $xv $ty
+        incr k
+    }
+}
+# risers (m3) from the top channel / drain bus down to the bank
+dict for {net xv} $XV {
+    if {$net eq "d"} { set top [expr {$cyA-0.9}] } else { set top [expr {$cyA+3.3+0.8*[lsearch $nets_ch $net]}] }
+    set yb [dict get $YB $net]
+    pt metal3 [expr {$xv-0.2}] [expr {$yb-0.2}] [expr {$xv+0.2}] [expr {$top+0.2}]
+    v2 $xv $yb
+}
+# deep n-well's n-tap ring to its net: mcon + m1 on the ring's bottom side, m1 down to the bank
+set xt [expr {$dl + 4.5}]
+pt mcon [expr {$xt-1.5}] [expr {$db-0.115}] [expr {$xt+1.5}] [expr {$db+0.055}]
+pt metal1 [expr {$xt-1.55}] [expr {$db-0.145}] [expr {$xt+1.55}] [expr {$db+0.085}]
+pt metal1 [expr {$xt-0.2}] [dict get $YB $dnw_net] [expr {$xt+0.2}] $db
+v1 $xt [dict get $YB $dnw_net]
+
+# ---- bank, ports -------------------------------------------------------------------------------
+set bl 48.0
+set br 172.0
+foreach net $bank_nets {
+    set y [dict get $YB $net]
+    pt metal2 $bl [expr {$y-0.2}] $br [expr {$y+0.2}]
+    lbl $net metal2 [expr {$bl+0.3}] $y
+}
+# a device terminal (m1 column top at x, ytop) up to its bank track
+proc up {x ytop net} {
+    global YB
+    set y [dict get $YB $net]
+    pt metal1 [expr {$x-0.115}] $ytop [expr {$x+0.115}] $y
+    v1 $x $y
+}
+
+# ---- switches: MN_k nfet_01v8 0.42/1 (s_k to vc), MP_k pfet_01v8 0.42/1 (s_k to d, n-well on vdd)
+set yd 82.2
+for {set k 0} {$k < 5} {incr k} {
+    set xn [expr {50.0 + 9*$k}]
+    set xp [expr {$xn + 4}]
+    place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xn $yd
+    place sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xp $yd
+    up [expr {$xn-0.645}] [expr {$yd+0.3}] s$k
+    up [expr {$xn+0.645}] [expr {$yd+0.3}] vc
+    up [expr {$xn+1.215}] [expr {$yd+0.8}] vss
+    up [expr {$xp-0.645}] [expr {$yd+0.3}] s$k
+    up [expr {$xp+0.645}] [expr {$yd+0.3}] d
+    up [expr {$xp-1.215}] [expr {$yd+0.8}] vdd
+    # gates joined below the pair: the trim_k port
+    pt metal1 [expr {$xn-0.2}] [expr {$yd-1.6}] [expr {$xn+0.2}] [expr {$yd-0.3}]
+    pt metal1 [expr {$xp-0.2}] [expr {$yd-1.6}] [expr {$xp+0.2}] [expr {$yd-0.3}]
+    pt metal1 [expr {$xn-0.2}] [expr {$yd-2.0}] [expr {$xp+0.2}] [expr {$yd-1.6}]
+    lbl trim$k metal1 [expr {$xn+2}] [expr {$yd-1.8}]
+}
+
+# ---- M2: 5 x nfet_g5v0d10v5 15/5 diodes on vc (body and source vss) ---------------------------
+set yh 74.7
+for {set i 0} {$i < 5} {incr i} {
+    set xh [expr {100.0 + 9*$i}]
+    place sky130_fd_pr__nfet_g5v0d10v5 {w 15 l 5 nf 1 guard 1 topc 0 botc 1 viagr 100} $xh $yh
+    pt metal1 [expr {$xh-2.76}] [expr {$yh-7.735}] [expr {$xh-2.0}] [expr {$yh-7.285}]
+    up [expr {$xh-2.645}] [expr {$yh+7.6}] vc
+    up [expr {$xh+2.645}] [expr {$yh+7.6}] vss
+    up [expr {$xh+3.315}] [expr {$yh+8.2}] vss
+}
+
+# ---- MS: nfet_g5v0d10v5 2/1 diode vdd -> d (the shield) ---------------------------------------
+set xs 145.0
+set ys 81.2
+place sky130_fd_pr__nfet_g5v0d10v5 {w 2 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xs $ys
+pt metal1 [expr {$xs-0.76}] [expr {$ys-1.235}] [expr {$xs-0.3}] [expr {$ys-0.785}]
+up [expr {$xs-0.645}] [expr {$ys+1.1}] vdd
+up [expr {$xs+0.645}] [expr {$ys+1.1}] d
+up [expr {$xs+1.315}] [expr {$ys+1.7}] vss
+
+# ---- CD: cap_mim_m3_1 18 x 18, top plate (m4) on d, bottom plate (m3) on vss ------------------
+set xc 160.0
+set yc 72.6
+place sky130_fd_pr__cap_mim_m3_1 {w 18 l 18} $xc $yc
+set yd_t [dict get $YB d]
+pt metal4 [expr {$xc-6}] [expr {$yc+8.5}] [expr {$xc-5}] [expr {$yd_t+0.3}]
+pt metal3 [expr {$xc-5.8}] [expr {$yd_t-0.3}] [expr {$xc-5.2}] [expr {$yd_t+0.3}]
+pt via3 [expr {$xc-5.7}] [expr {$yd_t-0.2}] [expr {$xc-5.3}] [expr {$yd_t+0.2}]
+v2 [expr {$xc-5.5}] $yd_t
+set ysv [dict get $YB vss]
+pt metal3 [expr {$xc+8}] [expr {$yc+9.0}] [expr {$xc+9}] [expr {$ysv+0.2}]
+v2 [expr {$xc+8.5}] $ysv
+
+# ---- save ------------------------------------------------------------------------------------
+file mkdir build/layout
+select top cell
+save $mag
+gds write $mag.gds
+
+# ---- the wells' junctions, written beside the core ---------------------------------------------
+# the kit's pw2dn card (cj, mj, pb at tt) gives the junction's area capacitance at 0.7 V reverse
+# (vc's island to d); Magic's extraction already holds C_MAGIC_AREA of it, linear, so the sibling
+# carries the area scaled by (1 - C_MAGIC_AREA / cj(0.7 V)) and the whole perimeter.
+set cj_tt [expr {0.3824 * pow(1 + 0.7/0.58758, -0.33982)}]
+set ascale [expr {1.0 - $C_MAGIC_AREA / $cj_tt}]
+set f [open $wells_out w]
+puts $f "* recava_wells: the p-well to deep-n-well junctions of the drawn recava_core, one per island net."
+puts $f "* Generated by layout/core.tcl from the wells it drew (build/layout/recava_core.mag). Do not edit."
+puts $f "* Device: recava_pw2dn (the kit's pw2dn card with rs = 0; area in um^2, perimeter in um)."
+puts $f "* Counted once: Magic's C-only extraction of the core already holds a linear p-well to deep-n-well"
+puts $f [format "* capacitance of %.2f fF/um^2 of island area. The card's area capacitance at 0.7 V reverse is %.3f" $C_MAGIC_AREA $cj_tt]
+puts $f [format "* fF/um^2 at tt, so each diode below carries the island area times %.3f (= 1 - %.2f / %.3f) and the" $ascale $C_MAGIC_AREA $cj_tt]
+puts $f "* whole island perimeter (Magic extracts no perimeter term). The leakage's area term is scaled likewise."
+puts $f "* Deep n-well net: $dnw_net (layout/core.tcl, dnw_net)."
+puts $f "*   net: islands, drawn area um^2, drawn perimeter um"
+set lines {}
+dict for {net lst} $wells {
+    set a 0; set p 0
+    foreach wh $lst { lassign $wh w h; set a [expr {$a + $w*$h}]; set p [expr {$p + 2*($w+$h)}] }
+    puts $f [format "*   %s: %d, %.2f, %.2f" $net [llength $lst] $a $p]
+    lappend lines [format "xdw_%s %s %s recava_pw2dn area=%.3f perim=%.3f" $net $net $dnw_net [expr {$a*$ascale}] $p]
+}
+puts $f ".subckt recava_wells vdd vss d vc s0 s1 s2 s3 s4"
+foreach l $lines { puts $f $l }
+puts $f ".ends recava_wells"
+close $f
+puts "core.tcl: wrote $mag.mag, $mag.gds, $wells_out"
+quit -noprompt
