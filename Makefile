@@ -1,5 +1,7 @@
 # Recava: build every view and run the whole circuit at typical.
-#   make                  netlists of the xschem leaves into build/, then every bench at tt (results table)
+#   make                  the drawn core (layout/core.tcl: build/layout/, build/recava_wells.spice), netlists of the
+#                         xschem leaves into build/, then every bench at tt (results table)
+#   make layout           the drawn core and its wells' junctions only
 #   make test             pytest, then `signoff run` on each configuration in signoff/
 #   make sim BENCH=x CORNER=tt [AT=fast=1]   one bench at one corner
 #   make review           the design-review runs (gmin, tau, edge, fast_loop's g_margin) at every corner
@@ -16,11 +18,22 @@ CORNER ?= tt
 TT_RUNS := trim supply:fast=0 supply:fast=1 kick buffer_loop:fast=0 buffer_loop:fast=1 fast_loop psrr \
            startup:fast=0 startup:fast=1 system
 
-.PHONY: all netlists typical test pytest signoff sim review schematics plots clean
+.PHONY: all layout netlists typical test pytest signoff sim review schematics plots clean
 
 all: netlists typical
 
-netlists: $(NETLISTS) build/recava_pw2dn.spice
+netlists: $(NETLISTS) build/recava_pw2dn.spice layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/recava_wells.spice
+
+# the drawn core (.mag and .gds in build/layout/, never committed) and, from its wells, the junctions beside it
+build/recava_wells.spice: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1 \
+	  || { cat build/layout/core.log; exit 1; }
+	@test -s build/layout/recava_core.mag && test -s build/layout/recava_core.gds && grep -q '^.ends recava_wells' $@ \
+	  || { tail -20 build/layout/core.log; echo "layout/core.tcl wrote no layout or no recava_wells"; exit 1; }
 
 build/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build $(HOME)/.xschem

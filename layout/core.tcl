@@ -60,15 +60,22 @@ set PITCH 0.79            ;# finger pitch of the kit's lvt generator at L = 0.5
 set GAP 1.0               ;# n-well strip between islands (>= 0.84; taps then 1.36 apart, > 1.1)
 set X0 60.0
 set cyB 100.0
-set cyA 111.5
+set cyA 112.5
 set nets_ch {vc s0 s1 s2 s3 s4 vss}     ;# channel tracks, bottom up
+# track heights above an island row's centre: vc alone at the bottom, 1.8 um from the next track, to keep
+# the coupling onto vc (counted in C(vc), design review P3) small
+set YCH [dict create vc 3.3 s0 5.1 s1 5.9 s2 6.7 s3 7.5 s4 8.3 vss 9.1]
 # risers left of the deep n-well, one per net
 set XV [dict create d 56 s4 55 s3 54 s2 53 s1 52 s0 51 vc 50 vss 49]
-# bank tracks under the deep n-well
-set bank_nets {vdd d vc s0 s1 s2 s3 s4 vss}
-set YB [dict create]
-set j 0
-foreach n $bank_nets { dict set YB $n [expr {92.0 - 0.9*$j}]; incr j }
+# bank tracks under the deep n-well; vc last, 1.8 um below vss (coupling onto vc kept small); each track
+# runs only as far right as its last connection
+set bank_nets {vdd d s0 s1 s2 s3 s4 vss vc}
+set YB [dict create vdd 92.0 d 91.1 s0 90.2 s1 89.3 s2 88.4 s3 87.5 s4 86.6 vss 85.7 vc 83.9]
+set XR [dict create]
+proc reach {net x} {
+    global XR
+    if {![dict exists $XR $net] || [dict get $XR $net] < $x} { dict set XR $net $x }
+}
 
 proc hw {n} { expr {$n*0.395 + 0.835} }   ;# half width of an island's p-well
 
@@ -120,9 +127,10 @@ foreach rowname {A B} {
             }
         }
         # stub up to the island's channel track
-        set ty [expr {$cy + 3.3 + 0.8*[lsearch $nets_ch $net]}]
+        set ty [expr {$cy + [dict get $YCH $net]}]
         pt metal1 [expr {$cx-0.15}] [expr {$cy+2.1}] [expr {$cx+0.15}] $ty
         v1 $cx $ty
+        set chr($rowname,$net) $cx
         lbl $net metal1 $cx [expr {$cy+2.9}]
         # record the island's p-well, read back from the layout
         bx [expr {$cx-[hw $n]-0.3}] [expr {$cy-3.2}] [expr {$cx+[hw $n]+0.3}] [expr {$cy+3.2}]
@@ -138,18 +146,16 @@ foreach rowname {A B} {
     pt metal2 [expr {$xd-0.2}] [expr {$cy-1.2}] [expr {$xend+0.5}] [expr {$cy-0.6}]
     v2 $xd [expr {$cy-0.9}]
     # channel tracks above the row, each joined to its riser
-    set k 0
     foreach net $nets_ch {
-        set ty [expr {$cy + 3.3 + 0.8*$k}]
+        set ty [expr {$cy + [dict get $YCH $net]}]
         set xv [dict get $XV $net]
-        pt metal2 [expr {$xv-0.2}] [expr {$ty-0.2}] [expr {$xend+0.5}] [expr {$ty+0.2}]
+        pt metal2 [expr {$xv-0.2}] [expr {$ty-0.2}] [expr {$chr($rowname,$net)+0.2}] [expr {$ty+0.2}]
         v2 $xv $ty
-        incr k
     }
 }
 # risers (m3) from the top channel / drain bus down to the bank
 dict for {net xv} $XV {
-    if {$net eq "d"} { set top [expr {$cyA-0.9}] } else { set top [expr {$cyA+3.3+0.8*[lsearch $nets_ch $net]}] }
+    if {$net eq "d"} { set top [expr {$cyA-0.9}] } else { set top [expr {$cyA+[dict get $YCH $net]}] }
     set yb [dict get $YB $net]
     pt metal3 [expr {$xv-0.2}] [expr {$yb-0.2}] [expr {$xv+0.2}] [expr {$top+0.2}]
     v2 $xv $yb
@@ -160,21 +166,17 @@ pt mcon [expr {$xt-1.5}] [expr {$db-0.115}] [expr {$xt+1.5}] [expr {$db+0.055}]
 pt metal1 [expr {$xt-1.55}] [expr {$db-0.145}] [expr {$xt+1.55}] [expr {$db+0.085}]
 pt metal1 [expr {$xt-0.2}] [dict get $YB $dnw_net] [expr {$xt+0.2}] $db
 v1 $xt [dict get $YB $dnw_net]
+reach $dnw_net $xt
 
-# ---- bank, ports -------------------------------------------------------------------------------
+# ---- bank: tracks are painted at the end, as far as each net reaches ------------------------------
 set bl 48.0
-set br 172.0
-foreach net $bank_nets {
-    set y [dict get $YB $net]
-    pt metal2 $bl [expr {$y-0.2}] $br [expr {$y+0.2}]
-    lbl $net metal2 [expr {$bl+0.3}] $y
-}
 # a device terminal (m1 column top at x, ytop) up to its bank track
 proc up {x ytop net} {
     global YB
     set y [dict get $YB $net]
     pt metal1 [expr {$x-0.115}] $ytop [expr {$x+0.115}] $y
     v1 $x $y
+    reach $net $x
 }
 
 # ---- switches: MN_k nfet_01v8 0.42/1 (s_k to vc), MP_k pfet_01v8 0.42/1 (s_k to d, n-well on vdd)
@@ -226,9 +228,16 @@ pt metal4 [expr {$xc-6}] [expr {$yc+8.5}] [expr {$xc-5}] [expr {$yd_t+0.3}]
 pt metal3 [expr {$xc-5.8}] [expr {$yd_t-0.3}] [expr {$xc-5.2}] [expr {$yd_t+0.3}]
 pt via3 [expr {$xc-5.7}] [expr {$yd_t-0.2}] [expr {$xc-5.3}] [expr {$yd_t+0.2}]
 v2 [expr {$xc-5.5}] $yd_t
+reach d [expr {$xc-5.5}]
 set ysv [dict get $YB vss]
 pt metal3 [expr {$xc+8}] [expr {$yc+9.0}] [expr {$xc+9}] [expr {$ysv+0.2}]
 v2 [expr {$xc+8.5}] $ysv
+reach vss [expr {$xc+8.5}]
+foreach net $bank_nets {
+    set y [dict get $YB $net]
+    pt metal2 $bl [expr {$y-0.2}] [expr {[dict get $XR $net]+0.2}] [expr {$y+0.2}]
+    lbl $net metal2 [expr {$bl+0.3}] $y
+}
 
 # ---- save ------------------------------------------------------------------------------------
 file mkdir build/layout
