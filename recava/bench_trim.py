@@ -5,7 +5,9 @@ trimmed part. They read the corner from signoff's environment, include $SIGNOFF_
 every deck they write, and exit non-zero when a simulation fails.
 
 trim:    code, tc_ppm, out27_mv, out27_dev_pct (against the trimmed typical-corner schematic value, simulated in
-         the same run), line_pct_per_v (1.62 to 1.98 V at the corner's temperature)
+         the same run), line_pct_per_v (1.62 to 1.98 V at the corner's temperature). The corner's readings
+         simulate $SIGNOFF_NETLIST as signoff gives it (the extracted core, signoff/recava.toml); the typical
+         reference simulates a copy of it whose recava_core is the schematic's, build/recava_core.spice
 trim_mc: code, tc_ppm, dev_pct (against the trimmed nominal of the same corner: MC_MM_SWITCH=0 in the same run),
          ok (1 when tc <= 250 ppm/C and abs(dev) <= 5 %)
 
@@ -15,6 +17,7 @@ trim_mc: code, tc_ppm, dev_pct (against the trimmed nominal of the same corner: 
 from __future__ import annotations
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -34,14 +37,41 @@ def _env(name: str) -> str:
     return v
 
 
-def _deck(models: str, vdd: float, control: list[str], nominal: bool = False) -> str:
-    """A deck of the whole IP in slow mode; trim pins and the supply are altered from `control`."""
+SCHEMATIC_CORE = ROOT / "build" / "recava_core.spice"
+CORE_SUBCKT = re.compile(r"^\.subckt\s+recava_core\b.*?^\.ends\b[^\n]*$", re.S | re.M | re.I)
+
+
+def schematic_netlist(netlist: str, schematic: str) -> str:
+    """`netlist` (signoff's cells) with its one recava_core subcircuit replaced by the one in `schematic`."""
+    got = CORE_SUBCKT.findall(netlist)
+    sch = CORE_SUBCKT.findall(schematic)
+    if len(got) != 1 or len(sch) != 1:
+        raise spice.SpiceError(f"expected one recava_core subcircuit in the cells ({len(got)}) and in "
+                               f"{SCHEMATIC_CORE} ({len(sch)})")
+    note = "* recava_core: the schematic's (build/recava_core.spice), for the typical reference\n"
+    netlist = re.sub(r"^\*[^\n]*extracted[^\n]*\n(?=\.subckt\s+recava_core\b)", "", netlist, flags=re.M | re.I)
+    return CORE_SUBCKT.sub(lambda _m: note + sch[0], netlist)
+
+
+def _schematic_cells(folder: Path) -> str:
+    """Write the typical reference's cells (schematic core) into folder; return the path."""
+    if not SCHEMATIC_CORE.is_file():
+        raise spice.SpiceError(f"{SCHEMATIC_CORE} is missing (make netlists)")
+    text = schematic_netlist(Path(_env("SIGNOFF_NETLIST")).read_text(), SCHEMATIC_CORE.read_text())
+    out = folder / "typical_cells.spice"
+    out.write_text(text)
+    return str(out)
+
+
+def _deck(models: str, vdd: float, control: list[str], nominal: bool = False, netlist: str | None = None) -> str:
+    """A deck of the whole IP in slow mode; trim pins and the supply are altered from `control`.
+    netlist: the cells to include (default $SIGNOFF_NETLIST)."""
     pins = "\n".join(f"Vt{b} tp{b} 0 0\nRt{b} tp{b} trim{b} 1k" for b in range(5))
     return f"""* recava: slow-mode DC readings for the trim procedure (written by recava/bench_trim.py)
 {models}
 {spice.OPTIONS}
 {'.param MC_MM_SWITCH=0' if nominal else ''}
-.include {_env('SIGNOFF_NETLIST')}
+.include {netlist or _env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/recava.spice
 Vdd vdd 0 {vdd}
 Vmode mp 0 0
@@ -61,19 +91,20 @@ def _set_code(code: int, vhigh: float) -> list[str]:
     return [f"alter vt{b} dc={vhigh if bit else 0}" for b, bit in enumerate(trim.code_bits(code))]
 
 
-def _readings(models: str, vdd: float, folder: Path, tag: str, nominal: bool = False) -> dict[int, tuple]:
+def _readings(models: str, vdd: float, folder: Path, tag: str, nominal: bool = False,
+              netlist: str | None = None) -> dict[int, tuple]:
     ctl = []
     for t in (trim.T_COLD, trim.T_HOT):
         ctl.append(f"set temp={t:g}")
         for c in range(trim.N_CODES):
             ctl += _set_code(c, vdd) + ["op", f"echo \"r_{c}_{int(t)} = $&v(vref)\""]
     want = [f"r_{c}_{int(t)}" for c in range(trim.N_CODES) for t in (trim.T_COLD, trim.T_HOT)]
-    f = spice.run(_deck(models, vdd, ctl, nominal), folder, f"{tag}_readings", want)
+    f = spice.run(_deck(models, vdd, ctl, nominal, netlist), folder, f"{tag}_readings", want)
     return {c: (f[f"r_{c}_0"], f[f"r_{c}_70"]) for c in range(trim.N_CODES)}
 
 
 def _trimmed(models: str, vdd: float, temp: float, code: int, folder: Path, tag: str, line: bool,
-             nominal: bool = False) -> dict[str, float]:
+             nominal: bool = False, netlist: str | None = None) -> dict[str, float]:
     """Box sweep 0..70 C, the 27 C output, and (line) the output at three supplies at `temp`."""
     ctl = _set_code(code, vdd)
     for k, t in enumerate(TEMPS_BOX):
@@ -85,12 +116,12 @@ def _trimmed(models: str, vdd: float, temp: float, code: int, folder: Path, tag:
         for k, s in enumerate(SUPPLIES):
             ctl += [f"alter vdd dc={s}"] + _set_code(code, s) + ["op", f"echo \"line_{k} = $&v(vref)\""]
         want += [f"line_{k}" for k in range(len(SUPPLIES))]
-    return spice.run(_deck(models, vdd, ctl, nominal), folder, f"{tag}_trimmed", want)
+    return spice.run(_deck(models, vdd, ctl, nominal, netlist), folder, f"{tag}_trimmed", want)
 
 
-def _trim_and_measure(models, vdd, temp, folder, tag, line, nominal=False):
-    picked = trim.pick_code(_readings(models, vdd, folder, tag, nominal))
-    f = _trimmed(models, vdd, temp, picked.code, folder, tag, line, nominal)
+def _trim_and_measure(models, vdd, temp, folder, tag, line, nominal=False, netlist=None):
+    picked = trim.pick_code(_readings(models, vdd, folder, tag, nominal, netlist))
+    f = _trimmed(models, vdd, temp, picked.code, folder, tag, line, nominal, netlist)
     tc = measure.box_tc_ppm(TEMPS_BOX, [f[f"box_{k}"] for k in range(len(TEMPS_BOX))])
     out = {"code": picked.code, "tc_ppm": tc, "out27": f["out27"], "slope_uv_per_c": picked.slope_uv_per_c,
            "bracketed": picked.bracketed}
@@ -111,10 +142,12 @@ def main(argv: list[str]) -> int:
     try:
         here = _trim_and_measure(header, vdd, temp, folder, "corner", line=(kind == "trim"))
         if kind == "trim":
-            # the typical-corner schematic value: the kit's typical models, 1.8 V, trimmed the same way
+            # the typical-corner schematic value: the kit's typical models, 1.8 V, the schematic core (not its
+            # extraction), trimmed the same way
             pdk = _env("PDK_ROOT")
             tt = f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"
-            ref = _trim_and_measure(tt, 1.8, 27.0, folder, "typical", line=False)
+            ref = _trim_and_measure(tt, 1.8, 27.0, folder, "typical", line=False,
+                                    netlist=_schematic_cells(folder))
             dev = (here["out27"] - ref["out27"]) / ref["out27"] * 100
             print(f"code = {here['code']}")
             print(f"tc_ppm = {here['tc_ppm']:.4g}")

@@ -91,3 +91,21 @@ def test_bad_input_raises(mutate, words):
     with pytest.raises(TrimError) as e:
         pick_code(mutate(good()))
     assert words in str(e.value)
+
+
+def test_schematic_netlist_swaps_only_the_core():
+    from recava.bench_trim import schematic_netlist
+    cells = ("* The cells\n* recava_core, extracted by Magic\n.subckt recava_core a b\nX0 a b c\nC0 a b 1f\n.ends recava_core\n"
+             ".subckt recava_buf a b\nX1 a b\n.ends recava_buf\n")
+    sch = "** sch_path: x\n.subckt recava_core a b\nXM1 a b\n.ends\n"
+    out = schematic_netlist(cells, sch)
+    assert "XM1 a b" in out and "X0 a b c" not in out and "C0" not in out
+    assert "extracted" not in out and ".subckt recava_buf a b\nX1 a b\n.ends recava_buf" in out
+
+
+def test_schematic_netlist_refuses_a_missing_core():
+    import pytest
+    from recava.bench_trim import schematic_netlist
+    from recava.spice import SpiceError
+    with pytest.raises(SpiceError):
+        schematic_netlist(".subckt recava_buf a\n.ends\n", ".subckt recava_core a\n.ends\n")
