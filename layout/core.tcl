@@ -19,7 +19,7 @@
 set dnw_net d
 
 # ---- constants --------------------------------------------------------------------------------
-set mag build/layout/recava_core
+set mag build/layout/recava_core    ;# written as the cell recava_core in build/layout
 set wells_out build/recava_wells.spice
 set C_MAGIC_AREA 0.12     ;# fF/um^2: Magic's linear p-well to deep-n-well area capacitance (kit-notes)
 
@@ -240,10 +240,13 @@ foreach net $bank_nets {
 }
 
 # ---- save ------------------------------------------------------------------------------------
+# the MIM generator leaves its own FIXED_BBOX on the cell (a boundary at the origin in the GDS): take it off
+property FIXED_BBOX {}
 file mkdir build/layout
-select top cell
-save $mag
-gds write $mag.gds
+cd build/layout
+save recava_core
+gds write recava_core.gds
+cd ../..
 
 # ---- the wells' junctions, written beside the core ---------------------------------------------
 # the kit's pw2dn card (cj, mj, pb at tt) gives the junction's area capacitance at 0.7 V reverse
