@@ -107,10 +107,11 @@ lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 2100 -600 0 0 {{name=CD model
              f"W={C_D_MIM[0]} L={C_D_MIM[1]} MF=1 spiceprefix=X}}")
 lab(2100, -630, "d", 0)
 lab(2100, -570, "vss", 0)
-note("CD MIM 18x18 (~660 fF) d->vss: the off groups' well diodes (up to 62 units, ~600 fF) couple d up to ~vdd on the ramp;", 1540, -480)
+note("CD MIM 18x18 (~660 fF) d->vss, sized in the first cut (wells on a deep n-well on vdd): the off groups' well diodes coupled d up to ~vdd on the ramp;", 1540, -480)
 note("d can then only fall at I_M1/C, and its fall pulls vc below its final value through the M1 drain junctions for ms.", 1540, -450)
 note("CD makes d start below its final value at every code so MS pulls it up fast and vc settles from above. Sized: 300 fF not", 1540, -420)
 note("enough at ss 0 C code 0 (d started 1.19 V > 0.96 V final), 600 fF started 0.86 V; 660 fF for margin. Adds nothing on vc.", 1540, -390)
+note("Drawn, deep n-well on d: d ends the 10 us ramp at 0.58 V and rises to 0.96 V, vc peaks 34 mV above final (ss 0 C code 0).", 1540, -370)
 note("No MIM vdd->vc: the island junctions (recava_wells) couple the ramp onto vc.", 1540, -350)
 if C_START:
     lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 2000 -600 0 0 {{name=CST model=cap_mim_m3_1 "
