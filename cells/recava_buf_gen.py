@@ -12,7 +12,7 @@ PORTS = ["vdd", "vss", "inp", "inn", "out", "pb", "mode"]
 MOSX = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
         "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
         "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
-P = dict(tail_units=4, load_units=24, pair_W=32, pair_L=0.5, mir_W=2, mir_L=8, drv_W=3, drv_L=1,
+P = dict(tail_units=4, load_units=18, ls_units=6, ls_W=0.75, ls_L=1, o1_dummies=1, rl_L=60, rl_n=4, sw_W=1, sw_L=0.5, pair_W=32, pair_L=0.5, mir_W=2, mir_L=8, drv_W=3, drv_L=1,
          cc_W=18.5, cc_L=18.5, cx_W=1.92, cx_L=1.92)
 for a in sys.argv[1:]:
     k, v = a.split("="); P[k] = float(v) if "." in v else type(P[k])(v)
@@ -26,9 +26,9 @@ def lab(x, y, net, right=True):
 def note(x, y, s):
     lines.append(f"T {{{s}}} {x} {y} 0 0 0.15 0.15 {{}}")
 def mos(name, kind, x, y, W, L, d, g, s, b, why=None):
-    model = {"p": "pfet_01v8", "n": "nfet_01v8"}[kind]
+    model = {"p": "pfet_01v8", "n": "nfet_01v8", "pl": "pfet_01v8_lvt"}[kind]
     lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={L} W={W} nf=1 mult=1 {MOSX} model={model} spiceprefix=X}}")
-    if kind == "p":
+    if kind in ("p", "pl"):
         lab(x+20, y-30, s); lab(x+20, y+30, d)
     else:
         lab(x+20, y-30, d); lab(x+20, y+30, s)
@@ -48,8 +48,8 @@ for i, p in enumerate(PORTS):
     lines.append(f"C {{{kind}.sym}} -400 {-600 + 30*i} 0 0 {{name=p{i} lab={p}}}")
 note(-400, -700, "recava_buf: PMOS-input two-stage Miller buffer, unity gain at the level above (inn = out).")
 note(-400, -680, "Every bias current is a copy of the pb unit (pfet W=2 L=2, I_pb/4 each): slow 1.5 nA, fast 150 nA. All currents scale together, so GBW/p2 is mode independent.")
-note(-400, -660, "mode is not used inside: the bias block scales I_pb by ~100 and every current here follows it, so one Cc holds the phase margin in both modes (tt: slow 64 deg, fast 63 deg); no switch, hence no switch charge on any node.")
-note(-400, -640, "Units: 4 tail + 24 load pb copies = 28 * I_pb/4 = 7*I_pb: 10.6 nA slow, 1.06 uA fast. CW1..CW3 are wire-capacitance estimates (not extracted).")
+note(-400, -660, "Mode edges (every current steps by 100 while Cc holds its voltage): Cc's bottom plate sits on ls = out + V_GS(MLS), and MLS runs at MN3's current density, so ls and o1 step together and Cc needs no charge from stage 1; MND matches o1's capacitance to d1's; RL delays the load behind stage 1 at a rise, and MSL (gate on mode) bypasses RL in slow mode so that at a fall the load drops at once.")
+note(-400, -640, "Units: 4 tail + 18 load + 6 level-shift pb copies = 28 * I_pb/4 = 7*I_pb: 10.6 nA slow, 1.06 uA fast (MLS's current is part of MN3's). CW1..CW4 are wire-capacitance estimates (not extracted).")
 
 # ---- stage 1 tail
 for i in range(P["tail_units"]):
@@ -63,14 +63,37 @@ mos("MP2", "p", 600, 0, P["pair_W"], P["pair_L"], "d1", "inn", "tail", "vdd", wh
 mos("MN1", "n", 600, 300, P["mir_W"], P["mir_L"], "d1", "d1", "vss", "vss",
     why=f"mirror diode: W*L={P['mir_W']*P['mir_L']} um2 for offset; long L so its density sets the driver's gate voltage")
 mos("MN2", "n", 0, 300, P["mir_W"], P["mir_L"], "o1", "d1", "vss", "vss", why="mirror output: copy of MN1")
+# o1's capacitance to ground matched to d1's: when every current scales at a mode edge, MP2's step charges (or
+# discharges) the mirror gates on d1 before MN2 follows, and the same charge arrives on o1 as an MP1 - MN2 excess;
+# with equal capacitance on o1 it moves o1 by the same step as d1 (which is the step that MN3 needs), not Cc
+for i in range(P["o1_dummies"]):
+    mos(f"MND{i+1}", "n", 300 + 220*i, 500, P["mir_W"], P["mir_L"], "vss", "o1", "vss", "vss",
+        why=(f"o1 gate load: {P['o1_dummies']} copies of the mirror device (W{P['mir_W']} L{P['mir_L']}), gate on o1, channel on vss; o1 sits at d1's level, so their gate charge is MN1+MN2's at every corner and mode: the mode-edge charge that d1's mirror gates take from MP2 is matched on o1" if i == 0 else None))
 # stage 2
-ratio = 2*P["load_units"]/P["tail_units"] * (P["mir_W"]/P["mir_L"])
+ratio = 2*(P["load_units"]+P["ls_units"])/P["tail_units"] * (P["mir_W"]/P["mir_L"])
 mos("MN3", "n", 1200, 300, P["drv_W"], P["drv_L"], "out", "o1", "vss", "vss",
     why=f"driver: W/L={P['drv_W']/P['drv_L']:.2f} ~ 2*I2/Itail*(W/L)mirror={ratio:.2f} (zero systematic offset); short L keeps C(o1) small for p2")
+PBL = "pbl" if P["rl_L"] > 0 else "pb"
+def res(name, x, y, a, b, L, why=None):
+    lines.append(f"C {{sky130_fd_pr/res_xhigh_po_0p35.sym}} {x} {y} 0 0 {{name={name} L={L} model=res_xhigh_po_0p35 spiceprefix=X mult=1}}")
+    lab(x, y-30, a); lab(x, y+30, b); lab(x-20, y, "vss", right=False)
+    if why: note(x+30, y-20, why)
+rn = ["pb"] + [f"pbl{k+1}" for k in range(P["rl_n"] - 1)] + ["pbl"]
+for k in range(P["rl_n"] if P["rl_L"] > 0 else 0):
+    res(f"RL{k+1}", 2400 + 200*k, -700, rn[k], rn[k+1], P["rl_L"],
+        why=(f"load-line delay: {P['rl_n']} x xhigh_po 0.35 x {P['rl_L']} um with the second stage's gates: at a mode rise the load current follows pb about 1 us behind the tail, which is when the first stage (tail, pair, mirror d1) has its new level, so the load does not lead the driver; no DC current" if k == 0 else None))
+if P["rl_L"] > 0 and P["sw_W"] > 0:
+    mos("MSL", "pl", 2400, -1000, P["sw_W"], P["sw_L"], "pbl", "mode", "pb", "vdd",
+        why=f"mode bypass of RL: lvt PMOS W{P['sw_W']} L{P['sw_L']}, gate on mode (no inverter needed): on in slow mode, so at a mode fall the load current drops with the tail at once (a lagging load would lift out); off in fast mode, where RL carries no DC current; lvt so that it still turns on with pb at its ss fast level (0.63 V)")
 for i in range(P["load_units"]):
-    mos(f"ML{i+1}", "p", 1200 + 220*(i % 8), -700 - 200*(i//8), 2, 2, "out", "pb", "vdd", "vdd",
-        why=(f"2nd-stage load: {P['load_units']} pb units = {P['load_units']/4:.0f}*I_pb; gm2/gm1=2*I2/Itail={2*P['load_units']/P['tail_units']:.0f} puts p2 and the RHP zero well above GBW" if i == 0 else None))
-cap("CC", 900, 0, "o1", "out", f"Miller Cc ~{2e-3*(P['cc_W']+0.15)*(P['cc_L']+0.15):.2f} pF MIM: GBW=gm1/Cc: 343 kHz fast (>=300), PM 61..65 deg over corners; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance out", P["cc_W"], P["cc_L"])
+    mos(f"ML{i+1}", "p", 1200 + 220*(i % 8), -700 - 200*(i//8), 2, 2, "out", PBL, "vdd", "vdd",
+        why=(f"2nd-stage load: {P['load_units']} pb units straight into out, plus {P['ls_units']} through MLS = {(P['load_units']+P['ls_units'])/4:.0f}*I_pb in MN3; gm2/gm1=2*I2/Itail={2*(P['load_units']+P['ls_units'])/P['tail_units']:.0f} puts p2 well above GBW" if i == 0 else None))
+for i in range(P["ls_units"]):
+    mos(f"MLY{i+1}", "p", 1200 + 220*i, -1500, 2, 2, "ls", PBL, "vdd", "vdd",
+        why=(f"level-shift feed: {P['ls_units']} pb units into ls, then through MLS into out (part of MN3's current, no extra supply current)" if i == 0 else None))
+mos("MLS", "n", 2000, 300, P["ls_W"], P["ls_L"], "ls", "ls", "out", "vss",
+    why=f"level-shift diode ls = out + V_GS: W/L={P['ls_W']/P['ls_L']:.2f} = MN3's W/L * {P['ls_units']}/{P['load_units']+P['ls_units']}, the driver's own current density, so ls moves with o1 by the same V_GS step when every current scales at a mode edge and Cc's voltage stays put (no slewing of Cc by stage 1: the rise overshoot and fall dip). 1/gm of MLS in series with Cc is a tracking nulling resistor: LHP zero near gm2/(3 Cc)")
+cap("CC", 900, 0, "o1", "ls", f"Miller Cc ~{2e-3*(P['cc_W']+0.15)*(P['cc_L']+0.15):.2f} pF MIM: GBW=gm1/Cc: 343 kHz fast (>=300), PM 61..65 deg over corners; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance ls", P["cc_W"], P["cc_L"])
 # mode-edge charge cancellation on inp: pb falls by dVsg(pb unit) when I_pb rises, the tail/o1 nodes rise by about the
 # same weak-inversion dVsg (both ~ n*UT*ln(I_fast/I_slow)); a small MIM from pb to inp returns the charge MP1's gate takes
 cap("CX", 1400, 0, "inp", "pb", f"charge cancel: {2e-3*(P['cx_W']+0.15)*(P['cx_L']+0.15)*1000:.1f} fF MIM ~ C(gate MP1 to tail,o1) * dV(tail)/dV(pb), set for equal residue at ss/ff (tt 0.08 fC, ss/ff ~0.2 fC per edge, 4 fC without it); relies on pb being the 4-unit diode of the contract; top plate on inp", P["cx_W"], P["cx_L"])
@@ -78,6 +101,7 @@ cap("CX", 1400, 0, "inp", "pb", f"charge cancel: {2e-3*(P['cx_W']+0.15)*(P['cx_L
 wire_c("CW1", -300, -100, "tail", "2f", "wire estimate (not extracted): tail 2 fF")
 wire_c("CW2", -300, 100, "d1", "1f", "wire estimate (not extracted): d1 1 fF")
 wire_c("CW3", -300, 300, "o1", "2f", "wire estimate (not extracted): o1 2 fF")
+wire_c("CW4", -300, 500, "ls", "2f", "wire estimate (not extracted): ls 2 fF")
 open(CELL + ".sch", "w").write("\n".join(lines) + "\n")
 
 # symbol
