@@ -228,23 +228,31 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC model=cap_mim_m3_1 W=18.5 L
 C {lab_pin.sym} 900 -30 0 1 {name=l157 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 900 30 0 1 {name=l158 sig_type=std_logic lab=ls}
 T {Miller Cc ~0.70 pF MIM: GBW=gm1/Cc: 343 kHz fast (>=300), PM 61..65 deg over corners; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance ls} 940 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CX model=cap_mim_m3_1 W=1.92 L=1.92 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 1 {name=l159 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1400 30 0 1 {name=l160 sig_type=std_logic lab=pb}
-T {charge cancel: 8.6 fF MIM ~ C(gate MP1 to tail,o1) * dV(tail)/dV(pb), set for equal residue at ss/ff (tt 0.08 fC, ss/ff ~0.2 fC per edge, 4 fC without it); relies on pb being the 4-unit diode of the contract; top plate on inp} 1440 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MXN L=0.15 W=15.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l159 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1420 30 0 1 {name=l160 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1380 0 0 0 {name=l161 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1420 0 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {charge cancel, overlap part: nfet W15.4 L0.15, gate on inp, S/D on pb: V_GS = vc - pb < 0 at every corner and mode, so the channel never forms and only the gate-edge overlap (bias and corner independent, about 0.12 fF/um) couples pb's step into inp; minimum L keeps its gate area (a quiet load on vc) small} 1480 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MXP L=0.15 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 1 {name=l163 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1720 30 0 1 {name=l164 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1680 0 0 0 {name=l165 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1720 0 0 1 {name=l166 sig_type=std_logic lab=vdd}
+T {charge cancel, inversion part: pfet W4.4 L0.15 (the pair's device), gate on inp, S/D on pb, body vdd: V_SG = pb - vc sits near threshold like MP1's, so its charge grows at ff/hot and shrinks at ss/cold as MP1's does; sized with MXN for <= 0.15 fC per edge at ss, tt, ff and the two crossings} 1780 -20 0 0 0.15 0.15 {}
 C {capa.sym} -300 -100 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} -300 -130 0 1 {name=l161 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -300 -70 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 -130 0 1 {name=l167 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -300 -70 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {wire estimate (not extracted): tail 2 fF} -270 -110 0 0 0.15 0.15 {}
 C {capa.sym} -300 100 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} -300 70 0 1 {name=l163 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -300 130 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 70 0 1 {name=l169 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -300 130 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {wire estimate (not extracted): d1 1 fF} -270 90 0 0 0.15 0.15 {}
 C {capa.sym} -300 300 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} -300 270 0 1 {name=l165 sig_type=std_logic lab=o1}
-C {lab_pin.sym} -300 330 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 270 0 1 {name=l171 sig_type=std_logic lab=o1}
+C {lab_pin.sym} -300 330 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {wire estimate (not extracted): o1 2 fF} -270 290 0 0 0.15 0.15 {}
 C {capa.sym} -300 500 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} -300 470 0 1 {name=l167 sig_type=std_logic lab=ls}
-C {lab_pin.sym} -300 530 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 470 0 1 {name=l173 sig_type=std_logic lab=ls}
+C {lab_pin.sym} -300 530 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {wire estimate (not extracted): ls 2 fF} -270 490 0 0 0.15 0.15 {}

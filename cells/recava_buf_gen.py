@@ -13,7 +13,7 @@ MOSX = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.
         "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
         "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
 P = dict(tail_units=4, load_units=18, ls_units=6, ls_W=0.75, ls_L=1, o1_dummies=1, rl_L=60, rl_n=4, sw_W=1, sw_L=0.5, pair_W=32, pair_L=0.5, mir_W=2, mir_L=8, drv_W=3, drv_L=1,
-         cc_W=18.5, cc_L=18.5, cx_W=1.92, cx_L=1.92)
+         cc_W=18.5, cc_L=18.5, xn_W=15.4, xn_L=0.15, xp_W=4.4, xp_L=0.15)
 for a in sys.argv[1:]:
     k, v = a.split("="); P[k] = float(v) if "." in v else type(P[k])(v)
 
@@ -94,9 +94,16 @@ for i in range(P["ls_units"]):
 mos("MLS", "n", 2000, 300, P["ls_W"], P["ls_L"], "ls", "ls", "out", "vss",
     why=f"level-shift diode ls = out + V_GS: W/L={P['ls_W']/P['ls_L']:.2f} = MN3's W/L * {P['ls_units']}/{P['load_units']+P['ls_units']}, the driver's own current density, so ls moves with o1 by the same V_GS step when every current scales at a mode edge and Cc's voltage stays put (no slewing of Cc by stage 1: the rise overshoot and fall dip). 1/gm of MLS in series with Cc is a tracking nulling resistor: LHP zero near gm2/(3 Cc)")
 cap("CC", 900, 0, "o1", "ls", f"Miller Cc ~{2e-3*(P['cc_W']+0.15)*(P['cc_L']+0.15):.2f} pF MIM: GBW=gm1/Cc: 343 kHz fast (>=300), PM 61..65 deg over corners; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance ls", P["cc_W"], P["cc_L"])
-# mode-edge charge cancellation on inp: pb falls by dVsg(pb unit) when I_pb rises, the tail/o1 nodes rise by about the
-# same weak-inversion dVsg (both ~ n*UT*ln(I_fast/I_slow)); a small MIM from pb to inp returns the charge MP1's gate takes
-cap("CX", 1400, 0, "inp", "pb", f"charge cancel: {2e-3*(P['cx_W']+0.15)*(P['cx_L']+0.15)*1000:.1f} fF MIM ~ C(gate MP1 to tail,o1) * dV(tail)/dV(pb), set for equal residue at ss/ff (tt 0.08 fC, ss/ff ~0.2 fC per edge, 4 fC without it); relies on pb being the 4-unit diode of the contract; top plate on inp", P["cx_W"], P["cx_L"])
+# mode-edge charge cancellation on inp. When every current scales by ~100, MP1's source (tail) and drain (o1) rise and
+# its gate takes charge from vc: an overlap part (fixed by the gate edges) and a part that grows with MP1's inversion
+# level (more at ff and hot, less at ss and cold). pb falls by a step that tracks the tail's (1.61..1.68 times it at
+# ss, tt, ff: both are V_SG steps of pfet_01v8 at a current ratio set by the bias block). Two MOS capacitors from inp
+# to pb return the charge, each tracking one part; no MIM (a MIM moves +-20 % with the cap corner, not with the
+# transistors):
+mos("MXN", "n", 1400, 0, P["xn_W"], P["xn_L"], "pb", "inp", "pb", "vss",
+    why=f"charge cancel, overlap part: nfet W{P['xn_W']} L{P['xn_L']}, gate on inp, S/D on pb: V_GS = vc - pb < 0 at every corner and mode, so the channel never forms and only the gate-edge overlap (bias and corner independent, about 0.12 fF/um) couples pb's step into inp; minimum L keeps its gate area (a quiet load on vc) small")
+mos("MXP", "p", 1700, 0, P["xp_W"], P["xp_L"], "pb", "inp", "pb", "vdd",
+    why=f"charge cancel, inversion part: pfet W{P['xp_W']} L{P['xp_L']} (the pair's device), gate on inp, S/D on pb, body vdd: V_SG = pb - vc sits near threshold like MP1's, so its charge grows at ff/hot and shrinks at ss/cold as MP1's does; sized with MXN for <= 0.15 fC per edge at ss, tt, ff and the two crossings")
 # estimated wire loads
 wire_c("CW1", -300, -100, "tail", "2f", "wire estimate (not extracted): tail 2 fF")
 wire_c("CW2", -300, 100, "d1", "1f", "wire estimate (not extracted): d1 1 fF")
