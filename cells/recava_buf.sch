@@ -224,10 +224,10 @@ C {lab_pin.sym} 2020 330 0 1 {name=l154 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1980 300 0 0 {name=l155 sig_type=std_logic lab=ls}
 C {lab_pin.sym} 2020 300 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {level-shift diode ls = out + V_GS: W/L=0.75 = MN3's W/L * 6/24, the driver's own current density, so ls moves with o1 by the same V_GS step when every current scales at a mode edge and Cc's voltage stays put (no slewing of Cc by stage 1: the rise overshoot and fall dip). 1/gm of MLS in series with Cc is a tracking nulling resistor: LHP zero near gm2/(3 Cc)} 2080 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC model=cap_mim_m3_1 W=15.9 L=15.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l157 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 900 30 0 1 {name=l158 sig_type=std_logic lab=ls}
-T {Miller Cc ~0.70 pF MIM: GBW=gm1/Cc: 343 kHz fast (>=300), PM 61..65 deg over corners; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance ls} 940 -10 0 0 0.15 0.15 {}
+T {Miller Cc ~0.52 pF MIM: GBW=gm1/Cc >= 300 kHz fast at ss with 2.2 pF (buffer_loop), the level shift ls adds a LHP zero so PM is 74..85 deg over corners and modes; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance ls} 940 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MXN L=0.15 W=15.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l159 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 30 0 1 {name=l160 sig_type=std_logic lab=pb}

@@ -13,7 +13,7 @@ MOSX = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.
         "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
         "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
 P = dict(tail_units=4, load_units=18, ls_units=6, ls_W=0.75, ls_L=1, o1_dummies=1, rl_L=60, rl_n=4, sw_W=1, sw_L=0.5, pair_W=32, pair_L=0.5, mir_W=2, mir_L=8, drv_W=3, drv_L=1,
-         cc_W=18.5, cc_L=18.5, xn_W=15.4, xn_L=0.15, xp_W=4.4, xp_L=0.15)
+         cc_W=15.9, cc_L=15.9, xn_W=15.4, xn_L=0.15, xp_W=4.4, xp_L=0.15)
 for a in sys.argv[1:]:
     k, v = a.split("="); P[k] = float(v) if "." in v else type(P[k])(v)
 
@@ -93,7 +93,7 @@ for i in range(P["ls_units"]):
         why=(f"level-shift feed: {P['ls_units']} pb units into ls, then through MLS into out (part of MN3's current, no extra supply current)" if i == 0 else None))
 mos("MLS", "n", 2000, 300, P["ls_W"], P["ls_L"], "ls", "ls", "out", "vss",
     why=f"level-shift diode ls = out + V_GS: W/L={P['ls_W']/P['ls_L']:.2f} = MN3's W/L * {P['ls_units']}/{P['load_units']+P['ls_units']}, the driver's own current density, so ls moves with o1 by the same V_GS step when every current scales at a mode edge and Cc's voltage stays put (no slewing of Cc by stage 1: the rise overshoot and fall dip). 1/gm of MLS in series with Cc is a tracking nulling resistor: LHP zero near gm2/(3 Cc)")
-cap("CC", 900, 0, "o1", "ls", f"Miller Cc ~{2e-3*(P['cc_W']+0.15)*(P['cc_L']+0.15):.2f} pF MIM: GBW=gm1/Cc: 343 kHz fast (>=300), PM 61..65 deg over corners; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance ls", P["cc_W"], P["cc_L"])
+cap("CC", 900, 0, "o1", "ls", f"Miller Cc ~{2e-3*(P['cc_W']+0.15)*(P['cc_L']+0.15):.2f} pF MIM: GBW=gm1/Cc >= 300 kHz fast at ss with 2.2 pF (buffer_loop), the level shift ls adds a LHP zero so PM is 74..85 deg over corners and modes; top plate on o1, bottom plate (m3, substrate parasitic) on the low-impedance ls", P["cc_W"], P["cc_L"])
 # mode-edge charge cancellation on inp. When every current scales by ~100, MP1's source (tail) and drain (o1) rise and
 # its gate takes charge from vc: an overlap part (fixed by the gate edges) and a part that grows with MP1's inversion
 # level (more at ff and hot, less at ss and cold). pb falls by a step that tracks the tail's (1.61..1.68 times it at
