@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 30 0 1 {name=l18 sig_type=std_logic lab=o1}
 C {lab_pin.sym} -20 0 0 0 {name=l19 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {inp side: W*L=16 um2 for offset (MC sigma ~2.5 mV); W/L=64: 75 nA stays weak inversion; short L: inversion charge ~L^2, so the mode-edge charge on inp is mostly overlap, which CX cancels; body vdd: no gate-body swing at mode edges} 80 -20 0 0 0.15 0.15 {}
+T {inp side: W*L=16 um2 for offset (MC sigma ~2.5 mV); W/L=64: 75 nA stays weak inversion; short L: inversion charge ~L^2, so the mode-edge charge on inp stays small (2.2 fC at tt), which MXN and MXP cancel; body vdd: no gate-body swing at mode edges} 80 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 30 0 1 {name=l22 sig_type=std_logic lab=d1}

@@ -2,7 +2,7 @@
 """Generator of recava_buf.sch and recava_buf.sym (the output buffer of Recava), from a device table.
 
 The two files are the OUTPUT of this script: edit this file, not them, and run  python3 cells/recava_buf_gen.py
-from the project's root. Its defaults are the first-cut sizes; NAME=value arguments override them while
+from the project's root. Its defaults are the current sizes (first cut, then the mode-edge repair); NAME=value arguments override them while
 exploring, and such a run must not be committed.
 """
 import sys
@@ -57,7 +57,7 @@ for i in range(P["tail_units"]):
         why=(f"tail: {P['tail_units']} pb units = I_pb (fast 150 nA, slow 1.5 nA); L=2 matches the bias diode" if i == 0 else None))
 # input pair (body at vdd: keeps the surface potential pinned when the tail node moves at a mode edge)
 mos("MP1", "p", 0, 0, P["pair_W"], P["pair_L"], "o1", "inp", "tail", "vdd",
-    why=f"inp side: W*L={P['pair_W']*P['pair_L']:.0f} um2 for offset (MC sigma ~2.5 mV); W/L={P['pair_W']/P['pair_L']:.0f}: 75 nA stays weak inversion; short L: inversion charge ~L^2, so the mode-edge charge on inp is mostly overlap, which CX cancels; body vdd: no gate-body swing at mode edges")
+    why=f"inp side: W*L={P['pair_W']*P['pair_L']:.0f} um2 for offset (MC sigma ~2.5 mV); W/L={P['pair_W']/P['pair_L']:.0f}: 75 nA stays weak inversion; short L: inversion charge ~L^2, so the mode-edge charge on inp stays small (2.2 fC at tt), which MXN and MXP cancel; body vdd: no gate-body swing at mode edges")
 mos("MP2", "p", 600, 0, P["pair_W"], P["pair_L"], "d1", "inn", "tail", "vdd", why="inn side: copy of MP1")
 # NMOS mirror
 mos("MN1", "n", 600, 300, P["mir_W"], P["mir_L"], "d1", "d1", "vss", "vss",
