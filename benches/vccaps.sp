@@ -1,0 +1,131 @@
+* vccaps: every capacitance on vc, the node at its other end, that node's supply ripple at 1 kHz and its swing
+* at a mode rise (review of the first cut, C4; architecture, "After the first cut": the supply budget is met by
+* the whole vc node, not by the core alone). Slow mode, mid code (10000: group 4 on vc), as bench psrr wires it.
+* Names need the schematic: `signoff sim signoff/recava.toml vccaps --corner tt --schematic` (`make review`); the
+* extracted core adds about 70 fF of wiring, mostly to vss (layout/ccount.py).
+* Capacitances at the slow-mode operating point, fF: a gate's intrinsic part (|cgX|) plus its overlap (cgXo);
+* junctions (capbd, capbs; the wells' diode capacitance). Per-unit values times the unit count (equal units).
+* Then |v(node)| at 1 kHz for 1 V on the supply, and each node's step from 10 us before a mode rise to 190 us
+* after it (mV).
+.param fast=0
+Vdd vdd 0 dc {vdd} ac 1
+Vmp mp 0 pwl(0 0 100u 0 100.002u {vdd})
+Rmp mp mode 1k
+Rt4 vdd trim4 1k
+Rt0 trim0 0 1k
+Rt1 trim1 0 1k
+Rt2 trim2 0 1k
+Rt3 trim3 0 1k
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d s0 s1 s2 s3 s4 recava_core
+xwells vdd 0 d vc s0 s1 s2 s3 s4 recava_wells
+xbias vdd 0 mode g vr pb pt recava_bias
+xota vdd 0 vc vr g pt recava_ota
+xbuf vdd 0 vc vref vref pb mode recava_buf
+Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+.control
+set num_threads=1
+op
+* --- capacitances on vc, fF ---
+let f = 1e15
+* M1: 20 fixed + 16 units of group 4 on vc; gate = source = body = vc, drain on d
+let m1_d = 36 * f * (abs(@m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[capbd])
+* M2 (5 units) and M3: gate = drain = vc, source = body = vss
+let m2_ss = 5 * f * (@m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[capbd])
+let m3_ss = f * (@m.xcore.xm3.msky130_fd_pr__nfet_01v8[cgg] + @m.xcore.xm3.msky130_fd_pr__nfet_01v8[capbd])
+* switches: MN4 on (channel at vc, gate on the trim4 pin); MN0..3 off (source on vc); MQ4 off (source on vc)
+let mn4_t = f * (abs(@m.xcore.xmn4.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xcore.xmn4.msky130_fd_pr__nfet_01v8[cgd]) + @m.xcore.xmn4.msky130_fd_pr__nfet_01v8[cgso] + @m.xcore.xmn4.msky130_fd_pr__nfet_01v8[cgdo])
+let sw_ss = f * (@m.xcore.xmn4.msky130_fd_pr__nfet_01v8[capbd] + @m.xcore.xmn4.msky130_fd_pr__nfet_01v8[capbs] + 4 * @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[capbs] + @m.xcore.xmq4.msky130_fd_pr__nfet_01v8[capbs])
+let mn0_t = 4 * f * (abs(@m.xcore.xmn0.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[cgso])
+let mq4_tb = f * (abs(@m.xcore.xmq4.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore.xmq4.msky130_fd_pr__nfet_01v8[cgso])
+* the wells on vc (fixed units and group 4) to the deep n-well on d
+let wl_d = f * (@d.xwells.xdw_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd] + @d.xwells.xdw_s4.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd])
+* the OTA's pair device on vc: source cs, drain x, n-well on vdd
+let ota_cs = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgs]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgso])
+let ota_x = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgd]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgdo])
+let ota_vdd = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgb]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgbo])
+* the buffer's pair device on vc: source tail, drain o1, n-well on vdd
+let buf_tail = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgs]) + @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgso])
+let buf_o1 = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgd]) + @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgdo])
+let buf_vdd = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgbo])
+* the buffer's edge cancellation: MXN (body vss) and MXP (n-well on vdd), both with their channel ends on pb
+let x_pb = f * (abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgd]) + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgso] + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgs]) + abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgd]) + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgso] + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgdo])
+let x_ss = f * (abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgb]) + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgbo])
+let x_vdd = f * (abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgbo])
+let c_total = m1_d + m2_ss + m3_ss + mn4_t + sw_ss + mn0_t + mq4_tb + wl_d + ota_cs + ota_x + ota_vdd + buf_tail + buf_o1 + buf_vdd + x_pb + x_ss + x_vdd
+echo "cap_m1_to_d_ff = $&m1_d"
+echo "cap_m2_to_vss_ff = $&m2_ss"
+echo "cap_m3_to_vss_ff = $&m3_ss"
+echo "cap_mn4_to_trim4_ff = $&mn4_t"
+echo "cap_switch_junctions_to_vss_ff = $&sw_ss"
+echo "cap_mn_off_to_trim_ff = $&mn0_t"
+echo "cap_mq4_to_trim4b_ff = $&mq4_tb"
+echo "cap_wells_to_d_ff = $&wl_d"
+echo "cap_ota_to_cs_ff = $&ota_cs"
+echo "cap_ota_to_x_ff = $&ota_x"
+echo "cap_ota_to_vdd_ff = $&ota_vdd"
+echo "cap_buf_to_tail_ff = $&buf_tail"
+echo "cap_buf_to_o1_ff = $&buf_o1"
+echo "cap_buf_to_vdd_ff = $&buf_vdd"
+echo "cap_mx_to_pb_ff = $&x_pb"
+echo "cap_mx_to_vss_ff = $&x_ss"
+echo "cap_mx_to_vdd_ff = $&x_vdd"
+echo "cap_total_ff = $&c_total"
+* --- ripple at 1 kHz, per volt of supply ---
+ac lin 1 1k 1k
+let r_vc = abs(v(vc))
+let r_d = abs(v(d))
+let r_trim4 = abs(v(trim4))
+let r_trim4b = abs(v(xcore.trim4_b))
+let r_cs = abs(v(xota.cs))
+let r_x = abs(v(xota.x))
+let r_tail = abs(v(xbuf.tail))
+let r_o1 = abs(v(xbuf.o1))
+let r_pb = abs(v(pb))
+let r_vref = abs(v(vref))
+echo "ripple_vc = $&r_vc"
+echo "ripple_d = $&r_d"
+echo "ripple_trim4 = $&r_trim4"
+echo "ripple_trim4b = $&r_trim4b"
+echo "ripple_cs = $&r_cs"
+echo "ripple_x = $&r_x"
+echo "ripple_tail = $&r_tail"
+echo "ripple_o1 = $&r_o1"
+echo "ripple_pb = $&r_pb"
+echo "ripple_vref = $&r_vref"
+* --- swing at a mode rise, mV (10 us before, 190 us after) ---
+tran 0.1u 290u
+let s = 1e3
+meas tran d_0 find v(d) at=90u
+meas tran d_1 find v(d) at=290u
+let sw_d = (d_1 - d_0) * s
+echo "swing_d_mv = $&sw_d"
+meas tran trim4b_0 find v(xcore.trim4_b) at=90u
+meas tran trim4b_1 find v(xcore.trim4_b) at=290u
+let sw_trim4b = (trim4b_1 - trim4b_0) * s
+echo "swing_trim4b_mv = $&sw_trim4b"
+meas tran cs_0 find v(xota.cs) at=90u
+meas tran cs_1 find v(xota.cs) at=290u
+let sw_cs = (cs_1 - cs_0) * s
+echo "swing_cs_mv = $&sw_cs"
+meas tran x_0 find v(xota.x) at=90u
+meas tran x_1 find v(xota.x) at=290u
+let sw_x = (x_1 - x_0) * s
+echo "swing_x_mv = $&sw_x"
+meas tran tail_0 find v(xbuf.tail) at=90u
+meas tran tail_1 find v(xbuf.tail) at=290u
+let sw_tail = (tail_1 - tail_0) * s
+echo "swing_tail_mv = $&sw_tail"
+meas tran o1_0 find v(xbuf.o1) at=90u
+meas tran o1_1 find v(xbuf.o1) at=290u
+let sw_o1 = (o1_1 - o1_0) * s
+echo "swing_o1_mv = $&sw_o1"
+meas tran pb_0 find v(pb) at=90u
+meas tran pb_1 find v(pb) at=290u
+let sw_pb = (pb_1 - pb_0) * s
+echo "swing_pb_mv = $&sw_pb"
+meas tran vc_0 find v(vc) at=90u
+meas tran vc_1 find v(vc) at=290u
+let sw_vc = (vc_1 - vc_0) * s
+echo "swing_vc_mv = $&sw_vc"
+.endc
+.end
