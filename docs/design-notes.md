@@ -58,14 +58,14 @@ the project while each leaf was built (those decks are not part of the project a
 11. **3.9 fC into inp per mode edge.** Cause: the input pair's source and drain rise about 0.19 V as every current
     scales by 100, and couple through the pair's gate capacitance. Fix: CX, an 8.6 fF kit MIM from pb to inp: pb
     falls by a swing that tracks the pair's (ratio 0.76 to 0.79 at every corner).
-12. **With CX, the cancellation held at tt only (-0.9 fC at ss, +0.46 fC at ff).** Cause: the pair's inversion charge,
+12. **(Superseded by item 23.) With CX, the cancellation held at tt only (-0.9 fC at ss, +0.46 fC at ff).** Cause: the pair's inversion charge,
     which grows with L^2, follows the inversion level, which the pb swing does not track. Fix: the pair went from
     W = 8, L = 2 to W = 32, L = 0.5 (same area, same offset) and CX was resized: 0.08 fC at tt, 0.20 to 0.21 fC at
     ss and ff (block runs), still over the 0.15 fC budget there. Open for the corner closure.
 13. **GBW 206 kHz with Cc = 1 pF, then 58 to 60 degrees with the short pair.** Cause: the pair ran in moderate
     inversion, then the short pair's higher gm pushed GBW to 390 kHz. Fix: Cc = 0.70 pF: 351 kHz and 63 degrees at tt
     fast (`buffer_loop` at tt).
-14. **The mode pin is unused in the buffer.** Every current follows pb, so one Cc holds the phase margin in both
+14. **(Superseded by item 22: mode now bypasses the load-line delay.) The mode pin is unused in the buffer.** Every current follows pb, so one Cc holds the phase margin in both
     modes (64 degrees slow, 63 fast at tt), and with no switch there is no switch charge on the output or on inp.
     The port stays, as the architecture gives it.
 
@@ -82,7 +82,7 @@ the project while each leaf was built (those decks are not part of the project a
 
 ## Seen, not yet judged
 
-18. **vref jumps at the mode edges** (docs/system_tt.png, from the system run at tt): about +105 mV for a few
+18. **(Judged and repaired in item 22.) vref jumps at the mode edges** (docs/system_tt.png, from the system run at tt): about +105 mV for a few
     microseconds when mode rises, and -25 mV when it falls, back within 1 mV some 150 us later. The system bench reads
     at fixed times after each edge (200 us after the rise, 2 ms after the fall), as the architecture defines
     function, so these do not count against it; a converter that samples within 150 us of a fall would see them.
@@ -124,6 +124,64 @@ the project while each leaf was built (those decks are not part of the project a
     against the fast-mode current. Not the tool's fault: without `--at`, `signoff sim` runs each row under its own
     conditions. Fix: `make` runs each bench once with no `--at`, prints the rows at tt and exits 1 only when a bench
     fails or a row misses; `.ci/run` runs `make` and then `make test`.
+
+22. **The mode edges moved vref by tens of mV (review C2, C3).** When mode rose, vref overshot by +80 mV (tt) and
+    +97 mV (ss); when it fell, it dipped 20 to 25 mV and took over 2 ms to return at ss. Cause: all the buffer's
+    currents step by 100 with pb, and Cc, hung between o1 and out, needs first-stage charge to follow the new
+    V_GS of the driver; in slow mode the first stage has nanoamps to give. Fix, in four steps (each run with
+    `signoff sim signoff/recava.toml system --corner tt,ss,ff` on the buffer's branch, first-cut core; fall /
+    rise dev in %):
+    - Cc's lower plate moved to ls = out + V_GS(MLS), a diode fed by 6 of the 24 load units and run at the
+      driver's current density, so ls steps with o1 and Cc needs no charge at an edge: 1.64 / 5.09 at tt.
+    - The level shift turned the fall's dip into a +4.7 mV, 50 us bump: the mirror's gates on d1 take charge at an
+      edge, and the same charge arrives on o1 as MP1 over MN2. MND1, one copy of the mirror device with its gate on
+      o1, matches the two nodes (two copies over-corrected: 0.92 / 8.74 at tt): 0.43 / 3.99 at tt, 0.48 / 6.97 at
+      ss.
+    - The rise still overshot by 10 to 17 mV for 1 to 1.5 us: the load follows pb at once while the pair and d1
+      take 1 to 2 us. RL, 4 x 60 um of xhigh_po (about 1.7 Mohm) from pb to the load gates, delays the load by
+      about 1 us: rise 2.65 / 2.80 / 1.99 at tt / ss / ff, but a +2.7 mV, 1 us bump at every fall (0.94 at ff).
+    - MSL, an lvt PMOS across RL with its gate on mode, shorts RL in slow mode, so the load drops at once at a
+      fall and is delayed only at a rise. This is the use of the buffer's mode port (review C8): 0.43 / 2.62,
+      0.21 / 2.89, 0.35 / 2.20.
+    - Cc went from 0.70 to 0.52 pF: the level shift had cut the fast-mode GBW at ss to 233 kHz (budget 300).
+23. **The MIM cancellation of the pair's edge charge could not track the corners (review C1).** Per volt of pb,
+    the MIM moved +22 % / -19 % with the cap corner at ss / ff, while the pair's charge per volt moved the other way
+    with the transistor corner (7.9 / 9.2 / 12.2 fF/V needed at ss / tt / ff). A pair in an n-well on its tail
+    gave a flat charge per volt (37 to 42 fF/V) but three times more charge to cancel, to 2 %: dropped. Fix: two
+    MOS capacitors from inp to pb in place of the MIM: MXN (nfet_01v8 15.4/0.15, channel never formed: its gate
+    overlap, flat at 4.75 / 4.93 / 5.11 fF/V) and MXP (pfet_01v8 4.4/0.15, the pair's own device type near
+    threshold: the part of the pair's charge that grows with inversion). Edge charge within +-0.10 fC at tt, ss, ff
+    and at both passives-against-transistors crossings (bench `edge`).
+24. **The core's wells and the supply (review C4).** Bench `vccaps` (tt, slow mode, mid code, schematic core with
+    the drawn wells) lists every capacitance on vc with its far node's ripple at 1 kHz (per volt of supply) and its
+    step at a mode rise; the contribution is capacitance times ripple over C(vc):
+
+    | on vc, to | capacitance (fF) | far node | ripple at 1 kHz | share of C(vc) x ripple | step at mode rise (mV) |
+    |---|---|---|---|---|---|
+    | M1 drains (36 units on vc), overlap and junction | 92.4 | d | 0.326 | 3.7 % | -0.01 |
+    | p-well islands on vc to the deep n-well | 118.9 | d | 0.326 | 4.8 % | -0.01 |
+    | M2 (5 units), gate and drain | 513.8 | vss | 0 | 0 | 0 |
+    | M3, gate and drain | 33.9 | vss | 0 | 0 | 0 |
+    | MN4 (on), channel under its gate | 3.3 | trim4 pin (at the supply) | 1 | 0.41 % | 0 |
+    | switch junctions, MN0..3 and MQ4 gate overlaps | 2.4 | vss, trim pins low, trim4_b | 0 | 0 | 0 |
+    | OTA pair: source, drain | 0.12 | cs, x | 0.28, 0.06 | < 0.01 % | +171, +168 |
+    | OTA pair: gate over its n-well | 2.6 | vdd | 1 | 0.32 % | 0 |
+    | buffer pair: source, drain | 6.9, 2.4 | tail, o1 | 0.30, 0.17 | 0.26 %, 0.05 % | +144, +192 |
+    | buffer pair: gate over its n-well | 17.7 | vdd | 1 | 2.2 % | 0 |
+    | MXN, MXP channel ends | 10.5 | pb | 0.96 | 1.24 % | -241 |
+    | MXN body, MXP n-well | 5.1, 1.4 | vss, vdd | 0, 1 | 0.17 % | 0 |
+    | total | 811.6 | | | 13.1 % | |
+
+    vc itself reads 0.104 of the supply (-19.6 dB) at 1 kHz; the sum above (13.1 %) is the bound with M2's
+    conductance ignored. The first cut's wells sat on a deep n-well on vdd, so the islands' 119 fF saw the full
+    ripple: vc was at -6.6 dB. The one recorded attempt: the deep n-well on d, which MS and CD hold (kept). It moved
+    vc from -12.9 to -18.1 dB at tt on the extracted first-cut core (psrr 13.8 to 20.4 dB; startup_slow at ss 13.4
+    to 15.2 ms, vc's ramp peak +118 to +34 mV above final). d is not quiet: MS's conductance against CD and the
+    deep n-well's own capacitance put a pole near 1 kHz at tt, so d carries 0.33 of the ripple and the d side still
+    holds 8.5 of the 13.1 %. Next levers, not taken: a larger CD (doubling it halves the d share; area), the buffer's
+    pair in an n-well on its tail (2.2 %; item 23 found its edge charge three times larger). At ss the slow-mode
+    buffer's GBW is 0.36 kHz, below 1 kHz: vref follows pb through the load, whatever vc does (psrr_1k 3.2 dB at
+    ss). psrr_1k stays a stretch row.
 
 ## The architecture's budgets in the first cut
 
