@@ -51,7 +51,10 @@ def main() -> int:
         view.insert_layer(view.end_layers(), lp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(OUT), 1400, 900)
+    # the image takes the cell's aspect (1600 px wide), with a margin
+    box = ly.top_cell().dbbox()
+    height = max(300, int(1600 * box.height() / box.width() * 1.1))
+    view.save_image(str(OUT), 1600, height)
     print(f"wrote {OUT} ({ly.top_cell().name}, {ly.top_cell().dbbox()})")
     return 0
 

@@ -4,14 +4,27 @@
 # build/recava_wells.spice, the p-well to deep-n-well junctions sized from the wells drawn here.
 # Devices come from the kit's generators (sky130::*_draw), which draw at the origin: each is drawn
 # there, selected and moved, so nothing is ever placed within 16 um of the origin.
+# The schematic it is drawn for: cells/recava_core_gen.py (N = 20 + code: 20 fixed M1 units on vc, trim
+# groups of 1, 2, 4, 8, 16 units, group 0 as two half units W 2; M2 5 x 15/5 and M3 0.84/16 on vc; per bit
+# MN_k, the park NMOS MQ_k and the inverter MIP_k / MIN_k that makes trim_k_b).
 #
 # Floor plan (x right, y up; um):
 #   deep n-well  two rows of M1 p-well islands, row B = row A turned 180 deg about the array's
-#                centre (common centroid at island level); one m2 channel of island nets above each
-#                row, one m2 drain bus (d) over each row; dummies (vss) at both ends of each row
+#                centre (common centroid at island level): fixed units 4 islands of 5, group 0 two
+#                half-unit islands, group 1 two of 1, group 2 two of 2, group 3 two of 4, group 4 four
+#                of 4; one dummy (vss, a well of its own) at each row end; one m2 channel of island
+#                nets above each row, one m2 drain bus (d) over each row
 #   left         m3 risers from the channels and drain buses down to the bank
 #   bank         m2 tracks vdd d vc s0..s4 vss under the deep n-well, ports labelled at its left end
-#   below        MN_k / MP_k switch pairs (gates joined on m1: trim_k), M2 x5, MS, CD (MIM)
+#   below        per bit k, left to right: MIP_k (n-well on vdd, outside the deep n-well), MIN_k, MN_k,
+#                MQ_k; trim_k joins the first three gates on m1 below them, trim_k_b (m2 above, m1 down
+#                on the right) the inverter's drains to MQ_k's gate
+#   right        M2 x5, M3 (the long diode beside M2), MS, CD (MIM)
+#
+# C(vc) counted from this floor plan before drawing (ss, 0 C, code 00000): the schematic's devices with the
+# islands' junctions of this plan (vc: 4 islands of 5 units, 130 um^2 and 91 um, the kit's pw2dn card whole),
+# bench tau of signoff/recava.toml on the schematic: C(vc) = 660 fF, tau = 5.09 ms, against the architecture's
+# 4 ms budget (the first cut's estimate, 20 um^2 and 18 um per unit, gave 6.40 ms). M2's gate is most of it.
 
 # ---- the one choice that can go back: the net of the deep n-well (its n-well ring and taps) ----
 # d, not vdd (design review C4): d is held by MS and CD and carries almost no supply ripple; vdd
@@ -53,8 +66,9 @@ snap internal
 
 # ---- the M1 array ------------------------------------------------------------------------------
 # units: nfet_01v8_lvt W 4 / L 0.5 (one finger = one unit of the schematic). Island = one kit device
-# of n fingers with its p-tap ring, in its own p-well. Row A left to right (D = dummy, 1 finger):
-set rowA {{1 vss} {8 s4} {6 vc} {8 s3} {4 s2} {2 s1} {1 s0} {6 vc} {8 s4} {1 vss}}
+# of n fingers with its p-tap ring, in its own p-well. An island is {size net}: size = fingers of W 4,
+# or h = one finger of W 2 (half of group 0's one unit; its twin sits in row B). Row A left to right:
+set rowA {{1 vss} {4 s4} {5 vc} {4 s3} {2 s2} {1 s1} {h s0} {5 vc} {4 s4} {1 vss}}
 set rowB [lreverse $rowA]
 set PITCH 0.79            ;# finger pitch of the kit's lvt generator at L = 0.5
 set GAP 1.0               ;# n-well strip between islands (>= 0.84; taps then 1.36 apart, > 1.1)
@@ -77,6 +91,8 @@ proc reach {net x} {
     if {![dict exists $XR $net] || [dict get $XR $net] < $x} { dict set XR $net $x }
 }
 
+# fingers and finger width of an island size
+proc nfw {size} { if {$size eq "h"} { return {1 2} } else { return [list $size 4] } }
 proc hw {n} { expr {$n*0.395 + 0.835} }   ;# half width of an island's p-well
 
 # island centres
@@ -85,9 +101,10 @@ foreach rowname {A B} {
     set x $X0
     set isl {}
     foreach it [set row$rowname] {
-        lassign $it n net
+        lassign $it size net
+        lassign [nfw $size] n w
         set cx [expr {$x + [hw $n]}]
-        lappend isl [list $n $net $cx]
+        lappend isl [list $n $w $net $cx]
         set x [expr {$cx + [hw $n] + $GAP}]
     }
     set islands($rowname) $isl
@@ -103,23 +120,24 @@ bx $dl $db $dr $dt
 sky130::deep_nwell_draw
 pt nwell $dl $db $dr $dt
 
-set chan_top 0
 foreach rowname {A B} {
     set cy [set cy$rowname]
     foreach it $islands($rowname) {
-        lassign $it n net cx
-        place sky130_fd_pr__nfet_01v8_lvt [list w 4 l 0.5 nf $n guard 1 topc 1 botc 0] $cx $cy
+        lassign $it n w net cx
+        # the gate contact row sits at cy + w/2 (the generator centres the device; diffusion at -0.155)
+        set yg [expr {$cy + $w/2.0}]
+        place sky130_fd_pr__nfet_01v8_lvt [list w $w l 0.5 nf $n guard 1 topc 1 botc 0] $cx $cy
         set c0 [expr {$cx - $n*$PITCH/2.0}]
         set cn [expr {$cx + $n*$PITCH/2.0}]
         # gate strip on m1 over the gate contacts; sources (even columns) up into it; the gates' li
         # joined to the p-tap ring: gate = source = body = the island's net
-        pt metal1 [expr {$c0-0.115}] [expr {$cy+2.005}] [expr {$cn+0.115}] [expr {$cy+2.235}]
-        pt locali [expr {$c0+$PITCH/2-0.25}] [expr {$cy+2.035}] [expr {$cn-$PITCH/2+0.25}] [expr {$cy+2.715}]
+        pt metal1 [expr {$c0-0.115}] [expr {$yg+0.005}] [expr {$cn+0.115}] [expr {$yg+0.235}]
+        pt locali [expr {$c0+$PITCH/2-0.25}] [expr {$yg+0.035}] [expr {$cn-$PITCH/2+0.25}] [expr {$yg+0.715}]
         for {set i 0} {$i <= $n} {incr i} {
             set xc [expr {$c0 + $i*$PITCH}]
             if {$i % 2 == 0 || $net eq "vss"} {
                 # a source, or any column of a dummy (all its terminals on vss)
-                pt metal1 [expr {$xc-0.115}] [expr {$cy+1.8}] [expr {$xc+0.115}] [expr {$cy+2.05}]
+                pt metal1 [expr {$xc-0.115}] [expr {$yg-0.2}] [expr {$xc+0.115}] [expr {$yg+0.05}]
             } else {
                 # a drain: via1 to the row's drain bus (d)
                 pt metal1 [expr {$xc-0.2}] [expr {$cy-1.2}] [expr {$xc+0.2}] [expr {$cy-0.6}]
@@ -128,18 +146,18 @@ foreach rowname {A B} {
         }
         # stub up to the island's channel track
         set ty [expr {$cy + [dict get $YCH $net]}]
-        pt metal1 [expr {$cx-0.15}] [expr {$cy+2.1}] [expr {$cx+0.15}] $ty
+        pt metal1 [expr {$cx-0.15}] [expr {$yg+0.1}] [expr {$cx+0.15}] $ty
         v1 $cx $ty
         set chr($rowname,$net) $cx
-        lbl $net metal1 $cx [expr {$cy+2.9}]
+        lbl $net metal1 $cx [expr {$yg+0.9}]
         # record the island's p-well, read back from the layout
         bx [expr {$cx-[hw $n]-0.3}] [expr {$cy-3.2}] [expr {$cx+[hw $n]+0.3}] [expr {$cy+3.2}]
         select area pwell
         lassign [select bbox] x1 y1 x2 y2
         select clear
-        set w [expr {($x2-$x1)/200.0}]
-        set h [expr {($y2-$y1)/200.0}]
-        dict lappend wells $net [list $w $h]
+        set pw [expr {($x2-$x1)/200.0}]
+        set ph [expr {($y2-$y1)/200.0}]
+        dict lappend wells $net [list $pw $ph]
     }
     # drain bus over the row
     set xd [dict get $XV d]
@@ -179,30 +197,66 @@ proc up {x ytop net} {
     reach $net $x
 }
 
-# ---- switches: MN_k nfet_01v8 0.42/1 (s_k to vc), MP_k pfet_01v8 0.42/1 (s_k to d, n-well on vdd)
-set yd 82.2
+# ---- switches, per bit k: all 0.42/1 (cells/recava_core_gen.py gives the reasons) ------------------
+#   MIP_k pfet_01v8 vdd -> trim_k_b, gate trim_k, its n-well and n-tap ring on vdd (outside the deep n-well)
+#   MIN_k nfet_01v8 trim_k_b -> vss, gate trim_k
+#   MN_k  nfet_01v8 s_k - vc, gate trim_k          MQ_k nfet_01v8 d - s_k, gate trim_k_b
+# the NMOS' p-tap rings on vss (the substrate). Columns of a kit device at its centre x: left -0.645,
+# right +0.645, guard ring via column -1.215 (viagl) or +1.215 (viagr); gate contact below (botc).
+set yd 81.2
+set XSW 50.0              ;# MIP_0's centre
+set SWP 17.0              ;# pitch of one bit's four devices
+set ytb [expr {$yd + 1.5}]  ;# trim_k_b's m2 run, between the devices and the bank
 for {set k 0} {$k < 5} {incr k} {
-    set xn [expr {50.0 + 9*$k}]
-    set xp [expr {$xn + 4}]
+    set xi [expr {$XSW + $SWP*$k}]
+    set xn [expr {$xi + 4}]
+    set xm [expr {$xi + 8}]
+    set xq [expr {$xi + 12}]
+    set xr [expr {$xi + 14}]
+    place sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xi $yd
     place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xn $yd
-    place sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xp $yd
-    up [expr {$xn-0.645}] [expr {$yd+0.3}] s$k
-    up [expr {$xn+0.645}] [expr {$yd+0.3}] vc
+    place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xm $yd
+    place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xq $yd
+    # inverter: MIP source and n-tap ring to vdd, MIN source and p-tap ring to vss
+    up [expr {$xi-0.645}] [expr {$yd+0.3}] vdd
+    up [expr {$xi-1.215}] [expr {$yd+0.8}] vdd
+    up [expr {$xn+0.645}] [expr {$yd+0.3}] vss
     up [expr {$xn+1.215}] [expr {$yd+0.8}] vss
-    up [expr {$xp-0.645}] [expr {$yd+0.3}] s$k
-    up [expr {$xp+0.645}] [expr {$yd+0.3}] d
-    up [expr {$xp-1.215}] [expr {$yd+0.8}] vdd
-    # gates joined below the pair: the trim_k port
-    pt metal1 [expr {$xn-0.2}] [expr {$yd-1.6}] [expr {$xn+0.2}] [expr {$yd-0.3}]
-    pt metal1 [expr {$xp-0.2}] [expr {$yd-1.6}] [expr {$xp+0.2}] [expr {$yd-0.3}]
-    pt metal1 [expr {$xn-0.2}] [expr {$yd-2.0}] [expr {$xp+0.2}] [expr {$yd-1.6}]
-    lbl trim$k metal1 [expr {$xn+2}] [expr {$yd-1.8}]
+    # trim_k_b: the inverter's drains joined on m1 above them, via1 up to an m2 run over MN and MQ, via1 down
+    # on the right of MQ to m1, and under MQ to its gate
+    pt metal1 [expr {$xi+0.53}] [expr {$yd+0.3}] [expr {$xi+0.76}] [expr {$yd+0.8}]
+    pt metal1 [expr {$xn-0.76}] [expr {$yd+0.3}] [expr {$xn-0.53}] [expr {$yd+0.8}]
+    pt metal1 [expr {$xi+0.53}] [expr {$yd+0.6}] [expr {$xn-0.53}] [expr {$yd+0.9}]
+    set xb [expr {($xi+$xn)/2.0}]
+    pt metal1 [expr {$xb-0.15}] [expr {$yd+0.6}] [expr {$xb+0.15}] $ytb
+    v1 $xb $ytb
+    pt metal2 [expr {$xb-0.2}] [expr {$ytb-0.2}] [expr {$xr+0.2}] [expr {$ytb+0.2}]
+    v1 $xr $ytb
+    pt metal1 [expr {$xr-0.15}] [expr {$yd-2.0}] [expr {$xr+0.15}] $ytb
+    pt metal1 [expr {$xq-0.2}] [expr {$yd-1.6}] [expr {$xq+0.2}] [expr {$yd-0.3}]
+    pt metal1 [expr {$xq-0.2}] [expr {$yd-2.0}] [expr {$xr+0.15}] [expr {$yd-1.6}]
+    # MN_k: s_k (left) to vc (right), p-tap ring to vss
+    up [expr {$xm-0.645}] [expr {$yd+0.3}] s$k
+    up [expr {$xm+0.645}] [expr {$yd+0.3}] vc
+    up [expr {$xm+1.215}] [expr {$yd+0.8}] vss
+    # MQ_k: s_k (left) to d (right), p-tap ring to vss
+    up [expr {$xq-0.645}] [expr {$yd+0.3}] s$k
+    up [expr {$xq+0.645}] [expr {$yd+0.3}] d
+    up [expr {$xq+1.215}] [expr {$yd+0.8}] vss
+    # trim_k: MIP, MIN and MN gates joined below them (the port)
+    foreach xg [list $xi $xn $xm] {
+        pt metal1 [expr {$xg-0.2}] [expr {$yd-2.4}] [expr {$xg+0.2}] [expr {$yd-0.3}]
+    }
+    pt metal1 [expr {$xi-0.2}] [expr {$yd-2.8}] [expr {$xm+0.2}] [expr {$yd-2.4}]
+    lbl trim$k metal1 [expr {$xi+2}] [expr {$yd-2.6}]
 }
+set xsw_end [expr {$XSW + $SWP*4 + 14}]
 
 # ---- M2: 5 x nfet_g5v0d10v5 15/5 diodes on vc (body and source vss) ---------------------------
 set yh 74.7
+set XM2 [expr {$xsw_end + 8.0}]
 for {set i 0} {$i < 5} {incr i} {
-    set xh [expr {100.0 + 9*$i}]
+    set xh [expr {$XM2 + 9*$i}]
     place sky130_fd_pr__nfet_g5v0d10v5 {w 15 l 5 nf 1 guard 1 topc 0 botc 1 viagr 100} $xh $yh
     pt metal1 [expr {$xh-2.76}] [expr {$yh-7.735}] [expr {$xh-2.0}] [expr {$yh-7.285}]
     up [expr {$xh-2.645}] [expr {$yh+7.6}] vc
@@ -210,8 +264,19 @@ for {set i 0} {$i < 5} {incr i} {
     up [expr {$xh+3.315}] [expr {$yh+8.2}] vss
 }
 
+# ---- M3: nfet_01v8 0.84/16 diode on vc beside M2 (body and source vss) --------------------------
+# the kit draws L along x: the device is 17.9 um wide, 2.5 um tall; drain column -8.145, source +8.145,
+# guard via +8.715, gate contact strip below, joined to the drain column
+set x3 [expr {$XM2 + 9*4 + 16.0}]
+set y3 $yd
+place sky130_fd_pr__nfet_01v8 {w 0.84 l 16 nf 1 guard 1 topc 0 botc 1 viagr 100} $x3 $y3
+pt metal1 [expr {$x3-8.26}] [expr {$y3-0.655}] [expr {$x3-7.9}] [expr {$y3-0.2}]
+up [expr {$x3-8.145}] [expr {$y3+0.5}] vc
+up [expr {$x3+8.145}] [expr {$y3+0.5}] vss
+up [expr {$x3+8.715}] [expr {$y3+0.9}] vss
+
 # ---- MS: nfet_g5v0d10v5 2/1 diode vdd -> d (the shield) ---------------------------------------
-set xs 145.0
+set xs [expr {$x3 + 14.0}]
 set ys 81.2
 place sky130_fd_pr__nfet_g5v0d10v5 {w 2 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xs $ys
 pt metal1 [expr {$xs-0.76}] [expr {$ys-1.235}] [expr {$xs-0.3}] [expr {$ys-0.785}]
@@ -220,7 +285,7 @@ up [expr {$xs+0.645}] [expr {$ys+1.1}] d
 up [expr {$xs+1.315}] [expr {$ys+1.7}] vss
 
 # ---- CD: cap_mim_m3_1 18 x 18, top plate (m4) on d, bottom plate (m3) on vss ------------------
-set xc 160.0
+set xc [expr {$xs + 15.0}]
 set yc 72.6
 place sky130_fd_pr__cap_mim_m3_1 {w 18 l 18} $xc $yc
 set yd_t [dict get $YB d]
@@ -249,19 +314,27 @@ gds write recava_core.gds
 cd ../..
 
 # ---- the wells' junctions, written beside the core ---------------------------------------------
-# the kit's pw2dn card (cj, mj, pb at tt) gives the junction's area capacitance at 0.7 V reverse
-# (vc's island to d); Magic's extraction already holds C_MAGIC_AREA of it, linear, so the sibling
-# carries the area scaled by (1 - C_MAGIC_AREA / cj(0.7 V)) and the whole perimeter.
+# Capacitance counted once, leakage whole. The kit's pw2dn card (cj, mj, pb at tt) gives the junction's area
+# capacitance at 0.7 V reverse (vc's island to d); Magic's extraction already holds C_MAGIC_AREA of it, linear.
+# So each island net carries two diodes: recava_pw2dn (the kit's card, rs = 0) on the area scaled by
+# ascale = 1 - C_MAGIC_AREA / cj(0.7 V) and the whole perimeter (Magic extracts no perimeter term), and
+# recava_pw2dn_leak (the same card with cj = cjsw = 0: leakage only) on the rest of the area, so that the
+# area leakage js * area, which Magic does not extract, is whole.
 set cj_tt [expr {0.3824 * pow(1 + 0.7/0.58758, -0.33982)}]
 set ascale [expr {1.0 - $C_MAGIC_AREA / $cj_tt}]
 set f [open $wells_out w]
-puts $f "* recava_wells: the p-well to deep-n-well junctions of the drawn recava_core, one per island net."
+puts $f "* recava_wells: the p-well to deep-n-well junctions of the drawn recava_core, one pair per island net."
 puts $f "* Generated by layout/core.tcl from the wells it drew (build/layout/recava_core.mag). Do not edit."
-puts $f "* Device: recava_pw2dn (the kit's pw2dn card with rs = 0; area in um^2, perimeter in um)."
-puts $f "* Counted once: Magic's C-only extraction of the core already holds a linear p-well to deep-n-well"
-puts $f [format "* capacitance of %.2f fF/um^2 of island area. The card's area capacitance at 0.7 V reverse is %.3f" $C_MAGIC_AREA $cj_tt]
-puts $f [format "* fF/um^2 at tt, so each diode below carries the island area times %.3f (= 1 - %.2f / %.3f) and the" $ascale $C_MAGIC_AREA $cj_tt]
-puts $f "* whole island perimeter (Magic extracts no perimeter term). The leakage's area term is scaled likewise."
+puts $f "* Devices (spice/make_pw2dn.py; area in um^2, perimeter in um):"
+puts $f "*   recava_pw2dn       the kit's pw2dn card with rs = 0: capacitance and leakage"
+puts $f "*   recava_pw2dn_leak  the same card with cj = cjsw = 0: leakage only, no capacitance"
+puts $f "* Capacitance counted once: Magic's C-only extraction of the core already holds a linear p-well to"
+puts $f [format "* deep-n-well capacitance of %.2f fF/um^2 of island area. The card's area capacitance at 0.7 V reverse" $C_MAGIC_AREA]
+puts $f [format "* is %.3f fF/um^2 at tt, so xdw_NET carries the island area times %.3f (= 1 - %.2f / %.3f) and the" $cj_tt $ascale $C_MAGIC_AREA $cj_tt]
+puts $f "* whole island perimeter (Magic extracts no perimeter term)."
+puts $f [format "* Leakage whole: xdl_NET carries the remaining %.3f of the area with no capacitance, so that the area" [expr {1.0 - $ascale}]]
+puts $f "* leakage (js * area, which Magic's extraction does not hold) is the card's on the whole drawn area;"
+puts $f "* the perimeter leakage (jsw * perimeter) is whole in xdw_NET."
 puts $f "* Deep n-well net: $dnw_net (layout/core.tcl, dnw_net)."
 puts $f "*   net: islands, drawn area um^2, drawn perimeter um"
 set lines {}
@@ -270,6 +343,7 @@ dict for {net lst} $wells {
     foreach wh $lst { lassign $wh w h; set a [expr {$a + $w*$h}]; set p [expr {$p + 2*($w+$h)}] }
     puts $f [format "*   %s: %d, %.2f, %.2f" $net [llength $lst] $a $p]
     lappend lines [format "xdw_%s %s %s recava_pw2dn area=%.3f perim=%.3f" $net $net $dnw_net [expr {$a*$ascale}] $p]
+    lappend lines [format "xdl_%s %s %s recava_pw2dn_leak area=%.3f perim=0" $net $net $dnw_net [expr {$a*(1.0-$ascale)}]]
 }
 puts $f ".subckt recava_wells vdd vss d vc s0 s1 s2 s3 s4"
 foreach l $lines { puts $f $l }
