@@ -16,9 +16,9 @@
 #                nets above each row, one m2 drain bus (d) over each row
 #   left         m3 risers from the channels and drain buses down to the bank
 #   bank         m2 tracks vdd d vc s0..s4 vss under the deep n-well, ports labelled at its left end
-#   below        per bit k, left to right: MIP_k (n-well on vdd, outside the deep n-well), MIN_k, MN_k,
-#                MQ_k; trim_k joins the first three gates on m1 below them, trim_k_b (m2 above, m1 down
-#                on the right) the inverter's drains to MQ_k's gate
+#   below        per bit k, left to right: MN_k, MIP_k (n-well on vdd, outside the deep n-well), MIN_k,
+#                MQ_k; trim_k joins the first three gates on m1 below them, trim_k_b (an m2 hop over MIN_k's
+#                vss columns, m1 down between MIN_k and MQ_k) the inverter's drains to MQ_k's gate
 #   right        M2 x5, M3 (the long diode beside M2), MS, CD (MIM)
 #
 # C(vc) counted from this floor plan before drawing (ss, 0 C, code 00000): the schematic's devices with the
@@ -198,59 +198,62 @@ proc up {x ytop net} {
 }
 
 # ---- switches, per bit k: all 0.42/1 (cells/recava_core_gen.py gives the reasons) ------------------
+#   MN_k  nfet_01v8 s_k - vc, gate trim_k          MQ_k nfet_01v8 d - s_k, gate trim_k_b
 #   MIP_k pfet_01v8 vdd -> trim_k_b, gate trim_k, its n-well and n-tap ring on vdd (outside the deep n-well)
 #   MIN_k nfet_01v8 trim_k_b -> vss, gate trim_k
-#   MN_k  nfet_01v8 s_k - vc, gate trim_k          MQ_k nfet_01v8 d - s_k, gate trim_k_b
-# the NMOS' p-tap rings on vss (the substrate). Columns of a kit device at its centre x: left -0.645,
-# right +0.645, guard ring via column -1.215 (viagl) or +1.215 (viagr); gate contact below (botc).
+# Left to right MN_k, MIP_k, MIN_k, MQ_k: trim_k_b (which sits at vdd, with its ripple, while group k is off) then
+# crosses no vc wire; vc's column is MN_k's, at the left. The NMOS' p-tap rings on vss (the substrate). Columns of
+# a kit device at its centre x: left -0.645, right +0.645, guard ring via column -1.215 (viagl) or +1.215
+# (viagr); gate contact below (botc).
 set yd 81.2
-set XSW 50.0              ;# MIP_0's centre
+set XSW 51.0              ;# MN_0's centre
 set SWP 17.0              ;# pitch of one bit's four devices
-set ytb [expr {$yd + 1.5}]  ;# trim_k_b's m2 run, between the devices and the bank
+set ytb [expr {$yd + 1.5}]  ;# trim_k_b's m2 hop over MIN_k's vss columns
 for {set k 0} {$k < 5} {incr k} {
-    set xi [expr {$XSW + $SWP*$k}]
-    set xn [expr {$xi + 4}]
-    set xm [expr {$xi + 8}]
-    set xq [expr {$xi + 12}]
-    set xr [expr {$xi + 14}]
-    place sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xi $yd
+    set xm [expr {$XSW + $SWP*$k}]
+    set xp [expr {$xm + 4}]
+    set xn [expr {$xm + 8}]
+    set xr [expr {$xm + 10}]
+    set xq [expr {$xm + 12}]
+    place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xm $yd
+    place sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xp $yd
     place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xn $yd
-    place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xm $yd
     place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xq $yd
-    # inverter: MIP source and n-tap ring to vdd, MIN source and p-tap ring to vss
-    up [expr {$xi-0.645}] [expr {$yd+0.3}] vdd
-    up [expr {$xi-1.215}] [expr {$yd+0.8}] vdd
+    # MN_k: s_k (left) to vc (right), p-tap ring to vss
+    up [expr {$xm-1.215}] [expr {$yd+0.8}] vss
+    up [expr {$xm-0.645}] [expr {$yd+0.3}] s$k
+    up [expr {$xm+0.645}] [expr {$yd+0.3}] vc
+    # inverter: MIP source and n-tap ring to vdd (joined below the bank, one column up), MIN source and p-tap
+    # ring to vss
+    pt metal1 [expr {$xp-1.33}] [expr {$yd+0.55}] [expr {$xp-0.53}] [expr {$yd+0.85}]
+    up [expr {$xp-0.645}] [expr {$yd+0.3}] vdd
     up [expr {$xn+0.645}] [expr {$yd+0.3}] vss
     up [expr {$xn+1.215}] [expr {$yd+0.8}] vss
-    # trim_k_b: the inverter's drains joined on m1 above them, via1 up to an m2 run over MN and MQ, via1 down
-    # on the right of MQ to m1, and under MQ to its gate
-    pt metal1 [expr {$xi+0.53}] [expr {$yd+0.3}] [expr {$xi+0.76}] [expr {$yd+0.8}]
-    pt metal1 [expr {$xn-0.76}] [expr {$yd+0.3}] [expr {$xn-0.53}] [expr {$yd+0.8}]
-    pt metal1 [expr {$xi+0.53}] [expr {$yd+0.6}] [expr {$xn-0.53}] [expr {$yd+0.9}]
-    set xb [expr {($xi+$xn)/2.0}]
+    # trim_k_b: the inverter's drains joined on m1 above them, via1 up to m2 over MIN's vss columns, via1 down
+    # between MIN and MQ to m1, and under MQ to its gate
+    pt metal1 [expr {$xp+0.53}] [expr {$yd+0.3}] [expr {$xp+0.76}] [expr {$yd+0.9}]
+    pt metal1 [expr {$xn-0.76}] [expr {$yd+0.3}] [expr {$xn-0.53}] [expr {$yd+0.9}]
+    pt metal1 [expr {$xp+0.53}] [expr {$yd+0.6}] [expr {$xn-0.53}] [expr {$yd+0.9}]
+    set xb [expr {($xp+$xn)/2.0}]
     pt metal1 [expr {$xb-0.15}] [expr {$yd+0.6}] [expr {$xb+0.15}] $ytb
     v1 $xb $ytb
     pt metal2 [expr {$xb-0.2}] [expr {$ytb-0.2}] [expr {$xr+0.2}] [expr {$ytb+0.2}]
     v1 $xr $ytb
     pt metal1 [expr {$xr-0.15}] [expr {$yd-2.0}] [expr {$xr+0.15}] $ytb
     pt metal1 [expr {$xq-0.2}] [expr {$yd-1.6}] [expr {$xq+0.2}] [expr {$yd-0.3}]
-    pt metal1 [expr {$xq-0.2}] [expr {$yd-2.0}] [expr {$xr+0.15}] [expr {$yd-1.6}]
-    # MN_k: s_k (left) to vc (right), p-tap ring to vss
-    up [expr {$xm-0.645}] [expr {$yd+0.3}] s$k
-    up [expr {$xm+0.645}] [expr {$yd+0.3}] vc
-    up [expr {$xm+1.215}] [expr {$yd+0.8}] vss
+    pt metal1 [expr {$xr-0.15}] [expr {$yd-2.0}] [expr {$xq+0.2}] [expr {$yd-1.6}]
     # MQ_k: s_k (left) to d (right), p-tap ring to vss
     up [expr {$xq-0.645}] [expr {$yd+0.3}] s$k
     up [expr {$xq+0.645}] [expr {$yd+0.3}] d
     up [expr {$xq+1.215}] [expr {$yd+0.8}] vss
-    # trim_k: MIP, MIN and MN gates joined below them (the port)
-    foreach xg [list $xi $xn $xm] {
-        pt metal1 [expr {$xg-0.2}] [expr {$yd-2.4}] [expr {$xg+0.2}] [expr {$yd-0.3}]
+    # trim_k: MN, MIP and MIN gates joined below them (the port)
+    foreach xg [list $xm $xp $xn] {
+        pt metal1 [expr {$xg-0.2}] [expr {$yd-2.8}] [expr {$xg+0.2}] [expr {$yd-0.3}]
     }
-    pt metal1 [expr {$xi-0.2}] [expr {$yd-2.8}] [expr {$xm+0.2}] [expr {$yd-2.4}]
-    lbl trim$k metal1 [expr {$xi+2}] [expr {$yd-2.6}]
+    pt metal1 [expr {$xm-0.2}] [expr {$yd-2.8}] [expr {$xn+0.2}] [expr {$yd-2.4}]
+    lbl trim$k metal1 [expr {$xm+2}] [expr {$yd-2.6}]
 }
-set xsw_end [expr {$XSW + $SWP*4 + 14}]
+set xsw_end [expr {$XSW + $SWP*4 + 14}]   ;# right of the last MQ
 
 # ---- M2: 5 x nfet_g5v0d10v5 15/5 diodes on vc (body and source vss) ---------------------------
 set yh 74.7
