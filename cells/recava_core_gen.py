@@ -2,8 +2,9 @@
 """Generator of recava_core.sch (the reference core leaf of Recava).
 
 recava_core.sch is the OUTPUT of this script: do not edit the .sch by hand,
-edit this file and run   python3 recava_core_gen.py   in /work/main/cells.
-It types out the unit array (86 separate M1 units, 5 M2 units, no m=) with
+edit this file and run   python3 cells/recava_core_gen.py   (make schematics).
+It types out the unit array (52 separate M1 devices: 20 fixed units, the trim groups' 30 units of W 4 and
+group 0's two half units of W 2; 5 M2 units; no m=) with
 net labels on the device pins and the trim switches, and puts the size reasons
 as notes beside each group. Devices only: this is the schematic that LVS compares
 with the drawn core (layout/core.tcl). The p-well to deep-n-well junctions, which
@@ -131,7 +132,7 @@ note("CD MIM 18x18 (~660 fF) d->vss, sized in the first cut (wells on a deep n-w
 note("d can then only fall at I_M1/C, and its fall pulls vc below its final value through the M1 drain junctions for ms.", 1540, -450)
 note("CD makes d start below its final value at every code so MS pulls it up fast and vc settles from above. Sized: 300 fF not", 1540, -420)
 note("enough at ss 0 C code 0 (d started 1.19 V > 0.96 V final), 600 fF started 0.86 V; 660 fF for margin. Adds nothing on vc.", 1540, -390)
-note("Drawn, deep n-well on d: d ends the 10 us ramp at 0.58 V and rises to 0.96 V, vc peaks 34 mV above final (ss 0 C code 0).", 1540, -370)
+note("Drawn, deep n-well on d: d ends the 10 us ramp at 0.58 V and rises to 0.96 V, vc peaks 26 mV above final (ss 0 C code 0).", 1540, -370)
 note("No MIM vdd->vc: the island junctions (recava_wells) couple the ramp onto vc.", 1540, -350)
 if C_START:
     lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 2000 -600 0 0 {{name=CST model=cap_mim_m3_1 "
