@@ -183,6 +183,35 @@ the project while each leaf was built (those decks are not part of the project a
     buffer's GBW is 0.36 kHz, below 1 kHz: vref follows pb through the load, whatever vc does (psrr_1k 3.2 dB at
     ss). psrr_1k stays a stretch row.
 
+25. **The wells of the drawn core (review C6).** Separate p-wells per trim group stop units of different groups
+    from sharing a well, and one shared p-well on vc would put every off unit's drain junction on vc (about
+    +200 fF at code 00000). Chosen: a common centroid at island level (layout/core.tcl). Two rows of p-well islands
+    in one deep n-well, row B being row A turned 180 degrees about the array's centre: the 20 fixed units in four
+    islands of 5, group 0 as two half units (W 2) in two islands, group 1 in two islands of 1, group 2 two of 2,
+    group 3 two of 4, group 4 four of 4, and one-unit dummies on vss at the row ends in wells of their own; each
+    island is one kit device of n fingers in its own p-tap ring, with 1.0 um of n-well between islands (taps
+    1.36 um apart: Magic's read-back merges islands whose taps are 1.1 um apart or less). Counted from the floor
+    plan before drawing (bench `tau` at ss on the schematic with the islands' junctions): C(vc) = 660 fF, tau =
+    5.09 ms at ss, 0 C, code 00000. Drawn and extracted: C(vc) = 722 fF, tau = 5.58 ms (`tau` at ss); the hand
+    count (`python3 layout/ccount.py ss 0`: M2 470.5, vc islands 78.1, wiring 79.1, fixed M1 43.9, buffer gate
+    30.6, M3 25.7, OTA gate 2.8, switches 2.0 fF) agrees with the extraction within 0.8 % at codes 00000 and 11111,
+    ss and tt. The budget of 4 ms stays missed: M2 holds two thirds of C(vc), and its gate area per picoamp is set
+    by the zero-TC point (item 2); the curvature repair (item 19) lowered the current at code 00000.
+26. **The well junctions beside the drawn core.** Magic's SKY130 extraction writes no p-well to deep-n-well
+    device, and LVS refuses ideal elements, so the compared schematic holds devices only and the junctions travel
+    in recava_wells, beside the core in the top level, written by layout/core.tcl from the drawn islands (ports d
+    and s0..s4 exist for it). Magic already extracts a linear island-to-deep-n-well capacitance of 0.12 fF/um^2, so
+    each junction diode carries 0.590 of the island's area (1 - 0.12 / 0.293, the card's area capacitance at 0.7 V
+    reverse at tt) and the whole perimeter. A first version scaled the leakage by 0.59 too; leakage is real current
+    into vc that Magic does not extract, so the other 0.410 of the area now sits on a leakage-only copy of the card
+    (cj = cjsw = 0, written by spice/make_pw2dn.py). At zero bias (the parked islands) the simulated view's area
+    capacitance is about 10 % below the card's, which is the only gap between the hand count and the extraction.
+27. **BSIM4 at V_DS = 0 made C(s_k) depend on a rounding step.** A parked island's units sit at V_DS = 0, where
+    the model picks source and drain by sign; C(s1) moved by about 2 fF between two otherwise equal runs.
+    layout/ccount.py holds s_k 1 uV off d in both views.
+28. **Magic saved the cell as "build/layout/recava_core", and the MIM generator left a boundary at the origin in
+    the GDS.** Fix: the script saves from inside build/layout and removes that property.
+
 ## The architecture's budgets in the first cut
 
 At tt, 27 C unless named. Runs: `signoff run` (README's table), `make review`, and the block runs of the first cut.
