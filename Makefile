@@ -4,7 +4,8 @@
 #   make layout           the drawn core and its wells' junctions only
 #   make test             pytest, then `signoff run` on each configuration in signoff/
 #   make sim BENCH=x CORNER=tt [AT=fast=1]   one bench at one corner
-#   make review           the design-review runs (gmin, tau, edge, fast_loop's g_margin) at every corner
+#   make review           the design-review runs (gmin, tau, edge, fast_loop's g_margin) at every corner;
+#                         currents and vccaps (review C4, C5) at tt on the schematic core
 #   make schematics       type out the generated schematics again (core array; bias loop; buffer)
 #   make crossings        each block's shortest bench at the crossings (outside CI; recorded in docs/review.md)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
@@ -77,7 +78,8 @@ sim: netlists
 	signoff sim signoff/recava.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 review: netlists
-	set -o pipefail; signoff sim signoff/recava.toml gmin tau edge fast_loop --corner tt,ss,ff 2>&1 | tee build/review.txt
+	set -o pipefail; { signoff sim signoff/recava.toml gmin tau edge fast_loop --corner tt,ss,ff && \
+	  signoff sim signoff/recava.toml currents vccaps --corner tt --schematic; } 2>&1 | tee build/review.txt
 
 # The crossings that the specification's ranges allow (signoff/crossings/crossings.toml: slow and cold, fast and hot
 # at the low supply, passives against transistors), each block's shortest bench: the core's trim (tempco, out27,

@@ -18,7 +18,10 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|no convergence|"
                    r"could not find a valid modelname|unknown (subckt|model|parameter)")
 
-OPTIONS = ".option gmin=1e-15 abstol=1e-15"   # every deck a command writes (design review R1)
+# every deck a command writes: gmin and abstol for the picoamp core (design review R1); noopiter goes straight to
+# gmin stepping, which every reading of the trim decks needs anyway: a direct Newton step from a cold start once
+# sent the fast-mode resistor's internal node to 1e209 V, and its behavioural body overflowed (design notes, item 29)
+OPTIONS = ".option gmin=1e-15 abstol=1e-15 noopiter"
 
 
 class SpiceError(RuntimeError):

@@ -212,6 +212,14 @@ the project while each leaf was built (those decks are not part of the project a
 28. **Magic saved the cell as "build/layout/recava_core", and the MIM generator left a boundary at the origin in
     the GDS.** Fix: the script saves from inside build/layout and removes that property.
 
+29. **One mismatch draw of trim_mc stopped on an ngspice error.** At ss, sample 21 (`signoff run`), one of the
+    64 readings printed "Error: 3.64603e+209, 2 out of range for ^ in line b.xdut.xbias.xrf3.x0.brbody": a direct
+    Newton step from a cold start sent a node of the (slow-mode, unbiased) fast-path resistor to 1e209 V, and the
+    kit's behavioural body of res_xhigh_po overflowed; ngspice then reached the point by gmin stepping, as every
+    reading there does, but the run is void. Fix: `.option noopiter` in every deck the command benches write (go
+    straight to gmin stepping). The same sample's 64 readings agree within 1 uV with and without it, and the deck
+    ran in 10.9 s in place of 14.0 s.
+
 ## The architecture's budgets in the first cut
 
 At tt, 27 C unless named. Runs: `signoff run` (README's table), `make review`, and the block runs of the first cut.
