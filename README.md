@@ -2,99 +2,151 @@
 
 Recava is a nanowatt, trimmed, buffered threshold-difference voltage reference for the always-on domain of a SKY130
 wearable chip. A leakage device built from unit copies of nfet_01v8_lvt at V_GS = 0 biases a diode-connected
-nfet_g5v0d10v5; its V_GS, about 0.28 V, is the reference. Five trim bits set the number of leakage units and so the
-slope against temperature. A PMOS-input two-stage Miller buffer drives the output. The `mode` pin selects a slow mode
-of about 12 nA for sleep or a fast mode of about 1.3 uA, which holds the output while a SAR converter samples it.
-Supply 1.62 to 1.98 V, 0 to 70 C.
+nfet_g5v0d10v5 (M2) with a long regular nfet_01v8 diode (M3) beside it; their V_GS, about 0.26 V, is the reference.
+M3 takes its share of the current in a ratio that moves with temperature and so removes most of the curve's bow.
+Five trim bits set the number of leakage units (N = 20 + code) and so the slope against temperature. A PMOS-input
+two-stage Miller buffer drives the output. The `mode` pin selects a slow mode of about 12 nA for sleep or a fast mode
+of about 1.2 uA, which holds the output while a SAR converter samples it. Supply 1.62 to 1.98 V, 0 to 70 C.
 
-The whole circuit is built as first-cut kit transistors: four xschem leaves and a hand-written top level. The core is
-not drawn yet, and the Verilog-A model is not written yet (see signoff/pending).
+The whole circuit is built in kit transistors: four xschem leaves and a hand-written top level. The core
+`recava_core` is drawn in Magic (`layout/core.tcl`), clean in DRC and LVS, and every row simulates its extraction.
+The Verilog-A model, the two planted circuit faults and the datasheet are not built yet (see signoff/pending).
 
 ```
             vdd ──────────┬─────────────────────┬────────────────────────────┐
                           │                     │                            │
-   trim0..4 ──► recava_core              recava_bias ◄── mode        recava_buf ◄── mode
+   trim0..4 ──► recava_core (drawn)      recava_bias ◄── mode        recava_buf ◄── mode
                 MS shield (5 V diode)    PMOS diode ─► pb, pt        PMOS pair, 2-stage Miller
                 M1: lvt units, V_GS=0,   fed by leakage floor        unity gain: inn = out
-                body on source (p-well)  + follower ─ R (xhigh_po)   inp ◄── vc
-                + binary trim groups       g ▲     │ vr              out ──► vref (2 pF + SAR)
-                M2: 5 V diode ─► vc          │     ▼
-                          │              recava_ota (5T): inp=vc, inn=vr, out=g, tail on pt
+                body on source (p-well   + follower ─ R (xhigh_po)   inp ◄── vc
+                islands, deep n-well     g ▲     │ vr                out ──► vref (2 pF + SAR)
+                on d) + trim groups        │     ▼                   mode: load-line delay
+                M2 (5 V) ∥ M3 ─► vc    recava_ota (5T):              bypassed in slow mode
+                recava_wells: the        inp=vc, inn=vr, out=g,
+                islands' junctions       tail on pt
             vss ──────────┴─────────────────────┴────────────────────────────┘
 ```
 
 | cell | view | ports |
 |---|---|---|
 | `recava` | spice/recava.spice, by hand | vdd vss vref mode trim0 trim1 trim2 trim3 trim4 |
-| `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py | vdd vss vc trim0..trim4 |
+| `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py; drawn by layout/core.tcl | vdd vss vc trim0..trim4 d s0 s1 s2 s3 s4 |
+| `recava_wells` | build/recava_wells.spice, written by layout/core.tcl from the drawn wells | vdd vss d vc s0 s1 s2 s3 s4 |
 | `recava_bias` | cells/recava_bias.sch, typed out by cells/recava_loop_gen.py | vdd vss mode g vr pb pt |
 | `recava_ota` | cells/recava_ota.sch, typed out by cells/recava_loop_gen.py | vdd vss inp inn out pt |
 | `recava_buf` | cells/recava_buf.sch, typed out by cells/recava_buf_gen.py | vdd vss inp inn out pb mode |
 
-`trim0` is the LSB; a 1 connects its group of leakage units (N = 24 + 2·code). `mode` = 1 is fast. The buffer does
-not use its `mode` pin: all its currents follow pb, so one compensation capacitor serves both modes.
+`trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 20 + code), a 0 parks it on d through an
+NMOS switch driven by the group's own inverter. `mode` = 1 is fast.
+
+Ports added since the plan (the architecture's table of blocks lists the first four leaves' ports): `recava_core`
+has `d s0 s1 s2 s3 s4` after `trim4`. They are the deep n-well's net (d, the shield node) and the five trim groups'
+well nets. SKY130's Magic extraction writes no p-well to deep-n-well junction, and LVS compares devices only, so
+those junctions travel beside the drawn core in `recava_wells`, which reaches the wells only through these ports.
+The buffer's `mode` port is used: in slow mode it shorts the delay on the buffer's load line (docs/design-notes.md,
+item 22).
 
 ## Results
 
 Figures from `signoff run signoff/recava.toml` (the run that `make test` and CI make; tables in
-build/signoff/recava/spec/), run on 2026-12-24 on the committed circuit, at
-the three corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R
-and C). Every figure is from the **schematic** (kit transistors, estimated junction areas and wire loads); nothing is
-extracted yet and there is no model yet. The worst corner is named.
+build/signoff/recava/spec/), run on 2026-12-25 on the committed circuit, at the three corners of the locked limits:
+tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C). The worst corner is named.
+
+Views: every row simulates **recava_core extracted** by Magic (C only, `layout` key in signoff/recava.toml), with
+`recava_wells` beside it and the other leaves as schematics; the trim bench's typical reference value (out27's
+denominator) is the schematic core, as the architecture asks. signoff's table labels each row "on the schematic"
+because three of the five cells have no layout; each run folder's `cells.spice` begins "recava_core, extracted by
+Magic". The mismatch row runs on the extracted core too (the specification judges it on the schematic; the
+extraction holds the same devices).
 
 | row | limit | figure (worst) | corner | status | view |
 |---|---|---|---|---|---|
-| tempco | ≤ 150 ppm/°C | 109.6 ppm/°C (tt 105.2, ff 97.7) | ss | met | schematic; the row is judged extracted: pending `core_layout` |
-| out27 | within ±10 % | −1.32 % (ss +0.85) | ff | met | schematic; judged extracted: pending |
-| line_reg | ≤ 8 %/V | 5.96 %/V (tt 3.70, ff 4.13) | ss | met | schematic; judged extracted: pending |
-| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0) | ss, 40 draws | met | schematic |
-| iq_slow | ≤ 25 nA | 12.0 nA | tt | met | schematic |
-| iq_fast | ≤ 2.5 µA | 1.33 µA | tt | met | schematic |
-| kick | ≤ 0.5 mV | **0.61 mV** (tt 0.06, ff 0.001) | ss | **pending** | schematic |
-| buffer_pm_slow | ≥ 45° | 61.5° | ff | met | schematic |
-| buffer_pm_fast | ≥ 45° | 60.0° | ff | met | schematic |
-| fast_loop_pm | ≥ 45° | 90.1° | ff | met | schematic |
-| startup_slow | ≤ 20 ms | 15.3 ms | ss, 0 °C | met | schematic |
-| startup_fast | ≤ 20 ms | 14.8 ms | ss, 0 °C | met | schematic |
-| function_typical | ≤ 1 % | 0.026 % | tt | met | schematic |
-| function | ≤ 1 % | 0.42 % | ss | met | schematic |
+| tempco | ≤ 150 ppm/°C | 31.1 ppm/°C (tt 27.0, ff 17.9) | ss | met | core extracted |
+| out27 | within ±10 % | +1.47 % (tt +0.41, ff −0.73) | ss | met | core extracted |
+| line_reg | ≤ 8 %/V | 4.17 %/V (tt 3.48, ss 3.22) | ff | met | core extracted |
+| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 21 to 25, 22.8 to 35.3 ppm/°C, −1.8 to +1.7 %) | ss, 40 draws | met | core extracted |
+| iq_slow | ≤ 25 nA | 11.9 nA | tt | met | core extracted |
+| iq_fast | ≤ 2.5 µA | 1.23 µA | tt | met | core extracted |
+| kick | ≤ 0.5 mV | 0.138 mV (tt 0.066, ff 0.001) | ss | met | core extracted |
+| buffer_pm_slow | ≥ 45° | 74.9° | ff | met | core extracted |
+| buffer_pm_fast | ≥ 45° | 72.7° | ff | met | core extracted |
+| fast_loop_pm | ≥ 45° | 90.3° | ff | met | core extracted |
+| startup_slow | ≤ 20 ms | 17.9 ms | ss, 0 °C | met | core extracted |
+| startup_fast | ≤ 20 ms | 17.5 ms | ss, 0 °C | met | core extracted |
+| function_typical | ≤ 1 % | 0.019 % | tt | met | core extracted |
+| function | ≤ 1 % | 0.057 % | ss | met | core extracted |
 | model | ≤ 3 mV | not built | | **pending** | model |
-| line_reg_stretch (stretch) | ≤ 3 %/V | 5.96 %/V | ss | missed, gates nothing | schematic |
-| psrr_1k (stretch) | ≥ 40 dB | 4.8 dB (tt 7.0, ff 25.1) | ss | missed, gates nothing | schematic |
+| line_reg_stretch (stretch) | ≤ 3 %/V | 4.17 %/V | ff | missed, gates nothing | core extracted |
+| psrr_1k (stretch) | ≥ 40 dB | 20.6 dB (ss 31.9, ff 29.9) | tt | missed, gates nothing | core extracted |
+
+Mode changes, the project's own rows (signoff/recava.toml, not locked; system bench):
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.46 % | 0.30 % | 0.48 % |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.21 % | 3.48 % | 3.05 % |
+| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 7.6 µs | 8.8 µs | 6.3 µs |
+
+The mismatch figures are from `signoff sim signoff/recava.toml trim_mc --corner ss --samples 40` on the same
+circuit (the whole run's draw 21 stopped on an ngspice error before the fix in docs/design-notes.md, item 29).
 
 ![system at tt](docs/system_tt.png)
 ![trimmed output against temperature at tt](docs/tempco_tt.png)
 
-The plots come from that run's typical corner (`make plots`, docs/plots.py). Other figures that the benches print at tt (`make`, which writes build/typical.txt): trim code 13 at tt,
-out27_mv = 283.6 mV, buffer GBW 4.7 kHz slow and 351 kHz fast, fast-loop unity gain at 60 kHz with
-g_margin_mv = 453 mV, wake_us = 9.6 µs. The design-review runs (`make review`) and their budgets are in
-docs/review.md; what is missed is in signoff/pending.
+The plots come from that run's typical corner (`make plots`, docs/plots.py). Other figures at tt: trim code 12,
+out27_mv = 262.7 mV (the typical schematic reference 261.6 mV at code 11), a trim step of about 22 ppm/°C a code.
+The design-review runs (`make review`), the crossings (`make crossings`) and their results are in docs/review.md;
+what is missed is in signoff/pending.
+
+## The drawn core
+
+![recava_core drawn](docs/core_layout.png)
+
+`layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 184 × 58 µm (10 742 µm²). The M1
+units sit in p-well islands in one deep n-well on d, common-centroid at island level (row B is row A turned
+180 degrees: every trim group, group 0's two half units included, shares the array's centroid), with dummies on vss
+at the row ends; M2, M3, the shield MS, the switches with their inverters and the MIM on d beside the array. It
+writes `recava_wells` from the drawn islands, counting each capacitance once against what Magic extracts.
+`signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**: zero DRC errors, LVS match, C-only extraction, the
+row vc_code0 (242.8 to 251.1 mV over tt, ss, ff, within 222 to 271 mV) and the planted floor-plan fault (two trim
+groups' islands given each other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 is 722 fF extracted (tau
+5.58 ms, over the architecture's 4 ms budget: signoff/pending); the hand count of `python3 layout/ccount.py ss 0`
+agrees with the extraction within 0.8 % at codes 00000 and 11111.
 
 ## Use
 
-    make          # netlists of the xschem leaves into build/, then every bench at tt (results in build/typical.txt)
-    make test     # pytest, then `signoff run` on each configuration in signoff/
+    make          # the drawn core and its wells' junctions, netlists of the leaves, then every bench at tt
+                  # (each row under its own conditions; results in build/typical.txt)
+    make test     # pytest, then `signoff run` on each configuration in signoff/ (recava.toml, core.toml)
 
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
-edge and fast_loop at every corner), `make schematics` (types out the generated schematics again).
+edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
+crossings of signoff/crossings/crossings.toml, outside CI), `make layout` (the drawn core alone), `make schematics`
+(types out the generated schematics again), `make plots`.
 
 The project needs these tools on PATH: `signoff` (this machine's sign-off command, which judges every row), ngspice,
-xschem, and the SKY130 kit under $PDK_ROOT; Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt).
-The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is signed off. Until the model, the drawn core,
-the planted faults and the datasheet exist, and the rows in signoff/pending are met, the verdict is SIGNOFF OPEN.
+xschem, Magic (and netgen, which `signoff` calls for LVS), and the SKY130 kit under $PDK_ROOT; Python 3 with numpy,
+scipy, pytest and matplotlib (requirements.txt). The last line of `signoff run` is the verdict: only **SIGNOFF
+PASS** is signed off. Until the model, the planted circuit faults and the datasheet exist, the verdict of
+signoff/recava.toml is SIGNOFF OPEN.
 
 ## Layout of the project
 
 - `cells/`: the leaves (xschem schematics and symbols) and the scripts that type out the regular ones;
   `cells/recava_pw2dn.sym` is the well junction symbol.
+- `layout/core.tcl`: draws recava_core into build/layout/ and writes build/recava_wells.spice; `layout/ccount.py`
+  counts C(vc) and C(s_k) part by part against the extraction. Nothing drawn is committed.
 - `spice/recava.spice`: the top level. `spice/make_pw2dn.py` writes the kit's p-well to deep-n-well junction with
-  its series resistance at zero (build/recava_pw2dn.spice), because the kit's value breaks ngspice.
-- `benches/`: plain ngspice decks (supply, kick, buffer_loop, fast_loop, startup, system, psrr, and the review
-  runs gmin, tau, edge). trim and trim_mc are command benches in `recava/bench_trim.py`.
+  its series resistance at zero (build/recava_pw2dn.spice), because the kit's value breaks ngspice, and a
+  leakage-only copy of it for the area that Magic already counts as capacitance.
+- `benches/`: plain ngspice decks (supply, kick, buffer_loop, fast_loop, startup, system, psrr, core, and the
+  review runs gmin, tau, edge, currents, vccaps). trim and trim_mc are command benches in `recava/bench_trim.py`.
 - `recava/`: the production trim procedure (`trim.py`), the measurements (`measure.py`, `post.py`) and the
-  ngspice call of the command benches (`spice.py`). Tests in `tests/`, with case files in `tests/cases/`.
-- `signoff/recava.toml`: the configuration; `signoff/recava.limits.toml`: the locked limits, an equal copy;
-  `signoff/pending`: what is not met or not built.
+  ngspice call of the command benches (`spice.py`). Tests in `tests/`, with case files in `tests/cases/` and the
+  planted layout fault in `tests/faults/`.
+- `signoff/recava.toml`: the configuration of every locked row; `signoff/recava.limits.toml`: the locked limits,
+  an equal copy; `signoff/core.toml`: the drawn core's own checks; `signoff/crossings/`: the crossings (not run by
+  CI); `signoff/pending`: what is not met or not built.
 - `docs/design-notes.md`: each design failure with its cause and fix. `docs/review.md`: each design-review finding
   and the run that shows it.
 

@@ -93,9 +93,11 @@ the project while each leaf was built (those decks are not part of the project a
 
 19. **The trimmed curve was curvature (review C5).** At tt the trimmed output was a 2.1 mV bow with its minimum
     near 35 C: 105 of the 150 ppm/C. The currents into vc (bench `currents`, `signoff sim signoff/recava.toml
-    currents --corner tt --schematic`, tt, code 13) name the cause: at 0 / 35 / 70 C the M1 channels carry
-    14.8 / 153.6 / 990 pA, the M1 drain junctions add 0.03 / 0.39 / 15.0 pA (1.5 % at 70 C), the wells'
-    junctions 0.006 / 0.04 / 2.9 pA, the switches' junctions take out 0.003 / 0.02 / 0.8 pA. The bow is the
+    currents --corner tt --schematic`, tt, code 13; final circuit, drawn wells) name the cause: at 0 / 35 / 70 C
+    the M1 channels carry 14.8 / 153.6 / 989.8 pA, the M1 drain junctions add 0.031 / 0.387 / 15.0 pA (1.5 % at
+    70 C), the islands' junctions 0.007 / 0.017 / 1.03 pA, the switches' junctions take out 0.003 / 0.022 /
+    0.78 pA; M2 and M3 carry the rest out (10.98 + 3.83, 136.4 + 17.6, 946.0 + 59.0 pA), and the sum is within
+    0.5 fA of zero. The bow is the
     channel law itself: the lvt leakers against the 5 V diode, whose slope factors and threshold terms differ, so
     V(vc) is not linear in T; block runs of the bare pair (M1 units against M2, continuous trim, 0..70 C, tt) bow
     1.81 mV with the junctions and 1.91 mV without them, and 1.7 to 2.0 mV for M1 at L = 0.35 to 1 um and M2 at
@@ -109,8 +111,9 @@ the project while each leaf was built (those decks are not part of the project a
       startup_slow 20.3 ms at ss (`tau`, `startup` at ss): missed, not kept.
     - Attempt 2, N0 = 20 (kept): tempco 30.3 / 33.1 / 34.1 ppm/C, startup_slow 18.2 ms at ss, tau 6.40 ms;
       line_reg rose to 7.32 %/V at ss (item 20 names why). Every other row held (`signoff run` of the branch).
-20. **The PMOS park switches put gate-induced drain leakage into vc.** The currents of item 19 did not balance:
-    0.37 pA more left vc through M2 and M3 than entered through M1 at 0 C. Cause: an on group's PMOS park switch
+20. **The PMOS park switches put gate-induced drain leakage into vc.** The first run of bench `currents` (M3 in place, the first
+    cut's estimated wells and PMOS park switches) did not balance: 0.37 / 0.38 / 0.77 pA more left vc through M2
+    and M3 than entered through M1 at 0 / 35 / 70 C. Cause: an on group's PMOS park switch
     has its gate at vdd over its drain at vc, 1.5 V, and the kit's model gives it 0.12 pA of GIDL into vc, nearly
     independent of temperature (2.5 % of the core current at tt, 0 C; far more at ss, 0 C) and rising with the
     supply: it tilted the cold end, moved with the code, and set line regulation at ss. Fix: the park switch is an
@@ -152,36 +155,39 @@ the project while each leaf was built (those decks are not part of the project a
     overlap, flat at 4.75 / 4.93 / 5.11 fF/V) and MXP (pfet_01v8 4.4/0.15, the pair's own device type near
     threshold: the part of the pair's charge that grows with inversion). Edge charge within +-0.10 fC at tt, ss, ff
     and at both passives-against-transistors crossings (bench `edge`).
-24. **The core's wells and the supply (review C4).** Bench `vccaps` (tt, slow mode, mid code, schematic core with
-    the drawn wells) lists every capacitance on vc with its far node's ripple at 1 kHz (per volt of supply) and its
-    step at a mode rise; the contribution is capacitance times ripple over C(vc):
+24. **The core's wells and the supply (review C4).** Bench `vccaps` (`make review`: tt, slow mode, mid code,
+    schematic core with the drawn wells beside it) lists every capacitance on vc with its far node's ripple at
+    1 kHz (per volt of supply) and its step at a mode rise; the contribution is capacitance times ripple over C(vc):
 
     | on vc, to | capacitance (fF) | far node | ripple at 1 kHz | share of C(vc) x ripple | step at mode rise (mV) |
     |---|---|---|---|---|---|
-    | M1 drains (36 units on vc), overlap and junction | 92.4 | d | 0.326 | 3.7 % | -0.01 |
-    | p-well islands on vc to the deep n-well | 118.9 | d | 0.326 | 4.8 % | -0.01 |
+    | M1 drains (36 units on vc), overlap and junction | 92.4 | d | 0.331 | 3.9 % | -0.01 |
+    | p-well islands on vc to the deep n-well | 94.0 | d | 0.331 | 4.0 % | -0.01 |
     | M2 (5 units), gate and drain | 513.8 | vss | 0 | 0 | 0 |
     | M3, gate and drain | 33.9 | vss | 0 | 0 | 0 |
-    | MN4 (on), channel under its gate | 3.3 | trim4 pin (at the supply) | 1 | 0.41 % | 0 |
+    | MN4 (on), channel under its gate | 3.3 | trim4 pin (at the supply) | 1 | 0.42 % | 0 |
     | switch junctions, MN0..3 and MQ4 gate overlaps | 2.4 | vss, trim pins low, trim4_b | 0 | 0 | 0 |
     | OTA pair: source, drain | 0.12 | cs, x | 0.28, 0.06 | < 0.01 % | +171, +168 |
-    | OTA pair: gate over its n-well | 2.6 | vdd | 1 | 0.32 % | 0 |
-    | buffer pair: source, drain | 6.9, 2.4 | tail, o1 | 0.30, 0.17 | 0.26 %, 0.05 % | +144, +192 |
-    | buffer pair: gate over its n-well | 17.7 | vdd | 1 | 2.2 % | 0 |
-    | MXN, MXP channel ends | 10.5 | pb | 0.96 | 1.24 % | -241 |
-    | MXN body, MXP n-well | 5.1, 1.4 | vss, vdd | 0, 1 | 0.17 % | 0 |
-    | total | 811.6 | | | 13.1 % | |
+    | OTA pair: gate over its n-well | 2.6 | vdd | 1 | 0.33 % | 0 |
+    | buffer pair: source, drain | 6.9, 2.4 | tail, o1 | 0.30, 0.17 | 0.27 %, 0.05 % | +144, +192 |
+    | buffer pair: gate over its n-well | 17.7 | vdd | 1 | 2.25 % | 0 |
+    | MXN, MXP channel ends | 10.5 | pb | 0.96 | 1.28 % | -241 |
+    | MXN body, MXP n-well | 5.1, 1.4 | vss, vdd | 0, 1 | 0.18 % | 0 |
+    | total | 786.6 | | | 12.6 % | |
 
-    vc itself reads 0.104 of the supply (-19.6 dB) at 1 kHz; the sum above (13.1 %) is the bound with M2's
-    conductance ignored. The first cut's wells sat on a deep n-well on vdd, so the islands' 119 fF saw the full
-    ripple: vc was at -6.6 dB. The one recorded attempt: the deep n-well on d, which MS and CD hold (kept). It moved
-    vc from -12.9 to -18.1 dB at tt on the extracted first-cut core (psrr 13.8 to 20.4 dB; startup_slow at ss 13.4
-    to 15.2 ms, vc's ramp peak +118 to +34 mV above final). d is not quiet: MS's conductance against CD and the
-    deep n-well's own capacitance put a pole near 1 kHz at tt, so d carries 0.33 of the ripple and the d side still
-    holds 8.5 of the 13.1 %. Next levers, not taken: a larger CD (doubling it halves the d share; area), the buffer's
-    pair in an n-well on its tail (2.2 %; item 23 found its edge charge three times larger). At ss the slow-mode
-    buffer's GBW is 0.36 kHz, below 1 kHz: vref follows pb through the load, whatever vc does (psrr_1k 3.2 dB at
-    ss). psrr_1k stays a stretch row.
+    vc itself reads 0.099 of the supply (-20.1 dB) at 1 kHz; the sum above is the bound with M2's conductance
+    ignored. At a mode rise the buffer pair's tail and o1 and the MOS capacitors' pb step by +144, +192 and
+    -241 mV; the cancellation (item 23) leaves -0.12 / +0.11 fC per edge at tt (bench `edge`). The first cut's
+    wells sat on a deep n-well on vdd, so the islands saw the full ripple: vc was at -6.6 dB. The one recorded
+    attempt: the deep n-well on d, which MS and CD hold (kept). On the extracted first-cut core it moved vc from
+    -12.9 to -18.1 dB at tt (psrr 13.8 to 20.4 dB; startup_slow at ss 13.4 to 15.2 ms, vc's ramp peak +118 to
+    +34 mV above final). d is not quiet: MS's conductance at the core's current against CD and the deep n-well's
+    own capacitance puts a pole near 1 kHz at tt, so d carries 0.33 of the ripple and the d side still holds 7.9 of
+    the 12.6 %; the architecture's 1 % is missed. Next levers, not taken: a larger CD (doubling it about halves the
+    d share; area), the buffer's pair in an n-well on its tail (2.25 %; item 23 found its edge charge three times
+    larger). psrr_1k is 20.6 / 31.9 / 29.9 dB at tt / ss / ff in the final `signoff run` (first cut 7.0 / 4.8 /
+    25.1); the rise at ss came with the repaired buffer (item 22), whose cause there was not isolated. psrr_1k stays
+    a stretch row.
 
 25. **The wells of the drawn core (review C6).** Separate p-wells per trim group stop units of different groups
     from sharing a well, and one shared p-well on vc would put every off unit's drain junction on vc (about
