@@ -109,8 +109,8 @@ at the row ends; M2, M3, the shield MS, the switches with their inverters and th
 writes `recava_wells` from the drawn islands, counting each capacitance once against what Magic extracts.
 `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**: zero DRC errors, LVS match, C-only extraction, the
 row vc_code0 (242.8 to 251.1 mV over tt, ss, ff, within 222 to 271 mV) and the planted floor-plan fault (two trim
-groups' islands given each other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 is 722 fF extracted (tau
-5.58 ms, over the architecture's 4 ms budget: signoff/pending); the hand count of `python3 layout/ccount.py ss 0`
+groups' islands given each other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 is 727 fF extracted (tau
+5.61 ms in `make review`, over the architecture's 4 ms budget: signoff/pending); the hand count of `python3 layout/ccount.py ss 0`
 agrees with the extraction within 0.8 % at codes 00000 and 11111.
 
 ## Use

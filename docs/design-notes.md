@@ -198,7 +198,8 @@ the project while each leaf was built (those decks are not part of the project a
     island is one kit device of n fingers in its own p-tap ring, with 1.0 um of n-well between islands (taps
     1.36 um apart: Magic's read-back merges islands whose taps are 1.1 um apart or less). Counted from the floor
     plan before drawing (bench `tau` at ss on the schematic with the islands' junctions): C(vc) = 660 fF, tau =
-    5.09 ms at ss, 0 C, code 00000. Drawn and extracted: C(vc) = 722 fF, tau = 5.58 ms (`tau` at ss); the hand
+    5.09 ms at ss, 0 C, code 00000. Drawn and extracted: C(vc) = 722 fF, tau = 5.58 ms (`tau` at ss, with the first cut's
+    buffer); 727 fF and 5.61 ms with the repaired buffer's MOS capacitors on vc (`make review`); the hand
     count (`python3 layout/ccount.py ss 0`: M2 470.5, vc islands 78.1, wiring 79.1, fixed M1 43.9, buffer gate
     30.6, M3 25.7, OTA gate 2.8, switches 2.0 fF) agrees with the extraction within 0.8 % at codes 00000 and 11111,
     ss and tt. The budget of 4 ms stays missed: M2 holds two thirds of C(vc), and its gate area per picoamp is set
