@@ -203,7 +203,10 @@ the project while each leaf was built (those decks are not part of the project a
     count (`python3 layout/ccount.py ss 0`: M2 470.5, vc islands 78.1, wiring 79.1, fixed M1 43.9, buffer gate
     30.6, M3 25.7, OTA gate 2.8, switches 2.0 fF) agrees with the extraction within 0.8 % at codes 00000 and 11111,
     ss and tt. The budget of 4 ms stays missed: M2 holds two thirds of C(vc), and its gate area per picoamp is set
-    by the zero-TC point (item 2); the curvature repair (item 19) lowered the current at code 00000.
+    by the zero-TC point (item 2); the curvature repair (item 19) lowered the current at code 00000. A shorter M2
+    does not buy it back: with M2 at L = 3.5 and M3 re-fitted (W 1.26 / L 6), block runs of the bare pair (tt, ss,
+    ff) put the zero-TC count at 24.8 in place of 31.6 at tt, so M2's gate area per unit of core current (W L / N)
+    falls by only 11 %, while the bow rises from 0.40 to 0.52 mV at tt and the output falls to 214 mV.
 26. **The well junctions beside the drawn core.** Magic's SKY130 extraction writes no p-well to deep-n-well
     device, and LVS refuses ideal elements, so the compared schematic holds devices only and the junctions travel
     in recava_wells, beside the core in the top level, written by layout/core.tcl from the drawn islands (ports d
