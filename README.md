@@ -49,7 +49,7 @@ item 22).
 ## Results
 
 Figures from `signoff run signoff/recava.toml` (the run that `make test` and CI make; tables in
-build/signoff/recava/spec/), run on 2026-12-25 on the committed circuit, at the three corners of the locked limits:
+build/signoff/recava/spec/), run on 2026-12-25 on a clean clone of the committed circuit (`.ci/run`), at the three corners of the locked limits:
 tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C). The worst corner is named.
 
 Views: every row simulates **recava_core extracted** by Magic (C only, `layout` key in signoff/recava.toml), with
@@ -61,7 +61,7 @@ extraction holds the same devices).
 
 | row | limit | figure (worst) | corner | status | view |
 |---|---|---|---|---|---|
-| tempco | ≤ 150 ppm/°C | 31.1 ppm/°C (tt 27.0, ff 17.9) | ss | met | core extracted |
+| tempco | ≤ 150 ppm/°C | 31.1 ppm/°C (tt 27.0, ff 18.0) | ss | met | core extracted |
 | out27 | within ±10 % | +1.47 % (tt +0.41, ff −0.73) | ss | met | core extracted |
 | line_reg | ≤ 8 %/V | 4.17 %/V (tt 3.48, ss 3.22) | ff | met | core extracted |
 | mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 21 to 25, 22.8 to 35.3 ppm/°C, −1.8 to +1.7 %) | ss, 40 draws | met | core extracted |
@@ -86,9 +86,6 @@ Mode changes, the project's own rows (signoff/recava.toml, not locked; system be
 | mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.46 % | 0.30 % | 0.48 % |
 | mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.21 % | 3.48 % | 3.05 % |
 | wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 7.6 µs | 8.8 µs | 6.3 µs |
-
-The mismatch figures are from `signoff sim signoff/recava.toml trim_mc --corner ss --samples 40` on the same
-circuit (the whole run's draw 21 stopped on an ngspice error before the fix in docs/design-notes.md, item 29).
 
 ![system at tt](docs/system_tt.png)
 ![trimmed output against temperature at tt](docs/tempco_tt.png)

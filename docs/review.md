@@ -43,7 +43,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | C2 mode fall leaves vref low for milliseconds | system bench's fall_dev_pct, row mode_fall (<= 1 %) of signoff/recava.toml; tests/test_post.py::test_mode_transition_figures and the refusals of a record that ends early or has no fall | **repaired**: 0.46 / 0.30 / 0.48 % at tt / ss / ff (first cut 8.85 / 9.40 / 7.03) (`signoff run`); design notes, item 22 |
 | C3 mode rise overshoot | system bench's rise_dev_pct and wake_us, rows mode_rise (<= 5 %) and wake (<= 20 us); tests/test_post.py::test_rise_deviation_reads_only_20us | **repaired**: rise 3.21 / 3.48 / 3.05 % (first cut 36.3 / 50.9 / 18.6), wake 7.6 / 8.8 / 6.3 us (`signoff run`); design notes, item 22 |
 | C4 supply rejection lost in the core | bench `vccaps` (`make review`): every capacitance on vc, its far node's 1 kHz ripple and mode-edge step; one attempt, the deep n-well on d | table in design notes, item 24: vc at -20.1 dB at tt (first cut -6.6 dB); d, held only by MS and CD, still carries 0.33 of the ripple, so the 1 % budget is missed; psrr_1k 20.6 / 31.9 / 29.9 dB (stretch row, gates nothing) |
-| C5 the trimmed curve is curvature | bench `currents` (`make review`): every current into vc at 0, 35, 70 C; block runs of the bare pair; one attempt, M3 beside M2 (kept), and the switch GIDL it exposed (NMOS park switches, kept) | **repaired**: tempco 27.0 / 31.1 / 17.9 ppm/C at tt / ss / ff on the extracted core (first cut 105 / 110 / 98; aim <= 75); line_reg 3.48 / 3.22 / 4.17 %/V; design notes, items 19 and 20 |
+| C5 the trimmed curve is curvature | bench `currents` (`make review`): every current into vc at 0, 35, 70 C; block runs of the bare pair; one attempt, M3 beside M2 (kept), and the switch GIDL it exposed (NMOS park switches, kept) | **repaired**: tempco 27.0 / 31.1 / 18.0 ppm/C at tt / ss / ff on the extracted core (first cut 105 / 110 / 98; aim <= 75); line_reg 3.48 / 3.22 / 4.17 %/V; design notes, items 19 and 20 |
 | C6 the layout plan had two holes | layout/core.tcl (island-level common centroid, one deep n-well on d), recava_wells beside the core, signoff/core.toml, layout/ccount.py | **done**: `signoff run signoff/core.toml` SIGNOFF PASS (DRC 0, LVS match, extraction, row vc_code0, the planted fault caught by LVS); C(vc) hand count within 0.8 % of the extraction at codes 00000 and 11111 (design notes, items 25 and 26) |
 | C7 non-regular schematics typed out by scripts | | comes with the next issue (the model, faults and datasheet) |
 | C8 the buffer's mode port is unused | recava_buf: MSL, an lvt PMOS with its gate on mode, shorts the load line's delay in slow mode | **done**: the port is used (design notes, item 22; README) |
