@@ -267,25 +267,30 @@ for {set i 0} {$i < 5} {incr i} {
     up [expr {$xh+3.315}] [expr {$yh+8.2}] vss
 }
 
+# a one-finger diode-connected device with its guard ring: an m1 strap (box relative to the device's centre)
+# joins the gate contact strip to the drain column; then the drain and source columns (at -sd and +sd) and the
+# guard via (at +gd) are taken up to their bank tracks (heights y0, y1, ygd above the centre)
+proc diode_dev {gen params x y strap sd gd y0 y1 ygd dnet snet} {
+    place $gen $params $x $y
+    lassign $strap sx0 sy0 sx1 sy1
+    pt metal1 [expr {$x+$sx0}] [expr {$y+$sy0}] [expr {$x+$sx1}] [expr {$y+$sy1}]
+    up [expr {$x-$sd}] [expr {$y+$y0}] $dnet
+    up [expr {$x+$sd}] [expr {$y+$y1}] $snet
+    up [expr {$x+$gd}] [expr {$y+$ygd}] vss
+}
 # ---- M3: nfet_01v8 0.84/16 diode on vc beside M2 (body and source vss) --------------------------
 # the kit draws L along x: the device is 17.9 um wide, 2.5 um tall; drain column -8.145, source +8.145,
 # guard via +8.715, gate contact strip below, joined to the drain column
 set x3 [expr {$XM2 + 9*4 + 16.0}]
 set y3 $yd
-place sky130_fd_pr__nfet_01v8 {w 0.84 l 16 nf 1 guard 1 topc 0 botc 1 viagr 100} $x3 $y3
-pt metal1 [expr {$x3-8.26}] [expr {$y3-0.655}] [expr {$x3-7.9}] [expr {$y3-0.2}]
-up [expr {$x3-8.145}] [expr {$y3+0.5}] vc
-up [expr {$x3+8.145}] [expr {$y3+0.5}] vss
-up [expr {$x3+8.715}] [expr {$y3+0.9}] vss
+diode_dev sky130_fd_pr__nfet_01v8 {w 0.84 l 16 nf 1 guard 1 topc 0 botc 1 viagr 100} $x3 $y3 \
+    {-8.26 -0.655 -7.9 -0.2} 8.145 8.715 0.5 0.5 0.9 vc vss
 
 # ---- MS: nfet_g5v0d10v5 2/1 diode vdd -> d (the shield) ---------------------------------------
 set xs [expr {$x3 + 14.0}]
 set ys 81.2
-place sky130_fd_pr__nfet_g5v0d10v5 {w 2 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xs $ys
-pt metal1 [expr {$xs-0.76}] [expr {$ys-1.235}] [expr {$xs-0.3}] [expr {$ys-0.785}]
-up [expr {$xs-0.645}] [expr {$ys+1.1}] vdd
-up [expr {$xs+0.645}] [expr {$ys+1.1}] d
-up [expr {$xs+1.315}] [expr {$ys+1.7}] vss
+diode_dev sky130_fd_pr__nfet_g5v0d10v5 {w 2 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xs $ys \
+    {-0.76 -1.235 -0.3 -0.785} 0.645 1.315 1.1 1.1 1.7 vdd d
 
 # ---- CD: cap_mim_m3_1 18 x 18, top plate (m4) on d, bottom plate (m3) on vss ------------------
 set xc [expr {$xs + 15.0}]
