@@ -136,12 +136,31 @@ def test_rise_deviation_reads_only_20us():
     assert post.system(d, r, f)["rise_dev_pct"] < 1e-9
 
 
-def test_fall_deviation_swapped_edge_counts_the_fast_level():
+def test_mode_transition_missing_fall_is_refused():
     # a record whose mode pin stays high to the end has no fall: refused, never a zero
     d = mode_record(0.0, 0.0)
     d["mode"] = np.where(d["time"] > 30e-3, 1.8, 0.0)
     with pytest.raises(post.PostError):
         post.mode_edges(d["time"], d["mode"])
+
+
+def test_mode_transition_swapped_edges_are_refused():
+    # the pin falls first and rises later (a mode pin driven the wrong way round): no fall after the rise
+    d = mode_record(0.0, 0.0)
+    t = d["time"]
+    d["mode"] = np.where((t > 30e-3) & (t < 30e-3 + 270e-6), 0.0, 1.8)
+    with pytest.raises(post.PostError):
+        post.mode_edges(t, d["mode"])
+
+
+def test_fall_deviation_ignores_what_happens_before_the_fall():
+    # a 10 mV swing in fast mode, before the fall, belongs to the kicks, not to the fall
+    d = mode_record(0.0, 0.0)
+    t = d["time"]
+    d["vref"][:] = 0.28                                       # one level in both modes
+    d["vref"][(t > 30e-3 + 100e-6) & (t < 30e-3 + 110e-6)] += 10e-3
+    r, f = post.mode_edges(t, d["mode"])
+    assert post.system(d, r, f)["fall_dev_pct"] < 1e-9
 
 
 def test_fall_deviation_needs_2ms_after_the_fall():
