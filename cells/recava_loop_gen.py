@@ -10,7 +10,7 @@ import sys
 P = dict(PMOD='pfet_01v8_lvt', NMOD='nfet_01v8_lvt', 
     NFLOOR=88, WFLOOR=20, LFLOOR=0.5,
     WF=1, LF=0.9,
-    LR=64,
+    LR=58,
     WP=1, LP=2, WN=1, LN=4,
     CCW=14, CCL=14,
 )
@@ -91,7 +91,7 @@ s.mos(0, y0+150, 'nfet_03v3_nvt', 'MFOL', P['WF'], P['LF'], 'nd', 'g', 'vr', 'vs
 rn = ['vr', 'r1', 'r2', 'r3', 'vss']
 for i in range(4):
     s.res(400, y0 + 150*i, f'RF{i+1}', P['LR'], rn[i], rn[i+1], 'vss',
-          f'fast current set: 4 x xhigh_po 0.35 x {P["LR"]} um in series = 1.88 Mohm (model at tt) -> vc/R = 149 nA; 4 segments for layout folding and matched ends' if i == 0 else None)
+          f'fast current set: 4 x xhigh_po 0.35 x {P["LR"]} um in series = 1.70 Mohm (model at tt) -> vc/R = 156 nA at vc = 0.266 V; L 64 -> 58 when vc fell from 0.28 to 0.26 V (curvature repair) and the fast GBW at ss fell to 285 kHz (budget 300); 4 segments for layout folding and matched ends' if i == 0 else None)
 s.res(700, y0, 'RPT', 2, 'pb', 'pt', 'vss', 'pt = pb through ~15 kohm xhigh_po (L2): no DC current; keeps the OTA tail gate line a separate net and isolates its kick from the buffer pb line')
 for i, n in enumerate(['nd', 'r1', 'r2', 'r3']):
     s.capw(900 + 100*i, y0, f'CW{i+1}', n)
