@@ -177,7 +177,7 @@ the project while each leaf was built (those decks are not part of the project a
 
     vc itself reads 0.099 of the supply (-20.1 dB) at 1 kHz; the sum above is the bound with M2's conductance
     ignored. At a mode rise the buffer pair's tail and o1 and the MOS capacitors' pb step by +144, +192 and
-    -241 mV; the cancellation (item 23) leaves -0.12 / +0.11 fC per edge at tt (bench `edge`). The first cut's
+    -241 mV; the cancellation (item 23) leaves -0.085 / +0.080 fC per edge at tt (bench `edge`). The first cut's
     wells sat on a deep n-well on vdd, so the islands saw the full ripple: vc was at -6.6 dB. The one recorded
     attempt: the deep n-well on d, which MS and CD hold (kept). On the extracted first-cut core it moved vc from
     -12.9 to -18.1 dB at tt (psrr 13.8 to 20.4 dB; startup_slow at ss 13.4 to 15.2 ms, vc's ramp peak +118 to
@@ -229,6 +229,35 @@ the project while each leaf was built (those decks are not part of the project a
     reading there does, but the run is void. Fix: `.option noopiter` in every deck the command benches write (go
     straight to gmin stepping). The same sample's 64 readings agree within 1 uV with and without it, and the deck
     ran in 10.9 s in place of 14.0 s.
+
+30. **The fast-mode GBW at ss fell below its budget when vc fell.** The curvature repair (item 19) moved vc from
+    0.28 to 0.26 V, and the fast-mode bias is vc / R, so the buffer's fast GBW at ss fell to 285 kHz (budget 300 kHz
+    with 2.2 pF; `signoff run` of the clean clone). Fix: the fast-path resistor 4 x 58 um in place of 4 x 64 um
+    (1.70 Mohm): 311 kHz at ss, 410 kHz at tt, phase margin 72.6 to 78.1 degrees; iq_fast 1.35 uA at tt (budget
+    2.0 uA); kick 0.094 mV at ss (`signoff sim signoff/recava.toml buffer_loop kick supply --corner tt,ss,ff`).
+
+## The architecture's budgets after the corner closure
+
+At the three corners unless named, on the extracted core. Runs: the clean-clone `signoff run` (README's table),
+`make review`, `make crossings`, and item 30's runs.
+
+| budget | value | now | |
+|---|---|---|---|
+| slow mode, code 11111 | whole IP <= 18 nA at tt, 27 C | 11.9 nA (`supply`, iq_slow) | met |
+| fast mode | whole IP <= 2.0 uA at tt, 27 C | 1.35 uA (`supply`, iq_fast) | met |
+| simulator floor | vc moves <= 0.1 mV when gmin / 10, ss 0 C | 0.092 mV (`gmin` at ss) | met, thin |
+| core start-up | tau <= 4 ms, ss 0 C, code 00000 | 5.61 ms, C(vc) 727 fF (`tau` at ss) | **missed** (items 2, 19, 25); startup_slow 17.9 ms |
+| headroom | V_SG(pair) - V_GS(follower) >= 0.2 V (g_margin >= 100 mV) | 434 to 479 mV; 365 mV at the crossing ff, 1.62 V, 70 C (`fast_loop`) | met |
+| mode edges | <= 0.15 fC into vc per edge, every corner | -0.085 / +0.080, -0.082 / +0.037, +0.019 / -0.060 fC at tt / ss / ff (`edge`); +0.26 / -0.29 fC at the crossing ff, 1.62 V, 70 C | met at the corners and the passives crossings; **missed** at that crossing (kick 0.0001 mV there) |
+| kick | GBW >= 300 kHz with 2.2 pF, PM >= 60 deg, ss | 311 kHz, 78 deg (`buffer_loop` at ss, fast) | met (item 30) |
+| line regulation | <= 4 %/V (design target) | 3.48 / 3.22 / 4.17 %/V (`trim`) | met at tt and ss; 4 % over the target at ff (the 8 %/V limit holds) |
+| accuracy | sigma(vref) <= 5 mV at ss | output within -1.8 .. +1.7 % of nominal over 40 draws, sigma 0.74 % (1.9 mV) (`trim_mc`) | met |
+| trim step | <= 15 ppm/C at the typical code | about 22 ppm/C (one unit a code at N = 32) | **missed**: the corner spread of the zero-TC count (24 at ff to 40 at ss, plus mismatch) needs about 22 units of range from 5 bits, so a step under 0.7 unit is out of reach |
+| trim range | covers ss, tt, ff and +-3 sigma with >= 2 codes to spare | codes 4 (ff), 12 (tt), 22 (ss); sigma 1.1 code | **missed** at ff's low end by one code |
+| mode change | fast bias within 1 % <= 50 us after mode rises, ss 0 C | wake_us 10.8 us at ss (`system`) | met |
+| mode fall, mode rise | fall_dev <= 1 %, rise_dev <= 5 %, wake <= 20 us | 0.40 to 0.48 %, 3.2 to 3.9 %, 7.2 to 10.8 us (`system`) | met |
+| supply rejection | vc's 1 kHz ripple <= 1 % of the supply's | 9.9 % at tt (`vccaps`) | **missed** (item 24); psrr_1k a stretch row |
+| curvature | tempco <= 75 ppm/C at the worst corner | 31.1 ppm/C at ss (`trim`) | met (item 19) |
 
 ## The architecture's budgets in the first cut
 

@@ -14,19 +14,19 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 |---|---|---|
 | R1 the simulator's gmin outweighs the leakage | `[spice] options` of signoff/recava.toml (gmin = abstol = 1e-15, in every header) and `spice.OPTIONS` in every deck the command benches write; bench `gmin`: the core alone at code 00000, vc at gmin 1e-15 and again at 1e-16, goal `gmin.gmin_move_mv` <= 0.1 | held: 0.092 mV at ss, 0 C; 0.009 mV at tt, 0.0005 mV at ff (`make review`). The margin at ss is thin |
 | R2 C(vc) counted from the array up; tau at ss, 0 C, code 00000 | bench `tau`: the core with its wells' junctions (recava_wells) and every unit, loaded by the OTA's and the buffer's input devices as recava wires them; tau = 1/(2 pi f_3dB) of the impedance at vc; goal `tau.tau_ms` <= 4; layout/ccount.py counts C(vc) part by part against the extraction | **missed**: tau = 5.61 ms, C(vc) = 727 fF at ss, 0 C; 0.42 ms and 716 fF at tt (`make review`). M2 holds two thirds of C(vc) (design notes, items 2 and 25). startup_slow is met: 17.9 ms at ss (`signoff run`). Listed pending (budget_tau) |
-| R3 the OTA cannot drive the follower's gate | bench `fast_loop` prints g_margin_mv = v(pair's common source) - 0.1 V - v(g); goal >= 100 mV (V_SG(pair) - V_GS(follower) >= 0.2 V) | held: 460 mV at tt, 479 mV at ss, 435 mV at ff (`make review`); 366 mV at the crossing fast and hot at 1.62 V (`make crossings`) |
-| R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 7.6 / 8.8 / 6.3 us at tt / ss / ff (`signoff run`, row wake) |
-| R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 74.9 to 81.7 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 72.7 to 90.8 degrees at the crossings |
+| R3 the OTA cannot drive the follower's gate | bench `fast_loop` prints g_margin_mv = v(pair's common source) - 0.1 V - v(g); goal >= 100 mV (V_SG(pair) - V_GS(follower) >= 0.2 V) | held: 460 mV at tt, 479 mV at ss, 434 mV at ff (`make review`); 365 mV at the crossing fast and hot at 1.62 V (`make crossings`) |
+| R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 9.5 / 10.8 / 7.2 us at tt / ss / ff (`signoff run`, row wake) |
+| R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 72.6 to 81.7 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 72.6 to 90.7 degrees at the crossings |
 | R6 the model could not fit its offset term | belongs to the model | not built yet (signoff/pending, `model`) |
 | R7 the kick was read as the switch opened | benches/kick.sp and benches/system.sp: the gate opens 5.1 us after each connect, 100 ns after the reading; the reset closes 200 ns later | held by construction (the clock lists of both decks) |
-| R8 mode edges kick the picoamp node | kick and system start in slow mode and raise mode at a stated time; system reads at fixed times after each edge; bench `edge` integrates the charge into vc over each edge with vc held at the core's level, goals within +-0.15 fC | held at every corner: -0.121 / +0.114 fC (rise / fall) at tt, -0.122 / +0.076 at ss, -0.004 / -0.037 at ff (`make review`); at the crossings (`make crossings`) -0.065 / +0.020 (ss cold), +0.008 / -0.052 (ss, R and C low), -0.056 / +0.013 (ff, R and C high), but **+0.229 / -0.258 fC fast and hot at 1.62 V** (listed pending, budget_edge_crossing; kick there is 0.001 mV, since tau at 70 C is tens of us) |
+| R8 mode edges kick the picoamp node | kick and system start in slow mode and raise mode at a stated time; system reads at fixed times after each edge; bench `edge` integrates the charge into vc over each edge with vc held at the core's level, goals within +-0.15 fC | held at every corner: -0.085 / +0.080 fC (rise / fall) at tt, -0.082 / +0.037 at ss, +0.019 / -0.060 at ff (`make review`); at the crossings (`make crossings`) -0.022 / -0.023 (ss cold), +0.057 / -0.100 (ss, R and C low), -0.042 / -0.000 (ff, R and C high), but **+0.262 / -0.290 fC fast and hot at 1.62 V** (listed pending, budget_edge_crossing; kick there is 0.0001 mV, since tau at 70 C is tens of us) |
 | R9 a fast loop that never starts passes | recava/post.py prints no idd_na or t_ms in fast mode unless abs(v(vr) - v(vc)) <= 2 % of v(vc); tests/test_post.py::test_r9_fast_loop_must_regulate | held: the tests pass; supply and startup print their figures in fast mode at every corner of `signoff run`. Under mismatch the 2 % is not held at 3 sigma (signoff/pending, budget_r9_mismatch) |
 
 ## Second review of the plan
 
 1. **The kick bench measured against a level that had not settled.** err_mv is measured against the fast-mode DC
    operating point at the same code, supply and temperature (tests/test_post.py::test_kick_error_against_the_operating_point).
-   Result: kick 0.066 / 0.138 / 0.001 mV at tt / ss / ff (`signoff run`), met (it was 0.61 mV at ss in the first cut).
+   Result: kick 0.044 / 0.094 / 0.001 mV at tt / ss / ff (`signoff run`), met (it was 0.61 mV at ss in the first cut).
 2. **Rows judged on the extracted core ran on the schematic core.** Done: recava_core has its `layout` key in
    signoff/recava.toml, so every row simulates its extraction; recava/bench_trim.py takes the typical reference
    value (out27's denominator) from the schematic core (tests/test_trim.py covers the swap of the one subcircuit).
@@ -39,9 +39,9 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 
 | finding | what shows it | result |
 |---|---|---|
-| C1 mode-rise charge on vc; kick missed at ss | bench `edge` (`make review`, `make crossings`); row kick; the buffer's MOS capacitors MXN/MXP from inp to pb in place of the MIM (design notes, item 23) | **repaired**: within +-0.15 fC at tt, ss, ff and at both passives-against-transistors crossings (R8 above); kick 0.138 mV at ss, met at every corner |
-| C2 mode fall leaves vref low for milliseconds | system bench's fall_dev_pct, row mode_fall (<= 1 %) of signoff/recava.toml; tests/test_post.py::test_mode_transition_figures and the refusals of a record that ends early or has no fall | **repaired**: 0.46 / 0.30 / 0.48 % at tt / ss / ff (first cut 8.85 / 9.40 / 7.03) (`signoff run`); design notes, item 22 |
-| C3 mode rise overshoot | system bench's rise_dev_pct and wake_us, rows mode_rise (<= 5 %) and wake (<= 20 us); tests/test_post.py::test_rise_deviation_reads_only_20us | **repaired**: rise 3.21 / 3.48 / 3.05 % (first cut 36.3 / 50.9 / 18.6), wake 7.6 / 8.8 / 6.3 us (`signoff run`); design notes, item 22 |
+| C1 mode-rise charge on vc; kick missed at ss | bench `edge` (`make review`, `make crossings`); row kick; the buffer's MOS capacitors MXN/MXP from inp to pb in place of the MIM (design notes, item 23) | **repaired**: within +-0.15 fC at tt, ss, ff and at both passives-against-transistors crossings (R8 above); kick 0.094 mV at ss, met at every corner |
+| C2 mode fall leaves vref low for milliseconds | system bench's fall_dev_pct, row mode_fall (<= 1 %) of signoff/recava.toml; tests/test_post.py::test_mode_transition_figures and the refusals of a record that ends early or has no fall | **repaired**: 0.48 / 0.40 / 0.46 % at tt / ss / ff (first cut 8.85 / 9.40 / 7.03) (`signoff run`); design notes, item 22 |
+| C3 mode rise overshoot | system bench's rise_dev_pct and wake_us, rows mode_rise (<= 5 %) and wake (<= 20 us); tests/test_post.py::test_rise_deviation_reads_only_20us | **repaired**: rise 3.51 / 3.87 / 3.21 % (first cut 36.3 / 50.9 / 18.6), wake 9.5 / 10.8 / 7.2 us (`signoff run`); design notes, item 22 |
 | C4 supply rejection lost in the core | bench `vccaps` (`make review`): every capacitance on vc, its far node's 1 kHz ripple and mode-edge step; one attempt, the deep n-well on d | table in design notes, item 24: vc at -20.1 dB at tt (first cut -6.6 dB); d, held only by MS and CD, still carries 0.33 of the ripple, so the 1 % budget is missed; psrr_1k 20.6 / 31.9 / 29.9 dB (stretch row, gates nothing) |
 | C5 the trimmed curve is curvature | bench `currents` (`make review`): every current into vc at 0, 35, 70 C; block runs of the bare pair; one attempt, M3 beside M2 (kept), and the switch GIDL it exposed (NMOS park switches, kept) | **repaired**: tempco 27.0 / 31.1 / 18.0 ppm/C at tt / ss / ff on the extracted core (first cut 105 / 110 / 98; aim <= 75); line_reg 3.48 / 3.22 / 4.17 %/V; design notes, items 19 and 20 |
 | C6 the layout plan had two holes | layout/core.tcl (island-level common centroid, one deep n-well on d), recava_wells beside the core, signoff/core.toml, layout/ccount.py | **done**: `signoff run signoff/core.toml` SIGNOFF PASS (DRC 0, LVS match, extraction, row vc_code0, the planted fault caught by LVS); C(vc) hand count within 0.8 % of the extraction at codes 00000 and 11111 (design notes, items 25 and 26) |
@@ -69,11 +69,11 @@ corners.
 | bench | ss cold | ff hot, 1.62 V | ss, R C low | ff, R C high |
 |---|---|---|---|---|
 | trim: code; tempco ppm/C, out27 %, line %/V | 22; 31.1, +1.47, 3.22 | 5; 27.4, -1.43, 4.16 | 22; 31.1, +1.47, 3.22 | 4; 18.0, -0.73, 4.17 |
-| buffer_loop: pm slow / fast (deg), gbw fast (kHz) | 80.7 / 76.7, 362 | 75.0 / 72.7, 558 | 79.5 / 74.9, 472 | 78.0 / 76.1, 365 |
-| fast_loop: pm (deg), g_margin (mV) | 90.6, 478 | 90.4, 366 | 90.4, 478 | 90.8, 438 |
+| buffer_loop: pm slow / fast (deg), gbw fast (kHz) | 80.7 / 76.6, 395 | 75.0 / 72.6, 602 | 79.5 / 74.8, 515 | 78.0 / 76.1, 392 |
+| fast_loop: pm (deg), g_margin (mV) | 90.6, 478 | 90.3, 365 | 90.4, 477 | 90.7, 437 |
 | startup at 0 C: slow / fast (ms) | 17.8 / 17.4 | 3.0 / 3.0 | 17.7 / 17.4 | 3.4 / 3.3 |
-| edge: rise / fall (fC) | -0.065 / +0.020 | **+0.229 / -0.258** | +0.008 / -0.052 | -0.056 / +0.013 |
-| kick (mV) | 0.075 | 0.001 | 0.011 | 0.001 |
+| edge: rise / fall (fC) | -0.022 / -0.023 | **+0.262 / -0.290** | +0.057 / -0.100 | -0.042 / -0.000 |
+| kick (mV) | 0.024 | 0.0001 | 0.068 | 0.002 |
 
 Every block works and every row holds at the four crossings. The one budget missed there is the edge charge fast
 and hot at the low supply (no row: kick is 0.001 mV there); it stays in signoff/pending (budget_edge_crossing).
