@@ -6,7 +6,7 @@ nfet_g5v0d10v5 (M2) with a long regular nfet_01v8 diode (M3) beside it; their V_
 M3 takes its share of the current in a ratio that moves with temperature and so removes most of the curve's bow.
 Five trim bits set the number of leakage units (N = 20 + code) and so the slope against temperature. A PMOS-input
 two-stage Miller buffer drives the output. The `mode` pin selects a slow mode of about 12 nA for sleep or a fast mode
-of about 1.2 uA, which holds the output while a SAR converter samples it. Supply 1.62 to 1.98 V, 0 to 70 C.
+of about 1.35 uA, which holds the output while a SAR converter samples it. Supply 1.62 to 1.98 V, 0 to 70 C.
 
 The whole circuit is built in kit transistors: four xschem leaves and a hand-written top level. The core
 `recava_core` is drawn in Magic (`layout/core.tcl`), clean in DRC and LVS, and every row simulates its extraction.
@@ -66,15 +66,15 @@ extraction holds the same devices).
 | line_reg | ≤ 8 %/V | 4.17 %/V (tt 3.48, ss 3.22) | ff | met | core extracted |
 | mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 21 to 25, 22.8 to 35.3 ppm/°C, −1.8 to +1.7 %) | ss, 40 draws | met | core extracted |
 | iq_slow | ≤ 25 nA | 11.9 nA | tt | met | core extracted |
-| iq_fast | ≤ 2.5 µA | 1.23 µA | tt | met | core extracted |
-| kick | ≤ 0.5 mV | 0.138 mV (tt 0.066, ff 0.001) | ss | met | core extracted |
+| iq_fast | ≤ 2.5 µA | 1.35 µA | tt | met | core extracted |
+| kick | ≤ 0.5 mV | 0.094 mV (tt 0.044, ff 0.001) | ss | met | core extracted |
 | buffer_pm_slow | ≥ 45° | 74.9° | ff | met | core extracted |
-| buffer_pm_fast | ≥ 45° | 72.7° | ff | met | core extracted |
+| buffer_pm_fast | ≥ 45° | 72.6° | ff | met | core extracted |
 | fast_loop_pm | ≥ 45° | 90.3° | ff | met | core extracted |
 | startup_slow | ≤ 20 ms | 17.9 ms | ss, 0 °C | met | core extracted |
 | startup_fast | ≤ 20 ms | 17.5 ms | ss, 0 °C | met | core extracted |
-| function_typical | ≤ 1 % | 0.019 % | tt | met | core extracted |
-| function | ≤ 1 % | 0.057 % | ss | met | core extracted |
+| function_typical | ≤ 1 % | 0.010 % | tt | met | core extracted |
+| function | ≤ 1 % | 0.040 % | ss | met | core extracted |
 | model | ≤ 3 mV | not built | | **pending** | model |
 | line_reg_stretch (stretch) | ≤ 3 %/V | 4.17 %/V | ff | missed, gates nothing | core extracted |
 | psrr_1k (stretch) | ≥ 40 dB | 20.6 dB (ss 31.9, ff 29.9) | tt | missed, gates nothing | core extracted |
@@ -83,9 +83,9 @@ Mode changes, the project's own rows (signoff/recava.toml, not locked; system be
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.46 % | 0.30 % | 0.48 % |
-| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.21 % | 3.48 % | 3.05 % |
-| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 7.6 µs | 8.8 µs | 6.3 µs |
+| mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.48 % | 0.40 % | 0.46 % |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.51 % | 3.87 % | 3.21 % |
+| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 9.5 µs | 10.8 µs | 7.2 µs |
 
 ![system at tt](docs/system_tt.png)
 ![trimmed output against temperature at tt](docs/tempco_tt.png)
