@@ -55,8 +55,8 @@ tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C)
 Views: every row simulates **recava_core extracted** by Magic (C only, `layout` key in signoff/recava.toml), with
 `recava_wells` beside it and the other leaves as schematics; the trim bench's typical reference value (out27's
 denominator) is the schematic core, as the architecture asks. signoff's table labels each row "on the schematic"
-because three of the five cells have no layout; each run folder's `cells.spice` begins "recava_core, extracted by
-Magic". The mismatch row runs on the extracted core too (the specification judges it on the schematic; the
+(the reason is signoff's; three of the five cells have no layout); each run folder's `cells.spice` begins
+"recava_core, extracted by Magic", which is the check that stands in. The mismatch row runs on the extracted core too (the specification judges it on the schematic; the
 extraction holds the same devices).
 
 | row | limit | figure (worst) | corner | status | view |
