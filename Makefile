@@ -9,6 +9,8 @@
 #   make schematics       type out the generated schematics again (core array; bias loop; buffer)
 #   make crossings        each block's shortest bench at the crossings (outside CI; recorded in docs/review.md)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
+#   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
+#                         (all 32 codes over temperature) and the trimmed curves (docs/model-records.md)
 SHELL := /bin/bash
 CELLS := recava_core recava_bias recava_ota recava_buf
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -19,13 +21,13 @@ CORNER ?= tt
 # every bench that a row names; with no --at, `signoff sim` runs each row under its own conditions (iq_slow at
 # fast = 0, iq_fast at fast = 1, startup at 0 C), so a row is judged only where it applies (review of the first
 # cut, C9: `--at fast=1` judged iq_slow against the fast-mode current)
-TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system
+TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system model
 
-.PHONY: all layout netlists typical test pytest signoff sim review crossings schematics plots clean
+.PHONY: all layout netlists typical test pytest signoff sim review crossings schematics plots model-records clean
 
 all: netlists typical
 
-netlists: $(NETLISTS) build/recava_pw2dn.spice layout
+netlists: $(NETLISTS) build/recava_pw2dn.spice layout build/recava.osdi
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/recava_wells.spice
@@ -49,6 +51,12 @@ schematics:
 	$(PYTHON) cells/recava_core_gen.py
 	$(PYTHON) cells/recava_loop_gen.py
 	$(PYTHON) cells/recava_buf_gen.py
+
+# the Verilog-A model, compiled with OpenVAF (signoff/recava.toml lists it under [spice] osdi)
+build/recava.osdi: model/recava.va
+	@mkdir -p build
+	openvaf $< -o $@ >build/openvaf.log 2>&1 || { cat build/openvaf.log; exit 1; }
+	@! grep -i 'warn' build/openvaf.log || { echo "OpenVAF warned on $<"; exit 1; }
 
 # the kit's well junction with rs = 0, read from $(PDK_ROOT) (signoff/recava.toml includes it)
 build/recava_pw2dn.spice: spice/make_pw2dn.py
@@ -89,6 +97,11 @@ XCORNERS := x_ss_cold,x_ff_hot_low,x_ss_rc_low,x_ff_rc_high
 crossings: netlists
 	set -o pipefail; signoff sim signoff/crossings/crossings.toml trim buffer_loop fast_loop startup edge kick \
 	  --corner $(XCORNERS) 2>&1 | tee build/crossings.txt
+
+# Records too long for CI, made with the model fitted at each corner (outside CI; docs/model-records.md)
+model-records: netlists
+	set -o pipefail; signoff sim signoff/recava.toml model --corner tt,ss,ff 2>&1 | tee build/model_records_fit.txt
+	$(PYTHON) -m recava.model_records tt ss ff
 
 plots:
 	$(PYTHON) docs/plots.py

@@ -236,6 +236,16 @@ the project while each leaf was built (those decks are not part of the project a
     (1.70 Mohm): 311 kHz at ss, 410 kHz at tt, phase margin 72.6 to 78.1 degrees; iq_fast 1.35 uA at tt (budget
     2.0 uA); kick 0.094 mV at ss (`signoff sim signoff/recava.toml buffer_loop kick supply --corner tt,ss,ff`).
 
+31. **The code law's slope factor moves with temperature.** The architecture's model writes the code term as
+    m·(kT/q)·ln(N/N_ref) with one m. On the extracted core at tt (a DC run of the core alone at codes 0 to 31 and
+    0, 35 and 70 C, the first run of the model's bench), vc(code 31) − vc(code 0) was 1.29, 1.36 and 1.47 times
+    U_T·ln(51/20): at a fixed temperature the logarithmic law holds within about 1 % from code 1 to 31, but its
+    factor rises with temperature, because M3, the long diode beside M2, takes a share of the current that moves
+    with temperature (item 19). One m leaves up to about 1.7 mV at the codes far from N_ref. Fix: the model's m is
+    m0 + m1·(T − T0), both fitted from the core run; the fit's worst residual is 0.61 to 0.71 mV over three
+    supplies, and the model's err_mv 0.30 / 0.44 / 0.36 mV at tt / ss / ff (`signoff sim signoff/recava.toml model
+    --corner tt,ss,ff`, first run of bench model).
+
 ## The architecture's budgets after the corner closure
 
 At the three corners unless named, on the extracted core. Runs: the clean-clone `signoff run` (README's table),
