@@ -9,6 +9,8 @@
 #   make schematics       type out the generated schematics again (core array; bias loop; buffer)
 #   make crossings        each block's shortest bench at the crossings (outside CI; recorded in docs/review.md)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
+#   make datasheet-runs   the datasheet's runs, one `signoff sim` a bench (minutes; outside `all`, `test` and CI)
+#   make datasheet-plots  the datasheet's plots docs/ds_*.png from those runs (docs/datasheet_plots.py)
 SHELL := /bin/bash
 CELLS := recava_core recava_bias recava_ota recava_buf
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -21,7 +23,8 @@ CORNER ?= tt
 # cut, C9: `--at fast=1` judged iq_slow against the fast-mode current)
 TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system
 
-.PHONY: all layout netlists typical test pytest signoff sim review crossings schematics plots clean
+.PHONY: all layout netlists typical test pytest signoff sim review crossings schematics plots clean \
+	datasheet-runs datasheet-plots
 
 all: netlists typical
 
@@ -92,6 +95,34 @@ crossings: netlists
 
 plots:
 	$(PYTHON) docs/plots.py
+
+# The datasheet's runs (docs/datasheet.md), one `signoff sim` a bench, one bench at a time, each into signoff's own
+# folder build/signoff/recava.sim.BENCH/ and its printed figures kept in build/datasheet_runs_BENCH.txt. At most
+# DS_JOBS ngspice at once. supply: each row keeps its own mode (iq_slow fast = 0, iq_fast fast = 1) and --at adds
+# the temperatures; startup: each row's own conditions (0 C, both modes). Rows are judged here at every corner and
+# temperature named, beyond the specification's conditions (iq_slow and iq_fast bound tt, 27 C only), so
+# `signoff sim supply` exits 1 on iq_slow at 35 and 70 C. A bench's exit status is therefore printed and kept in its
+# file, and does not stop the next bench; docs/datasheet_plots.py (datasheet-plots) then refuses any run folder,
+# file or figure that is missing.
+DS_CORNERS := tt,ss,ff
+DS_JOBS ?= 3
+DS_SIM = signoff sim signoff/recava.toml -j $(DS_JOBS)
+DS_RUNS := trim supply kick system startup trim_mc
+datasheet-runs: netlists
+	@set -o pipefail; \
+	run() { b=$$1; shift; echo "== signoff sim $$b $$*"; \
+	  $(DS_SIM) $$b "$$@" 2>&1 | tee build/datasheet_runs_$$b.txt; echo "== $$b: signoff sim exit $$?" \
+	  | tee -a build/datasheet_runs_$$b.txt; }; \
+	run trim --corner $(DS_CORNERS); \
+	run supply --corner $(DS_CORNERS) --at temp=0,35,70; \
+	run kick --corner $(DS_CORNERS); \
+	run system --corner $(DS_CORNERS); \
+	run startup --corner $(DS_CORNERS); \
+	run trim_mc --corner ss --samples 40; \
+	echo "== rows (build/datasheet_runs_*.txt)"; grep -h '^row \|^== .*exit' $(DS_RUNS:%=build/datasheet_runs_%.txt) || true
+
+datasheet-plots:
+	$(PYTHON) docs/datasheet_plots.py
 
 clean:
 	rm -rf build
