@@ -119,7 +119,8 @@ agrees with the extraction within 0.8 % at codes 00000 and 11111.
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
 edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
 crossings of signoff/crossings/crossings.toml, outside CI), `make layout` (the drawn core alone), `make schematics`
-(types out the generated schematics again), `make plots`.
+(types out the generated schematics again), `make plots`, `make datasheet-runs` (the datasheet's runs, one
+`signoff sim` a bench, minutes, outside CI) and `make datasheet-plots` (docs/ds_*.png from them).
 
 The project needs these tools on PATH: `signoff` (this machine's sign-off command, which judges every row), ngspice,
 xschem, Magic (and netgen, which `signoff` calls for LVS), and the SKY130 kit under $PDK_ROOT; Python 3 with numpy,
@@ -145,7 +146,7 @@ signoff/recava.toml is SIGNOFF OPEN.
   an equal copy; `signoff/core.toml`: the drawn core's own checks; `signoff/crossings/`: the crossings (not run by
   CI); `signoff/pending`: what is not met or not built.
 - `docs/design-notes.md`: each design failure with its cause and fix. `docs/review.md`: each design-review finding
-  and the run that shows it.
+  and the run that shows it. `docs/datasheet.md`: the datasheet (draft), its plots drawn by docs/datasheet_plots.py.
 
 ## Production trim
 
