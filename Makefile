@@ -12,7 +12,7 @@
 #   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
 #                         (all 32 codes over temperature) and the trimmed curves (docs/model-records.md)
 #   make datasheet-runs   the datasheet's runs, one `signoff sim` a bench (minutes; outside `all`, `test` and CI)
-#   make datasheet-plots  the datasheet's plots docs/ds_*.png from those runs (docs/datasheet_plots.py)
+#   make datasheet-plots  the datasheet's plots docs/ds_*.png from those runs and model-records (docs/datasheet_plots.py)
 SHELL := /bin/bash
 CELLS := recava_core recava_bias recava_ota recava_buf
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -134,7 +134,7 @@ datasheet-runs: netlists
 	run trim_mc --corner ss --samples 40; \
 	echo "== rows (build/datasheet_runs_*.txt)"; grep -h '^row \|^== .*exit' $(DS_RUNS:%=build/datasheet_runs_%.txt) || true
 
-datasheet-plots:
+datasheet-plots:  # after datasheet-runs and model-records
 	$(PYTHON) docs/datasheet_plots.py
 
 clean:

@@ -15,9 +15,10 @@ it. Run folders are signoff's own, build/signoff/recava.sim.BENCH/spec/BENCH/POI
     ds_startup.png       startup  tt, ss, ff; 0 C, code 00000; both modes    {tt,ss,ff}_fast_{0,1}_temp_0/startup.txt,
     ds_startup_idd.png            (vref; supply current)                     post.log
     ds_mismatch.png      trim_mc  ss, 1.62 V, 0 C; 40 mismatch draws         ss_sample_{1..40}/command.log
-    ds_trim_law.png      model    the trim law, from build/model/trim_law.csv (not drawn by default: name `trim_law`)
+    ds_trim_law.png      model    tt, ss, ff; slow mode; all 32 codes,       build/model/trim_law_{tt,ss,ff}.csv
+                                  0..70 C; cards of bench model's run        (`make model-records`)
 
-    python3 docs/datasheet_plots.py            every plot but trim_law
+    python3 docs/datasheet_plots.py            every plot
     python3 docs/datasheet_plots.py NAME ...   some of them (tempco supply kick modes startup mismatch trim_law)
 
 A run folder, a file or a figure that is missing or cannot be read stops the script with a message and exit 1;
@@ -50,7 +51,6 @@ MC_SAMPLES = 40
 MC_TC_MAX = 250.0                   # ppm/C, the specification's mismatch row
 MC_DEV_MAX = 5.0                    # %
 EXTRACTED = "recava_core, extracted by Magic"
-TRIM_LAW_CSV = ROOT / "build/model/trim_law.csv"
 
 
 class PlotError(RuntimeError):
@@ -307,47 +307,55 @@ def mismatch() -> Path:
     return save(fig, "ds_mismatch.png")
 
 
-def trim_law() -> Path:
-    """The trim law from the Verilog-A model: build/model/trim_law.csv (columns code, temp_c, vref_v), the slope of
-    vref against temperature (least-squares line over the file's temperatures, uV/C) at each code."""
-    if not TRIM_LAW_CSV.is_file():
-        raise PlotError(f"{TRIM_LAW_CSV.relative_to(ROOT)}: no such file (written by the model's run)")
+def _trim_law_file(path: Path) -> tuple[list[int], list[float]]:
+    """One corner's trim law (columns code, temp_c, vref_v): the slope of vref against temperature at each code,
+    as the least-squares line over the file's temperatures, in uV/C."""
+    name = path.relative_to(ROOT)
+    if not path.is_file():
+        raise PlotError(f"{name}: no such file (written by `make model-records`)")
     by_code: dict[int, list[tuple[float, float]]] = {}
-    with TRIM_LAW_CSV.open(newline="") as stream:
+    with path.open(newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames is None or not {"code", "temp_c", "vref_v"} <= set(reader.fieldnames):
-            raise PlotError(f"{TRIM_LAW_CSV.relative_to(ROOT)}: columns {reader.fieldnames}, "
-                            "expected code, temp_c, vref_v")
+            raise PlotError(f"{name}: columns {reader.fieldnames}, expected code, temp_c, vref_v")
         for k, r in enumerate(reader, start=2):
             try:
                 code, temp, v = int(r["code"]), float(r["temp_c"]), float(r["vref_v"])
             except (TypeError, ValueError):
-                raise PlotError(f"{TRIM_LAW_CSV.relative_to(ROOT)}:{k}: not a number: {r}") from None
+                raise PlotError(f"{name}:{k}: not a number: {r}") from None
             if not (np.isfinite(temp) and np.isfinite(v)):
-                raise PlotError(f"{TRIM_LAW_CSV.relative_to(ROOT)}:{k}: a value is not finite: {r}")
+                raise PlotError(f"{name}:{k}: a value is not finite: {r}")
             by_code.setdefault(code, []).append((temp, v))
-    if not by_code:
-        raise PlotError(f"{TRIM_LAW_CSV.relative_to(ROOT)}: no rows")
-    codes = sorted(by_code)
+    if sorted(by_code) != list(range(32)):
+        raise PlotError(f"{name}: codes {sorted(by_code)[:3]}..., expected all 32")
     slopes = []
-    for c in codes:
+    for c in range(32):
         pts = np.array(sorted(by_code[c]))
         if len(np.unique(pts[:, 0])) < 2:
-            raise PlotError(f"{TRIM_LAW_CSV.relative_to(ROOT)}: code {c} has fewer than two temperatures")
+            raise PlotError(f"{name}: code {c} has fewer than two temperatures")
         slopes.append(np.polyfit(pts[:, 0], pts[:, 1], 1)[0] * 1e6)
+    return list(range(32)), slopes
+
+
+def trim_law() -> Path:
+    """The trim law from the Verilog-A model fitted at each corner: build/model/trim_law_CORNER.csv, written by
+    `make model-records` (recava/model_records.py) from the cards of bench model's run at tt, ss and ff."""
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
-    ax.plot(codes, slopes, "o-", ms=3)
+    for corner in CORNERS:
+        codes, slopes = _trim_law_file(ROOT / "build" / "model" / f"trim_law_{corner}.csv")
+        ax.plot(codes, slopes, "o-", ms=3, label=corner)
     ax.axhline(0, color="k", lw=0.6)
     ax.set_xlabel("trim code")
-    ax.set_ylabel("vref slope (uV/C)")
-    ax.set_title("trim law, Verilog-A model (build/model/trim_law.csv)", fontsize=9)
+    ax.set_ylabel("vref slope, 0 to 70 C (uV/C)")
+    ax.set_title("trim law, Verilog-A model fitted at each corner (make model-records)", fontsize=9)
+    ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     return save(fig, "ds_trim_law.png")
 
 
 PLOTS = {"tempco": tempco, "supply": supply, "kick": kick, "modes": modes, "startup": startup,
          "mismatch": mismatch, "trim_law": trim_law}
-DEFAULT = [name for name in PLOTS if name != "trim_law"]
+DEFAULT = list(PLOTS)
 
 
 def main(argv: list[str]) -> int:

@@ -17,7 +17,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | R3 the OTA cannot drive the follower's gate | bench `fast_loop` prints g_margin_mv = v(pair's common source) - 0.1 V - v(g); goal >= 100 mV (V_SG(pair) - V_GS(follower) >= 0.2 V) | held: 460 mV at tt, 479 mV at ss, 434 mV at ff (`make review`); 365 mV at the crossing fast and hot at 1.62 V (`make crossings`) |
 | R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 9.5 / 10.8 / 7.2 us at tt / ss / ff (`signoff run`, row wake) |
 | R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 72.6 to 81.7 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 72.6 to 90.7 degrees at the crossings |
-| R6 the model could not fit its offset term | belongs to the model | not built yet (signoff/pending, `model`) |
+| R6 the model could not fit its offset term | bench `model` (recava/bench_model.py): v_os(mode, T) is fitted from the buffer with its bias and the fast loop, inp driven at the core run's level, in each mode at 0, 20, 40, 60 and 70 C; the comparison with the whole IP runs at codes 3, 10, 19, 27 and 5 to 65 C in 10 C steps, none of them fitted; tests/test_model_fit.py | held: err_mv 0.30 / 0.44 / 0.36 mV at tt / ss / ff (limit 3), slow and fast within 0.002 mV of each other; fitted v_os 0.32 to 0.48 mV in both modes (`signoff sim signoff/recava.toml model --corner tt,ss,ff`, first run) |
 | R7 the kick was read as the switch opened | benches/kick.sp and benches/system.sp: the gate opens 5.1 us after each connect, 100 ns after the reading; the reset closes 200 ns later | held by construction (the clock lists of both decks) |
 | R8 mode edges kick the picoamp node | kick and system start in slow mode and raise mode at a stated time; system reads at fixed times after each edge; bench `edge` integrates the charge into vc over each edge with vc held at the core's level, goals within +-0.15 fC | held at every corner: -0.085 / +0.080 fC (rise / fall) at tt, -0.082 / +0.037 at ss, +0.019 / -0.060 at ff (`make review`); at the crossings (`make crossings`) -0.022 / -0.023 (ss cold), +0.057 / -0.100 (ss, R and C low), -0.042 / -0.000 (ff, R and C high), but **+0.262 / -0.290 fC fast and hot at 1.62 V** (listed pending, budget_edge_crossing; kick there is 0.0001 mV, since tau at 70 C is tens of us) |
 | R9 a fast loop that never starts passes | recava/post.py prints no idd_na or t_ms in fast mode unless abs(v(vr) - v(vc)) <= 2 % of v(vc); tests/test_post.py::test_r9_fast_loop_must_regulate | held: the tests pass; supply and startup print their figures in fast mode at every corner of `signoff run`. Under mismatch the 2 % is not held at 3 sigma (signoff/pending, budget_r9_mismatch) |
@@ -53,7 +53,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 
 | finding | what shows it | result |
 |---|---|---|
-| P1 a fault inside the core cannot move the model row | belongs to the model and its planted fault | not built yet (signoff/pending, fault_circuit_model) |
+| P1 a fault inside the core cannot move the model row | [[fault]] trim_bits_crossed of signoff/recava.toml (tests/faults/trim_bits_crossed.patch): trim3 and trim4 crossed at the core's instance in spice/recava.spice, a slip between blocks that the block fits cannot see | caught: err_mv 9.9 / 9.5 / 10.7 mV at tt / ss / ff with the patch applied (`signoff sim ... model --corner tt,ss,ff`, codes 10 and 19 at 65 C) |
 | P2 the junction route reached only vc, and Magic already counts part of it | ports d and s0..s4 on recava_core; recava_wells sized by layout/core.tcl, 0.590 of each island's area with its capacitance (0.12 fF/um^2 already extracted) and the rest leakage-only | done: C(vc) and C(s_k) at codes 00000 and 11111, ss and tt, within 0.8 % (C(s_k) within -3.6 to +0.3 %) of the extraction (`python3 layout/ccount.py`) |
 | P3 both well arrangements offered broke tau | islands of several units, groups mirrored about the centre, dummies on vss; C(vc) counted from the floor plan before drawing | done: 660 fF counted before drawing, 727 fF extracted with the repaired buffer; tau 5.61 ms, still over 4 ms (budget_tau) |
 | P4 the edge-charge cure fights the crossings and the supply budget | the MOS capacitors MXN/MXP track the transistor corner; edge at both passives crossings; vccaps lists pb's share | held for the crossings (R8 above); pb's share of the supply ripple on vc is 1.28 % (design notes, item 24) |
