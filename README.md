@@ -34,7 +34,7 @@ The Verilog-A model, the two planted circuit faults and the datasheet are not bu
 | `recava_wells` | build/recava_wells.spice, written by layout/core.tcl from the drawn wells | vdd vss d vc s0 s1 s2 s3 s4 |
 | `recava_bias` | cells/recava_bias.sch, typed out by cells/recava_loop_gen.py | vdd vss mode g vr pb pt |
 | `recava_ota` | cells/recava_ota.sch, typed out by cells/recava_loop_gen.py | vdd vss inp inn out pt |
-| `recava_buf` | cells/recava_buf.sch, typed out by cells/recava_buf_gen.py | vdd vss inp inn out pb mode |
+| `recava_buf` | cells/recava_buf.sch, drawn by hand in xschem | vdd vss inp inn out pb mode |
 
 `trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 20 + code), a 0 parks it on d through an
 NMOS switch driven by the group's own inverter. `mode` = 1 is fast.
