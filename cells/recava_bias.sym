@@ -17,19 +17,19 @@ T {vdd} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
 L 7 -80 20 -60 20 {}
 T {vss} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=mode dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=mode dir=in}
 L 7 -80 40 -60 40 {}
 T {mode} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=g dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=g dir=in}
 L 7 -80 60 -60 60 {}
 T {g} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vr dir=inout}
+B 5 -82.5 77.5 -77.5 82.5 {name=vr dir=out}
 L 7 -80 80 -60 80 {}
 T {vr} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=pb dir=inout}
+B 5 -82.5 97.5 -77.5 102.5 {name=pb dir=out}
 L 7 -80 100 -60 100 {}
 T {pb} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=pt dir=inout}
+B 5 -82.5 117.5 -77.5 122.5 {name=pt dir=out}
 L 7 -80 120 -60 120 {}
 T {pt} -55 114 0 0 0.15 0.15 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}

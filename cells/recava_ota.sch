@@ -4,58 +4,93 @@ K {}
 V {}
 S {}
 E {}
-T {recava_ota: 5T OTA, PMOS pair, NMOS mirror, PMOS tail from pt; out on the inn side} -400 -520 0 0 0.3 0.3 {}
-T {written by cells/recava_loop_gen.py: edit the script, not this file} -400 -560 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p1 lab=vss}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=inp}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=inn}
-C {iopin.sym} -400 -320 0 0 {name=p4 lab=out}
-C {iopin.sym} -400 -300 0 0 {name=p5 lab=pt}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {tail: 2 pb units W2 L2 in series (= W2 L4) -> 1/8 of I_pb by construction: 20 nA fast, 0.2 nA slow at tt 27 C} 60 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MT2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 sig_type=std_logic lab=tm}
-C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 20 180 0 1 {name=l7 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 20 150 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 300 0 0 {name=M1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 270 0 1 {name=l9 sig_type=std_logic lab=cs}
-C {lab_pin.sym} -220 300 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -180 330 0 1 {name=l11 sig_type=std_logic lab=x}
-C {lab_pin.sym} -180 300 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {pair lvt W1 L2: lvt keeps cs low (tail headroom at 1.62 V) and its slow/fast gate charge change small (0.06 fC per mode edge); L2 for gain/offset; body at vdd so no body swing reaches vc} -140 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=M2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 270 0 1 {name=l13 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 180 300 0 0 {name=l14 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 220 330 0 1 {name=l15 sig_type=std_logic lab=out}
-C {lab_pin.sym} 220 300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 450 0 0 {name=M3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 420 0 1 {name=l17 sig_type=std_logic lab=x}
-C {lab_pin.sym} -220 450 0 0 {name=l18 sig_type=std_logic lab=x}
-C {lab_pin.sym} -180 480 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -180 450 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {mirror load lvt W1 L4: lvt puts V(x) near V(out)=g, cutting systematic offset (vr-vc <= 1.1 %); long for matching; pole well above UGF} -140 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 450 0 0 {name=M4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 420 0 1 {name=l21 sig_type=std_logic lab=out}
-C {lab_pin.sym} 180 450 0 0 {name=l22 sig_type=std_logic lab=x}
-C {lab_pin.sym} 220 480 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 450 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 270 0 1 {name=l25 sig_type=std_logic lab=out}
-C {lab_pin.sym} 500 330 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {compensation MIM 14x14 um ~0.4 pF: dominant pole at out (=g): UGF 59..92 kHz, PM 90 deg over corners; sets 21 us settling at ss} 530 280 0 0 0.15 0.15 {}
-C {capa.sym} 700 300 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 700 270 0 0 {name=l27 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 700 330 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {capa.sym} 800 300 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 800 270 0 0 {name=l29 sig_type=std_logic lab=x}
-C {lab_pin.sym} 800 330 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {capa.sym} 900 300 0 0 {name=CW3 m=1 value=1f}
-C {lab_pin.sym} 900 270 0 0 {name=l31 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 900 330 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {CW*: estimated wire capacitance 1 fF per internal net (estimate)} 700 240 0 0 0.15 0.15 {}
+T {recava_ota: 5T OTA, PMOS pair, NMOS mirror, PMOS tail from pt; out on the inn side} -400 -680 0 0 0.4 0.4 {}
+T {in Recava: inp = vc, inn = vr, out = g (the fast-mode bias loop, with recava_bias)} -400 -630 0 0 0.25 0.25 {}
+T {tail MT1 + MT2: 2 pb units W2 L2 in series (= W2 L4)
+-> 1/8 of I_pb by construction:
+20 nA fast, 0.2 nA slow at tt 27 C} 220 -540 0 0 0.2 0.2 {}
+T {CW1..CW3: estimated wire capacitance,
+1 fF per internal net (estimate)} 220 -400 0 0 0.2 0.2 {}
+T {pair M1 M2 lvt W1 L2: lvt keeps cs low
+(tail headroom at 1.62 V) and its slow/fast
+gate charge change small (0.06 fC per mode
+edge); L2 for gain/offset; body at vdd so
+no body swing reaches vc} -400 -300 0 0 0.2 0.2 {}
+T {CC: compensation MIM 14x14 um ~0.4 pF;
+dominant pole at out (= g): UGF 59..92 kHz,
+PM 90 deg over corners; sets 21 us settling at ss} 420 60 0 0 0.2 0.2 {}
+T {mirror load M3 M4 lvt W1 L4: lvt puts V(x) near V(out) = g, cutting
+systematic offset (vr-vc <= 1.1 %); long for matching; pole well above UGF} -200 190 0 0 0.2 0.2 {}
+N -400 -560 20 -560 {lab=vdd}
+N 20 -560 160 -560 {lab=vdd}
+N 20 -560 20 -510 {lab=vdd}
+N 20 -480 160 -480 {lab=vdd}
+N 160 -560 160 -480 {lab=vdd}
+N 160 -480 160 -300 {lab=vdd}
+N 20 -300 160 -300 {lab=vdd}
+N 20 -450 20 -420 {lab=tm}
+N 20 -420 20 -330 {lab=tm}
+N 20 -420 80 -420 {lab=tm}
+N -400 -390 -60 -390 {lab=pt}
+N -60 -480 -60 -390 {lab=pt}
+N -60 -390 -60 -300 {lab=pt}
+N -60 -480 -20 -480 {lab=pt}
+N -60 -300 -20 -300 {lab=pt}
+N 20 -270 20 -240 {lab=cs}
+N -140 -240 20 -240 {lab=cs}
+N 20 -240 180 -240 {lab=cs}
+N 180 -240 260 -240 {lab=cs}
+N -140 -240 -140 -150 {lab=cs}
+N 180 -240 180 -150 {lab=cs}
+N -140 -120 20 -120 {lab=vdd}
+N 20 -120 180 -120 {lab=vdd}
+N -400 -120 -180 -120 {lab=inp}
+N 220 -120 480 -120 {lab=inn}
+N -140 -90 -140 -40 {lab=x}
+N -140 -40 -140 0 {lab=x}
+N -140 0 -140 30 {lab=x}
+N -340 -40 -140 -40 {lab=x}
+N -140 0 -60 0 {lab=x}
+N -60 0 -60 60 {lab=x}
+N -100 60 -60 60 {lab=x}
+N -60 60 140 60 {lab=x}
+N -340 20 -340 160 {lab=vss}
+N -140 60 -240 60 {lab=vss}
+N -240 60 -240 160 {lab=vss}
+N 180 60 280 60 {lab=vss}
+N 280 60 280 160 {lab=vss}
+N -140 90 -140 160 {lab=vss}
+N 180 90 180 160 {lab=vss}
+N 180 -90 180 -20 {lab=out}
+N 180 -20 180 30 {lab=out}
+N 180 -20 380 -20 {lab=out}
+N 380 -20 480 -20 {lab=out}
+N 380 40 380 160 {lab=vss}
+N -400 160 -340 160 {lab=vss}
+N -340 160 -240 160 {lab=vss}
+N -240 160 -140 160 {lab=vss}
+N -140 160 180 160 {lab=vss}
+N 180 160 280 160 {lab=vss}
+N 280 160 380 160 {lab=vss}
+C {iopin.sym} -400 -560 0 1 {name=p0 lab=vdd}
+C {iopin.sym} -400 160 0 1 {name=p1 lab=vss}
+C {ipin.sym} -400 -120 0 0 {name=p2 lab=inp}
+C {ipin.sym} 480 -120 0 1 {name=p3 lab=inn}
+C {opin.sym} 480 -20 0 0 {name=p4 lab=out}
+C {ipin.sym} -400 -390 0 0 {name=p5 lab=pt}
+C {lab_wire.sym} 20 -370 0 0 {name=l1 sig_type=std_logic lab=tm}
+C {lab_wire.sym} -60 -240 0 0 {name=l2 sig_type=std_logic lab=cs}
+C {lab_wire.sym} -100 0 0 0 {name=l3 sig_type=std_logic lab=x}
+C {lab_pin.sym} 20 -120 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -360 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 -180 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MT1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MT2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -120 0 0 {name=M1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -120 0 1 {name=M2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 60 0 1 {name=M3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 60 0 0 {name=M4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 10 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {capa.sym} 260 -210 0 0 {name=CW1 m=1 value=1f}
+C {capa.sym} -340 -10 0 0 {name=CW2 m=1 value=1f}
+C {capa.sym} 80 -390 0 0 {name=CW3 m=1 value=1f}

@@ -17,16 +17,16 @@ T {vdd} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
 L 7 -80 20 -60 20 {}
 T {vss} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=inp dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=inp dir=in}
 L 7 -80 40 -60 40 {}
 T {inp} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=inn dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=inn dir=in}
 L 7 -80 60 -60 60 {}
 T {inn} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=out dir=inout}
+B 5 -82.5 77.5 -77.5 82.5 {name=out dir=out}
 L 7 -80 80 -60 80 {}
 T {out} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=pt dir=inout}
+B 5 -82.5 97.5 -77.5 102.5 {name=pt dir=in}
 L 7 -80 100 -60 100 {}
 T {pt} -55 94 0 0 0.15 0.15 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}

@@ -32,8 +32,8 @@ The Verilog-A model, the two planted circuit faults and the datasheet are not bu
 | `recava` | spice/recava.spice, by hand | vdd vss vref mode trim0 trim1 trim2 trim3 trim4 |
 | `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py; drawn by layout/core.tcl | vdd vss vc trim0..trim4 d s0 s1 s2 s3 s4 |
 | `recava_wells` | build/recava_wells.spice, written by layout/core.tcl from the drawn wells | vdd vss d vc s0 s1 s2 s3 s4 |
-| `recava_bias` | cells/recava_bias.sch, typed out by cells/recava_loop_gen.py | vdd vss mode g vr pb pt |
-| `recava_ota` | cells/recava_ota.sch, typed out by cells/recava_loop_gen.py | vdd vss inp inn out pt |
+| `recava_bias` | cells/recava_bias.sch, drawn in xschem | vdd vss mode g vr pb pt |
+| `recava_ota` | cells/recava_ota.sch, drawn in xschem | vdd vss inp inn out pt |
 | `recava_buf` | cells/recava_buf.sch, typed out by cells/recava_buf_gen.py | vdd vss inp inn out pb mode |
 
 `trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 20 + code), a 0 parks it on d through an
