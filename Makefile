@@ -6,7 +6,7 @@
 #   make sim BENCH=x CORNER=tt [AT=fast=1]   one bench at one corner
 #   make review           the design-review runs (gmin, tau, edge, fast_loop's g_margin) at every corner;
 #                         currents and vccaps (review C4, C5) at tt on the schematic core
-#   make schematics       type out the generated schematics again (core array; bias loop; buffer)
+#   make schematics       type out the core's regular unit array again (cells/recava_core_gen.py); the other leaves are drawn
 #   make crossings        each block's shortest bench at the crossings (outside CI; recorded in docs/review.md)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
 #   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
@@ -52,8 +52,6 @@ build/%.spice: cells/%.sch cells/%.sym
 
 schematics:
 	$(PYTHON) cells/recava_core_gen.py
-	$(PYTHON) cells/recava_loop_gen.py
-	$(PYTHON) cells/recava_buf_gen.py
 
 # the Verilog-A model, compiled with OpenVAF (signoff/recava.toml lists it under [spice] osdi)
 build/recava.osdi: model/recava.va
