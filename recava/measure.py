@@ -181,7 +181,10 @@ def loop_margin(freq, mag_db, phase_deg) -> tuple[float, float]:
     """(phase margin in degrees, unity-gain frequency in Hz) of a loop gain L given as magnitude (dB) and
     continuous phase (degrees, about 0 at low frequency for a negative-feedback loop written as L = -v_ret/v_inj).
 
-    The unity crossing is the first fall of |L| through 0 dB, interpolated in log frequency."""
+    The unity crossing is the first fall of |L| through 0 dB, interpolated in log frequency. The phase there is
+    read against the low-frequency branch (whole turns of the first point removed), and the margin is given in
+    (-180, 180]: a loop whose phase has risen to +146 degrees at the crossing has -34 degrees of margin, not 326
+    (design notes, item 32)."""
     f = _finite("frequency", freq)
     m = _finite("magnitude", mag_db)
     p = _finite("phase", phase_deg)
@@ -196,5 +199,8 @@ def loop_margin(freq, mag_db, phase_deg) -> tuple[float, float]:
     lf = np.log10(f[k:k + 2])
     x = m[k] / (m[k] - m[k + 1])
     fu = float(10 ** (lf[0] + x * (lf[1] - lf[0])))
-    ph = float(p[k] + x * (p[k + 1] - p[k]))
-    return 180.0 + ph, fu
+    ph = float(p[k] + x * (p[k + 1] - p[k])) - 360.0 * round(float(p[0]) / 360.0)
+    pm = (180.0 + ph + 180.0) % 360.0 - 180.0
+    if pm == -180.0:
+        pm = 180.0
+    return pm, fu

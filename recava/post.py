@@ -5,6 +5,8 @@ its waveforms with ngspice's wrdata (one file, named after the bench) and echoes
 A figure that cannot be trusted is not printed: the row then fails, as the architecture asks (design review R9).
 
     supply       idd_na        mean supply current over the last 20 % of a settled transient
+                 loop_err_pct  fast mode: abs(v(vr) - v(vc)) at the end, in % of v(vc) (R9's test, printed always;
+                               idd_na is printed only when it is within 2 %)
     startup      t_ms          time after the ramp after which vref and the supply current stay within 1 %
     kick         err_mv        worst abs(vref 5 us after each connect - the fast-mode DC operating point)
     system       hold_pct, wake_us, fall_dev_pct, rise_dev_pct
@@ -67,6 +69,18 @@ def regulates(vr: float, vc: float) -> bool:
     return abs(vr - vc) <= REGULATES * abs(vc)
 
 
+class NotRegulating(PostError):
+    """Fast mode, but the bias loop does not hold vr at vc: the figure that assumes it is not printed (R9)."""
+
+
+def loop_error_pct(d: dict) -> float:
+    """abs(v(vr) - v(vc)) at the end of the record, in % of v(vc): design review R9's test as a figure."""
+    vr, vc = float(d["vr"][-1]), float(d["vc"][-1])
+    if not vc > 0:
+        raise PostError(f"vc is {vc:.4g} V at the end of the record")
+    return abs(vr - vc) / vc * 100
+
+
 def fast_at_end(d: dict) -> bool:
     """The mode pin's level at the end of the record, against half the supply."""
     return bool(d["mode"][-1] > 0.5 * d["vdd"][-1])
@@ -82,7 +96,8 @@ def supply(d: dict) -> dict[str, float]:
     if abs(late - earlier) > FLAT_TOL * abs(late):
         raise PostError(f"the supply current has not settled ({earlier:.4g} A then {late:.4g} A)")
     if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
-        raise PostError(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, vc {d['vc'][-1]:.4g} V")
+        raise NotRegulating(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, "
+                            f"vc {d['vc'][-1]:.4g} V")
     return {"idd_na": measure.mean_over_last(t, idd, 0.2) * 1e9}
 
 
@@ -91,7 +106,8 @@ def startup(d: dict) -> dict[str, float]:
     if t[-1] < 40e-3 * 0.999:
         raise PostError(f"the record is {t[-1] * 1e3:.3g} ms long; startup needs 40 ms or more")
     if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
-        raise PostError(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, vc {d['vc'][-1]:.4g} V")
+        raise NotRegulating(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, "
+                            f"vc {d['vc'][-1]:.4g} V")
     tv = measure.settle_time(t, d["vref"], SETTLE_TOL, RAMP_S)
     ti = measure.settle_time(t, d["idd"], SETTLE_TOL, RAMP_S)
     return {"t_ms": max(tv, ti) * 1e3}
@@ -176,7 +192,16 @@ def main(argv: list[str]) -> int:
         folder = _folder()
         if bench in ("supply", "startup"):
             d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["time", "vdd", "mode", "vref", "idd", "vr", "vc"])
-            out = supply(d) if bench == "supply" else startup(d)
+            if bench == "supply" and fast_at_end(d):
+                # R9's test as its own figure (row fast_regulation), printed whether or not the loop regulates
+                print(f"loop_err_pct = {loop_error_pct(d):.6g}")
+            try:
+                out = supply(d) if bench == "supply" else startup(d)
+            except NotRegulating as e:
+                # idd_na or t_ms is not printed, so its row has no value and fails (R9); loop_err_pct above is
+                # the figure that a row judges
+                print(f"# {bench}: no figure: {e}")
+                return 0 if bench == "supply" else 1
         elif bench == "kick":
             figs = _log_figures(folder)
             ref = _need(figs, "vref_fast_op")

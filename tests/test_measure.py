@@ -118,6 +118,21 @@ def test_loop_margin_of_a_two_pole_loop():
     assert 60 < pm < 75
 
 
+def test_loop_margin_reads_a_rising_phase_as_a_negative_margin():
+    """An unstable loop whose phase rises to +146 degrees at the crossing has -34 degrees of margin; it once read
+    326 (design notes, item 32). A phase that starts a whole turn off reads the same."""
+    f = np.logspace(0, 6, 61)
+    mag = 40 - 20 * np.log10(f)                 # unity at 100 Hz
+    ph = np.linspace(0, 438, 61)                # +146 at 100 Hz (f[20])
+    pm, fu = measure.loop_margin(f, mag, ph)
+    assert fu == pytest.approx(100, rel=0.01)
+    assert pm == pytest.approx(-34, abs=0.5)
+    pm2, _ = measure.loop_margin(f, mag, ph - 360)
+    assert pm2 == pytest.approx(-34, abs=0.5)
+    pm3, _ = measure.loop_margin(f, mag, -np.linspace(0, 240, 61))    # -80 at unity (f[20]): 100 degrees, unchanged
+    assert pm3 == pytest.approx(100, abs=0.5)
+
+
 def test_loop_margin_refuses_a_loop_below_unity():
     f = np.logspace(0, 3, 10)
     with pytest.raises(MeasureError):

@@ -38,6 +38,14 @@ def test_r9_fast_loop_must_regulate(vr, ok):
             post.startup(d40)
 
 
+@pytest.mark.parametrize("vr,pct", [(0.28, 0.0), (0.2856, 2.0), (0.0, 100.0)])
+def test_r9_loop_error_figure(vr, pct):
+    d = rec(10e-3, 1.2e-6, 0.28, fast=True, vr=vr, vc=0.28)
+    assert post.loop_error_pct(d) == pytest.approx(pct, abs=1e-9)
+    with pytest.raises(post.PostError):
+        post.loop_error_pct(rec(10e-3, 1.2e-6, 0.28, fast=True, vr=vr, vc=0.0))
+
+
 def test_slow_mode_is_not_held_to_r9():
     d = rec(10e-3, 12e-9, 0.28, fast=False, vr=0.0)
     assert post.supply(d)["idd_na"] == pytest.approx(12.0)

@@ -45,7 +45,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | C4 supply rejection lost in the core | bench `vccaps` (`make review`): every capacitance on vc, its far node's 1 kHz ripple and mode-edge step; one attempt, the deep n-well on d | table in design notes, item 24: vc at -20.1 dB at tt (first cut -6.6 dB); d, held only by MS and CD, still carries 0.33 of the ripple, so the 1 % budget is missed; psrr_1k 20.6 / 31.9 / 29.9 dB (stretch row, gates nothing) |
 | C5 the trimmed curve is curvature | bench `currents` (`make review`): every current into vc at 0, 35, 70 C; block runs of the bare pair; one attempt, M3 beside M2 (kept), and the switch GIDL it exposed (NMOS park switches, kept) | **repaired**: tempco 27.0 / 31.1 / 18.0 ppm/C at tt / ss / ff on the extracted core (first cut 105 / 110 / 98; aim <= 75); line_reg 3.48 / 3.22 / 4.17 %/V; design notes, items 19 and 20 |
 | C6 the layout plan had two holes | layout/core.tcl (island-level common centroid, one deep n-well on d), recava_wells beside the core, signoff/core.toml, layout/ccount.py | **done**: `signoff run signoff/core.toml` SIGNOFF PASS (DRC 0, LVS match, extraction, row vc_code0, the planted fault caught by LVS); C(vc) hand count within 0.8 % of the extraction at codes 00000 and 11111 (design notes, items 25 and 26) |
-| C7 non-regular schematics typed out by scripts | | comes with the next issue (the model, faults and datasheet) |
+| C7 non-regular schematics typed out by scripts | recava_ota, recava_bias and recava_buf drawn in xschem (supply at the top, each pair above its load, wired, the reason for each size beside its device; arrays as vector instances such as MNF[1:88]); recava_loop_gen.py and recava_buf_gen.py removed; only the core's unit array stays typed out (cells/recava_core_gen.py) | **done**: the netlists that `make` writes are the old ones device for device (netgen: circuits match uniquely for each of the three cells; the sorted device lists with nets and sizes are equal; the text differs only in XMNF[1] for XMNF1 and the PININFO line), and fast_loop, supply, startup, buffer_loop, kick and system print byte-identical figures at tt before and after (`signoff sim signoff/recava.toml BENCH --corner tt`) |
 | C8 the buffer's mode port is unused | recava_buf: MSL, an lvt PMOS with its gate on mode, shorts the load line's delay in slow mode | **done**: the port is used (design notes, item 22; README) |
 | C9 the README's first command fails | Makefile `typical`: each bench once with no `--at`, so each row runs under its own conditions; `.ci/run` runs `make` and then `make test` | **repaired**: `make` on a clean clone exits 0 (CI log); design notes, item 21 |
 
