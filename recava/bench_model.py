@@ -6,7 +6,7 @@ At the corner that signoff sets (process, supply), in DC operating points over t
                 SUPPLIES  -> V0, a1, a2, m0, m1, lambda (recava/model_fit.py)
 2. buffer run:  recava_bias, recava_ota and recava_buf wired as in spice/recava.spice, inp and the OTA's inp driven
                 by a source at the core run's vc (code 10000, the corner's supply) at each of FIT_TEMPS, in each
-                mode  -> vos and dvos per mode; at 27 C also the output resistance (two DC load currents) and the
+                mode  -> vos and dvos per mode; at 27 C also the output resistance (a DC load step) and the
                 closed-loop -3 dB frequency with the 2 pF load (-> tau) per mode
 3. comparison:  the whole IP (spice/recava.spice, every block as signoff gives it) and the compiled model
                 (build/recava.osdi, card from steps 1 and 2) at CMP_CODES x CMP_TEMPS in both modes, at the
@@ -102,12 +102,13 @@ def buffer_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float])
                     f"echo \"{n}_in = $&v(vc)\"", f"echo \"{n}_out = $&v(vref)\""]
             want += [f"{n}_in", f"{n}_out"]
         # output resistance and closed-loop bandwidth at 27 C, at the core's level there
-        ctl += [f"set temp={T_AC:g}", f"alter vc dc={vc_at[T_AC]:.9g}", "op",
-                f"echo \"r_{fast}_light = $&v(vref)\"", f"alter iload dc={I_STEP[fast]:g}", "op",
-                f"echo \"r_{fast}_heavy = $&v(vref)\"", "alter iload dc=0",
+        # the load step as a two-point DC sweep, so that the difference is taken in ngspice at full precision
+        ctl += [f"set temp={T_AC:g}", f"alter vc dc={vc_at[T_AC]:.9g}",
+                f"dc iload 0 {I_STEP[fast]:g} {I_STEP[fast]:g}",
+                f"let dv_{fast} = v(vref)[0] - v(vref)[1]", f"echo \"dv_{fast} = $&dv_{fast}\"",
                 "ac dec 40 0.1 100meg", "let gdb = db(v(vref))",
                 f"meas ac f3_{fast} when gdb=-3 fall=1", f"echo \"f3db_{fast} = $&f3_{fast}\""]
-        want += [f"r_{fast}_light", f"r_{fast}_heavy", f"f3db_{fast}"]
+        want += [f"dv_{fast}", f"f3db_{fast}"]
     deck = f"""* recava model bench: the buffer with its bias and the fast loop, inp driven at the core's level
 * (written by recava/bench_model.py; design review R6)
 {header}
@@ -132,7 +133,7 @@ set num_threads=1
             for fast in (0, 1) for t in FIT_TEMPS]
     extra = {}
     for fast, name in ((0, "s"), (1, "f")):
-        extra[f"rout_{name}"] = mf.output_resistance(f[f"r_{fast}_light"], f[f"r_{fast}_heavy"], I_STEP[fast])
+        extra[f"rout_{name}"] = mf.output_resistance(f[f"dv_{fast}"], 0.0, I_STEP[fast])
         extra[f"tau_{name}"] = mf.settling_tau(f[f"f3db_{fast}"])
     return rows, extra
 

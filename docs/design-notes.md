@@ -246,6 +246,24 @@ the project while each leaf was built (those decks are not part of the project a
     supplies, and the model's err_mv 0.30 / 0.44 / 0.36 mV at tt / ss / ff (`signoff sim signoff/recava.toml model
     --corner tt,ss,ff`, first run of bench model).
 
+32. **The loop-margin measurement read an unstable buffer as 326 degrees.** While planting a fault (the Miller
+    capacitor's stage-1 plate on d1 in place of o1), buffer_loop printed pm_deg = 326 and 320 (row met), while kick
+    read 688 to 811 mV: the loop oscillated. recava.measure.loop_margin returned 180 + phase at the unity crossing
+    with the phase taken as ngspice's continuous phase; that loop's phase had risen to about +146 degrees there.
+    Fix: the phase is read against the low-frequency branch (whole turns of the first point removed) and the
+    margin is given in (-180, 180]; the same loop now reads -30.7 to -39.7 degrees at tt, ss, ff (`signoff sim
+    signoff/recava.toml buffer_loop --corner tt,ss,ff` on a copy with the fault), and the committed circuit's
+    margins, all below 180, are unchanged (tests/test_measure.py::test_loop_margin_reads_a_rising_phase_as_a_negative_margin).
+
+33. **A fault that design review R9 guards against could not be caught.** With the OTA's input labels swapped the
+    fast loop latches (vr 0.086 V against vc 0.279 V at tt), and R9's rule made supply, startup and kick print no
+    figure, so iq_fast, startup_fast and kick had no value. signoff counts a row with no value as an error, not as
+    a fault caught (`signoff run signoff/recava.toml --only faults`: "no item of spec:iq_fast went from pass to
+    fail"). Fix: R9's test is also a figure, loop_err_pct (abs(v(vr) - v(vc)) in % of v(vc) at the end of the
+    supply bench's fast-mode record), judged by the project's row fast_regulation (<= 2 %) at every corner:
+    0.89 / 0.66 / 0.96 % at tt / ss / ff, and 69 / 84 / 52 % with the fault (`signoff sim signoff/recava.toml
+    supply --corner tt,ss,ff`). idd_na and t_ms are still not printed when the loop does not regulate.
+
 ## The architecture's budgets after the corner closure
 
 At the three corners unless named, on the extracted core. Runs: the clean-clone `signoff run` (README's table),
