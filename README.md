@@ -10,7 +10,9 @@ of about 1.35 uA, which holds the output while a SAR converter samples it. Suppl
 
 The whole circuit is built in kit transistors: four xschem leaves and a hand-written top level. The core
 `recava_core` is drawn in Magic (`layout/core.tcl`), clean in DRC and LVS, and every row simulates its extraction.
-The Verilog-A model, the two planted circuit faults and the datasheet are not built yet (see signoff/pending).
+A Verilog-A model (`model/recava.va`, compiled with OpenVAF) is fitted at each corner from block runs and agrees with
+the transistors within 0.44 mV. The datasheet is **[docs/datasheet.md](docs/datasheet.md)**: pins, modes and timing,
+every row with its view and run, the trim procedure, the model and the curves.
 
 ```
             vdd ──────────┬─────────────────────┬────────────────────────────┐
@@ -49,7 +51,7 @@ item 22).
 ## Results
 
 Figures from `signoff run signoff/recava.toml` (the run that `make test` and CI make; tables in
-build/signoff/recava/spec/), run on 2026-12-25 on a clean clone of the committed circuit (`.ci/run`), at the three corners of the locked limits:
+build/signoff/recava/spec/), run on 2026-12-25 on the committed circuit, verdict **SIGNOFF PASS**, at the three corners of the locked limits:
 tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C). The worst corner is named.
 
 Views: every row simulates **recava_core extracted** by Magic (C only, `layout` key in signoff/recava.toml), with
@@ -75,25 +77,31 @@ extraction holds the same devices).
 | startup_fast | ≤ 20 ms | 17.5 ms | ss, 0 °C | met | core extracted |
 | function_typical | ≤ 1 % | 0.010 % | tt | met | core extracted |
 | function | ≤ 1 % | 0.040 % | ss | met | core extracted |
-| model | ≤ 3 mV | not built | | **pending** | model |
+| model | ≤ 3 mV | 0.436 mV (tt 0.303, ff 0.359) | ss | met | model against core extracted |
 | line_reg_stretch (stretch) | ≤ 3 %/V | 4.17 %/V | ff | missed, gates nothing | core extracted |
 | psrr_1k (stretch) | ≥ 40 dB | 20.6 dB (ss 31.9, ff 29.9) | tt | missed, gates nothing | core extracted |
 
-Mode changes, the project's own rows (signoff/recava.toml, not locked; system bench):
+The project's own rows (signoff/recava.toml, not locked; system bench, and the supply bench for fast_regulation):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.48 % | 0.40 % | 0.46 % |
 | mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.51 % | 3.87 % | 3.21 % |
 | wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 9.5 µs | 10.8 µs | 7.2 µs |
+| fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 0.89 % | 0.66 % | 0.96 % |
 
 ![system at tt](docs/system_tt.png)
 ![trimmed output against temperature at tt](docs/tempco_tt.png)
 
 The plots come from that run's typical corner (`make plots`, docs/plots.py). Other figures at tt: trim code 12,
 out27_mv = 262.7 mV (the typical schematic reference 261.6 mV at code 11), a trim step of about 22 ppm/°C a code.
-The design-review runs (`make review`), the crossings (`make crossings`) and their results are in docs/review.md;
-what is missed is in signoff/pending.
+The specification bounds the supply current at tt and 27 °C only; in slow mode it follows the leakage that biases
+the core and reaches 127 nA at 70 °C at tt and 248 nA at ff (docs/datasheet.md, "Supply current"). The same run's
+faults check catches the three planted circuit faults: trim3 and trim4 crossed at the core's instance (row model,
+9.5 to 10.7 mV), the OTA's input labels swapped (row fast_regulation) and the buffer's Miller capacitor on the
+mirror's side (row buffer_pm_fast). The design-review runs (`make review`), the crossings (`make crossings`) and
+their results are in docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its
+figure.
 
 ## The drawn core
 
@@ -119,18 +127,19 @@ agrees with the extraction within 0.8 % at codes 00000 and 11111.
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
 edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
 crossings of signoff/crossings/crossings.toml, outside CI), `make layout` (the drawn core alone), `make schematics`
-(types out the generated schematics again), `make plots`, `make datasheet-runs` (the datasheet's runs, one
+(types out the core's unit array again), `make plots`, `make model-records` (bench model at every corner, then the
+trim law and trimmed curves on the model; docs/model-records.md), `make datasheet-runs` (the datasheet's runs, one
 `signoff sim` a bench, minutes, outside CI) and `make datasheet-plots` (docs/ds_*.png from them).
 
 The project needs these tools on PATH: `signoff` (this machine's sign-off command, which judges every row), ngspice,
 xschem, Magic (and netgen, which `signoff` calls for LVS), and the SKY130 kit under $PDK_ROOT; Python 3 with numpy,
 scipy, pytest and matplotlib (requirements.txt). The last line of `signoff run` is the verdict: only **SIGNOFF
-PASS** is signed off. Until the model, the planted circuit faults and the datasheet exist, the verdict of
-signoff/recava.toml is SIGNOFF OPEN.
+PASS** is signed off; both configurations end SIGNOFF PASS. OpenVAF compiles the model (`make`).
 
 ## Layout of the project
 
-- `cells/`: the leaves (xschem schematics and symbols) and the scripts that type out the regular ones;
+- `cells/`: the leaves (xschem schematics and symbols): recava_bias, recava_ota and recava_buf drawn, recava_core's
+  regular unit array typed out by `cells/recava_core_gen.py`;
   `cells/recava_pw2dn.sym` is the well junction symbol.
 - `layout/core.tcl`: draws recava_core into build/layout/ and writes build/recava_wells.spice; `layout/ccount.py`
   counts C(vc) and C(s_k) part by part against the extraction. Nothing drawn is committed.
@@ -139,14 +148,17 @@ signoff/recava.toml is SIGNOFF OPEN.
   leakage-only copy of it for the area that Magic already counts as capacitance.
 - `benches/`: plain ngspice decks (supply, kick, buffer_loop, fast_loop, startup, system, psrr, core, and the
   review runs gmin, tau, edge, currents, vccaps). trim and trim_mc are command benches in `recava/bench_trim.py`.
-- `recava/`: the production trim procedure (`trim.py`), the measurements (`measure.py`, `post.py`) and the
-  ngspice call of the command benches (`spice.py`). Tests in `tests/`, with case files in `tests/cases/` and the
-  planted layout fault in `tests/faults/`.
+- `model/recava.va`: the Verilog-A model of the whole IP.
+- `recava/`: the production trim procedure (`trim.py`), the measurements (`measure.py`, `post.py`), the ngspice
+  call of the command benches (`spice.py`), the model's fit (`model_fit.py`), its bench (`bench_model.py`) and its
+  records (`model_records.py`). Tests in `tests/`, with case files in `tests/cases/` and the planted faults (three
+  in circuits, one in the layout) in `tests/faults/`.
 - `signoff/recava.toml`: the configuration of every locked row; `signoff/recava.limits.toml`: the locked limits,
   an equal copy; `signoff/core.toml`: the drawn core's own checks; `signoff/crossings/`: the crossings (not run by
   CI); `signoff/pending`: what is not met or not built.
 - `docs/design-notes.md`: each design failure with its cause and fix. `docs/review.md`: each design-review finding
-  and the run that shows it. `docs/datasheet.md`: the datasheet (draft), its plots drawn by docs/datasheet_plots.py.
+  and the run that shows it. `docs/datasheet.md`: the datasheet, its plots drawn by docs/datasheet_plots.py.
+  `docs/model-records.md`: the records made with the model (generated by `make model-records`).
 
 ## Production trim
 

@@ -1,20 +1,26 @@
-# Recava datasheet (draft)
+# Recava datasheet
 
 Nanowatt, trimmed, buffered voltage reference for SKY130, about 0.26 V, with a slow mode for sleep and a fast mode
 that holds the output while a SAR converter samples it.
 
-**Status: draft.** The specification table and the Verilog-A model are not filled in yet (sections at the end).
-
 ## Where the figures come from
 
-Every figure below names its run. Unless it says otherwise it comes from `make datasheet-runs`, run on 2026-12-25 at
-commit 2c92509 (the committed circuit), which calls `signoff sim signoff/recava.toml` once a bench, one bench at a
-time; each bench's run folders are under `build/signoff/recava.sim.BENCH/spec/BENCH/` and its printed figures are
-kept in `build/datasheet_runs_BENCH.txt`. Each `signoff sim` of it exited 0 but the supply bench's, which exits 1
-because it judges iq_slow (≤ 25 nA, specified at tt and 27 °C) at 35 and 70 °C as well (see Supply current). The
-plots are drawn from those folders by `make datasheet-plots` (docs/datasheet_plots.py, whose docstring lists each
-plot's bench, corners and run folders). Figures quoted from README.md come from its
-`signoff run signoff/recava.toml`.
+Every figure below names its run. Three sets of runs made them, all on 2026-12-25 on the committed circuit
+(commit 9e4e3ef; the netlists that `make` writes are the same device for device since commit 2c92509, review C7):
+
+- **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
+  tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv). The
+  specification table below comes from it.
+- **`make datasheet-runs`**, which calls `signoff sim signoff/recava.toml` once a bench, one bench at a time; each
+  bench's run folders are under `build/signoff/recava.sim.BENCH/spec/BENCH/` and its printed figures are kept in
+  `build/datasheet_runs_BENCH.txt`. Each `signoff sim` of it exited 0 but the supply bench's, which exits 1 because
+  it judges iq_slow (≤ 25 nA, specified at tt and 27 °C) at 35 and 70 °C as well (see Supply current). Every
+  figure it shares with `signoff run` is the same.
+- **`make model-records`**: bench `model` at tt, ss and ff (build/signoff/recava.sim.model/), then the records made
+  with the model that it fitted (docs/model-records.md).
+
+The plots are drawn from those folders by `make datasheet-plots` (docs/datasheet_plots.py, whose docstring lists
+each plot's bench, corners and run folders).
 
 Each figure is marked with its view:
 
@@ -26,7 +32,8 @@ Each figure is marked with its view:
 - **schematic**: the schematic core (a run with `--schematic` has every cell as its schematic). The one schematic
   figure here is the typical reference value inside out27, which the trim bench always simulates on the schematic
   core.
-- **model**: the Verilog-A model (not built yet).
+- **model**: the Verilog-A model model/recava.va (OpenVAF), with the parameters that bench `model` fitted at that
+  corner.
 
 Corners: tt (typical, 1.8 V, 27 °C), ss (slow, 1.62 V, 0 °C, resistors and capacitors high), ff (fast, 1.98 V,
 70 °C, resistors and capacitors low). Where a bench sweeps temperature or sets its own (trim, supply, startup), the
@@ -59,7 +66,7 @@ through 1 kΩ. The core's output `vc` never leaves the IP.
 
 ## Operating conditions
 
-From the specification (../shared/specification.md):
+From the Recava specification ("The product"):
 
 | condition | value |
 |---|---|
@@ -90,9 +97,17 @@ the same way, **schematic** core (the same trim run).
 
 *ds_tempco.png: vref at each corner's picked code, 0 to 70 °C; trim run (build/signoff/recava.sim.trim/spec/trim/{tt,ss,ff}/corner_trimmed.log), extracted.*
 
-README.md, from its `signoff run`: a trim step of about 22 ppm/°C a code at tt (extracted). The trim law, the slope
-against every code, will come from the Verilog-A model (`python3 docs/datasheet_plots.py trim_law`, which reads
-build/model/trim_law.csv; not drawn yet).
+The trim law, the slope against every code, is a record too long for CI, so it comes from the Verilog-A model fitted
+at each corner (`make model-records`, docs/model-records.md): the slope moves by 5.66 / 4.90 / 6.47 µV/°C a code at
+tt / ss / ff (about 22 ppm/°C a code at tt), from −89.6 to +86.0 µV/°C over the 32 codes at tt. On the model, the
+production procedure picks codes 12 / 22 / 5 at tt / ss / ff; the transistors pick 12 / 22 / 4 (trim run above).
+View: model.
+
+![trim law from the model, tt ss ff](ds_trim_law.png)
+
+*ds_trim_law.png: the slope of vref from 0 to 70 °C (least-squares line over 5 °C steps) at each of the 32 codes,
+slow mode, each corner's supply; the compiled model with the card of bench model's run at that corner
+(build/model/trim_law_{tt,ss,ff}.csv, `make model-records`), model.*
 
 ### Mismatch
 
@@ -199,7 +214,7 @@ extracted.
 | | ss | 1.153 | 1.144 | 1.204 |
 | | ff | 1.613 | 1.679 | 1.916 |
 
-At tt and 27 °C, README.md's `signoff run` gives 11.9 nA slow (row iq_slow, ≤ 25 nA) and 1.35 µA fast (row iq_fast,
+At tt and 27 °C, `signoff run` gives 11.9 nA slow (row iq_slow, ≤ 25 nA) and 1.35 µA fast (row iq_fast,
 ≤ 2.5 µA), extracted. The specification bounds the supply current at tt and 27 °C only. The slow-mode current
 follows the leakage that biases the core: it rises about tenfold from 0 to 35 °C and six- to sevenfold from 35
 to 70 °C, and lies above 25 nA at tt and 70 °C (127 nA), at ss and 70 °C (65.5 nA) and at ff from 35 °C (40.9 nA;
@@ -239,8 +254,8 @@ through 1 kΩ), which is how every trimmed figure above was made.
 
 ## Layout
 
-The core `recava_core` is drawn in Magic (layout/core.tcl): 184 × 58 µm (10 742 µm²), clean in DRC and LVS (README.md,
-from `signoff run signoff/core.toml`). The leakage units sit in p-well islands in one deep n-well, common-centroid at
+The core `recava_core` is drawn in Magic (layout/core.tcl): 184 × 58 µm (10 742 µm²), clean in DRC and LVS
+(`signoff run signoff/core.toml`, SIGNOFF PASS, the run that CI makes). The leakage units sit in p-well islands in one deep n-well, common-centroid at
 island level, with dummies at the row ends. The bias, OTA and buffer are not drawn yet, so the whole IP's area is not
 known.
 
@@ -258,12 +273,107 @@ known.
 | ds_kick.png | six sampling kicks in fast mode, tt ss ff | kick | extracted |
 | ds_startup.png, ds_startup_idd.png | start-up at 0 °C, both modes, tt ss ff | startup | extracted |
 | ds_supply.png | supply current at 0, 35, 70 °C, both modes, tt ss ff | supply | extracted |
+| ds_trim_law.png | the trim law: slope against code, tt ss ff | model-records | model |
 | core_layout.png | the drawn core | layout/core.tcl | layout |
 
 ## Specification table
 
-To come: every row of the specification with its limit, figure, corner, met or not, view and run.
+Every row of the Recava specification ("Rows"), with the project's own rows after it, from `signoff run
+signoff/recava.toml` (see "Where the figures come from"). A row holds at every corner unless it names fewer. View:
+extracted (the core extracted, the other blocks as schematics) for every figure, but the model row, which compares
+the model with the transistors (core extracted). out27 is read against the typical value on the schematic core.
+
+| row | limit | tt | ss | ff | worst | status | view |
+|---|---|---|---|---|---|---|---|
+| tempco: after trim, 0 to 70 °C, box, slow mode | ≤ 150 ppm/°C | 27.0 | 31.1 | 18.0 | 31.1 (ss) | met | extracted |
+| out27: 27 °C output after trim against the typical value | within ±10 % | +0.41 | +1.47 | −0.73 | +1.47 (ss) | met | extracted (reference: schematic) |
+| line_reg: 1.62 to 1.98 V, slow mode | ≤ 8 %/V | 3.48 | 3.22 | 4.17 | 4.17 (ff) | met | extracted |
+| mismatch: share of 40 draws at ss trimming to ≤ 250 ppm/°C and within 5 % | ≥ 0.95 | | 1.0 (40 of 40) | | 1.0 | met | extracted |
+| iq_slow: supply current, slow mode, 27 °C | ≤ 25 nA | 11.9 nA | | | 11.9 (tt) | met | extracted |
+| iq_fast: supply current, fast mode, 27 °C | ≤ 2.5 µA | 1.35 µA | | | 1.35 (tt) | met | extracted |
+| kick: error 5 µs after each 200 fF kick | ≤ 0.5 mV | 0.044 | 0.094 | 0.0006 | 0.094 (ss) | met | extracted |
+| buffer_pm_slow: 2 pF | ≥ 45° | 78.7 | 81.7 | 74.9 | 74.9 (ff) | met | extracted |
+| buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 75.8 | 78.1 | 72.6 | 72.6 (ff) | met | extracted |
+| fast_loop_pm: OTA, follower, resistor | ≥ 45° | 90.5 | 90.8 | 90.3 | 90.3 (ff) | met | extracted |
+| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 7.89 | 17.95 | 3.33 | 17.95 (ss) | met | extracted |
+| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 7.70 | 17.52 | 3.25 | 17.52 (ss) | met | extracted |
+| function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.010 | | | 0.010 (tt) | met | extracted |
+| function: the same at every corner | ≤ 1 % | 0.010 | 0.040 | 0.006 | 0.040 (ss) | met | extracted |
+| model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.303 | 0.436 | 0.359 | 0.436 (ss) | met | model against extracted |
+| line_reg_stretch (stretch, gates nothing) | ≤ 3 %/V | 3.48 | 3.22 | 4.17 | 4.17 (ff) | missed | extracted |
+| psrr_1k: slow mode, 1 kHz (stretch, gates nothing) | ≥ 40 dB | 20.6 | 31.9 | 29.9 | 20.6 (tt) | missed | extracted |
+| mode_fall (project): deviation from the slow level, fall to 2 ms after | ≤ 1 % | 0.48 | 0.40 | 0.46 | 0.48 (tt) | met | extracted |
+| mode_rise (project): deviation from the fast level, 20 µs after the rise | ≤ 5 % | 3.51 | 3.87 | 3.21 | 3.87 (ss) | met | extracted |
+| wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 9.5 | 10.8 | 7.2 | 10.8 (ss) | met | extracted |
+| fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 0.89 | 0.66 | 0.96 | 0.96 (ff) | met | extracted |
+
+Every binding row is met; the two stretch rows are missed and gate nothing. The same run's faults check catches all
+three planted circuit faults (trim3 and trim4 crossed at the core: model row; the OTA's input labels swapped:
+fast_regulation; the Miller capacitor on the mirror's side: buffer_pm_fast), and `signoff run signoff/core.toml`
+catches the planted layout fault by LVS. The architecture's design budgets that are still missed (the time constant
+of vc at ss, the trim step, the trim range's spare codes at ff, the edge charge at one crossing, R9 under mismatch,
+the supply-ripple budget and the line-regulation target) are listed with their figures in signoff/pending; no row of
+the specification depends on them.
 
 ## Verilog-A model
 
-To come: how to simulate Recava with its Verilog-A model (OpenVAF), and the model's agreement with the transistors.
+`model/recava.va` is a behavioural model of the whole IP with the ports of `recava` (vdd vss vref mode
+trim0..trim4). It is continuous-time only (no cross, timer, transition, idtmod or absdelay) and compiles with
+OpenVAF; `make` writes build/recava.osdi. It reads like its equation:
+
+    vref    = vc + v_os(mode, T)
+    vc      = V0 + a1·(T − T0) + a2·(T − T0)² + (m0 + m1·(T − T0))·(kT/q)·ln(N(code)/N_ref) + λ·(vdd − 1.8 V)
+    N(code) = 20 + code,  N_ref = 36 (code 10000),  T0 = 27 °C
+    v_os    = vos_s + dvos_s·(T − T0) in slow mode,  vos_f + dvos_f·(T − T0) in fast mode
+
+The code and the mode are read from the pins' levels (smooth steps at half the supply). The output sits behind the
+buffer's closed-loop output resistance (rout_s, rout_f) and follows its target with the buffer's closed-loop time
+constant (tau_s, tau_f), so a transient bench sees the right settling to first order; ringing, kicks and mode-edge
+excursions are not modelled, nor is the supply current. The code law's slope factor m moves with temperature
+(m1) because M3, the diode beside M2, takes a share of the current that moves with temperature (design notes, item
+31).
+
+Bench `model` (recava/bench_model.py) fits every parameter at each corner from block runs at that corner: the core
+(extracted) alone at codes 0, 6, 16, 24, 31, at 0, 20, 40, 60, 70 °C and at 1.62, 1.8, 1.98 V gives V0, a1, a2,
+m0, m1 and λ; the buffer with its bias and the fast loop, its input driven at the core's level, gives v_os and its
+drift in each mode (design review R6), and at 27 °C rout (a DC load step) and tau (the closed-loop −3 dB frequency
+with 2 pF). It then compares the compiled model with the whole IP at codes 3, 10, 19, 27 and 5 to 65 °C in 10 °C
+steps, none of them fitted, in both modes: err_mv is 0.303 / 0.436 / 0.359 mV at tt / ss / ff (row model, ≤ 3 mV).
+The fitted parameters, from the run of `make model-records` (the same err_mv as `signoff run`):
+
+| parameter | what | tt | ss | ff |
+|---|---|---|---|---|
+| v0 (mV) | vc at 27 °C, code 10000, 1.8 V | 266.4 | 261.5 | 272.6 |
+| a1 (µV/K) | slope at code 10000 | +19.6 | −19.9 | +75.9 |
+| a2 (µV/K²) | curvature | −0.010 | −0.310 | +0.225 |
+| m0, m1 (1/K) | code-law factor and its drift | 1.348, 0.00262 | 1.294, 0.00186 | 1.424, 0.00337 |
+| λ (mV/V) | supply term | 9.63 | 9.18 | 10.24 |
+| vos_s, dvos_s (mV, µV/K) | buffer offset, slow mode | 0.417, 1.15 | 0.479, 1.23 | 0.320, 1.00 |
+| vos_f, dvos_f (mV, µV/K) | buffer offset, fast mode | 0.437, 0.50 | 0.474, 0.76 | 0.362, 0.16 |
+| rout_s, rout_f (Ω) | closed-loop output resistance | 41.9 k, 526 | 103 k, 666 | 15.6 k, 365 |
+| tau_s, tau_f (µs) | closed-loop time constant, 2 pF | 23.6, 0.298 | 59.1, 0.403 | 9.50, 0.212 |
+
+Every corner's card is in its run folder (model_fit.json, and the last line that the bench prints). To simulate with
+the model in ngspice:
+
+```
+* the card of bench model's run at the corner of interest (here tt)
+.model recava_fit recava t0=27 n0=20 w=1 nref=36 v0=0.2663895984 a1=1.964135187e-05 a2=-9.775116262e-09
++ m0=1.348318699 m1=0.002618649225 lambda=0.009634222222 vos_s=0.0004167432927 dvos_s=1.150609756e-06
++ vos_f=0.0004374664634 dvos_f=5.030487805e-07 rout_s=41934.2 rout_f=526.4 tau_s=2.364116794e-05
++ tau_f=2.976689274e-07
+Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_fit
+.control
+pre_osdi build/recava.osdi
+op
+.endc
+```
+
+Where the model stands in for the transistors: records too long for CI (the trim law above, docs/model-records.md)
+and system simulations of the chip. Its trimmed tempco is not a figure of the part: the bow left after trim (about
+0.5 mV) is of the size of the model's error, so the model reads 6 / 21 / 13 ppm/°C where the transistors read 27 /
+31 / 18 (docs/model-records.md).
+
+## Noise
+
+No noise figure is given: the specification has no noise row and no noise run was made.

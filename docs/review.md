@@ -58,6 +58,19 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | P3 both well arrangements offered broke tau | islands of several units, groups mirrored about the centre, dummies on vss; C(vc) counted from the floor plan before drawing | done: 660 fF counted before drawing, 727 fF extracted with the repaired buffer; tau 5.61 ms, still over 4 ms (budget_tau) |
 | P4 the edge-charge cure fights the crossings and the supply budget | the MOS capacitors MXN/MXP track the transistor corner; edge at both passives crossings; vccaps lists pb's share | held for the crossings (R8 above); pb's share of the supply ripple on vc is 1.28 % (design notes, item 24) |
 
+## Planted faults
+
+Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy
+of the project and its build, rebuilds what it touches, and runs the named check, which must go from pass to fail.
+`signoff run signoff/recava.toml` (faults: 3 of 3 caught) and `signoff run signoff/core.toml` (1 of 1).
+
+| fault | where | caught by | figure with the fault (`signoff sim` on a copy, tt / ss / ff) |
+|---|---|---|---|
+| trim_bits_crossed | spice/recava.spice: trim3 and trim4 crossed at the core's instance, a slip between blocks that the fit from block runs cannot see (P1) | row model | err_mv 9.9 / 9.5 / 10.7 mV (limit 3; codes 10 and 19, which have trim3 unlike trim4) |
+| ota_inputs_swapped | cells/recava_ota.sch: the OTA's two input pins carry each other's label; the fast loop latches | row fast_regulation (R9's test) | 69 / 84 / 52 % (limit 2); iq_fast, startup_fast and kick print no figure (design notes, item 33) |
+| miller_on_mirror_side | cells/recava_buf.sch: the Miller capacitor's stage-1 plate on d1 in place of o1 | row buffer_pm_fast | −36.2 / −39.7 / −31.5 degrees (limit 45); kick 688 to 811 mV (design notes, item 32) |
+| core_groups_swapped | layout/core.tcl: two trim groups' islands given each other's net | LVS (signoff/core.toml) | LVS mismatch |
+
 ## Crossings
 
 `make crossings` (signoff/crossings/crossings.toml: the locked configuration plus four corners: ss at 1.62 V, 0 C
