@@ -104,6 +104,15 @@ def save(fig, name: str) -> Path:
     return out
 
 
+def label(ax, xlabel: str, ylabel: str, title: str, legend_size: float) -> None:
+    """Axis labels, a title, a legend and a light grid, as every plot here has them."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=legend_size)
+    ax.grid(alpha=0.3)
+
+
 def tempco() -> Path:
     """Bench trim at tt, ss, ff: vref at the picked code over 0..70 C (corner_trimmed.log box_0..box_14)."""
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -114,11 +123,7 @@ def tempco() -> Path:
         v = np.array([box[f"box_{k}"] for k in range(len(TEMPS_BOX))])
         ax.plot(TEMPS_BOX, v * 1e3, "o-", ms=3, color=COLOURS[c],
                 label=f"{c}: code {got['code']:.0f}, {got['tc_ppm']:.1f} ppm/C")
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("vref (mV)")
-    ax.set_title("trimmed vref, slow mode, core extracted (recava.sim.trim, tt ss ff)", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
+    label(ax, "temperature (C)", "vref (mV)", "trimmed vref, slow mode, core extracted (recava.sim.trim, tt ss ff)", 7)
     return save(fig, "ds_tempco.png")
 
 
@@ -345,11 +350,8 @@ def trim_law() -> Path:
         codes, slopes = _trim_law_file(ROOT / "build" / "model" / f"trim_law_{corner}.csv")
         ax.plot(codes, slopes, "o-", ms=3, label=corner)
     ax.axhline(0, color="k", lw=0.6)
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("vref slope, 0 to 70 C (uV/C)")
-    ax.set_title("trim law, Verilog-A model fitted at each corner (make model-records)", fontsize=9)
-    ax.legend(fontsize=8)
-    ax.grid(alpha=0.3)
+    label(ax, "trim code", "vref slope, 0 to 70 C (uV/C)",
+          "trim law, Verilog-A model fitted at each corner (make model-records)", 8)
     return save(fig, "ds_trim_law.png")
 
 
