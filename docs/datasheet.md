@@ -9,7 +9,8 @@ Every figure below names its run. Three sets of runs made them, all on 2026-12-2
 (commit 9e4e3ef; the netlists that `make` writes are the same device for device since commit 2c92509, review C7):
 
 - **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
-  tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv). The
+  tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv); `.ci/run`
+  on a clean clone gave the same values.csv. The
   specification table below comes from it.
 - **`make datasheet-runs`**, which calls `signoff sim signoff/recava.toml` once a bench, one bench at a time; each
   bench's run folders are under `build/signoff/recava.sim.BENCH/spec/BENCH/` and its printed figures are kept in
