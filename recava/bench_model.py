@@ -28,7 +28,7 @@ import sys
 from pathlib import Path
 
 from . import model_fit as mf
-from . import spice, trim
+from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "recava.osdi"
@@ -50,14 +50,6 @@ def _env(name: str) -> str:
     return v
 
 
-def _bits(code: int, vhigh: float) -> list[float]:
-    return [vhigh if b else 0.0 for b in trim.code_bits(code)]
-
-
-def _set_code(prefix: str, code: int, vhigh: float) -> list[str]:
-    return [f"alter {prefix}{b} dc={v:g}" for b, v in enumerate(_bits(code, vhigh))]
-
-
 def _tag(x: float) -> str:
     return f"{x:g}".replace(".", "p").replace("-", "m")
 
@@ -71,7 +63,7 @@ def core_run(header: str, folder: Path) -> list[mf.CoreReading]:
             ctl.append(f"set temp={t:g}")
             for c in FIT_CODES:
                 name = f"c_{_tag(s)}_{_tag(t)}_{c}"
-                ctl += _set_code("vt", c, s) + ["op", f"echo \"{name} = $&v(vc)\""]
+                ctl += spice.set_code(c, s) + ["op", f"echo \"{name} = $&v(vc)\""]
                 want.append((name, s, t, c))
     deck = f"""* recava model bench: the core alone (written by recava/bench_model.py)
 {header}
@@ -146,7 +138,7 @@ def _compare_deck(header: str, vdd: float, body: str, title: str, pre: str = "")
     ctl, want = [], []
     for fast, t, c in _grid():
         n = f"v_{fast}_{_tag(t)}_{c}"
-        ctl += [f"alter vmode dc={vdd * fast:g}", f"set temp={t:g}"] + _set_code("vt", c, vdd) + \
+        ctl += [f"alter vmode dc={vdd * fast:g}", f"set temp={t:g}"] + spice.set_code(c, vdd) + \
                ["op", f"echo \"{n} = $&v(vref)\""]
         want.append(n)
     deck = f"""* recava model bench: {title} (written by recava/bench_model.py)
@@ -188,14 +180,14 @@ def main(argv: list[str]) -> int:
     vdd = float(_env("SIGNOFF_VDD"))
     header = f".include {_env('SIGNOFF_HEADER')}"
     try:
+        if not any(abs(vdd - s) < 1e-9 for s in SUPPLIES):
+            raise mf.FitError(f"the corner's supply {vdd} V is not one of the core run's {SUPPLIES}")
         core = core_run(header, folder)
         p = mf.fit_core(core)
-        vc_at = {r.temp_c: r.vc for r in core if r.code == mf.N_REF - mf.N0 and abs(r.vdd - vdd) < 1e-9}
-        if abs(vdd - SUPPLIES[1]) > 1e-9 and abs(vdd - SUPPLIES[0]) > 1e-9 and abs(vdd - SUPPLIES[2]) > 1e-9:
-            raise mf.FitError(f"the corner's supply {vdd} V is not one of the core run's {SUPPLIES}")
+        code_ref = mf.N_REF - mf.N0
+        vc_at = {r.temp_c: r.vc for r in core if r.code == code_ref and abs(r.vdd - vdd) < 1e-9}
         # 27 C is not a core temperature: the buffer's AC and load readings take the core's fitted level there
-        vc_at[T_AC] = float(mf.vref({**p, "vos_s": 0, "dvos_s": 0, "vos_f": 0, "dvos_f": 0}, T_AC,
-                                    mf.N_REF - mf.N0, vdd, 0))
+        vc_at[T_AC] = float(mf.core_vc(p, T_AC, code_ref, vdd))
         rows, extra = buffer_run(header, folder, vdd, vc_at)
         p.update(mf.fit_offset(rows))
         p.update(extra)

@@ -87,17 +87,13 @@ set num_threads=1
 """
 
 
-def _set_code(code: int, vhigh: float) -> list[str]:
-    return [f"alter vt{b} dc={vhigh if bit else 0}" for b, bit in enumerate(trim.code_bits(code))]
-
-
 def _readings(models: str, vdd: float, folder: Path, tag: str, nominal: bool = False,
               netlist: str | None = None) -> dict[int, tuple]:
     ctl = []
     for t in (trim.T_COLD, trim.T_HOT):
         ctl.append(f"set temp={t:g}")
         for c in range(trim.N_CODES):
-            ctl += _set_code(c, vdd) + ["op", f"echo \"r_{c}_{int(t)} = $&v(vref)\""]
+            ctl += spice.set_code(c, vdd) + ["op", f"echo \"r_{c}_{int(t)} = $&v(vref)\""]
     want = [f"r_{c}_{int(t)}" for c in range(trim.N_CODES) for t in (trim.T_COLD, trim.T_HOT)]
     f = spice.run(_deck(models, vdd, ctl, nominal, netlist), folder, f"{tag}_readings", want)
     return {c: (f[f"r_{c}_0"], f[f"r_{c}_70"]) for c in range(trim.N_CODES)}
@@ -106,7 +102,7 @@ def _readings(models: str, vdd: float, folder: Path, tag: str, nominal: bool = F
 def _trimmed(models: str, vdd: float, temp: float, code: int, folder: Path, tag: str, line: bool,
              nominal: bool = False, netlist: str | None = None) -> dict[str, float]:
     """Box sweep 0..70 C, the 27 C output, and (line) the output at three supplies at `temp`."""
-    ctl = _set_code(code, vdd)
+    ctl = spice.set_code(code, vdd)
     for k, t in enumerate(TEMPS_BOX):
         ctl += [f"set temp={t}", "op", f"echo \"box_{k} = $&v(vref)\""]
     ctl += ["set temp=27", "op", "echo \"out27 = $&v(vref)\""]
@@ -114,7 +110,7 @@ def _trimmed(models: str, vdd: float, temp: float, code: int, folder: Path, tag:
     if line:
         ctl.append(f"set temp={temp:g}")
         for k, s in enumerate(SUPPLIES):
-            ctl += [f"alter vdd dc={s}"] + _set_code(code, s) + ["op", f"echo \"line_{k} = $&v(vref)\""]
+            ctl += [f"alter vdd dc={s}"] + spice.set_code(code, s) + ["op", f"echo \"line_{k} = $&v(vref)\""]
         want += [f"line_{k}" for k in range(len(SUPPLIES))]
     return spice.run(_deck(models, vdd, ctl, nominal, netlist), folder, f"{tag}_trimmed", want)
 

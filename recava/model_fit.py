@@ -194,15 +194,19 @@ def settling_tau(f3db_hz: float) -> float:
     return 1.0 / (2 * math.pi * f)
 
 
+def core_vc(p: dict[str, float], temp_c, code, vdd) -> np.ndarray:
+    """The core's part of the model, vc, from the core's parameters alone."""
+    coef = np.array([p[k] for k in CORE_PARAMS])
+    t, c, v = (x.ravel() for x in np.broadcast_arrays(temp_c, code, vdd))
+    return (core_columns(t, c, v) @ coef).reshape(np.broadcast(temp_c, code, vdd).shape)
+
+
 def vref(p: dict[str, float], temp_c, code, vdd, fast) -> np.ndarray:
     """The model's DC output, as model/recava.va computes it (for tests and records)."""
     dt = np.asarray(temp_c, dtype=float) - T0_C
-    law = u_t(temp_c) * np.log(n_units(code) / N_REF)
-    vc = (p["v0"] + p["a1"] * dt + p["a2"] * dt * dt + (p["m0"] + p["m1"] * dt) * law
-          + p["lambda"] * (np.asarray(vdd, dtype=float) - VDD_REF))
     fast = np.asarray(fast, dtype=float)
     vos = (1 - fast) * (p["vos_s"] + p["dvos_s"] * dt) + fast * (p["vos_f"] + p["dvos_f"] * dt)
-    return vc + vos
+    return core_vc(p, temp_c, code, vdd) + vos
 
 
 MODEL_PARAMS = CORE_PARAMS + ("vos_s", "dvos_s", "vos_f", "dvos_f", "rout_s", "rout_f", "tau_s", "tau_f")

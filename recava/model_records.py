@@ -50,8 +50,7 @@ def trim_law(corner: str, fit: dict) -> dict[tuple[int, int], float]:
     for t in TEMPS:
         ctl.append(f"set temp={t}")
         for c in range(trim.N_CODES):
-            ctl += [f"alter vt{b} dc={vdd if bit else 0:g}" for b, bit in enumerate(trim.code_bits(c))]
-            ctl += ["op", f'echo "v_{c}_{t} = $&v(vref)"']
+            ctl += spice.set_code(c, vdd) + ["op", f'echo "v_{c}_{t} = $&v(vref)"']
             want.append(f"v_{c}_{t}")
     deck = "\n".join([f"* recava: the trim law from the compiled model at {corner} (recava/model_records.py)",
                       fit["card"], f"Vdd vdd 0 {vdd:g}", "Vm mode 0 0"] +

@@ -11,6 +11,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import trim
+
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # ngspice's own words for a run that went wrong; a deck's figures are not trusted after any of them. A passing
 # "Warning: singular matrix" during gmin stepping is not among them: ngspice goes on to a converged point, and a
@@ -22,6 +24,11 @@ FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|no convergence|"
 # gmin stepping, which every reading of the trim decks needs anyway: a direct Newton step from a cold start once
 # sent the fast-mode resistor's internal node to 1e209 V, and its behavioural body overflowed (design notes, item 29)
 OPTIONS = ".option gmin=1e-15 abstol=1e-15 noopiter"
+
+
+def set_code(code: int, vhigh: float, source: str = "vt") -> list[str]:
+    """ngspice commands that put a trim code on the pins' sources SOURCE0..SOURCE4 (trim0, the LSB, first)."""
+    return [f"alter {source}{b} dc={vhigh if bit else 0:g}" for b, bit in enumerate(trim.code_bits(code))]
 
 
 class SpiceError(RuntimeError):
