@@ -9,8 +9,8 @@ Rt1 trim1 0 1k
 Rt2 trim2 0 1k
 Rt3 trim3 0 1k
 Rt4 trim4 0 1k
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d s0 s1 s2 s3 s4 recava_core
-xw vdd 0 d vc s0 s1 s2 s3 s4 recava_wells
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
+xw vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 Iinj 0 vc dc 0 ac 1
 .control
 set num_threads=1

@@ -13,9 +13,9 @@ Rt0 trim0 0 1k
 Rt1 trim1 0 1k
 Rt2 trim2 0 1k
 Rt3 trim3 0 1k
-xcore vdd 0 vcore trim0 trim1 trim2 trim3 trim4 d s0 s1 s2 s3 s4 recava_core
+xcore vdd 0 vcore trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 * the core's well junctions beside it, as in recava (written by layout/core.tcl)
-xwells vdd 0 d vcore s0 s1 s2 s3 s4 recava_wells
+xwells vdd 0 d x vcore s0 s1 s2 s3 s4 recava_wells
 Vvc vcs 0 dc 0.28
 Vq vcs vc dc 0
 xbias vdd 0 mode g vr pb pt recava_bias

@@ -28,10 +28,18 @@ GROUPS = [1, 2, 4, 8, 16]  # trim group k: 2^k units, N = 20 + code
 HALF_LSB = True
 C_START = None             # MIM start-up cap vdd->vc: None = not needed, the well diodes overshoot vc (see note)
 C_D_MIM = (18, 18)         # MIM d->vss, W x L um: ~660 fF, d must start below its final value (see note)
+# the drawn stress of every leakage unit (sa, sb in um): every unit sits between the same neighbours in one island
+# outline (layout/core.tcl), so one pair serves all; (0, 0) would be BSIM4's no-stress default
+UNIT_SAB = (0, 0)
+L_SW = 0.15                # trim switch MN_k length (see the note at the switches)
+MC_WL = (1, 0.9)           # native cascode W, L (L 0.9: the kit's longest native bin, least barrier lowering)
+CPOR = (3, 3)              # start-up lift: MIM vdd -> por, W x L um
+MPU_WL = (0.42, 0.5)       # start-up lift: 5 V NMOS vdd -> vc, gate por
+MK_WL = (4, 0.5)         # start-up lift: lvt NMOS por -> vss, gate vc
 
 AD = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
       "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
-      "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
+      "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"")
 
 lines = []
 pcount = [0]
@@ -46,9 +54,10 @@ def note(text, x, y, size=0.3):
     lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
 
 
-def mos(sym, name, x, y, W, L, model, d, g, s, b, pmos=False):
+def mos(sym, name, x, y, W, L, model, d, g, s, b, pmos=False, sab=(0, 0)):
+    """sab: the drawn (sa, sb) in um, the kit's stress terms (kit notes: written without a unit suffix)."""
     lines.append(f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name} L={L} W={W} nf=1 mult=1 "
-                 f"{AD} model={model} spiceprefix=X}}")
+                 f"{AD} sa={sab[0]} sb={sab[1]} sd=0 model={model} spiceprefix=X}}")
     top, bot = (s, d) if pmos else (d, s)
     lab(x + 20, y - 30, top, 1)
     lab(x - 20, y, g, 0)
@@ -67,12 +76,36 @@ note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 20 + 
 for i, (pin, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vc")] +
                                [("ipin", f"trim{k}") for k in range(5)] +
                                # well nets, for the junctions beside the core (recava_wells)
-                               [("iopin", "d")] + [("iopin", f"s{k}") for k in range(5)]):
+                               [("iopin", "d"), ("iopin", "x")] + [("iopin", f"s{k}") for k in range(5)]):
     lines.append(f"C {{{pin}.sym}} -380 {-880 + 30 * i} 0 0 {{name=p{i} lab={net}}}")
 
 # shield MS
 mos("nfet_g5v0d10v5", "MS", 0, -820, 2, 1, "nfet_g5v0d10v5", "vdd", "vdd", "d", "vss")
-note("MS shield 2/1 5V diode: holds d ~0.7 V below vdd (line regulation), picoamps, no headroom need", 60, -860)
+note("MS shield 2/1 5V diode: holds d ~0.7 V below vdd, picoamps, no headroom need", 60, -860)
+
+# native cascode MC between the shield's node d and the M1 drains x
+mos("nfet_03v3_nvt", "MC", 300, -820, MC_WL[0], MC_WL[1], "nfet_03v3_nvt", "d", "vc", "x", "vss")
+note(f"MC native cascode {MC_WL[0]}/{MC_WL[1]}, gate on vc: at the core's picoamps its V_GS is about -0.25 V, so x, every M1",
+     360, -900)
+note("drain, sits about 0.25 V above vc whatever d and the supply do (M1's drain-induced barrier lowering no longer sees",
+     360, -870)
+note("the supply: line regulation). x also carries the park side of every off group and the deep n-well (design review E3).",
+     360, -840)
+
+# start-up lift, acting only on the supply ramp (design review E1)
+lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 300 -1100 0 0 {{name=CPOR model=cap_mim_m3_1 "
+             f"W={CPOR[0]} L={CPOR[1]} MF=1 spiceprefix=X}}")
+lab(300, -1130, "vdd", 0)
+lab(300, -1070, "por", 0)
+mos("nfet_g5v0d10v5", "MPU", 500, -1100, MPU_WL[0], MPU_WL[1], "nfet_g5v0d10v5", "vdd", "por", "vc", "vss")
+mos("nfet_01v8_lvt", "MK", 700, -1100, MK_WL[0], MK_WL[1], "nfet_01v8_lvt", "por", "vc", "vss", "vss")
+note(f"Start-up lift: on the ramp CPOR ({CPOR[0]}x{CPOR[1]} MIM) carries por up with vdd and MPU ({MPU_WL[0]}/{MPU_WL[1]} 5 V NMOS) pulls vc",
+     300, -1220)
+note("up until MK (lvt, gate on vc) sinks CPOR's ramp current: the lift ends near vc's final level. Once the ramp is over",
+     300, -1190)
+note("MK holds por at vss: MPU sits at V_GS = -V(vc), its off leakage from vdd goes to the substrate (an NMOS, item 20), and",
+     300, -1160)
+note("por's ripple is CPOR's against MK's conductance, onto vc only through MPU's gate overlap.", 300, -1130)
 
 # M2 diode, 5 units
 for i in range(5):
@@ -93,7 +126,7 @@ note("M1 fixed 20x 4/0.5 lvt at V_GS=0 on vc: N = 20 + code units, zero TC near 
      X0, Y0 - 80)
 for i in range(N_FIXED):
     mos("nfet_01v8_lvt", f"M1_{i}", X0 + DX * (i % PER_ROW), Y0 + DY * (i // PER_ROW), 4, 0.5,
-        "nfet_01v8_lvt", "d", "vc", "vc", "vc")
+        "nfet_01v8_lvt", "x", "vc", "vc", "vc", sab=UNIT_SAB)
 y = Y0 + DY * ((N_FIXED + PER_ROW - 1) // PER_ROW) + 80
 
 # trim groups
@@ -102,11 +135,11 @@ for k, n in enumerate(GROUPS):
     note(f"trim group {k}: {n} unit(s) of 4/0.5 lvt in p-well islands on {s}; trim{k}=1 puts {s} on vc, =0 on d (V_DS=0, no current)",
          X0, y - 80)
     # switches
-    mos("nfet_01v8", f"MN{k}", -300, y, 0.42, 1, "nfet_01v8", s, f"trim{k}", "vc", "vss")
+    mos("nfet_01v8", f"MN{k}", -300, y, 0.42, L_SW, "nfet_01v8", s, f"trim{k}", "vc", "vss")
     # park switch: an NMOS from s_k to d on the complement of trim_k. A PMOS here (the first cut) put its
     # gate-induced drain leakage into vc whenever its group was on (gate at vdd over a drain at vc: 0.12 pA a
     # switch at tt, 0 C, 2.5 % of the core current; review C5); an off NMOS sends its GIDL from d to the substrate
-    mos("nfet_01v8", f"MQ{k}", -160, y, 0.42, 1, "nfet_01v8", "d", f"trim{k}_b", s, "vss")
+    mos("nfet_01v8", f"MQ{k}", -160, y, 0.42, 1, "nfet_01v8", "x", f"trim{k}_b", s, "vss")
     # the complement, made here (a min 0.42/1 inverter: static, pA of leakage)
     mos("pfet_01v8", f"MIP{k}", -440, y, 0.42, 1, "pfet_01v8", f"trim{k}_b", f"trim{k}", "vdd", "vdd", pmos=True)
     mos("nfet_01v8", f"MIN{k}", -440, y + 70, 0.42, 1, "nfet_01v8", f"trim{k}_b", f"trim{k}", "vss", "vss")
@@ -115,7 +148,7 @@ for k, n in enumerate(GROUPS):
         units = [(f"M1_g0_{i}", 2) for i in range(2)]
     for i, (name, w) in enumerate(units):
         mos("nfet_01v8_lvt", name, X0 + DX * (i % PER_ROW), y + DY * (i // PER_ROW), w, 0.5,
-            "nfet_01v8_lvt", "d", s, s, s)
+            "nfet_01v8_lvt", "x", s, s, s, sab=UNIT_SAB)
     rows = (n + PER_ROW - 1) // PER_ROW
     y += DY * max(rows, 2) + 100
 note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA;", -400, y)

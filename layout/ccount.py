@@ -113,8 +113,8 @@ def main():
     # 1) extracted view: operating point and C(vc) as bench tau
     ext = (ROOT / "build/signoff/core/netlists/recava_core.spice").read_text()
     deck = head + ext + top.format(v=vdd, pins=pins) + """
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d s0 s1 s2 s3 s4 recava_core
-xw vdd 0 d vc s0 s1 s2 s3 s4 recava_wells
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
+xw vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 xota vdd 0 vc vr g pt recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
 Iinj 0 vc dc 0 ac 1

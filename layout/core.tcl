@@ -350,10 +350,10 @@ dict for {net lst} $wells {
     set a 0; set p 0
     foreach wh $lst { lassign $wh w h; set a [expr {$a + $w*$h}]; set p [expr {$p + 2*($w+$h)}] }
     puts $f [format "*   %s: %d, %.2f, %.2f" $net [llength $lst] $a $p]
-    lappend lines [format "xdw_%s %s %s recava_pw2dn area=%.3f perim=%.3f" $net $net $dnw_net [expr {$a*$ascale}] $p]
-    lappend lines [format "xdl_%s %s %s recava_pw2dn_leak area=%.3f perim=0" $net $net $dnw_net [expr {$a*(1.0-$ascale)}]]
+    lappend lines [format "xdw_%s %s %s recava_pw2dn area=%.3f perim=%.3f" $net $net x [expr {$a*$ascale}] $p]
+    lappend lines [format "xdl_%s %s %s recava_pw2dn_leak area=%.3f perim=0" $net $net x [expr {$a*(1.0-$ascale)}]]
 }
-puts $f ".subckt recava_wells vdd vss d vc s0 s1 s2 s3 s4"
+puts $f ".subckt recava_wells vdd vss d x vc s0 s1 s2 s3 s4"
 foreach l $lines { puts $f $l }
 puts $f ".ends recava_wells"
 close $f

@@ -6,8 +6,8 @@
 *   d, s0..s4  the core's drain node and trim-group wells: ports of the core only so that the p-well to
 *              deep-n-well junctions (recava_wells, written by layout/core.tcl from the drawn wells) reach them
 .subckt recava vdd vss vref mode trim0 trim1 trim2 trim3 trim4
-xcore vdd vss vc trim0 trim1 trim2 trim3 trim4 d s0 s1 s2 s3 s4 recava_core
-xwells vdd vss d vc s0 s1 s2 s3 s4 recava_wells
+xcore vdd vss vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
+xwells vdd vss d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd vss mode g vr pb pt recava_bias
 xota vdd vss vc vr g pt recava_ota
 xbuf vdd vss vc vref vref pb mode recava_buf
