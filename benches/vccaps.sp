@@ -5,7 +5,7 @@
 * extracted core adds about 70 fF of wiring, mostly to vss (layout/ccount.py).
 * Capacitances at the slow-mode operating point, fF: a gate's intrinsic part (|cgX|) plus its overlap (cgXo);
 * junctions (capbd, capbs; the wells' diode capacitance). Per-unit values times the unit count (equal units).
-* Then |v(node)| at 1 kHz for 1 V on the supply, and each node's step from 10 us before a mode rise to 190 us
+* Then |v(node)| at 1 kHz for 1 V on the supply (ripple_x is the OTA's node x, ripple_core_x the core's), and each node's step from 10 us before a mode rise to 190 us
 * after it (mV).
 .param fast=0
 Vdd vdd 0 dc {vdd} ac 1
@@ -27,7 +27,7 @@ set num_threads=1
 op
 * --- capacitances on vc, fF ---
 let f = 1e15
-* M1: 20 fixed + 16 units of group 4 on vc; gate = source = body = vc, drain on d
+* M1: 20 fixed + 16 units of group 4 on vc; gate = source = body = vc, drain on x (the cascode's source)
 let m1_d = 36 * f * (abs(@m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[capbd])
 * M2 (5 units) and M3: gate = drain = vc, source = body = vss
 let m2_ss = 5 * f * (@m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[capbd])
@@ -37,7 +37,7 @@ let mn4_t = f * (abs(@m.xcore.xmn4.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xcore
 let sw_ss = f * (@m.xcore.xmn4.msky130_fd_pr__nfet_01v8[capbd] + @m.xcore.xmn4.msky130_fd_pr__nfet_01v8[capbs] + 4 * @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[capbs] + @m.xcore.xmq4.msky130_fd_pr__nfet_01v8[capbs])
 let mn0_t = 4 * f * (abs(@m.xcore.xmn0.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[cgso])
 let mq4_tb = f * (abs(@m.xcore.xmq4.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore.xmq4.msky130_fd_pr__nfet_01v8[cgso])
-* the wells on vc (fixed units and group 4) to the deep n-well on d
+* the wells on vc (fixed units and group 4) to the deep n-well on x
 let wl_d = f * (@d.xwells.xdw_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd] + @d.xwells.xdw_s4.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd])
 * the OTA's pair device on vc: source cs, drain x, n-well on vdd
 let ota_cs = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgs]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgso])
@@ -51,15 +51,27 @@ let buf_vdd = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmp
 let x_pb = f * (abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgd]) + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgso] + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgs]) + abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgd]) + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgso] + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgdo])
 let x_ss = f * (abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgb]) + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgbo])
 let x_vdd = f * (abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgbo])
-let c_total = m1_d + m2_ss + m3_ss + mn4_t + sw_ss + mn0_t + mq4_tb + wl_d + ota_cs + ota_x + ota_vdd + buf_tail + buf_o1 + buf_vdd + x_pb + x_ss + x_vdd
-echo "cap_m1_to_d_ff = $&m1_d"
+* the native cascode MC: gate on vc, drain on d, source on x
+let mc_d = f * (abs(@m.xcore.xmc.msky130_fd_pr__nfet_03v3_nvt[cgd]) + @m.xcore.xmc.msky130_fd_pr__nfet_03v3_nvt[cgdo])
+let mc_x = f * (abs(@m.xcore.xmc.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xcore.xmc.msky130_fd_pr__nfet_03v3_nvt[cgso])
+* the start-up lift: MPU's source on vc under its gate on por; MK's gate on vc over its drain por and source vss
+let mpu_por = f * (abs(@m.xcore.xmpu.msky130_fd_pr__nfet_g5v0d10v5[cgs]) + @m.xcore.xmpu.msky130_fd_pr__nfet_g5v0d10v5[cgso])
+let mk_por = f * (abs(@m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgdo])
+let mk_ss = f * (abs(@m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgs]) + abs(@m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgb]) + @m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgso])
+let c_total = mc_d + mc_x + mpu_por + mk_por + mk_ss + m1_d + m2_ss + m3_ss + mn4_t + sw_ss + mn0_t + mq4_tb + wl_d + ota_cs + ota_x + ota_vdd + buf_tail + buf_o1 + buf_vdd + x_pb + x_ss + x_vdd
+echo "cap_m1_to_x_ff = $&m1_d"
 echo "cap_m2_to_vss_ff = $&m2_ss"
 echo "cap_m3_to_vss_ff = $&m3_ss"
 echo "cap_mn4_to_trim4_ff = $&mn4_t"
 echo "cap_switch_junctions_to_vss_ff = $&sw_ss"
 echo "cap_mn_off_to_trim_ff = $&mn0_t"
 echo "cap_mq4_to_trim4b_ff = $&mq4_tb"
-echo "cap_wells_to_d_ff = $&wl_d"
+echo "cap_wells_to_x_ff = $&wl_d"
+echo "cap_mc_to_d_ff = $&mc_d"
+echo "cap_mc_to_x_ff = $&mc_x"
+echo "cap_mpu_to_por_ff = $&mpu_por"
+echo "cap_mk_to_por_ff = $&mk_por"
+echo "cap_mk_to_vss_ff = $&mk_ss"
 echo "cap_ota_to_cs_ff = $&ota_cs"
 echo "cap_ota_to_x_ff = $&ota_x"
 echo "cap_ota_to_vdd_ff = $&ota_vdd"
@@ -74,6 +86,8 @@ echo "cap_total_ff = $&c_total"
 ac lin 1 1k 1k
 let r_vc = abs(v(vc))
 let r_d = abs(v(d))
+let r_cx = abs(v(x))
+let r_por = abs(v(xcore.por))
 let r_trim4 = abs(v(trim4))
 let r_trim4b = abs(v(xcore.trim4_b))
 let r_cs = abs(v(xota.cs))
@@ -84,6 +98,8 @@ let r_pb = abs(v(pb))
 let r_vref = abs(v(vref))
 echo "ripple_vc = $&r_vc"
 echo "ripple_d = $&r_d"
+echo "ripple_core_x = $&r_cx"
+echo "ripple_por = $&r_por"
 echo "ripple_trim4 = $&r_trim4"
 echo "ripple_trim4b = $&r_trim4b"
 echo "ripple_cs = $&r_cs"
