@@ -8,6 +8,10 @@ trim:    code, tc_ppm, out27_mv, out27_dev_pct (against the trimmed typical-corn
          the same run), line_pct_per_v (1.62 to 1.98 V at the corner's temperature). The corner's readings
          simulate $SIGNOFF_NETLIST as signoff gives it (the extracted core, signoff/recava.toml); the typical
          reference simulates a copy of it whose recava_core is the schematic's, build/recava_core.spice
+         Also the trim law at the corner (recava.measure.trim_unit_weights): step_uv_per_c, lsb_units and
+         bit0_lsb..bit4_lsb, each bit's weight against the mean LSB (one unit per LSB reads 1 2 4 8 16), and stress.
+         With `--at stress=1` (SIGNOFF_STRESS) the corner's readings simulate the extracted core with the drawn sa
+         and sb of the schematic's leakage units on its lvt devices (design review D8; Magic writes none)
 trim_mc: code, tc_ppm, dev_pct (against the trimmed nominal of the same corner: MC_MM_SWITCH=0 in the same run),
          ok (1 when tc <= 250 ppm/C and abs(dev) <= 5 %)
 
@@ -38,6 +42,7 @@ def _env(name: str) -> str:
 
 
 SCHEMATIC_CORE = ROOT / "build" / "recava_core.spice"
+N_FIXED = 20            # the core's fixed leakage units (cells/recava_core_gen.py): N = 20 + code
 CORE_SUBCKT = re.compile(r"^\.subckt\s+recava_core\b.*?^\.ends\b[^\n]*$", re.S | re.M | re.I)
 
 
@@ -59,6 +64,59 @@ def _schematic_cells(folder: Path) -> str:
         raise spice.SpiceError(f"{SCHEMATIC_CORE} is missing (make netlists)")
     text = schematic_netlist(Path(_env("SIGNOFF_NETLIST")).read_text(), SCHEMATIC_CORE.read_text())
     out = folder / "typical_cells.spice"
+    out.write_text(text)
+    return str(out)
+
+
+def _stress_flag() -> bool:
+    """--at stress=1: the extracted core's leakage units carry the drawn sa and sb (design review D8)."""
+    v = os.environ.get("SIGNOFF_STRESS", os.environ.get("SIGNOFF_stress", "0"))
+    if v not in ("0", "1", "0.0", "1.0"):
+        raise SystemExit(f"bench_trim: stress must be 0 or 1, not {v!r}")
+    return float(v) == 1
+
+
+UNIT_LINE = re.compile(r"^X\S*\s.*\bsky130_fd_pr__nfet_01v8_lvt\b.*$", re.M | re.I)
+SAB = re.compile(r"\bsa\s*=\s*([-+.\deE]+)\s+sb\s*=\s*([-+.\deE]+)", re.I)
+
+
+def stressed_netlist(netlist: str, schematic: str) -> tuple[str, tuple[float, float]]:
+    """`netlist` (signoff's cells, recava_core extracted) with the drawn (sa, sb) of the schematic's leakage units
+    on every nfet_01v8_lvt of the extracted recava_core. Magic's extraction writes no sa or sb (kit notes); every
+    unit is drawn between the same neighbours (layout/core.tcl), so the schematic's units all carry one pair, which
+    must be non-zero. Refuses a core with no lvt device or a schematic whose units disagree."""
+    got = CORE_SUBCKT.findall(netlist)
+    sch = CORE_SUBCKT.findall(schematic)
+    if len(got) != 1 or len(sch) != 1:
+        raise spice.SpiceError(f"expected one recava_core subcircuit in the cells ({len(got)}) and in "
+                               f"{SCHEMATIC_CORE} ({len(sch)})")
+    pairs = set()
+    for line in UNIT_LINE.findall(sch[0].replace("\n+", " ")):
+        m = SAB.search(line)
+        if not m:
+            raise spice.SpiceError(f"a leakage unit of the schematic has no sa/sb: {line[:80]}")
+        pairs.add((float(m.group(1)), float(m.group(2))))
+    if len(pairs) != 1:
+        raise spice.SpiceError(f"the schematic's leakage units carry {len(pairs)} different (sa, sb): {sorted(pairs)}")
+    sa, sb = pairs.pop()
+    if sa <= 0 or sb <= 0:
+        raise spice.SpiceError(f"the schematic's leakage units carry no drawn stress (sa = {sa}, sb = {sb})")
+    core = got[0].replace("\n+", " ")
+    n = len(UNIT_LINE.findall(core))
+    if n == 0:
+        raise spice.SpiceError("the extracted recava_core holds no nfet_01v8_lvt device")
+    if SAB.search(" ".join(UNIT_LINE.findall(core))):
+        raise spice.SpiceError("the extracted recava_core already carries sa/sb")
+    core = UNIT_LINE.sub(lambda m: f"{m.group(0)} sa={sa:g} sb={sb:g} sd=0", core)
+    note = f"* recava_core extracted, its {n} lvt devices given the drawn sa={sa:g} sb={sb:g} (recava/bench_trim.py)\n"
+    return CORE_SUBCKT.sub(lambda _m: note + core, netlist), (sa, sb)
+
+
+def _stressed_cells(folder: Path) -> str:
+    if not SCHEMATIC_CORE.is_file():
+        raise spice.SpiceError(f"{SCHEMATIC_CORE} is missing (make netlists)")
+    text, _ = stressed_netlist(Path(_env("SIGNOFF_NETLIST")).read_text(), SCHEMATIC_CORE.read_text())
+    out = folder / "stressed_cells.spice"
     out.write_text(text)
     return str(out)
 
@@ -116,11 +174,12 @@ def _trimmed(models: str, vdd: float, temp: float, code: int, folder: Path, tag:
 
 
 def _trim_and_measure(models, vdd, temp, folder, tag, line, nominal=False, netlist=None):
-    picked = trim.pick_code(_readings(models, vdd, folder, tag, nominal, netlist))
+    readings = _readings(models, vdd, folder, tag, nominal, netlist)
+    picked = trim.pick_code(readings)
     f = _trimmed(models, vdd, temp, picked.code, folder, tag, line, nominal, netlist)
     tc = measure.box_tc_ppm(TEMPS_BOX, [f[f"box_{k}"] for k in range(len(TEMPS_BOX))])
     out = {"code": picked.code, "tc_ppm": tc, "out27": f["out27"], "slope_uv_per_c": picked.slope_uv_per_c,
-           "bracketed": picked.bracketed}
+           "bracketed": picked.bracketed, "readings": readings}
     if line:
         out["line"] = measure.line_reg_pct_per_v(f["line_0"], f["line_2"], f["line_1"])
     return out
@@ -135,8 +194,10 @@ def main(argv: list[str]) -> int:
     vdd = float(_env("SIGNOFF_VDD"))
     temp = float(_env("SIGNOFF_TEMP"))
     header = f".include {_env('SIGNOFF_HEADER')}"
+    stress = _stress_flag()
     try:
-        here = _trim_and_measure(header, vdd, temp, folder, "corner", line=(kind == "trim"))
+        netlist = _stressed_cells(folder) if stress else None
+        here = _trim_and_measure(header, vdd, temp, folder, "corner", line=(kind == "trim"), netlist=netlist)
         if kind == "trim":
             # the typical-corner schematic value: the kit's typical models, 1.8 V, the schematic core (not its
             # extraction), trimmed the same way
@@ -152,6 +213,13 @@ def main(argv: list[str]) -> int:
             print(f"line_pct_per_v = {here['line']:.4g}")
             print(f"# typical reference: code {ref['code']}, {ref['out27'] * 1e3:.5g} mV; "
                   f"slope at the picked code {here['slope_uv_per_c']:.3g} uV/C, bracketed {here['bracketed']}")
+            # the trim law at this corner: each bit's weight in leakage units (one unit per LSB: 1 2 4 8 16)
+            w = measure.trim_unit_weights(trim.slopes(here["readings"]), N_FIXED)
+            print(f"step_uv_per_c = {w['step_b'] * 1e6:.4g}")
+            print(f"lsb_units = {w['lsb_units']:.4g}")
+            for k in range(5):
+                print(f"bit{k}_lsb = {w[f'bit{k}_lsb']:.4g}")
+            print(f"stress = {int(stress)}")
         else:
             nom = _trim_and_measure(header, vdd, temp, folder, "nominal", line=False, nominal=True)
             dev = (here["out27"] - nom["out27"]) / nom["out27"] * 100

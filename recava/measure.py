@@ -204,3 +204,47 @@ def loop_margin(freq, mag_db, phase_deg) -> tuple[float, float]:
     if pm == -180.0:
         pm = 180.0
     return pm, fu
+
+
+def trim_unit_weights(slopes, n0: int, bits: int = 5) -> dict[str, float]:
+    """The weight of each trim bit in leakage units, read from the slopes against temperature of every code.
+
+    The output's slope follows the log of the unit count (the threshold-difference law; architecture, "Blocks and
+    ports"): slope(code) = a + b ln(n0 + sum_k w_k bit_k(code)), with n0 the fixed units. a, b and the bit
+    weights w_k (in units of a fixed unit) are fitted together over every code by least squares; an array with one
+    unit per LSB reads 1, 2, 4, 8, 16. The law is not exact (M3 takes a share of the current that moves with
+    temperature), so the weights' common scale carries the law's error: bitK_lsb = w_k / lsb, with lsb the mean
+    weight per code (sum of w_k / 31, lsb_units), compares the bits with one another (ideal 1, 2, 4, 8, 16).
+    Returns step_b (b, in the slopes' unit), lsb_units, bitK_units and bitK_lsb."""
+    from scipy.optimize import least_squares
+
+    s = _finite("slopes", slopes)
+    n_codes = 1 << bits
+    if s.ndim != 1 or s.size != n_codes:
+        raise MeasureError(f"expected {n_codes} slopes (codes 0..{n_codes - 1}), got {s.size}")
+    if n0 < 1:
+        raise MeasureError(f"the fixed unit count must be positive, not {n0}")
+    bit = np.array([[c >> k & 1 for k in range(bits)] for c in range(n_codes)], float)
+    ideal = 2.0 ** np.arange(bits)
+    b0, a0 = np.polyfit(np.log(n0 + bit @ ideal), s, 1)
+    if not np.isfinite(b0) or b0 == 0 or np.ptp(s) == 0:
+        raise MeasureError("the slopes do not move with the code")
+    scale = float(np.ptp(s))
+
+    def resid(p):
+        n = n0 + bit @ p[2:]
+        if np.any(n <= 0):
+            return np.full(n_codes, 1e3)
+        return (p[0] + p[1] * np.log(n) - s) / scale
+
+    fit = least_squares(resid, np.concatenate([[a0, b0], ideal]), x_scale=np.concatenate([[scale, abs(b0)], ideal]))
+    if not fit.success or np.sqrt(np.mean(fit.fun ** 2)) > 0.02:
+        raise MeasureError(f"the slopes do not follow the unit-count law (rms residual "
+                           f"{np.sqrt(np.mean(fit.fun ** 2)):.3g} of their spread)")
+    w = fit.x[2:]
+    lsb = float(np.sum(w) / (n_codes - 1))
+    out = {"step_b": float(fit.x[1]), "lsb_units": lsb}
+    for k in range(bits):
+        out[f"bit{k}_units"] = float(w[k])
+        out[f"bit{k}_lsb"] = float(w[k] / lsb)
+    return out

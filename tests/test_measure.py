@@ -158,3 +158,36 @@ def test_integral_known_value_and_window():
     for bad in ((0.7e-3, 0.2e-3), (-1e-6, 0.5e-3), (0.5e-3, 1.1e-3)):
         with pytest.raises(MeasureError):
             measure.integral(t, y, *bad)
+
+
+def _law_slopes(n0=20, a=-30e-6, b=12e-6, weights=(1, 2, 4, 8, 16)):
+    codes = np.arange(32)
+    n = n0 + np.array([sum(w for k, w in enumerate(weights) if c >> k & 1) for c in codes], float)
+    return a + b * np.log(n)
+
+
+def test_trim_unit_weights_of_an_ideal_array():
+    w = measure.trim_unit_weights(_law_slopes(), 20)
+    assert w["step_b"] == pytest.approx(12e-6, rel=1e-9)
+    assert w["lsb_units"] == pytest.approx(1, rel=1e-6)
+    for k in range(5):
+        assert w[f"bit{k}_units"] == pytest.approx(2 ** k, rel=1e-6)
+        assert w[f"bit{k}_lsb"] == pytest.approx(2 ** k, rel=1e-6)
+
+
+def test_trim_unit_weights_sees_a_light_bit_and_the_fixed_count():
+    # group 1 drawn at 0.6 of its weight, bit 4 at 1.6 LSB too many: both read back within a few per cent
+    w = measure.trim_unit_weights(_law_slopes(weights=(1, 1.2, 4, 8, 25.6)), 20)
+    assert w["bit1_units"] == pytest.approx(1.2, rel=0.1)
+    assert w["bit4_units"] == pytest.approx(25.6, rel=0.1)
+    assert w["bit2_units"] == pytest.approx(4, rel=0.1)
+    assert w["bit4_lsb"] == pytest.approx(25.6 / (39.8 / 31), rel=0.1)
+    # a wrong fixed count is seen as wrong weights (a factor of 2 in n0)
+    assert measure.trim_unit_weights(_law_slopes(), 40)["bit0_units"] == pytest.approx(2, rel=0.1)
+
+
+@pytest.mark.parametrize("slopes, n0", [(np.zeros(31), 20), (np.full(32, np.nan), 20), (np.zeros(32), 20),
+                                        (np.linspace(0, 1, 32), 0)])
+def test_trim_unit_weights_bad_input(slopes, n0):
+    with pytest.raises(MeasureError):
+        measure.trim_unit_weights(slopes, n0)
