@@ -32,7 +32,7 @@ C_D_MIM = (18, 18)         # MIM d->vss, W x L um: ~660 fF, d must start below i
 # outline (layout/core.tcl), so one pair serves all; (0, 0) would be BSIM4's no-stress default
 UNIT_SAB = (0, 0)
 L_SW = 0.15                # trim switch MN_k length (see the note at the switches)
-MC_WL = (1, 0.5)           # native cascode W, L (see the note at MC)
+MC_WL = (1, 0.9)           # native cascode W, L (see the note at MC)
 CPOR = (3, 3)              # start-up lift: MIM vdd -> por, W x L um
 MPU_WL = (0.42, 0.5)       # start-up lift: 5 V NMOS vdd -> vc, gate por
 MK_WL = (4, 0.5)         # start-up lift: lvt NMOS por -> vss, gate vc
@@ -91,10 +91,12 @@ note("drain, sits about 0.25 V above vc whatever d and the supply do (M1's drain
      360, -870)
 note("the supply: line regulation). x also carries the park side of every off group and the deep n-well (design review E3).",
      360, -840)
-note("L 0.5 (body effect: V_GS -0.43 to -0.51 V, M1's V_DS 0.43 to 0.52 V): line 0.35 to 0.55 %/V; L 0.9 held 0.15 %/V but",
+note("L 0.9, the kit's longest native (least barrier lowering): M1's V_DS 0.18 to 0.25 V (>= 6 U_T), line 0.15 to 0.17 %/V.",
      360, -810)
-note("left M1 at 0.18 to 0.25 V and 10 % less current, +1 ms of start-up at ss; supply rejection the same (block runs)",
+note("L 0.5 gave 10 % more current (start-up at ss 14.2 in place of 15.2 ms) but moved the zero-TC code at ff from 7 to 5,",
      360, -780)
+note("leaving 2 spare codes after 3 sigma of mismatch; the trim range wins (design notes, item 35). Supply rejection the same.",
+     360, -750)
 
 # start-up lift, acting only on the supply ramp (design review E1)
 lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 300 -1100 0 0 {{name=CPOR model=cap_mim_m3_1 "
