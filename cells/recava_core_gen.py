@@ -28,9 +28,20 @@ GROUPS = [1, 2, 4, 8, 16]  # trim group k: 2^k units, N = 20 + code
 HALF_LSB = True
 C_START = None             # MIM start-up cap vdd->vc: None = not needed, the well diodes overshoot vc (see note)
 C_D_MIM = (18, 18)         # MIM d->vss, W x L um: ~660 fF, d must start below its final value (see note)
-# the drawn stress of every leakage unit (sa, sb in um): every unit sits between the same neighbours in one island
-# outline (layout/core.tcl), so one pair serves all; (0, 0) would be BSIM4's no-stress default
-UNIT_SAB = (0, 0)
+# the drawn stress of every leakage unit (sa, sb in um, BSIM4's length of diffusion; ngspice's scale applies, so no
+# unit suffix): every unit finger stands in one island outline (layout/core.tcl, the kit's four-finger device
+# [dummy, unit, unit, dummy] at L 0.5, gate pitch 0.79, 0.29 of diffusion beyond each end gate) as its second or
+# third gate: 0.29 + 0.5 + 0.29 = 1.08 to one diffusion end, 1.08 + 0.79 = 1.87 to the other (the mirror for the
+# third gate; the model is symmetric in sa and sb). Design review D8: one pair for every unit.
+UNIT_SAB = (1.08, 1.87)
+# the off dummies of the one-unit islands (groups 0 and 1, two islands each): in the twin unit's place (third gate,
+# sa 1.87, sb 1.08) and at the island's far end (fourth gate, 2.66 and 0.29), drain and source on x (V_DS = 0, no
+# current), gate and body on s_k. LVS sees them, so they are here, W as their island's units. Every other
+# dummy (the end gates of the two-unit islands and the first gate of the one-unit ones, all terminals on the
+# island's net; the row-end islands on vss) is a shorted device that LVS drops and that no simulation would feel.
+DUMMY_SAB = {"twin": (1.87, 1.08), "end": (2.66, 0.29)}
+DUMMY_GROUPS = (0, 1)      # the groups drawn in one-unit islands
+
 L_SW = 0.15                # trim switch MN_k length (see the note at the switches)
 MC_WL = (1, 0.9)           # native cascode W, L (L 0.9: the kit's longest native bin, least barrier lowering)
 CPOR = (3, 3)              # start-up lift: MIM vdd -> por, W x L um
@@ -149,6 +160,13 @@ for k, n in enumerate(GROUPS):
     for i, (name, w) in enumerate(units):
         mos("nfet_01v8_lvt", name, X0 + DX * (i % PER_ROW), y + DY * (i // PER_ROW), w, 0.5,
             "nfet_01v8_lvt", "x", s, s, s, sab=UNIT_SAB)
+    if k in DUMMY_GROUPS:
+        # per island (two): the twin-place dummy and the end dummy, off (see DUMMY_SAB)
+        w = units[0][1]
+        for i, (isl, where) in enumerate((i, wh) for i in range(2) for wh in ("twin", "end")):
+            j = len(units) + i
+            mos("nfet_01v8_lvt", f"M1D_g{k}_{isl}_{where}", X0 + DX * (j % PER_ROW), y + DY * (j // PER_ROW), w,
+                0.5, "nfet_01v8_lvt", "x", s, "x", s, sab=DUMMY_SAB[where])
     rows = (n + PER_ROW - 1) // PER_ROW
     y += DY * max(rows, 2) + 100
 note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA;", -400, y)

@@ -1,40 +1,47 @@
 # recava_core drawn in Magic (SKY130A), and its well junctions written beside it.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # run from the project's root (make layout). Writes build/layout/recava_core.mag (+ .gds) and
-# build/recava_wells.spice, the p-well to deep-n-well junctions sized from the wells drawn here.
+# build/recava_wells.spice, the p-well to deep-n-well junctions sized from the wells drawn here, on the nets that
+# Magic finds on those wells in the saved cell (not on names in this script).
 # Devices come from the kit's generators (sky130::*_draw), which draw at the origin: each is drawn
 # there, selected and moved, so nothing is ever placed within 16 um of the origin.
 # The schematic it is drawn for: cells/recava_core_gen.py (N = 20 + code: 20 fixed M1 units on vc, trim
-# groups of 1, 2, 4, 8, 16 units, group 0 as two half units W 2; M2 5 x 15/5 and M3 0.84/16 on vc; per bit
-# MN_k, the park NMOS MQ_k and the inverter MIP_k / MIN_k that makes trim_k_b).
+# groups of 1, 2, 4, 8, 16 units, group 0 as two half units W 2; every M1 drain on x, the source of the native
+# cascode MC (drain d, gate vc); M2 5 x 15/5 and M3 0.84/16 on vc; per bit MN_k, the park NMOS MQ_k (s_k to x)
+# and the inverter MIP_k / MIN_k that makes trim_k_b; the start-up lift CPOR, MPU, MK on the internal net por).
 #
 # Floor plan (x right, y up; um):
-#   deep n-well  two rows of M1 p-well islands, row B = row A turned 180 deg about the array's
-#                centre (common centroid at island level): fixed units 4 islands of 5, group 0 two
-#                half-unit islands, group 1 two of 1, group 2 two of 2, group 3 two of 4, group 4 four
-#                of 4; one dummy (vss, a well of its own) at each row end; one m2 channel of island
-#                nets above each row, one m2 drain bus (d) over each row
+#   deep n-well  two rows of M1 p-well islands on x, row B = row A turned 180 deg about the array's centre
+#                (common centroid at island level). Every island is one outline, the kit's 4-finger lvt device
+#                in its own p-tap ring: [dummy, unit, unit, dummy], so that every unit finger sees the same
+#                diffusion on both sides, (sa, sb) = (1.08, 1.87) um or its mirror (design review D8). Fixed
+#                units 10 islands, group 4 eight, group 3 four, group 2 two; group 1 two islands of one unit
+#                and group 0 two of one W 2 half, each [dummy, unit, dummy, dummy] (row B: the mirror), so that
+#                the unit stands where a unit of a two-unit island stands; one all-vss island at each row end.
+#                One m2 channel of island nets above each row, one m2 drain bus (x) over each row.
 #   left         m3 risers from the channels and drain buses down to the bank
-#   bank         m2 tracks vdd d vc s0..s4 vss under the deep n-well, ports labelled at its left end
+#   bank         m2 tracks vdd d x s0..s4 vss vc under the deep n-well, ports labelled at its left end
 #   below        per bit k, left to right: MN_k, MIP_k (n-well on vdd, outside the deep n-well), MIN_k,
 #                MQ_k; trim_k joins the first three gates on m1 below them, trim_k_b (an m2 hop over MIN_k's
-#                vss columns, m1 down between MIN_k and MQ_k) the inverter's drains to MQ_k's gate
+#                vss columns, m1 down between MIN_k and MQ_k) the inverter's drains to MQ_k's gate;
+#                then the cascode MC and the start-up lift MK, MPU, CPOR (por on m1 under MK and MPU)
 #   right        M2 x5, M3 (the long diode beside M2), MS, CD (MIM)
 #
-# C(vc) counted from this floor plan before drawing (ss, 0 C, code 00000): the schematic's devices with the
-# islands' junctions of this plan (vc: 4 islands of 5 units, 130 um^2 and 91 um, the kit's pw2dn card whole),
-# bench tau of signoff/recava.toml on the schematic: C(vc) = 660 fF, tau = 5.09 ms, against the architecture's
-# 4 ms budget (the first cut's estimate, 20 um^2 and 18 um per unit, gave 6.40 ms). M2's gate is most of it.
-
-# ---- the one choice that can go back: the net of the deep n-well (its n-well ring and taps) ----
-# d, not vdd (design review C4): d is held by MS and CD and carries almost no supply ripple; vdd
-# would couple the supply onto vc and s0..s4 through the island junctions.
-set dnw_net d
+# Unit fingers and dummies. Each island's five diffusion strips e0..e4 (between the four gates): a two-unit
+# island has e0 e1 e3 e4 on the island's net and e2 on x, its gates all on the island's net: the end dummies
+# have every terminal on the island's net (no current, no capacitance of their own on any other net) and
+# the two units share the drain strip e2. A one-unit island (row A) has e0 e1 on the island's net and e2 e3
+# e4 on x: the unit between e1 and e2, the dummies in its twin's place and at the far end with drain and
+# source on x (V_DS = 0, no current) and the gate on the island's net. Only x's diffusion grows (x is the
+# cascode's source, which follows vc); vc sees one unit's gate and source, as without the dummies.
 
 # ---- constants --------------------------------------------------------------------------------
 set mag build/layout/recava_core    ;# written as the cell recava_core in build/layout
 set wells_out build/recava_wells.spice
 set C_MAGIC_AREA 0.12     ;# fF/um^2: Magic's linear p-well to deep-n-well area capacitance (kit-notes)
+# the ports of recava_wells, in order; every well net found on the drawn wells must be one of them
+set WELL_PORTS {vdd vss d x vc s0 s1 s2 s3 s4}
+file delete -force $wells_out
 
 proc bx {x1 y1 x2 y2} { box values ${x1}um ${y1}um ${x2}um ${y2}um }
 proc pt {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
@@ -65,11 +72,13 @@ cellname rename (UNNAMED) recava_core
 snap internal
 
 # ---- the M1 array ------------------------------------------------------------------------------
-# units: nfet_01v8_lvt W 4 / L 0.5 (one finger = one unit of the schematic). Island = one kit device
-# of n fingers with its p-tap ring, in its own p-well. An island is {size net}: size = fingers of W 4,
-# or h = one finger of W 2 (half of group 0's one unit; its twin sits in row B). Row A left to right:
-set rowA {{1 vss} {4 s4} {5 vc} {4 s3} {2 s2} {1 s1} {h s0} {5 vc} {4 s4} {1 vss}}
+# units: nfet_01v8_lvt W 4 / L 0.5 (one finger = one unit of the schematic). Island = one kit device of four
+# fingers (L 0.5) with its p-tap ring, in its own p-well. An island is {kind net}: kind 2 = two units, 1 = one
+# unit, h = one W 2 half unit (group 0; the whole island is W 2), v = a row-end island, every terminal on vss.
+# Row A left to right:
+set rowA {{v vss} {2 s4} {2 vc} {2 s3} {2 vc} {2 s4} {2 vc} {2 s2} {1 s1} {h s0} {2 vc} {2 s4} {2 vc} {2 s3} {2 s4} {v vss}}
 set rowB [lreverse $rowA]
+set NF 4                  ;# gates an island
 set PITCH 0.79            ;# finger pitch of the kit's lvt generator at L = 0.5
 set GAP 1.0               ;# n-well strip between islands (>= 0.84; taps then 1.36 apart, > 1.1)
 set X0 60.0
@@ -80,20 +89,28 @@ set nets_ch {vc s0 s1 s2 s3 s4 vss}     ;# channel tracks, bottom up
 # the coupling onto vc (counted in C(vc), design review P3) small
 set YCH [dict create vc 3.3 s0 5.1 s1 5.9 s2 6.7 s3 7.5 s4 8.3 vss 9.1]
 # risers left of the deep n-well, one per net
-set XV [dict create d 56 s4 55 s3 54 s2 53 s1 52 s0 51 vc 50 vss 49]
-# bank tracks under the deep n-well; vc last, 1.8 um below vss (coupling onto vc kept small); each track
-# runs only as far right as its last connection
-set bank_nets {vdd d s0 s1 s2 s3 s4 vss vc}
-set YB [dict create vdd 92.0 d 91.1 s0 90.2 s1 89.3 s2 88.4 s3 87.5 s4 86.6 vss 85.7 vc 83.9]
+set XV [dict create x 56 s4 55 s3 54 s2 53 s1 52 s0 51 vc 50 vss 49]
+# bank tracks under the deep n-well; vc last, 1.8 um below vss (coupling onto vc kept small), x (quiet, it
+# follows vc) between d and the s_k; each track runs only as far right as its last connection
+set bank_nets {vdd d x s0 s1 s2 s3 s4 vss vc}
+set YB [dict create vdd 92.9 d 92.0 x 91.1 s0 90.2 s1 89.3 s2 88.4 s3 87.5 s4 86.6 vss 85.7 vc 83.9]
 set XR [dict create]
 proc reach {net x} {
     global XR
     if {![dict exists $XR $net] || [dict get $XR $net] < $x} { dict set XR $net $x }
 }
 
-# fingers and finger width of an island size
-proc nfw {size} { if {$size eq "h"} { return {1 2} } else { return [list $size 4] } }
-proc hw {n} { expr {$n*0.395 + 0.835} }   ;# half width of an island's p-well
+proc hw {n} { expr {$n*0.395 + 0.835} }   ;# half width of an island's p-well (n gates)
+# the nets of an island's diffusion strips e0..e4, left to right (row B's islands are row A's turned)
+proc colnets {kind net row} {
+    switch -- $kind {
+        2 { return [list $net $net x $net $net] }
+        v { return [list $net $net $net $net $net] }
+        default {
+            if {$row eq "A"} { return [list $net $net x x x] } else { return [list x x x $net $net] }
+        }
+    }
+}
 
 # island centres
 set xend 0
@@ -101,48 +118,55 @@ foreach rowname {A B} {
     set x $X0
     set isl {}
     foreach it [set row$rowname] {
-        lassign $it size net
-        lassign [nfw $size] n w
-        set cx [expr {$x + [hw $n]}]
-        lappend isl [list $n $w $net $cx]
-        set x [expr {$cx + [hw $n] + $GAP}]
+        lassign $it kind net
+        set w [expr {$kind eq "h" ? 2 : 4}]
+        set cx [expr {$x + [hw $NF]}]
+        lappend isl [list $kind $w $net $cx]
+        set x [expr {$cx + [hw $NF] + $GAP}]
     }
     set islands($rowname) $isl
     set xend [expr {$x - $GAP}]
 }
 
-# deep n-well with its n-well ring and n-tap ring; n-well everywhere between the islands
+# deep n-well with its n-well ring (0.4 um outside its edge, as the kit's sky130::deep_nwell_draw), n-well
+# everywhere between the islands, and one n-tap (below, at the tie) in place of the kit's n-tap ring all round:
+# Magic's extraction gives the diffusion of a net that no device owns (a tap) to one device terminal on that net
+# as its source or drain area, and the ring's 125 um^2 and 760 um of n+ landed on a dummy of group 0 (an x-to-s0
+# junction that the silicon does not have: the ring sits in the n-well on x). A 3 um tap carries the well's
+# picoamps and leaves about 1 um^2 to that lottery.
 set dl [expr {$X0 - 1.6}]
 set dr [expr {$xend + 1.6}]
 set db [expr {$cyB - 2.895 - 1.6}]
 set dt [expr {$cyA + 2.895 + 1.6}]
-bx $dl $db $dr $dt
-sky130::deep_nwell_draw
-pt nwell $dl $db $dr $dt
+tech unlock *
+pt dnwell $dl $db $dr $dt
+pt nwell [expr {$dl-0.4}] [expr {$db-0.4}] [expr {$dr+0.4}] [expr {$dt+0.4}]
 
+set wellpts {}     ;# one record an island: a point inside its p-well, its drawn width and height (um)
 foreach rowname {A B} {
     set cy [set cy$rowname]
     foreach it $islands($rowname) {
-        lassign $it n w net cx
+        lassign $it kind w net cx
         # the gate contact row sits at cy + w/2 (the generator centres the device; diffusion at -0.155)
         set yg [expr {$cy + $w/2.0}]
-        place sky130_fd_pr__nfet_01v8_lvt [list w $w l 0.5 nf $n guard 1 topc 1 botc 0] $cx $cy
-        set c0 [expr {$cx - $n*$PITCH/2.0}]
-        set cn [expr {$cx + $n*$PITCH/2.0}]
-        # gate strip on m1 over the gate contacts; sources (even columns) up into it; the gates' li
-        # joined to the p-tap ring: gate = source = body = the island's net
+        place sky130_fd_pr__nfet_01v8_lvt [list w $w l 0.5 nf $NF guard 1 topc 1 botc 0] $cx $cy
+        set c0 [expr {$cx - $NF*$PITCH/2.0}]
+        set cn [expr {$cx + $NF*$PITCH/2.0}]
+        # gate strip on m1 over the gate contacts; the island net's strips up into it; the gates' li joined to
+        # the p-tap ring: every gate = the island's net = body
         pt metal1 [expr {$c0-0.115}] [expr {$yg+0.005}] [expr {$cn+0.115}] [expr {$yg+0.235}]
         pt locali [expr {$c0+$PITCH/2-0.25}] [expr {$yg+0.035}] [expr {$cn-$PITCH/2+0.25}] [expr {$yg+0.715}]
-        for {set i 0} {$i <= $n} {incr i} {
+        set i 0
+        foreach cnet [colnets $kind $net $rowname] {
             set xc [expr {$c0 + $i*$PITCH}]
-            if {$i % 2 == 0 || $net eq "vss"} {
-                # a source, or any column of a dummy (all its terminals on vss)
+            if {$cnet ne "x"} {
                 pt metal1 [expr {$xc-0.115}] [expr {$yg-0.2}] [expr {$xc+0.115}] [expr {$yg+0.05}]
             } else {
-                # a drain: via1 to the row's drain bus (d)
+                # a drain strip: via1 to the row's drain bus (x)
                 pt metal1 [expr {$xc-0.2}] [expr {$cy-1.2}] [expr {$xc+0.2}] [expr {$cy-0.6}]
                 pt via1 [expr {$xc-0.13}] [expr {$cy-1.05}] [expr {$xc+0.13}] [expr {$cy-0.75}]
             }
+            incr i
         }
         # stub up to the island's channel track
         set ty [expr {$cy + [dict get $YCH $net]}]
@@ -150,17 +174,17 @@ foreach rowname {A B} {
         v1 $cx $ty
         set chr($rowname,$net) $cx
         lbl $net metal1 $cx [expr {$yg+0.9}]
-        # record the island's p-well, read back from the layout
-        bx [expr {$cx-[hw $n]-0.3}] [expr {$cy-3.2}] [expr {$cx+[hw $n]+0.3}] [expr {$cy+3.2}]
+        # the island's p-well, read back from the layout; its net is asked of the saved cell below
+        bx [expr {$cx-[hw $NF]-0.3}] [expr {$cy-3.2}] [expr {$cx+[hw $NF]+0.3}] [expr {$cy+3.2}]
         select area pwell
         lassign [select bbox] x1 y1 x2 y2
         select clear
         set pw [expr {($x2-$x1)/200.0}]
         set ph [expr {($y2-$y1)/200.0}]
-        dict lappend wells $net [list $pw $ph]
+        lappend wellpts [list [expr {$x1/200.0 + 0.05}] [expr {($y1+$y2)/400.0}] $pw $ph]
     }
-    # drain bus over the row
-    set xd [dict get $XV d]
+    # drain bus (x) over the row
+    set xd [dict get $XV x]
     pt metal2 [expr {$xd-0.2}] [expr {$cy-1.2}] [expr {$xend+0.5}] [expr {$cy-0.6}]
     v2 $xd [expr {$cy-0.9}]
     # channel tracks above the row, each joined to its riser
@@ -173,18 +197,24 @@ foreach rowname {A B} {
 }
 # risers (m3) from the top channel / drain bus down to the bank
 dict for {net xv} $XV {
-    if {$net eq "d"} { set top [expr {$cyA-0.9}] } else { set top [expr {$cyA+[dict get $YCH $net]}] }
+    if {$net eq "x"} { set top [expr {$cyA-0.9}] } else { set top [expr {$cyA+[dict get $YCH $net]}] }
     set yb [dict get $YB $net]
     pt metal3 [expr {$xv-0.2}] [expr {$yb-0.2}] [expr {$xv+0.2}] [expr {$top+0.2}]
     v2 $xv $yb
 }
-# deep n-well's n-tap ring to its net: mcon + m1 on the ring's bottom side, m1 down to the bank
+# the deep n-well's tie: its n-tap to x (the cascode's source, the M1 drains' node: the islands' junctions
+# then sit at about 0.25 V reverse, and x carries no supply ripple, design review E3). n-tap, li, mcon and m1 on
+# the well ring's bottom side, m1 down to the bank's x track. Its net is read back from the saved cell below, not assumed.
 set xt [expr {$dl + 4.5}]
+set ytap [expr {$db - 0.03}]
+pt nsd [expr {$xt-1.7}] [expr {$ytap-0.185}] [expr {$xt+1.7}] [expr {$ytap+0.185}]
+pt locali [expr {$xt-1.6}] [expr {$ytap-0.085}] [expr {$xt+1.6}] [expr {$ytap+0.085}]
+pt nsc [expr {$xt-1.3}] [expr {$ytap-0.085}] [expr {$xt+1.3}] [expr {$ytap+0.085}]
 pt mcon [expr {$xt-1.5}] [expr {$db-0.115}] [expr {$xt+1.5}] [expr {$db+0.055}]
 pt metal1 [expr {$xt-1.55}] [expr {$db-0.145}] [expr {$xt+1.55}] [expr {$db+0.085}]
-pt metal1 [expr {$xt-0.2}] [dict get $YB $dnw_net] [expr {$xt+0.2}] $db
-v1 $xt [dict get $YB $dnw_net]
-reach $dnw_net $xt
+pt metal1 [expr {$xt-0.2}] [dict get $YB x] [expr {$xt+0.2}] $db
+v1 $xt [dict get $YB x]
+reach x $xt
 
 # ---- bank: tracks are painted at the end, as far as each net reaches ------------------------------
 set bl 48.0
@@ -197,14 +227,15 @@ proc up {x ytop net} {
     reach $net $x
 }
 
-# ---- switches, per bit k: all 0.42/1 (cells/recava_core_gen.py gives the reasons) ------------------
-#   MN_k  nfet_01v8 s_k - vc, gate trim_k          MQ_k nfet_01v8 d - s_k, gate trim_k_b
-#   MIP_k pfet_01v8 vdd -> trim_k_b, gate trim_k, its n-well and n-tap ring on vdd (outside the deep n-well)
-#   MIN_k nfet_01v8 trim_k_b -> vss, gate trim_k
+# ---- switches, per bit k (cells/recava_core_gen.py gives the sizes and reasons) -------------------
+#   MN_k  nfet_01v8 0.42/0.15 s_k - vc, gate trim_k     MQ_k nfet_01v8 0.42/1 x - s_k, gate trim_k_b
+#   MIP_k pfet_01v8 0.42/1 vdd -> trim_k_b, gate trim_k, its n-well and n-tap ring on vdd (outside the deep n-well)
+#   MIN_k nfet_01v8 0.42/1 trim_k_b -> vss, gate trim_k
 # Left to right MN_k, MIP_k, MIN_k, MQ_k: trim_k_b (which sits at vdd, with its ripple, while group k is off) then
 # crosses no vc wire; vc's column is MN_k's, at the left. The NMOS' p-tap rings on vss (the substrate). Columns of
-# a kit device at its centre x: left -0.645, right +0.645, guard ring via column -1.215 (viagl) or +1.215
-# (viagr); gate contact below (botc).
+# a kit device at its centre x: L/2 + 0.145 either side (0.645 at L 1, 0.22 at L 0.15), guard ring via column
+# L/2 + 0.715 (1.215 at L 1, 0.79 at L 0.15; viagl or viagr); gate contact below (botc). MN_k's vc column jogs
+# right on m1 before it rises, so that its via clears the s_k column 0.44 um away.
 set yd 81.2
 set XSW 51.0              ;# MN_0's centre
 set SWP 17.0              ;# pitch of one bit's four devices
@@ -215,14 +246,16 @@ for {set k 0} {$k < 5} {incr k} {
     set xn [expr {$xm + 8}]
     set xr [expr {$xm + 10}]
     set xq [expr {$xm + 12}]
-    place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xm $yd
+    place sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 1 topc 0 botc 1 viagl 100} $xm $yd
     place sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xp $yd
     place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xn $yd
     place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xq $yd
     # MN_k: s_k (left) to vc (right), p-tap ring to vss
-    up [expr {$xm-1.215}] [expr {$yd+0.8}] vss
-    up [expr {$xm-0.645}] [expr {$yd+0.3}] s$k
-    up [expr {$xm+0.645}] [expr {$yd+0.3}] vc
+    up [expr {$xm-0.79}] [expr {$yd+0.8}] vss
+    up [expr {$xm-0.22}] [expr {$yd+0.3}] s$k
+    pt metal1 [expr {$xm+0.105}] [expr {$yd+0.3}] [expr {$xm+0.335}] [expr {$yd+0.75}]
+    pt metal1 [expr {$xm+0.105}] [expr {$yd+0.45}] [expr {$xm+0.965}] [expr {$yd+0.75}]
+    up [expr {$xm+0.85}] [expr {$yd+0.45}] vc
     # inverter: MIP source and n-tap ring to vdd (joined below the bank, one column up), MIN source and p-tap
     # ring to vss
     pt metal1 [expr {$xp-1.33}] [expr {$yd+0.55}] [expr {$xp-0.53}] [expr {$yd+0.85}]
@@ -242,9 +275,9 @@ for {set k 0} {$k < 5} {incr k} {
     pt metal1 [expr {$xr-0.15}] [expr {$yd-2.0}] [expr {$xr+0.15}] $ytb
     pt metal1 [expr {$xq-0.2}] [expr {$yd-1.6}] [expr {$xq+0.2}] [expr {$yd-0.3}]
     pt metal1 [expr {$xr-0.15}] [expr {$yd-2.0}] [expr {$xq+0.2}] [expr {$yd-1.6}]
-    # MQ_k: s_k (left) to d (right), p-tap ring to vss
+    # MQ_k: s_k (left) to x (right), p-tap ring to vss
     up [expr {$xq-0.645}] [expr {$yd+0.3}] s$k
-    up [expr {$xq+0.645}] [expr {$yd+0.3}] d
+    up [expr {$xq+0.645}] [expr {$yd+0.3}] x
     up [expr {$xq+1.215}] [expr {$yd+0.8}] vss
     # trim_k: MN, MIP and MIN gates joined below them (the port)
     foreach xg [list $xm $xp $xn] {
@@ -255,9 +288,59 @@ for {set k 0} {$k < 5} {incr k} {
 }
 set xsw_end [expr {$XSW + $SWP*4 + 14}]   ;# right of the last MQ
 
+# ---- MC: nfet_03v3_nvt 1/0.9, the native cascode: drain d, gate vc, source x, body vss --------------
+# its gate contact below (botc); vc leaves it on m2 (via1 on the contact), 2.2 um left and 3 um up into the bank's
+# vc track, the shortest vc wire of any device here; drain and source columns (at -+0.595) rise to d and x
+set xmc [expr {$xsw_end + 3.0}]
+set ymc $yd
+place sky130_fd_pr__nfet_03v3_nvt {w 1 l 0.9 nf 1 guard 1 topc 0 botc 1 viagr 100} $xmc $ymc
+up [expr {$xmc-0.595}] [expr {$ymc+0.5}] d
+up [expr {$xmc+0.595}] [expr {$ymc+0.5}] x
+up [expr {$xmc+1.265}] [expr {$ymc+1.0}] vss
+v1 $xmc [expr {$ymc-0.62}]
+pt metal2 [expr {$xmc-2.2}] [expr {$ymc-0.82}] [expr {$xmc+0.2}] [expr {$ymc-0.42}]
+pt metal2 [expr {$xmc-2.2}] [expr {$ymc-0.82}] [expr {$xmc-1.8}] [dict get $YB vc]
+reach vc [expr {$xmc-2.0}]
+
+# ---- start-up lift: MK (lvt 4/0.5, drain por, gate vc, source vss), MPU (5 V 0.42/0.5, drain vdd, gate por,
+# source vc), CPOR (MIM 3 x 3, top plate m4 on vdd, bottom plate m3 on por). por runs on m1 under MK and MPU,
+# 5 um below the bank's vc track; MK's gate contact on top (topc), straight up on m2 into the vc track; its drain
+# leaves at the bottom, its source joins its p-tap ring there
+set ypor [expr {$yd - 4.4}]
+set xmk [expr {$xmc + 4.5}]
+set ymk [expr {$yd - 1.1}]
+place sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagr 100} $xmk $ymk
+v1 $xmk [expr {$ymk+2.2}]
+pt metal2 [expr {$xmk-0.2}] [expr {$ymk+2.2}] [expr {$xmk+0.2}] [dict get $YB vc]
+reach vc $xmk
+pt metal1 [expr {$xmk+0.28}] [expr {$ymk-2.4}] [expr {$xmk+1.08}] [expr {$ymk-2.0}]
+up [expr {$xmk+0.965}] [expr {$ymk+2.3}] vss
+pt metal1 [expr {$xmk-0.51}] [expr {$ypor-0.2}] [expr {$xmk-0.28}] [expr {$ymk-2.0}]
+set xmpu [expr {$xmk + 4.5}]
+set ympu $yd
+place sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 0.5 nf 1 guard 1 topc 0 botc 1 viagl 100} $xmpu $ympu
+up [expr {$xmpu-0.395}] [expr {$ympu+0.3}] vdd
+up [expr {$xmpu+0.395}] [expr {$ympu+0.3}] vc
+up [expr {$xmpu-1.065}] [expr {$ympu+0.8}] vss
+pt metal1 [expr {$xmpu-0.2}] [expr {$ypor-0.2}] [expr {$xmpu+0.2}] [expr {$ympu-0.3}]
+set xpor [expr {$xmpu + 5.0}]
+set ycp [expr {$yd - 2.2}]
+place sky130_fd_pr__cap_mim_m3_1 {w 3 l 3} $xpor $ycp
+pt metal3 [expr {$xpor+1.2}] [expr {$ypor-0.2}] [expr {$xpor+1.8}] [expr {$ycp-1.5}]
+v2 [expr {$xpor+1.5}] $ypor
+v1 [expr {$xpor+1.5}] $ypor
+pt metal1 [expr {$xmk-0.51}] [expr {$ypor-0.2}] [expr {$xpor+1.7}] [expr {$ypor+0.2}]
+set yvdd [dict get $YB vdd]
+pt metal4 [expr {$xpor-1.5}] [expr {$ycp+0.5}] [expr {$xpor-0.5}] [expr {$yvdd+0.3}]
+pt metal3 [expr {$xpor-1.3}] [expr {$yvdd-0.3}] [expr {$xpor-0.7}] [expr {$yvdd+0.3}]
+pt via3 [expr {$xpor-1.2}] [expr {$yvdd-0.2}] [expr {$xpor-0.8}] [expr {$yvdd+0.2}]
+v2 [expr {$xpor-1.0}] $yvdd
+reach vdd [expr {$xpor-1.0}]
+set xsu_end [expr {$xpor + 2.43}]   ;# right of CPOR
+
 # ---- M2: 5 x nfet_g5v0d10v5 15/5 diodes on vc (body and source vss) ---------------------------
 set yh 74.7
-set XM2 [expr {$xsw_end + 8.0}]
+set XM2 [expr {$xsu_end + 8.5}]
 for {set i 0} {$i < 5} {incr i} {
     set xh [expr {$XM2 + 9*$i}]
     place sky130_fd_pr__nfet_g5v0d10v5 {w 15 l 5 nf 1 guard 1 topc 0 botc 1 viagr 100} $xh $yh
@@ -321,9 +404,43 @@ save recava_core
 gds write recava_core.gds
 cd ../..
 
+# ---- the wells' nets, from the saved cell ----------------------------------------------------------
+# Magic's extraction writes no device for a p-well to deep-n-well junction, so LVS never sees these nets: each
+# island's net and the deep n-well's are asked of the saved cell (Magic's connectivity, as its extraction finds
+# it: a well is a net through its taps, li and metal to a port's label), never taken from this script. A well
+# whose tie is missing comes back on a net of its own, unlabelled, and the build stops here (design review D9).
+load recava_core
+proc wellnet {layer x y} {
+    select clear
+    bx $x $y [expr {$x+0.1}] [expr {$y+0.1}]
+    select area $layer
+    set n [getnode]
+    select clear
+    return [string trim $n]
+}
+set bad {}
+set dnw_net [wellnet dnwell [expr {$dl+0.2}] [expr {($db+$dt)/2.0}]]
+if {$dnw_net ni $WELL_PORTS} { lappend bad "the deep n-well is on '$dnw_net'" }
+set wells [dict create]
+foreach rec $wellpts {
+    lassign $rec px py pw ph
+    set net [wellnet pwell $px $py]
+    if {$net ni $WELL_PORTS} {
+        lappend bad [format "the p-well island at (%.2f, %.2f) um is on '%s'" $px $py $net]
+    }
+    dict lappend wells $net [list $pw $ph]
+}
+if {[llength $bad]} {
+    puts stderr "core.tcl: ERROR: well net not a port of recava_core ([join $WELL_PORTS {, }]):"
+    foreach b $bad { puts stderr "core.tcl: ERROR:   $b" }
+    puts stderr "core.tcl: ERROR: a well tie (tap, contact or wire to its port) is missing; no $wells_out written"
+    exit 1
+}
+puts "core.tcl: deep n-well on $dnw_net; islands on [lsort [dict keys $wells]]"
+
 # ---- the wells' junctions, written beside the core ---------------------------------------------
 # Capacitance counted once, leakage whole. The kit's pw2dn card (cj, mj, pb at tt) gives the junction's area
-# capacitance at 0.7 V reverse (vc's island to d); Magic's extraction already holds C_MAGIC_AREA of it, linear.
+# capacitance at 0.7 V reverse; Magic's extraction already holds C_MAGIC_AREA of it, linear.
 # So each island net carries two diodes: recava_pw2dn (the kit's card, rs = 0) on the area scaled by
 # ascale = 1 - C_MAGIC_AREA / cj(0.7 V) and the whole perimeter (Magic extracts no perimeter term), and
 # recava_pw2dn_leak (the same card with cj = cjsw = 0: leakage only) on the rest of the area, so that the
@@ -343,17 +460,18 @@ puts $f "* whole island perimeter (Magic extracts no perimeter term)."
 puts $f [format "* Leakage whole: xdl_NET carries the remaining %.3f of the area with no capacitance, so that the area" [expr {1.0 - $ascale}]]
 puts $f "* leakage (js * area, which Magic's extraction does not hold) is the card's on the whole drawn area;"
 puts $f "* the perimeter leakage (jsw * perimeter) is whole in xdw_NET."
-puts $f "* Deep n-well net: $dnw_net (layout/core.tcl, dnw_net)."
+puts $f "* Nets as Magic finds them on the saved cell's wells: deep n-well on $dnw_net."
 puts $f "*   net: islands, drawn area um^2, drawn perimeter um"
 set lines {}
-dict for {net lst} $wells {
+foreach net [lsort [dict keys $wells]] {
     set a 0; set p 0
+    set lst [dict get $wells $net]
     foreach wh $lst { lassign $wh w h; set a [expr {$a + $w*$h}]; set p [expr {$p + 2*($w+$h)}] }
     puts $f [format "*   %s: %d, %.2f, %.2f" $net [llength $lst] $a $p]
-    lappend lines [format "xdw_%s %s %s recava_pw2dn area=%.3f perim=%.3f" $net $net x [expr {$a*$ascale}] $p]
-    lappend lines [format "xdl_%s %s %s recava_pw2dn_leak area=%.3f perim=0" $net $net x [expr {$a*(1.0-$ascale)}]]
+    lappend lines [format "xdw_%s %s %s recava_pw2dn area=%.3f perim=%.3f" $net $net $dnw_net [expr {$a*$ascale}] $p]
+    lappend lines [format "xdl_%s %s %s recava_pw2dn_leak area=%.3f perim=0" $net $net $dnw_net [expr {$a*(1.0-$ascale)}]]
 }
-puts $f ".subckt recava_wells vdd vss d x vc s0 s1 s2 s3 s4"
+puts $f ".subckt recava_wells [join $WELL_PORTS { }]"
 foreach l $lines { puts $f $l }
 puts $f ".ends recava_wells"
 close $f

@@ -108,16 +108,22 @@ figure.
 
 ![recava_core drawn](docs/core_layout.png)
 
-`layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 184 × 58 µm (10 742 µm²). The M1
-units sit in p-well islands in one deep n-well on d, common-centroid at island level (row B is row A turned
-180 degrees: every trim group, group 0's two half units included, shares the array's centroid), with dummies on vss
-at the row ends; M2, M3, the shield MS, the switches with their inverters and the MIM on d beside the array. It
-writes `recava_wells` from the drawn islands, counting each capacitance once against what Magic extracts.
-`signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**: zero DRC errors, LVS match, C-only extraction, the
-row vc_code0 (242.8 to 251.1 mV over tt, ss, ff, within 222 to 271 mV) and the planted floor-plan fault (two trim
-groups' islands given each other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 is 727 fF extracted (tau
-5.61 ms in `make review`, over the architecture's 4 ms budget: signoff/pending); the hand count of `python3 layout/ccount.py ss 0`
-agrees with the extraction within 0.8 % at codes 00000 and 11111.
+`layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 204 × 58 µm (11 905 µm²). The M1
+units sit in p-well islands in one deep n-well on x (the native cascode MC's source, every M1 drain and the park
+side of the trim groups), common-centroid at island level (row B is row A turned 180 degrees: every trim group,
+group 0's two half units included, shares the array's centroid). Every island has one outline, the kit's
+four-finger device in its own p-tap ring, [dummy, unit, unit, dummy], so that every unit finger sees the same
+diffusion, (sa, sb) = (1.08, 1.87) µm or its mirror (design review D8); groups 0 and 1 stand in islands of one unit
+and an off dummy in the twin's place. One all-vss island closes each row. M2, M3, the shield MS, MC, the start-up
+lift (MK, MPU, CPOR), the switches with their inverters and the MIM on d sit below the array. It writes
+`recava_wells` from the drawn islands, on the nets that Magic finds on the saved cell's wells, and stops when a
+well (an island or the deep n-well) is on no port of the core (tests/test_layout.py removes the deep n-well's tie
+contact and expects that stop; design review D9). `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**:
+zero DRC errors, LVS match, C-only extraction, the row vc_code0 (236.0 to 239.7 mV over tt, ss, ff, within 211 to
+257 mV, ±10 % of the schematic's 234.0 mV) and the planted floor-plan fault (two trim groups' islands given each
+other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 602.5 fF extracted,
+tau 5.87 ms; with x held, `python3 layout/ccount.py ss 0` counts 890.6 fF against 878.7 fF extracted (the
+count with the islands' area term as the view holds it: 878.2 fF, 0.05 %).
 
 ## Use
 

@@ -264,6 +264,29 @@ the project while each leaf was built (those decks are not part of the project a
     0.89 / 0.66 / 0.96 % at tt / ss / ff, and 69 / 84 / 52 % with the fault (`signoff sim signoff/recava.toml
     supply --corner tt,ss,ff`). idd_na and t_ms are still not printed when the loop does not regulate.
 
+34. **The units did not see the same diffusion edges (review D8), and no view carried the drawn stress.** Islands
+    of 1 to 5 fingers put 0.29 um of diffusion beside an end finger and several pitches beside a centre one; with
+    the kit's stress model (sa, sb) an end finger's V_th is about 22 mV above a centre finger's. Fix: one island
+    outline for every unit, the kit's four-finger device [dummy, unit, unit, dummy] (layout/core.tcl); groups 0
+    and 1, which have one unit an island, stand in [dummy, unit, dummy, dummy] with the unit where a two-unit
+    island's unit stands. Every unit finger then has (sa, sb) = (1.08, 1.87) um or its mirror, set in the
+    schematic (cells/recava_core_gen.py, UNIT_SAB). The dummies beside a unit's source have every terminal on the
+    island's net (LVS drops them, no simulation feels them); the two in a one-unit island have drain and source on
+    x and gate and body on s_k (V_DS = 0, no current), and LVS keeps them, so the schematic has them (M1D_*). The
+    drawn stress moves vc by -3.8 mV at tt, code 00000 (234.0 against 237.8 mV with sa = sb = 0, `signoff sim
+    signoff/core.toml core --corner tt,ss --schematic`), and tau at ss from 5.24 to 5.87 ms (less current). Magic's
+    extraction writes no sa or sb, so the extracted core stands at the no-stress default: its vc reads 237.8 mV at
+    tt, as the schematic with sa = sb = 0 does. Open: the extracted views do not carry the stress.
+35. **Magic gives a net's undevice'd diffusion to one device terminal.** In the extracted core, the whole n+ of
+    the deep n-well's n-tap ring (the kit's ring, about 85 um^2 and 460 um) and the lumped drain diffusion of x
+    (about 40 um^2, 300 um) sat as the source area of one dummy of group 0 (x s0 x s0): an x-to-s0 junction of
+    125 um^2 that the silicon does not have, 211 fF on C(s0) in `layout/ccount.py`. Fix: the deep n-well keeps its
+    n-well ring but only one 3 um n-tap, at the tie, in place of the n-tap ring all round. Still open: x's drain
+    diffusion (40 um^2, 300 um) lands on that dummy, about 65 fF of C(s0) (139.7 fF held, extracted, ss, 0 C) and a
+    junction from x into s0: at zero bias at code 00000 (s0 parked on x), reverse-biased by about 0.2 V when bit
+    0 is on (its leakage there not yet measured). The islands' p-tap rings land on their own islands' shorted
+    dummies (zero bias, no effect).
+
 ## The architecture's budgets after the corner closure
 
 At the three corners unless named, on the extracted core. Runs: the clean-clone `signoff run` (README's table),
