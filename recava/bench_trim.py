@@ -76,39 +76,58 @@ def _stress_flag() -> bool:
     return float(v) == 1
 
 
-UNIT_LINE = re.compile(r"^X\S*\s.*\bsky130_fd_pr__nfet_01v8_lvt\b.*$", re.M | re.I)
+LVT_LINE = re.compile(r"^X\S*\s.*\bsky130_fd_pr__nfet_01v8_lvt\b.*$", re.M | re.I)
+SCH_UNIT = re.compile(r"^XM1_\S*\s.*\bsky130_fd_pr__nfet_01v8_lvt\b.*$", re.M | re.I)
 SAB = re.compile(r"\bsa\s*=\s*([-+.\deE]+)\s+sb\s*=\s*([-+.\deE]+)", re.I)
+SIZE = re.compile(r"\bw\s*=\s*([\d.]+)\b.*?\bl\s*=\s*([\d.]+)|\bl\s*=\s*([\d.]+)\b.*?\bw\s*=\s*([\d.]+)", re.I)
+
+
+def _is_unit(line: str) -> bool:
+    """An extracted leakage unit: an lvt device of L 0.5 with exactly one channel end on x (the cascode's node):
+    the units' drains are on x, their sources on vc or s_k. Dummies have both ends on one net (dropped by LVS) or
+    both on x (no current), and MK has neither on x."""
+    p = line.split()
+    if len(p) < 6 or (p[1] == "x") == (p[3] == "x"):
+        return False
+    m = SIZE.search(line)
+    if not m:
+        return False
+    w, l = (m.group(1), m.group(2)) if m.group(1) else (m.group(4), m.group(3))
+    return abs(float(l) - 0.5) < 1e-6 and float(w) in (2.0, 4.0)
 
 
 def stressed_netlist(netlist: str, schematic: str) -> tuple[str, tuple[float, float]]:
     """`netlist` (signoff's cells, recava_core extracted) with the drawn (sa, sb) of the schematic's leakage units
-    on every nfet_01v8_lvt of the extracted recava_core. Magic's extraction writes no sa or sb (kit notes); every
-    unit is drawn between the same neighbours (layout/core.tcl), so the schematic's units all carry one pair, which
-    must be non-zero. Refuses a core with no lvt device or a schematic whose units disagree."""
+    (XM1_*) on every leakage unit of the extracted recava_core (_is_unit). Magic's extraction writes no sa or sb
+    (kit notes); every unit is drawn between the same neighbours (layout/core.tcl), so the schematic's units all
+    carry one pair (or its mirror: the stress terms are symmetric in sa and sb), which must be non-zero. Refuses
+    a core with no unit or a schematic whose units disagree."""
     got = CORE_SUBCKT.findall(netlist)
     sch = CORE_SUBCKT.findall(schematic)
     if len(got) != 1 or len(sch) != 1:
         raise spice.SpiceError(f"expected one recava_core subcircuit in the cells ({len(got)}) and in "
                                f"{SCHEMATIC_CORE} ({len(sch)})")
     pairs = set()
-    for line in UNIT_LINE.findall(sch[0].replace("\n+", " ")):
+    for line in SCH_UNIT.findall(sch[0].replace("\n+", " ")):
         m = SAB.search(line)
         if not m:
             raise spice.SpiceError(f"a leakage unit of the schematic has no sa/sb: {line[:80]}")
-        pairs.add((float(m.group(1)), float(m.group(2))))
+        pairs.add(tuple(sorted((float(m.group(1)), float(m.group(2))))))
     if len(pairs) != 1:
         raise spice.SpiceError(f"the schematic's leakage units carry {len(pairs)} different (sa, sb): {sorted(pairs)}")
     sa, sb = pairs.pop()
     if sa <= 0 or sb <= 0:
         raise spice.SpiceError(f"the schematic's leakage units carry no drawn stress (sa = {sa}, sb = {sb})")
     core = got[0].replace("\n+", " ")
-    n = len(UNIT_LINE.findall(core))
-    if n == 0:
-        raise spice.SpiceError("the extracted recava_core holds no nfet_01v8_lvt device")
-    if SAB.search(" ".join(UNIT_LINE.findall(core))):
+    units = [ln for ln in LVT_LINE.findall(core) if _is_unit(ln)]
+    if not units:
+        raise spice.SpiceError("the extracted recava_core holds no leakage unit (lvt, L 0.5, one end on x)")
+    if any(SAB.search(ln) for ln in units):
         raise spice.SpiceError("the extracted recava_core already carries sa/sb")
-    core = UNIT_LINE.sub(lambda m: f"{m.group(0)} sa={sa:g} sb={sb:g} sd=0", core)
-    note = f"* recava_core extracted, its {n} lvt devices given the drawn sa={sa:g} sb={sb:g} (recava/bench_trim.py)\n"
+    core = LVT_LINE.sub(lambda m: f"{m.group(0)} sa={sa:g} sb={sb:g} sd=0" if _is_unit(m.group(0)) else m.group(0),
+                        core)
+    note = (f"* recava_core extracted, its {len(units)} leakage units given the drawn sa={sa:g} sb={sb:g} "
+            f"(recava/bench_trim.py)\n")
     return CORE_SUBCKT.sub(lambda _m: note + core, netlist), (sa, sb)
 
 

@@ -114,7 +114,9 @@ def test_schematic_netlist_refuses_a_missing_core():
 EXTRACTED = ("* recava_core, extracted by Magic\n.subckt recava_core vc x vss\n"
              "X0 vc vc x vc sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5\n"
              "X1 x vc vc vc sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5\n"
-             "X2 vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5\nC0 vc vss 1f\n.ends recava_core\n"
+             "X2 vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5\n"
+             "X5 x vc x vc sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\nX6 por vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\n"
+             "C0 vc vss 1f\n.ends recava_core\n"
              ".subckt recava_buf a b\nX9 a b sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends recava_buf\n")
 
 
@@ -122,6 +124,8 @@ def _sch(sa1="1.08", sb1="1.87", sa2="1.08", sb2="1.87"):
     return (".subckt recava_core vc x vss\n"
             f"XM1_0 x vc vc vc sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad='0.58'\n+ sa={sa1} sb={sb1} sd=0 m=1\n"
             f"XM1_1 x vc vc vc sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1\n+ sa={sa2} sb={sb2} sd=0 m=1\n"
+            "XM1D_0 x s0 x s0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1\n+ sa=2.66 sb=0.29 sd=0 m=1\n"
+            "XMK por vc vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 sa=0 sb=0\n"
             "XM2 vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 L=5 W=15 sa=0 sb=0\n.ends\n")
 
 
@@ -129,13 +133,15 @@ def test_stressed_netlist_puts_the_drawn_stress_on_the_core_units_only():
     from recava.bench_trim import stressed_netlist
     out, sab = stressed_netlist(EXTRACTED, _sch())
     assert sab == (1.08, 1.87)
+    assert "X5 x vc x vc sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\n" in out       # a dummy: both ends on x
+    assert "X6 por vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\n" in out  # MK: no end on x
     assert out.count("sa=1.08 sb=1.87 sd=0") == 2
     assert "X2 vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5\n" in out
     assert "X9 a b sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n" in out      # the buffer's lvt device is not the core's
 
 
 @pytest.mark.parametrize("sch, cells", [
-    (_sch(sa2="0.29"), EXTRACTED),                  # units that disagree
+    (_sch(sa2="0.29"), EXTRACTED),                  # units that disagree (the mirror (1.87, 1.08) would agree)
     (_sch("0", "0", "0", "0"), EXTRACTED),          # no drawn stress in the schematic
     (_sch(), EXTRACTED.replace("nfet_01v8_lvt ad", "nfet_01v8 ad")),     # no lvt device in the core
     (_sch(), EXTRACTED.replace("w=4 l=0.5\n", "w=4 l=0.5 sa=1 sb=1\n")),  # already stressed
@@ -146,3 +152,9 @@ def test_stressed_netlist_refuses(sch, cells):
     from recava.spice import SpiceError
     with pytest.raises(SpiceError):
         stressed_netlist(cells, sch)
+
+
+def test_stressed_netlist_takes_a_mirrored_unit_as_the_same_stress():
+    from recava.bench_trim import stressed_netlist
+    out, sab = stressed_netlist(EXTRACTED, _sch(sa2="1.87", sb2="1.08"))
+    assert sab == (1.08, 1.87) and out.count("sa=1.08 sb=1.87 sd=0") == 2
