@@ -5,8 +5,9 @@
 * extracted core adds about 70 fF of wiring, mostly to vss (layout/ccount.py).
 * Capacitances at the slow-mode operating point, fF: a gate's intrinsic part (|cgX|) plus its overlap (cgXo);
 * junctions (capbd, capbs; the wells' diode capacitance). Per-unit values times the unit count (equal units).
-* Then |v(node)| at 1 kHz for 1 V on the supply, and each node's step from 10 us before a mode rise to 190 us
-* after it (mV).
+* Then |v(node)| at 1 kHz for 1 V on the supply (the wells' nodes nw of the buffer and the OTA among them),
+* each path's share of C(vc) x ripple in % of C(vc) (the table of design notes item 24), and each node's step
+* from 10 us before a mode rise to 190 us after it (mV).
 .param fast=0
 Vdd vdd 0 dc {vdd} ac 1
 Vmp mp 0 pwl(0 0 100u 0 100.002u {vdd})
@@ -39,19 +40,19 @@ let mn0_t = 4 * f * (abs(@m.xcore.xmn0.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore
 let mq4_tb = f * (abs(@m.xcore.xmq4.msky130_fd_pr__nfet_01v8[cgs]) + @m.xcore.xmq4.msky130_fd_pr__nfet_01v8[cgso])
 * the wells on vc (fixed units and group 4) to the deep n-well on d
 let wl_d = f * (@d.xwells.xdw_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd] + @d.xwells.xdw_s4.dsky130_fd_pr__model__parasitic__diode_pw2dn[cd])
-* the OTA's pair device on vc: source cs, drain x, n-well on vdd
+* the OTA's pair device on vc: source cs, drain x, n-well on the OTA's quiet well node nw
 let ota_cs = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgs]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgso])
 let ota_x = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgd]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgdo])
-let ota_vdd = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgb]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgbo])
-* the buffer's pair device on vc: source tail, drain o1, n-well on vdd
+let ota_nw = f * (abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgb]) + @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgbo])
+* the buffer's pair device on vc: source tail, drain o1, n-well on the buffer's quiet well node nw
 let buf_tail = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgs]) + @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgso])
 let buf_o1 = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgd]) + @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgdo])
-let buf_vdd = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgbo])
-* the buffer's edge cancellation: MXN (body vss) and MXP (n-well on vdd), both with their channel ends on pb
+let buf_nw = f * (abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[cgbo])
+* the buffer's edge cancellation: MXN (body vss) and MXP (n-well on nw), both with their channel ends on pb
 let x_pb = f * (abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgd]) + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgso] + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgs]) + abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgd]) + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgso] + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgdo])
 let x_ss = f * (abs(@m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgb]) + @m.xbuf.xmxn.msky130_fd_pr__nfet_01v8[cgbo])
-let x_vdd = f * (abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgbo])
-let c_total = m1_d + m2_ss + m3_ss + mn4_t + sw_ss + mn0_t + mq4_tb + wl_d + ota_cs + ota_x + ota_vdd + buf_tail + buf_o1 + buf_vdd + x_pb + x_ss + x_vdd
+let x_nw = f * (abs(@m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgb]) + @m.xbuf.xmxp.msky130_fd_pr__pfet_01v8[cgbo])
+let c_total = m1_d + m2_ss + m3_ss + mn4_t + sw_ss + mn0_t + mq4_tb + wl_d + ota_cs + ota_x + ota_nw + buf_tail + buf_o1 + buf_nw + x_pb + x_ss + x_nw
 echo "cap_m1_to_d_ff = $&m1_d"
 echo "cap_m2_to_vss_ff = $&m2_ss"
 echo "cap_m3_to_vss_ff = $&m3_ss"
@@ -62,14 +63,23 @@ echo "cap_mq4_to_trim4b_ff = $&mq4_tb"
 echo "cap_wells_to_d_ff = $&wl_d"
 echo "cap_ota_to_cs_ff = $&ota_cs"
 echo "cap_ota_to_x_ff = $&ota_x"
-echo "cap_ota_to_vdd_ff = $&ota_vdd"
+echo "cap_ota_to_nw_ff = $&ota_nw"
 echo "cap_buf_to_tail_ff = $&buf_tail"
 echo "cap_buf_to_o1_ff = $&buf_o1"
-echo "cap_buf_to_vdd_ff = $&buf_vdd"
+echo "cap_buf_to_nw_ff = $&buf_nw"
 echo "cap_mx_to_pb_ff = $&x_pb"
 echo "cap_mx_to_vss_ff = $&x_ss"
-echo "cap_mx_to_vdd_ff = $&x_vdd"
+echo "cap_mx_to_nw_ff = $&x_nw"
 echo "cap_total_ff = $&c_total"
+* the wells' nodes: DC level under the supply, and the reverse bias of the pair's source (tail, cs) to its well
+let nwb_drop = v(vdd) - v(xbuf.nw)
+let nwb_rev = v(xbuf.nw) - v(xbuf.tail)
+let nwo_drop = v(vdd) - v(xota.nw)
+let nwo_rev = v(xota.nw) - v(xota.cs)
+echo "nw_buf_drop_v = $&nwb_drop"
+echo "nw_buf_over_tail_v = $&nwb_rev"
+echo "nw_ota_drop_v = $&nwo_drop"
+echo "nw_ota_over_cs_v = $&nwo_rev"
 * --- ripple at 1 kHz, per volt of supply ---
 ac lin 1 1k 1k
 let r_vc = abs(v(vc))
@@ -82,6 +92,8 @@ let r_tail = abs(v(xbuf.tail))
 let r_o1 = abs(v(xbuf.o1))
 let r_pb = abs(v(pb))
 let r_vref = abs(v(vref))
+let r_nw_buf = abs(v(xbuf.nw))
+let r_nw_ota = abs(v(xota.nw))
 echo "ripple_vc = $&r_vc"
 echo "ripple_d = $&r_d"
 echo "ripple_trim4 = $&r_trim4"
@@ -92,6 +104,29 @@ echo "ripple_tail = $&r_tail"
 echo "ripple_o1 = $&r_o1"
 echo "ripple_pb = $&r_pb"
 echo "ripple_vref = $&r_vref"
+echo "ripple_nw_buf = $&r_nw_buf"
+echo "ripple_nw_ota = $&r_nw_ota"
+* each path's share of C(vc) x ripple, % (design notes item 24's table); the capacitances
+* are the operating point's (plot op1)
+let sh = 100 / op1.c_total
+let sh_d = sh * (op1.m1_d + op1.wl_d) * r_d
+let sh_trim4 = sh * op1.mn4_t * r_trim4
+let sh_ota_cs_x = sh * (op1.ota_cs * r_cs + op1.ota_x * r_x)
+let sh_ota_well = sh * op1.ota_nw * r_nw_ota
+let sh_buf_tail_o1 = sh * (op1.buf_tail * r_tail + op1.buf_o1 * r_o1)
+let sh_buf_well = sh * op1.buf_nw * r_nw_buf
+let sh_mx_pb = sh * op1.x_pb * r_pb
+let sh_mxp_well = sh * op1.x_nw * r_nw_buf
+let sh_sum = sh_d + sh_trim4 + sh_ota_cs_x + sh_ota_well + sh_buf_tail_o1 + sh_buf_well + sh_mx_pb + sh_mxp_well
+echo "share_d_pct = $&sh_d"
+echo "share_trim4_pct = $&sh_trim4"
+echo "share_ota_cs_x_pct = $&sh_ota_cs_x"
+echo "share_ota_well_pct = $&sh_ota_well"
+echo "share_buf_tail_o1_pct = $&sh_buf_tail_o1"
+echo "share_buf_well_pct = $&sh_buf_well"
+echo "share_mx_pb_pct = $&sh_mx_pb"
+echo "share_mxp_well_pct = $&sh_mxp_well"
+echo "share_sum_pct = $&sh_sum"
 * --- swing at a mode rise, mV (10 us before, 190 us after) ---
 tran 0.1u 290u
 let s = 1e3

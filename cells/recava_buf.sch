@@ -35,21 +35,21 @@ C {sky130_fd_pr/pfet_01v8.sym} 420 -700 0 1 {name=MP1 L=0.5 W=32 nf=1 mult=1 ad=
 N 400 -730 400 -800 {lab=tail}
 N 400 -670 400 -580 {lab=o1}
 N 400 -580 400 -480 {lab=o1}
-N 400 -700 320 -700 {lab=vdd}
-C {lab_pin.sym} 320 -700 0 0 {name=l6 sig_type=std_logic lab=vdd}
+N 400 -700 320 -700 {lab=nw}
+C {lab_pin.sym} 320 -700 0 0 {name=l6 sig_type=std_logic lab=nw}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -700 0 0 {name=MP2 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -60 -700 100 -700 {lab=inn}
 N 140 -730 140 -800 {lab=tail}
 N 140 -670 140 -600 {lab=d1}
 N 140 -600 140 -540 {lab=d1}
 N 140 -540 140 -480 {lab=d1}
-N 140 -700 200 -700 {lab=vdd}
-C {lab_pin.sym} 200 -700 0 1 {name=l5 sig_type=std_logic lab=vdd}
+N 140 -700 200 -700 {lab=nw}
+C {lab_pin.sym} 200 -700 0 1 {name=l5 sig_type=std_logic lab=nw}
 T {MP1 (inp), MP2 (inn): W*L=16 um2 for offset (MC sigma
 ~2.5 mV); W/L=64: 75 nA stays weak inversion; short L:
 inversion charge ~L^2, so the mode-edge charge on inp stays
 small (2.2 fC at tt), which MXN and MXP cancel; body vdd:
-no gate-body swing at mode edges} -370 -660 0 0 0.2 0.2 {}
+no gate-body swing at mode edges; n-well on nw (quiet), not vdd} -370 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -450 0 1 {name=MN1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -450 0 0 {name=MN2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 140 -420 140 -300 {lab=vss}
@@ -195,8 +195,8 @@ N 820 -740 820 -630 {lab=pb}
 N 640 -630 820 -630 {lab=pb}
 N 820 -740 880 -740 {lab=pb}
 C {lab_pin.sym} 880 -740 0 1 {name=l7 sig_type=std_logic lab=pb}
-N 640 -820 760 -820 {lab=vdd}
-C {lab_pin.sym} 760 -820 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N 640 -820 760 -820 {lab=nw}
+C {lab_pin.sym} 760 -820 0 1 {name=l8 sig_type=std_logic lab=nw}
 N 640 -660 760 -660 {lab=vss}
 C {lab_pin.sym} 760 -660 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {MXN, MXP: mode-edge charge cancellation on inp. When every current
@@ -229,3 +229,25 @@ N 1360 -700 1400 -700 {lab=vss}
 C {lab_pin.sym} 1400 -700 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {CW1..CW4: wire-capacitance estimates (not extracted):
 tail 2 fF, d1 1 fF, o1 2 fF, ls 2 fF} -370 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -150 0 0 {name=MWD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -180 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 -150 0 0 {name=l21 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 1120 -150 0 1 {name=l22 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 1120 -120 0 1 {name=l23 sig_type=std_logic lab=nw}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=MCW[1:4] L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -150 0 0 {name=l24 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 1420 -180 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -150 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -120 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {nw: the n-well of MP1, MP2 and MXP, quiet at 1 kHz. Their gates sit on vc; with the well on vdd each gate's
+capacitance to its well (MP1 about 18 fF) put supply ripple onto the picoamp node vc. Not on tail: a pair in a well on
+its tail takes three times the mode-edge charge (design notes, item 23).
+MWD, pfet W1 L0.5, source vdd, gate = drain = body = nw: the wells' only DC path. Its source junction to nw and its
+channel carry the wells' junction leakage (fA at ss 0 C, 9 pA at ff 70 C) at a drop of 0.16 to 0.18 V, so the pair's
+source-well junction stays >= 0.30 V reverse-biased in both modes at ss, tt, ff; small-signal conductance
+leakage / (n U_T) against MCW: nw carries <= 2 % of the supply ripple at 1 kHz. Body on nw (not vdd): the forward
+source junction lowers its threshold, so on the 10 us supply ramp nw reaches 0.91 V at ss 0 C (a regular-Vt
+diode on vdd: 0.55 V) and the pair's source junction is forward only during the ramp.
+MCW[1:4], nfet W8 L8 x 4 (gate nw, inverted, about 2.1 pF to vss): sets nw's pole against MWD (ripple) and holds
+nw within a few mV when the pair's tail, drains and pb step at a mode edge (junction charge about 10 fC),
+whose share into vc stays inside the edge budget with MXN, MXP as sized.} 900 -260 0 0 0.2 0.2 {}

@@ -14,8 +14,9 @@ T {CW1..CW3: estimated wire capacitance,
 T {pair M1 M2 lvt W1 L2: lvt keeps cs low
 (tail headroom at 1.62 V) and its slow/fast
 gate charge change small (0.06 fC per mode
-edge); L2 for gain/offset; body at vdd so
-no body swing reaches vc} -400 -300 0 0 0.2 0.2 {}
+edge); L2 for gain/offset; body on nw (quiet,
+not vdd, not cs) so no body swing or supply
+ripple reaches vc} -400 -300 0 0 0.2 0.2 {}
 T {CC: compensation MIM 14x14 um ~0.4 pF;
 dominant pole at out (= g): UGF 59..92 kHz,
 PM 90 deg over corners; sets 21 us settling at ss} 420 60 0 0 0.2 0.2 {}
@@ -42,8 +43,8 @@ N 20 -240 180 -240 {lab=cs}
 N 180 -240 260 -240 {lab=cs}
 N -140 -240 -140 -150 {lab=cs}
 N 180 -240 180 -150 {lab=cs}
-N -140 -120 20 -120 {lab=vdd}
-N 20 -120 180 -120 {lab=vdd}
+N -140 -120 20 -120 {lab=nw}
+N 20 -120 180 -120 {lab=nw}
 N -400 -120 -180 -120 {lab=inp}
 N 220 -120 480 -120 {lab=inn}
 N -140 -90 -140 -40 {lab=x}
@@ -81,7 +82,7 @@ C {ipin.sym} -400 -390 0 0 {name=p5 lab=pt}
 C {lab_wire.sym} 20 -370 0 0 {name=l1 sig_type=std_logic lab=tm}
 C {lab_wire.sym} -60 -240 0 0 {name=l2 sig_type=std_logic lab=cs}
 C {lab_wire.sym} -100 0 0 0 {name=l3 sig_type=std_logic lab=x}
-C {lab_pin.sym} 20 -120 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -120 0 0 {name=l4 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 80 -360 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 -180 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MT1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -94,3 +95,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 380 10 0 0 {name=CC model=cap_mim_m3_1 W=14 L=
 C {capa.sym} 260 -210 0 0 {name=CW1 m=1 value=1f}
 C {capa.sym} -340 -10 0 0 {name=CW2 m=1 value=1f}
 C {capa.sym} 80 -390 0 0 {name=CW3 m=1 value=1f}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -300 0 0 {name=MWD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -330 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 -300 0 0 {name=l21 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 640 -300 0 1 {name=l22 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 640 -270 0 1 {name=l23 sig_type=std_logic lab=nw}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -300 0 0 {name=MCW L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -300 0 0 {name=l24 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 840 -330 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 -300 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {nw: the pair's n-well, quiet at 1 kHz (M1's gate is on vc; on vdd its gate-over-well
+capacitance, 2.6 fF, put supply ripple on vc). MWD, pfet W1 L0.5, source vdd, gate = drain =
+body = nw: carries the wells' leakage (fA to 0.1 pA) at a 0.02 to 0.16 V drop, so cs stays
+>= 0.57 V reverse-biased to the well in both modes at ss, tt, ff; body on nw so that the
+supply ramp lifts nw past cs by the end of the ramp. MCW, nfet W4 L4 (about 0.13 pF to vss):
+nw's pole against MWD, <= 1 % of the supply ripple on nw at 1 kHz; holds nw when cs and
+out step at a mode edge (M1, M2 junctions about 1 fF)} 540 -480 0 0 0.2 0.2 {}

@@ -264,6 +264,43 @@ the project while each leaf was built (those decks are not part of the project a
     0.89 / 0.66 / 0.96 % at tt / ss / ff, and 69 / 84 / 52 % with the fault (`signoff sim signoff/recava.toml
     supply --corner tt,ss,ff`). idd_na and t_ms are still not printed when the loop does not regulate.
 
+34. **The pairs' n-wells carried the supply ripple onto vc (design review E2).** Item 24's table: the buffer pair's
+    gate over its n-well on vdd was 2.25 % of C(vc) x ripple, the OTA pair's 0.33 %, MXP's n-well 0.18 %. Fix: in
+    each cell a well node nw, quiet at 1 kHz, for MP1, MP2 and MXP (recava_buf) and M1, M2 (recava_ota); ports
+    unchanged. MWD, pfet W1 L0.5 with source on vdd and gate, drain and body on nw, is the wells' only DC path;
+    MCW (buffer 4 x nfet W8 L8, about 2.1 pF; OTA nfet W4 L4, about 0.13 pF) holds nw to vss. nw's conductance
+    is the wells' leakage over n U_T (fA at ss 0 C, 9 pA at ff 70 C, block runs), so nw carries 0.6 / 1.8 / 1.8 %
+    of the supply ripple at 1 kHz in the buffer and 0.9 / 0.7 / 0.8 % in the OTA at tt / ss / ff. Shares after
+    (`vccaps`, schematic core, slow mode, code 10000, tt / ss; before in brackets): buffer well 0.015 / 0.048 %
+    (2.25 / 2.49), OTA well 0.003 / 0.003 % (0.33 / 0.36), MXP well 0.001 / 0.004 % (0.18 / 0.20); the buffer
+    pair's source and drain fell too, 0.17 / 0.57 % (0.32 / 0.67), since the pair's body no longer moves its
+    tail; sum 9.8 / 2.2 % (12.6 / 5.4). DC: nw sits 0.156 / 0.176 / 0.175 V under vdd in the buffer and 0.068 /
+    0.161 / 0.023 V in the OTA (`vccaps`, slow); the pair's source is 0.67 / 0.51 / 0.79 V below nw in slow mode
+    and 0.52 / 0.31 / 0.72 V in fast mode, the OTA's cs at least 0.57 V (block runs). Tried first:
+    - MWD as the suggested diode, pfet W0.42 L1 with its body on vdd: 0.28 V drop, ripple as good, but on the
+      10 us supply ramp nw reached only 0.55 V at ss 0 C (the narrow pfet's threshold, 1.07 V cold) and crept up
+      over milliseconds: the pair's source junction was forward by up to 0.50 V and stayed forward 3 ms in fast
+      mode. lvt diodes and a native follower came up fast but leak at ff 70 C (nw ripple 0.12 to 0.93); a junction
+      diode (pd2nw) came up fast but the kit's card carries the same series resistance over area that broke
+      item 3. With MWD's body on nw its source junction conducts alongside the channel: nw reaches 0.91 V at
+      the end of the ramp at ss 0 C, and the pair's junction is forward only during the ramp (until 6.7 to
+      10.7 us; at most 0.08 V past 10 us at ss; junction current at most 4 pA at ss, 1.6 nA at ff fast, for a few
+      us; block runs of the startup deck). MWD's source is p+ on vdd in the pair's well at 0.16 to 0.18 V forward:
+      the vertical PNP it forms carries no more than the wells' leakage times its gain (pA).
+    - Edge charge (`edge`, tt / ss / ff): rise -0.032 / +0.044 / +0.042 fC, fall +0.020 / -0.093 / -0.090 fC
+      (before -0.085 / -0.082 / +0.019 and +0.080 / +0.037 / -0.060); MXN and MXP unchanged. The pair's junctions
+      step nw by a few mV at an edge and vc sees that through the gate-over-well capacitance; MCW is sized for it.
+    - Rows (`signoff sim ... --corner tt,ss,ff --schematic`, before -> after, worst corner): kick 0.111 -> 0.067 mV
+      (ss), buffer_pm_slow 74.9 -> 75.0 deg, buffer_pm_fast 72.6 -> 72.6 deg, fast_loop_pm 90.2 deg (ff),
+      startup_slow 14.8 -> 14.2 ms, startup_fast 14.3 -> 13.7 ms (ss, 0 C), mode_fall 0.46 -> 0.46 %, mode_rise
+      3.88 -> 3.84 %, wake 10.8 -> 11.1 us, fast_regulation 0.96 %, function 0.041 -> 0.021 %; iq 11.9 nA and
+      1.35 uA at tt unchanged.
+    - psrr_1k 20.1 / 32.0 / 32.3 -> 21.9 / 27.2 / 33.2 dB at tt / ss / ff. At tt the d side (7.9 %) still rules vc.
+      At ss vc's ripple fell from 0.051 to 0.019 of the supply, yet vref's rose: the buffer's own supply error
+      (vref - vc at 1 kHz, its loop gain below one there in slow mode at ss, 0 C) is 0.057 to 0.069 of the supply
+      and partly cancelled vc's ripple before. The buffer's own rejection in slow mode is a path of its own, not in
+      item 24's table: psrr_1k at ss stays near 27 dB whatever vc does until it has its lever.
+
 ## The architecture's budgets after the corner closure
 
 At the three corners unless named, on the extracted core. Runs: the clean-clone `signoff run` (README's table),
