@@ -9,7 +9,7 @@ T {in Recava: g from recava_ota (out), vr to its inn; pb feeds recava_buf, pt th
 T {MPB[1:4]: pb diode units (buffer contract): W2 L2,
 4 separate devices; deep weak inversion 1.5 nA..150 nA} 200 -540 0 0 0.2 0.2 {}
 T {MNF[1:88]: leakage floor = start seed: 88 separate lvt W20 L0.5
-at V_GS = 0 (drain pb ~1.1 V), 16 pA each at tt 27 C -> ~1.4 nA;
+at V_GS = 0 (drain on yb, MCB's source), 16 pA each at tt 27 C -> ~1.4 nA;
 L0.5 (not 0.15): no DIBL/short-channel Vt roll-off, so the
 ss 0 C .. ff 70 C spread is ~280:1 instead of ~4000:1} -560 -530 0 0 0.2 0.2 {}
 T {RPT: pt = pb through ~15 kohm xhigh_po (L2): no DC current;
@@ -43,7 +43,6 @@ N 20 -380 400 -380 {lab=pb}
 N 400 -380 880 -380 {lab=pb}
 N 400 -380 400 -350 {lab=pb}
 N 20 -380 20 -270 {lab=pb}
-N -300 -380 -300 -370 {lab=pb}
 N -300 -310 -300 -270 {lab=vss}
 N -340 -340 -360 -340 {lab=vss}
 N -360 -340 -360 -270 {lab=vss}
@@ -120,3 +119,14 @@ C {capa.sym} -80 -160 0 0 {name=CW1 m=1 value=1f}
 C {capa.sym} 220 80 0 0 {name=CW2 m=1 value=1f}
 C {capa.sym} 220 180 0 0 {name=CW3 m=1 value=1f}
 C {capa.sym} 220 280 0 0 {name=CW4 m=1 value=1f}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -500 -420 0 0 {name=MCB L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -480 -450 0 1 {name=lcb1 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -520 -420 0 0 {name=lcb2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 -390 0 1 {name=lcb3 sig_type=std_logic lab=yb}
+C {lab_pin.sym} -480 -420 0 1 {name=lcb4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 -370 0 1 {name=lcb5 sig_type=std_logic lab=yb}
+T {MCB: native cascode W1 L0.9, gate on vss, between the floor MNF and pb: the 88 leakers' drain junctions and
+gate overlaps (about 1 pF to vss) hang on yb (about 0.3 to 0.45 V, set by MCB's V_GS at the floor current),
+so that pb, which sees only MCB's drain, follows vdd at 1 kHz through the PMOS gates on it: in slow mode at ss
+pb carried 0.34 of the ripple and every pb current source 0.66 of it in its V_SG (psrr_1k 27.8 dB at ss;
+design notes, item 37)} -560 -760 0 0 0.2 0.2 {}
