@@ -35,11 +35,13 @@ C_D_MIM = (18, 18)         # MIM d->vss, W x L um: ~660 fF, d must start below i
 # third gate; the model is symmetric in sa and sb). Design review D8: one pair for every unit.
 UNIT_SAB = (1.08, 1.87)
 # the off dummies of the one-unit islands (groups 0 and 1, two islands each): in the twin unit's place (third gate,
-# sa 1.87, sb 1.08) and at the island's far end (fourth gate, 2.66 and 0.29), drain and source on x (V_DS = 0, no
-# current), gate and body on s_k. LVS sees them, so they are here, W as their island's units. Every other
-# dummy (the end gates of the two-unit islands and the first gate of the one-unit ones, all terminals on the
-# island's net; the row-end islands on vss) is a shorted device that LVS drops and that no simulation would feel.
-DUMMY_SAB = {"twin": (1.87, 1.08), "end": (2.66, 0.29)}
+# sa 1.87, sb 1.08), drain on x (the unit's drain strip), source and body on s_k, gate on vss: off, V_GS = -V(s_k)
+# (about -0.25 V, some 1e-3 of a unit's current at V_GS = 0 while the group is on; V_DS = 0 while it is parked).
+# Its source is s_k, not x: a device with drain and source both on x took, in Magic's extraction, the whole of x's
+# n-diffusion (every M1 drain, 40 um^2) as a junction into group 0's p-well (design notes, item 36). LVS sees it,
+# so it is here, W as its island's unit. Every other dummy (the end gates, all terminals on the island's net; the
+# row-end islands on vss) is a shorted device that LVS drops and that no simulation would feel.
+DUMMY_SAB = (1.87, 1.08)
 DUMMY_GROUPS = (0, 1)      # the groups drawn in one-unit islands
 
 L_SW = 0.15                # trim switch MN_k length (see the note at the switches)
@@ -167,12 +169,12 @@ for k, n in enumerate(GROUPS):
         mos("nfet_01v8_lvt", name, X0 + DX * (i % PER_ROW), y + DY * (i // PER_ROW), w, 0.5,
             "nfet_01v8_lvt", "x", s, s, s, sab=UNIT_SAB)
     if k in DUMMY_GROUPS:
-        # per island (two): the twin-place dummy and the end dummy, off (see DUMMY_SAB)
+        # per island (two): the off dummy in the twin's place (see DUMMY_SAB)
         w = units[0][1]
-        for i, (isl, where) in enumerate((i, wh) for i in range(2) for wh in ("twin", "end")):
-            j = len(units) + i
-            mos("nfet_01v8_lvt", f"M1D_g{k}_{isl}_{where}", X0 + DX * (j % PER_ROW), y + DY * (j // PER_ROW), w,
-                0.5, "nfet_01v8_lvt", "x", s, "x", s, sab=DUMMY_SAB[where])
+        for isl in range(2):
+            j = len(units) + isl
+            mos("nfet_01v8_lvt", f"M1D_g{k}_{isl}_twin", X0 + DX * (j % PER_ROW), y + DY * (j // PER_ROW), w,
+                0.5, "nfet_01v8_lvt", "x", "vss", s, s, sab=DUMMY_SAB)
     rows = (n + PER_ROW - 1) // PER_ROW
     y += DY * max(rows, 2) + 100
 note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA;", -400, y)

@@ -16,8 +16,8 @@
 #                in its own p-tap ring: [dummy, unit, unit, dummy], so that every unit finger sees the same
 #                diffusion on both sides, (sa, sb) = (1.08, 1.87) um or its mirror (design review D8). Fixed
 #                units 10 islands, group 4 eight, group 3 four, group 2 two; group 1 two islands of one unit
-#                and group 0 two of one W 2 half, each [dummy, unit, dummy, dummy] (row B: the mirror), so that
-#                the unit stands where a unit of a two-unit island stands; one all-vss island at each row end.
+#                and group 0 two of one W 2 half, each [dummy, unit, off dummy, dummy] (row B: the mirror), so
+#                that the unit stands where a unit of a two-unit island stands; one all-vss island at each row end.
 #                One m2 channel of island nets above each row, one m2 drain bus (x) over each row.
 #   left         m3 risers from the channels and drain buses down to the bank
 #   bank         m2 tracks vdd d x s0..s4 vss vc under the deep n-well, ports labelled at its left end
@@ -30,10 +30,12 @@
 # Unit fingers and dummies. Each island's five diffusion strips e0..e4 (between the four gates): a two-unit
 # island has e0 e1 e3 e4 on the island's net and e2 on x, its gates all on the island's net: the end dummies
 # have every terminal on the island's net (no current, no capacitance of their own on any other net) and
-# the two units share the drain strip e2. A one-unit island (row A) has e0 e1 on the island's net and e2 e3
-# e4 on x: the unit between e1 and e2, the dummies in its twin's place and at the far end with drain and
-# source on x (V_DS = 0, no current) and the gate on the island's net. Only x's diffusion grows (x is the
-# cascode's source, which follows vc); vc sees one unit's gate and source, as without the dummies.
+# the two units share the drain strip e2. A one-unit island has the same strips, e2 alone on x, and the gate
+# of the twin's place (g2 in row A, g1 in row B, beside e2) on vss: that dummy is off (V_GS = -V(s_k), drain x,
+# source s_k), the end dummy has every terminal on s_k. No device has its drain and its source both on x:
+# Magic's ext2spice gives a device whose two diffusion terminals are one node the whole of that node's
+# diffusion as its source area (design notes, item 36), and on x that was every M1 drain's n+ (40 um^2)
+# written as a junction into group 0's p-well. vc sees one unit's gate and source, as without the dummies.
 
 # ---- constants --------------------------------------------------------------------------------
 set mag build/layout/recava_core    ;# written as the cell recava_core in build/layout
@@ -106,9 +108,7 @@ proc colnets {kind net row} {
     switch -- $kind {
         2 { return [list $net $net x $net $net] }
         v { return [list $net $net $net $net $net] }
-        default {
-            if {$row eq "A"} { return [list $net $net x x x] } else { return [list x x x $net $net] }
-        }
+        default { return [list $net $net x $net $net] }
     }
 }
 
@@ -130,10 +130,10 @@ foreach rowname {A B} {
 
 # deep n-well with its n-well ring (0.4 um outside its edge, as the kit's sky130::deep_nwell_draw), n-well
 # everywhere between the islands, and one n-tap (below, at the tie) in place of the kit's n-tap ring all round:
-# Magic's extraction gives the diffusion of a net that no device owns (a tap) to one device terminal on that net
-# as its source or drain area, and the ring's 125 um^2 and 760 um of n+ landed on a dummy of group 0 (an x-to-s0
-# junction that the silicon does not have: the ring sits in the n-well on x). A 3 um tap carries the well's
-# picoamps and leaves about 1 um^2 to that lottery.
+# Magic's ext2spice gives a net's whole diffusion (taps included) to a device whose drain and source are both on
+# that net, and the ring's 125 um^2 and 760 um of n+ landed on a dummy of group 0 (an x-to-s0 junction that the
+# silicon does not have: the ring sits in the n-well on x). A 3 um tap carries the well's picoamps; no device now
+# has drain and source both on x (item 36 of the design notes), so the tap's n+ goes to no device.
 set dl [expr {$X0 - 1.6}]
 set dr [expr {$xend + 1.6}]
 set db [expr {$cyB - 2.895 - 1.6}]
@@ -153,13 +153,41 @@ foreach rowname {A B} {
         set c0 [expr {$cx - $NF*$PITCH/2.0}]
         set cn [expr {$cx + $NF*$PITCH/2.0}]
         # gate strip on m1 over the gate contacts; the island net's strips up into it; the gates' li joined to
-        # the p-tap ring: every gate = the island's net = body
-        pt metal1 [expr {$c0-0.115}] [expr {$yg+0.005}] [expr {$cn+0.115}] [expr {$yg+0.235}]
-        pt locali [expr {$c0+$PITCH/2-0.25}] [expr {$yg+0.035}] [expr {$cn-$PITCH/2+0.25}] [expr {$yg+0.715}]
+        # the p-tap ring: every gate = the island's net = body. A one-unit island's off dummy (the twin's place,
+        # g2 in row A, g1 in row B) keeps its gate out of both strips, which are split either side of it: its
+        # gate contact rises on m1 to the channel's vss track; the island's stub moves 0.2 um away from it. The
+        # off dummy's source strip (e3 in row A, e1 in row B), too close to its gate pad for an m1 column, joins
+        # the p-tap ring (s_k) on li below the diffusion.
+        set sx $cx
+        set os -1
+        if {$kind in {1 h}} {
+            set og [expr {$rowname eq "A" ? 2 : 1}]
+            set xg [expr {$c0 + ($og+0.5)*$PITCH}]
+            set os [expr {$og == 2 ? 3 : 1}]
+            if {$og == 2} {
+                set sx [expr {$cx-0.2}]
+                set m1w [list [expr {$c0-0.115}] [expr {$cx-0.05}] [expr {$cx+0.955}] [expr {$cn+0.115}]]
+                set liw [list [expr {$c0+$PITCH/2-0.25}] [expr {$cx-0.145}] [expr {$cx+0.935}] [expr {$cn-$PITCH/2+0.25}]]
+            } else {
+                set sx [expr {$cx+0.2}]
+                set m1w [list [expr {$c0-0.115}] [expr {$cx-0.955}] [expr {$cx+0.05}] [expr {$cn+0.115}]]
+                set liw [list [expr {$c0+$PITCH/2-0.25}] [expr {$cx-0.935}] [expr {$cx+0.145}] [expr {$cn-$PITCH/2+0.25}]]
+            }
+            foreach {a b} $m1w { pt metal1 $a [expr {$yg+0.005}] $b [expr {$yg+0.235}] }
+            foreach {a b} $liw { pt locali $a [expr {$yg+0.035}] $b [expr {$yg+0.715}] }
+            set tyv [expr {$cy + [dict get $YCH vss]}]
+            pt metal1 [expr {$xg-0.115}] [expr {$yg+0.005}] [expr {$xg+0.115}] $tyv
+            v1 $xg $tyv
+        } else {
+            pt metal1 [expr {$c0-0.115}] [expr {$yg+0.005}] [expr {$cn+0.115}] [expr {$yg+0.235}]
+            pt locali [expr {$c0+$PITCH/2-0.25}] [expr {$yg+0.035}] [expr {$cn-$PITCH/2+0.25}] [expr {$yg+0.715}]
+        }
         set i 0
         foreach cnet [colnets $kind $net $rowname] {
             set xc [expr {$c0 + $i*$PITCH}]
-            if {$cnet ne "x"} {
+            if {$i == $os} {
+                pt locali [expr {$xc-0.085}] [expr {$cy-$w/2.0-0.6}] [expr {$xc+0.085}] [expr {$cy-$w/2.0-0.1}]
+            } elseif {$cnet ne "x"} {
                 pt metal1 [expr {$xc-0.115}] [expr {$yg-0.2}] [expr {$xc+0.115}] [expr {$yg+0.05}]
             } else {
                 # a drain strip: via1 to the row's drain bus (x)
@@ -170,10 +198,10 @@ foreach rowname {A B} {
         }
         # stub up to the island's channel track
         set ty [expr {$cy + [dict get $YCH $net]}]
-        pt metal1 [expr {$cx-0.15}] [expr {$yg+0.1}] [expr {$cx+0.15}] $ty
-        v1 $cx $ty
-        set chr($rowname,$net) $cx
-        lbl $net metal1 $cx [expr {$yg+0.9}]
+        pt metal1 [expr {$sx-0.15}] [expr {$yg+0.1}] [expr {$sx+0.15}] $ty
+        v1 $sx $ty
+        set chr($rowname,$net) $sx
+        lbl $net metal1 $sx [expr {$yg+0.9}]
         # the island's p-well, read back from the layout; its net is asked of the saved cell below
         bx [expr {$cx-[hw $NF]-0.3}] [expr {$cy-3.2}] [expr {$cx+[hw $NF]+0.3}] [expr {$cy+3.2}]
         select area pwell

@@ -114,16 +114,18 @@ side of the trim groups), common-centroid at island level (row B is row A turned
 group 0's two half units included, shares the array's centroid). Every island has one outline, the kit's
 four-finger device in its own p-tap ring, [dummy, unit, unit, dummy], so that every unit finger sees the same
 diffusion, (sa, sb) = (1.08, 1.87) µm or its mirror (design review D8); groups 0 and 1 stand in islands of one unit
-and an off dummy in the twin's place. One all-vss island closes each row. M2, M3, the shield MS, MC, the start-up
+and an off dummy (gate on vss) in the twin's place, and no device has both its drain and its source on x (Magic's
+ext2spice would give such a device all of x's n-diffusion as a junction; design notes, item 36). One all-vss island
+closes each row. M2, M3, the shield MS, MC, the start-up
 lift (MK, MPU, CPOR), the switches with their inverters and the MIM on d sit below the array. It writes
 `recava_wells` from the drawn islands, on the nets that Magic finds on the saved cell's wells, and stops when a
 well (an island or the deep n-well) is on no port of the core (tests/test_layout.py removes the deep n-well's tie
 contact and expects that stop; design review D9). `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**:
 zero DRC errors, LVS match, C-only extraction, the row vc_code0 (236.0 to 239.7 mV over tt, ss, ff, within 211 to
 257 mV, ±10 % of the schematic's 234.0 mV) and the planted floor-plan fault (two trim groups' islands given each
-other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 602.5 fF extracted,
-tau 5.87 ms; with x held, `python3 layout/ccount.py ss 0` counts 890.6 fF against 878.7 fF extracted (the
-count with the islands' area term as the view holds it: 878.2 fF, 0.05 %).
+other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 605.2 fF extracted,
+tau 5.90 ms; with x held, `python3 layout/ccount.py ss 0` counts 890.8 fF against 878.9 fF extracted (the
+count with the islands' area term as the view holds it: 878.4 fF, 0.05 %).
 
 ## Use
 

@@ -271,8 +271,9 @@ the project while each leaf was built (those decks are not part of the project a
     and 1, which have one unit an island, stand in [dummy, unit, dummy, dummy] with the unit where a two-unit
     island's unit stands. Every unit finger then has (sa, sb) = (1.08, 1.87) um or its mirror, set in the
     schematic (cells/recava_core_gen.py, UNIT_SAB). The dummies beside a unit's source have every terminal on the
-    island's net (LVS drops them, no simulation feels them); the two in a one-unit island have drain and source on
-    x and gate and body on s_k (V_DS = 0, no current), and LVS keeps them, so the schematic has them (M1D_*). The
+    island's net (LVS drops them, no simulation feels them); the two in a one-unit island had drain and source on
+    x and gate and body on s_k (V_DS = 0, no current; replaced in item 36 by one off dummy with its gate on vss),
+    and LVS keeps them, so the schematic has them (M1D_*). The
     drawn stress moves vc by -3.8 mV at tt, code 00000 (234.0 against 237.8 mV with sa = sb = 0, `signoff sim
     signoff/core.toml core --corner tt,ss --schematic`), and tau at ss from 5.24 to 5.87 ms (less current). Magic's
     extraction writes no sa or sb, so the extracted core stands at the no-stress default: its vc reads 237.8 mV at
@@ -281,11 +282,35 @@ the project while each leaf was built (those decks are not part of the project a
     the deep n-well's n-tap ring (the kit's ring, about 85 um^2 and 460 um) and the lumped drain diffusion of x
     (about 40 um^2, 300 um) sat as the source area of one dummy of group 0 (x s0 x s0): an x-to-s0 junction of
     125 um^2 that the silicon does not have, 211 fF on C(s0) in `layout/ccount.py`. Fix: the deep n-well keeps its
-    n-well ring but only one 3 um n-tap, at the tie, in place of the n-tap ring all round. Still open: x's drain
+    n-well ring but only one 3 um n-tap, at the tie, in place of the n-tap ring all round. (Closed in item 36,
+    which found the mechanism: not a leftover but the node's whole diffusion.) Still open then: x's drain
     diffusion (40 um^2, 300 um) lands on that dummy, about 65 fF of C(s0) (139.7 fF held, extracted, ss, 0 C) and a
     junction from x into s0: at zero bias at code 00000 (s0 parked on x), reverse-biased by about 0.2 V when bit
     0 is on (its leakage there not yet measured). The islands' p-tap rings land on their own islands' shorted
     dummies (zero bias, no effect).
+36. **A dummy with its drain and its source on x took all of x's n-diffusion as a junction into group 0's
+    p-well.** The extracted core gave one off dummy of group 0 (x s0 x s0) as = 40.147 um^2, ps = 299.52 um, and
+    bent the trim law: bit 0 read 3.57 LSB at tt, 6.05 at ss (`signoff sim signoff/recava.toml trim`). Cause:
+    the 40.147 um^2 is not a leftover but the sum of every n+ shape on x (the 24 two-unit islands' drain strips
+    27.84, the one-unit islands' three x strips 10.44, the MQ_k drains 0.61, the deep n-well's n-tap 1.26; flat.ext,
+    node x, class ndiff). Magic writes per-terminal area and perimeter on each device, but for a device whose drain
+    and source are one node it writes the merged terminal once and the other with no area; ext2spice then falls
+    back to the node's total for that terminal, once per node, on whichever such device it meets first (the
+    node's other terminals keep their own areas: the total is counted twice). On vc, s_k and vss that device is a
+    shorted dummy whose every terminal is on the net (zero bias); on x the only such devices were the off dummies
+    of the one-unit islands, bodies s0 and s1. Fix (layout/core.tcl, cells/recava_core_gen.py): a one-unit island
+    keeps the same strips as a two-unit one, e2 alone on x and e0, e1, e3, e4 on s_k; the dummy in the twin's place
+    (drain e2 = x, source s_k) has its gate on vss, off at V_GS = -V(s_k) (4e-4 of a unit's current at 0 C, 2e-3 at
+    70 C, tt), and the end dummy is shorted on s_k. No device has both diffusion terminals on x, x's total goes
+    nowhere, and the off dummy's x junction is its real half strip. The unit's strips and (sa, sb) are unchanged;
+    the schematic's M1D_g{0,1}_*_twin are x vss s_k s_k (the end dummies, shorted, left it). Extracted trim
+    (bit0..bit4 in LSB): tt 3.57 1.68 3.68 7.36 14.72 -> 0.94 2.06 4.00 8.01 15.99; ss 6.05 1.25 3.36 6.76 13.58
+    -> 0.95 2.10 3.99 8.00 15.97; ff 2.27 1.87 3.84 7.68 15.34 -> 0.94 2.04 4.01 8.01 16.00; the schematic now
+    reads 0.99 2.15 3.98 7.97 15.92 at tt (1.17 2.49 3.90 7.82 15.62 before, when its dummies carried both as and
+    ad on x, junctions into s_k). Codes (16, 26, 8), out27 (258.2, 261.6, 255.0 mV) and line as before; tempco at
+    ss 32.3 -> 30.6 ppm/C (out27_dev moves only with its reference, the schematic's 253.4 -> 254.3 mV). C(s0)
+    held at ss, 0 C: 139.7 -> 73.2 fF; C(vc) (bench core, ss): 602.5 -> 605.2 fF, tau 5.87 -> 5.90 ms (the off
+    gates' vss wires and overlap). Rule: no device with drain and source on one net unless its body is that net.
 
 ## The architecture's budgets after the corner closure
 
