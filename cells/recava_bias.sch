@@ -129,4 +129,4 @@ T {MCB: native cascode W1 L0.9, gate on vss, between the floor MNF and pb: the 8
 gate overlaps (about 1 pF to vss) hang on yb (about 0.3 to 0.45 V, set by MCB's V_GS at the floor current),
 so that pb, which sees only MCB's drain, follows vdd at 1 kHz through the PMOS gates on it: in slow mode at ss
 pb carried 0.34 of the ripple and every pb current source 0.66 of it in its V_SG (psrr_1k 27.8 dB at ss;
-design notes, item 37)} -560 -760 0 0 0.2 0.2 {}
+design notes, item 40)} -560 -760 0 0 0.2 0.2 {}
