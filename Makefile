@@ -8,6 +8,8 @@
 #                         currents and vccaps (review C4, C5) at tt on the schematic core
 #   make schematics       type out the core's regular unit array again (cells/recava_core_gen.py); the other leaves are drawn
 #   make crossings        each block's shortest bench at the crossings (outside CI; recorded in docs/review.md)
+#   make burst            design review D2: 300 sampling kicks at ss (minutes; outside `all`, `test` and CI;
+#                         figures in build/burst.txt, recorded in docs/review.md)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
 #   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
 #                         (all 32 codes over temperature) and the trimmed curves (docs/model-records.md)
@@ -25,7 +27,7 @@ CORNER ?= tt
 # cut, C9: `--at fast=1` judged iq_slow against the fast-mode current)
 TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system model
 
-.PHONY: all layout netlists typical test pytest signoff sim review crossings schematics plots model-records clean \
+.PHONY: all layout netlists typical test pytest signoff sim review crossings burst schematics plots model-records clean \
 	datasheet-runs datasheet-plots
 
 all: netlists typical
@@ -98,6 +100,12 @@ XCORNERS := x_ss_cold,x_ff_hot_low,x_ss_rc_low,x_ff_rc_high
 crossings: netlists
 	set -o pipefail; signoff sim signoff/crossings/crossings.toml trim buffer_loop fast_loop startup edge kick \
 	  --corner $(XCORNERS) 2>&1 | tee build/crossings.txt
+
+# Design review D2: a sustained 100 kS/s burst (300 kicks, 3 ms) at ss, the corner whose vc recovers slowest. The
+# bench reads as kick reads (recava.post burst); it has no row. SCHEMATIC=1 runs the core's schematic.
+burst: netlists
+	set -o pipefail; signoff sim signoff/recava.toml burst --corner ss $(if $(SCHEMATIC),--schematic) 2>&1 \
+	  | tee build/burst.txt
 
 # Records too long for CI, made with the model fitted at each corner (outside CI; docs/model-records.md)
 model-records: netlists

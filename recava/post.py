@@ -9,6 +9,7 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
                                idd_na is printed only when it is within 2 %)
     startup      t_ms          time after the ramp after which vref and the supply current stay within 1 %
     kick         err_mv        worst abs(vref 5 us after each connect - the fast-mode DC operating point)
+    burst        err_first_mv, err_last_mv, err_worst_mv, drift_mv   300 kicks (design review D2), signed
     system       hold_pct, wake_us, fall_dev_pct, rise_dev_pct
     buffer_loop  pm_deg, gbw_khz
     fast_loop    pm_deg        (g_margin_mv is echoed by the deck itself)
@@ -122,6 +123,34 @@ def kick(d: dict, vref_fast_op: float) -> dict[str, float]:
     return {"err_mv": measure.worst_deviation(d["time"], d["vref"], kick_times(0.0), vref_fast_op) * 1e3}
 
 
+# burst (benches/burst.sp, design review D2): the kick schedule, 300 kicks long (3 ms at 100 kS/s)
+BURST_KICKS = 300
+BURST_AVG = 10              # err_last_mv and drift_mv average this many readings at each end
+
+
+def burst_errors(d: dict, vref_fast_op: float) -> np.ndarray:
+    """vref 5 us after each of the burst's connects minus the fast-mode DC operating point (V, signed)."""
+    times = [KICK_FIRST + k * KICK_PERIOD + READ_AFTER for k in range(BURST_KICKS)]
+    return np.array([measure.at(d["time"], d["vref"], w) for w in times]) - vref_fast_op
+
+
+def burst_figures(err) -> dict[str, float]:
+    """The burst's figures, mV, from its readings (V): the first; the mean of the last 10; the worst (the reading
+    of largest magnitude, with its sign); the mean of the last 10 minus the mean of the first 10."""
+    e = np.asarray(err, float)
+    if e.ndim != 1 or e.size != BURST_KICKS:
+        raise PostError(f"{e.size} readings where the burst has {BURST_KICKS} kicks")
+    if not np.all(np.isfinite(e)):
+        raise PostError("a reading is not finite")
+    last, first = float(np.mean(e[-BURST_AVG:])), float(np.mean(e[:BURST_AVG]))
+    return {"err_first_mv": e[0] * 1e3, "err_last_mv": last * 1e3,
+            "err_worst_mv": float(e[np.argmax(np.abs(e))]) * 1e3, "drift_mv": (last - first) * 1e3}
+
+
+def burst(d: dict, vref_fast_op: float) -> dict[str, float]:
+    return burst_figures(burst_errors(d, vref_fast_op))
+
+
 def mode_edges(t, mode) -> tuple[float, float]:
     """(rise, fall): the mode pin's first rise through half its swing and the first fall after it."""
     t = np.asarray(t, float)
@@ -209,6 +238,13 @@ def main(argv: list[str]) -> int:
                 raise PostError("the fast-mode operating point does not regulate (vr far from vc)")
             d = _rename(measure.read_wrdata(folder / "kick.txt"), ["time", "vref"])
             out = kick(d, ref)
+        elif bench == "burst":
+            figs = _log_figures(folder)
+            ref = _need(figs, "vref_fast_op")
+            if not regulates(_need(figs, "vr_fast_op"), _need(figs, "vc_fast_op")):
+                raise PostError("the fast-mode operating point does not regulate (vr far from vc)")
+            d = _rename(measure.read_wrdata(folder / "burst.txt"), ["time", "vref", "vc", "vr"])
+            out = burst(d, ref)
         elif bench == "system":
             d = _rename(measure.read_wrdata(folder / "system.txt"), ["time", "mode", "vref"])
             t_rise, t_fall = mode_edges(d["time"], d["mode"])

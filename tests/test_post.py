@@ -208,3 +208,98 @@ def test_edge_charge_per_edge_with_its_sign(q_rise, q_fall):
 def test_edge_refuses_a_record_shorter_than_the_window():
     with pytest.raises(measure.MeasureError):
         post.edge(edge_record(0.1e-15, -0.1e-15, t_end=1.0e-3))
+
+
+def burst_record(e0=0.05e-3, pump=0.2e-3, tau=1e-3, dip=10e-3, tau_fast=0.3e-6, ref=0.28, dt=10e-9, t_end=3.2e-3):
+    """vref = ref + e0 - pump * (1 - exp(-(t - t_first) / tau)) from the first connect on, and a fast dip at every
+    connect that has died out long before the reading 5 us later."""
+    t = np.linspace(0, t_end, int(round(t_end / dt)) + 1)
+    v = np.full_like(t, ref + e0)
+    t0 = post.KICK_FIRST
+    late = t > t0
+    v[late] -= pump * (1 - np.exp(-(t[late] - t0) / tau))
+    for k in range(post.BURST_KICKS):
+        tk = t0 + k * post.KICK_PERIOD
+        sel = (t > tk) & (t < tk + post.KICK_PERIOD)
+        v[sel] -= dip * np.exp(-(t[sel] - tk) / tau_fast)
+    return {"time": t, "vref": v}
+
+
+def burst_expected(e0, pump, tau):
+    """The same figures in closed form (mV): readings at 5 us + k * 10 us after the first connect."""
+    tr = 5e-6 + 10e-6 * np.arange(300)
+    e = e0 - pump * (1 - np.exp(-tr / tau))
+    return {"err_first_mv": e[0] * 1e3, "err_last_mv": np.mean(e[-10:]) * 1e3,
+            "err_worst_mv": e[np.argmax(np.abs(e))] * 1e3, "drift_mv": (np.mean(e[-10:]) - np.mean(e[:10])) * 1e3}
+
+
+@pytest.mark.parametrize("e0,pump,tau", [(0.05e-3, 0.2e-3, 1e-3), (-0.03e-3, -0.12e-3, 4e-3)])
+def test_burst_figures_with_their_signs(e0, pump, tau):
+    out = post.burst(burst_record(e0, pump, tau), 0.28)
+    want = burst_expected(e0, pump, tau)
+    for k, v in want.items():
+        assert out[k] == pytest.approx(v, abs=2e-4), k
+    if pump > 0:
+        # pumped down: first reading +0.049 mV, the last 10 about -0.140 mV (first 10 +0.040 mV); the worst is
+        # the last reading, negative
+        assert out["err_first_mv"] == pytest.approx(0.049, abs=1e-3)
+        assert out["err_worst_mv"] == pytest.approx(-0.1401, abs=1e-3)
+        assert out["drift_mv"] == pytest.approx(-0.1799, abs=1e-3)
+    else:
+        assert out["drift_mv"] > 0 and out["err_worst_mv"] > 0
+
+
+def test_burst_reads_against_the_operating_point():
+    d = burst_record(0.0, 0.0)
+    out = post.burst(d, 0.2812)
+    for k in ("err_first_mv", "err_last_mv", "err_worst_mv"):
+        assert out[k] == pytest.approx(-1.2, abs=1e-4)
+    assert out["drift_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_burst_refuses_a_reading_list_of_the_wrong_length():
+    with pytest.raises(post.PostError):
+        post.burst_figures(np.zeros(post.BURST_KICKS - 1))
+    with pytest.raises(post.PostError):
+        post.burst_figures(np.zeros(post.KICKS))
+    with pytest.raises(post.PostError):
+        post.burst_figures(np.r_[np.zeros(post.BURST_KICKS - 1), np.nan])
+
+
+def test_burst_refuses_a_record_that_ends_before_the_last_reading():
+    with pytest.raises(measure.MeasureError):
+        post.burst(burst_record(t_end=3.0e-3), 0.28)
+
+
+LOG = "vref_fast_op = 0.28\nvr_fast_op = 0.281\nvc_fast_op = 0.28\n"
+
+
+def write_burst(folder, body):
+    (folder / "run.log").write_text(LOG)
+    (folder / "burst.txt").write_text(body)
+
+
+def test_burst_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    d = burst_record(dt=100e-9)
+    lines = ["time v(vref) v(xdut.vc) v(xdut.vr)"]
+    lines += [f"{t:.9e} {v:.12e} 0.28 0.28" for t, v in zip(d["time"], d["vref"])]
+    write_burst(tmp_path, "\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["burst"]) == 0
+    figs = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(figs["err_first_mv"]) == pytest.approx(0.049, abs=1e-3)
+    assert float(figs["drift_mv"]) == pytest.approx(-0.1799, abs=1e-3)
+
+
+@pytest.mark.parametrize("body", [
+    "time v(vref) v(xdut.vc) v(xdut.vr)\n0 0.28 0.28 0.28\n1e-3 0.28 0.28\n3.2e-3 0.28 0.28 0.28\n",
+    "time v(vref) v(xdut.vc) v(xdut.vr)\n0 0.28 0.28 0.28\n1e-3 0.28 nan 0.28\n3.2e-3 0.28 0.28 0.28\n",
+    "time v(vref) v(xdut.vc) v(xdut.vr)\n0 0.28 0.28 0.28\n1e-3 0.2x8 0.28 0.28\n3.2e-3 0.28 0.28 0.28\n",
+    "time v(vref)\n0 0.28\n3.2e-3 0.28\n",
+    ""])
+def test_burst_main_refuses_a_garbled_file(tmp_path, monkeypatch, capsys, body):
+    write_burst(tmp_path, body)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["burst"]) == 1
+    out = capsys.readouterr().out
+    assert "no figure" in out and "_mv =" not in out

@@ -127,10 +127,12 @@ agrees with the extraction within 0.8 % at codes 00000 and 11111.
 
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
 edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
-crossings of signoff/crossings/crossings.toml, outside CI), `make layout` (the drawn core alone), `make schematics`
-(types out the core's unit array again), `make plots`, `make model-records` (bench model at every corner, then the
-trim law and trimmed curves on the model; docs/model-records.md), `make datasheet-runs` (the datasheet's runs, one
-`signoff sim` a bench, minutes, outside CI) and `make datasheet-plots` (docs/ds_*.png from them).
+crossings of signoff/crossings/crossings.toml, outside CI), `make burst` (design review D2: 300 sampling kicks at ss,
+about 5 minutes, outside CI; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt), `make layout` (the drawn
+core alone), `make schematics` (types out the core's unit array again), `make plots`, `make model-records` (bench
+model at every corner, then the trim law and trimmed curves on the model; docs/model-records.md),
+`make datasheet-runs` (the datasheet's runs, one `signoff sim` a bench, minutes, outside CI) and
+`make datasheet-plots` (docs/ds_*.png from them).
 
 The project needs these tools on PATH: `signoff` (this machine's sign-off command, which judges every row), ngspice,
 xschem, Magic (and netgen, which `signoff` calls for LVS), and the SKY130 kit under $PDK_ROOT; Python 3 with numpy,

@@ -264,6 +264,17 @@ the project while each leaf was built (those decks are not part of the project a
     0.89 / 0.66 / 0.96 % at tt / ss / ff, and 69 / 84 / 52 % with the fault (`signoff sim signoff/recava.toml
     supply --corner tt,ss,ff`). idd_na and t_ms are still not printed when the loop does not regulate.
 
+34. **A long sampling burst seemed to pump vc by 0.25 mV (design review D2).** The first run of bench `burst` (300
+    kicks, 3 ms at 100 kS/s, ss, schematic core) read vref 0.31 mV low after the burst and still falling, and vc
+    fell by about 1.2 uV a kick. The same deck with the gate never closed (`--at kicks=0`) showed only the mode
+    edge's tail recovering (-0.15 to -0.06 mV). Cause: ngspice's default reltol (1e-3). vc moves by microvolts a
+    kick and its charge leaves at picoamps; at 1e-3 the solver's tolerance on each step of a kick's 2 us transient
+    is larger than that, and 300 kicks piled up the error: a 5 ns step at 1e-3 gave a third answer (vc frozen).
+    At reltol 1e-5 and 1e-6 the kicks leave vc where the record with no kick has it, and 1e-6 gives the same vc
+    with 20 ns and 5 ns steps within 0.2 uV over 30 kicks (1e-5: 3 uV). Fix: benches/burst.sp sets reltol 1e-6;
+    the kicks then move vc by -1.5 uV over the whole burst at ss. The kick bench still runs at 1e-3: its six kicks
+    carry about the same false -1.2 uV each, under 0.01 mV against its 0.5 mV limit.
+
 ## The architecture's budgets after the corner closure
 
 At the three corners unless named, on the extracted core. Runs: the clean-clone `signoff run` (README's table),
