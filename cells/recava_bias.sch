@@ -119,14 +119,20 @@ C {capa.sym} -80 -160 0 0 {name=CW1 m=1 value=1f}
 C {capa.sym} 220 80 0 0 {name=CW2 m=1 value=1f}
 C {capa.sym} 220 180 0 0 {name=CW3 m=1 value=1f}
 C {capa.sym} 220 280 0 0 {name=CW4 m=1 value=1f}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} -500 -420 0 0 {name=MCB L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -500 -420 0 0 {name=MCB L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} -480 -450 0 1 {name=lcb1 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -520 -420 0 0 {name=lcb2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 -390 0 1 {name=lcb3 sig_type=std_logic lab=yb}
 C {lab_pin.sym} -480 -420 0 1 {name=lcb4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -300 -370 0 1 {name=lcb5 sig_type=std_logic lab=yb}
-T {MCB: native cascode W1 L0.9, gate on vss, between the floor MNF and pb: the 88 leakers' drain junctions and
+T {MCB: native cascode W4 L0.5, gate on vss, between the floor MNF and pb: the 88 leakers' drain junctions and
 gate overlaps (about 1 pF to vss) hang on yb (about 0.3 to 0.45 V, set by MCB's V_GS at the floor current),
-so that pb, which sees only MCB's drain, follows vdd at 1 kHz through the PMOS gates on it: in slow mode at ss
-pb carried 0.34 of the ripple and every pb current source 0.66 of it in its V_SG (psrr_1k 27.8 dB at ss;
-design notes, item 40)} -560 -760 0 0 0.2 0.2 {}
+so that pb no longer lags vdd at 1 kHz: in slow mode at ss pb carried 0.34 of the ripple and every pb current
+source 0.66 of it in its V_SG (psrr_1k 27.8 dB at ss). W4 L0.5: W1 L0.9 dropped the slow-mode current
+(design notes, item 40)} -560 -760 0 0 0.2 0.2 {}
+T {CPB: 22 x 22 um MIM (about 1 pF) from pb to vdd, top plate on pb, bottom plate (substrate parasitic) on vdd:
+gives back the capacitance that MCB took off pb, for the mode edges (without it the rise read 5.9 to 6.3 %),
+but to vdd, so that pb still follows the supply (item 40)} -900 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -640 -420 0 0 {name=CPB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} -640 -450 0 0 {name=lcp1 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -640 -390 0 0 {name=lcp2 sig_type=std_logic lab=vdd}
