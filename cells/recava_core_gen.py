@@ -3,7 +3,7 @@
 
 recava_core.sch is the OUTPUT of this script: do not edit the .sch by hand,
 edit this file and run   python3 cells/recava_core_gen.py   (make schematics).
-It types out the unit array (52 separate M1 devices: 20 fixed units, the trim groups' 30 units of W 4 and
+It types out the unit array (54 separate M1 devices: 22 fixed units, the trim groups' 30 units of W 4 and
 group 0's two half units of W 2; 5 M2 units; no m=) with
 net labels on the device pins and the trim switches, and puts the size reasons
 as notes beside each group. Devices only: this is the schematic that LVS compares
@@ -13,7 +13,7 @@ level (recava_wells, written by layout/core.tcl from the drawn wells); the wire
 loads come from the extraction. Ports d and s0..s4 exist for those junctions.
 
 Core: V(vc) = threshold difference between a zero-V_GS lvt leaker array M1
-(N units, N = 20 + code) and a long-L 5 V diode M2 carrying its current, with a long regular-threshold
+(N units, N = 22 + code) and a long-L 5 V diode M2 carrying its current, with a long regular-threshold
 1.8 V diode M3 beside M2 that takes out most of the curvature (design notes, items 19 and 20).
 """
 import os
@@ -21,8 +21,8 @@ import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = os.path.join(HERE, "recava_core.sch")
 
-N_FIXED = 20               # fixed M1 units on vc
-GROUPS = [1, 2, 4, 8, 16]  # trim group k: 2^k units, N = 20 + code
+N_FIXED = 22               # fixed M1 units on vc: 22 puts the zero-TC codes mid-range (design notes, item 41)
+GROUPS = [1, 2, 4, 8, 16]  # trim group k: 2^k units, N = 22 + code
 # group 0's one unit is drawn as two half units (W 2) in two mirrored islands, so that it too shares the
 # array's centroid; every other unit is W 4
 HALF_LSB = True
@@ -82,7 +82,7 @@ def mos(sym, name, x, y, W, L, model, d, g, s, b, pmos=False, sab=(0, 0)):
 lines += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 note("Written by recava_core_gen.py (same folder): do not edit by hand, edit the script and rerun it.",
      -400, -1000, 0.4)
-note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 20 + code zero-V_GS lvt leakers into a long-L diode (M2 || M3).",
+note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 22 + code zero-V_GS lvt leakers into a long-L diode (M2 || M3).",
      -400, -960, 0.3)
 
 # ports
@@ -141,12 +141,19 @@ note("its ~450 fF gate area is most of C(vc): tau = C(vc) n U_T / I_M1 at ss 0 C
 
 # fixed M1 units on vc
 X0, Y0, DX, DY, PER_ROW = 0, -600, 140, 140, 12
-note("M1 fixed 20x 4/0.5 lvt at V_GS=0 on vc: N = 20 + code units, zero TC near N=32 at tt, 40 ss, 24 ff (with M3)",
+note(f"M1 fixed {N_FIXED}x 4/0.5 lvt at V_GS=0 on vc: N = {N_FIXED} + code units, zero TC near N=38 at tt, 48 ss, 30 ff (with M3, drawn stress)",
      X0, Y0 - 80)
 for i in range(N_FIXED):
     mos("nfet_01v8_lvt", f"M1_{i}", X0 + DX * (i % PER_ROW), Y0 + DY * (i // PER_ROW), 4, 0.5,
         "nfet_01v8_lvt", "x", "vc", "vc", "vc", sab=UNIT_SAB)
-y = Y0 + DY * ((N_FIXED + PER_ROW - 1) // PER_ROW) + 80
+# 20 of them in two-unit islands, the last 2 in one-unit islands (one a row, layout/core.tcl): each of those has
+# its off dummy in the twin's place, as groups 0 and 1 have (see DUMMY_SAB)
+FIXED_ONE_UNIT = 2
+for isl in range(FIXED_ONE_UNIT):
+    j = N_FIXED + isl
+    mos("nfet_01v8_lvt", f"M1D_f_{isl}_twin", X0 + DX * (j % PER_ROW), Y0 + DY * (j // PER_ROW), 4, 0.5,
+        "nfet_01v8_lvt", "x", "vss", "vc", "vc", sab=DUMMY_SAB)
+y = Y0 + DY * ((N_FIXED + FIXED_ONE_UNIT + PER_ROW - 1) // PER_ROW) + 80
 
 # trim groups
 for k, n in enumerate(GROUPS):
@@ -180,8 +187,9 @@ for k, n in enumerate(GROUPS):
 note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA;", -400, y)
 note("the park NMOS MQ only needs to hold s_k near d (no current flows there): weak inversion at ss, 1.62 V is enough", -400, y + 30)
 
-note("Drawn (layout/core.tcl): each group in 2 or 4 mirrored multi-unit p-well islands, the fixed units in 4, one deep n-well", 1540, -660)
-note("on d (design review C4). The islands' junctions to it are recava_wells beside this cell (ports d, s0..s4): LVS compares devices only.", 1540, -630)
+note("Drawn (layout/core.tcl): two rows of p-well islands, row B row A turned about the centre, every unit in a [D U U D] island or", 1540, -690)
+note("a one-unit [D U Doff D] one (groups 0, 1 and two fixed units), one deep n-well", 1540, -660)
+note("on x (design review E3). The islands' junctions to it are recava_wells beside this cell (ports x, vc, s0..s4): LVS compares devices only.", 1540, -630)
 # d hold-down MIM (top plate c0 on d, bottom plate c1 on vss)
 lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 2100 -600 0 0 {{name=CD model=cap_mim_m3_1 "
              f"W={C_D_MIM[0]} L={C_D_MIM[1]} MF=1 spiceprefix=X}}")

@@ -5,7 +5,7 @@
 # Magic finds on those wells in the saved cell (not on names in this script).
 # Devices come from the kit's generators (sky130::*_draw), which draw at the origin: each is drawn
 # there, selected and moved, so nothing is ever placed within 16 um of the origin.
-# The schematic it is drawn for: cells/recava_core_gen.py (N = 20 + code: 20 fixed M1 units on vc, trim
+# The schematic it is drawn for: cells/recava_core_gen.py (N = 22 + code: 22 fixed M1 units on vc, trim
 # groups of 1, 2, 4, 8, 16 units, group 0 as two half units W 2; every M1 drain on x, the source of the native
 # cascode MC (drain d, gate vc); M2 5 x 15/5 and M3 0.84/16 on vc; per bit MN_k, the park NMOS MQ_k (s_k to x)
 # and the inverter MIP_k / MIN_k that makes trim_k_b; the start-up lift CPOR, MPU, MK on the internal net por).
@@ -15,8 +15,8 @@
 #                (common centroid at island level). Every island is one outline, the kit's 4-finger lvt device
 #                in its own p-tap ring: [dummy, unit, unit, dummy], so that every unit finger sees the same
 #                diffusion on both sides, (sa, sb) = (1.08, 1.87) um or its mirror (design review D8). Fixed
-#                units 10 islands, group 4 eight, group 3 four, group 2 two; group 1 two islands of one unit
-#                and group 0 two of one W 2 half, each [dummy, unit, off dummy, dummy] (row B: the mirror), so
+#                units 10 islands and two of one unit, group 4 eight, group 3 four, group 2 two; group 1 two
+#                islands of one unit and group 0 two of one W 2 half, each [dummy, unit, off dummy, dummy] (row B: the mirror), so
 #                that the unit stands where a unit of a two-unit island stands; one all-vss island at each row end.
 #                One m2 channel of island nets above each row, one m2 drain bus (x) over each row.
 #   left         m3 risers from the channels and drain buses down to the bank
@@ -78,7 +78,7 @@ snap internal
 # fingers (L 0.5) with its p-tap ring, in its own p-well. An island is {kind net}: kind 2 = two units, 1 = one
 # unit, h = one W 2 half unit (group 0; the whole island is W 2), v = a row-end island, every terminal on vss.
 # Row A left to right:
-set rowA {{v vss} {2 s4} {2 vc} {2 s3} {2 vc} {2 s4} {2 vc} {2 s2} {1 s1} {h s0} {2 vc} {2 s4} {2 vc} {2 s3} {2 s4} {v vss}}
+set rowA {{v vss} {2 s4} {2 vc} {2 s3} {2 vc} {2 s4} {2 vc} {2 s2} {1 s1} {1 vc} {h s0} {2 vc} {2 s4} {2 vc} {2 s3} {2 s4} {v vss}}
 set rowB [lreverse $rowA]
 set NF 4                  ;# gates an island
 set PITCH 0.79            ;# finger pitch of the kit's lvt generator at L = 0.5
@@ -230,19 +230,28 @@ dict for {net xv} $XV {
     pt metal3 [expr {$xv-0.2}] [expr {$yb-0.2}] [expr {$xv+0.2}] [expr {$top+0.2}]
     v2 $xv $yb
 }
-# the deep n-well's tie: its n-tap to x (the cascode's source, the M1 drains' node: the islands' junctions
+# the deep n-well's ties: its n-tap to x (the cascode's source, the M1 drains' node: the islands' junctions
 # then sit at about 0.25 V reverse, and x carries no supply ripple, design review E3). n-tap, li, mcon and m1 on
 # the well ring's bottom side, m1 down to the bank's x track. Its net is read back from the saved cell below, not assumed.
+# Three ties, at the left end, the middle and the right end: Magic's nwell.4 check floods from a tap only within the
+# area it checks at a time, so with one tie at the left the well's right end, 100 um away, read as untapped once the
+# array grew by one island (design notes, item 41).
+proc dnw_tie {xt} {
+    global db YB
+    set ytap [expr {$db - 0.03}]
+    pt nsd [expr {$xt-1.7}] [expr {$ytap-0.185}] [expr {$xt+1.7}] [expr {$ytap+0.185}]
+    pt locali [expr {$xt-1.6}] [expr {$ytap-0.085}] [expr {$xt+1.6}] [expr {$ytap+0.085}]
+    pt nsc [expr {$xt-1.3}] [expr {$ytap-0.085}] [expr {$xt+1.3}] [expr {$ytap+0.085}]
+    pt mcon [expr {$xt-1.5}] [expr {$db-0.115}] [expr {$xt+1.5}] [expr {$db+0.055}]
+    pt metal1 [expr {$xt-1.55}] [expr {$db-0.145}] [expr {$xt+1.55}] [expr {$db+0.085}]
+    pt metal1 [expr {$xt-0.2}] [dict get $YB x] [expr {$xt+0.2}] $db
+    v1 $xt [dict get $YB x]
+    reach x $xt
+}
 set xt [expr {$dl + 4.5}]
-set ytap [expr {$db - 0.03}]
-pt nsd [expr {$xt-1.7}] [expr {$ytap-0.185}] [expr {$xt+1.7}] [expr {$ytap+0.185}]
-pt locali [expr {$xt-1.6}] [expr {$ytap-0.085}] [expr {$xt+1.6}] [expr {$ytap+0.085}]
-pt nsc [expr {$xt-1.3}] [expr {$ytap-0.085}] [expr {$xt+1.3}] [expr {$ytap+0.085}]
-pt mcon [expr {$xt-1.5}] [expr {$db-0.115}] [expr {$xt+1.5}] [expr {$db+0.055}]
-pt metal1 [expr {$xt-1.55}] [expr {$db-0.145}] [expr {$xt+1.55}] [expr {$db+0.085}]
-pt metal1 [expr {$xt-0.2}] [dict get $YB x] [expr {$xt+0.2}] $db
-v1 $xt [dict get $YB x]
-reach x $xt
+dnw_tie $xt
+dnw_tie [expr {($dl + $dr) / 2.0}]
+dnw_tie [expr {$dr - 4.5}]
 
 # ---- bank: tracks are painted at the end, as far as each net reaches ------------------------------
 set bl 48.0

@@ -28,9 +28,9 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     electrical x;                                   // the buffer's settled target, lagged by tau(mode)
 
     parameter real t0     = 27;                     // C, the reference temperature of every term
-    parameter real n0     = 20 from [1:inf);        // core: fixed leakage units (recava_core)
+    parameter real n0     = 22 from [1:inf);        // core: fixed leakage units (recava_core)
     parameter real w      = 1 from (0:inf);         // core: units per LSB
-    parameter real nref   = 36 from (0:inf);        // core: N at code 10000, where the code law is zero
+    parameter real nref   = 38 from (0:inf);        // core: N at code 10000, where the code law is zero
     parameter real v0     = 0.2664;                 // fit, core run: vc at t0, N_ref, 1.8 V (V)
     parameter real a1     = 2.0e-5;                 // fit, core run: slope of vc at N_ref (V/K)
     parameter real a2     = -1.0e-7;                // fit, core run: curvature of vc at N_ref (V/K^2)

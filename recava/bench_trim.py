@@ -42,7 +42,7 @@ def _env(name: str) -> str:
 
 
 SCHEMATIC_CORE = ROOT / "build" / "recava_core.spice"
-N_FIXED = 20            # the core's fixed leakage units (cells/recava_core_gen.py): N = 20 + code
+N_FIXED = 22            # the core's fixed leakage units (cells/recava_core_gen.py): N = 22 + code
 CORE_SUBCKT = re.compile(r"^\.subckt\s+recava_core\b.*?^\.ends\b[^\n]*$", re.S | re.M | re.I)
 
 

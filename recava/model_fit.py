@@ -29,10 +29,10 @@ from scipy import linalg
 K_OVER_Q = 8.617333262e-5        # V/K
 T0_C = 27.0                      # C, the reference temperature of every term
 CELSIUS0 = 273.15
-# the core's own numbers (cells/recava_core_gen.py): 20 fixed units, one unit per LSB, N_ref at code 10000
-N0 = 20
+# the core's own numbers (cells/recava_core_gen.py): 22 fixed units, one unit per LSB, N_ref at code 10000
+N0 = 22
 W = 1
-N_REF = 36
+N_REF = 38
 VDD_REF = 1.8
 
 # plausibility: the core's vc is the V_GS of a weakly inverted NMOS pair, about 0.26 V; the buffer's offset is
