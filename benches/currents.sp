@@ -1,9 +1,10 @@
-* currents: every current into vc at tt, 0 / 35 / 70 C, at the trimmed code of tt (15 = 01111: N = 35), slow mode
+* currents: every current into vc at tt, 0 / 35 / 70 C, at code 15 (01111: N = 37; tt trims to 14), slow mode
 * (review of the first cut, C5: which currents bend the trimmed curve). The leaves wired as in recava; a .dc
 * temperature sweep, device currents read per unit and multiplied by the count (no mismatch: units are equal).
 * Names need the schematic: `signoff sim signoff/recava.toml currents --corner tt --schematic` (`make review`).
 * Printed in pA, sign: + into vc. Categories:
-*   ch    M1 channels (20 fixed + 14 switched-in units of groups 1, 2 and 3, + group 0's two half units)
+*   ch    M1 channels (22 fixed + 14 switched-in units of groups 1, 2 and 3, + group 0's two half units), and the
+*         two fixed one-unit islands' off dummies (drain x, source vc, gate vss)
 *   dj    M1 drain junctions (x to the p-well on vc)          sw   switches: off NMOS channels, switch junctions
 *   lift  the start-up lift MPU (vdd to vc, gate por held at vss by MK): its channel and source junction
 *   well  p-well to deep n-well (on x) junctions of the islands on vc (vc, s0..s3): recava_wells' diodes, the
@@ -28,6 +29,7 @@ Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 .save v(vc) v(vref)
 .save @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 .save @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+.save @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[ibd]
 .save @d.xwells.xdw_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xwells.xdl_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xwells.xdw_s0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
@@ -47,10 +49,10 @@ Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 .control
 set num_threads=1
 dc temp 0 70 35
-* W 4 units on vc: 20 fixed, 2 of group 1, 4 of group 2, 8 of group 3 (equal bias, so one stands for all); group 0: two W 2 halves
-let n_on = 34
-let ch = n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] + 2 * @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[id]
-let dj = -n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd] - 2 * @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+* W 4 units on vc: 22 fixed, 2 of group 1, 4 of group 2, 8 of group 3 (equal bias, so one stands for all); group 0: two W 2 halves
+let n_on = 36
+let ch = n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] + 2 * @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[id] + 2 * @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[id]
+let dj = -n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd] - 2 * @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[ibd] - 2 * @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[ibd]
 * the islands on vc: the fixed units' (vc) and the on groups' (s0..s3), each as the card's diode and the leakage-only one
 let well = -(@d.xwells.xdw_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s1.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s1.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id])
 * on NMOS switches (4): both junctions on vc, to the substrate; off NMOS switch (MN4): channel from s4 on x into vc,

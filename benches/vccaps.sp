@@ -29,8 +29,11 @@ set num_threads=1
 op
 * --- capacitances on vc, fF ---
 let f = 1e15
-* M1: 20 fixed + 16 units of group 4 on vc; gate = source = body = vc, drain on x (the cascode's source)
-let m1_d = 36 * f * (abs(@m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[capbd])
+* M1: 22 fixed + 16 units of group 4 on vc; gate = source = body = vc, drain on x (the cascode's source)
+let m1_d = 38 * f * (abs(@m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[capbd])
+* the two fixed one-unit islands' off dummies: source and body on vc, drain on x, gate on vss
+let m1dum_x = 2 * f * @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let m1dum_ss = 2 * f * (abs(@m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[cgs]) + abs(@m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[cgb]) + @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[cgso])
 * M2 (5 units) and M3: gate = drain = vc, source = body = vss
 let m2_ss = 5 * f * (@m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xcore.xm2_0.msky130_fd_pr__nfet_g5v0d10v5[capbd])
 let m3_ss = f * (@m.xcore.xm3.msky130_fd_pr__nfet_01v8[cgg] + @m.xcore.xm3.msky130_fd_pr__nfet_01v8[capbd])
@@ -60,8 +63,10 @@ let mc_x = f * (abs(@m.xcore.xmc.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xcore.x
 let mpu_por = f * (abs(@m.xcore.xmpu.msky130_fd_pr__nfet_g5v0d10v5[cgs]) + @m.xcore.xmpu.msky130_fd_pr__nfet_g5v0d10v5[cgso])
 let mk_por = f * (abs(@m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgdo])
 let mk_ss = f * (abs(@m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgs]) + abs(@m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgb]) + @m.xcore.xmk.msky130_fd_pr__nfet_01v8_lvt[cgso])
-let c_total = mc_d + mc_x + mpu_por + mk_por + mk_ss + m1_d + m2_ss + m3_ss + mn4_t + sw_ss + mn0_t + mq4_tb + wl_d + ota_cs + ota_x + ota_nw + buf_tail + buf_o1 + buf_nw + x_pb + x_ss + x_nw
+let c_total = m1dum_x + m1dum_ss + mc_d + mc_x + mpu_por + mk_por + mk_ss + m1_d + m2_ss + m3_ss + mn4_t + sw_ss + mn0_t + mq4_tb + wl_d + ota_cs + ota_x + ota_nw + buf_tail + buf_o1 + buf_nw + x_pb + x_ss + x_nw
 echo "cap_m1_to_x_ff = $&m1_d"
+echo "cap_m1_dummies_to_x_ff = $&m1dum_x"
+echo "cap_m1_dummies_to_vss_ff = $&m1dum_ss"
 echo "cap_m2_to_vss_ff = $&m2_ss"
 echo "cap_m3_to_vss_ff = $&m3_ss"
 echo "cap_mn4_to_trim4_ff = $&mn4_t"
@@ -129,7 +134,7 @@ let sh = 100 / op1.c_total
 * the M1 drains and the islands face x, which follows vc through the cascode: their share is the ripple
 * across them, |v(x) - v(vc)|; the cascode's gate faces d
 let r_xvc = abs(v(x) - v(vc))
-let sh_x = sh * (op1.m1_d + op1.wl_d) * r_xvc
+let sh_x = sh * (op1.m1_d + op1.m1dum_x + op1.wl_d) * r_xvc
 let sh_d = sh * op1.mc_d * r_d
 let sh_trim4 = sh * op1.mn4_t * r_trim4
 let sh_ota_cs_x = sh * (op1.ota_cs * r_cs + op1.ota_x * r_x)

@@ -106,7 +106,7 @@ note("the supply: line regulation). x also carries the park side of every off gr
      360, -840)
 note("L 0.9, the kit's longest native (least barrier lowering): M1's V_DS 0.18 to 0.25 V (>= 6 U_T), line 0.15 to 0.17 %/V.",
      360, -810)
-note("L 0.5 gave 10 % more current (start-up at ss 14.2 in place of 15.2 ms) but moved the zero-TC code at ff from 7 to 5,",
+note("L 0.5 gave 10 % more current (start-up at ss 14.2 in place of 15.2 ms) but moved the zero-TC code at ff from 7 to 5 (20 fixed units),",
      360, -780)
 note("leaving 2 spare codes after 3 sigma of mismatch; the trim range wins (design notes, item 38). Supply rejection the same.",
      360, -750)

@@ -68,7 +68,7 @@ def figs(out: str) -> dict:
 def split_core(text: str) -> str:
     """The extracted core's devices (its capacitors left out: they are the wiring), every group on nets of its
     own, NET_GROUP; groups by model and pins: M2 (g5v0d10v5 with its gate on vc), M3 (nfet_01v8 with its gate on vc),
-    fixed M1 (lvt with its body on vc, the fixed islands' shorted dummies with them), trim units (lvt with its body
+    fixed M1 (lvt with its body on vc, the fixed islands' shorted and off dummies with them), trim units (lvt with its body
     on s_k, with their dummies), MC (the native cascode, gate on vc), the start-up lift (MPU, a g5v0d10v5 with its
     source on vc; MK, the lvt with its body on vss and its gate on vc), switches (the other nfet_01v8 and
     pfet_01v8: MN_k, MQ_k and the inverters, which touch neither vc nor s_k)."""
@@ -252,7 +252,7 @@ ac lin 1 1 1
     total = {"vc": 0.0}
     a, p, ca, cp = well("vc", vx - vvc)
     parts = [("M2 (5 x 15/5, gate + drain)", dev["vc_m2"]), ("M3 (0.84/16, gate + drain)", dev["vc_m3"]),
-             ("M1 fixed units (20)", dev["vc_m1f"]), ("switch MN_k on vc (5)", dev["vc_sw"]),
+             ("M1 fixed units (22, two off dummies)", dev["vc_m1f"]), ("switch MN_k on vc (5)", dev["vc_sw"]),
              ("cascode MC (gate)", dev["vc_mc"]), ("start-up lift (MK gate, MPU source)", dev["vc_su"]),
              (f"vc islands: {a:.1f} um^2 x cj, {p:.1f} um x cjsw at {vx - vvc:.2f} V", ca + cp),
              ("OTA input gate", dev["ota"]), ("buffer input gate", dev["buf"]),

@@ -4,25 +4,27 @@ Recava is a nanowatt, trimmed, buffered threshold-difference voltage reference f
 wearable chip. A leakage device built from unit copies of nfet_01v8_lvt at V_GS = 0 biases a diode-connected
 nfet_g5v0d10v5 (M2) with a long regular nfet_01v8 diode (M3) beside it; their V_GS, about 0.26 V, is the reference.
 M3 takes its share of the current in a ratio that moves with temperature and so removes most of the curve's bow.
-Five trim bits set the number of leakage units (N = 20 + code) and so the slope against temperature. A PMOS-input
-two-stage Miller buffer drives the output. The `mode` pin selects a slow mode of about 12 nA for sleep or a fast mode
-of about 1.35 uA, which holds the output while a SAR converter samples it. Supply 1.62 to 1.98 V, 0 to 70 C.
+A native cascode holds the units' drains about 0.2 V above vc, so the supply reaches vc only faintly (0.15 to 0.17 %/V).
+Five trim bits set the number of leakage units (N = 22 + code) and so the slope against temperature. A PMOS-input
+two-stage Miller buffer drives the output. The `mode` pin selects a slow mode of about 9.5 nA for sleep or a fast mode
+of about 1.32 uA, which holds the output while a SAR converter samples it. Supply 1.62 to 1.98 V, 0 to 70 C.
 
 The whole circuit is built in kit transistors: four xschem leaves and a hand-written top level. The core
 `recava_core` is drawn in Magic (`layout/core.tcl`), clean in DRC and LVS, and every row simulates its extraction.
 A Verilog-A model (`model/recava.va`, compiled with OpenVAF) is fitted at each corner from block runs and agrees with
-the transistors within 0.44 mV. The datasheet is **[docs/datasheet.md](docs/datasheet.md)**: pins, modes and timing,
+the transistors within 0.36 mV. The datasheet is **[docs/datasheet.md](docs/datasheet.md)**: pins, modes and timing,
 every row with its view and run, the trim procedure, the model and the curves.
 
 ```
             vdd ──────────┬─────────────────────┬────────────────────────────┐
                           │                     │                            │
    trim0..4 ──► recava_core (drawn)      recava_bias ◄── mode        recava_buf ◄── mode
-                MS shield (5 V diode)    PMOS diode ─► pb, pt        PMOS pair, 2-stage Miller
-                M1: lvt units, V_GS=0,   fed by leakage floor        unity gain: inn = out
-                body on source (p-well   + follower ─ R (xhigh_po)   inp ◄── vc
-                islands, deep n-well     g ▲     │ vr                out ──► vref (2 pF + SAR)
-                on d) + trim groups        │     ▼                   mode: load-line delay
+                MS shield (5 V diode),   PMOS diode ─► pb, pt        PMOS pair, 2-stage Miller
+                native cascode MC to x   fed by leakage floor        unity gain: inn = out
+                M1: lvt units, V_GS=0,   (cascode MCB, CPB to vdd)   inp ◄── vc
+                drains on x, p-well      + follower ─ R (xhigh_po)   out ──► vref (2 pF + SAR)
+                islands, deep n-well     g ▲     │ vr                mode: load-line delay
+                on x) + trim groups        │     ▼
                 M2 (5 V) ∥ M3 ─► vc    recava_ota (5T):              bypassed in slow mode
                 recava_wells: the        inp=vc, inn=vr, out=g,
                 islands' junctions       tail on pt
@@ -32,19 +34,21 @@ every row with its view and run, the trim procedure, the model and the curves.
 | cell | view | ports |
 |---|---|---|
 | `recava` | spice/recava.spice, by hand | vdd vss vref mode trim0 trim1 trim2 trim3 trim4 |
-| `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py; drawn by layout/core.tcl | vdd vss vc trim0..trim4 d s0 s1 s2 s3 s4 |
-| `recava_wells` | build/recava_wells.spice, written by layout/core.tcl from the drawn wells | vdd vss d vc s0 s1 s2 s3 s4 |
+| `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py; drawn by layout/core.tcl | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 |
+| `recava_wells` | build/recava_wells.spice, written by layout/core.tcl from the drawn wells | vdd vss d x vc s0 s1 s2 s3 s4 |
 | `recava_bias` | cells/recava_bias.sch, drawn in xschem | vdd vss mode g vr pb pt |
 | `recava_ota` | cells/recava_ota.sch, drawn in xschem | vdd vss inp inn out pt |
 | `recava_buf` | cells/recava_buf.sch, drawn in xschem | vdd vss inp inn out pb mode |
 
-`trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 20 + code), a 0 parks it on d through an
+`trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 22 + code), a 0 parks it on x through an
 NMOS switch driven by the group's own inverter. `mode` = 1 is fast.
 
 Ports added since the plan (the architecture's table of blocks lists the first four leaves' ports): `recava_core`
-has `d s0 s1 s2 s3 s4` after `trim4`. They are the deep n-well's net (d, the shield node) and the five trim groups'
-well nets. SKY130's Magic extraction writes no p-well to deep-n-well junction, and LVS compares devices only, so
-those junctions travel beside the drawn core in `recava_wells`, which reaches the wells only through these ports.
+has `d x s0 s1 s2 s3 s4` after `trim4`. d is the shield's node (the cascode's drain); x is the native cascode's
+source, which carries every M1 drain, the park side of the off trim groups and the deep n-well; s0..s4 are the five
+trim groups' well nets. SKY130's Magic extraction writes no p-well to deep-n-well junction, and LVS compares devices
+only, so those junctions travel beside the drawn core in `recava_wells`, which reaches the wells only through these
+ports (x is new with the cascode, design notes, item 38).
 The buffer's `mode` port is used: in slow mode it shorts the delay on the buffer's load line (docs/design-notes.md,
 item 22).
 
@@ -64,45 +68,50 @@ extraction holds the same devices).
 
 | row | limit | figure (worst) | corner | status | view |
 |---|---|---|---|---|---|
-| tempco | ≤ 150 ppm/°C | 31.1 ppm/°C (tt 27.0, ff 18.0) | ss | met | core extracted |
-| out27 | within ±10 % | +1.47 % (tt +0.41, ff −0.73) | ss | met | core extracted |
-| line_reg | ≤ 8 %/V | 4.17 %/V (tt 3.48, ss 3.22) | ff | met | core extracted |
-| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 21 to 25, 22.8 to 35.3 ppm/°C, −1.8 to +1.7 %) | ss, 40 draws | met | core extracted |
-| iq_slow | ≤ 25 nA | 11.9 nA | tt | met | core extracted |
-| iq_fast | ≤ 2.5 µA | 1.35 µA | tt | met | core extracted |
-| kick | ≤ 0.5 mV | 0.094 mV (tt 0.044, ff 0.001) | ss | met | core extracted |
-| buffer_pm_slow | ≥ 45° | 74.9° | ff | met | core extracted |
-| buffer_pm_fast | ≥ 45° | 72.6° | ff | met | core extracted |
+| tempco | ≤ 150 ppm/°C | 30.3 ppm/°C (tt 27.0, ff 15.2) | ss | met | core extracted |
+| out27 | within ±10 % | +2.84 % (tt +1.53, ff +0.27) | ss | met | core extracted |
+| line_reg | ≤ 8 %/V | 0.169 %/V (tt 0.153, ss 0.159) | ff | met | core extracted |
+| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 22 to 26, 26.7 to 38.7 ppm/°C, −3.0 to +2.3 %) | ss, 40 draws | met | core extracted |
+| iq_slow | ≤ 25 nA | 9.45 nA | tt | met | core extracted |
+| iq_fast | ≤ 2.5 µA | 1.32 µA | tt | met | core extracted |
+| kick | ≤ 0.5 mV | 0.052 mV (ss 0.021, ff 0.0004) | tt | met | core extracted |
+| buffer_pm_slow | ≥ 45° | 75.1° | ff | met | core extracted |
+| buffer_pm_fast | ≥ 45° | 72.7° | ff | met | core extracted |
 | fast_loop_pm | ≥ 45° | 90.3° | ff | met | core extracted |
-| startup_slow | ≤ 20 ms | 17.9 ms | ss, 0 °C | met | core extracted |
-| startup_fast | ≤ 20 ms | 17.5 ms | ss, 0 °C | met | core extracted |
-| function_typical | ≤ 1 % | 0.010 % | tt | met | core extracted |
-| function | ≤ 1 % | 0.040 % | ss | met | core extracted |
-| model | ≤ 3 mV | 0.436 mV (tt 0.303, ff 0.359) | ss | met | model against core extracted |
-| line_reg_stretch (stretch) | ≤ 3 %/V | 4.17 %/V | ff | missed, gates nothing | core extracted |
-| psrr_1k (stretch) | ≥ 40 dB | 20.6 dB (ss 31.9, ff 29.9) | tt | missed, gates nothing | core extracted |
+| startup_slow | ≤ 20 ms | 17.7 ms | ss, 0 °C | met | core extracted |
+| startup_fast | ≤ 20 ms | 17.1 ms | ss, 0 °C | met | core extracted |
+| function_typical | ≤ 1 % | 0.019 % | tt | met | core extracted |
+| function | ≤ 1 % | 0.020 % | ss | met | core extracted |
+| model | ≤ 3 mV | 0.355 mV (tt 0.308, ff 0.322) | ss | met | model against core extracted |
+| line_reg_stretch (stretch) | ≤ 3 %/V | 0.169 %/V (tt 0.153, ss 0.159) | ff | met | core extracted |
+| psrr_1k (stretch) | ≥ 40 dB | 32.5 dB (ss 46.7, ff 47.1) | tt | missed after three recorded attempts, gates nothing | core extracted |
 
 The project's own rows (signoff/recava.toml, not locked; system bench, and the supply bench for fast_regulation):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.48 % | 0.40 % | 0.46 % |
-| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.51 % | 3.87 % | 3.21 % |
-| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 9.5 µs | 10.8 µs | 7.2 µs |
-| fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 0.89 % | 0.66 % | 0.96 % |
+| mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.51 % | 0.45 % | 0.54 % |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.65 % | 3.96 % | 3.66 % |
+| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 7.3 µs | 11.2 µs | 5.8 µs |
+| fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 1.00 % | 0.77 % | 1.12 % |
+
+mode_rise is read on the system deck's 1 µs steps, which do not resolve the rise (design review D1, docs/review.md:
+open, the next piece of work).
 
 ![system at tt](docs/system_tt.png)
 ![trimmed output against temperature at tt](docs/tempco_tt.png)
 
-The plots come from that run's typical corner (`make plots`, docs/plots.py). Other figures at tt: trim code 12,
-out27_mv = 262.7 mV (the typical schematic reference 261.6 mV at code 11), a trim step of about 22 ppm/°C a code.
-The specification bounds the supply current at tt and 27 °C only; in slow mode it follows the leakage that biases
-the core and reaches 127 nA at 70 °C at tt and 248 nA at ff (docs/datasheet.md, "Supply current"). The same run's
-faults check catches the three planted circuit faults: trim3 and trim4 crossed at the core's instance (row model,
-9.5 to 10.7 mV), the OTA's input labels swapped (row fast_regulation) and the buffer's Miller capacitor on the
-mirror's side (row buffer_pm_fast). The design-review runs (`make review`), the crossings (`make crossings`) and
-their results are in docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its
-figure.
+The plots come from that run's typical corner (`make plots`, docs/plots.py). Other figures at tt: trim code 14,
+out27_mv = 258.2 mV (the typical schematic reference 254.3 mV at code 14), a trim step of 4.5 to 5.7 µV/°C a code
+(about 20 ppm/°C), one unit per LSB (bit weights 0.94, 2.05, 4.00, 8.01, 16.00 LSB). With the drawn stress of every
+unit (`signoff sim signoff/recava.toml trim --at stress=1 --corner tt,ss,ff`, design review D8) the codes are
+16 / 25 / 7 at tt / ss / ff and the tempco 21.0 / 35.7 / 19.1 ppm/°C. The specification bounds the supply current
+at tt and 27 °C only; in slow mode it follows the leakage that biases the core and reaches 104 nA at 70 °C at tt and 195 nA at ff (docs/datasheet.md,
+"Supply current"). The same run's faults check catches the three planted circuit faults: trim3 and trim4 crossed at
+the core's instance (row model, 8.8 to 10.0 mV), the OTA's input labels swapped (row fast_regulation, 50 to 83 %)
+and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −40 to −32°). The design-review runs
+(`make review`), the crossings (`make crossings`), the long burst (`make burst`, not run on this circuit) and their results are in
+docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.
 
 ## The drawn core
 
@@ -110,22 +119,23 @@ figure.
 
 `layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 204 × 58 µm (11 905 µm²). The M1
 units sit in p-well islands in one deep n-well on x (the native cascode MC's source, every M1 drain and the park
-side of the trim groups), common-centroid at island level (row B is row A turned 180 degrees: every trim group,
+side of the trim groups; three n-tap ties along its bottom edge), common-centroid at island level (row B is row A turned 180 degrees: every trim group,
 group 0's two half units included, shares the array's centroid). Every island has one outline, the kit's
 four-finger device in its own p-tap ring, [dummy, unit, unit, dummy], so that every unit finger sees the same
-diffusion, (sa, sb) = (1.08, 1.87) µm or its mirror (design review D8); groups 0 and 1 stand in islands of one unit
-and an off dummy (gate on vss) in the twin's place, and no device has both its drain and its source on x (Magic's
+diffusion, (sa, sb) = (1.08, 1.87) µm or its mirror (design review D8); groups 0 and 1 and two of the 22 fixed units
+stand in islands of one unit and an off dummy (gate on vss) in the twin's place, and no device has both its drain and its source on x (Magic's
 ext2spice would give such a device all of x's n-diffusion as a junction; design notes, item 37). One all-vss island
 closes each row. M2, M3, the shield MS, MC, the start-up
 lift (MK, MPU, CPOR), the switches with their inverters and the MIM on d sit below the array. It writes
 `recava_wells` from the drawn islands, on the nets that Magic finds on the saved cell's wells, and stops when a
 well (an island or the deep n-well) is on no port of the core (tests/test_layout.py removes the deep n-well's tie
-contact and expects that stop; design review D9). `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**:
-zero DRC errors, LVS match, C-only extraction, the row vc_code0 (236.0 to 239.7 mV over tt, ss, ff, within 211 to
-257 mV, ±10 % of the schematic's 234.0 mV) and the planted floor-plan fault (two trim groups' islands given each
-other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 605.2 fF extracted,
-tau 5.90 ms; with x held, `python3 layout/ccount.py ss 0` counts 890.8 fF against 878.9 fF extracted (the
-count with the islands' area term as the view holds it: 878.4 fF, 0.05 %).
+contacts and expects that stop; design review D9). `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**:
+zero DRC errors, LVS match, C-only extraction, the row vc_code0 (238.8 to 243.9 mV over tt, ss, ff, within 214 to
+260 mV, ±10 % of the schematic's 237.2 mV) and the planted floor-plan fault (two trim groups' islands given each
+other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 628.6 fF extracted,
+tau 5.58 ms (5.91 ms and 666 fF with the buffer's and OTA's gates, bench tau, `make review`); with d and x held,
+`python3 layout/ccount.py ss 0` counts 956.1 fF against 941.7 fF extracted (the count with the islands' area term
+as the view holds it: 941.2 fF, 0.06 %).
 
 ## Use
 
@@ -136,7 +146,8 @@ count with the islands' area term as the view holds it: 878.4 fF, 0.05 %).
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
 edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
 crossings of signoff/crossings/crossings.toml, outside CI), `make burst` (design review D2: 300 sampling kicks at ss,
-about 5 minutes, outside CI; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt), `make layout` (the drawn
+outside CI; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt; on this circuit it stops at its operating
+point, docs/design-notes.md, item 42), `make layout` (the drawn
 core alone), `make schematics` (types out the core's unit array again), `make plots`, `make model-records` (bench
 model at every corner, then the trim law and trimmed curves on the model; docs/model-records.md),
 `make datasheet-runs` (the datasheet's runs, one `signoff sim` a bench, minutes, outside CI) and
@@ -158,7 +169,7 @@ PASS** is signed off; both configurations end SIGNOFF PASS. OpenVAF compiles the
   its series resistance at zero (build/recava_pw2dn.spice), because the kit's value breaks ngspice, and a
   leakage-only copy of it for the area that Magic already counts as capacitance.
 - `benches/`: plain ngspice decks (supply, kick, buffer_loop, fast_loop, startup, system, psrr, core, and the
-  review runs gmin, tau, edge, currents, vccaps). trim and trim_mc are command benches in `recava/bench_trim.py`.
+  review runs gmin, tau, edge, currents, vccaps, burst). trim and trim_mc are command benches in `recava/bench_trim.py`.
 - `model/recava.va`: the Verilog-A model of the whole IP.
 - `recava/`: the production trim procedure (`trim.py`), the measurements (`measure.py`, `post.py`), the ngspice
   call of the command benches (`spice.py`), the model's fit (`model_fit.py`), its bench (`bench_model.py`) and its

@@ -5,8 +5,8 @@ that holds the output while a SAR converter samples it.
 
 ## Where the figures come from
 
-Every figure below names its run. Three sets of runs made them, all on 2026-12-25 on the committed circuit
-(commit 9e4e3ef; the netlists that `make` writes are the same device for device since commit 2c92509, review C7):
+Every figure below names its run. Three sets of runs made them, all on 2026-12-25 on the committed circuit with
+the native cascode, the bias cascode with CPB and 22 fixed units (docs/design-notes.md, items 38 to 41):
 
 - **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
   tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv); `.ci/run`
@@ -45,7 +45,8 @@ corner names the process, supply and passives, and the temperature is the one st
 Recava is a threshold-difference voltage reference for the always-on domain of a SKY130 wearable chip. A leakage
 device built from unit copies of nfet_01v8_lvt at V_GS = 0 biases a diode-connected 5 V NMOS (nfet_g5v0d10v5) with a
 long nfet_01v8 diode beside it; their V_GS, about 0.26 V, is the reference. Five trim bits set the number of leakage
-units (N = 20 + code) and so the slope against temperature, which production trims from readings at 0 and 70 °C. A
+units (N = 22 + code) and so the slope against temperature, which production trims from readings at 0 and 70 °C; a
+native cascode holds the units' drains about 0.2 V above the core's output, so the supply reaches it only faintly. A
 PMOS-input two-stage Miller buffer in unity gain drives the output. The `mode` pin selects a slow mode of nanoamps
 for sleep, or a fast mode of about 1.1 to 1.9 µA that holds the output within 0.5 mV while a SAR converter's 200 fF
 sampling capacitor is connected to it. The IP holds no logic: trim and mode are static pins.
@@ -58,12 +59,26 @@ Subcircuit `recava` (spice/recava.spice): `vdd vss vref mode trim0 trim1 trim2 t
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | supply |
 | vss | ground | 0 V | ground |
-| vref | output | about 0.26 V: 259.7 to 265.5 mV at 27 °C trimmed (tt, ss, ff; trim run, extracted) | the reference, from the buffer; load 2 pF plus a 200 fF sampling capacitor |
+| vref | output | about 0.26 V: 255.0 to 261.6 mV at 27 °C trimmed (tt, ss, ff; trim run, extracted) | the reference, from the buffer; load 2 pF plus a 200 fF sampling capacitor |
 | mode | input | static CMOS level, 0 or vdd | 1 = fast, 0 = slow; drives gates only (a switch in the bias, one in the buffer) |
-| trim0..trim4 | input | static CMOS levels, 0 or vdd | trim code, trim0 the LSB; a 1 connects its group of 2^k leakage units (N = 20 + code); each drives a switch's gate and the group's own inverter |
+| trim0..trim4 | input | static CMOS levels, 0 or vdd | trim code, trim0 the LSB; a 1 connects its group of 2^k leakage units (N = 22 + code); each drives a switch's gate and the group's own inverter |
 
 The pins come from the always-on domain as static levels; in every bench they rise with the supply and are driven
 through 1 kΩ. The core's output `vc` never leaves the IP.
+
+Inside the IP (spice/recava.spice), for an integrator who reads the netlist:
+
+| cell | ports |
+|---|---|
+| `recava_core` | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 |
+| `recava_wells` | vdd vss d x vc s0 s1 s2 s3 s4 |
+| `recava_bias` | vdd vss mode g vr pb pt |
+| `recava_ota` | vdd vss inp inn out pt |
+| `recava_buf` | vdd vss inp inn out pb mode |
+
+`x` is the core's cascode node (every leakage unit's drain, the park side of the off trim groups and the deep
+n-well); `d` the shield's node; s0..s4 the trim groups' wells. They reach `recava_wells`, which carries the drawn
+wells' junctions beside the core, and nothing outside the IP.
 
 ## Operating conditions
 
@@ -84,24 +99,28 @@ steps (box method, normalised to the 27 °C value). View: extracted.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| picked code | 12 | 22 | 4 |
-| slope at the picked code (µV/°C) | −2.01 | −0.929 | +0.114 |
-| tempco, box, 0 to 70 °C (ppm/°C) | 27.0 | 31.1 | 18.0 |
-| vref at 27 °C (mV) | 262.68 | 265.47 | 259.70 |
-| vref at 27 °C against the typical value (%) | +0.41 | +1.47 | −0.73 |
-| line regulation, 1.62 to 1.98 V (%/V) | 3.48 | 3.22 | 4.17 |
+| picked code | 14 | 24 | 6 |
+| slope at the picked code (µV/°C) | −0.671 | +1.26 | +2.51 |
+| tempco, box, 0 to 70 °C (ppm/°C) | 27.0 | 30.3 | 15.2 |
+| vref at 27 °C (mV) | 258.21 | 261.56 | 255.02 |
+| vref at 27 °C against the typical value (%) | +1.53 | +2.84 | +0.27 |
+| line regulation, 1.62 to 1.98 V (%/V) | 0.153 | 0.159 | 0.169 |
+| trim bit weights, bit 0 to bit 4 (LSB; one unit per LSB reads 1 2 4 8 16) | 0.94 2.05 4.00 8.01 16.00 | 0.95 2.09 3.99 7.99 15.98 | 0.94 2.03 4.01 8.01 16.01 |
 
-The typical value against which out27 is read is 261.62 mV at code 11: the tt corner at 1.8 V and 27 °C, trimmed
-the same way, **schematic** core (the same trim run).
+The typical value against which out27 is read is 254.33 mV at code 14: the tt corner at 1.8 V and 27 °C, trimmed
+the same way, **schematic** core (the same trim run). Every unit's drawn stress (sa, sb) is in the schematic;
+Magic's extraction writes none, and a run that applies it to the extracted units (`signoff sim
+signoff/recava.toml trim --at stress=1 --corner tt,ss,ff`) picks codes 16 / 25 / 7 with tempco 21.0 / 35.7 /
+19.1 ppm/°C and vref at 27 °C 256.14 / 258.44 / 252.29 mV: a part trims one or two codes higher than the table.
 
 ![trimmed vref against temperature, tt ss ff](ds_tempco.png)
 
 *ds_tempco.png: vref at each corner's picked code, 0 to 70 °C; trim run (build/signoff/recava.sim.trim/spec/trim/{tt,ss,ff}/corner_trimmed.log), extracted.*
 
 The trim law, the slope against every code, is a record too long for CI, so it comes from the Verilog-A model fitted
-at each corner (`make model-records`, docs/model-records.md): the slope moves by 5.66 / 4.90 / 6.47 µV/°C a code at
-tt / ss / ff (about 22 ppm/°C a code at tt), from −89.6 to +86.0 µV/°C over the 32 codes at tt. On the model, the
-production procedure picks codes 12 / 22 / 5 at tt / ss / ff; the transistors pick 12 / 22 / 4 (trim run above).
+at each corner (`make model-records`, docs/model-records.md): the slope moves by 5.21 / 4.50 / 5.99 µV/°C a code at
+tt / ss / ff (about 20 ppm/°C a code at tt), from −91.4 to +70.0 µV/°C over the 32 codes at tt. On the model, the
+production procedure picks codes 14 / 24 / 6 at tt / ss / ff, as the transistors do (trim run above).
 View: model.
 
 ![trim law from the model, tt ss ff](ds_trim_law.png)
@@ -114,15 +133,15 @@ slow mode, each corner's supply; the compiled model with the card of bench model
 
 Trim-mismatch run (`signoff sim signoff/recava.toml trim_mc --corner ss --samples 40`,
 build/signoff/recava.sim.trim_mc), 40 fixed-seed mismatch draws at ss (1.62 V, 0 °C), each trimmed by the production
-procedure; dev_pct is the 27 °C output against the trimmed nominal at ss (code 22, 265.47 mV, same run). View:
+procedure; dev_pct is the 27 °C output against the trimmed nominal at ss (code 24, 261.56 mV, same run). View:
 extracted (the specification judges this row on the schematic; the extraction holds the same devices).
 
 | figure | result |
 |---|---|
 | draws within 250 ppm/°C and ±5 % | 40 of 40 |
-| picked code | 21 to 25 (σ 1.13): 8 at 21, 15 at 22, 7 at 23, 9 at 24, 1 at 25 |
-| tempco after trim (ppm/°C) | 22.8 to 35.3 (σ 3.64) |
-| dev_pct (%) | −1.80 to +1.73 (σ 0.739) |
+| picked code | 22 to 26 (σ 1.02): 6 at 22, 14 at 23, 12 at 24, 7 at 25, 1 at 26 |
+| tempco after trim (ppm/°C) | 26.7 to 38.7 (σ 3.05) |
+| dev_pct (%) | −2.98 to +2.27 (σ 1.24) |
 
 ![mismatch histograms, ss, 40 draws](ds_mismatch.png)
 
@@ -134,7 +153,7 @@ trim_mc run at ss (build/signoff/recava.sim.trim_mc/spec/trim_mc/ss_sample_1..40
 `mode` = 0 is slow (nanoamps, for sleep); `mode` = 1 is fast: the bias forces the core voltage across a resistor
 through an OTA and an NMOS follower, and the buffer's bias rises with it. Both modes give the
 same output: in the system run the fast-mode level at 200 µs after the rise and every reading under sampling stay
-within 0.010 / 0.040 / 0.006 % (tt / ss / ff) of the slow-mode level before the rise (hold_pct).
+within 0.019 / 0.020 / 0.004 % (tt / ss / ff) of the slow-mode level before the rise (hold_pct).
 
 System run (`signoff sim signoff/recava.toml system --corner tt,ss,ff`, build/signoff/recava.sim.system): supply
 ramp, slow mode until settled, mode rises at 30 ms, six 200 fF kicks from 200 µs after the rise, mode falls 270 µs
@@ -142,10 +161,13 @@ after the rise; code 10000; 2 pF load. View: extracted.
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
-| wake: from the rise until vref holds within 0.5 mV of its level 200 µs after the rise (µs) | ≤ 20 | 9.5 | 10.8 | 7.2 |
-| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise (%) | ≤ 5 | 3.51 | 3.87 | 3.21 |
-| mode_fall: worst deviation from the slow level from the fall to 2 ms after it (%) | ≤ 1 | 0.48 | 0.40 | 0.46 |
-| hold_pct: worst deviation at the checkpoints from the slow level (%) | ≤ 1 | 0.010 | 0.040 | 0.006 |
+| wake: from the rise until vref holds within 0.5 mV of its level 200 µs after the rise (µs) | ≤ 20 | 7.3 | 11.2 | 5.8 |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise (%) | ≤ 5 | 3.65 | 3.96 | 3.66 |
+| mode_fall: worst deviation from the slow level from the fall to 2 ms after it (%) | ≤ 1 | 0.51 | 0.45 | 0.54 |
+| hold_pct: worst deviation at the checkpoints from the slow level (%) | ≤ 1 | 0.019 | 0.020 | 0.004 |
+
+The system deck steps at 1 µs; a record resolved at 10 to 20 ns reads a larger swing just after the rise (design
+review D1, open): mode_rise here is the 1 µs record's figure.
 
 A converter that samples vref waits the wake time after it raises `mode`; the kick figures below were taken from
 200 µs after the rise. The rest of the chip may use vref through both edges within the mode_rise and mode_fall
@@ -166,8 +188,12 @@ connect against the fast-mode DC operating point. View: extracted.
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
-| kick err_mv (mV) | ≤ 0.5 | 0.044 | 0.094 | 0.0006 |
-| fast-mode operating point of vref, code 10000 (mV) | | 266.79 | 260.60 | 278.47 |
+| kick err_mv (mV) | ≤ 0.5 | 0.052 | 0.021 | 0.0004 |
+| fast-mode operating point of vref, code 10000 (mV) | | 260.10 | 255.45 | 269.13 |
+
+A sustained burst (300 kicks, 3 ms at 100 kS/s, ss; `make burst`, design review D2) was last recorded on the circuit
+before the bias cascode and the 22 fixed units: vref 0.062 mV below its level after the burst, schematic core. Its
+run on this circuit stopped on the deck's operating point (docs/review.md, D2), so no burst figure is given here.
 
 ![kick response, fast mode, tt ss ff](ds_kick.png)
 
@@ -184,11 +210,12 @@ loop regulates. View: extracted.
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
-| startup_slow, 0 °C (ms) | ≤ 20 | 7.89 | 17.95 | 3.33 |
-| startup_fast, 0 °C (ms) | ≤ 20 | 7.70 | 17.52 | 3.25 |
+| startup_slow, 0 °C (ms) | ≤ 20 | 7.58 | 17.70 | 3.35 |
+| startup_fast, 0 °C (ms) | ≤ 20 | 7.34 | 17.06 | 3.26 |
 
-vref rises with the ramp, overshoots and settles from above; ss at 0 °C is the slowest (the core's current is
-least there).
+On the ramp a start-up lift inside the core (CPOR, MPU, MK) pulls the core's output up to about 0.38 V, then lets go;
+vref overshoots and settles from above; ss at 0 °C is the slowest (the core's current is least there). The
+project's design target of 15 ms at ss is missed (signoff/pending, budget_startup).
 
 ![start-up, vref](ds_startup.png)
 
@@ -208,18 +235,18 @@ extracted.
 
 | mode | corner | 0 °C | 35 °C | 70 °C |
 |---|---|---|---|---|
-| slow (nA) | tt | 1.86 | 19.5 | 127 |
-| | ss | 0.81 | 9.20 | 65.5 |
-| | ff | 4.28 | 40.9 | 248 |
-| fast (µA) | tt | 1.335 | 1.364 | 1.486 |
-| | ss | 1.153 | 1.144 | 1.204 |
-| | ff | 1.613 | 1.679 | 1.916 |
+| slow (nA) | tt | 1.45 | 15.5 | 104 |
+| | ss | 0.66 | 7.62 | 55.2 |
+| | ff | 3.21 | 31.4 | 195 |
+| fast (µA) | tt | 1.302 | 1.328 | 1.430 |
+| | ss | 1.126 | 1.120 | 1.172 |
+| | ff | 1.567 | 1.621 | 1.815 |
 
-At tt and 27 °C, `signoff run` gives 11.9 nA slow (row iq_slow, ≤ 25 nA) and 1.35 µA fast (row iq_fast,
+At tt and 27 °C, `signoff run` gives 9.45 nA slow (row iq_slow, ≤ 25 nA) and 1.32 µA fast (row iq_fast,
 ≤ 2.5 µA), extracted. The specification bounds the supply current at tt and 27 °C only. The slow-mode current
 follows the leakage that biases the core: it rises about tenfold from 0 to 35 °C and six- to sevenfold from 35
-to 70 °C, and lies above 25 nA at tt and 70 °C (127 nA), at ss and 70 °C (65.5 nA) and at ff from 35 °C (40.9 nA;
-248 nA at 70 °C). An integrator budgeting the sleep current over 0 to 70 °C reads this table, not the 27 °C row.
+to 70 °C, and lies above 25 nA at tt and 70 °C (104 nA), at ss and 70 °C (55.2 nA) and at ff from 35 °C (31.4 nA;
+195 nA at 70 °C). An integrator budgeting the sleep current over 0 to 70 °C reads this table, not the 27 °C row.
 
 ![supply current against temperature, both modes](ds_supply.png)
 
@@ -255,9 +282,10 @@ through 1 kΩ), which is how every trimmed figure above was made.
 
 ## Layout
 
-The core `recava_core` is drawn in Magic (layout/core.tcl): 184 × 58 µm (10 742 µm²), clean in DRC and LVS
-(`signoff run signoff/core.toml`, SIGNOFF PASS, the run that CI makes). The leakage units sit in p-well islands in one deep n-well, common-centroid at
-island level, with dummies at the row ends. The bias, OTA and buffer are not drawn yet, so the whole IP's area is not
+The core `recava_core` is drawn in Magic (layout/core.tcl): 204 × 58 µm (11 905 µm²), clean in DRC and LVS
+(`signoff run signoff/core.toml`, SIGNOFF PASS, the run that CI makes). The leakage units sit in p-well islands in
+one deep n-well on the cascode's node x, common-centroid at island level; every unit stands in one island outline
+with a dummy finger at each diffusion end, and one all-vss island closes each row. The bias, OTA and buffer are not drawn yet, so the whole IP's area is not
 known.
 
 ![recava_core drawn](core_layout.png)
@@ -286,35 +314,38 @@ the model with the transistors (core extracted). out27 is read against the typic
 
 | row | limit | tt | ss | ff | worst | status | view |
 |---|---|---|---|---|---|---|---|
-| tempco: after trim, 0 to 70 °C, box, slow mode | ≤ 150 ppm/°C | 27.0 | 31.1 | 18.0 | 31.1 (ss) | met | extracted |
-| out27: 27 °C output after trim against the typical value | within ±10 % | +0.41 | +1.47 | −0.73 | +1.47 (ss) | met | extracted (reference: schematic) |
-| line_reg: 1.62 to 1.98 V, slow mode | ≤ 8 %/V | 3.48 | 3.22 | 4.17 | 4.17 (ff) | met | extracted |
+| tempco: after trim, 0 to 70 °C, box, slow mode | ≤ 150 ppm/°C | 27.0 | 30.3 | 15.2 | 30.3 (ss) | met | extracted |
+| out27: 27 °C output after trim against the typical value | within ±10 % | +1.53 | +2.84 | +0.27 | +2.84 (ss) | met | extracted (reference: schematic) |
+| line_reg: 1.62 to 1.98 V, slow mode | ≤ 8 %/V | 0.153 | 0.159 | 0.169 | 0.169 (ff) | met | extracted |
 | mismatch: share of 40 draws at ss trimming to ≤ 250 ppm/°C and within 5 % | ≥ 0.95 | | 1.0 (40 of 40) | | 1.0 | met | extracted |
-| iq_slow: supply current, slow mode, 27 °C | ≤ 25 nA | 11.9 nA | | | 11.9 (tt) | met | extracted |
-| iq_fast: supply current, fast mode, 27 °C | ≤ 2.5 µA | 1.35 µA | | | 1.35 (tt) | met | extracted |
-| kick: error 5 µs after each 200 fF kick | ≤ 0.5 mV | 0.044 | 0.094 | 0.0006 | 0.094 (ss) | met | extracted |
-| buffer_pm_slow: 2 pF | ≥ 45° | 78.7 | 81.7 | 74.9 | 74.9 (ff) | met | extracted |
-| buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 75.8 | 78.1 | 72.6 | 72.6 (ff) | met | extracted |
+| iq_slow: supply current, slow mode, 27 °C | ≤ 25 nA | 9.45 nA | | | 9.45 (tt) | met | extracted |
+| iq_fast: supply current, fast mode, 27 °C | ≤ 2.5 µA | 1.32 µA | | | 1.32 (tt) | met | extracted |
+| kick: error 5 µs after each 200 fF kick | ≤ 0.5 mV | 0.052 | 0.021 | 0.0004 | 0.052 (tt) | met | extracted |
+| buffer_pm_slow: 2 pF | ≥ 45° | 78.9 | 81.8 | 75.1 | 75.1 (ff) | met | extracted |
+| buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 75.8 | 78.0 | 72.7 | 72.7 (ff) | met | extracted |
 | fast_loop_pm: OTA, follower, resistor | ≥ 45° | 90.5 | 90.8 | 90.3 | 90.3 (ff) | met | extracted |
-| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 7.89 | 17.95 | 3.33 | 17.95 (ss) | met | extracted |
-| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 7.70 | 17.52 | 3.25 | 17.52 (ss) | met | extracted |
-| function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.010 | | | 0.010 (tt) | met | extracted |
-| function: the same at every corner | ≤ 1 % | 0.010 | 0.040 | 0.006 | 0.040 (ss) | met | extracted |
-| model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.303 | 0.436 | 0.359 | 0.436 (ss) | met | model against extracted |
-| line_reg_stretch (stretch, gates nothing) | ≤ 3 %/V | 3.48 | 3.22 | 4.17 | 4.17 (ff) | missed | extracted |
-| psrr_1k: slow mode, 1 kHz (stretch, gates nothing) | ≥ 40 dB | 20.6 | 31.9 | 29.9 | 20.6 (tt) | missed | extracted |
-| mode_fall (project): deviation from the slow level, fall to 2 ms after | ≤ 1 % | 0.48 | 0.40 | 0.46 | 0.48 (tt) | met | extracted |
-| mode_rise (project): deviation from the fast level, 20 µs after the rise | ≤ 5 % | 3.51 | 3.87 | 3.21 | 3.87 (ss) | met | extracted |
-| wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 9.5 | 10.8 | 7.2 | 10.8 (ss) | met | extracted |
-| fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 0.89 | 0.66 | 0.96 | 0.96 (ff) | met | extracted |
+| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 7.58 | 17.70 | 3.35 | 17.70 (ss) | met | extracted |
+| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 7.34 | 17.06 | 3.26 | 17.06 (ss) | met | extracted |
+| function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.019 | | | 0.019 (tt) | met | extracted |
+| function: the same at every corner | ≤ 1 % | 0.019 | 0.020 | 0.004 | 0.020 (ss) | met | extracted |
+| model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.308 | 0.355 | 0.322 | 0.355 (ss) | met | model against extracted |
+| line_reg_stretch (stretch, gates nothing) | ≤ 3 %/V | 0.153 | 0.159 | 0.169 | 0.169 (ff) | met | extracted |
+| psrr_1k: slow mode, 1 kHz (stretch, gates nothing) | ≥ 40 dB | 32.5 | 46.7 | 47.1 | 32.5 (tt) | missed (three recorded attempts) | extracted |
+| mode_fall (project): deviation from the slow level, fall to 2 ms after | ≤ 1 % | 0.51 | 0.45 | 0.54 | 0.54 (ff) | met | extracted |
+| mode_rise (project): deviation from the fast level, 20 µs after the rise | ≤ 5 % | 3.65 | 3.96 | 3.66 | 3.96 (ss) | met | extracted |
+| wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 7.3 | 11.2 | 5.8 | 11.2 (ss) | met | extracted |
+| fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 1.00 | 0.77 | 1.12 | 1.12 (ff) | met | extracted |
 
-Every binding row is met; the two stretch rows are missed and gate nothing. The same run's faults check catches all
-three planted circuit faults (trim3 and trim4 crossed at the core: model row; the OTA's input labels swapped:
+Every binding row is met; of the two stretch rows, line regulation is met and supply rejection at 1 kHz is missed at
+tt after three recorded attempts (docs/design-notes.md, item 40; it gates nothing). Supply rejection at 1 kHz, slow
+mode, at codes 0 / 16 / 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`): 31.8 /
+32.5 / 34.3 dB at tt, 46.7 / 46.7 / 51.1 dB at ss, 45.1 / 47.1 / 47.4 dB at ff. The same run's faults check catches
+all three planted circuit faults (trim3 and trim4 crossed at the core: model row; the OTA's input labels swapped:
 fast_regulation; the Miller capacitor on the mirror's side: buffer_pm_fast), and `signoff run signoff/core.toml`
 catches the planted layout fault by LVS. The architecture's design budgets that are still missed (the time constant
-of vc at ss, the trim step, the trim range's spare codes at ff, the edge charge at one crossing, R9 under mismatch,
-the supply-ripple budget and the line-regulation target) are listed with their figures in signoff/pending; no row of
-the specification depends on them.
+of vc at ss and the 15 ms start-up target, the trim step in ppm/°C, the edge charge at one crossing, R9 under
+mismatch, vc's supply ripple and the psrr_1k stretch row) are listed with their figures in signoff/pending; no row
+of the specification depends on them.
 
 ## Verilog-A model
 
@@ -324,7 +355,7 @@ OpenVAF; `make` writes build/recava.osdi. It reads like its equation:
 
     vref    = vc + v_os(mode, T)
     vc      = V0 + a1·(T − T0) + a2·(T − T0)² + (m0 + m1·(T − T0))·(kT/q)·ln(N(code)/N_ref) + λ·(vdd − 1.8 V)
-    N(code) = 20 + code,  N_ref = 36 (code 10000),  T0 = 27 °C
+    N(code) = 22 + code,  N_ref = 38 (code 10000),  T0 = 27 °C
     v_os    = vos_s + dvos_s·(T − T0) in slow mode,  vos_f + dvos_f·(T − T0) in fast mode
 
 The code and the mode are read from the pins' levels (smooth steps at half the supply). The output sits behind the
@@ -339,30 +370,30 @@ Bench `model` (recava/bench_model.py) fits every parameter at each corner from b
 m0, m1 and λ; the buffer with its bias and the fast loop, its input driven at the core's level, gives v_os and its
 drift in each mode (design review R6), and at 27 °C rout (a DC load step) and tau (the closed-loop −3 dB frequency
 with 2 pF). It then compares the compiled model with the whole IP at codes 3, 10, 19, 27 and 5 to 65 °C in 10 °C
-steps, none of them fitted, in both modes: err_mv is 0.303 / 0.436 / 0.359 mV at tt / ss / ff (row model, ≤ 3 mV).
+steps, none of them fitted, in both modes: err_mv is 0.308 / 0.355 / 0.322 mV at tt / ss / ff (row model, ≤ 3 mV).
 The fitted parameters, from the run of `make model-records` (the same err_mv as `signoff run`):
 
 | parameter | what | tt | ss | ff |
 |---|---|---|---|---|
-| v0 (mV) | vc at 27 °C, code 10000, 1.8 V | 266.4 | 261.5 | 272.6 |
-| a1 (µV/K) | slope at code 10000 | +19.6 | −19.9 | +75.9 |
-| a2 (µV/K²) | curvature | −0.010 | −0.310 | +0.225 |
-| m0, m1 (1/K) | code-law factor and its drift | 1.348, 0.00262 | 1.294, 0.00186 | 1.424, 0.00337 |
-| λ (mV/V) | supply term | 9.63 | 9.18 | 10.24 |
-| vos_s, dvos_s (mV, µV/K) | buffer offset, slow mode | 0.417, 1.15 | 0.479, 1.23 | 0.320, 1.00 |
-| vos_f, dvos_f (mV, µV/K) | buffer offset, fast mode | 0.437, 0.50 | 0.474, 0.76 | 0.362, 0.16 |
-| rout_s, rout_f (Ω) | closed-loop output resistance | 41.9 k, 526 | 103 k, 666 | 15.6 k, 365 |
-| tau_s, tau_f (µs) | closed-loop time constant, 2 pF | 23.6, 0.298 | 59.1, 0.403 | 9.50, 0.212 |
+| v0 (mV) | vc at 27 °C, code 10000, 1.8 V | 259.7 | 254.8 | 265.8 |
+| a1 (µV/K) | slope at code 10000 | +8.9 | −26.0 | +61.7 |
+| a2 (µV/K²) | curvature | −0.073 | −0.405 | +0.197 |
+| m0, m1 (1/K) | code-law factor and its drift | 1.345, 0.00248 | 1.293, 0.00173 | 1.417, 0.00327 |
+| λ (mV/V) | supply term | 0.46 | 0.44 | 0.50 |
+| vos_s, dvos_s (mV, µV/K) | buffer offset, slow mode | 0.424, 1.19 | 0.475, 1.26 | 0.339, 1.07 |
+| vos_f, dvos_f (mV, µV/K) | buffer offset, fast mode | 0.444, 0.56 | 0.470, 0.82 | 0.382, 0.25 |
+| rout_s, rout_f (Ω) | closed-loop output resistance | 53.6 k, 546 | 125 k, 672 | 21.3 k, 393 |
+| tau_s, tau_f (µs) | closed-loop time constant, 2 pF | 30.0, 0.304 | 72.2, 0.409 | 12.5, 0.218 |
 
 Every corner's card is in its run folder (model_fit.json, and the last line that the bench prints). To simulate with
 the model in ngspice:
 
 ```
 * the card of bench model's run at the corner of interest (here tt)
-.model recava_fit recava t0=27 n0=20 w=1 nref=36 v0=0.2663895984 a1=1.964135187e-05 a2=-9.775116262e-09
-+ m0=1.348318699 m1=0.002618649225 lambda=0.009634222222 vos_s=0.0004167432927 dvos_s=1.150609756e-06
-+ vos_f=0.0004374664634 dvos_f=5.030487805e-07 rout_s=41934.2 rout_f=526.4 tau_s=2.364116794e-05
-+ tau_f=2.976689274e-07
+.model recava_fit recava t0=27 n0=22 w=1 nref=38 v0=0.2596871983 a1=8.923543234e-06 a2=-7.328285607e-08
++ m0=1.344664441 m1=0.002483884525 lambda=0.0004635555556 vos_s=0.0004242737805 dvos_s=1.193292683e-06
++ vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=53619.8 rout_f=545.665 tau_s=3.000342028e-05
++ tau_f=3.044215655e-07
 Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_fit
 .control
 pre_osdi build/recava.osdi
@@ -372,8 +403,8 @@ op
 
 Where the model stands in for the transistors: records too long for CI (the trim law above, docs/model-records.md)
 and system simulations of the chip. Its trimmed tempco is not a figure of the part: the bow left after trim (about
-0.5 mV) is of the size of the model's error, so the model reads 6 / 21 / 13 ppm/°C where the transistors read 27 /
-31 / 18 (docs/model-records.md).
+0.5 mV) is of the size of the model's error, so the model reads 7.8 / 26.9 / 10.8 ppm/°C where the transistors
+read 27.0 / 30.3 / 15.2 (docs/model-records.md).
 
 ## Noise
 

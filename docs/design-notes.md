@@ -207,6 +207,16 @@ the project while each leaf was built (those decks are not part of the project a
     does not buy it back: with M2 at L = 3.5 and M3 re-fitted (W 1.26 / L 6), block runs of the bare pair (tt, ss,
     ff) put the zero-TC count at 24.8 in place of 31.6 at tt, so M2's gate area per unit of core current (W L / N)
     falls by only 11 %, while the bow rises from 0.40 to 0.52 mV at tt and the output falls to 214 mV.
+    The part list above was the first drawn core's, and its parts summed to 732.7 fF against a hand count of
+    739.6 fF (design review D10). For the core as it now stands (cascode, x, 22 fixed units, one island outline
+    for every unit), `python3 layout/ccount.py ss 0` (ss, 0 C, code 00000, d and x held) counts: M2 470.7, vc
+    islands 239.5 (335.6 um^2 and 254.9 um at 0.21 V reverse), wiring 103.4, fixed M1 units with the two off
+    dummies 65.7, buffer input gate 38.1, M3 25.6, start-up lift 7.3, OTA input gate 2.8, switches MN_k 2.0,
+    MC's gate 0.9 fF: 956.0 fF, the printed hand count 956.1 fF, against 941.7 fF extracted (-1.5 %; with the
+    islands' area term as the view holds it, 941.2 fF, 0.06 %). The same at code 11111: 1494.3 against 1458.0 fF;
+    tt: 917.1 / 910.8 fF (00000), 1398.4 / 1381.9 fF (11111). With d and x free, as bench tau sees it, C(vc) is
+    665.8 fF at ss, code 00000: the islands face x, which follows vc through MC, so most of their capacitance is
+    bootstrapped.
 26. **The well junctions beside the drawn core.** Magic's SKY130 extraction writes no p-well to deep-n-well
     device, and LVS refuses ideal elements, so the compared schematic holds devices only and the junctions travel
     in recava_wells, beside the core in the top level, written by layout/core.tcl from the drawn islands (ports d
@@ -347,6 +357,43 @@ the project while each leaf was built (those decks are not part of the project a
     ss 32.3 -> 30.6 ppm/C (out27_dev moves only with its reference, the schematic's 253.4 -> 254.3 mV). C(s0)
     held at ss, 0 C: 139.7 -> 73.2 fF; C(vc) (bench core, ss): 602.5 -> 605.2 fF, tau 5.87 -> 5.90 ms (the off
     gates' vss wires and overlap). Rule: no device with drain and source on one net unless its body is that net.
+38. **The core's drain followed the supply (design review D11, E1, E3): line regulation 3.2 to 4.2 %/V.** M1's
+    drains sat on d, which the shield MS holds about 0.7 V under vdd, so d moved one for one with the supply and
+    M1 (L 0.5) turned its drain-induced barrier lowering into 9.6 mV of vc per volt. Fix (attempt 1 at both stretch
+    rows): a native cascode MC (nfet_03v3_nvt W1 L0.9, the kit's longest native) between d and M1's drains, gate
+    on vc. At the core's picoamps its V_GS is about -0.25 V, so its source x, which carries every M1 drain, the
+    park side of every off group and the deep n-well (a core port, design review E3: parked on d, an off unit would
+    turn on against x), sits 0.19 to 0.24 V above vc whatever d does. Cost, the schematic core alone at code 00000
+    / 11111 (a one-off operating-point run of the core with MC in place and with MC replaced by a short from d to x,
+    the earlier wiring; vdd and temperature of each corner): M1's V_DS 0.230 / 0.201 V in place of 0.85 / 0.79 V
+    at tt (ss 0.216 / 0.190, ff 0.242 / 0.208); the core current 43.4 / 109.0 pA in place of 55.5 / 138.4 pA at
+    tt (-21 to -22 %; -20 % at ss, -22 % at ff); vc -8.4 / -8.6 mV at tt, -6.8 / -6.7 at ss, -11.4 / -12.3 at ff. The zero-TC
+    codes moved up with it (item 41 brought them back to mid-range). Line regulation after it (`signoff run`,
+    extracted core, trim bench): 0.153 / 0.159 / 0.169 %/V at tt / ss / ff, against the design target of 1 %/V
+    and the stretch row's 3 %/V: **met**. MC at L 0.5 gave 10 % more current (start-up at ss 14.2 in place of
+    15.2 ms, schematic) at the same line regulation, but put the zero-TC code at ff two codes lower, under the
+    spare codes that the trim range needs (with 20 fixed units): L 0.9 kept, the trim range gives way to nothing,
+    start-up gives way (below).
+    - Start-up lift (E1). vc's lift on the supply ramp had been its capacitance to d (the islands and drains, about
+      120 fF); with both on x, vc would start near 0.1 V and charge from below at picoamps. In its place CPOR (MIM
+      3 x 3, vdd to por), MPU (g5v0d10v5 0.42/0.5, vdd to vc, gate por) and MK (lvt 4/0.5, por to vss, gate vc):
+      on the ramp CPOR carries por up and MPU pulls vc up until MK, turning on with vc, sinks CPOR's current. vc
+      peaks at 386 / 381 / 369 mV 42 / 32 / 26 us into the ramp (ss / tt / ff, 0 C, code 00000) and settles from
+      above, never below its final 239.0 / 242.9 / 247.2 mV (startup bench records of the `signoff run`). Once
+      settled MK holds por at vss: MPU sits at V_GS = -V(vc), its leakage from vdd 0.0002 / 0.008 / 0.076 pA at
+      0 / 35 / 70 C (tt, code 15, bench `currents`, `make review`), and por carries 0.13 % of the supply's ripple
+      (bench `vccaps`, tt), onto vc only through MPU's 0.13 fF of gate overlap. Its capacitance on vc is 7.3 fF
+      (MK's gate, MPU's source; `python3 layout/ccount.py ss 0`). It sees no mode edge: mode reaches no node of it.
+    - The trim switches MN_k at L 0.15 in place of L 1 (design review E2): the on switch's channel couples vc to its
+      trim pin, which is at the supply; at L 0.15 that path is 0.06 % of C(vc) x ripple at tt (0.42 % in item 24's
+      table; bench `vccaps`); the switches' currents into vc are -0.004 / -0.025 / -0.93 pA at 0 / 35 / 70 C against
+      11 / 122 / 808 pA of M1 channel current (bench `currents`, tt, code 15, `make review`).
+    - Start-up at ss, 0 C, code 00000 (the first run of each attempt): 17.7 ms (startup_slow; 17.1 ms fast mode)
+      against the project's target of 15 ms and the row's 20 ms. C(vc) is 666 fF there as bench tau counts it
+      (core alone, `signoff run signoff/core.toml`: tau 5.58 ms), M2's gate two thirds of it; the cascode took a
+      fifth of the current. Where the 15 ms target meets the trim range's spare codes at ff, the trim range wins:
+      more fixed units would speed start-up but push ff's code below its spare codes, a shorter MC the same. The
+      target stays missed, in signoff/pending (budget_startup).
 39. **A long sampling burst seemed to pump vc by 0.25 mV (design review D2).** The first run of bench `burst` (300
     kicks, 3 ms at 100 kS/s, ss, schematic core) read vref 0.31 mV low after the burst and still falling, and vc
     fell by about 1.2 uV a kick. The same deck with the gate never closed (`--at kicks=0`) showed only the mode
@@ -357,6 +404,94 @@ the project while each leaf was built (those decks are not part of the project a
     with 20 ns and 5 ns steps within 0.2 uV over 30 kicks (1e-5: 3 uV). Fix: benches/burst.sp sets reltol 1e-6;
     the kicks then move vc by -1.5 uV over the whole burst at ss. The kick bench still runs at 1e-3: its six kicks
     carry about the same false -1.2 uV each, under 0.01 mV against its 0.5 mV limit.
+
+40. **Supply rejection at 1 kHz: three attempts, psrr_1k still missed at tt (design review D11, E2).** The stretch
+    row asks >= 40 dB in slow mode at every corner; the project's target is the same. Before: 20.6 / 31.9 / 29.9 dB
+    at tt / ss / ff (`signoff run`, extracted core).
+    - Attempt 1, the cascode (item 38): d's third of the ripple no longer reaches vc through the drains and the
+      wells (they face x, which follows vc through MC). psrr_1k 25.7 / 35.1 / 43.5 dB (schematic core).
+    - Attempt 2, the pairs' n-wells on quiet nodes (item 36) with the cascode: 32.3 / 27.8 / 47.0 dB (extracted
+      core). At ss the buffer's own supply error ruled: pb, the bias of every PMOS current source in the buffer,
+      lagged vdd at 1 kHz (0.34 of the ripple on pb, 0.66 in every V_SG), because the leakage floor MNF (88
+      lvt W20 L0.5) hung about 1 pF of drain junction and overlap on pb, against a diode of nanoamps.
+    - Attempt 3, a native cascode MCB in the bias (nfet_03v3_nvt, gate vss) between MNF and pb, so that MNF's
+      capacitance sits on yb (0.3 to 0.45 V) and pb follows vdd through the PMOS gates on it. W1 L0.9: 32.3 /
+      46.6 / 47.0 dB but iq_slow 8.2 nA and the mode-rise charge -0.182 fC at tt (edge budget 0.15); W4 L0.5:
+      32.4 / 49.0 / 47.0 dB, iq_slow 9.4 nA, rise -0.156 fC; with MXN narrowed to W 14.6 the edges held but the
+      mode rows did not: mode_fall 1.01 to 1.25 % (row 1 %) and mode_rise 5.90 to 6.32 % (row 5 %) at tt, ss,
+      ff (`signoff sim ... system`). The same deck with MCB shorted and MXN at W 15.4 gave 0.43 to 0.49 % and 3.33 to 3.93 %: pb
+      without MNF's picofarad moved too fast at the edges. Fix kept: CPB, a MIM of 22 x 22 um (about 1 pF) from pb
+      to vdd, gives pb its capacitance back for the edges (an edge sees vdd and vss alike) and to vdd, so that pb
+      still follows the supply at 1 kHz; MXN back at W 15.4. (An ideal 1.5 pF gave the rise 2.2 to 4.4 %, 1 pF 3.4
+      to 4.2 %: 1 pF kept.) `signoff run`, extracted core: psrr_1k **32.5 / 46.7 / 47.1 dB**; mode_fall 0.45 to
+      0.54 %, mode_rise 3.65 to 3.96 %, wake 5.8 to 11.2 us, kick <= 0.052 mV, iq_slow 9.45 nA (MNF's drains now
+      sit at 0.3 to 0.45 V, where its drain-induced leakage is lower: slow-mode bias and current fall with it),
+      edge charge -0.088 / +0.072, +0.013 / -0.080, -0.002 / -0.040 fC (rise / fall at tt / ss / ff, bench edge,
+      `make review`). Cost: startup_slow at ss +0.7 ms (18.4 against 17.65 ms with 20 fixed units; pb starts at vdd on the
+      ramp and waits for the floor's current), 484 um^2 of MIM in the bias.
+    - psrr_1k at the other codes (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`):
+      31.8 / 32.5 / 34.3 dB at tt, 46.7 / 46.7 / 51.1 at ss, 45.1 / 47.1 / 47.4 at ff (codes 0 / 16 / 31).
+    - What is left at tt (`vccaps`, schematic core, code 10000, slow mode): vc carries 2.2 % of the supply (3.1 %
+      at ss, 0.37 % at ff), and the sum of the paths is 1.55 % of C(vc) x ripple at tt: MXN/MXP's channel ends on
+      pb 1.08 % (pb now carries 0.99 of the ripple: CPB does what it was for, and MX's 10.8 fF of gate to pb
+      carries it onto vc), the islands and drains against x 0.37 %, trim4's on switch 0.06 %, the buffer pair's
+      source and drain 0.03 %. The row stays missed at tt with its best figure, 32.5 dB, and is listed as a miss;
+      the next lever, not taken: MXN/MXP's channel ends on a node that takes pb's step at a mode edge but not its
+      ripple (pb's step through a high-pass from mode, referred to vss).
+41. **The zero-TC codes sat high after the cascode, and ss ran out of spare codes.** With 20 fixed units the trim
+    bench read codes 16 / 26 / 8 at tt / ss / ff (extracted core) and 18 / 27 / 9 with the drawn stress (design
+    review D8, `--at stress=1`); 40 mismatch draws at ss spread the code by sigma 1.04, so ss's +3 sigma reached
+    code 30.1: 0.9 codes to spare where the budget asks 2. Fix: 22 fixed units, the two new ones in one-unit islands
+    [dummy, unit, off dummy, dummy] beside the centre of each row (row B stays row A turned; every unit keeps the
+    same sa and sb), so that a code moves the count by the same unit as before and the codes fall by two: 14 / 24 /
+    6, and 16 / 25 / 7 with the drawn stress. trim_mc at ss (40 draws, `signoff run`): codes 22 to 26, sigma 1.02;
+    spare codes after 3 sigma: ss 3.9 (2.9 with the stress), ff 2.9 (3.9 with the stress): **met**. Start-up at
+    ss, code 00000, 18.4 -> 17.7 ms. The model's n0 and nref (22, 38), the trim bench's fixed count and the
+    vc_code0 window (237.2 mV typical schematic, 214 to 260 mV) follow.
+    - Magic's DRC then flagged five nwell.4 errors ("All nwells must contain metal-connected N+ taps") at the deep
+      n-well's right end, 100 um from its only tie. The check floods from a tap only within the area it checks at a
+      time: the longer array put the right end past it. Fix: three ties (left end, middle, right end), each an
+      n-tap on the well ring's bottom side with m1 down to the bank's x track; DRC clean, LVS match (`signoff run
+      signoff/core.toml`). The well-tie fault (tests/faults/dnwell_tie_removed.patch) removes the tie's contact
+      row in the procedure that draws all three, and `make layout` still stops on it (tests/test_layout.py).
+
+42. **Bench burst's operating point falls into a false state at reltol 1e-6.** `make burst` on this landing's
+    circuit (ss) stopped at its first step: the fast-mode operating point read vc 0.440 V, vref 0.030 V, vr 0 (the
+    post refuses a fast loop that does not regulate). The same deck's slow-mode operating point does the same, and the
+    transient's initial point with it (vc 0.437 V, creeping up over microseconds). At ngspice's default reltol and at
+    1e-4 both operating points are the real one (vc 0.2554 V, vref 0.2558 V); at 1e-5 and 1e-6 the false one, on the
+    extracted and on the schematic core, and with MCB, CPB or both taken out of the bias; the supply current there
+    reads +186 nA (into the source), which no solution of the circuit can have. Tried, without a cure: noopiter,
+    gminsteps = 0, itl1 = 500, vntol = 1e-9; .nodeset on vc and vref, or on 3 to 5 core or bias nodes (no effect);
+    .nodeset on all 71 nodes from the 1e-4 point (the real point, but corner-specific numbers in the deck); rshunt
+    = 1e14 (the real point, but vc 5.3 mV low: the shunts load the picoamp nodes); a transient at the default reltol
+    stopped after 1 us and resumed at 1e-6 (ngspice in batch mode did not resume). Open: the burst is not recorded
+    on this circuit (signoff/pending, review_d2_burst); the record before it (item 39) stands. The kick bench, at the
+    default reltol, is unaffected.
+
+## The architecture's budgets after the supply was taken off vc
+
+At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),
+`make review`, `signoff run signoff/core.toml`, the trim bench with `--at stress=1`, and the runs named in items 38
+to 41.
+
+| budget | value | now | |
+|---|---|---|---|
+| slow mode, code 11111 | whole IP <= 18 nA at tt, 27 C | 9.45 nA (`supply`, iq_slow) | met |
+| fast mode | whole IP <= 2.0 uA at tt, 27 C | 1.32 uA (`supply`, iq_fast) | met |
+| simulator floor | vc moves <= 0.1 mV when gmin / 10, ss 0 C | 0.011 mV (`gmin` at ss) | met |
+| core start-up | tau <= 4 ms, ss 0 C, code 00000 | 5.91 ms, C(vc) 666 fF (`tau` at ss) | **missed** (items 25, 38) |
+| start-up | startup_slow <= 15 ms at ss, 0 C, code 00000 (design target) | 17.7 ms (17.1 fast) | **missed**; the trim range wins (item 38) |
+| headroom | g_margin >= 100 mV | 433 to 455 mV (`fast_loop`) | met |
+| mode edges | <= 0.15 fC into vc per edge | -0.088 / +0.072, +0.013 / -0.080, -0.002 / -0.040 fC (`edge`) | met at the corners |
+| kick | GBW >= 300 kHz with 2.2 pF, PM >= 60 deg, ss | 306 kHz, 78.0 deg (`buffer_loop` at ss, fast) | met |
+| line regulation | <= 1 %/V (design target) | 0.153 / 0.159 / 0.169 %/V (`trim`) | met (item 38) |
+| supply rejection | psrr_1k >= 40 dB (design target); vc's 1 kHz ripple <= 1 % of the supply's | 32.5 / 46.7 / 47.1 dB; vc 2.2 / 3.1 / 0.37 % (`vccaps`, schematic core) | **missed** at tt (and vc's ripple at tt and ss), three attempts (item 40) |
+| accuracy | sigma(vref) <= 5 mV at ss | sigma 1.24 % (3.2 mV), -3.0 to +2.3 % over 40 draws (`trim_mc`) | met |
+| trim step | one unit per LSB; <= 15 ppm/C at the typical code | bits 0.94 2.06 4.00 8.01 15.99 LSB (tt, drawn stress); 18.9 ppm/C a code at tt's code 16 with the drawn stress (20.0 without) | one unit per LSB met; **missed** in ppm/C |
+| trim range | >= 2 codes to spare after +-3 sigma, every corner | codes 14 / 24 / 6 (16 / 25 / 7 with the drawn stress), sigma 1.02 code: ss 3.9 (2.9), ff 2.9 (3.9) | met (item 41) |
+| mode fall, mode rise | fall_dev <= 1 %, rise_dev <= 5 %, wake <= 20 us | 0.45 to 0.54 %, 3.65 to 3.96 %, 5.8 to 11.2 us (`system`) | met |
+| curvature | tempco <= 75 ppm/C at the worst corner | 30.3 ppm/C at ss (35.7 with the drawn stress) | met |
 
 ## The architecture's budgets after the corner closure
 

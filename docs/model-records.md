@@ -10,9 +10,9 @@ code whose 0 C and 70 C readings lie closest) to the model's readings.
 
 | corner | vdd (V) | trimmed code | tempco (ppm/C, box) | vref at 27 C (mV) | slope at code 0 (uV/C) | slope at code 31 (uV/C) | slope per code (uV/C) | model's err_mv (bench model) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 12 | 6.0 | 262.70 | -89.6 | +86.0 | 5.66 | 0.303 |
-| ss | 1.62 | 22 | 21.4 | 265.43 | -119.0 | +32.9 | 4.90 | 0.436 |
-| ff | 1.98 | 5 | 13.0 | 261.30 | -45.6 | +155.1 | 6.47 | 0.359 |
+| tt | 1.8 | 14 | 7.8 | 258.23 | -91.4 | +70.0 | 5.21 | 0.308 |
+| ss | 1.62 | 24 | 26.9 | 261.53 | -117.8 | +21.5 | 4.50 | 0.355 |
+| ff | 1.98 | 6 | 10.8 | 255.01 | -49.4 | +136.2 | 5.99 | 0.322 |
 
 What these records are good for: the trim law (the slope against code, its step, which code trims) and the
 output's level. What they are not: the trimmed tempco of the part. The model's curvature is one quadratic
