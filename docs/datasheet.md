@@ -10,7 +10,8 @@ the native cascode, the bias cascode with CPB and 22 fixed units (docs/design-no
 
 - **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
   tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv); `.ci/run`
-  on a clean clone gave the same values.csv. The
+  on a clean clone gave the same values.csv but for psrr_1k at ss (46.683 against 46.684 dB; the psrr bench's
+  trim pins were rewired between the two runs). The
   specification table below comes from it.
 - **`make datasheet-runs`**, which calls `signoff sim signoff/recava.toml` once a bench, one bench at a time; each
   bench's run folders are under `build/signoff/recava.sim.BENCH/spec/BENCH/` and its printed figures are kept in
