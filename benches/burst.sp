@@ -41,11 +41,13 @@ Rphib phibs phib 1k
 Vrst rsts 0 pulse({v1} 0 199.7u 2n 2n 5.598u 10u 300)
 Rrst rsts rst 1k
 .save v(vref) v(xdut.vc) v(xdut.vr)
-* reltol 1e-6 in place of ngspice's 1e-3 (design notes, item 39): vc moves by microvolts a kick, below what the
-* default tolerance resolves. At 1e-3 each kick left a false -1.2 uV on vc at ss, and 300 kicks a false -0.25 mV;
-* at 1e-6 the record with kicks follows the record with none (kicks = 0) within 2 uV, and 5 ns steps in place of
-* 20 ns move vc by under 0.2 uV over 30 kicks (1e-5 still moved 3 uV). The run takes about 5 minutes at ss.
-.options reltol=1e-6
+* A tighter reltol than ngspice's 1e-3 for the transient (design notes, items 39 and 42): vc moves by microvolts a
+* kick, below what the default tolerance resolves. At 1e-3 each kick left a false -1.2 uV on vc at ss, and 300 kicks
+* a false -0.25 mV; at 1e-6 the record with kicks followed the record with none (kicks = 0) within 2 uV, and at 1e-5
+* within 3 uV over 30 kicks (about 30 uV over the burst at most, against D2's 0.25 mV). The circuit's operating
+* points do not converge at 1e-6 (the slow one does at 1e-5, the fast one only at 1e-4 or looser; item 42), so the
+* fast-mode reference is solved at the default reltol, as the kick bench solves it, and the transient, which starts
+* from the slow-mode point, runs at 1e-5.
 .control
 set num_threads=1
 * the settled fast-mode level: DC operating point with mode high, sampling switch open
@@ -53,6 +55,7 @@ op
 echo "vref_fast_op = $&v(vref)"
 echo "vr_fast_op = $&v(xdut.vr)"
 echo "vc_fast_op = $&v(xdut.vc)"
+option reltol=1e-5
 * 20 ns steps at most throughout (ngspice's largest step is the print step here), as in the kick bench: every
 * connect, opening and reset edge and the 5.1 us that follow each connect are resolved alike. 3.2 ms is about
 * 250 000 points: 18 MB of wrdata with the three nodes saved.

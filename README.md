@@ -111,7 +111,7 @@ at tt and 27 °C only; in slow mode it follows the leakage that biases the core 
 "Supply current"). The same run's faults check catches the three planted circuit faults: trim3 and trim4 crossed at
 the core's instance (row model, 8.8 to 10.0 mV), the OTA's input labels swapped (row fast_regulation, 50 to 83 %)
 and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −40 to −32°). The design-review runs
-(`make review`), the crossings (`make crossings`), the long burst (`make burst`, not run on this circuit) and their results are in
+(`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
 docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.
 
 ## The drawn core
@@ -147,8 +147,7 @@ as the view holds it: 941.2 fF, 0.06 %).
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
 edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
 crossings of signoff/crossings/crossings.toml, outside CI), `make burst` (design review D2: 300 sampling kicks at ss,
-outside CI; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt; on this circuit it stops at its operating
-point, docs/design-notes.md, item 42), `make layout` (the drawn
+outside CI, about 15 minutes; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt), `make layout` (the drawn
 core alone), `make schematics` (types out the core's unit array again), `make plots`, `make model-records` (bench
 model at every corner, then the trim law and trimmed curves on the model; docs/model-records.md),
 `make datasheet-runs` (the datasheet's runs, one `signoff sim` a bench, minutes, outside CI) and

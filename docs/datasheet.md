@@ -192,9 +192,9 @@ connect against the fast-mode DC operating point. View: extracted.
 | kick err_mv (mV) | ≤ 0.5 | 0.052 | 0.021 | 0.0004 |
 | fast-mode operating point of vref, code 10000 (mV) | | 260.10 | 255.45 | 269.13 |
 
-A sustained burst (300 kicks, 3 ms at 100 kS/s, ss; `make burst`, design review D2) was last recorded on the circuit
-before the bias cascode and the 22 fixed units: vref 0.062 mV below its level after the burst, schematic core. Its
-run on this circuit stopped on the deck's operating point (docs/review.md, D2), so no burst figure is given here.
+A sustained burst (300 kicks, 3 ms at 100 kS/s, ss; `make burst`, design review D2, extracted): the error 5 µs
+after each connect is +0.023 mV at the first kick and +0.007 mV at the last; the kicks themselves move vref by
+−0.007 mV over the 300 (the rest is the mode edge's tail, read in the same deck with the gate never closed).
 
 ![kick response, fast mode, tt ss ff](ds_kick.png)
 

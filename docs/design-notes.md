@@ -455,19 +455,19 @@ the project while each leaf was built (those decks are not part of the project a
       signoff/core.toml`). The well-tie fault (tests/faults/dnwell_tie_removed.patch) removes the tie's contact
       row in the procedure that draws all three, and `make layout` still stops on it (tests/test_layout.py).
 
-42. **Bench burst's operating point falls into a false state at reltol 1e-6.** `make burst` on this landing's
-    circuit (ss) stopped at its first step: the fast-mode operating point read vc 0.440 V, vref 0.030 V, vr 0 (the
-    post refuses a fast loop that does not regulate). The same deck's slow-mode operating point does the same, and the
-    transient's initial point with it (vc 0.437 V, creeping up over microseconds). At ngspice's default reltol and at
-    1e-4 both operating points are the real one (vc 0.2554 V, vref 0.2558 V); at 1e-5 and 1e-6 the false one, on the
-    extracted and on the schematic core, and with MCB, CPB or both taken out of the bias; the supply current there
-    reads +186 nA (into the source), which no solution of the circuit can have. Tried, without a cure: noopiter,
-    gminsteps = 0, itl1 = 500, vntol = 1e-9; .nodeset on vc and vref, or on 3 to 5 core or bias nodes (no effect);
-    .nodeset on all 71 nodes from the 1e-4 point (the real point, but corner-specific numbers in the deck); rshunt
-    = 1e14 (the real point, but vc 5.3 mV low: the shunts load the picoamp nodes); a transient at the default reltol
-    stopped after 1 us and resumed at 1e-6 (ngspice in batch mode did not resume). Open: the burst is not recorded
-    on this circuit (signoff/pending, review_d2_burst); the record before it (item 39) stands. The kick bench, at the
-    default reltol, is unaffected.
+42. **Bench burst's operating points did not converge at reltol 1e-6.** `make burst` on this landing's circuit (ss)
+    stopped at its first step: the fast-mode operating point read vc 0.440 V, vref 0.030 V, vr 0 (the post refuses
+    a fast loop that does not regulate). ngspice's log says why: dynamic gmin stepping, true gmin stepping and
+    source stepping all failed, and the values printed were the last failed iterate (the supply current there
+    reads +186 nA, into the source). At the default reltol and at 1e-4 both the slow and the fast operating point
+    converge (vc 0.2554 V, vref 0.2558 V); at 1e-5 the slow one converges and the fast one does not; at 1e-6
+    neither, on the extracted and on the schematic core, and with MCB, CPB or both taken out of the bias. With
+    reltol 1e-6, vntol 1e-5 converges and vntol 2e-6 or 3e-6 does not; noopiter, gminsteps = 0, itl1 = 500,
+    srcsteps and .nodeset on a few nodes did not help. Fix (benches/burst.sp): the fast-mode reference is solved
+    at the default reltol, as the kick bench solves it, then `option reltol=1e-5` and the transient, whose first
+    point is the slow-mode operating point. Item 39 found 1e-5 within 3 uV of 1e-6 over 30 kicks. The burst then
+    reads +0.023 mV at the first kick, +0.007 mV at the last (ss, extracted core); with the gate never closed the
+    record drifts -0.009 mV (the mode edge's tail), so the kicks move vref by -0.007 mV over 300 kicks.
 
 ## The architecture's budgets after the supply was taken off vc
 

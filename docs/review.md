@@ -64,7 +64,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | finding | what shows it | result |
 |---|---|---|
 | D1 mode_rise judged on a record that does not resolve the rise | the system deck's steps near the edges | **open**: the system deck still steps at 1 us; the resolved record, its test and the repair at the cause are the next piece of work (mode_rise reads 3.65 to 3.96 % on the 1 us record) |
-| D2 charge pumping by a long burst | bench `burst` (benches/burst.sp; `make burst`): 300 kicks, 3 ms at 100 kS/s, at ss, read as kick reads (vref's error 5 us after each connect), reltol 1e-6 (design notes, item 39) | **not run on this landing's circuit**: the deck's operating point at reltol 1e-6 falls into a false state (vc 0.44 V, vref 0.03 V) on both the extracted and the schematic core (design notes, item 42). The last record is the circuit before the bias cascode and the 22 fixed units (schematic core, ss): vref 0.062 mV below its level after the burst, worst -0.147 mV (the mode edge's tail), the kicks' own effect on vc -1.5 uV over the burst: within 0.25 mV. Listed pending (review_d2_burst) |
+| D2 charge pumping by a long burst | bench `burst` (benches/burst.sp; `make burst`): 300 kicks, 3 ms at 100 kS/s, at ss, read as kick reads (vref's error 5 us after each connect), reltol 1e-6 (design notes, item 39) | held: vref's error 5 us after each connect is +0.023 mV at the first kick, +0.007 mV at the last, worst +0.023 mV, drift -0.016 mV over the burst (`make burst`, ss, extracted core); the same deck with the gate never closed (`--at kicks=0`) drifts -0.009 mV (the mode edge's tail), so the 300 kicks themselves move vref by -0.007 mV and vc by -6.6 uV (-0.02 uV a kick): within 0.25 mV. The deck solves its fast-mode reference at the default reltol and runs the transient at 1e-5 (design notes, items 39 and 42) |
 | D3 the model gives a reference with no supply | model/recava.va | **open**, with D1 (next piece of work) |
 | D4 no DC load range | | **open**, with D1 |
 | D5 the model's defaults are not the typical card | model/recava.va's defaults | **open**, with D1 (n0 and nref follow the core: 22, 38) |
