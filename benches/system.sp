@@ -44,6 +44,17 @@ Vrst rsts 0 pwl(0 0 10u {v1} {tr+199.7u} {v1} {tr+199.7u+2n} 0 {tr+205.3u} 0 {tr
 + {tr+239.7u+2n} 0 {tr+245.3u} 0 {tr+245.3u+2n} {v1} {tr+249.7u} {v1} {tr+249.7u+2n} 0 {tr+255.3u} 0
 + {tr+255.3u+2n} {v1})
 Rrst rsts rst 1k
+* The edge windows resolved (architecture, "Measurements that resolve what they judge"; design review D1): each
+* source below puts an ngspice breakpoint every 20 ns for 30 us from a mode edge (a trapezoid of period 60 ns with
+* 20 ns edges and top, 500 periods), so that every step there is 20 ns or less; each drives a resistor of its own
+* and nothing else.
+* Elsewhere the step is at most 1 us. Gear integration throughout. recava.post refuses a record with fewer than 10
+* points a microsecond in either window.
+Vbr1 br1 0 pulse(0 1 {tr} 20n 20n 20n 60n 500)
+Rbr1 br1 0 1k
+Vbr2 br2 0 pulse(0 1 {tf} 20n 20n 20n 60n 500)
+Rbr2 br2 0 1k
+.options method=gear
 .save v(mode) v(vref)
 .control
 set num_threads=1

@@ -40,6 +40,8 @@ BEFORE_RISE = 1e-6         # the slow-mode level is read this long before mode r
 BEFORE_CONNECT = 20e-9      # "200 us after the rise" is read just before the first connect starts moving vref
 AFTER_FALL = 2e-3
 RISE_WINDOW = 20e-6         # rise_dev_pct: the window after the rise
+EDGE_RESOLVED = 30e-6       # system: the window after each mode edge that must be resolved
+MIN_POINTS_PER_US = 10      # ... with at least this many points a microsecond (20 ns steps give 50)
 
 
 class PostError(RuntimeError):
@@ -171,8 +173,23 @@ def mode_edges(t, mode) -> tuple[float, float]:
     return cross(int(up[0])), cross(int(dn[0]))
 
 
+def check_resolved(t, t_edge: float, span: float = EDGE_RESOLVED, per_us: float = MIN_POINTS_PER_US) -> None:
+    """Refuse a record that does not resolve the window [t_edge, t_edge + span] (design review D1): fewer than
+    per_us points a microsecond there, or a record that does not reach the window's end."""
+    t = np.asarray(t, float)
+    if t.size < 2 or t[-1] < t_edge + span:
+        raise PostError(f"the record ends before {span * 1e6:.3g} us after the edge at {t_edge * 1e3:.6g} ms")
+    n = int(np.count_nonzero((t >= t_edge) & (t <= t_edge + span)))
+    need = per_us * span * 1e6
+    if n < need:
+        raise PostError(f"the {span * 1e6:.3g} us after the edge at {t_edge * 1e3:.6g} ms hold {n} points; "
+                        f"{need:.0f} or more are needed ({per_us:g} a microsecond)")
+
+
 def system(d: dict, t_rise: float, t_fall: float) -> dict[str, float]:
     t, v = d["time"], d["vref"]
+    check_resolved(t, t_rise)
+    check_resolved(t, t_fall)
     level = measure.at(t, v, t_rise - BEFORE_RISE)          # the slow-mode level, before the rise
     t_200 = t_rise + KICK_FIRST - BEFORE_CONNECT
     checks = [t_200] + kick_times(t_rise) + [t_fall + AFTER_FALL]

@@ -303,3 +303,40 @@ def test_burst_main_refuses_a_garbled_file(tmp_path, monkeypatch, capsys, body):
     assert post.main(["burst"]) == 1
     out = capsys.readouterr().out
     assert "no figure" in out and "_mv =" not in out
+
+
+def _coarsen(d, lo, hi, step):
+    """The record with its points in [lo, hi] thinned to one every `step` seconds."""
+    t = d["time"]
+    keep = (t < lo) | (t > hi) | (np.abs(((t - lo) / step) - np.round((t - lo) / step)) < 1e-6)
+    return {k: np.asarray(v)[keep] for k, v in d.items()}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_system_refuses_an_edge_window_stepped_at_1us(edge):
+    # design review D1: a record that steps at 1 us after a mode edge does not resolve it and gives no figure
+    d = mode_record(1e-3, 1e-3)
+    tr, tf = 30e-3, 30e-3 + 270e-6
+    t0 = tr if edge == "rise" else tf
+    coarse = _coarsen(d, t0 - 1e-6, t0 + 40e-6, 1e-6)
+    r, f = post.mode_edges(coarse["time"], coarse["mode"])
+    with pytest.raises(post.PostError, match="points"):
+        post.system(coarse, r, f)
+
+
+def test_system_resolution_threshold_is_10_points_a_us():
+    d = mode_record(1e-3, 1e-3)
+    tr = 30e-3
+    # 0.1 us steps (10 a microsecond) pass; 0.125 us steps (8 a microsecond) are refused
+    r, f = post.mode_edges(d["time"], d["mode"])
+    post.system(d, r, f)
+    coarse = _coarsen(d, tr - 1e-6, tr + 40e-6, 0.125e-6)
+    r, f = post.mode_edges(coarse["time"], coarse["mode"])
+    with pytest.raises(post.PostError, match="points"):
+        post.system(coarse, r, f)
+
+
+def test_check_resolved_refuses_a_record_that_stops_in_the_window():
+    t = np.linspace(0, 30e-3 + 10e-6, 1001)
+    with pytest.raises(post.PostError, match="ends"):
+        post.check_resolved(t, 30e-3)
