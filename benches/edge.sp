@@ -19,7 +19,7 @@ xwells vdd 0 d x vcore s0 s1 s2 s3 s4 recava_wells
 Vvc vcs 0 dc 0.28
 Vq vcs vc dc 0
 xbias vdd 0 mode g vr pb pt recava_bias
-xota vdd 0 vc vr g pt recava_ota
+xota vdd 0 vc vr g pt mode recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
 Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 .save v(mode) i(vq) v(vdd) v(vcore)

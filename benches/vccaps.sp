@@ -21,7 +21,7 @@ Rt3 trim3 0 1k
 xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xwells vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd 0 mode g vr pb pt recava_bias
-xota vdd 0 vc vr g pt recava_ota
+xota vdd 0 vc vr g pt mode recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
 Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 .control

@@ -66,6 +66,14 @@ T {MN1 (diode), MN2: mirror, W*L=16 um2 for offset; long L
 so its density sets the driver's gate voltage} 0 -260 0 0 0.2 0.2 {}
 C {lab_wire.sym} 220 -540 0 0 {name=l13 sig_type=std_logic lab=d1}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -450 0 0 {name=MND1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -330 0 0 {name=MND2 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l60 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 660 -360 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 -330 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 -300 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {MND2: half a copy more (W1 L8) on o1: with MND1 alone o1 rose ahead of d1 when the tail's current
+stepped up at a rise (resolved at 20 ns), and MN3 pulled vref 13 to 17 mV low; 1.5 copies keep o1 with d1
+(two full copies made the fall's bump 1.3 %; design notes, items 22 and 43)} 790 -380 0 0 0.2 0.2 {}
 N 600 -580 600 -450 {lab=o1}
 N 600 -450 620 -450 {lab=o1}
 N 660 -480 740 -480 {lab=vss}
@@ -98,10 +106,10 @@ N 1620 -540 1740 -540 {lab=out}
 N -760 -900 -660 -900 {lab=pb}
 N -660 -900 -500 -900 {lab=pb}
 N -500 -900 240 -900 {lab=pb}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -830 0 0 {name=RL1 L=60 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -730 0 0 {name=RL2 L=60 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -630 0 0 {name=RL3 L=60 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -530 0 0 {name=RL4 L=60 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -830 0 0 {name=RL1 L=180 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -730 0 0 {name=RL2 L=180 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -630 0 0 {name=RL3 L=180 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -530 0 0 {name=RL4 L=180 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N -500 -900 -500 -860 {lab=pb}
 N -500 -800 -500 -760 {lab=pbl1}
 N -500 -700 -500 -660 {lab=pbl2}
@@ -114,11 +122,13 @@ C {lab_pin.sym} -520 -530 0 0 {name=l2 sig_type=std_logic lab=vss}
 N -660 -460 -500 -460 {lab=pbl}
 N -500 -460 -440 -460 {lab=pbl}
 C {lab_pin.sym} -440 -460 0 1 {name=l3 sig_type=std_logic lab=pbl}
-T {RL1..RL4: load-line delay, 4 x xhigh_po 0.35 x 60 um
+T {RL1..RL4: load-line delay, 4 x xhigh_po 0.35 x 180 um
 with the second stage's gates: at a mode rise the
-load current follows pb about 1 us behind the tail,
+load current follows pb a few us behind the tail,
 when stage 1 (tail, pair, mirror d1) has its new level,
-so the load does not lead the driver; no DC current} -370 -870 0 0 0.2 0.2 {}
+so the load does not lead the driver; no DC current.
+60 um left the load ahead of MN3 at ss: +17 mV at the
+rise resolved at 20 ns (design notes, item 43)} -370 -870 0 0 0.2 0.2 {}
 C {lab_wire.sym} -500 -780 0 1 {name=l16 sig_type=std_logic lab=pbl1}
 C {lab_wire.sym} -500 -680 0 1 {name=l17 sig_type=std_logic lab=pbl2}
 C {lab_wire.sym} -500 -580 0 1 {name=l18 sig_type=std_logic lab=pbl3}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {recava_ota: 5T OTA, PMOS pair, NMOS mirror, PMOS tail from pt; out on the inn side} -400 -680 0 0 0.4 0.4 {}
-T {in Recava: inp = vc, inn = vr, out = g (the fast-mode bias loop, with recava_bias)} -400 -630 0 0 0.25 0.25 {}
+T {in Recava: inp = vc, inn = vr, out = g (the fast-mode bias loop, with recava_bias); mode as the IP's pin} -400 -630 0 0 0.25 0.25 {}
 T {tail MT1 + MT2: 2 pb units W2 L2 in series (= W2 L4)
 -> 1/8 of I_pb by construction:
 20 nA fast, 0.2 nA slow at tt 27 C} 220 -540 0 0 0.2 0.2 {}
@@ -46,7 +46,7 @@ N 180 -240 180 -150 {lab=cs}
 N -140 -120 20 -120 {lab=nw}
 N 20 -120 180 -120 {lab=nw}
 N -400 -120 -180 -120 {lab=inp}
-N 220 -120 480 -120 {lab=inn}
+N 220 -120 480 -120 {lab=fb}
 N -140 -90 -140 -40 {lab=x}
 N -140 -40 -140 0 {lab=x}
 N -140 0 -140 30 {lab=x}
@@ -76,9 +76,11 @@ N 280 160 380 160 {lab=vss}
 C {iopin.sym} -400 -560 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -400 160 0 1 {name=p1 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p2 lab=inp}
-C {ipin.sym} 480 -120 0 1 {name=p3 lab=inn}
+C {ipin.sym} 480 -200 0 1 {name=p3 lab=inn}
+C {lab_pin.sym} 480 -120 0 1 {name=l30 sig_type=std_logic lab=fb}
 C {opin.sym} 480 -20 0 0 {name=p4 lab=out}
 C {ipin.sym} -400 -390 0 0 {name=p5 lab=pt}
+C {ipin.sym} -400 -460 0 0 {name=p6 lab=mode}
 C {lab_wire.sym} 20 -370 0 0 {name=l1 sig_type=std_logic lab=tm}
 C {lab_wire.sym} -60 -240 0 0 {name=l2 sig_type=std_logic lab=cs}
 C {lab_wire.sym} -100 0 0 0 {name=l3 sig_type=std_logic lab=x}
@@ -112,3 +114,29 @@ body = nw: carries the wells' leakage (fA to 0.1 pA) at a 0.02 to 0.16 V drop, s
 supply ramp lifts nw past cs by the end of the ramp. MCW, nfet W4 L4 (about 0.13 pF to vss):
 nw's pole against MWD, <= 1 % of the supply ripple on nw at 1 kHz; holds nw when cs and
 out step at a mode edge (M1, M2 junctions about 1 fF)} 540 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -100 0 0 {name=MSF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -130 0 1 {name=l41 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 600 -100 0 0 {name=l42 sig_type=std_logic lab=mode}
+C {lab_pin.sym} 640 -70 0 1 {name=l43 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 640 -100 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -100 0 0 {name=MSS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 -130 0 1 {name=l45 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 800 -100 0 0 {name=l46 sig_type=std_logic lab=modeb}
+C {lab_pin.sym} 840 -70 0 1 {name=l47 sig_type=std_logic lab=out}
+C {lab_pin.sym} 840 -100 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 70 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 100 0 0 {name=l50 sig_type=std_logic lab=mode}
+C {lab_pin.sym} 640 130 0 1 {name=l51 sig_type=std_logic lab=modeb}
+C {lab_pin.sym} 640 100 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 70 0 1 {name=l53 sig_type=std_logic lab=modeb}
+C {lab_pin.sym} 800 100 0 0 {name=l54 sig_type=std_logic lab=mode}
+C {lab_pin.sym} 840 130 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 100 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {fb, the pair's inverting gate: inn (vr) in fast mode through MSF, the OTA's own output in slow mode through
+MSS (modeb from the inverter MIP/MIN), so that in slow mode the OTA follows vc and g waits at vc, near its
+fast-mode level, in place of railing at 0.6 V. Without it, the rise closed the follower on a railed g: vr
+went to 1.8 times its target within 50 ns and the buffer's bias overshot (design review D1, E4; design
+notes, item 43). Nothing is tied to vc or vr, no current flows through R in slow mode, and vc sees only
+M1's gate as before. MSF, MSS: 0.42/0.15 (pA through their off channels); MIP/MIN: 0.42/1, static} 540 -20 0 0 0.2 0.2 {}

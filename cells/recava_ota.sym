@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 140 {}
-L 4 60 140 -60 140 {}
-L 4 -60 140 -60 -20 {}
+L 4 60 -20 60 160 {}
+L 4 60 160 -60 160 {}
+L 4 -60 160 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 7 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -29,5 +29,8 @@ T {out} -55 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=pt dir=in}
 L 7 -80 100 -60 100 {}
 T {pt} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=mode dir=in}
+L 7 -80 120 -60 120 {}
+T {mode} -55 114 0 0 0.15 0.15 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}
 T {@name} 10 -40 0 0 0.2 0.2 {}

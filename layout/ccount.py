@@ -129,7 +129,7 @@ def main():
     deck = head + ext + top.format(v=vdd, pins=pins) + """
 xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xw vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
-xota vdd 0 vc vr g pt recava_ota
+xota vdd 0 vc vr g pt mode recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
 Iinj 0 vc dc 0 ac 1
 .control
@@ -199,7 +199,7 @@ echo "ext_c_vc = $&c_ff"
     deck = head + core + top.format(v=vdd, pins=pins) + "\n".join(srcs) + """
 xcore vdd 0 d x trim0 trim1 trim2 trim3 trim4 vc_m2 vc_m3 vc_m1f vc_sw vc_mc vc_su """ + \
         " ".join(f"s{k}_m1 s{k}_sw" for k in range(5)) + """ core_split
-xota vdd 0 vc_ota vr g pt recava_ota
+xota vdd 0 vc_ota vr g pt mode recava_ota
 xbuf vdd 0 vc_buf vref vref pb mode recava_buf
 .control
 set num_threads=1

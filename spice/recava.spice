@@ -9,6 +9,6 @@
 xcore vdd vss vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xwells vdd vss d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd vss mode g vr pb pt recava_bias
-xota vdd vss vc vr g pt recava_ota
+xota vdd vss vc vr g pt mode recava_ota
 xbuf vdd vss vc vref vref pb mode recava_buf
 .ends recava
