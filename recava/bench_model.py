@@ -6,17 +6,29 @@ At the corner that signoff sets (process, supply), in DC operating points over t
                 SUPPLIES  -> V0, a1, a2, m0, m1, lambda (recava/model_fit.py)
 2. buffer run:  recava_bias, recava_ota and recava_buf wired as in spice/recava.spice, inp and the OTA's inp driven
                 by a source at the core run's vc (code 10000, the corner's supply) at each of FIT_TEMPS, in each
-                mode  -> vos and dvos per mode; at 27 C also the output resistance (a DC load step) and the
-                closed-loop -3 dB frequency with the 2 pF load (-> tau) per mode
-3. comparison:  the whole IP (spice/recava.spice, every block as signoff gives it) and the compiled model
-                (build/recava.osdi, card from steps 1 and 2) at CMP_CODES x CMP_TEMPS in both modes, at the
-                corner's supply; none of these codes or temperatures was fitted
+                mode  -> vos and dvos per mode; at 27 C also the closed-loop -3 dB frequency with the 2 pF load
+                (-> tau) per mode
+3. load run:    the same blocks with vref forced (DC sweeps of a source on vref: ROUT_DV each side of its unloaded
+                level, then from LIMIT_DV below to LIMIT_DV above) at LOAD_TEMPS in each mode -> the output
+                resistance (the slope at the unloaded level) and the saturation currents each way (at LIMIT_DV),
+                each with its temperature law from 0 and 70 C (27 C held out), and the load range (the current at
+                which vref moves RANGE_DV) beside them (design review D4, E5)
+4. supply run:  the whole IP at code 10000, its supply swept down from the corner's to 0.4 V in DC, in each mode
+                -> the drop-out (the supply at which vref sits 1 % from its value at the corner's supply) and the
+                10 % point, hence the supply-valid step (design review D3)
+5. comparison:  the whole IP (spice/recava.spice, every block as signoff gives it) and the compiled model
+                (build/recava.osdi, card from steps 1 to 4) at CMP_CODES x CMP_TEMPS in both modes, at the
+                corner's supply; none of these codes was fitted, and of the temperatures only 0 and 70 C are the
+                core run's (design review D7)
 
-Prints err_mv (worst abs difference of step 3), the worst by mode, where it fell, and the fitted card. Writes
-model_fit.json (the parameters) and model_compare.csv in $SIGNOFF_DIR for the records (`make model-records`).
-Exits non-zero when a simulation or a fit fails.
+Prints err_mv (worst abs difference of step 5), the worst by mode, where it fell, the drop-out and the current
+limits, and the fitted card. Writes model_fit.json (the parameters and the load and supply figures) and
+model_compare.csv in $SIGNOFF_DIR for the records (`make model-records`). Exits non-zero when a simulation or a fit
+fails.
 
     python3 -m recava.bench_model
+    python3 -m recava.bench_model --write-card RUN/model_fit.json model/recava_tt.card
+                                    the typical card from a finished tt run (`make model-card`; design review D5)
 """
 
 from __future__ import annotations
@@ -27,6 +39,7 @@ import os
 import sys
 from pathlib import Path
 
+from . import measure
 from . import model_fit as mf
 from . import spice
 
@@ -36,11 +49,16 @@ FIT_CODES = (0, 6, 16, 24, 31)
 FIT_TEMPS = (0.0, 20.0, 40.0, 60.0, 70.0)
 SUPPLIES = (1.62, 1.80, 1.98)
 CMP_CODES = (3, 10, 19, 27)
-CMP_TEMPS = (5.0, 15.0, 25.0, 35.0, 45.0, 55.0, 65.0)
+CMP_TEMPS = (0.0, 5.0, 15.0, 25.0, 35.0, 45.0, 55.0, 65.0, 70.0)
+LOAD_TEMPS = (0.0, 27.0, 70.0)
+LIMIT_POINTS = 10                # the LIMIT_DV sweep's steps each side of the unloaded level
+SUPPLY_STEP = 0.01               # V, the supply sweep's step (linear interpolation between its points)
+SUPPLY_LOW = 0.4                 # V, where it ends: below the 10 % point at every corner (0.63 to 0.71 V)
+SUPPLY_CODE = 16                 # code 10000, N = N_ref
 T_AC = 27.0
-# DC load currents for the output resistance: small against the output stage's current in each mode
-# (slow: 18 load units of I_pb/4, about 7 nA; fast: about 0.7 uA)
-I_STEP = {0: 0.5e-9, 1: 20e-9}
+# the output resistance is the slope at the unloaded level: vref forced ROUT_DV each side of it (a central
+# difference; the output's knee is 0.3 to 0.6 mV away, so the difference reads the slope within 0.2 %)
+ROUT_DV = 20e-6                  # V
 
 
 def _env(name: str) -> str:
@@ -93,14 +111,11 @@ def buffer_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float])
             ctl += [f"set temp={t:g}", f"alter vc dc={vc_at[t]:.9g}", "op",
                     f"echo \"{n}_in = $&v(vc)\"", f"echo \"{n}_out = $&v(vref)\""]
             want += [f"{n}_in", f"{n}_out"]
-        # output resistance and closed-loop bandwidth at 27 C, at the core's level there
-        # the load step as a two-point DC sweep, so that the difference is taken in ngspice at full precision
+        # closed-loop bandwidth at 27 C, at the core's level there (the output resistance: load run)
         ctl += [f"set temp={T_AC:g}", f"alter vc dc={vc_at[T_AC]:.9g}",
-                f"dc iload 0 {I_STEP[fast]:g} {I_STEP[fast]:g}",
-                f"let dv_{fast} = v(vref)[0] - v(vref)[1]", f"echo \"dv_{fast} = $&dv_{fast}\"",
                 "ac dec 40 0.1 100meg", "let gdb = db(v(vref))",
                 f"meas ac f3_{fast} when gdb=-3 fall=1", f"echo \"f3db_{fast} = $&f3_{fast}\""]
-        want += [f"dv_{fast}", f"f3db_{fast}"]
+        want += [f"f3db_{fast}"]
     deck = f"""* recava model bench: the buffer with its bias and the fast loop, inp driven at the core's level
 * (written by recava/bench_model.py; design review R6)
 {header}
@@ -113,7 +128,6 @@ xbias vdd 0 mode g vr pb pt recava_bias
 xota vdd 0 vc vr g pt recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
-Iload vref 0 dc 0
 .control
 set num_threads=1
 {chr(10).join(ctl)}
@@ -125,9 +139,118 @@ set num_threads=1
             for fast in (0, 1) for t in FIT_TEMPS]
     extra = {}
     for fast, name in ((0, "s"), (1, "f")):
-        extra[f"rout_{name}"] = mf.output_resistance(f[f"dv_{fast}"], 0.0, I_STEP[fast])
         extra[f"tau_{name}"] = mf.settling_tau(f[f"f3db_{fast}"])
     return rows, extra
+
+
+def load_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float]) -> list[mf.LoadReading]:
+    """The buffer with its bias and the fast loop, inp at the core's level, vref forced by Vf through Rf (open,
+    1e15 ohm, for the unloaded level; 1 mohm for the sweeps). i(vf) > 0: current drawn out of vref. Three short
+    sweeps about the unloaded level v0: ROUT_DV, RANGE_DV and LIMIT_DV each side (signoff's ngspice runs in HSPICE
+    mode, where every point of a DC sweep starts with gmin stepping: a point costs 0.1 s, so few points)."""
+    ctl, want = [], []
+    for fast in (0, 1):
+        ctl.append(f"alter vmode dc={vdd * fast:g}")
+        for t in LOAD_TEMPS:
+            tag = f"l_{fast}_{_tag(t)}"
+            ctl += [f"set temp={t:g}", f"alter vc dc={vc_at[t]:.9g}", "alter rf = 1e15", "op",
+                    # the sweeps' ends kept as strings: each dc sweep makes a new plot, where v0 is unknown
+                    "let v0 = v(vref)", "set v0s = \"$&v0\""]
+            for k, dv in (("r", ROUT_DV), ("g", mf.RANGE_DV)):
+                ctl += [f"let lo = v0 - {dv:g}", f"set lo{k} = \"$&lo\"", f"let hi = v0 + {dv:g}",
+                        f"set hi{k} = \"$&hi\""]
+            ctl += [f"let lo = v0 - {mf.LIMIT_DV:g}", "set lol = \"$&lo\"", f"let hi = v0 + {mf.LIMIT_DV:g}",
+                    "set hil = \"$&hi\"", "alter rf = 1e-3"]
+            for k, step in (("r", ROUT_DV), ("g", mf.RANGE_DV), ("l", mf.LIMIT_DV / LIMIT_POINTS)):
+                # points: [0] forced below (the output sources), [last] forced above (it sinks)
+                ctl += [f"dc vf $lo{k} $hi{k} {step:g}", "let last = length(v(vref)) - 1",
+                        "let v_lo = v(vref)[0]", "let v_hi = v(vref)[last]",
+                        "let i_lo = i(vf)[0]", "let i_hi = i(vf)[last]"]
+                for q in ("v_lo", "v_hi", "i_lo", "i_hi"):
+                    ctl.append(f"echo \"{tag}_{k}{q} = $&{q}\"")
+                    want.append(f"{tag}_{k}{q}")
+            ctl += [f"echo \"{tag}_v0 = $v0s\""]
+            want.append(f"{tag}_v0")
+    deck = f"""* recava model bench: the buffer with its bias and the fast loop, vref forced each way (load run)
+* (written by recava/bench_model.py; design review D4, E5)
+{header}
+{spice.OPTIONS}
+.include {_env('SIGNOFF_NETLIST')}
+Vdd vdd 0 {vdd:g}
+Vmode mode 0 0
+Vc vc 0 dc 0.26
+xbias vdd 0 mode g vr pb pt recava_bias
+xota vdd 0 vc vr g pt recava_ota
+xbuf vdd 0 vc vref vref pb mode recava_buf
+Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+Vf vf 0 0.26
+Rf vf vref 1e15
+.control
+set num_threads=1
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+    f = spice.run(deck, folder, "model_load", want)
+    out = []
+    for fast in (0, 1):
+        for t in LOAD_TEMPS:
+            tag = f"l_{fast}_{_tag(t)}"
+            v0 = f[f"{tag}_v0"]
+            for k, dv in (("r", ROUT_DV), ("g", mf.RANGE_DV), ("l", mf.LIMIT_DV)):
+                for q, sign in (("v_lo", -1), ("v_hi", 1)):
+                    got = f[f"{tag}_{k}{q}"] - v0
+                    if abs(got - sign * dv) > 0.01 * dv:
+                        raise mf.FitError(f"load run: a forced point sits {got * 1e3:+.4f} mV from the unloaded "
+                                          f"level, not {sign * dv * 1e3:+g} mV (mode {fast}, {t:g} C)")
+            # light load: forced above (the output sinks, i(vf) < 0); heavy: forced below
+            rout = mf.output_resistance(f[f"{tag}_rv_hi"], f[f"{tag}_rv_lo"], f[f"{tag}_ri_lo"] - f[f"{tag}_ri_hi"])
+            out.append(mf.LoadReading(fast, t, rout, f[f"{tag}_li_lo"], -f[f"{tag}_li_hi"], f[f"{tag}_gi_lo"],
+                                      -f[f"{tag}_gi_hi"]))
+    return out
+
+
+def supply_run(header: str, folder: Path, vdd: float) -> dict[int, tuple]:
+    """The whole IP at code SUPPLY_CODE, its supply swept from the corner's down to SUPPLY_LOW, in each mode; mode
+    and the high trim bits follow the supply through 1 kohm. (Each point costs about 0.14 s in signoff's HSPICE
+    mode, which starts every point of a DC sweep with gmin stepping: 10 mV steps.)"""
+    out = {}
+    for fast in (0, 1):
+        bits = [(SUPPLY_CODE >> b) & 1 for b in range(5)]
+        pins = [f"Rt{b} {'vdd' if bit else '0'} trim{b} 1k" for b, bit in enumerate(bits)]
+        name = f"model_supply_{fast}"
+        deck = f"""* recava model bench: the whole IP, its supply swept down (supply run; design review D3)
+* (written by recava/bench_model.py)
+{header}
+{spice.OPTIONS}
+.include {_env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/recava.spice
+Xdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava
+Vdd vdd 0 {vdd:g}
+Rmode {'vdd' if fast else '0'} mode 1k
+{chr(10).join(pins)}
+Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc vdd {vdd:g} {SUPPLY_LOW:g} -{SUPPLY_STEP:g}
+wrdata {name}.txt v(vref)
+let npts = length(v(vref))
+echo "npts = $&npts"
+.endc
+.end
+"""
+        f = spice.run(deck, folder, name, ["npts"])
+        try:
+            d = measure.read_wrdata(folder / f"{name}.txt")
+        except measure.MeasureError as e:
+            raise mf.FitError(f"supply run: {e}") from None
+        cols = list(d)
+        if len(cols) != 2 or len(d[cols[0]]) != int(f["npts"]):
+            raise mf.FitError(f"supply run: {folder / name}.txt holds {cols} and not the {int(f['npts'])} points")
+        out[fast] = (d[cols[0]], d[cols[1]])
+    return out
 
 
 def _grid():
@@ -172,7 +295,38 @@ def compare(header: str, folder: Path, vdd: float, card: str) -> tuple[list[floa
     return [va[w] for w in want2], [ip[w] for w in want]
 
 
+CARD_HEAD = "* Generated by `make model-card` (python3 -m recava.bench_model --write-card); do not edit by hand."
+
+
+def write_card(fit_json: Path, out: Path) -> int:
+    """The typical card from a finished tt run of this bench (design review D5): model/recava.va's defaults."""
+    try:
+        d = json.loads(Path(fit_json).read_text())
+    except (OSError, ValueError) as e:
+        print(f"bench_model: cannot read {fit_json}: {e}", file=sys.stderr)
+        return 1
+    if d.get("corner") != "tt" or "params" not in d:
+        print(f"bench_model: {fit_json} is not a tt fit (corner {d.get('corner')!r})", file=sys.stderr)
+        return 1
+    try:
+        card = mf.model_card(d["params"], name="recava_tt")
+    except mf.FitError as e:
+        print(f"bench_model: {fit_json}: {e}", file=sys.stderr)
+        return 1
+    lines = [CARD_HEAD,
+             f"* The card that bench `model` fitted at tt ({d['vdd']:g} V) from block runs, core extracted; "
+             f"err_mv {d.get('err_mv', float('nan')):.4g} against the whole IP.",
+             "* model/recava.va's parameter defaults are these values (tests/test_model_card.py).",
+             card.replace(" recava t0=", " recava\n+ t0=").replace(" vos_s=", "\n+ vos_s=")
+                 .replace(" vdo_s=", "\n+ vdo_s=").replace(" isrc_s=", "\n+ isrc_s=")]
+    Path(out).write_text("\n".join(lines) + "\n")
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv: list[str]) -> int:
+    if len(argv) == 3 and argv[0] == "--write-card":
+        return write_card(Path(argv[1]), Path(argv[2]))
     if argv:
         print(__doc__, file=sys.stderr)
         return 2
@@ -191,6 +345,11 @@ def main(argv: list[str]) -> int:
         rows, extra = buffer_run(header, folder, vdd, vc_at)
         p.update(mf.fit_offset(rows))
         p.update(extra)
+        loads = load_run(header, folder, vdd, vc_at)
+        lim, checks = mf.fit_load(loads)
+        p.update(lim)
+        sweeps = supply_run(header, folder, vdd)
+        p.update(mf.fit_supply(sweeps, vdd))
         card = mf.model_card(p)
         va, ip = compare(header, folder, vdd, card)
         err = mf.worst_error(va, ip)
@@ -203,16 +362,46 @@ def main(argv: list[str]) -> int:
         wr.writerow(["fast", "temp_c", "code", "model_v", "transistors_v", "diff_mv"])
         for (fast, t, c), a, b in zip(grid, va, ip):
             wr.writerow([fast, t, c, f"{a:.7f}", f"{b:.7f}", f"{(a - b) * 1e3:.4f}"])
+    load_rows = []
+    for r in loads:
+        m_src, m_snk = mf.limits(p, r.temp_c, r.fast)
+        r_src, r_snk = mf.load_range(p, r.temp_c, r.fast)
+        load_rows.append({"fast": r.fast, "temp_c": r.temp_c, "rout": r.rout,
+                          "model_rout": float(mf.rout_at(p, r.temp_c, r.fast)), "isrc": r.isrc, "isnk": r.isnk,
+                          "isrc_range": r.isrc_range, "isnk_range": r.isnk_range, "model_isrc": float(m_src),
+                          "model_isnk": float(m_snk), "model_isrc_range": r_src, "model_isnk_range": r_snk})
     (folder / "model_fit.json").write_text(json.dumps({"corner": os.environ.get("SIGNOFF_CORNER", ""),
-                                                       "vdd": vdd, "params": p, "card": card}, indent=1))
+                                                       "vdd": vdd, "err_mv": err * 1e3, "params": p, "card": card,
+                                                       "load": load_rows, "limit_checks": checks,
+                                                       "limit_dv": mf.LIMIT_DV, "range_dv": mf.RANGE_DV},
+                                                      indent=1))
     k = max(range(len(grid)), key=lambda i: abs(va[i] - ip[i]))
     for fast, name in ((0, "slow"), (1, "fast")):
         e = max(abs(a - b) for (f_, _t, _c), a, b in zip(grid, va, ip) if f_ == fast)
         print(f"err_{name}_mv = {e * 1e3:.4g}")
     print(f"err_mv = {err * 1e3:.4g}")
     print(f"core_residual_mv = {p['core_residual_mv']:.4g}")
+    for fast, name in ((0, "slow"), (1, "fast")):
+        m = "sf"[fast]
+        print(f"dropout_{name}_v = {p[f'vdo_{m}']:.4g}")
     print(f"# worst at mode {grid[k][0]}, {grid[k][1]:g} C, code {grid[k][2]}: model {va[k] * 1e3:.4f} mV, "
           f"transistors {ip[k] * 1e3:.4f} mV")
+    for fast, name in ((0, "slow"), (1, "fast")):
+        m = "sf"[fast]
+        print(f"# supply, {name}: drop-out (1 %) {p[f'vdo_{m}']:.4f} V, step width {p[f'vdw_{m}']:.4f} V "
+              f"(10 % at {p[f'vdo_{m}'] - p[f'vdw_{m}'] * mf.STEP_1_10:.4f} V), code {SUPPLY_CODE}")
+    print(f"# load (saturation at {mf.LIMIT_DV * 1e3:g} mV forced; range at {mf.RANGE_DV * 1e3:g} mV), "
+          f"transistors / model, nA:")
+    for r in load_rows:
+        print(f"#   mode {r['fast']}, {r['temp_c']:g} C: rout {r['rout']:.5g} / {r['model_rout']:.5g} ohm, source {r['isrc'] * 1e9:.4g} / {r['model_isrc'] * 1e9:.4g}, "
+              f"sink {r['isnk'] * 1e9:.4g} / {r['model_isnk'] * 1e9:.4g}; range source "
+              f"{r['isrc_range'] * 1e9:.4g} / {r['model_isrc_range'] * 1e9:.4g}, sink {r['isnk_range'] * 1e9:.4g} / "
+              f"{r['model_isnk_range'] * 1e9:.4g}")
+    for fast, name in ((0, "slow"), (1, "fast")):
+        m = "sf"[fast]
+        print(f"#   fit, {name}: rout {p[f'rout_{m}']:.5g} ohm at 27 C, ea {p[f'earout_{m}']:.4f} eV; isrc {p[f'isrc_{m}'] * 1e9:.4g} nA at 27 C, ea {p[f'easrc_{m}']:.4f} eV; "
+              f"isnk {p[f'isnk_{m}'] * 1e9:.4g} nA, ea {p[f'easnk_{m}']:.4f} eV")
+    print("#   held out (27 C), law / reading - 1: " + ", ".join(f"{k} {v * 100:+.1f} %" for k, v in checks.items()))
     print(f"# {card}")
     return 0
 

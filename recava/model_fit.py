@@ -7,6 +7,18 @@ The model reads
     N    = N0 + w*code,   U_T = k*T/q (T in kelvin)
     v_os = vos + dvos*(T - T0), one pair for each mode
 
+and, outside the DC law (design review D3, D4, E5):
+
+    supply-valid step   s = (1 + tanh((vdd - vdo)/vdw + atanh(0.98))) / 2, one (vdo, vdw) for each mode: vdo is the
+                        drop-out, the supply at which vref sits 1 % below its value at the corner's supply, and vdw
+                        is taken from the supply at which it sits 10 % below; vref's target is s * min(vt, vdd)
+    current limit       the current out of vref, u = target - vref:
+                        i(u) = -isnk + (isrc + isnk) / (1 + (isrc/isnk) * exp(-u/ve)),  ve = rout*isrc*isnk/(isrc+isnk)
+                        a logistic between the sink limit -isnk and the source limit isrc whose slope at u = 0 is
+                        1/rout; isrc and isnk are the saturation currents (the current with vref forced LIMIT_DV from
+                        its unloaded level) and move with temperature as exp(ea/k * (1/T0 - 1/T)), ea fitted from
+                        the 0 C and 70 C readings alone; so does rout (the output stage's gm follows its current)
+
 vc is linear in (V0, a1, a2, m0, m1, lambda) once U_T*ln(N/N_ref) is known for each reading, so the core's fit is a
 linear least-squares problem; so is each mode's offset line. The code law's slope factor m is let move with
 temperature (m1) because M3, the long diode beside M2, takes a share of the current that moves with temperature:
@@ -201,15 +213,206 @@ def core_vc(p: dict[str, float], temp_c, code, vdd) -> np.ndarray:
     return (core_columns(t, c, v) @ coef).reshape(np.broadcast(temp_c, code, vdd).shape)
 
 
-def vref(p: dict[str, float], temp_c, code, vdd, fast) -> np.ndarray:
-    """The model's DC output, as model/recava.va computes it (for tests and records)."""
+def target(p: dict[str, float], temp_c, code, vdd, fast) -> np.ndarray:
+    """The DC law vt = vc + v_os (no supply gate, no load), as model/recava.va computes it."""
     dt = np.asarray(temp_c, dtype=float) - T0_C
     fast = np.asarray(fast, dtype=float)
     vos = (1 - fast) * (p["vos_s"] + p["dvos_s"] * dt) + fast * (p["vos_f"] + p["dvos_f"] * dt)
     return core_vc(p, temp_c, code, vdd) + vos
 
 
-MODEL_PARAMS = CORE_PARAMS + ("vos_s", "dvos_s", "vos_f", "dvos_f", "rout_s", "rout_f", "tau_s", "tau_f")
+# the supply-valid step (design review D3): s = 0.99 at vdd = vdo, 0.90 at vdd = vdo - vdw * STEP_1_10
+DROPOUT_FRAC = 0.01
+WIDTH_FRAC = 0.10
+STEP_1 = math.atanh(1 - 2 * DROPOUT_FRAC)
+STEP_1_10 = STEP_1 - math.atanh(1 - 2 * WIDTH_FRAC)
+# the smooth min(vt, vdd) that holds the target below the supply: 0.5*(a + b - sqrt((a - b)^2 + SMIN_EPS^2)),
+# within SMIN_EPS^2 / (4 |a - b|) of the true min (0.2 uV at 1.8 V)
+SMIN_EPS = 1e-3
+
+
+def smooth_min(a, b, eps: float = SMIN_EPS):
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    return 0.5 * (a + b - np.sqrt((a - b) ** 2 + eps * eps))
+
+
+def supply_valid(p: dict[str, float], vdd, fast) -> np.ndarray:
+    fast = np.asarray(fast, dtype=float)
+    vdo = (1 - fast) * p["vdo_s"] + fast * p["vdo_f"]
+    vdw = (1 - fast) * p["vdw_s"] + fast * p["vdw_f"]
+    return 0.5 * (1 + np.tanh((np.asarray(vdd, dtype=float) - vdo) / vdw + STEP_1))
+
+
+def vref(p: dict[str, float], temp_c, code, vdd, fast) -> np.ndarray:
+    """The model's unloaded DC output, as model/recava.va computes it (for tests and records)."""
+    return supply_valid(p, vdd, fast) * smooth_min(target(p, temp_c, code, vdd, fast), vdd)
+
+
+def supply_point(vdd, out, vnom: float, frac: float) -> float:
+    """The supply at which `out` first leaves frac of its value at vnom, going down from vnom (linear
+    interpolation between sweep points). The sweep must hold vnom and reach below the point."""
+    v = np.asarray(vdd, dtype=float)
+    y = np.asarray(out, dtype=float)
+    if v.shape != y.shape or v.ndim != 1 or v.size < 3:
+        raise FitError(f"supply sweep: {v.size} supplies against {y.size} outputs")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(y))):
+        raise FitError("supply sweep: a value is not finite")
+    order = np.argsort(-v)
+    v, y = v[order], y[order]
+    if np.any(np.diff(v) >= 0):
+        raise FitError("supply sweep: a supply is repeated")
+    k0 = np.flatnonzero(np.isclose(v, vnom, rtol=0, atol=1e-9))
+    if k0.size != 1:
+        raise FitError(f"supply sweep: holds no point at the corner's supply {vnom} V")
+    ynom = y[k0[0]]
+    if not VC_RANGE[0] <= ynom <= VC_RANGE[1]:
+        raise FitError(f"supply sweep: vref = {ynom:.6g} V at the corner's supply is implausible")
+    dev = np.abs(y - ynom) - frac * abs(ynom)
+    for k in range(k0[0] + 1, v.size):
+        if dev[k] > 0:
+            # dev rises through zero between k-1 and k
+            return float(v[k - 1] + (v[k] - v[k - 1]) * (0 - dev[k - 1]) / (dev[k] - dev[k - 1]))
+    raise FitError(f"supply sweep: vref stays within {frac * 100:g} % down to {v[-1]:g} V: the sweep does not "
+                   f"reach the drop-out")
+
+
+def fit_supply(sweeps: dict[int, tuple], vnom: float) -> dict[str, float]:
+    """vdo and vdw for each mode from whole-IP DC sweeps of the supply: {fast: (vdd values, vref values)}."""
+    out: dict[str, float] = {}
+    for fast, name in ((0, "s"), (1, "f")):
+        if fast not in sweeps:
+            raise FitError(f"supply fit: no sweep in {'fast' if fast else 'slow'} mode")
+        vdd, y = sweeps[fast]
+        v1 = supply_point(vdd, y, vnom, DROPOUT_FRAC)
+        v10 = supply_point(vdd, y, vnom, WIDTH_FRAC)
+        if not v10 < v1 < vnom:
+            raise FitError(f"supply fit, mode {fast}: the 10 % point {v10:.4g} V is not below the 1 % point "
+                           f"{v1:.4g} V below the corner's supply {vnom:g} V")
+        out[f"vdo_{name}"] = v1
+        out[f"vdw_{name}"] = (v1 - v10) / STEP_1_10
+    return out
+
+
+# the current limit (design review D4, E5) and the output resistance: the saturation currents are read with vref forced LIMIT_DV from its
+# unloaded level; the load range (the largest DC load at which vref moves at most RANGE_DV) is reported beside
+LIMIT_DV = 0.05                  # V
+RANGE_DV = 0.5e-3                # V
+LIMIT_TEMPS = (0.0, 70.0)        # C, the fit; any other temperature read is held out
+LIMIT_CHECK_MAX = 0.3            # a held-out reading more than 30 % off the law: the law has not described it
+
+
+@dataclass(frozen=True)
+class LoadReading:
+    """The buffer (with its bias and the fast loop, inp at the core's level) with vref forced: currents out of vref,
+    positive, at each side. src: vref forced below its unloaded level (the output sources); snk: above."""
+    fast: int
+    temp_c: float
+    rout: float                  # the slope at the unloaded level (ohm)
+    isrc: float                  # at LIMIT_DV below
+    isnk: float                  # at LIMIT_DV above
+    isrc_range: float            # at RANGE_DV below
+    isnk_range: float            # at RANGE_DV above
+
+
+def arrhenius(i_t0, ea, temp_c) -> np.ndarray:
+    """i_t0 * exp(ea/k * (1/T0 - 1/T)), T in kelvin, ea in eV."""
+    tk = np.asarray(temp_c, dtype=float) + CELSIUS0
+    return i_t0 * np.exp(ea / K_OVER_Q * (1 / (T0_C + CELSIUS0) - 1 / tk))
+
+
+def check_load(readings: Iterable[LoadReading]) -> list[LoadReading]:
+    out = []
+    for r in readings:
+        if not isinstance(r, LoadReading):
+            raise FitError(f"load reading {r!r} is not a LoadReading")
+        if r.fast not in (0, 1):
+            raise FitError(f"load reading: mode {r.fast!r} is not 0 or 1")
+        t = _finite("load temperature", r.temp_c)
+        rout = _finite(f"output resistance, mode {r.fast}, {t} C", r.rout)
+        if not rout > 0:
+            raise FitError(f"load reading: output resistance {rout:.4g} ohm at mode {r.fast}, {t} C is not positive")
+        vals = [_finite(f"load current {k}, mode {r.fast}, {t} C", getattr(r, k))
+                for k in ("isrc", "isnk", "isrc_range", "isnk_range")]
+        for k, v in zip(("isrc", "isnk", "isrc_range", "isnk_range"), vals):
+            if not v > 0:
+                raise FitError(f"load reading: {k} = {v:.4g} A at mode {r.fast}, {t} C is not positive: the output "
+                               f"does not push back against the forced level")
+        if vals[2] > vals[0] * 1.001 or vals[3] > vals[1] * 1.001:
+            raise FitError(f"load reading, mode {r.fast}, {t} C: the current at {RANGE_DV * 1e3:g} mV is above the "
+                           f"current at {LIMIT_DV * 1e3:g} mV")
+        out.append(LoadReading(r.fast, t, rout, *vals))
+    return out
+
+
+def fit_load(readings: Iterable[LoadReading]) -> tuple[dict[str, float], dict[str, float]]:
+    """The output resistance and the saturation currents at T0, each with its activation energy, for each mode,
+    from the readings at LIMIT_TEMPS; returns (parameters, {held-out check: law / reading - 1})."""
+    rs = check_load(readings)
+    p: dict[str, float] = {}
+    checks: dict[str, float] = {}
+    (ta, tb) = LIMIT_TEMPS
+    for fast, name in ((0, "s"), (1, "f")):
+        by_t = {r.temp_c: r for r in rs if r.fast == fast}
+        if ta not in by_t or tb not in by_t:
+            raise FitError(f"limit fit, {'fast' if fast else 'slow'} mode: needs readings at {ta:g} and {tb:g} C, "
+                           f"has {sorted(by_t)}")
+        for q, e in (("rout", "earout"), ("isrc", "easrc"), ("isnk", "easnk")):
+            ia, ib = getattr(by_t[ta], q), getattr(by_t[tb], q)
+            inv = 1 / (ta + CELSIUS0) - 1 / (tb + CELSIUS0)
+            ea = K_OVER_Q * math.log(ib / ia) / inv
+            i0 = ia / float(arrhenius(1.0, ea, ta))
+            p[f"{q}_{name}"] = i0
+            p[f"{e}_{name}"] = ea
+            for t, r in by_t.items():
+                if t in LIMIT_TEMPS:
+                    continue
+                got = getattr(r, q)
+                rel = float(arrhenius(i0, ea, t)) / got - 1
+                checks[f"{q}_{name}_{t:g}C"] = rel
+                if abs(rel) > LIMIT_CHECK_MAX:
+                    raise FitError(f"load fit, mode {fast}, {q}: the law from {ta:g} and {tb:g} C reads "
+                                   f"{rel * 100:+.0f} % off the reading at {t:g} C")
+    return p, checks
+
+
+def limits(p: dict[str, float], temp_c, fast) -> tuple[np.ndarray, np.ndarray]:
+    """(isrc, isnk) of the model at temp_c and mode, as model/recava.va computes them."""
+    fast = np.asarray(fast, dtype=float)
+    isrc = (1 - fast) * arrhenius(p["isrc_s"], p["easrc_s"], temp_c) + fast * arrhenius(p["isrc_f"], p["easrc_f"],
+                                                                                        temp_c)
+    isnk = (1 - fast) * arrhenius(p["isnk_s"], p["easnk_s"], temp_c) + fast * arrhenius(p["isnk_f"], p["easnk_f"],
+                                                                                        temp_c)
+    return isrc, isnk
+
+
+def rout_at(p: dict[str, float], temp_c, fast) -> np.ndarray:
+    """The output resistance at temp_c and mode, as model/recava.va computes it."""
+    fast = np.asarray(fast, dtype=float)
+    return 1 / ((1 - fast) / arrhenius(p["rout_s"], p["earout_s"], temp_c)
+                + fast / arrhenius(p["rout_f"], p["earout_f"], temp_c))
+
+
+def out_current(p: dict[str, float], u, temp_c, fast) -> np.ndarray:
+    """The current out of vref when it sits u below its target (u < 0: above), as model/recava.va computes it."""
+    fast = np.asarray(fast, dtype=float)
+    isrc, isnk = limits(p, temp_c, fast)
+    rout = rout_at(p, temp_c, fast)
+    ve = rout * isrc * isnk / (isrc + isnk)
+    x = np.asarray(u, dtype=float) / ve + np.log(isnk / isrc)
+    return -isnk + (isrc + isnk) * 0.5 * (1 + np.tanh(0.5 * x))
+
+
+def load_range(p: dict[str, float], temp_c, fast, dv: float = RANGE_DV) -> tuple[float, float]:
+    """The model's DC load each way (source, sink) at which vref moves dv (A, both positive)."""
+    return (float(out_current(p, dv, temp_c, fast)), float(-out_current(p, -dv, temp_c, fast)))
+
+
+SUPPLY_PARAMS = ("vdo_s", "vdw_s", "vdo_f", "vdw_f")
+LIMIT_PARAMS = ("earout_s", "earout_f", "isrc_s", "easrc_s", "isnk_s", "easnk_s", "isrc_f", "easrc_f", "isnk_f",
+                "easnk_f")
+MODEL_PARAMS = CORE_PARAMS + ("vos_s", "dvos_s", "vos_f", "dvos_f", "rout_s", "rout_f", "tau_s", "tau_f") + \
+    SUPPLY_PARAMS + LIMIT_PARAMS
 
 
 def model_card(p: dict[str, float], name: str = "recava_fit") -> str:

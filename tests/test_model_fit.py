@@ -21,6 +21,12 @@ ROOT = Path(__file__).resolve().parent.parent
 TRUE = {"v0": 0.2664, "a1": 2.1e-5, "a2": -1.6e-7, "m0": 1.34, "m1": 2.6e-3, "lambda": 9.5e-3}
 OFFSET = {"vos_s": 0.42e-3, "dvos_s": 1.1e-6, "vos_f": -0.35e-3, "dvos_f": 2.0e-6}
 ZERO_OS = {k: 0.0 for k in OFFSET}
+# near the tt card (model/recava_tt.card), every mode's value distinct
+BUFFER = {"rout_s": 5.3e4, "rout_f": 540.0, "tau_s": 3e-5, "tau_f": 3e-7}
+SUPPLY = {"vdo_s": 0.85, "vdw_s": 0.16, "vdo_f": 0.82, "vdw_f": 0.14}
+LOAD = {"earout_s": -0.44, "earout_f": 0.006, "isrc_s": 6.9e-9, "easrc_s": 0.49, "isnk_s": 5.2e-5, "easnk_s": -0.025,
+        "isrc_f": 9.6e-7, "easrc_f": 0.0094, "isnk_f": 8.0e-5, "easnk_f": -0.06}
+FULL = {**TRUE, **OFFSET, **BUFFER, **SUPPLY, **LOAD}
 
 
 def core_data(p=TRUE, temps=(0, 20, 40, 60, 70), codes=(0, 6, 16, 24, 31), supplies=(1.62, 1.8, 1.98)):
@@ -28,7 +34,7 @@ def core_data(p=TRUE, temps=(0, 20, 40, 60, 70), codes=(0, 6, 16, 24, 31), suppl
     for s in supplies:
         for t in temps:
             for c in codes:
-                v = float(mf.vref({**p, **ZERO_OS}, t, c, s, 0))
+                v = float(mf.target({**p, **ZERO_OS}, t, c, s, 0))
                 out.append(mf.CoreReading(float(t), c, s, v))
     return out
 
@@ -146,7 +152,7 @@ def test_output_resistance_and_tau():
 
 
 def test_model_card_names_every_parameter_and_refuses_a_missing_one():
-    p = {**TRUE, **OFFSET, "rout_s": 1e5, "rout_f": 700, "tau_s": 6e-5, "tau_f": 4e-7}
+    p = dict(FULL)
     card = mf.model_card(p)
     for k in mf.MODEL_PARAMS:
         assert f" {k}=" in card
@@ -165,30 +171,175 @@ def test_worst_error():
         mf.worst_error([float("nan")], [0.26])
 
 
+def _vref_loaded(p, t, code, vdd, fast, rload):
+    """The model's DC output into a resistor to vss, from recava.model_fit's equations (brentq on the current)."""
+    from scipy.optimize import brentq
+    vt = float(mf.vref(p, t, code, vdd, fast))
+    if rload is None:
+        return vt
+    return brentq(lambda v: v / rload - float(mf.out_current(p, vt - v, t, fast)), 0.0, vt, xtol=1e-12)
+
+
 def test_compiled_model_computes_the_fits_equation(tmp_path):
-    """model/recava.va, compiled with OpenVAF and run in ngspice, against recava.model_fit.vref."""
+    """model/recava.va, compiled with OpenVAF and run in ngspice, against recava.model_fit's equations: the DC law,
+    the supply-valid step (down to vdd = 0) and the current limit with a resistive load past it."""
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     osdi = tmp_path / "recava.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/recava.va"), "-o", str(osdi)], check=True, capture_output=True)
-    p = {**TRUE, **OFFSET, "rout_s": 1e5, "rout_f": 700, "tau_s": 6e-5, "tau_f": 4e-7}
-    points = [(0.0, 0, 1.62, 0), (27.0, 16, 1.8, 0), (70.0, 31, 1.98, 1), (45.0, 9, 1.8, 1), (10.0, 22, 1.7, 0)]
+    p = dict(FULL)
+    # (temperature, code, vdd, fast, load resistor or None)
+    points = [(0.0, 0, 1.62, 0, None), (27.0, 16, 1.8, 0, None), (70.0, 31, 1.98, 1, None),
+              (45.0, 9, 1.8, 1, None), (10.0, 22, 1.7, 0, None),
+              (27.0, 16, 0.0, 0, None), (27.0, 16, 0.5, 0, None), (27.0, 16, 0.75, 1, None),
+              (27.0, 16, 0.85, 0, None), (27.0, 16, 1.0, 1, None),
+              (27.0, 16, 1.8, 0, 1e9), (27.0, 16, 1.8, 0, 5e7), (0.0, 16, 1.8, 0, 1e8), (70.0, 16, 1.8, 0, 2e6),
+              (27.0, 16, 1.8, 1, 1e6), (27.0, 16, 1.8, 1, 2e5), (70.0, 5, 1.98, 1, 1e5)]
     ctl = []
-    for k, (t, code, vdd, fast) in enumerate(points):
+    for k, (t, code, vdd, fast, rl) in enumerate(points):
         ctl.append(f"set temp={t:g}")
         ctl.append(f"alter vdd dc={vdd:g}")
         ctl.append(f"alter vm dc={vdd * fast:g}")
+        ctl.append(f"alter rl = {rl if rl else 1e18:g}")
         ctl += [f"alter vt{b} dc={vdd if (code >> b) & 1 else 0:g}" for b in range(5)]
         ctl += ["op", f'echo "p{k} = $&v(vref)"']
+    # ngspice's default reltol (1e-3) lets an operating point stop up to 0.1 % off (0.27 mV here, seen on the
+    # limiter's knee): tight tolerances, since this compares equations
     deck = "\n".join(["* compiled model against the fit's equation", mf.model_card(p),
-                      "Vdd vdd 0 1.8", "Vm mode 0 0"] + [f"Vt{b} t{b} 0 0" for b in range(5)] +
+                      ".option reltol=1e-7 vntol=1e-10",
+                      "Vdd vdd 0 1.8", "Vm mode 0 0", "Rl vref 0 1e18"] + [f"Vt{b} t{b} 0 0" for b in range(5)] +
                      ["Ndut vdd 0 vref mode t0 t1 t2 t3 t4 recava_fit", ".control", f"pre_osdi {osdi}"] + ctl +
                      [".endc", ".end", ""])
     (tmp_path / "va.sp").write_text(deck)
     out = subprocess.run(["ngspice", "-b", "va.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     from recava import spice
     figs = spice.parse_figures(out.stdout)
-    for k, (t, code, vdd, fast) in enumerate(points):
+    for k, (t, code, vdd, fast, rl) in enumerate(points):
         assert f"p{k}" in figs, out.stdout[-2000:] + out.stderr[-2000:]
-        want = float(mf.vref(p, t, code, vdd, fast))
-        assert figs[f"p{k}"] == pytest.approx(want, abs=2e-6), (t, code, vdd, fast)
+        want = _vref_loaded(p, t, code, vdd, fast, rl)
+        assert figs[f"p{k}"] == pytest.approx(want, abs=2e-6), (t, code, vdd, fast, rl)
+
+
+# --- the supply-valid step (design review D3)
+
+def test_supply_point_finds_the_crossings():
+    v = np.array([1.8, 1.2, 1.0, 0.9, 0.8, 0.7, 0.6])
+    y = np.array([0.26, 0.2599, 0.2598, 0.2590, 0.2560, 0.2400, 0.2000])
+    ynom = 0.26
+    got = mf.supply_point(v, y, 1.8, 0.01)
+    # |y - ynom| crosses 2.6 mV between 0.8 (4.0 mV) and 0.9 (1.0 mV)
+    assert got == pytest.approx(0.9 - 0.1 * (2.6 - 1.0) / (4.0 - 1.0), abs=1e-9)
+    assert mf.supply_point(v, y, 1.8, 0.10) == pytest.approx(0.7 - 0.1 * (26 - 20) / (60 - 20), abs=1e-9)
+    # order does not matter
+    assert mf.supply_point(v[::-1], y[::-1], 1.8, 0.01) == pytest.approx(got)
+    assert ynom == y[0]
+
+
+def test_supply_point_refuses_what_it_cannot_read():
+    v = np.array([1.8, 1.2, 1.0, 0.9])
+    with pytest.raises(mf.FitError, match="does not reach"):
+        mf.supply_point(v, np.full(4, 0.26), 1.8, 0.01)
+    with pytest.raises(mf.FitError, match="corner's supply"):
+        mf.supply_point(v, np.full(4, 0.26), 1.62, 0.01)
+    with pytest.raises(mf.FitError, match="finite"):
+        mf.supply_point(v, np.array([0.26, 0.26, float("nan"), 0.1]), 1.8, 0.01)
+    with pytest.raises(mf.FitError, match="implausible"):
+        mf.supply_point(v, np.array([1.7, 0.26, 0.26, 0.1]), 1.8, 0.01)
+
+
+def test_supply_fit_gives_a_step_through_the_ips_1_and_10_percent_points():
+    sweeps = {}
+    for fast, (v1, v10) in enumerate(((0.85, 0.66), (0.80, 0.64))):
+        v = np.round(np.arange(1.8, 0.399, -0.005), 6)
+        # continuous and piecewise linear: 0 down to v1 + 0.1 V, 1 % at v1, 10 % at v10, then on down
+        drop = np.where(v >= v1, 0.01 * np.clip((v1 + 0.1 - v) / 0.1, 0, 1),
+                        np.where(v >= v10, 0.01 + 0.09 * (v1 - v) / (v1 - v10), 0.10 + 0.5 * (v10 - v)))
+        y = 0.26 * (1 - drop)
+        sweeps[fast] = (v, y)
+    got = mf.fit_supply(sweeps, 1.8)
+    assert got["vdo_s"] == pytest.approx(0.85, abs=1e-3)
+    assert got["vdo_f"] == pytest.approx(0.80, abs=1e-3)
+    p = {**FULL, **got}
+    for fast, (v1, v10) in enumerate(((0.85, 0.66), (0.80, 0.64))):
+        assert float(mf.supply_valid(p, v1, fast)) == pytest.approx(0.99, abs=1e-3)
+        assert float(mf.supply_valid(p, v10, fast)) == pytest.approx(0.90, abs=2e-3)
+    with pytest.raises(mf.FitError, match="fast"):
+        mf.fit_supply({0: sweeps[0]}, 1.8)
+
+
+def test_model_output_is_zero_without_supply_and_stays_below_it():
+    for fast in (0, 1):
+        assert abs(float(mf.vref(FULL, 27, 16, 0.0, fast))) < 1e-6
+        for vdd in np.arange(0.0, 2.0, 0.01):
+            assert float(mf.vref(FULL, 27, 31, vdd, fast)) <= vdd + 1e-9
+        # at the corner's supply the step costs nothing
+        full = float(mf.vref(FULL, 27, 16, 1.8, fast))
+        assert full == pytest.approx(float(mf.target(FULL, 27, 16, 1.8, fast)), abs=1e-6)
+
+
+# --- the current limit and the output resistance (design review D4, E5)
+
+def load_data(p=LOAD, rout=BUFFER, temps=(0.0, 27.0, 70.0)):
+    out = []
+    for fast, m in ((0, "s"), (1, "f")):
+        for t in temps:
+            r = float(mf.arrhenius(rout[f"rout_{m}"], p[f"earout_{m}"], t))
+            isrc = float(mf.arrhenius(p[f"isrc_{m}"], p[f"easrc_{m}"], t))
+            isnk = float(mf.arrhenius(p[f"isnk_{m}"], p[f"easnk_{m}"], t))
+            out.append(mf.LoadReading(fast, t, r, isrc, isnk, 0.7 * isrc, 3 * isrc))
+    return out
+
+
+def test_load_fit_recovers_known_laws_from_0_and_70_c():
+    got, checks = mf.fit_load(load_data())
+    for k, v in {**LOAD, "rout_s": BUFFER["rout_s"], "rout_f": BUFFER["rout_f"]}.items():
+        assert got[k] == pytest.approx(v, rel=1e-9, abs=1e-12), k
+    assert all(abs(c) < 1e-9 for c in checks.values()) and len(checks) == 6
+
+
+@pytest.mark.parametrize("key", sorted(LOAD))
+def test_load_fit_sees_a_changed_law(key):
+    p = dict(LOAD)
+    p[key] = p[key] * 2 if not key.startswith("ea") else p[key] + 0.05
+    got, _ = mf.fit_load(load_data(p, temps=(0.0, 70.0)))
+    assert got[key] == pytest.approx(p[key], rel=1e-9, abs=1e-12)
+    assert got[key] != pytest.approx(LOAD[key], rel=0.05, abs=1e-3 if key.startswith("ea") else 0)
+
+
+def test_load_fit_refuses_missing_garbled_or_undescribed_readings():
+    with pytest.raises(mf.FitError, match="70"):
+        mf.fit_load([r for r in load_data() if r.temp_c != 70.0])
+    data = load_data()
+    data[0] = mf.LoadReading(0, 0.0, data[0].rout, -1e-9, data[0].isnk, 1e-10, 1e-9)
+    with pytest.raises(mf.FitError, match="not positive"):
+        mf.fit_load(data)
+    data = load_data()
+    data[1] = mf.LoadReading(0, 27.0, data[1].rout, float("nan"), data[1].isnk, 1e-10, 1e-9)
+    with pytest.raises(mf.FitError):
+        mf.fit_load(data)
+    data = load_data()
+    r = data[1]
+    data[1] = mf.LoadReading(0, 27.0, r.rout, 2 * r.isrc, r.isnk, r.isrc_range, r.isnk_range)   # 27 C off the law
+    with pytest.raises(mf.FitError, match="27 C"):
+        mf.fit_load(data)
+    data = load_data()
+    r = data[0]
+    data[0] = mf.LoadReading(0, 0.0, r.rout, r.isrc, r.isnk, 2 * r.isrc, r.isnk_range)
+    with pytest.raises(mf.FitError, match="above"):
+        mf.fit_load(data)
+
+
+@pytest.mark.parametrize("fast", [0, 1])
+@pytest.mark.parametrize("temp", [0.0, 27.0, 70.0])
+def test_limiter_is_rout_for_small_loads_and_saturates_at_the_limits(fast, temp):
+    p = dict(FULL)
+    rout = float(mf.rout_at(p, temp, fast))
+    isrc, isnk = (float(x) for x in mf.limits(p, temp, fast))
+    assert float(mf.out_current(p, 0.0, temp, fast)) == pytest.approx(0, abs=1e-18)
+    du = 1e-7
+    slope = (float(mf.out_current(p, du, temp, fast)) - float(mf.out_current(p, -du, temp, fast))) / (2 * du)
+    assert slope == pytest.approx(1 / rout, rel=1e-4)
+    assert float(mf.out_current(p, 1.0, temp, fast)) == pytest.approx(isrc, rel=1e-6)
+    assert float(mf.out_current(p, -1.0, temp, fast)) == pytest.approx(-isnk, rel=1e-6)
+    src, snk = mf.load_range(p, temp, fast)
+    assert 0 < src < isrc and 0 < snk < isnk and src < mf.RANGE_DV / rout < snk
