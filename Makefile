@@ -11,6 +11,8 @@
 #   make burst            design review D2: 300 sampling kicks at ss (minutes; outside `all`, `test` and CI;
 #                         figures in build/burst.txt, recorded in docs/review.md)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
+#   make model-card       bench model at tt, then its card written to model/recava_tt.card, the typical card that
+#                         model/recava.va's defaults must equal (design review D5; tests/test_model_card.py)
 #   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
 #                         (all 32 codes over temperature) and the trimmed curves (docs/model-records.md)
 #   make datasheet-runs   the datasheet's runs, one `signoff sim` a bench (minutes; outside `all`, `test` and CI)
@@ -28,6 +30,7 @@ CORNER ?= tt
 TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system model
 
 .PHONY: all layout netlists typical test pytest signoff sim review crossings burst schematics plots model-records clean \
+	model-card \
 	datasheet-runs datasheet-plots
 
 all: netlists typical
@@ -106,6 +109,12 @@ crossings: netlists
 burst: netlists
 	set -o pipefail; signoff sim signoff/recava.toml burst --corner ss $(if $(SCHEMATIC),--schematic) 2>&1 \
 	  | tee build/burst.txt
+
+# The typical card (design review D5): bench model at tt in its own folder, then the card from its fit. The .va's
+# defaults are set by hand from it; tests/test_model_card.py fails while they differ.
+model-card: netlists
+	set -o pipefail; signoff sim signoff/recava.toml model --corner tt --out build/model-card 2>&1 | tee build/model_card_fit.txt
+	$(PYTHON) -m recava.bench_model --write-card build/model-card/spec/model/tt/model_fit.json model/recava_tt.card
 
 # Records too long for CI, made with the model fitted at each corner (outside CI; docs/model-records.md)
 model-records: netlists
