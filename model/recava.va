@@ -8,9 +8,10 @@
 //   v_os(mode, T) = vos_s + dvos_s*(T - T0)   in slow mode (mode low)
 //                 = vos_f + dvos_f*(T - T0)   in fast mode (mode high)
 //   s(vdd, mode)  = (1 + tanh((V(vdd) - vdo)/vdw + atanh(0.98))) / 2      the supply-valid step (design review D3)
-//                 vdo (per mode) is the IP's drop-out: the supply at which vref sits 1 % below its value at the
-//                 corner's supply, where s = 0.99; vdw sets the 10 % point (s = 0.9) where the IP has it. min() is a
-//                 smooth minimum (within 0.2 uV at 1.8 V): vt stays below vdd, and vt = 0 at vdd = 0.
+//                 s = 0.99 at vdo; vdo and vdw (per mode) are placed so that the model's vref leaves 1 % and 10 %
+//                 of its value at the corner's supply where the IP's does. The 1 % point is the IP's drop-out (tt:
+//                 0.85 V slow, 0.82 V fast); vdo lies about 14 mV below it, the law's supply term taking the rest.
+//                 min() is a smooth minimum (within 0.2 uV at 1.8 V): vt stays below vdd, and vt = 0 at vdd = 0.
 //
 // The output follows vt with the buffer's closed-loop settling time constant tau(mode) (node x), and drives vref
 // through a current limit (design review D4, E5): with u = V(x) - V(vref) the current out of vref is
@@ -70,10 +71,10 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real earout_f = 0.006144831611;               // fit, load run: its activation energy (eV)
     parameter real tau_s    = 3.000342028e-05 from (0:inf); // fit, buffer run: closed-loop settling time constant, slow (s)
     parameter real tau_f    = 3.044215655e-07 from (0:inf); // fit, buffer run: closed-loop settling time constant, fast (s)
-    parameter real vdo_s    = 0.8470695539 from (0:inf);    // fit, supply run: drop-out in slow mode (V)
-    parameter real vdw_s    = 0.1595327645 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
-    parameter real vdo_f    = 0.8230862797 from (0:inf);    // fit, supply run: drop-out in fast mode (V)
-    parameter real vdw_f    = 0.13994629 from (0:inf);      // fit, supply run: width of the supply-valid step, fast (V)
+    parameter real vdo_s    = 0.833180605 from (0:inf);     // fit, supply run: where the supply-valid step is 0.99, slow (V)
+    parameter real vdw_s    = 0.1492307646 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
+    parameter real vdo_f    = 0.810590588 from (0:inf);     // fit, supply run: where the supply-valid step is 0.99, fast (V)
+    parameter real vdw_f    = 0.1306470962 from (0:inf);    // fit, supply run: width of the supply-valid step, fast (V)
     parameter real isrc_s   = 6.941864926e-09 from (0:inf); // fit, load run: source limit in slow mode at t0 (A)
     parameter real easrc_s  = 0.4930550575;                 // fit, load run: its activation energy (eV)
     parameter real isnk_s   = 5.153943452e-05 from (0:inf); // fit, load run: sink limit in slow mode at t0 (A)

@@ -9,9 +9,10 @@ The model reads
 
 and, outside the DC law (design review D3, D4, E5):
 
-    supply-valid step   s = (1 + tanh((vdd - vdo)/vdw + atanh(0.98))) / 2, one (vdo, vdw) for each mode: vdo is the
-                        drop-out, the supply at which vref sits 1 % below its value at the corner's supply, and vdw
-                        is taken from the supply at which it sits 10 % below; vref's target is s * min(vt, vdd)
+    supply-valid step   s = (1 + tanh((vdd - vdo)/vdw + atanh(0.98))) / 2, one (vdo, vdw) for each mode, placed so
+                        that the model's vref leaves 1 % and 10 % of its value at the corner's supply where the IP's
+                        does (the 1 % point is the drop-out); s = 0.99 at vdo, which lies within a few mV of the
+                        drop-out (the law's own supply term takes the rest); vref's target is s * min(vt, vdd)
     current limit       the current out of vref, u = target - vref:
                         i(u) = -isnk + (isrc + isnk) / (1 + (isrc/isnk) * exp(-u/ve)),  ve = rout*isrc*isnk/(isrc+isnk)
                         a logistic between the sink limit -isnk and the source limit isrc whose slope at u = 0 is
@@ -277,21 +278,40 @@ def supply_point(vdd, out, vnom: float, frac: float) -> float:
                    f"reach the drop-out")
 
 
-def fit_supply(sweeps: dict[int, tuple], vnom: float) -> dict[str, float]:
-    """vdo and vdw for each mode from whole-IP DC sweeps of the supply: {fast: (vdd values, vref values)}."""
+def fit_supply(sweeps: dict[int, tuple], vnom: float, lam: float = 0.0) -> tuple[dict[str, float], dict[str, float]]:
+    """The supply-valid step for each mode from whole-IP DC sweeps of the supply, {fast: (vdd values, vref
+    values)}, so that the model's vref (the step times the DC law, whose supply term is lam) leaves 1 % and 10 % of
+    its value at vnom where the IP's does. Returns ({vdo, vdw for each mode}, {the IP's drop-out and 10 % point})."""
     out: dict[str, float] = {}
+    ip: dict[str, float] = {}
+    lam = _finite("supply term", lam)
     for fast, name in ((0, "s"), (1, "f")):
         if fast not in sweeps:
             raise FitError(f"supply fit: no sweep in {'fast' if fast else 'slow'} mode")
-        vdd, y = sweeps[fast]
+        vdd, y = (np.asarray(a, dtype=float) for a in sweeps[fast])
         v1 = supply_point(vdd, y, vnom, DROPOUT_FRAC)
         v10 = supply_point(vdd, y, vnom, WIDTH_FRAC)
         if not v10 < v1 < vnom:
             raise FitError(f"supply fit, mode {fast}: the 10 % point {v10:.4g} V is not below the 1 % point "
                            f"{v1:.4g} V below the corner's supply {vnom:g} V")
-        out[f"vdo_{name}"] = v1
-        out[f"vdw_{name}"] = (v1 - v10) / STEP_1_10
-    return out
+        order = np.argsort(vdd)
+        ynom = float(np.interp(vnom, vdd[order], y[order]))
+        # the step's value where the IP crosses: the IP's output over the law's (which has moved by lam * dV)
+        a = []
+        for v in (v1, v10):
+            sv = float(np.interp(v, vdd[order], y[order])) / (ynom - lam * (vnom - v))
+            if not 0 < sv < 1:
+                raise FitError(f"supply fit, mode {fast}: vref at {v:.4g} V is {sv:.4g} of the law's value; a step "
+                               f"from 0 to 1 cannot describe it")
+            a.append(math.atanh(2 * sv - 1) - STEP_1)
+        vdw = (v1 - v10) / (a[0] - a[1])
+        if not vdw > 0:
+            raise FitError(f"supply fit, mode {fast}: no rising step passes the 1 % and 10 % points")
+        out[f"vdo_{name}"] = v1 - a[0] * vdw
+        out[f"vdw_{name}"] = vdw
+        ip[f"dropout_{name}"] = v1
+        ip[f"point10_{name}"] = v10
+    return out, ip
 
 
 # the current limit (design review D4, E5) and the output resistance: the saturation currents are read with vref forced LIMIT_DV from its

@@ -247,22 +247,32 @@ def test_supply_point_refuses_what_it_cannot_read():
         mf.supply_point(v, np.array([1.7, 0.26, 0.26, 0.1]), 1.8, 0.01)
 
 
-def test_supply_fit_gives_a_step_through_the_ips_1_and_10_percent_points():
+@pytest.mark.parametrize("lam", [0.0, 4.6e-4, 2e-3])     # the IP: 0.46 mV/V (tt)
+def test_supply_fit_puts_the_models_1_and_10_percent_points_where_the_ips_are(lam):
     sweeps = {}
-    for fast, (v1, v10) in enumerate(((0.85, 0.66), (0.80, 0.64))):
+    pts = ((0.85, 0.66), (0.80, 0.64))
+    ynom = float(mf.target(FULL, 27, 16, 1.8, 0))
+    for fast, (v1, v10) in enumerate(pts):
         v = np.round(np.arange(1.8, 0.399, -0.005), 6)
         # continuous and piecewise linear: 0 down to v1 + 0.1 V, 1 % at v1, 10 % at v10, then on down
         drop = np.where(v >= v1, 0.01 * np.clip((v1 + 0.1 - v) / 0.1, 0, 1),
                         np.where(v >= v10, 0.01 + 0.09 * (v1 - v) / (v1 - v10), 0.10 + 0.5 * (v10 - v)))
-        y = 0.26 * (1 - drop)
-        sweeps[fast] = (v, y)
-    got = mf.fit_supply(sweeps, 1.8)
-    assert got["vdo_s"] == pytest.approx(0.85, abs=1e-3)
-    assert got["vdo_f"] == pytest.approx(0.80, abs=1e-3)
-    p = {**FULL, **got}
-    for fast, (v1, v10) in enumerate(((0.85, 0.66), (0.80, 0.64))):
-        assert float(mf.supply_valid(p, v1, fast)) == pytest.approx(0.99, abs=1e-3)
-        assert float(mf.supply_valid(p, v10, fast)) == pytest.approx(0.90, abs=2e-3)
+        # the IP's own supply term as the model's
+        sweeps[fast] = (v, (ynom + lam * (v - 1.8)) * (1 - drop))
+    gate, ip = mf.fit_supply(sweeps, 1.8, lam)
+    p = {**FULL, **gate, "lambda": lam}
+    for fast, (v1, v10) in enumerate(pts):
+        m = "sf"[fast]
+        v1 = mf.supply_point(*sweeps[fast], 1.8, 0.01)
+        v10 = mf.supply_point(*sweeps[fast], 1.8, 0.10)
+        assert ip[f"dropout_{m}"] == pytest.approx(v1, abs=1e-9)
+        assert ip[f"point10_{m}"] == pytest.approx(v10, abs=1e-9)
+        v = np.round(np.arange(1.8, 0.399, -0.0005), 6)
+        y = mf.vref(p, 27, 16, v, fast)
+        assert mf.supply_point(v, y, 1.8, 0.01) == pytest.approx(v1, abs=2e-3)
+        assert mf.supply_point(v, y, 1.8, 0.10) == pytest.approx(v10, abs=2e-3)
+        if lam == 0:
+            assert gate[f"vdo_{m}"] == pytest.approx(pts[fast][0], abs=1e-4)
     with pytest.raises(mf.FitError, match="fast"):
         mf.fit_supply({0: sweeps[0]}, 1.8)
 
