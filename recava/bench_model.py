@@ -165,14 +165,13 @@ def load_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float]) -
                     "set hil = \"$&hi\"", "alter rf = 1e-3"]
             for k, step in (("r", ROUT_DV), ("g", mf.RANGE_DV), ("l", mf.LIMIT_DV / LIMIT_POINTS)):
                 # points: [0] forced below (the output sources), [last] forced above (it sinks)
-                ctl += [f"dc vf $lo{k} $hi{k} {step:g}", "let last = length(v(vref)) - 1",
-                        "let v_lo = v(vref)[0]", "let v_hi = v(vref)[last]",
+                # an echoed value has six digits (1 uV here): the spans are taken in ngspice at full precision
+                ctl += [f"dc vf $lo{k} $hi{k} {step:g}", "let last = length(v(vref)) - 1", "let mid = last / 2",
+                        "let span = v(vref)[last] - v(vref)[0]", "let cen = v(vref)[mid] - $v0s",
                         "let i_lo = i(vf)[0]", "let i_hi = i(vf)[last]"]
-                for q in ("v_lo", "v_hi", "i_lo", "i_hi"):
+                for q in ("span", "cen", "i_lo", "i_hi"):
                     ctl.append(f"echo \"{tag}_{k}{q} = $&{q}\"")
                     want.append(f"{tag}_{k}{q}")
-            ctl += [f"echo \"{tag}_v0 = $v0s\""]
-            want.append(f"{tag}_v0")
     deck = f"""* recava model bench: the buffer with its bias and the fast loop, vref forced each way (load run)
 * (written by recava/bench_model.py; design review D4, E5)
 {header}
@@ -198,15 +197,15 @@ set num_threads=1
     for fast in (0, 1):
         for t in LOAD_TEMPS:
             tag = f"l_{fast}_{_tag(t)}"
-            v0 = f[f"{tag}_v0"]
             for k, dv in (("r", ROUT_DV), ("g", mf.RANGE_DV), ("l", mf.LIMIT_DV)):
-                for q, sign in (("v_lo", -1), ("v_hi", 1)):
-                    got = f[f"{tag}_{k}{q}"] - v0
-                    if abs(got - sign * dv) > 0.01 * dv:
-                        raise mf.FitError(f"load run: a forced point sits {got * 1e3:+.4f} mV from the unloaded "
-                                          f"level, not {sign * dv * 1e3:+g} mV (mode {fast}, {t:g} C)")
+                span, cen = f[f"{tag}_{k}span"], f[f"{tag}_{k}cen"]
+                # the sweep's centre is the unloaded level as echoed (1 uV steps)
+                if abs(span - 2 * dv) > 0.01 * dv or abs(cen) > 1e-6 + 0.01 * dv:
+                    raise mf.FitError(f"load run: the forced sweep spans {span * 1e3:.4f} mV about a centre "
+                                      f"{cen * 1e6:+.2f} uV from the unloaded level, not {2 * dv * 1e3:g} mV about "
+                                      f"it (mode {fast}, {t:g} C)")
             # light load: forced above (the output sinks, i(vf) < 0); heavy: forced below
-            rout = mf.output_resistance(f[f"{tag}_rv_hi"], f[f"{tag}_rv_lo"], f[f"{tag}_ri_lo"] - f[f"{tag}_ri_hi"])
+            rout = mf.output_resistance(f[f"{tag}_rspan"], 0.0, f[f"{tag}_ri_lo"] - f[f"{tag}_ri_hi"])
             out.append(mf.LoadReading(fast, t, rout, f[f"{tag}_li_lo"], -f[f"{tag}_li_hi"], f[f"{tag}_gi_lo"],
                                       -f[f"{tag}_gi_hi"]))
     return out
