@@ -1,0 +1,185 @@
+"""The compiled model against the typical card, mode by mode (design review D6).
+
+model/recava.va is compiled with OpenVAF into a temporary folder and simulated in ngspice with the committed card
+(model/recava_tt.card) at t0 = 27 C:
+  - a DC load in each mode, DI each side of zero (a central difference): rout_s, rout_f;
+  - a mode-step transient, slow -> fast -> slow: the time to 63.2 % of each step is tau_f after the rise and tau_s
+    after the fall. The card's offsets differ by 20 uV between the modes, too little to time, so this deck's card
+    is the typical card with vos_f moved 5 mV up (rout and tau are the card's);
+  - past the limits: a resistor that would draw ten times the source limit (isrc_s, isrc_f), one from vdd that would
+    push ten times the sink limit in (isnk_s, isnk_f); and vdd = 0 (vref must read near 0 V).
+Each figure must lie within TOL of the card's. Planted model bugs (tests/faults/model_*.patch, each applied to a copy
+of model/recava.va, never to the product) must each be caught, by the figures they break and no others.
+
+A missing openvaf or ngspice fails these tests: a check that cannot run is not a pass.
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from recava import measure, spice
+
+from test_model_card import card_values
+
+ROOT = Path(__file__).resolve().parent.parent
+CARD = ROOT / "model/recava_tt.card"
+T0 = 27.0
+TOL = {"rout": 0.02, "tau": 0.03, "isrc": 0.02, "isnk": 0.02}
+STEP_VOS = 5e-3                  # V, vos_f moved up in the transient's card
+
+# each planted bug and the figures that must see it
+FAULTS = {
+    "model_rout_modes_swapped.patch": {"rout_s", "rout_f"},
+    "model_tau_modes_swapped.patch": {"tau_s", "tau_f"},
+    "model_rout_slow_doubled.patch": {"rout_s"},
+    "model_tau_fast_halved.patch": {"tau_f"},
+}
+
+
+def _tools():
+    missing = [t for t in ("openvaf", "ngspice", "patch") if shutil.which(t) is None]
+    assert not missing, f"{missing} not on PATH: the compiled model cannot be checked"
+
+
+def compile_va(tmp: Path, patch: str | None = None) -> Path:
+    """A copy of model/recava.va (with the patch applied, if any) compiled into tmp; OpenVAF must not warn."""
+    _tools()
+    (tmp / "model").mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "model/recava.va", tmp / "model/recava.va")
+    if patch:
+        text = (ROOT / "tests/faults" / patch).read_text()
+        assert "deliberate test bug" in "\n".join(text.splitlines()[:3]), f"{patch}: first lines must say so"
+        subprocess.run(["patch", "-p1", "--batch", "--quiet", "-i", str(ROOT / "tests/faults" / patch)], cwd=tmp,
+                       check=True)
+    osdi = tmp / "recava.osdi"
+    r = subprocess.run(["openvaf", str(tmp / "model/recava.va"), "-o", str(osdi)], capture_output=True, text=True,
+                       timeout=120)
+    assert r.returncode == 0 and osdi.is_file(), r.stdout + r.stderr
+    assert "warn" not in (r.stdout + r.stderr).lower(), r.stdout + r.stderr
+    return osdi
+
+
+def _card_line(vals: dict[str, float], name: str) -> str:
+    return f".model {name} recava " + " ".join(f"{k}={v:.12g}" for k, v in vals.items())
+
+
+def measure_model(osdi: Path, tmp: Path) -> dict[str, float]:
+    """rout, tau and the limits of each mode, and vref at vdd = 0, from the compiled model with the card."""
+    _, card = card_values(CARD.read_text())
+    step = dict(card, vos_f=card["vos_f"] + STEP_VOS)
+    di = {0: 0.01 * min(card["isrc_s"], card["isnk_s"]), 1: 0.01 * min(card["isrc_f"], card["isnk_f"])}
+    vdd = 1.8
+    ctl, want = [], []
+    rsrc = {m: 0.26 / (10 * card[f"isrc_{m}"]) for m in "sf"}
+    rsnk = {m: (vdd - 0.26) / (10 * card[f"isnk_{m}"]) for m in "sf"}
+    for fast in (0, 1):
+        m = "sf"[fast]
+        # each op makes a new plot: every reading is echoed and the arithmetic done here
+        # the load step as a three-point DC sweep, so that the difference is taken in ngspice at full precision
+        # (an echoed value has six digits)
+        ctl += [f"alter vm dc={vdd * fast:g}", f"dc il {-di[fast]:.12g} {di[fast]:.12g} {di[fast]:.12g}",
+                "let dv = v(vref)[0] - v(vref)[2]", f'echo "dv_{m} = $&dv"', "alter il dc=0",
+                # past the source limit: a resistor to vss that would draw ten times it at the unloaded level
+                f"alter rsrc = {rsrc[m]:.12g}", "op", f'echo "vsrc_{m} = $&v(vref)"', "alter rsrc = 1e18",
+                # past the sink limit: a resistor from vdd that would push ten times it in
+                f"alter rsnk = {rsnk[m]:.12g}", "op", f'echo "vsnk_{m} = $&v(vref)"', "alter rsnk = 1e18"]
+        want += [f"{q}_{m}" for q in ("dv", "vsrc", "vsnk")]
+    ctl += ["alter vm dc=0", "alter vdd dc=0", "op", 'echo "v_nosupply = $&v(vref)"']
+    want.append("v_nosupply")
+    # ngspice's default reltol (1e-3) lets an operating point stop up to 0.1 % off: tight tolerances
+    deck = "\n".join(["* compiled model against the typical card: DC loads (tests/test_model_compiled.py)",
+                      _card_line(card, "recava_tt"), ".option reltol=1e-7 vntol=1e-10 abstol=1e-18",
+                      f"Vdd vdd 0 {vdd:g}", "Vm mode 0 0", "Il vref 0 dc 0", "Rsrc vref 0 1e18",
+                      "Rsnk vdd vref 1e18"] + [f"Vt{b} t{b} 0 {vdd if b == 4 else 0:g}" for b in range(5)] +
+                     ["Ndut vdd 0 vref mode t0 t1 t2 t3 t4 recava_tt", ".control", f"pre_osdi {osdi}",
+                      "set num_threads=1", f"set temp={T0:g}"] + ctl + [".endc", ".end", ""])
+    r = spice.run(deck, tmp / "dc", "dc", want, timeout_s=120)
+    figs = {"v_nosupply": r["v_nosupply"]}
+    for fast in (0, 1):
+        m = "sf"[fast]
+        figs[f"rout_{m}"] = r[f"dv_{m}"] / (2 * di[fast])
+        figs[f"isrc_{m}"] = r[f"vsrc_{m}"] / rsrc[m]
+        figs[f"isnk_{m}"] = (vdd - r[f"vsnk_{m}"]) / rsnk[m]
+
+    # the mode step: slow until t1, fast until t2, slow until the end; steps of tau_f / 50 throughout
+    t1 = 2 * card["tau_f"]
+    t2 = t1 + 40 * card["tau_f"]
+    tend = t2 + 8 * card["tau_s"]
+    tmax = card["tau_f"] / 50
+    deck = "\n".join(["* compiled model against the typical card: the mode step (tests/test_model_compiled.py)",
+                      _card_line(step, "recava_step"), ".option reltol=1e-6 vntol=1e-10",
+                      f"Vdd vdd 0 {vdd:g}",
+                      f"Vm mode 0 pwl(0 0 {t1:.6g} 0 {t1 + 1e-9:.6g} {vdd:g} {t2:.6g} {vdd:g} {t2 + 1e-9:.6g} 0)"] +
+                     [f"Vt{b} t{b} 0 {vdd if b == 4 else 0:g}" for b in range(5)] +
+                     ["Ndut vdd 0 vref mode t0 t1 t2 t3 t4 recava_step", ".control", f"pre_osdi {osdi}",
+                      "set num_threads=1", f"set temp={T0:g}", "set wr_vecnames", "set wr_singlescale",
+                      f"tran {tmax:.6g} {tend:.6g} 0 {tmax:.6g}", "wrdata step.txt v(vref)",
+                      'echo "done = 1"', ".endc", ".end", ""])
+    spice.run(deck, tmp / "tran", "tran", ["done"], timeout_s=300)
+    d = measure.read_wrdata(tmp / "tran" / "step.txt")
+    t, v = d["time"], d["v(vref)"]
+    figs["tau_f"] = _tau(t, v, t1 + 1e-9, t2)
+    figs["tau_s"] = _tau(t, v, t2 + 1e-9, float(t[-1]))
+    return figs
+
+
+def _tau(t, v, t_edge: float, t_end: float) -> float:
+    """The time from t_edge until v has made 63.2 % of its move from v(t_edge) to its value at t_end (inf if it
+    never does in the window: it has not settled, which fails the check)."""
+    import numpy as np
+    v0 = measure.at(t, v, t_edge)
+    v1 = measure.at(t, v, t_end)
+    if abs(v1 - v0) < 0.5 * STEP_VOS:
+        return float("inf")
+    target = v0 + (1 - np.exp(-1)) * (v1 - v0)
+    sel = (t >= t_edge) & (t <= t_end)
+    ts, vs = t[sel], (v[sel] - target) * np.sign(v1 - v0)
+    k = np.flatnonzero(vs >= 0)
+    if k.size == 0 or k[0] == 0:
+        return float("inf")
+    j = k[0]
+    tc = ts[j - 1] + (ts[j] - ts[j - 1]) * (0 - vs[j - 1]) / (vs[j] - vs[j - 1])
+    return float(tc - t_edge)
+
+
+def problems(figs: dict[str, float]) -> dict[str, str]:
+    """{figure: what is wrong} for every figure off the card by more than its tolerance."""
+    _, card = card_values(CARD.read_text())
+    out = {}
+    for q in ("rout", "tau", "isrc", "isnk"):
+        for m in "sf":
+            k = f"{q}_{m}"
+            got, want = figs[k], card[k]
+            if not (got == got and abs(got / want - 1) <= TOL[q]):
+                out[k] = f"{got:.5g} against the card's {want:.5g} ({got / want:.3g} times)"
+    if abs(figs["v_nosupply"]) > 1e-3:
+        out["v_nosupply"] = f"vref = {figs['v_nosupply'] * 1e3:.3f} mV at vdd = 0"
+    return out
+
+
+def test_compiled_model_meets_the_card_in_each_mode(tmp_path):
+    figs = measure_model(compile_va(tmp_path), tmp_path)
+    bad = problems(figs)
+    assert not bad, f"the compiled model is off the typical card: {bad}; figures {figs}"
+    # the two modes differ: rout by about 100 times, tau by about 100 times, the source limit by about 140 times
+    assert figs["rout_s"] > 20 * figs["rout_f"] and figs["tau_s"] > 20 * figs["tau_f"]
+
+
+@pytest.mark.parametrize("patch", sorted(FAULTS))
+def test_a_planted_model_bug_is_caught(tmp_path, patch):
+    figs = measure_model(compile_va(tmp_path, patch), tmp_path)
+    bad = problems(figs)
+    assert set(bad) == FAULTS[patch], f"{patch}: flagged {sorted(bad)}, expected {sorted(FAULTS[patch])}: {bad}"
+
+
+def test_every_model_fault_patch_is_listed():
+    on_disk = {p.name for p in (ROOT / "tests/faults").glob("model_*.patch")}
+    assert on_disk == set(FAULTS)
+    for name in FAULTS:
+        text = (ROOT / "tests/faults" / name).read_text()
+        assert re.search(r"deliberate test bug", "\n".join(text.splitlines()[:3])), name
+        assert "+++ b/model/recava.va" in text, name
