@@ -27,7 +27,9 @@
 // Not modelled: start-up and supply loss in time (the IP takes milliseconds to start; the model follows the supply
 // within tau), the supply current, noise, supply rejection beyond the DC term, the sampling kick and the mode-edge
 // charge. Below the drop-out vt is the smooth step above, not the IP's own low-supply behaviour; the current limits
-// do not fall with the supply.
+// do not fall with the supply. tau is fitted at 27 C only (the IP's slow-mode settling slows in the cold as its bias
+// falls). There is no junction clamp on vref: a DC current load past the source limit drives the model's vref far
+// below vss, where the IP's output drains would clamp it near -0.5 V.
 //
 // The bench `model` (recava/bench_model.py) fits every parameter marked "fit" at each corner from block runs:
 //   core run:   recava_core (extracted) with its wells, alone, in DC at five codes, five temperatures and three
