@@ -13,7 +13,7 @@
 //                 0.85 V slow, 0.82 V fast); vdo lies about 14 mV below it, the law's supply term taking the rest.
 //                 min() is a smooth minimum (within 0.2 uV at 1.8 V): vt stays below vdd, and vt = 0 at vdd = 0.
 //
-// The output follows vt with the buffer's closed-loop settling time constant tau(mode) (node x), and drives vref
+// The output follows vt with the buffer's closed-loop settling time constant tau(mode, T) (node x), and drives vref
 // through a current limit (design review D4, E5): with u = V(x) - V(vref) the current out of vref is
 //   i(u) = -isnk + (isrc + isnk) / (1 + (isrc/isnk) * exp(-u/ve)),   ve = rout * isrc * isnk / (isrc + isnk)
 // a logistic from the sink limit -isnk to the source limit isrc, zero at u = 0 with slope 1/rout(mode, T) there:
@@ -22,20 +22,21 @@
 // source (slow mode: vref collapses at isrc, about 7 nA at tt, 27 C), on the sink side the output NMOS, whose current
 // rises exponentially with u until the first stage saturates. isrc and isnk are the saturation currents (the
 // buffer's current with vref forced 50 mV from its unloaded level) at T0; each moves with temperature as
-// exp(ea/k * (1/T0 - 1/T)) (slow mode's source limit follows the leakage floor, ea near 0.5 eV).
+// exp(ea/k * (1/T0 - 1/T)) (slow mode's source limit follows the leakage floor, ea near 0.5 eV), as do rout and tau
+// (slow mode's tau is about 180, 30 and 3 us at 0, 27 and 70 C, tt).
 //
 // Not modelled: start-up and supply loss in time (the IP takes milliseconds to start; the model follows the supply
 // within tau), the supply current, noise, supply rejection beyond the DC term, the sampling kick and the mode-edge
 // charge. Below the drop-out vt is the smooth step above, not the IP's own low-supply behaviour; the current limits
-// do not fall with the supply. tau is fitted at 27 C only (the IP's slow-mode settling slows in the cold as its bias
-// falls). There is no junction clamp on vref: a DC current load past the source limit drives the model's vref far
+// do not fall with the supply. There is no junction clamp on vref: a DC current load past the source limit drives the model's vref far
 // below vss, where the IP's output drains would clamp it near -0.5 V.
 //
 // The bench `model` (recava/bench_model.py) fits every parameter marked "fit" at each corner from block runs:
 //   core run:   recava_core (extracted) with its wells, alone, in DC at five codes, five temperatures and three
 //               supplies: V0, a1, a2, m0, m1, lambda
 //   buffer run: recava_buf with recava_bias and recava_ota, inp driven at the core's level, in DC and AC in each
-//               mode: vos_s, dvos_s, vos_f, dvos_f, tau_s, tau_f  (design review R6)
+//               mode: vos_s, dvos_s, vos_f, dvos_f, and tau_s, eatau_s, tau_f, eatau_f from the AC runs at 0 and
+//               70 C (27 C held out)  (design review R6)
 //   load run:   the same blocks with vref forced 20 uV and 50 mV each side of its unloaded level, at 0 and 70 C
 //               (27 C held out), in each mode: rout_s, earout_s, isrc_s, easrc_s, isnk_s, easnk_s, and the same
 //               for fast mode
@@ -69,10 +70,12 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real dvos_f   = 5.615853659e-07;              // fit, buffer run: its drift (V/K)
     parameter real rout_s   = 52767.37847 from (0:inf);     // fit, load run: closed-loop output resistance, slow, t0 (ohm)
     parameter real earout_s = -0.4430358062;                // fit, load run: its activation energy (eV)
-    parameter real rout_f   = 537.7716798 from (0:inf);     // fit, load run: closed-loop output resistance, fast, t0 (ohm)
+    parameter real rout_f   = 537.7703354 from (0:inf);     // fit, load run: closed-loop output resistance, fast, t0 (ohm)
     parameter real earout_f = 0.006144831611;               // fit, load run: its activation energy (eV)
-    parameter real tau_s    = 3.000342028e-05 from (0:inf); // fit, buffer run: closed-loop settling time constant, slow (s)
-    parameter real tau_f    = 3.044215655e-07 from (0:inf); // fit, buffer run: closed-loop settling time constant, fast (s)
+    parameter real tau_s    = 3.021687796e-05 from (0:inf); // fit, buffer run: closed-loop settling time constant, slow, t0 (s)
+    parameter real eatau_s  = -0.4665393136;                // fit, buffer run: its activation energy (eV)
+    parameter real tau_f    = 2.988955132e-07 from (0:inf); // fit, buffer run: closed-loop settling time constant, fast, t0 (s)
+    parameter real eatau_f  = -0.01162471308;               // fit, buffer run: its activation energy (eV)
     parameter real vdo_s    = 0.833180605 from (0:inf);     // fit, supply run: where the supply-valid step is 0.99, slow (V)
     parameter real vdw_s    = 0.1492307646 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
     parameter real vdo_f    = 0.810590588 from (0:inf);     // fit, supply run: where the supply-valid step is 0.99, fast (V)
@@ -114,10 +117,10 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
         sv = 0.5 * (1 + tanh((vd - ((1 - fast) * vdo_s + fast * vdo_f)) / ((1 - fast) * vdw_s + fast * vdw_f)
                              + atanh(0.98)));
         vt = sv * vs;
-        tau = (1 - fast) * tau_s + fast * tau_f;
 
-        // the output resistance and the current limits at this temperature: ea/k * (1/T0 - 1/T), k/q in V/K
+        // tau, the output resistance and the current limits at this temperature: ea/k * (1/T0 - 1/T), k/q in V/K
         arr = (`P_Q / `P_K) * (1 / (t0 + `P_CELSIUS0) - 1 / $temperature);
+        tau = (1 - fast) * tau_s * exp(eatau_s * arr) + fast * tau_f * exp(eatau_f * arr);
         rout = 1 / ((1 - fast) / (rout_s * exp(earout_s * arr)) + fast / (rout_f * exp(earout_f * arr)));
         isrc = (1 - fast) * isrc_s * exp(easrc_s * arr) + fast * isrc_f * exp(easrc_f * arr);
         isnk = (1 - fast) * isnk_s * exp(easnk_s * arr) + fast * isnk_f * exp(easnk_f * arr);

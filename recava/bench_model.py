@@ -6,8 +6,8 @@ At the corner that signoff sets (process, supply), in DC operating points over t
                 SUPPLIES  -> V0, a1, a2, m0, m1, lambda (recava/model_fit.py)
 2. buffer run:  recava_bias, recava_ota and recava_buf wired as in spice/recava.spice, inp and the OTA's inp driven
                 by a source at the core run's vc (code 10000, the corner's supply) at each of FIT_TEMPS, in each
-                mode  -> vos and dvos per mode; at 27 C also the closed-loop -3 dB frequency with the 2 pF load
-                (-> tau) per mode
+                mode  -> vos and dvos per mode; at LOAD_TEMPS also the closed-loop -3 dB frequency with the 2 pF
+                load (-> tau, with its temperature law from 0 and 70 C, 27 C held out) per mode
 3. load run:    the same blocks with vref forced (DC sweeps of a source on vref: ROUT_DV each side of its unloaded
                 level, then from LIMIT_DV below to LIMIT_DV above) at LOAD_TEMPS in each mode -> the output
                 resistance (the slope at the unloaded level) and the saturation currents each way (at LIMIT_DV),
@@ -57,7 +57,7 @@ LIMIT_POINTS = 10                # the LIMIT_DV sweep's steps each side of the u
 SUPPLY_STEP = 0.01               # V, the supply sweep's step (linear interpolation between its points)
 SUPPLY_LOW = 0.4                 # V, where it ends: below the 10 % point at every corner (0.63 to 0.71 V)
 SUPPLY_CODE = 16                 # code 10000, N = N_ref
-T_AC = 27.0
+T_AC = 27.0                      # not a core temperature: the core's fitted level is used there
 # the output resistance is the slope at the unloaded level: vref forced ROUT_DV each side of it (a central
 # difference; the output's knee is 0.3 to 0.6 mV away, so the difference reads the slope within 0.2 %)
 ROUT_DV = 20e-6                  # V
@@ -113,11 +113,13 @@ def buffer_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float])
             ctl += [f"set temp={t:g}", f"alter vc dc={vc_at[t]:.9g}", "op",
                     f"echo \"{n}_in = $&v(vc)\"", f"echo \"{n}_out = $&v(vref)\""]
             want += [f"{n}_in", f"{n}_out"]
-        # closed-loop bandwidth at 27 C, at the core's level there (the output resistance: load run)
-        ctl += [f"set temp={T_AC:g}", f"alter vc dc={vc_at[T_AC]:.9g}",
-                "ac dec 40 0.1 100meg", "let gdb = db(v(vref))",
-                f"meas ac f3_{fast} when gdb=-3 fall=1", f"echo \"f3db_{fast} = $&f3_{fast}\""]
-        want += [f"f3db_{fast}"]
+        # closed-loop bandwidth at LOAD_TEMPS, at the core's level there (the output resistance: load run)
+        for t in LOAD_TEMPS:
+            n = f"f3db_{fast}_{_tag(t)}"
+            ctl += [f"set temp={t:g}", f"alter vc dc={vc_at[t]:.9g}",
+                    "ac dec 40 0.1 100meg", "let gdb = db(v(vref))",
+                    f"meas ac f3 when gdb=-3 fall=1", f"echo \"{n} = $&f3\""]
+            want.append(n)
     deck = f"""* recava model bench: the buffer with its bias and the fast loop, inp driven at the core's level
 * (written by recava/bench_model.py; design review R6)
 {header}
@@ -139,10 +141,8 @@ set num_threads=1
     f = spice.run(deck, folder, "model_buffer", want)
     rows = [mf.BufferReading(fast, t, f[f"b_{fast}_{_tag(t)}_in"], f[f"b_{fast}_{_tag(t)}_out"])
             for fast in (0, 1) for t in FIT_TEMPS]
-    extra = {}
-    for fast, name in ((0, "s"), (1, "f")):
-        extra[f"tau_{name}"] = mf.settling_tau(f[f"f3db_{fast}"])
-    return rows, extra
+    taus = {(fast, t): mf.settling_tau(f[f"f3db_{fast}_{_tag(t)}"]) for fast in (0, 1) for t in LOAD_TEMPS}
+    return rows, taus
 
 
 def load_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float]) -> list[mf.LoadReading]:
@@ -354,12 +354,14 @@ def main(argv: list[str]) -> int:
         vc_at = {r.temp_c: r.vc for r in core if r.code == code_ref and abs(r.vdd - vdd) < 1e-9}
         # 27 C is not a core temperature: the buffer's AC and load readings take the core's fitted level there
         vc_at[T_AC] = float(mf.core_vc(p, T_AC, code_ref, vdd))
-        rows, extra = buffer_run(header, folder, vdd, vc_at)
+        rows, taus = buffer_run(header, folder, vdd, vc_at)
         p.update(mf.fit_offset(rows))
-        p.update(extra)
+        tau_p, tau_checks = mf.fit_tau(taus)
+        p.update(tau_p)
         loads = load_run(header, folder, vdd, vc_at)
         lim, checks = mf.fit_load(loads)
         p.update(lim)
+        checks.update(tau_checks)
         sweeps = supply_run(header, folder, vdd)
         gate, ip_supply = mf.fit_supply(sweeps, vdd, p["lambda"])
         p.update(gate)
@@ -379,7 +381,8 @@ def main(argv: list[str]) -> int:
     for r in loads:
         m_src, m_snk = mf.limits(p, r.temp_c, r.fast)
         r_src, r_snk = mf.load_range(p, r.temp_c, r.fast)
-        load_rows.append({"fast": r.fast, "temp_c": r.temp_c, "rout": r.rout,
+        load_rows.append({"fast": r.fast, "temp_c": r.temp_c, "tau": taus[(r.fast, r.temp_c)],
+                          "model_tau": float(mf.tau_at(p, r.temp_c, r.fast)), "rout": r.rout,
                           "model_rout": float(mf.rout_at(p, r.temp_c, r.fast)), "isrc": r.isrc, "isnk": r.isnk,
                           "isrc_range": r.isrc_range, "isnk_range": r.isnk_range, "model_isrc": float(m_src),
                           "model_isnk": float(m_snk), "model_isrc_range": r_src, "model_isnk_range": r_snk})
@@ -407,16 +410,18 @@ def main(argv: list[str]) -> int:
         print(f"# supply, {name}, code {SUPPLY_CODE}: the IP leaves 1 % (drop-out) at {v1:.4f} V and 10 % at "
               f"{v10:.4f} V; the model at {m1:.4f} and {m10:.4f} V (step: vdo {p[f'vdo_{m}']:.4f} V, "
               f"vdw {p[f'vdw_{m}']:.4f} V)")
-    print(f"# load (saturation at {mf.LIMIT_DV * 1e3:g} mV forced; range at {mf.RANGE_DV * 1e3:g} mV), "
-          f"transistors / model, nA:")
+    print(f"# buffer and load (saturation at {mf.LIMIT_DV * 1e3:g} mV forced; range at {mf.RANGE_DV * 1e3:g} mV), "
+          f"transistors / model, currents in nA:")
     for r in load_rows:
-        print(f"#   mode {r['fast']}, {r['temp_c']:g} C: rout {r['rout']:.5g} / {r['model_rout']:.5g} ohm, source {r['isrc'] * 1e9:.4g} / {r['model_isrc'] * 1e9:.4g}, "
+        print(f"#   mode {r['fast']}, {r['temp_c']:g} C: tau {r['tau'] * 1e6:.4g} / {r['model_tau'] * 1e6:.4g} us, "
+              f"rout {r['rout']:.5g} / {r['model_rout']:.5g} ohm, source {r['isrc'] * 1e9:.4g} / {r['model_isrc'] * 1e9:.4g}, "
               f"sink {r['isnk'] * 1e9:.4g} / {r['model_isnk'] * 1e9:.4g}; range source "
               f"{r['isrc_range'] * 1e9:.4g} / {r['model_isrc_range'] * 1e9:.4g}, sink {r['isnk_range'] * 1e9:.4g} / "
               f"{r['model_isnk_range'] * 1e9:.4g}")
     for fast, name in ((0, "slow"), (1, "fast")):
         m = "sf"[fast]
-        print(f"#   fit, {name}: rout {p[f'rout_{m}']:.5g} ohm at 27 C, ea {p[f'earout_{m}']:.4f} eV; isrc {p[f'isrc_{m}'] * 1e9:.4g} nA at 27 C, ea {p[f'easrc_{m}']:.4f} eV; "
+        print(f"#   fit, {name}: tau {p[f'tau_{m}'] * 1e6:.4g} us at 27 C, ea {p[f'eatau_{m}']:.4f} eV; "
+              f"rout {p[f'rout_{m}']:.5g} ohm, ea {p[f'earout_{m}']:.4f} eV; isrc {p[f'isrc_{m}'] * 1e9:.4g} nA at 27 C, ea {p[f'easrc_{m}']:.4f} eV; "
               f"isnk {p[f'isnk_{m}'] * 1e9:.4g} nA, ea {p[f'easnk_{m}']:.4f} eV")
     print("#   held out (27 C), law / reading - 1: " + ", ".join(f"{k} {v * 100:+.1f} %" for k, v in checks.items()))
     print(f"# {card}")

@@ -18,7 +18,8 @@ and, outside the DC law (design review D3, D4, E5):
                         a logistic between the sink limit -isnk and the source limit isrc whose slope at u = 0 is
                         1/rout; isrc and isnk are the saturation currents (the current with vref forced LIMIT_DV from
                         its unloaded level) and move with temperature as exp(ea/k * (1/T0 - 1/T)), ea fitted from
-                        the 0 C and 70 C readings alone; so does rout (the output stage's gm follows its current)
+                        the 0 C and 70 C readings alone; so do rout (the output stage's gm follows its current)
+                        and tau (the loop's bandwidth follows its bias)
 
 vc is linear in (V0, a1, a2, m0, m1, lambda) once U_T*ln(N/N_ref) is known for each reading, so the core's fit is a
 linear least-squares problem; so is each mode's offset line. The code law's slope factor m is let move with
@@ -396,6 +397,46 @@ def fit_load(readings: Iterable[LoadReading]) -> tuple[dict[str, float], dict[st
     return p, checks
 
 
+def fit_tau(taus: dict[tuple[int, float], float]) -> tuple[dict[str, float], dict[str, float]]:
+    """tau at T0 and its activation energy for each mode, from {(fast, temp_c): tau} at LIMIT_TEMPS (any other
+    temperature held out); returns (parameters, {held-out check: law / reading - 1})."""
+    p: dict[str, float] = {}
+    checks: dict[str, float] = {}
+    ta, tb = LIMIT_TEMPS
+    for fast, name in ((0, "s"), (1, "f")):
+        by_t = {}
+        for (f, t), v in taus.items():
+            if f not in (0, 1):
+                raise FitError(f"tau fit: mode {f!r} is not 0 or 1")
+            if f == fast:
+                v = _finite(f"tau, mode {f}, {t} C", v)
+                if not v > 0:
+                    raise FitError(f"tau fit: tau = {v:.4g} s at mode {f}, {t} C is not positive")
+                by_t[float(t)] = v
+        if ta not in by_t or tb not in by_t:
+            raise FitError(f"tau fit, {'fast' if fast else 'slow'} mode: needs {ta:g} and {tb:g} C, has "
+                           f"{sorted(by_t)}")
+        ea = K_OVER_Q * math.log(by_t[tb] / by_t[ta]) / (1 / (ta + CELSIUS0) - 1 / (tb + CELSIUS0))
+        p[f"tau_{name}"] = by_t[ta] / float(arrhenius(1.0, ea, ta))
+        p[f"eatau_{name}"] = ea
+        for t, v in by_t.items():
+            if t in LIMIT_TEMPS:
+                continue
+            rel = float(arrhenius(p[f"tau_{name}"], ea, t)) / v - 1
+            checks[f"tau_{name}_{t:g}C"] = rel
+            if abs(rel) > LIMIT_CHECK_MAX:
+                raise FitError(f"tau fit, mode {fast}: the law from {ta:g} and {tb:g} C reads {rel * 100:+.0f} % "
+                               f"off the reading at {t:g} C")
+    return p, checks
+
+
+def tau_at(p: dict[str, float], temp_c, fast) -> np.ndarray:
+    """The settling time constant at temp_c and mode, as model/recava.va computes it."""
+    fast = np.asarray(fast, dtype=float)
+    return (1 - fast) * arrhenius(p["tau_s"], p["eatau_s"], temp_c) + fast * arrhenius(p["tau_f"], p["eatau_f"],
+                                                                                      temp_c)
+
+
 def limits(p: dict[str, float], temp_c, fast) -> tuple[np.ndarray, np.ndarray]:
     """(isrc, isnk) of the model at temp_c and mode, as model/recava.va computes them."""
     fast = np.asarray(fast, dtype=float)
@@ -429,7 +470,7 @@ def load_range(p: dict[str, float], temp_c, fast, dv: float = RANGE_DV) -> tuple
 
 
 SUPPLY_PARAMS = ("vdo_s", "vdw_s", "vdo_f", "vdw_f")
-LIMIT_PARAMS = ("earout_s", "earout_f", "isrc_s", "easrc_s", "isnk_s", "easnk_s", "isrc_f", "easrc_f", "isnk_f",
+LIMIT_PARAMS = ("eatau_s", "eatau_f", "earout_s", "earout_f", "isrc_s", "easrc_s", "isnk_s", "easnk_s", "isrc_f", "easrc_f", "isnk_f",
                 "easnk_f")
 MODEL_PARAMS = CORE_PARAMS + ("vos_s", "dvos_s", "vos_f", "dvos_f", "rout_s", "rout_f", "tau_s", "tau_f") + \
     SUPPLY_PARAMS + LIMIT_PARAMS

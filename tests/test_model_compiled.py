@@ -1,7 +1,7 @@
 """The compiled model against the typical card, mode by mode (design review D6).
 
 model/recava.va is compiled with OpenVAF into a temporary folder and simulated in ngspice with the committed card
-(model/recava_tt.card) at t0 = 27 C:
+(model/recava_tt.card) at t0 = 27 C, and at 70 C against the card's laws over temperature:
   - a DC load in each mode, DI each side of zero (a central difference): rout_s, rout_f;
   - a mode-step transient, slow -> fast -> slow: the time to 63.2 % of each step is tau_f after the rise and tau_s
     after the fall. The card's offsets differ by 20 uV between the modes, too little to time, so this deck's card
@@ -22,6 +22,7 @@ from pathlib import Path
 import pytest
 
 from recava import measure, spice
+from recava import model_fit as mf
 
 from test_model_card import card_values
 
@@ -67,15 +68,27 @@ def _card_line(vals: dict[str, float], name: str) -> str:
     return f".model {name} recava " + " ".join(f"{k}={v:.12g}" for k, v in vals.items())
 
 
-def measure_model(osdi: Path, tmp: Path) -> dict[str, float]:
+def expected(temp: float) -> dict[str, float]:
+    """rout, tau and the limits of each mode that the card gives at temp (its laws over temperature)."""
+    _, card = card_values(CARD.read_text())
+    out = {}
+    for fast, m in ((0, "s"), (1, "f")):
+        out[f"rout_{m}"] = float(mf.rout_at(card, temp, fast))
+        out[f"tau_{m}"] = float(mf.tau_at(card, temp, fast))
+        out[f"isrc_{m}"], out[f"isnk_{m}"] = (float(x) for x in mf.limits(card, temp, fast))
+    return out
+
+
+def measure_model(osdi: Path, tmp: Path, temp: float = T0) -> dict[str, float]:
     """rout, tau and the limits of each mode, and vref at vdd = 0, from the compiled model with the card."""
     _, card = card_values(CARD.read_text())
+    want_at = expected(temp)
     step = dict(card, vos_f=card["vos_f"] + STEP_VOS)
-    di = {0: 0.01 * min(card["isrc_s"], card["isnk_s"]), 1: 0.01 * min(card["isrc_f"], card["isnk_f"])}
+    di = {0: 0.01 * min(want_at["isrc_s"], want_at["isnk_s"]), 1: 0.01 * min(want_at["isrc_f"], want_at["isnk_f"])}
     vdd = 1.8
     ctl, want = [], []
-    rsrc = {m: 0.26 / (10 * card[f"isrc_{m}"]) for m in "sf"}
-    rsnk = {m: (vdd - 0.26) / (10 * card[f"isnk_{m}"]) for m in "sf"}
+    rsrc = {m: 0.26 / (10 * want_at[f"isrc_{m}"]) for m in "sf"}
+    rsnk = {m: (vdd - 0.26) / (10 * want_at[f"isnk_{m}"]) for m in "sf"}
     for fast in (0, 1):
         m = "sf"[fast]
         # each op makes a new plot: every reading is echoed and the arithmetic done here
@@ -90,13 +103,14 @@ def measure_model(osdi: Path, tmp: Path) -> dict[str, float]:
         want += [f"{q}_{m}" for q in ("dv", "vsrc", "vsnk")]
     ctl += ["alter vm dc=0", "alter vdd dc=0", "op", 'echo "v_nosupply = $&v(vref)"']
     want.append("v_nosupply")
-    # ngspice's default reltol (1e-3) lets an operating point stop up to 0.1 % off: tight tolerances
+    # ngspice's default reltol (1e-3) lets an operating point stop up to 0.1 % of vref off, and the load step moves
+    # vref by only 7 uV: reltol 1e-10 (at 1e-7 rout read 0.25 % low)
     deck = "\n".join(["* compiled model against the typical card: DC loads (tests/test_model_compiled.py)",
-                      _card_line(card, "recava_tt"), ".option reltol=1e-7 vntol=1e-10 abstol=1e-18",
+                      _card_line(card, "recava_tt"), ".option reltol=1e-10 vntol=1e-12 abstol=1e-18",
                       f"Vdd vdd 0 {vdd:g}", "Vm mode 0 0", "Il vref 0 dc 0", "Rsrc vref 0 1e18",
                       "Rsnk vdd vref 1e18"] + [f"Vt{b} t{b} 0 {vdd if b == 4 else 0:g}" for b in range(5)] +
                      ["Ndut vdd 0 vref mode t0 t1 t2 t3 t4 recava_tt", ".control", f"pre_osdi {osdi}",
-                      "set num_threads=1", f"set temp={T0:g}"] + ctl + [".endc", ".end", ""])
+                      "set num_threads=1", f"set temp={temp:g}"] + ctl + [".endc", ".end", ""])
     r = spice.run(deck, tmp / "dc", "dc", want, timeout_s=120)
     figs = {"v_nosupply": r["v_nosupply"]}
     for fast in (0, 1):
@@ -106,17 +120,17 @@ def measure_model(osdi: Path, tmp: Path) -> dict[str, float]:
         figs[f"isnk_{m}"] = (vdd - r[f"vsnk_{m}"]) / rsnk[m]
 
     # the mode step: slow until t1, fast until t2, slow until the end; steps of tau_f / 50 throughout
-    t1 = 2 * card["tau_f"]
-    t2 = t1 + 40 * card["tau_f"]
-    tend = t2 + 8 * card["tau_s"]
-    tmax = card["tau_f"] / 50
+    t1 = 2 * want_at["tau_f"]
+    t2 = t1 + 40 * want_at["tau_f"]
+    tend = t2 + 8 * want_at["tau_s"]
+    tmax = want_at["tau_f"] / 50
     deck = "\n".join(["* compiled model against the typical card: the mode step (tests/test_model_compiled.py)",
                       _card_line(step, "recava_step"), ".option reltol=1e-6 vntol=1e-10",
                       f"Vdd vdd 0 {vdd:g}",
                       f"Vm mode 0 pwl(0 0 {t1:.6g} 0 {t1 + 1e-9:.6g} {vdd:g} {t2:.6g} {vdd:g} {t2 + 1e-9:.6g} 0)"] +
                      [f"Vt{b} t{b} 0 {vdd if b == 4 else 0:g}" for b in range(5)] +
                      ["Ndut vdd 0 vref mode t0 t1 t2 t3 t4 recava_step", ".control", f"pre_osdi {osdi}",
-                      "set num_threads=1", f"set temp={T0:g}", "set wr_vecnames", "set wr_singlescale",
+                      "set num_threads=1", f"set temp={temp:g}", "set wr_vecnames", "set wr_singlescale",
                       f"tran {tmax:.6g} {tend:.6g} 0 {tmax:.6g}", "wrdata step.txt v(vref)",
                       'echo "done = 1"', ".endc", ".end", ""])
     spice.run(deck, tmp / "tran", "tran", ["done"], timeout_s=300)
@@ -146,9 +160,9 @@ def _tau(t, v, t_edge: float, t_end: float) -> float:
     return float(tc - t_edge)
 
 
-def problems(figs: dict[str, float]) -> dict[str, str]:
-    """{figure: what is wrong} for every figure off the card by more than its tolerance."""
-    _, card = card_values(CARD.read_text())
+def problems(figs: dict[str, float], temp: float = T0) -> dict[str, str]:
+    """{figure: what is wrong} for every figure off the card (at temp) by more than its tolerance."""
+    card = expected(temp)
     out = {}
     for q in ("rout", "tau", "isrc", "isnk"):
         for m in "sf":
@@ -161,12 +175,13 @@ def problems(figs: dict[str, float]) -> dict[str, str]:
     return out
 
 
-def test_compiled_model_meets_the_card_in_each_mode(tmp_path):
-    figs = measure_model(compile_va(tmp_path), tmp_path)
-    bad = problems(figs)
-    assert not bad, f"the compiled model is off the typical card: {bad}; figures {figs}"
-    # the two modes differ: rout by about 100 times, tau by about 100 times, the source limit by about 140 times
-    assert figs["rout_s"] > 20 * figs["rout_f"] and figs["tau_s"] > 20 * figs["tau_f"]
+@pytest.mark.parametrize("temp", [T0, 70.0])
+def test_compiled_model_meets_the_card_in_each_mode(tmp_path, temp):
+    figs = measure_model(compile_va(tmp_path), tmp_path, temp)
+    bad = problems(figs, temp)
+    assert not bad, f"the compiled model is off the typical card at {temp:g} C: {bad}; figures {figs}"
+    # the two modes differ: rout and tau by about 100 times at 27 C, 10 times at 70 C
+    assert figs["rout_s"] > 5 * figs["rout_f"] and figs["tau_s"] > 5 * figs["tau_f"]
 
 
 @pytest.mark.parametrize("patch", sorted(FAULTS))

@@ -26,7 +26,8 @@ BUFFER = {"rout_s": 5.3e4, "rout_f": 540.0, "tau_s": 3e-5, "tau_f": 3e-7}
 SUPPLY = {"vdo_s": 0.85, "vdw_s": 0.16, "vdo_f": 0.82, "vdw_f": 0.14}
 LOAD = {"earout_s": -0.44, "earout_f": 0.006, "isrc_s": 6.9e-9, "easrc_s": 0.49, "isnk_s": 5.2e-5, "easnk_s": -0.025,
         "isrc_f": 9.6e-7, "easrc_f": 0.0094, "isnk_f": 8.0e-5, "easnk_f": -0.06}
-FULL = {**TRUE, **OFFSET, **BUFFER, **SUPPLY, **LOAD}
+TAU = {"eatau_s": -0.47, "eatau_f": -0.01}
+FULL = {**TRUE, **OFFSET, **BUFFER, **SUPPLY, **LOAD, **TAU}
 
 
 def core_data(p=TRUE, temps=(0, 20, 40, 60, 70), codes=(0, 6, 16, 24, 31), supplies=(1.62, 1.8, 1.98)):
@@ -337,6 +338,44 @@ def test_load_fit_refuses_missing_garbled_or_undescribed_readings():
     data[0] = mf.LoadReading(0, 0.0, r.rout, r.isrc, r.isnk, 2 * r.isrc, r.isnk_range)
     with pytest.raises(mf.FitError, match="above"):
         mf.fit_load(data)
+
+
+def tau_data(tau=BUFFER, ea=TAU, temps=(0.0, 27.0, 70.0)):
+    return {(fast, t): float(mf.arrhenius(tau[f"tau_{m}"], ea[f"eatau_{m}"], t)) for fast, m in ((0, "s"), (1, "f"))
+            for t in temps}
+
+
+def test_tau_fit_recovers_known_laws_and_sees_a_change():
+    got, checks = mf.fit_tau(tau_data())
+    for k in ("tau_s", "tau_f"):
+        assert got[k] == pytest.approx(BUFFER[k], rel=1e-9)
+    for k in TAU:
+        assert got[k] == pytest.approx(TAU[k], abs=1e-9)
+    assert len(checks) == 2 and all(abs(c) < 1e-9 for c in checks.values())
+    got, _ = mf.fit_tau(tau_data(tau={"tau_s": BUFFER["tau_f"], "tau_f": BUFFER["tau_s"]}))
+    assert got["tau_s"] == pytest.approx(BUFFER["tau_f"], rel=1e-9)
+    got, _ = mf.fit_tau(tau_data(ea={"eatau_s": 0.0, "eatau_f": -0.47}))
+    assert got["eatau_s"] == pytest.approx(0.0, abs=1e-9) and got["eatau_f"] == pytest.approx(-0.47, abs=1e-9)
+    assert float(mf.tau_at(FULL, 27.0, 0)) == pytest.approx(BUFFER["tau_s"])
+
+
+def test_tau_fit_refuses_missing_garbled_or_undescribed_readings():
+    d = tau_data()
+    del d[(1, 70.0)]
+    with pytest.raises(mf.FitError, match="fast"):
+        mf.fit_tau(d)
+    d = tau_data()
+    d[(0, 0.0)] = -1e-6
+    with pytest.raises(mf.FitError, match="positive"):
+        mf.fit_tau(d)
+    d = tau_data()
+    d[(0, 27.0)] *= 2
+    with pytest.raises(mf.FitError, match="27 C"):
+        mf.fit_tau(d)
+    d = tau_data()
+    d[(2, 27.0)] = 1e-6
+    with pytest.raises(mf.FitError, match="mode"):
+        mf.fit_tau(d)
 
 
 @pytest.mark.parametrize("fast", [0, 1])
