@@ -18,9 +18,10 @@
 //   i(u) = -isnk + (isrc + isnk) / (1 + (isrc/isnk) * exp(-u/ve)),   ve = rout * isrc * isnk / (isrc + isnk)
 // a logistic from the sink limit -isnk to the source limit isrc, zero at u = 0 with slope 1/rout(mode, T) there:
 // the buffer's closed-loop output resistance for small loads, which moves with temperature as the limits do (the
-// output stage's gm follows its current: slow mode's rout is about 290 k, 52 k and 6 k at 0, 27 and 70 C, tt). On the source side it is the output stage's current
-// source (slow mode: vref collapses at isrc, about 7 nA at tt, 27 C), on the sink side the output NMOS, whose current
-// rises exponentially with u until the first stage saturates. isrc and isnk are the saturation currents (the
+// output stage's gm follows its current: slow mode's rout is about 290 k, 52 k and 6 k at 0, 27 and 70 C, tt). On
+// the source side the limit is the output stage's current source (slow mode: vref collapses at isrc, about 7 nA at
+// tt, 27 C), on the sink side the output NMOS, whose current rises exponentially with u until the first stage
+// saturates. isrc and isnk are the saturation currents (the
 // buffer's current with vref forced 50 mV from its unloaded level) at T0; each moves with temperature as
 // exp(ea/k * (1/T0 - 1/T)) (slow mode's source limit follows the leakage floor, ea near 0.5 eV), as do rout and tau
 // (slow mode's tau is about 180, 30 and 3 us at 0, 27 and 70 C, tt).
@@ -28,8 +29,8 @@
 // Not modelled: start-up and supply loss in time (the IP takes milliseconds to start; the model follows the supply
 // within tau), the supply current, noise, supply rejection beyond the DC term, the sampling kick and the mode-edge
 // charge. Below the drop-out vt is the smooth step above, not the IP's own low-supply behaviour; the current limits
-// do not fall with the supply. There is no junction clamp on vref: a DC current load past the source limit drives the model's vref far
-// below vss, where the IP's output drains would clamp it near -0.5 V.
+// do not fall with the supply. There is no junction clamp on vref: a DC current load past the source limit drives
+// the model's vref far below vss, where the IP's output drain junctions would conduct and hold it.
 //
 // The bench `model` (recava/bench_model.py) fits every parameter marked "fit" at each corner from block runs:
 //   core run:   recava_core (extracted) with its wells, alone, in DC at five codes, five temperatures and three
@@ -68,17 +69,17 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real dvos_s   = 1.193292683e-06;              // fit, buffer run: its drift (V/K)
     parameter real vos_f    = 0.000444022561;               // fit, buffer run: buffer offset in fast mode at t0 (V)
     parameter real dvos_f   = 5.615853659e-07;              // fit, buffer run: its drift (V/K)
-    parameter real rout_s   = 52767.37847 from (0:inf);     // fit, load run: closed-loop output resistance, slow, t0 (ohm)
+    parameter real rout_s   = 52767.37847 from (0:inf);     // fit, load run: closed-loop output resistance, slow (ohm)
     parameter real earout_s = -0.4430358062;                // fit, load run: its activation energy (eV)
-    parameter real rout_f   = 537.7703354 from (0:inf);     // fit, load run: closed-loop output resistance, fast, t0 (ohm)
+    parameter real rout_f   = 537.7703354 from (0:inf);     // fit, load run: closed-loop output resistance, fast (ohm)
     parameter real earout_f = 0.006144831611;               // fit, load run: its activation energy (eV)
-    parameter real tau_s    = 3.021687796e-05 from (0:inf); // fit, buffer run: closed-loop settling time constant, slow, t0 (s)
+    parameter real tau_s    = 3.021687796e-05 from (0:inf); // fit, buffer run: closed-loop settling time, slow (s)
     parameter real eatau_s  = -0.4665393136;                // fit, buffer run: its activation energy (eV)
-    parameter real tau_f    = 2.988955132e-07 from (0:inf); // fit, buffer run: closed-loop settling time constant, fast, t0 (s)
+    parameter real tau_f    = 2.988955132e-07 from (0:inf); // fit, buffer run: closed-loop settling time, fast (s)
     parameter real eatau_f  = -0.01162471308;               // fit, buffer run: its activation energy (eV)
-    parameter real vdo_s    = 0.833180605 from (0:inf);     // fit, supply run: where the supply-valid step is 0.99, slow (V)
+    parameter real vdo_s    = 0.833180605 from (0:inf);     // fit, supply run: supply-valid step at 0.99, slow (V)
     parameter real vdw_s    = 0.1492307646 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
-    parameter real vdo_f    = 0.810590588 from (0:inf);     // fit, supply run: where the supply-valid step is 0.99, fast (V)
+    parameter real vdo_f    = 0.810590588 from (0:inf);     // fit, supply run: supply-valid step at 0.99, fast (V)
     parameter real vdw_f    = 0.1306470962 from (0:inf);    // fit, supply run: width of the supply-valid step, fast (V)
     parameter real isrc_s   = 6.941864926e-09 from (0:inf); // fit, load run: source limit in slow mode at t0 (A)
     parameter real easrc_s  = 0.4930550575;                 // fit, load run: its activation energy (eV)

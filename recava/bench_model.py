@@ -414,15 +414,15 @@ def main(argv: list[str]) -> int:
           f"transistors / model, currents in nA:")
     for r in load_rows:
         print(f"#   mode {r['fast']}, {r['temp_c']:g} C: tau {r['tau'] * 1e6:.4g} / {r['model_tau'] * 1e6:.4g} us, "
-              f"rout {r['rout']:.5g} / {r['model_rout']:.5g} ohm, source {r['isrc'] * 1e9:.4g} / {r['model_isrc'] * 1e9:.4g}, "
-              f"sink {r['isnk'] * 1e9:.4g} / {r['model_isnk'] * 1e9:.4g}; range source "
+              f"rout {r['rout']:.5g} / {r['model_rout']:.5g} ohm, source {r['isrc'] * 1e9:.4g} / "
+              f"{r['model_isrc'] * 1e9:.4g}, sink {r['isnk'] * 1e9:.4g} / {r['model_isnk'] * 1e9:.4g}; range source "
               f"{r['isrc_range'] * 1e9:.4g} / {r['model_isrc_range'] * 1e9:.4g}, sink {r['isnk_range'] * 1e9:.4g} / "
               f"{r['model_isnk_range'] * 1e9:.4g}")
     for fast, name in ((0, "slow"), (1, "fast")):
         m = "sf"[fast]
         print(f"#   fit, {name}: tau {p[f'tau_{m}'] * 1e6:.4g} us at 27 C, ea {p[f'eatau_{m}']:.4f} eV; "
-              f"rout {p[f'rout_{m}']:.5g} ohm, ea {p[f'earout_{m}']:.4f} eV; isrc {p[f'isrc_{m}'] * 1e9:.4g} nA at 27 C, ea {p[f'easrc_{m}']:.4f} eV; "
-              f"isnk {p[f'isnk_{m}'] * 1e9:.4g} nA, ea {p[f'easnk_{m}']:.4f} eV")
+              f"rout {p[f'rout_{m}']:.5g} ohm, ea {p[f'earout_{m}']:.4f} eV; isrc {p[f'isrc_{m}'] * 1e9:.4g} nA, "
+              f"ea {p[f'easrc_{m}']:.4f} eV; isnk {p[f'isnk_{m}'] * 1e9:.4g} nA, ea {p[f'easnk_{m}']:.4f} eV")
     print("#   held out (27 C), law / reading - 1: " + ", ".join(f"{k} {v * 100:+.1f} %" for k, v in checks.items()))
     print(f"# {card}")
     return 0

@@ -315,8 +315,9 @@ def fit_supply(sweeps: dict[int, tuple], vnom: float, lam: float = 0.0) -> tuple
     return out, ip
 
 
-# the current limit (design review D4, E5) and the output resistance: the saturation currents are read with vref forced LIMIT_DV from its
-# unloaded level; the load range (the largest DC load at which vref moves at most RANGE_DV) is reported beside
+# the current limit (design review D4, E5) and the output resistance: the saturation currents are read with vref
+# forced LIMIT_DV from its unloaded level; the load range (the largest DC load at which vref moves at most RANGE_DV)
+# is reported beside
 LIMIT_DV = 0.05                  # V
 RANGE_DV = 0.5e-3                # V
 LIMIT_TEMPS = (0.0, 70.0)        # C, the fit; any other temperature read is held out
@@ -470,8 +471,8 @@ def load_range(p: dict[str, float], temp_c, fast, dv: float = RANGE_DV) -> tuple
 
 
 SUPPLY_PARAMS = ("vdo_s", "vdw_s", "vdo_f", "vdw_f")
-LIMIT_PARAMS = ("eatau_s", "eatau_f", "earout_s", "earout_f", "isrc_s", "easrc_s", "isnk_s", "easnk_s", "isrc_f", "easrc_f", "isnk_f",
-                "easnk_f")
+LIMIT_PARAMS = ("eatau_s", "eatau_f", "earout_s", "earout_f", "isrc_s", "easrc_s", "isnk_s", "easnk_s", "isrc_f",
+                "easrc_f", "isnk_f", "easnk_f")
 MODEL_PARAMS = CORE_PARAMS + ("vos_s", "dvos_s", "vos_f", "dvos_f", "rout_s", "rout_f", "tau_s", "tau_f") + \
     SUPPLY_PARAMS + LIMIT_PARAMS
 
