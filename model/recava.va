@@ -69,26 +69,26 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real dvos_s   = 1.193292683e-06;              // fit, buffer run: its drift (V/K)
     parameter real vos_f    = 0.000444022561;               // fit, buffer run: buffer offset in fast mode at t0 (V)
     parameter real dvos_f   = 5.615853659e-07;              // fit, buffer run: its drift (V/K)
-    parameter real rout_s   = 52767.37847 from (0:inf);     // fit, load run: closed-loop output resistance, slow (ohm)
-    parameter real earout_s = -0.4430358062;                // fit, load run: its activation energy (eV)
-    parameter real rout_f   = 537.7703354 from (0:inf);     // fit, load run: closed-loop output resistance, fast (ohm)
-    parameter real earout_f = 0.006144831611;               // fit, load run: its activation energy (eV)
-    parameter real tau_s    = 3.021687796e-05 from (0:inf); // fit, buffer run: closed-loop settling time, slow (s)
-    parameter real eatau_s  = -0.4665393136;                // fit, buffer run: its activation energy (eV)
-    parameter real tau_f    = 2.988955132e-07 from (0:inf); // fit, buffer run: closed-loop settling time, fast (s)
-    parameter real eatau_f  = -0.01162471308;               // fit, buffer run: its activation energy (eV)
-    parameter real vdo_s    = 0.833180605 from (0:inf);     // fit, supply run: supply-valid step at 0.99, slow (V)
-    parameter real vdw_s    = 0.1492307646 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
-    parameter real vdo_f    = 0.810590588 from (0:inf);     // fit, supply run: supply-valid step at 0.99, fast (V)
-    parameter real vdw_f    = 0.1306470962 from (0:inf);    // fit, supply run: width of the supply-valid step, fast (V)
-    parameter real isrc_s   = 6.941864926e-09 from (0:inf); // fit, load run: source limit in slow mode at t0 (A)
-    parameter real easrc_s  = 0.4930550575;                 // fit, load run: its activation energy (eV)
-    parameter real isnk_s   = 5.153943452e-05 from (0:inf); // fit, load run: sink limit in slow mode at t0 (A)
-    parameter real easnk_s  = -0.02485513774;               // fit, load run: its activation energy (eV)
+    parameter real rout_s   = 52767.19904 from (0:inf);     // fit, load run: closed-loop output resistance, slow (ohm)
+    parameter real earout_s = -0.4430366959;                // fit, load run: its activation energy (eV)
+    parameter real rout_f   = 537.7798107 from (0:inf);     // fit, load run: closed-loop output resistance, fast (ohm)
+    parameter real earout_f = 0.006141194828;               // fit, load run: its activation energy (eV)
+    parameter real tau_s    = 2.946170139e-05 from (0:inf); // fit, buffer run: closed-loop settling time, slow (s)
+    parameter real eatau_s  = -0.4676989469;                // fit, buffer run: its activation energy (eV)
+    parameter real tau_f    = 2.893141713e-07 from (0:inf); // fit, buffer run: closed-loop settling time, fast (s)
+    parameter real eatau_f  = -0.01188242507;               // fit, buffer run: its activation energy (eV)
+    parameter real vdo_s    = 0.8331996021 from (0:inf);     // fit, supply run: supply-valid step at 0.99, slow (V)
+    parameter real vdw_s    = 0.1492456466 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
+    parameter real vdo_f    = 0.810591533 from (0:inf);     // fit, supply run: supply-valid step at 0.99, fast (V)
+    parameter real vdw_f    = 0.1306490138 from (0:inf);    // fit, supply run: width of the supply-valid step, fast (V)
+    parameter real isrc_s   = 6.941975305e-09 from (0:inf); // fit, load run: source limit in slow mode at t0 (A)
+    parameter real easrc_s  = 0.4930517756;                 // fit, load run: its activation energy (eV)
+    parameter real isnk_s   = 5.153643506e-05 from (0:inf); // fit, load run: sink limit in slow mode at t0 (A)
+    parameter real easnk_s  = -0.02484312499;               // fit, load run: its activation energy (eV)
     parameter real isrc_f   = 9.606438382e-07 from (0:inf); // fit, load run: source limit in fast mode at t0 (A)
     parameter real easrc_f  = 0.009440268043;               // fit, load run: its activation energy (eV)
-    parameter real isnk_f   = 7.984579228e-05 from (0:inf); // fit, load run: sink limit in fast mode at t0 (A)
-    parameter real easnk_f  = -0.06051406746;               // fit, load run: its activation energy (eV)
+    parameter real isnk_f   = 7.984667948e-05 from (0:inf); // fit, load run: sink limit in fast mode at t0 (A)
+    parameter real easnk_f  = -0.06051636095;               // fit, load run: its activation energy (eV)
     parameter real vstep    = 0.02 from (0:inf);            // width of the smooth logic steps on mode and trim pins (V)
     parameter real veps     = 1e-3 from (0:inf);            // rounding of the smooth min(vt, vdd) (V)
 

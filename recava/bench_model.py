@@ -181,7 +181,7 @@ Vdd vdd 0 {vdd:g}
 Vmode mode 0 0
 Vc vc 0 dc 0.26
 xbias vdd 0 mode g vr pb pt recava_bias
-xota vdd 0 vc vr g pt recava_ota
+xota vdd 0 vc vr g pt mode recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 Vf vf 0 0.26
