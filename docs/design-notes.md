@@ -469,6 +469,39 @@ the project while each leaf was built (those decks are not part of the project a
     reads +0.023 mV at the first kick, +0.007 mV at the last (ss, extracted core); with the gate never closed the
     record drifts -0.009 mV (the mode edge's tail), so the kicks move vref by -0.007 mV over 300 kicks.
 
+43. **The mode rise, resolved, swung 5.6 / 6.3 / 4.4 % (design review D1, E4).** With 20 ns steps for 30 us after
+    each edge (benches/system.sp: a breakpoint source per edge, Gear; recava.post refuses fewer than 10 points a
+    microsecond there) the system bench read rise_dev_pct 5.61 / 6.27 / 4.38 % at tt / ss / ff on this circuit,
+    where the 1 us record had read 3.65 / 3.96 / 3.66 (`signoff sim signoff/recava.toml system --corner
+    tt,ss,ff`). Read at ss (the system deck with the buffer's and bias's nodes saved): in slow mode the OTA's
+    inputs sat at vc and vr = 0, so g railed at 0.60 V; 50 ns after the rise the follower put vr at 0.469 V, 1.8
+    times its target, and pb's current with it. That was the review's cause, and the repair for it: in slow mode
+    the OTA's inverting gate fb is its own output (MSS), in fast mode vr (MSF), so the OTA follows vc and g waits
+    at vc, 70 mV under its fast level, in place of railing (recava_ota, new port mode; nothing tied to vc or vr, no
+    current through R in slow mode). vr then starts at 0.214 V (83 %) and rises with the loop. Rise (block decks
+    of the system bench, 20 ns): 3.86 / 6.65 / 2.54 %: tt and ff were the follower's overshoot; ss was not.
+    - At ss the swing was the buffer's own: when its tail current stepped from 40 pA to 44 nA in under 1 us, MP2's
+      share charged d1 (the two L8 mirror gates) while MP1's charged o1, which carries one such gate (MND1): o1
+      ran 0.25 V ahead of d1, MN3 pulled vref down (-16 mV at 2.6 us) just after the load, delayed 1 us by RL, had
+      lifted it (+13.5 mV at 2.0 us). Tried there (ss, the same decks): the bias switch's gate behind an RC of 1
+      or 3 us (the same swing, later: 6.3 to 6.7 %); the tail on a delayed line of its own like the load, with
+      MXN/MXP on it (6.6 to 7.0 %); RL at 2 x and 0.5 x (the peak or the dip grows: 6.7, 8.0 %); a second full
+      mirror copy on o1 (the dip gone, the peak +22 mV: 8.7 %; with RL at 2 x, 3.5 % but the fall's bump 1.33 %).
+    - Kept: half a copy more on o1 (MND2, W1 L8) and RL at 4 x 180 um, with the OTA's slow-mode follower. `signoff
+      sim ... system --corner tt,ss,ff`, extracted core, resolved: rise **3.55 / 3.78 / 3.79 %**, fall 0.74 / 0.52 /
+      0.88 %, wake 6.3 / 8.7 / 4.3 us. Other rows (`signoff sim ... supply kick buffer_loop fast_loop startup psrr
+      edge --corner tt,ss,ff`): iq_slow 9.45 nA at tt (+0.004 nA: the OTA was biased in slow mode already, the
+      switches and the inverter are static), kick 0.057 / 0.004 / 0.0004 mV, buffer phase margin 73.4 to 81.0 deg
+      slow and 70.8 to 76.7 deg fast, fast loop 90.3 to 90.8 deg, startup_slow 17.7 ms at ss, edge charge -0.093 /
+      +0.099, +0.007 / -0.054, +0.016 / -0.024 fC (rise / fall), psrr_1k 32.6 / 48.9 / 47.1 dB. Cost: 480 um more
+      of xhigh_po (RL), one W1 L8 NMOS, four minimum devices in the OTA.
+    - The crossings (`signoff sim signoff/crossings/crossings.toml system edge kick`): rise 4.26 % (ss cold), 3.63
+      % (ff hot, 1.62 V), **5.27 %** (ss, R and C low), 2.69 % (ff, R and C high); fall 0.70 / 0.86 / 0.97 / 0.57
+      %; wake 5.2 to 7.6 us. At ss with R and C low the swing is +11.9 / -13.5 mV. Three attempts there: RL 4 x 210
+      um (5.30 %), 4 x 240 um (5.38 %), 4 x 240 um with MND2 at W1.2 (4.85 %, but the fall's bump 1.23 % and 0.98 %
+      at ff). The crossing stays missed by 0.27 % with its best kept figure, listed in signoff/pending
+      (crossing_mode_rise); the locked corners hold with 1.2 % to spare.
+
 ## The architecture's budgets after the supply was taken off vc
 
 At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),

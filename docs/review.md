@@ -63,7 +63,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 
 | finding | what shows it | result |
 |---|---|---|
-| D1 mode_rise judged on a record that does not resolve the rise | the system deck's steps near the edges | **open**: the system deck still steps at 1 us; the resolved record, its test and the repair at the cause are the next piece of work (mode_rise reads 3.65 to 3.96 % on the 1 us record) |
+| D1 mode_rise judged on a record that does not resolve the rise | benches/system.sp: 20 ns steps at most for 30 us after each mode edge (a breakpoint source per edge, Gear); recava.post refuses a record with fewer than 10 points a microsecond in either window (tests/test_post.py::test_system_refuses_an_edge_window_stepped_at_1us, ::test_system_resolution_threshold_is_10_points_a_us); the repair at the cause (design notes, item 43) | **repaired**: resolved, the rise read 5.61 / 6.27 / 4.38 % at tt / ss / ff before the repair and 3.55 / 3.78 / 3.79 % after (`signoff run`); mode_fall and wake restated from the resolved record; at the crossing ss with R and C low 5.27 % (`make crossings`, system), **missed** there after three recorded attempts (signoff/pending, crossing_mode_rise) |
 | D2 charge pumping by a long burst | bench `burst` (benches/burst.sp; `make burst`): 300 kicks, 3 ms at 100 kS/s, at ss, read as kick reads (vref's error 5 us after each connect), reltol 1e-6 (design notes, item 39) | held: vref's error 5 us after each connect is +0.023 mV at the first kick, +0.007 mV at the last, worst +0.023 mV, drift -0.016 mV over the burst (`make burst`, ss, extracted core); the same deck with the gate never closed (`--at kicks=0`) drifts -0.009 mV (the mode edge's tail), so the 300 kicks themselves move vref by -0.007 mV and vc by -6.6 uV (-0.02 uV a kick): within 0.25 mV. The deck solves its fast-mode reference at the default reltol and runs the transient at 1e-5 (design notes, items 39 and 42) |
 | D3 the model gives a reference with no supply | model/recava.va | **open**, with D1 (next piece of work) |
 | D4 no DC load range | | **open**, with D1 |
@@ -82,7 +82,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | E1 moving the well and the drains off d removes vc's start-up lift | CPOR, MPU and MK in recava_core (design notes, item 38); bench startup at ss, 0 C, code 00000 first in each attempt; bench `currents` (lift) and `vccaps` (por) | done: vc peaks at 386 mV 42 us into the ramp at ss and settles from above to 239.0 mV; startup_slow 17.7 ms (row 20 ms met; the project's 15 ms target missed, budget_startup: the trim range wins at ff); the lift's leakage 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C (tt), por 0.13 % of the ripple, 7.3 fF on vc |
 | E2 the cascode alone cannot meet psrr_1k | bench `vccaps` (tt, ss, ff, code 10000; schematic core); psrr at codes 0, 16, 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`); levers: the pairs' n-wells on quiet nodes (item 36), the bias cascode and CPB for MXN/MXP's pb (item 40), the trim switches at L 0.15 (item 38), the OTA's well (item 36) | vc at 2.2 / 3.1 / 0.37 % of the supply at tt / ss / ff; psrr_1k 31.8 to 34.3 dB at tt over codes 0 to 31, 45.1 to 51.1 dB at ss and ff: missed at tt (D11). vccaps runs at code 10000 only (its capacitance list is written for that code); codes 00000 and 11111 are read through bench psrr |
 | E3 a stacked leaker is no cascode; the park switches on d | the native MC; x a port carrying the M1 drains, the park switches MQ_k and the deep n-well | done: M1's V_DS 0.19 to 0.24 V; cost -20 to -22 % of the current and -6.7 to -12.3 mV on vc (design notes, item 38) |
-| E4 holding g or vr in slow mode | | **open**, with D1 |
+| E4 holding g or vr in slow mode | recava_ota: in slow mode its inverting gate is its own output (MSS), in fast mode vr (MSF): the OTA follows vc, g waits at vc; no tie of g or vr to vc, no slow-mode current through R; the buffer's bias step is not delayed beyond RL (4 x 180 um) | done: vr starts at 83 % of its target in place of 182 %; iq_slow 9.45 nA at tt (+0.004 nA); edge charge within 0.15 fC at tt, ss, ff (`make review`); kick 0.057 mV worst (design notes, item 43) |
 | E5 the load range read at 1 mV | | **open**, with D4 |
 
 ## Planted faults
