@@ -37,7 +37,7 @@ every row with its view and run, the trim procedure, the model and the curves.
 | `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py; drawn by layout/core.tcl | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 |
 | `recava_wells` | build/recava_wells.spice, written by layout/core.tcl from the drawn wells | vdd vss d x vc s0 s1 s2 s3 s4 |
 | `recava_bias` | cells/recava_bias.sch, drawn in xschem | vdd vss mode g vr pb pt |
-| `recava_ota` | cells/recava_ota.sch, drawn in xschem | vdd vss inp inn out pt |
+| `recava_ota` | cells/recava_ota.sch, drawn in xschem | vdd vss inp inn out pt mode |
 | `recava_buf` | cells/recava_buf.sch, drawn in xschem | vdd vss inp inn out pb mode |
 
 `trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 22 + code), a 0 parks it on x through an
@@ -50,7 +50,8 @@ trim groups' well nets. SKY130's Magic extraction writes no p-well to deep-n-wel
 only, so those junctions travel beside the drawn core in `recava_wells`, which reaches the wells only through these
 ports (x is new with the cascode, design notes, item 38).
 The buffer's `mode` port is used: in slow mode it shorts the delay on the buffer's load line (docs/design-notes.md,
-item 22).
+item 22). `recava_ota` has `mode` after `pt`: in slow mode the OTA's inverting gate is its own output, so that it
+follows vc and the fast loop's gate waits near its fast level (design review D1, E4; design notes, item 43).
 
 ## Results
 

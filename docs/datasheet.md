@@ -74,7 +74,7 @@ Inside the IP (spice/recava.spice), for an integrator who reads the netlist:
 | `recava_core` | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 |
 | `recava_wells` | vdd vss d x vc s0 s1 s2 s3 s4 |
 | `recava_bias` | vdd vss mode g vr pb pt |
-| `recava_ota` | vdd vss inp inn out pt |
+| `recava_ota` | vdd vss inp inn out pt mode |
 | `recava_buf` | vdd vss inp inn out pb mode |
 
 `x` is the core's cascode node (every leakage unit's drain, the park side of the off trim groups and the deep
