@@ -23,6 +23,10 @@ Lbrk out inn 1e12
 Cinj inn inj 1
 Vinj inj 0 dc 0 ac 1
 Xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+* a DC load (design review D4; make load's re-runs): iload A drawn from the output, negative pushed into it;
+* 0 by default: no load
+.param iload=0
+Iload out 0 dc {iload}
 * sampling capacitor, connected in fast mode (gate levels from the mode level)
 Vphi phi 0 {vdd*fast}
 Vphib phib 0 {vdd*(1-fast)}

@@ -20,6 +20,11 @@ Rt2 trim2 0 1k
 Rt3 trim3 0 1k
 Xdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava
 Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+* a DC load (design review D4; make load's re-runs): iload A drawn from vref, negative pushed into it. Its dc
+* value serves the fast-mode operating point; in the transient it rises with the mode (the converter that draws it
+* wakes with it). 0 by default: no load.
+.param iload=0
+Iload vref 0 dc {iload} pwl(0 0 1n {iload})
 * sampling capacitor, transmission gate and reset: kit devices
 Xcs ns 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1
 Xtn vref phi ns 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
