@@ -14,11 +14,13 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
     buffer_loop  pm_deg, gbw_khz
     fast_loop    pm_deg        (g_margin_mv is echoed by the deck itself)
     edge         q_rise_fc, q_fall_fc   charge into vc over each mode edge
+    load         i_source_na, i_sink_na, rout_kohm   largest DC load each way within 0.5 mV; rout unloaded (D4, E5)
 """
 
 from __future__ import annotations
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -212,7 +214,207 @@ def _rename(d: dict, names: list[str]) -> dict:
     return {n: d[c] for n, c in zip(names, cols)}
 
 
+# load (benches/load.sp; design review D4 and E5): vref's DC load range each way, with rout at zero load
+LOAD_BAND = 0.5e-3          # V: vref's largest move from its unloaded level (E5: 1 mV lies past the knee, the collapse)
+LOAD_START = 10e-6          # V: each ramp's first point (1 pA) must sit at the unloaded level
+LOAD_VC = 0.1e-3            # V: vc must stay this close to its unloaded level up to the limit (the core is not loaded)
+LOAD_STEP = 0.01            # the record's step in current at the limit, at most 1 % (the deck's is 0.23 %)
+LOAD_FOLLOWS = 0.02         # abs(vref - vc) <= 2 % of vc unloaded: the buffer follows the core, in both modes
+LOAD_LAG = 0.01             # the ramp at twice the rate may read at most 1 % apart (vref's lag behind DC, per way)
+LOAD_WAYS = {"source": 1, "sink": -1}   # the sign of the ammeter's current (out of vref) for each way
+LOAD_COLS = ["time", "i", "vref", "vc", "vr"]
+
+
+def _ramp(name: str, d: dict) -> dict:
+    if d is None:
+        raise PostError(f"no {name} record")
+    try:
+        cols = {c: np.asarray(d[c], float) for c in LOAD_COLS}
+    except KeyError as e:
+        raise PostError(f"the {name} record has no column {e}") from None
+    t = cols["time"]
+    if t.ndim != 1 or t.size < 2 or any(a.shape != t.shape for a in cols.values()):
+        raise PostError(f"the {name} record needs two or more points in columns of one length")
+    if not all(np.all(np.isfinite(a)) for a in cols.values()):
+        raise PostError(f"the {name} record holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise PostError(f"the {name} record's time does not rise strictly")
+    return cols
+
+
+def load_limit(d: dict, op: dict, way: str, fast: bool) -> float:
+    """The largest DC load current (A, a magnitude) up to which vref stays within LOAD_BAND of its unloaded level,
+    one way, from a slow ramp of the load: the first point past the band, interpolated with the one before. vref's
+    move is read as that of vref - vc against the operating point's (op: vref_op, vc_op), the buffer's own part. The
+    current must flow the way named (source: out of vref) and rise at every point up to the limit, and vref must
+    move that way (down for source, up for sink); vc must stay put; in fast mode the bias loop must regulate there."""
+    if way not in LOAD_WAYS:
+        raise PostError(f"no way {way!r}; source or sink")
+    s = LOAD_WAYS[way]
+    r = _ramp(way, d)
+    if np.any(s * r["i"] <= 0):
+        raise PostError(f"{way}: the current is not all {'out of' if s > 0 else 'into'} vref")
+    move = (r["vref"] - r["vc"]) - (op["vref_op"] - op["vc_op"])
+    if abs(move[0]) > LOAD_START:
+        raise PostError(f"{way}: the ramp starts {move[0] * 1e3:.4g} mV from the unloaded level")
+    out = np.nonzero(np.abs(move) > LOAD_BAND)[0]
+    if out.size == 0:
+        raise PostError(f"{way}: vref never leaves the 0.5 mV band up to {abs(r['i'][-1]) * 1e9:.4g} nA")
+    j = int(out[0])
+    mag = np.abs(r["i"][:j + 1])
+    if np.any(np.diff(mag) <= 0):
+        raise PostError(f"{way}: the current does not rise at every step up to the limit")
+    if mag[j] > (1 + LOAD_STEP) * mag[j - 1]:
+        raise PostError(f"{way}: the record steps {(mag[j] / mag[j - 1] - 1) * 100:.3g} % in current at the limit")
+    if np.max(np.abs(r["vc"][:j + 1] - op["vc_op"])) > LOAD_VC:
+        raise PostError(f"{way}: vc leaves its unloaded level by more than {LOAD_VC * 1e3:g} mV before the limit")
+    if s * move[j] >= 0:
+        raise PostError(f"{way}: vref moves {'up' if move[j] > 0 else 'down'} as current flows "
+                        f"{'out of' if s > 0 else 'into'} it; the load's direction is not the one named")
+    if fast and not all(regulates(r["vr"][n], r["vc"][n]) for n in (j - 1, j)):
+        raise NotRegulating(f"{way}: fast mode but the loop does not regulate where vref leaves the band")
+    a, b = abs(move[j - 1]), abs(move[j])
+    return float(mag[j - 1] + (LOAD_BAND - a) / (b - a) * (mag[j] - mag[j - 1]))
+
+
+def load(figs: dict, ramps: dict) -> tuple[dict[str, float], list[str]]:
+    """The load bench's figures, i_source_na, i_sink_na and rout_kohm, and the reasons for any not given. The
+    unloaded operating point must be the regulating one (the buffer follows vc; in fast mode also R9), or nothing
+    is given. ramps maps each way, and each way + "_2x" (the ramp at twice the rate), to its record; a way whose two
+    ramps read more than LOAD_LAG apart has no figure (vref lags its DC level in proportion to the rate)."""
+    op = {k: _need(figs, k) for k in ("vref_op", "vc_op", "vr_op", "mode_op", "vdd_op")}
+    fast = op["mode_op"] > 0.5 * op["vdd_op"]
+    if not op["vc_op"] > 0 or abs(op["vref_op"] - op["vc_op"]) > LOAD_FOLLOWS * op["vc_op"]:
+        raise PostError(f"unloaded, vref {op['vref_op']:.6g} V does not follow vc {op['vc_op']:.6g} V")
+    if fast and not regulates(op["vr_op"], op["vc_op"]):
+        raise NotRegulating(f"fast mode but the loop does not regulate unloaded: vr {op['vr_op']:.4g} V, "
+                            f"vc {op['vc_op']:.4g} V")
+    rout, tf = _need(figs, "rout_ohm"), _need(figs, "tf_v_per_a")
+    if not rout > 0 or abs(tf + rout) > 1e-3 * rout:
+        raise PostError(f"rout {rout:.6g} ohm and the transfer function {tf:.6g} V/A disagree")
+    out, misses = {}, []
+    for way in LOAD_WAYS:
+        try:
+            i1 = load_limit(ramps.get(way), op, way, fast)
+            i2 = load_limit(ramps.get(f"{way}_2x"), op, way, fast)
+            if abs(i2 - i1) > LOAD_LAG * i1:
+                raise PostError(f"{i1 * 1e9:.4g} nA at the ramp's rate, {i2 * 1e9:.4g} nA at twice it: the ramp is "
+                                f"not slow enough to read a DC limit")
+            out[f"i_{way}_na"] = i1 * 1e9
+        except PostError as e:
+            misses.append(f"i_{way}_na: {e}")
+    out["rout_kohm"] = rout / 1e3
+    return out, misses
+
+
+def load_ramps(folder: Path) -> dict:
+    """{way: record, way_2x: record} from the load deck's files; a missing or garbled file is refused."""
+    return {w + x: _rename(measure.read_wrdata(folder / f"load_{w}{x}.txt"), LOAD_COLS)
+            for w in LOAD_WAYS for x in ("", "_2x")}
+
+
+# make load: the runs' printed lines, the pin table's limits, and the load at which kick and buffer_loop re-run
+LOAD_CORNERS = ("tt", "ss", "ff")
+LOAD_TEMPS = (0.0, 70.0)
+LOAD_RUN = re.compile(r"^load (\w+)((?: [\w.]+=\S+)*): (.*)$")
+
+
+def load_runs(text: str) -> list[dict]:
+    """The runs in `signoff sim ... load` output: {corner, fast, temp, figures}, one a line `load CORNER fast=F
+    temp=T: name=value, ...`; a run whose post failed has the reason in place of figures, and no figures."""
+    runs = []
+    for ln in text.splitlines():
+        m = LOAD_RUN.match(ln.strip())
+        if not m:
+            continue
+        at = dict(w.split("=", 1) for w in m.group(2).split())
+        try:
+            fast, temp = float(at["fast"]), float(at["temp"])
+        except (KeyError, ValueError):
+            raise PostError(f"no mode or temperature in: {ln.strip()}") from None
+        if fast not in (0.0, 1.0):
+            raise PostError(f"mode fast={at['fast']} is neither 0 nor 1: {ln.strip()}")
+        figs = {}
+        for part in m.group(3).split(", "):
+            name, eq, value = part.partition("=")
+            if eq and name in ("i_source_na", "i_sink_na", "rout_kohm"):
+                try:
+                    figs[name] = float(value)
+                except ValueError:
+                    raise PostError(f"{name} is not a number: {ln.strip()}") from None
+        runs.append({"corner": m.group(1), "fast": bool(fast), "temp": temp, "figures": figs, "line": ln.strip()})
+    return runs
+
+
+def _load_run(runs: list[dict], corner: str, temp: float, fast: bool) -> dict:
+    found = [r for r in runs if (r["corner"], r["temp"], r["fast"]) == (corner, temp, fast)]
+    if len(found) != 1:
+        raise PostError(f"{len(found)} runs at {corner} {temp:g} C {'fast' if fast else 'slow'} mode; one is needed")
+    return found[0]
+
+
+def load_figure(runs: list[dict], corner: str, temp: float, fast: bool, name: str) -> float:
+    """One run's figure; a run that is missing, doubled or has no such finite, positive figure is refused."""
+    r = _load_run(runs, corner, temp, fast)
+    v = r["figures"].get(name)
+    if v is None or not np.isfinite(v) or not v > 0:
+        raise PostError(f"no {name} at {corner} {temp:g} C {'fast' if fast else 'slow'} mode: {r['line']}")
+    return v
+
+
+def load_worst(runs: list[dict]) -> dict[tuple[str, str], tuple[float, str, float]]:
+    """The pin table's limits: for each mode (slow, fast) and way (source, sink), the smallest current over tt, ss
+    and ff at 0 and 70 C, with the corner and temperature where it is; every one of the 12 runs must give it."""
+    worst = {}
+    for fast, mode in ((False, "slow"), (True, "fast")):
+        for way in LOAD_WAYS:
+            cands = [(load_figure(runs, c, t, fast, f"i_{way}_na"), c, t) for c in LOAD_CORNERS for t in LOAD_TEMPS]
+            worst[(mode, way)] = min(cands, key=lambda x: x[0])
+    return worst
+
+
+def load_table(text: str) -> str:
+    """build/load.txt's tables: every run's figures, then the pin table's limits (load_worst)."""
+    runs = load_runs(text)
+    worst = load_worst(runs)
+    lines = ["| mode | corner | temp (C) | i_source_na | i_sink_na | rout_kohm |", "|---|---|---|---|---|---|"]
+    for fast, mode in ((False, "slow"), (True, "fast")):
+        for c in LOAD_CORNERS:
+            for t in LOAD_TEMPS:
+                f = _load_run(runs, c, t, fast)["figures"]
+                lines.append(f"| {mode} | {c} | {t:g} | {f['i_source_na']:.4g} | {f['i_sink_na']:.4g} | "
+                             f"{f['rout_kohm']:.4g} |")
+    lines += ["", "| mode | way | limit (nA) | worst at |", "|---|---|---|---|"]
+    for (mode, way), (v, c, t) in worst.items():
+        lines.append(f"| {mode} | {way} | {v:.4g} | {c}, {t:g} C |")
+    return "\n".join(lines)
+
+
+def load_main(argv: list[str]) -> int:
+    """load_table < build/load.txt: the tables; load_iload CORNER TEMP FAST WAY < build/load.txt: that run's limit
+    as the kick and buffer_loop decks' iload (A, positive drawn from vref), for make load's re-runs."""
+    try:
+        text = sys.stdin.read()
+        if argv[0] == "load_table" and len(argv) == 1:
+            print(load_table(text))
+            return 0
+        if argv[0] == "load_iload" and len(argv) == 5:
+            corner, temp, fast, way = argv[1], float(argv[2]), float(argv[3]), argv[4]
+            if way not in LOAD_WAYS or fast not in (0.0, 1.0):
+                raise PostError(f"way {way} (source or sink), fast {argv[3]} (0 or 1)")
+            i = load_figure(load_runs(text), corner, temp, bool(fast), f"i_{way}_na") * 1e-9
+            print(f"{LOAD_WAYS[way] * i:.6g}")
+            return 0
+    except (PostError, ValueError) as e:
+        print(f"# {argv[0]}: no figure: {e}", file=sys.stderr)
+        return 1
+    print(load_main.__doc__, file=sys.stderr)
+    return 2
+
+
 def main(argv: list[str]) -> int:
+    if argv and argv[0] in ("load_table", "load_iload"):
+        return load_main(argv)
     if len(argv) != 1:
         print(__doc__, file=sys.stderr)
         return 2
@@ -252,6 +454,14 @@ def main(argv: list[str]) -> int:
         elif bench == "edge":
             d = _rename(measure.read_wrdata(folder / "edge.txt"), ["time", "vdd", "mode", "i"])
             out = edge(d)
+        elif bench == "load":
+            out, misses = load(_log_figures(folder), load_ramps(folder))
+            for k, v in out.items():
+                print(f"{k} = {v:.6g}")
+            # a way with no figure fails the run, its reason last (signoff shows a log's last line)
+            for m in misses:
+                print(f"# load: no figure {m}")
+            return 1 if misses else 0
         elif bench in ("buffer_loop", "fast_loop"):
             d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["frequency", "mag_db", "phase_deg"])
             out = loop(d)
