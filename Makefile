@@ -10,6 +10,9 @@
 #   make crossings        each block's shortest bench at the crossings (outside CI; recorded in docs/review.md)
 #   make burst            design review D2: 300 sampling kicks at ss (minutes; outside `all`, `test` and CI;
 #                         figures in build/burst.txt, recorded in docs/review.md)
+#   make load             design review D4 and E5: vref's DC load range each way, both modes, tt / ss / ff at 0 and
+#                         70 C, the pin table's limits, and kick and buffer_loop re-run at ss at that load (minutes;
+#                         outside `all`, `test` and CI; figures in build/load.txt)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
 #   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
 #                         (all 32 codes over temperature) and the trimmed curves (docs/model-records.md)
@@ -27,8 +30,8 @@ CORNER ?= tt
 # cut, C9: `--at fast=1` judged iq_slow against the fast-mode current)
 TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system model
 
-.PHONY: all layout netlists typical test pytest signoff sim review crossings burst schematics plots model-records clean \
-	datasheet-runs datasheet-plots
+.PHONY: all layout netlists typical test pytest signoff sim review crossings burst load schematics plots model-records \
+	clean datasheet-runs datasheet-plots
 
 all: netlists typical
 
@@ -106,6 +109,36 @@ crossings: netlists
 burst: netlists
 	set -o pipefail; signoff sim signoff/recava.toml burst --corner ss $(if $(SCHEMATIC),--schematic) 2>&1 \
 	  | tee build/burst.txt
+
+# Design review D4 and E5: vref's DC load range (benches/load.sp, read by recava.post load), each way, in both modes
+# at tt, ss and ff, 0 and 70 C; then the pin table's limits (the smallest current each way and mode, with the corner
+# and temperature where it is; recava.post load_table); then at ss, at each temperature's own limit, each way: the
+# kick (fast mode's limit) and the buffer's phase margin (each mode's own limit), through the decks' iload (positive
+# drawn from vref). A figure of the part with no row; the rows that the re-runs print are not judged here. Every
+# printed line goes to build/load.txt with each signoff sim's exit status; make fails when a run of the load grid
+# gives no figure (the table refuses it) or a re-run's load cannot be read. LOAD_OUT=folder puts each signoff sim's
+# runs in a folder of its own under it, in place of build/signoff/.
+LOAD_JOBS ?= 2
+LOAD_SIM = signoff sim signoff/recava.toml -j $(LOAD_JOBS)
+load: netlists
+	@set -o pipefail; fail=0; rm -f build/load.txt build/load_limits.txt; \
+	out() { $(if $(LOAD_OUT),echo --out $(LOAD_OUT)/$$1,true); }; \
+	sim() { name=$$1; shift; echo "== signoff sim $$*" | tee -a build/load.txt; \
+	  $(LOAD_SIM) "$$@" $$(out $$name) 2>&1 | tee -a build/load.txt; echo "== $$name: signoff sim exit $$?" \
+	  | tee -a build/load.txt; }; \
+	sim load load --corner tt,ss,ff --at temp=0,70 --at fast=0,1; \
+	echo "== limits (recava.post load_table)" | tee -a build/load.txt; \
+	$(PYTHON) -m recava.post load_table < build/load.txt > build/load_limits.txt || fail=1; \
+	tee -a build/load.txt < build/load_limits.txt; \
+	for t in 0 70; do for w in source sink; do \
+	  i=$$($(PYTHON) -m recava.post load_iload ss $$t 1 $$w < build/load.txt) || { fail=1; continue; }; \
+	  sim kick_$${t}_$$w kick --corner ss --at temp=$$t --at iload=$$i; \
+	  for m in 0 1; do \
+	    i=$$($(PYTHON) -m recava.post load_iload ss $$t $$m $$w < build/load.txt) || { fail=1; continue; }; \
+	    sim buffer_loop_$${t}_$${w}_$$m buffer_loop --corner ss --at temp=$$t --at fast=$$m --at iload=$$i; \
+	  done; \
+	done; done; \
+	echo "== load: exit $$fail (build/load.txt)"; exit $$fail
 
 # Records too long for CI, made with the model fitted at each corner (outside CI; docs/model-records.md)
 model-records: netlists
