@@ -125,8 +125,10 @@ model-card: netlists
 # drawn from vref). A figure of the part with no row; the rows that the re-runs print are not judged here. Every
 # printed line goes to build/load.txt with each signoff sim's exit status; make fails when a run of the load grid
 # gives no figure (the table refuses it) or a re-run's load cannot be read. LOAD_OUT=folder puts each signoff sim's
-# runs in a folder of its own under it, in place of build/signoff/.
+# runs in a folder of its own under it (by default build/signoff/load).
 LOAD_JOBS ?= 2
+# its own folders (build/signoff/load/NAME), so that its kick and buffer_loop re-runs do not replace the datasheet's
+LOAD_OUT ?= build/signoff/load
 LOAD_SIM = signoff sim signoff/recava.toml -j $(LOAD_JOBS)
 load: netlists
 	@set -o pipefail; fail=0; rm -f build/load.txt build/load_limits.txt; \

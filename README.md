@@ -56,9 +56,7 @@ follows vc and the fast loop's gate waits near its fast level (design review D1,
 ## Results
 
 Figures from `signoff run signoff/recava.toml` (the run that `make test` and CI make; tables in
-build/signoff/recava/spec/), run on 2026-12-25 on the circuit of this landing and again by `.ci/run` on a clean clone (the whole of `.ci/run`
-in 13 minutes on 8 cores; the same values.csv but for psrr_1k at ss, 46.684 and 46.683 dB: the psrr bench's trim
-pins were rewired between the two runs, to take `--at code`), verdict **SIGNOFF PASS**, at the three corners of the locked limits:
+build/signoff/recava/spec/), run on 2026-12-25 on the circuit of this landing and again by `.ci/run` on a clean clone CIRUNTEXT, verdict **SIGNOFF PASS**, at the three corners of the locked limits:
 tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C). The worst corner is named.
 
 Views: every row simulates **recava_core extracted** by Magic (C only, `layout` key in signoff/recava.toml), with
@@ -70,35 +68,36 @@ extraction holds the same devices).
 
 | row | limit | figure (worst) | corner | status | view |
 |---|---|---|---|---|---|
-| tempco | ≤ 150 ppm/°C | 30.3 ppm/°C (tt 27.0, ff 15.2) | ss | met | core extracted |
+| tempco | ≤ 150 ppm/°C | 30.3 ppm/°C (tt 26.9, ff 15.2) | ss | met | core extracted |
 | out27 | within ±10 % | +2.84 % (tt +1.53, ff +0.27) | ss | met | core extracted |
-| line_reg | ≤ 8 %/V | 0.169 %/V (tt 0.153, ss 0.159) | ff | met | core extracted |
-| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 22 to 26, 26.7 to 38.7 ppm/°C, −3.0 to +2.3 %) | ss, 40 draws | met | core extracted |
+| line_reg | ≤ 8 %/V | 0.169 %/V (tt 0.154, ss 0.157) | ff | met | core extracted |
+| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 21 to 26, 27.3 to 43.9 ppm/°C, −2.3 to +1.9 %) | ss, 40 draws | met | core extracted |
 | iq_slow | ≤ 25 nA | 9.45 nA | tt | met | core extracted |
 | iq_fast | ≤ 2.5 µA | 1.32 µA | tt | met | core extracted |
-| kick | ≤ 0.5 mV | 0.052 mV (ss 0.021, ff 0.0004) | tt | met | core extracted |
-| buffer_pm_slow | ≥ 45° | 75.1° | ff | met | core extracted |
-| buffer_pm_fast | ≥ 45° | 72.7° | ff | met | core extracted |
+| kick | ≤ 0.5 mV | 0.057 mV (ss 0.004, ff 0.0004) | tt | met | core extracted |
+| buffer_pm_slow | ≥ 45° | 73.4° | ff | met | core extracted |
+| buffer_pm_fast | ≥ 45° | 70.8° | ff | met | core extracted |
 | fast_loop_pm | ≥ 45° | 90.3° | ff | met | core extracted |
 | startup_slow | ≤ 20 ms | 17.7 ms | ss, 0 °C | met | core extracted |
 | startup_fast | ≤ 20 ms | 17.1 ms | ss, 0 °C | met | core extracted |
-| function_typical | ≤ 1 % | 0.019 % | tt | met | core extracted |
-| function | ≤ 1 % | 0.020 % | ss | met | core extracted |
-| model | ≤ 3 mV | 0.355 mV (tt 0.308, ff 0.322) | ss | met | model against core extracted |
-| line_reg_stretch (stretch) | ≤ 3 %/V | 0.169 %/V (tt 0.153, ss 0.159) | ff | met | core extracted |
-| psrr_1k (stretch) | ≥ 40 dB | 32.5 dB (ss 46.7, ff 47.1) | tt | missed after three recorded attempts, gates nothing | core extracted |
+| function_typical | ≤ 1 % | 0.021 % | tt | met | core extracted |
+| function | ≤ 1 % | 0.023 % | ss | met | core extracted |
+| model | ≤ 3 mV | 0.355 mV (tt 0.309, ff 0.322), 0 to 70 °C | ss | met | model against core extracted |
+| line_reg_stretch (stretch) | ≤ 3 %/V | 0.169 %/V (tt 0.154, ss 0.157) | ff | met | core extracted |
+| psrr_1k (stretch) | ≥ 40 dB | 32.6 dB (ss 48.9, ff 47.1) | tt | missed after three recorded attempts, gates nothing | core extracted |
 
 The project's own rows (signoff/recava.toml, not locked; system bench, and the supply bench for fast_regulation):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.51 % | 0.45 % | 0.54 % |
-| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.65 % | 3.96 % | 3.66 % |
-| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 7.3 µs | 11.2 µs | 5.8 µs |
+| mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.74 % | 0.52 % | 0.88 % |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.55 % | 3.78 % | 3.79 % |
+| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 6.3 µs | 8.7 µs | 4.3 µs |
 | fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 1.00 % | 0.77 % | 1.12 % |
 
-mode_rise is read on the system deck's 1 µs steps, which do not resolve the rise (design review D1, docs/review.md:
-open, the next piece of work).
+The system deck steps at 20 ns or less for 30 µs after each mode edge, and recava.post refuses a record that does
+not (design review D1). At the crossing slow and cold with R and C low, mode_rise reads 5.27 % (signoff/pending,
+crossing_mode_rise; docs/design-notes.md, item 43).
 
 ![system at tt](docs/system_tt.png)
 ![trimmed output against temperature at tt](docs/tempco_tt.png)
@@ -110,8 +109,12 @@ unit (`signoff sim signoff/recava.toml trim --at stress=1 --corner tt,ss,ff`, de
 16 / 25 / 7 at tt / ss / ff and the tempco 21.0 / 35.7 / 19.1 ppm/°C. The specification bounds the supply current
 at tt and 27 °C only; in slow mode it follows the leakage that biases the core and reaches 104 nA at 70 °C at tt and 195 nA at ff (docs/datasheet.md,
 "Supply current"). The same run's faults check catches the three planted circuit faults: trim3 and trim4 crossed at
-the core's instance (row model, 8.8 to 10.0 mV), the OTA's input labels swapped (row fast_regulation, 50 to 83 %)
-and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −40 to −32°). The design-review runs
+the core's instance (row model, 9.1 to 10.2 mV), the OTA's input labels swapped (row fast_regulation, 50 to 83 %)
+and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −40 to −33°). vref's DC load range (`make load`, design review D4, E5) is
+0.30 nA drawn and 1.66 nA pushed in slow mode, 487 nA and 997 nA in fast mode, the worst over tt, ss, ff and 0 to
+70 °C (docs/datasheet.md, "DC load range"; the slow-mode source limit is set by the buffer's phase margin, which falls
+to 41.2° at the 0.5 mV limit of 0.37 nA: signoff/pending). The model gives no output without a supply and limits its
+current as the buffer does (design notes, item 44). The design-review runs
 (`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
 docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.
 
@@ -148,7 +151,8 @@ as the view holds it: 941.2 fF, 0.06 %).
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
 edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
 crossings of signoff/crossings/crossings.toml, outside CI), `make burst` (design review D2: 300 sampling kicks at ss,
-outside CI, about 15 minutes; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt), `make layout` (the drawn
+outside CI, about 15 minutes; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt), `make load` (vref's DC load range, outside CI; build/load.txt), `make model-card` (the typical card that the
+model's defaults must equal), `make layout` (the drawn
 core alone), `make schematics` (types out the core's unit array again), `make plots`, `make model-records` (bench
 model at every corner, then the trim law and trimmed curves on the model; docs/model-records.md),
 `make datasheet-runs` (the datasheet's runs, one `signoff sim` a bench, minutes, outside CI) and

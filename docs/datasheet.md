@@ -5,8 +5,9 @@ that holds the output while a SAR converter samples it.
 
 ## Where the figures come from
 
-Every figure below names its run. Three sets of runs made them, all on 2026-12-25 on the committed circuit with
-the native cascode, the bias cascode with CPB and 22 fixed units (docs/design-notes.md, items 38 to 41):
+Every figure below names its run. Four sets of runs made them, all on 2026-12-25 on the committed circuit with
+the native cascode, the bias cascode with CPB, 22 fixed units, the mode rise's repair and the model with its supply
+step and current limit (docs/design-notes.md, items 38 to 41, 43 and 44):
 
 - **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
   tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv); `.ci/run`
@@ -18,6 +19,8 @@ the native cascode, the bias cascode with CPB and 22 fixed units (docs/design-no
   `build/datasheet_runs_BENCH.txt`. Each `signoff sim` of it exited 0 but the supply bench's, which exits 1 because
   it judges iq_slow (≤ 25 nA, specified at tt and 27 °C) at 35 and 70 °C as well (see Supply current). Every
   figure it shares with `signoff run` is the same.
+- **`make load`**: vref's DC load range (bench load at tt, ss and ff, 0 and 70 °C, both modes) and the kick and
+  buffer_loop re-runs at ss at that load; printed figures in build/load.txt.
 - **`make model-records`**: bench `model` at tt, ss and ff (build/signoff/recava.sim.model/), then the records made
   with the model that it fitted (docs/model-records.md).
 
@@ -60,7 +63,7 @@ Subcircuit `recava` (spice/recava.spice): `vdd vss vref mode trim0 trim1 trim2 t
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | supply |
 | vss | ground | 0 V | ground |
-| vref | output | about 0.26 V: 255.0 to 261.6 mV at 27 °C trimmed (tt, ss, ff; trim run, extracted) | the reference, from the buffer; load 2 pF plus a 200 fF sampling capacitor |
+| vref | output | about 0.26 V: 255.0 to 261.6 mV at 27 °C trimmed (tt, ss, ff; trim run, extracted) | the reference, from the buffer; load 2 pF plus a 200 fF sampling capacitor; DC load at most 0.30 nA drawn or 1.66 nA pushed in slow mode, 487 nA drawn or 997 nA pushed in fast mode, over tt, ss, ff and 0 to 70 °C (see DC load range) |
 | mode | input | static CMOS level, 0 or vdd | 1 = fast, 0 = slow; drives gates only (a switch in the bias, one in the buffer) |
 | trim0..trim4 | input | static CMOS levels, 0 or vdd | trim code, trim0 the LSB; a 1 connects its group of 2^k leakage units (N = 22 + code); each drives a switch's gate and the group's own inverter |
 
@@ -140,9 +143,9 @@ extracted (the specification judges this row on the schematic; the extraction ho
 | figure | result |
 |---|---|
 | draws within 250 ppm/°C and ±5 % | 40 of 40 |
-| picked code | 22 to 26 (σ 1.02): 6 at 22, 14 at 23, 12 at 24, 7 at 25, 1 at 26 |
-| tempco after trim (ppm/°C) | 26.7 to 38.7 (σ 3.05) |
-| dev_pct (%) | −2.98 to +2.27 (σ 1.24) |
+| picked code | 21 to 26 (σ 1.10): 1 at 21, 4 at 22, 12 at 23, 14 at 24, 7 at 25, 2 at 26 |
+| tempco after trim (ppm/°C) | 27.3 to 43.9 (σ 3.43) |
+| dev_pct (%) | −2.32 to +1.93 (σ 0.90) |
 
 ![mismatch histograms, ss, 40 draws](ds_mismatch.png)
 
@@ -154,7 +157,7 @@ trim_mc run at ss (build/signoff/recava.sim.trim_mc/spec/trim_mc/ss_sample_1..40
 `mode` = 0 is slow (nanoamps, for sleep); `mode` = 1 is fast: the bias forces the core voltage across a resistor
 through an OTA and an NMOS follower, and the buffer's bias rises with it. Both modes give the
 same output: in the system run the fast-mode level at 200 µs after the rise and every reading under sampling stay
-within 0.019 / 0.020 / 0.004 % (tt / ss / ff) of the slow-mode level before the rise (hold_pct).
+within 0.021 / 0.023 / 0.006 % (tt / ss / ff) of the slow-mode level before the rise (hold_pct).
 
 System run (`signoff sim signoff/recava.toml system --corner tt,ss,ff`, build/signoff/recava.sim.system): supply
 ramp, slow mode until settled, mode rises at 30 ms, six 200 fF kicks from 200 µs after the rise, mode falls 270 µs
@@ -162,13 +165,13 @@ after the rise; code 10000; 2 pF load. View: extracted.
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
-| wake: from the rise until vref holds within 0.5 mV of its level 200 µs after the rise (µs) | ≤ 20 | 7.3 | 11.2 | 5.8 |
-| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise (%) | ≤ 5 | 3.65 | 3.96 | 3.66 |
-| mode_fall: worst deviation from the slow level from the fall to 2 ms after it (%) | ≤ 1 | 0.51 | 0.45 | 0.54 |
-| hold_pct: worst deviation at the checkpoints from the slow level (%) | ≤ 1 | 0.019 | 0.020 | 0.004 |
+| wake: from the rise until vref holds within 0.5 mV of its level 200 µs after the rise (µs) | ≤ 20 | 6.3 | 8.7 | 4.3 |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise (%) | ≤ 5 | 3.55 | 3.78 | 3.79 |
+| mode_fall: worst deviation from the slow level from the fall to 2 ms after it (%) | ≤ 1 | 0.74 | 0.52 | 0.88 |
+| hold_pct: worst deviation at the checkpoints from the slow level (%) | ≤ 1 | 0.021 | 0.023 | 0.006 |
 
-The system deck steps at 1 µs; a record resolved at 10 to 20 ns reads a larger swing just after the rise (design
-review D1, open): mode_rise here is the 1 µs record's figure.
+The system deck steps at 20 ns or less for 30 µs after each edge (design review D1). At the crossing slow and cold
+with R and C low, mode_rise reads 5.27 % (`make crossings`; signoff/pending, crossing_mode_rise).
 
 A converter that samples vref waits the wake time after it raises `mode`; the kick figures below were taken from
 200 µs after the rise. The rest of the chip may use vref through both edges within the mode_rise and mode_fall
@@ -189,7 +192,7 @@ connect against the fast-mode DC operating point. View: extracted.
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
-| kick err_mv (mV) | ≤ 0.5 | 0.052 | 0.021 | 0.0004 |
+| kick err_mv (mV) | ≤ 0.5 | 0.057 | 0.004 | 0.0004 |
 | fast-mode operating point of vref, code 10000 (mV) | | 260.10 | 255.45 | 269.13 |
 
 A sustained burst (300 kicks, 3 ms at 100 kS/s, ss; `make burst`, design review D2, extracted): the error 5 µs
@@ -254,6 +257,30 @@ to 70 °C, and lies above 25 nA at tt and 70 °C (104 nA), at ss and 70 °C (55.
 *ds_supply.png: supply current at 0, 35 and 70 °C, slow mode (log scale) and fast mode, tt ss ff; supply run
 (build/signoff/recava.sim.supply/spec/supply/{tt,ss,ff}_fast_{0,1}_temp_{0.0,35.0,70.0}/post.log), extracted.*
 
+## DC load range
+
+Load run (`make load`: `signoff sim signoff/recava.toml load --corner tt,ss,ff --at temp=0,70 --at fast=0,1`, build/load.txt),
+whole IP, code 10000, 2 pF: a DC current drawn from vref (source) or pushed into it (sink), ramped from 1 pA to 100 µA
+at 0.05 decade a second and checked against a ramp at twice the speed; the figure is the largest current at which
+vref moves 0.5 mV from its unloaded level, rout the small-signal output resistance at zero load. View: extracted.
+
+| mode | corner | 0 °C: source / sink (nA), rout | 70 °C: source / sink (nA), rout |
+|---|---|---|---|
+| slow | tt | 0.853 / 4.28, 287 kΩ | 50.5 / 138, 6.17 kΩ |
+| slow | ss | 0.370 / 1.66, 690 kΩ | 25.9 / 66.9, 12.3 kΩ |
+| slow | ff | 2.02 / 13.9, 107 kΩ | 104 / 338, 2.77 kΩ |
+| fast | tt | 617 / 1453, 526 Ω | 618 / 1299, 554 Ω |
+| fast | ss | 516 / 1199, 635 Ω | 487 / 996, 715 Ω |
+| fast | ff | 794 / 2023, 390 Ω | 861 / 1978, 377 Ω |
+
+In slow mode the limit follows the leakage floor that biases the buffer, tenfold and more from 0 to 70 °C. At ss at
+each temperature's limit (the same `make load`): the kick stays within 0.14 mV, and the buffer's phase margin holds
+(52.6 to 97.0° slow, 53.7 to 88.0° fast) but for the slow-mode source limit at 0 °C, where it is **41.2°**, below the
+45° that row buffer_pm_slow asks unloaded; it is 56.7° at 0.30 nA drawn (`signoff sim signoff/recava.toml
+buffer_loop --corner ss --at temp=0 --at fast=0 --at iload=3e-10`). The pin table therefore gives 0.30 nA as the
+slow-mode source limit (signoff/pending, load_pm_slow_source). The model limits its output current as these runs do
+(see Verilog-A model).
+
 ## Production trim
 
 The trim code sets the slope of vref against temperature. Production reads vref in slow mode at 0 °C and at 70 °C
@@ -315,32 +342,32 @@ the model with the transistors (core extracted). out27 is read against the typic
 
 | row | limit | tt | ss | ff | worst | status | view |
 |---|---|---|---|---|---|---|---|
-| tempco: after trim, 0 to 70 °C, box, slow mode | ≤ 150 ppm/°C | 27.0 | 30.3 | 15.2 | 30.3 (ss) | met | extracted |
+| tempco: after trim, 0 to 70 °C, box, slow mode | ≤ 150 ppm/°C | 26.9 | 30.3 | 15.2 | 30.3 (ss) | met | extracted |
 | out27: 27 °C output after trim against the typical value | within ±10 % | +1.53 | +2.84 | +0.27 | +2.84 (ss) | met | extracted (reference: schematic) |
-| line_reg: 1.62 to 1.98 V, slow mode | ≤ 8 %/V | 0.153 | 0.159 | 0.169 | 0.169 (ff) | met | extracted |
+| line_reg: 1.62 to 1.98 V, slow mode | ≤ 8 %/V | 0.154 | 0.157 | 0.169 | 0.169 (ff) | met | extracted |
 | mismatch: share of 40 draws at ss trimming to ≤ 250 ppm/°C and within 5 % | ≥ 0.95 | | 1.0 (40 of 40) | | 1.0 | met | extracted |
 | iq_slow: supply current, slow mode, 27 °C | ≤ 25 nA | 9.45 nA | | | 9.45 (tt) | met | extracted |
 | iq_fast: supply current, fast mode, 27 °C | ≤ 2.5 µA | 1.32 µA | | | 1.32 (tt) | met | extracted |
-| kick: error 5 µs after each 200 fF kick | ≤ 0.5 mV | 0.052 | 0.021 | 0.0004 | 0.052 (tt) | met | extracted |
-| buffer_pm_slow: 2 pF | ≥ 45° | 78.9 | 81.8 | 75.1 | 75.1 (ff) | met | extracted |
-| buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 75.8 | 78.0 | 72.7 | 72.7 (ff) | met | extracted |
+| kick: error 5 µs after each 200 fF kick | ≤ 0.5 mV | 0.057 | 0.004 | 0.0004 | 0.057 (tt) | met | extracted |
+| buffer_pm_slow: 2 pF | ≥ 45° | 77.8 | 81.0 | 73.4 | 73.4 (ff) | met | extracted |
+| buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 74.2 | 76.7 | 70.8 | 70.8 (ff) | met | extracted |
 | fast_loop_pm: OTA, follower, resistor | ≥ 45° | 90.5 | 90.8 | 90.3 | 90.3 (ff) | met | extracted |
-| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 7.58 | 17.70 | 3.35 | 17.70 (ss) | met | extracted |
+| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 7.58 | 17.71 | 3.35 | 17.71 (ss) | met | extracted |
 | startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 7.34 | 17.06 | 3.26 | 17.06 (ss) | met | extracted |
-| function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.019 | | | 0.019 (tt) | met | extracted |
-| function: the same at every corner | ≤ 1 % | 0.019 | 0.020 | 0.004 | 0.020 (ss) | met | extracted |
-| model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.308 | 0.355 | 0.322 | 0.355 (ss) | met | model against extracted |
-| line_reg_stretch (stretch, gates nothing) | ≤ 3 %/V | 0.153 | 0.159 | 0.169 | 0.169 (ff) | met | extracted |
-| psrr_1k: slow mode, 1 kHz (stretch, gates nothing) | ≥ 40 dB | 32.5 | 46.7 | 47.1 | 32.5 (tt) | missed (three recorded attempts) | extracted |
-| mode_fall (project): deviation from the slow level, fall to 2 ms after | ≤ 1 % | 0.51 | 0.45 | 0.54 | 0.54 (ff) | met | extracted |
-| mode_rise (project): deviation from the fast level, 20 µs after the rise | ≤ 5 % | 3.65 | 3.96 | 3.66 | 3.96 (ss) | met | extracted |
-| wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 7.3 | 11.2 | 5.8 | 11.2 (ss) | met | extracted |
+| function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.021 | | | 0.021 (tt) | met | extracted |
+| function: the same at every corner | ≤ 1 % | 0.021 | 0.023 | 0.006 | 0.023 (ss) | met | extracted |
+| model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.309 | 0.355 | 0.322 | 0.355 (ss) | met | model against extracted |
+| line_reg_stretch (stretch, gates nothing) | ≤ 3 %/V | 0.154 | 0.157 | 0.169 | 0.169 (ff) | met | extracted |
+| psrr_1k: slow mode, 1 kHz (stretch, gates nothing) | ≥ 40 dB | 32.6 | 48.9 | 47.1 | 32.6 (tt) | missed (three recorded attempts) | extracted |
+| mode_fall (project): deviation from the slow level, fall to 2 ms after | ≤ 1 % | 0.74 | 0.52 | 0.88 | 0.88 (ff) | met | extracted |
+| mode_rise (project): deviation from the fast level, 20 µs after the rise, resolved | ≤ 5 % | 3.55 | 3.78 | 3.79 | 3.79 (ff) | met | extracted |
+| wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 6.3 | 8.7 | 4.3 | 8.7 (ss) | met | extracted |
 | fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 1.00 | 0.77 | 1.12 | 1.12 (ff) | met | extracted |
 
 Every binding row is met; of the two stretch rows, line regulation is met and supply rejection at 1 kHz is missed at
 tt after three recorded attempts (docs/design-notes.md, item 40; it gates nothing). Supply rejection at 1 kHz, slow
 mode, at codes 0 / 16 / 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`): 31.8 /
-32.5 / 34.3 dB at tt, 46.7 / 46.7 / 51.1 dB at ss, 45.1 / 47.1 / 47.4 dB at ff. The same run's faults check catches
+32.6 / 34.4 dB at tt, 49.1 / 48.9 / 53.3 dB at ss, 45.1 / 47.1 / 47.4 dB at ff. The same run's faults check catches
 all three planted circuit faults (trim3 and trim4 crossed at the core: model row; the OTA's input labels swapped:
 fast_regulation; the Miller capacitor on the mirror's side: buffer_pm_fast), and `signoff run signoff/core.toml`
 catches the planted layout fault by LVS. The architecture's design budgets that are still missed (the time constant
@@ -352,50 +379,64 @@ of the specification depends on them.
 
 `model/recava.va` is a behavioural model of the whole IP with the ports of `recava` (vdd vss vref mode
 trim0..trim4). It is continuous-time only (no cross, timer, transition, idtmod or absdelay) and compiles with
-OpenVAF; `make` writes build/recava.osdi. It reads like its equation:
+OpenVAF; `make` writes build/recava.osdi. It reads like its equations:
 
-    vref    = vc + v_os(mode, T)
+    vt      = s(vdd, mode) · min(vc + v_os(mode, T), vdd)           (a smooth minimum)
     vc      = V0 + a1·(T − T0) + a2·(T − T0)² + (m0 + m1·(T − T0))·(kT/q)·ln(N(code)/N_ref) + λ·(vdd − 1.8 V)
     N(code) = 22 + code,  N_ref = 38 (code 10000),  T0 = 27 °C
     v_os    = vos_s + dvos_s·(T − T0) in slow mode,  vos_f + dvos_f·(T − T0) in fast mode
+    s       = (1 + tanh((vdd − vdo)/vdw + atanh 0.98)) / 2           the supply-valid step, per mode
+    i(u)    = −isnk + (isrc + isnk) / (1 + (isrc/isnk)·exp(−u/ve)),  u = x − vref,  ve = rout·isrc·isnk/(isrc + isnk)
 
-The code and the mode are read from the pins' levels (smooth steps at half the supply). The output sits behind the
-buffer's closed-loop output resistance (rout_s, rout_f) and follows its target with the buffer's closed-loop time
-constant (tau_s, tau_f), so a transient bench sees the right settling to first order; ringing, kicks and mode-edge
-excursions are not modelled, nor is the supply current. The code law's slope factor m moves with temperature
-(m1) because M3, the diode beside M2, takes a share of the current that moves with temperature (design notes, item
-31).
+x follows vt with the buffer's closed-loop time constant tau(mode, T), and drives vref through the current limit
+i(u): a logistic from the sink limit −isnk to the source limit +isrc whose slope at zero load is 1/rout(mode, T).
+isrc, isnk, rout and tau each move with temperature as exp(ea/k·(1/T0 − 1/T)) (slow mode's source limit follows
+the leakage floor, ea near 0.5 eV). The model gives no output without a supply: at vdd = 0 it reads under 1 nV, and
+it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.85 V slow, 0.82 V fast, code 10000).
+**Not modelled:** start-up and supply loss in time (the IP takes milliseconds to start, see Start-up; the model
+follows the supply within tau), the supply current, noise, supply rejection beyond the DC term λ, the sampling kick
+and the mode-edge excursions. The current limits do not fall with the supply, and vref has no junction clamp: a DC
+current load past the source limit drives the model's vref far below vss, where the IP's output junctions would
+hold it. The code law's slope factor m moves with temperature (m1) because M3, the diode beside M2, takes a share
+of the current that moves with temperature (design notes, item 31).
 
 Bench `model` (recava/bench_model.py) fits every parameter at each corner from block runs at that corner: the core
 (extracted) alone at codes 0, 6, 16, 24, 31, at 0, 20, 40, 60, 70 °C and at 1.62, 1.8, 1.98 V gives V0, a1, a2,
 m0, m1 and λ; the buffer with its bias and the fast loop, its input driven at the core's level, gives v_os and its
-drift in each mode (design review R6), and at 27 °C rout (a DC load step) and tau (the closed-loop −3 dB frequency
-with 2 pF). It then compares the compiled model with the whole IP at codes 3, 10, 19, 27 and 5 to 65 °C in 10 °C
-steps, none of them fitted, in both modes: err_mv is 0.308 / 0.355 / 0.322 mV at tt / ss / ff (row model, ≤ 3 mV).
-The fitted parameters, from the run of `make model-records` (the same err_mv as `signoff run`):
+drift in each mode (design review R6), tau from AC runs and rout and the current limits from a load run, vref
+forced 20 µV and 50 mV each way, at 0 and 70 °C (27 °C held out: the laws land within 0.4 to 4.3 % of it); the whole
+IP with its supply swept down gives the supply step. It then compares the compiled model with the whole IP at codes
+3, 10, 19, 27 and 0 to 70 °C, none of them fitted, in both modes: err_mv is 0.309 / 0.355 / 0.322 mV at tt / ss / ff (row model,
+≤ 3 mV). The fitted parameters, from the run of `make model-records`:
 
 | parameter | what | tt | ss | ff |
 |---|---|---|---|---|
 | v0 (mV) | vc at 27 °C, code 10000, 1.8 V | 259.7 | 254.8 | 265.8 |
-| a1 (µV/K) | slope at code 10000 | +8.9 | −26.0 | +61.7 |
-| a2 (µV/K²) | curvature | −0.073 | −0.405 | +0.197 |
+| a1 (µV/K) | slope at code 10000 | +8.9 | -26.0 | +61.7 |
+| a2 (µV/K²) | curvature | -0.073 | -0.405 | +0.197 |
 | m0, m1 (1/K) | code-law factor and its drift | 1.345, 0.00248 | 1.293, 0.00173 | 1.417, 0.00327 |
 | λ (mV/V) | supply term | 0.46 | 0.44 | 0.50 |
 | vos_s, dvos_s (mV, µV/K) | buffer offset, slow mode | 0.424, 1.19 | 0.475, 1.26 | 0.339, 1.07 |
 | vos_f, dvos_f (mV, µV/K) | buffer offset, fast mode | 0.444, 0.56 | 0.470, 0.82 | 0.382, 0.25 |
-| rout_s, rout_f (Ω) | closed-loop output resistance | 53.6 k, 546 | 125 k, 672 | 21.3 k, 393 |
-| tau_s, tau_f (µs) | closed-loop time constant, 2 pF | 30.0, 0.304 | 72.2, 0.409 | 12.5, 0.218 |
+| rout_s, rout_f (Ω) | closed-loop output resistance at 27 °C | 52.8 k, 538 | 117 k, 669 | 21.4 k, 384 |
+| tau_s, tau_f (µs) | closed-loop time constant at 27 °C, 2 pF | 29.5, 0.289 | 70.7, 0.396 | 12.2, 0.203 |
+| isrc_s, isnk_s | slow-mode saturation currents at 27 °C | 6.94 nA, 51.5 µA | 3.37 nA, 38.4 µA | 14.3 nA, 66.2 µA |
+| isrc_f, isnk_f | fast-mode saturation currents at 27 °C | 961 nA, 79.8 µA | 804 nA, 67.6 µA | 1180 nA, 93.2 µA |
+| easrc_s (eV) | slow source limit's activation energy (rout, tau and the other limits have their own) | 0.493 | 0.513 | 0.474 |
+| vdo_s, vdo_f (V) | supply-valid step at 0.99 | 0.833, 0.811 | 0.792, 0.763 | 0.901, 0.900 |
 
-Every corner's card is in its run folder (model_fit.json, and the last line that the bench prints). To simulate with
-the model in ngspice:
+The model's defaults are the typical card, model/recava_tt.card (written by `make model-card`; tests/test_model_card.py
+fails when they differ), so a bare instance is the typical part. Every corner's card is in its run folder
+(model_fit.json). To simulate with the model in ngspice:
 
 ```
-* the card of bench model's run at the corner of interest (here tt)
-.model recava_fit recava t0=27 n0=22 w=1 nref=38 v0=0.2596871983 a1=8.923543234e-06 a2=-7.328285607e-08
-+ m0=1.344664441 m1=0.002483884525 lambda=0.0004635555556 vos_s=0.0004242737805 dvos_s=1.193292683e-06
-+ vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=53619.8 rout_f=545.665 tau_s=3.000342028e-05
-+ tau_f=3.044215655e-07
-Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_fit
+* the typical card (model/recava_tt.card)
+.model recava_tt recava
++ t0=27 n0=22 w=1 nref=38 v0=0.2596871983 a1=8.923543234e-06 a2=-7.328285607e-08 m0=1.344664441 m1=0.002483884525 lambda=0.0004635555556
++ vos_s=0.0004242737805 dvos_s=1.193292683e-06 vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=52767.19904 rout_f=537.7798107 tau_s=2.946170139e-05 tau_f=2.893141713e-07
++ vdo_s=0.8331996021 vdw_s=0.1492456466 vdo_f=0.810591533 vdw_f=0.1306490138 eatau_s=-0.4676989469 eatau_f=-0.01188242507 earout_s=-0.4430366959 earout_f=0.006141194828
++ isrc_s=6.941975305e-09 easrc_s=0.4930517756 isnk_s=5.153643506e-05 easnk_s=-0.02484312499 isrc_f=9.606438382e-07 easrc_f=0.009440268043 isnk_f=7.984667948e-05 easnk_f=-0.06051636095
+Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_tt
 .control
 pre_osdi build/recava.osdi
 op
@@ -404,8 +445,8 @@ op
 
 Where the model stands in for the transistors: records too long for CI (the trim law above, docs/model-records.md)
 and system simulations of the chip. Its trimmed tempco is not a figure of the part: the bow left after trim (about
-0.5 mV) is of the size of the model's error, so the model reads 7.8 / 26.9 / 10.8 ppm/°C where the transistors
-read 27.0 / 30.3 / 15.2 (docs/model-records.md).
+0.5 mV) is of the size of the model's error, so the model reads 7.8 / 27.0 / 10.8 ppm/°C where the transistors read 26.9 /
+30.3 / 15.2 (docs/model-records.md).
 
 ## Noise
 

@@ -438,6 +438,8 @@ the project while each leaf was built (those decks are not part of the project a
       source and drain 0.03 %. The row stays missed at tt with its best figure, 32.5 dB, and is listed as a miss;
       the next lever, not taken: MXN/MXP's channel ends on a node that takes pb's step at a mode edge but not its
       ripple (pb's step through a high-pass from mode, referred to vss).
+    - After the mode rise's repair (item 43), `signoff run`: 32.6 / 48.9 / 47.1 dB; codes 0 / 16 / 31 at tt 31.8 / 32.6 /
+      34.4 dB, at ss 49.1 / 48.9 / 53.3, at ff 45.1 / 47.1 / 47.4 (`signoff sim ... psrr --at code=0,16,31`).
 41. **The zero-TC codes sat high after the cascode, and ss ran out of spare codes.** With 20 fixed units the trim
     bench read codes 16 / 26 / 8 at tt / ss / ff (extracted core) and 18 / 27 / 9 with the drawn stress (design
     review D8, `--at stress=1`); 40 mismatch draws at ss spread the code by sigma 1.04, so ss's +3 sigma reached
@@ -446,7 +448,8 @@ the project while each leaf was built (those decks are not part of the project a
     same sa and sb), so that a code moves the count by the same unit as before and the codes fall by two: 14 / 24 /
     6, and 16 / 25 / 7 with the drawn stress. trim_mc at ss (40 draws, `signoff run`): codes 22 to 26, sigma 1.02;
     spare codes after 3 sigma: ss 3.9 (2.9 with the stress), ff 2.9 (3.9 with the stress): **met**. Start-up at
-    ss, code 00000, 18.4 -> 17.7 ms. The model's n0 and nref (22, 38), the trim bench's fixed count and the
+    ss, code 00000, 18.4 -> 17.7 ms. After item 43 (`make datasheet-runs`, trim_mc at ss): codes 21 to 26, sigma 1.10;
+    spare codes ss 3.7 (2.7 with the stress), ff 2.7 (3.7). The model's n0 and nref (22, 38), the trim bench's fixed count and the
     vc_code0 window (237.2 mV typical schematic, 214 to 260 mV) follow.
     - Magic's DRC then flagged five nwell.4 errors ("All nwells must contain metal-connected N+ taps") at the deep
       n-well's right end, 100 um from its only tie. The check floods from a tap only within the area it checks at a
@@ -502,6 +505,49 @@ the project while each leaf was built (those decks are not part of the project a
       at ff). The crossing stays missed by 0.27 % with its best kept figure, listed in signoff/pending
       (crossing_mode_rise); the locked corners hold with 1.2 % to spare.
 
+44. **The model gave a reference with no supply, sourced any current, and its defaults were not the typical card
+    (design review D3, D5, D6, D7).** Fixes in model/recava.va, recava/model_fit.py and recava/bench_model.py: a
+    supply-valid step s = (1 + tanh((vdd - vdo)/vdw + atanh 0.98))/2 per mode, placed from a supply run of the
+    whole IP (code 10000, vdd swept down in 10 mV steps) so that the model's vref leaves 1 % and 10 % of its value
+    where the IP's does (drop-out at tt 0.85 V slow, 0.82 V fast), and a smooth minimum that keeps the target under
+    vdd (at vdd = 0 the model reads under 1 nV); the output drives vref through a logistic current limit from
+    -isnk to +isrc whose slope at zero load is 1/rout; isrc, isnk, rout and tau each follow exp(ea/k (1/T0 - 1/T)),
+    fitted from a load run and AC runs of the buffer with its bias and fast loop at 0 and 70 C, 27 C held out
+    (within 0.4 to 4.3 %). Start-up, supply loss in time and the supply current are not modelled; the header says
+    so. The defaults are the typical card, model/recava_tt.card (`make model-card`; tests/test_model_card.py), and
+    tests/test_model_compiled.py compiles the model and reads rout and tau per mode from a DC load and a mode step;
+    four deliberate test bugs (tests/faults/model_*.patch: rout or tau swapped between the modes, rout_s doubled,
+    tau_f halved) each fail it. The comparison with the whole IP now includes 0 and 70 C (72 points): err_mv 0.309
+    / 0.355 / 0.322 mV at tt / ss / ff (`signoff run`); trim_bits_crossed still reads 9.1 to 10.2 mV. Met on the way:
+    - A fixed rout under temperature-dependent limits put the model's 0.5 mV load range at 8.8 nA against the
+      transistors' 50.6 nA at 70 C: the closed-loop rout goes as 1/I of the output stage (slow mode about 290 k, 52 k
+      and 6 k at 0, 27 and 70 C, tt), so rout, and then tau (180, 30, 3 us), got the limits' law.
+    - ngspice's echo of `$&` prints six digits, 1 uV against a 40 uV span for rout: differences are taken inside
+      ngspice. A `let` of the op plot is lost once a dc makes a new plot: values are carried as `set` strings.
+    - Under signoff's compatibility mode every DC sweep point starts with gmin stepping (0.14 s a point): the fit
+      uses three short forced sweeps. The model bench takes about 80 s at tt in place of 16 s.
+    - Open: the limits do not fall with the supply; vref has no junction clamp, so a DC current load past the
+      source limit drives the model's vref far below vss; the fast-mode sink range reads 11 to 17 % high.
+45. **vref's DC load range (design review D4, E5), and a phase margin lost at the slow-mode source limit.** Bench
+    `load` (benches/load.sp, recava.post load; `make load`): the whole IP at code 10000 with a load ramped
+    exponentially from 1 pA to 100 uA at 0.05 decade a second each way, checked against a ramp at twice the speed
+    (no figure when the two differ by more than 1 %); the figure is the largest current at which vref - vc moves
+    0.5 mV from its unloaded level; rout from a transfer function at zero load. A DC sweep would have been the
+    plain method, but under signoff's compatibility mode no sweep point converges from the one before, and at 0 C
+    the sweep aborts ("Timestep too small"); removing either the buffer's xhigh_po resistors or its well node nw
+    restores it. reltol 1e-5 failed 2 of 12 operating points (as item 42 found), so the bench runs at 1e-4 and reads
+    vref - vc (the same to 0.05 uV from 1e-3 to 1e-5). Against a DC sweep at tt, 27 C: 5.24 / 20.13 / 609 / 1389 nA
+    (slow source, slow sink, fast source, fast sink) against 5.23 / 20.11 / 609 / 1389 nA from a ramp at 0.2 decade a
+    second (runs on the circuit before item 43, which leaves the DC output stage as it was).
+    - Re-run at ss at each temperature's limit (`make load`, on this landing's circuit): kick 0.010 / 0.134 mV at 0 C
+      (source / sink), 0.113 mV at 70 C (source); the buffer's phase margin at the slow-mode source limit, 0 C, is
+      **41.2 deg**, below the 45 deg of row buffer_pm_slow (81.0 deg unloaded), and 52.6 deg at 70 C; 69.0 / 63.8 /
+      56.7 deg at 0.20 / 0.25 / 0.30 nA drawn (`signoff sim signoff/recava.toml buffer_loop --corner ss --at temp=0
+      --at fast=0 --at iload=2e-10,2.5e-10,3e-10`). Likely cause (not isolated by a run): the drawn current comes
+      out of the output NMOS's bias, its gm falls and the output pole moves down. Open: the datasheet states the
+      slow-mode source limit at 0.30 nA (ss, 0 C), where the margin is 56.7 deg, and signoff/pending holds the
+      failure (load_pm_slow_source).
+
 ## The architecture's budgets after the supply was taken off vc
 
 At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),
@@ -519,10 +565,10 @@ to 41.
 | mode edges | <= 0.15 fC into vc per edge | -0.088 / +0.072, +0.013 / -0.080, -0.002 / -0.040 fC (`edge`) | met at the corners |
 | kick | GBW >= 300 kHz with 2.2 pF, PM >= 60 deg, ss | 306 kHz, 78.0 deg (`buffer_loop` at ss, fast) | met |
 | line regulation | <= 1 %/V (design target) | 0.153 / 0.159 / 0.169 %/V (`trim`) | met (item 38) |
-| supply rejection | psrr_1k >= 40 dB (design target); vc's 1 kHz ripple <= 1 % of the supply's | 32.5 / 46.7 / 47.1 dB; vc 2.2 / 3.1 / 0.37 % (`vccaps`, schematic core) | **missed** at tt (and vc's ripple at tt and ss), three attempts (item 40) |
-| accuracy | sigma(vref) <= 5 mV at ss | sigma 1.24 % (3.2 mV), -3.0 to +2.3 % over 40 draws (`trim_mc`) | met |
+| supply rejection | psrr_1k >= 40 dB (design target); vc's 1 kHz ripple <= 1 % of the supply's | 32.6 / 48.9 / 47.1 dB (after item 43); vc 2.2 / 3.1 / 0.37 % (`vccaps`, schematic core) | **missed** at tt (and vc's ripple at tt and ss), three attempts (item 40) |
+| accuracy | sigma(vref) <= 5 mV at ss | sigma 0.90 % (2.3 mV), -2.3 to +1.9 % over 40 draws (`trim_mc`, after item 43) | met |
 | trim step | one unit per LSB; <= 15 ppm/C at the typical code | bits 0.94 2.06 4.00 8.01 15.99 LSB (tt, drawn stress); 18.9 ppm/C a code at tt's code 16 with the drawn stress (20.0 without) | one unit per LSB met; **missed** in ppm/C |
-| trim range | >= 2 codes to spare after +-3 sigma, every corner | codes 14 / 24 / 6 (16 / 25 / 7 with the drawn stress), sigma 1.02 code: ss 3.9 (2.9), ff 2.9 (3.9) | met (item 41) |
+| trim range | >= 2 codes to spare after +-3 sigma, every corner | codes 14 / 24 / 6 (16 / 25 / 7 with the drawn stress), sigma 1.10 code: ss 3.7 (2.7), ff 2.7 (3.7) | met (item 41) |
 | mode fall, mode rise | fall_dev <= 1 %, rise_dev <= 5 %, wake <= 20 us | 0.45 to 0.54 %, 3.65 to 3.96 %, 5.8 to 11.2 us (`system`) | met |
 | curvature | tempco <= 75 ppm/C at the worst corner | 30.3 ppm/C at ss (35.7 with the drawn stress) | met |
 

@@ -10,8 +10,8 @@ code whose 0 C and 70 C readings lie closest) to the model's readings.
 
 | corner | vdd (V) | trimmed code | tempco (ppm/C, box) | vref at 27 C (mV) | slope at code 0 (uV/C) | slope at code 31 (uV/C) | slope per code (uV/C) | model's err_mv (bench model) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 14 | 7.8 | 258.23 | -91.4 | +70.0 | 5.21 | 0.308 |
-| ss | 1.62 | 24 | 26.9 | 261.53 | -117.8 | +21.5 | 4.50 | 0.355 |
+| tt | 1.8 | 14 | 7.8 | 258.23 | -91.4 | +70.0 | 5.21 | 0.309 |
+| ss | 1.62 | 24 | 27.0 | 261.53 | -117.9 | +21.5 | 4.50 | 0.355 |
 | ff | 1.98 | 6 | 10.8 | 255.01 | -49.4 | +136.2 | 5.99 | 0.322 |
 
 What these records are good for: the trim law (the slope against code, its step, which code trims) and the

@@ -16,18 +16,18 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | R1 the simulator's gmin outweighs the leakage | `[spice] options` of signoff/recava.toml (gmin = abstol = 1e-15, in every header) and `spice.OPTIONS` in every deck the command benches write; bench `gmin`: the core alone at code 00000, vc at gmin 1e-15 and again at 1e-16, goal `gmin.gmin_move_mv` <= 0.1 | held: 0.011 mV at ss, 0 C; 0.0015 mV at tt, 0.00005 mV at ff (`make review`; 0.092 mV at ss before the cascode) |
 | R2 C(vc) counted from the array up; tau at ss, 0 C, code 00000 | bench `tau`: the core with its wells' junctions (recava_wells) and every unit, loaded by the OTA's and the buffer's input devices as recava wires them; tau = 1/(2 pi f_3dB) of the impedance at vc; goal `tau.tau_ms` <= 4; layout/ccount.py counts C(vc) part by part against the extraction | **missed**: tau = 5.91 ms, C(vc) = 666 fF at ss, 0 C; 0.45 ms and 657 fF at tt (`make review`). M2 holds two thirds of C(vc) (design notes, items 2, 25 and 38). startup_slow is met: 17.7 ms at ss (`signoff run`). Listed pending (budget_tau, budget_startup) |
 | R3 the OTA cannot drive the follower's gate | bench `fast_loop` prints g_margin_mv = v(pair's common source) - 0.1 V - v(g); goal >= 100 mV (V_SG(pair) - V_GS(follower) >= 0.2 V) | held: 452 mV at tt, 455 mV at ss, 433 mV at ff (`make review`); 363 mV at the crossing fast and hot at 1.62 V (`make crossings`) |
-| R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 7.3 / 11.2 / 5.8 us at tt / ss / ff (`signoff run`, row wake) |
-| R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 72.7 to 81.8 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 72.6 to 90.8 degrees at the crossings (`make crossings`) |
-| R6 the model could not fit its offset term | bench `model` (recava/bench_model.py): v_os(mode, T) is fitted from the buffer with its bias and the fast loop, inp driven at the core run's level, in each mode at 0, 20, 40, 60 and 70 C; the comparison with the whole IP runs at codes 3, 10, 19, 27 and 5 to 65 C in 10 C steps, none of them fitted; tests/test_model_fit.py | held: err_mv 0.308 / 0.355 / 0.322 mV at tt / ss / ff (limit 3), slow and fast within 0.002 mV of each other (`signoff run`; refitted from the cascoded core, the bias with MCB and CPB and 22 fixed units) |
+| R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 6.3 / 8.7 / 4.3 us at tt / ss / ff (`signoff run`, row wake, resolved record) |
+| R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 70.8 to 81.0 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 72.6 to 90.8 degrees at the crossings (`make crossings`) |
+| R6 the model could not fit its offset term | bench `model` (recava/bench_model.py): v_os(mode, T) is fitted from the buffer with its bias and the fast loop, inp driven at the core run's level, in each mode at 0, 20, 40, 60 and 70 C; the comparison with the whole IP runs at codes 3, 10, 19, 27 and 5 to 65 C in 10 C steps, none of them fitted; tests/test_model_fit.py | held: err_mv 0.309 / 0.355 / 0.322 mV at tt / ss / ff (limit 3) over 0 to 70 C (`signoff run`; refitted on this landing's circuit, with the supply step and the current limit, design notes, item 44) |
 | R7 the kick was read as the switch opened | benches/kick.sp and benches/system.sp: the gate opens 5.1 us after each connect, 100 ns after the reading; the reset closes 200 ns later | held by construction (the clock lists of both decks) |
-| R8 mode edges kick the picoamp node | kick and system start in slow mode and raise mode at a stated time; system reads at fixed times after each edge; bench `edge` integrates the charge into vc over each edge with vc held at the core's level, goals within +-0.15 fC | held at every corner: -0.088 / +0.072 fC (rise / fall) at tt, +0.013 / -0.080 at ss, -0.002 / -0.040 at ff (`make review`); at the crossings (`make crossings`) +0.075 / -0.136 (ss cold), -0.058 / +0.016 (ff, R and C high), but **+0.273 / -0.305 fC fast and hot at 1.62 V and +0.156 / -0.209 fC slow with R and C low** (listed pending, budget_edge_crossing; kick there is 0.0004 and 0.18 mV) |
+| R8 mode edges kick the picoamp node | kick and system start in slow mode and raise mode at a stated time; system reads at fixed times after each edge; bench `edge` integrates the charge into vc over each edge with vc held at the core's level, goals within +-0.15 fC | held at every corner: -0.093 / +0.099 fC (rise / fall) at tt, +0.007 / -0.054 at ss, +0.016 / -0.024 at ff (`signoff sim signoff/recava.toml edge --corner tt,ss,ff`, after the rise's repair); at the crossings (`make crossings`) +0.075 / -0.136 (ss cold), -0.058 / +0.016 (ff, R and C high), but **+0.273 / -0.305 fC fast and hot at 1.62 V and +0.156 / -0.209 fC slow with R and C low** (listed pending, budget_edge_crossing; kick there is 0.0004 and 0.18 mV) |
 | R9 a fast loop that never starts passes | recava/post.py prints no idd_na or t_ms in fast mode unless abs(v(vr) - v(vc)) <= 2 % of v(vc); tests/test_post.py::test_r9_fast_loop_must_regulate | held: the tests pass; supply and startup print their figures in fast mode at every corner of `signoff run`. Under mismatch the 2 % is not held at 3 sigma (signoff/pending, budget_r9_mismatch) |
 
 ## Second review of the plan
 
 1. **The kick bench measured against a level that had not settled.** err_mv is measured against the fast-mode DC
    operating point at the same code, supply and temperature (tests/test_post.py::test_kick_error_against_the_operating_point).
-   Result: kick 0.052 / 0.021 / 0.0004 mV at tt / ss / ff (`signoff run`), met (it was 0.61 mV at ss in the first cut).
+   Result: kick 0.057 / 0.004 / 0.0004 mV at tt / ss / ff (`signoff run`), met (it was 0.61 mV at ss in the first cut).
 2. **Rows judged on the extracted core ran on the schematic core.** Done: recava_core has its `layout` key in
    signoff/recava.toml, so every row simulates its extraction; recava/bench_trim.py takes the typical reference
    value (out27's denominator) from the schematic core (tests/test_trim.py covers the swap of the one subcircuit).
@@ -41,9 +41,9 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | finding | what shows it | result |
 |---|---|---|
 | C1 mode-rise charge on vc; kick missed at ss | bench `edge` (`make review`, `make crossings`); row kick; the buffer's MOS capacitors MXN/MXP from inp to pb in place of the MIM (design notes, item 23) | **repaired**: within +-0.15 fC at tt, ss, ff (R8 above); kick 0.021 mV at ss, met at every corner |
-| C2 mode fall leaves vref low for milliseconds | system bench's fall_dev_pct, row mode_fall (<= 1 %) of signoff/recava.toml; tests/test_post.py::test_mode_transition_figures and the refusals of a record that ends early or has no fall | **repaired**: 0.51 / 0.45 / 0.54 % at tt / ss / ff (first cut 8.85 / 9.40 / 7.03) (`signoff run`); design notes, items 22 and 40 |
-| C3 mode rise overshoot | system bench's rise_dev_pct and wake_us, rows mode_rise (<= 5 %) and wake (<= 20 us); tests/test_post.py::test_rise_deviation_reads_only_20us | **repaired** on the 1 us record: rise 3.65 / 3.96 / 3.66 % (first cut 36.3 / 50.9 / 18.6), wake 7.3 / 11.2 / 5.8 us (`signoff run`); design notes, items 22 and 40. The record does not resolve the rise (D1 below, open) |
-| C4 supply rejection lost in the core | bench `vccaps` (`make review`): every capacitance on vc, its far node's 1 kHz ripple and mode-edge step; one attempt, the deep n-well on d | table in design notes, item 24: vc at -20.1 dB at tt (first cut -6.6 dB); d, held only by MS and CD, still carries 0.33 of the ripple, so the 1 % budget is missed; psrr_1k 20.6 / 31.9 / 29.9 dB then (stretch row, gates nothing). Since: the supply taken off vc (D11 below): vc at -33 dB at tt, psrr_1k 32.5 / 46.7 / 47.1 dB |
+| C2 mode fall leaves vref low for milliseconds | system bench's fall_dev_pct, row mode_fall (<= 1 %) of signoff/recava.toml; tests/test_post.py::test_mode_transition_figures and the refusals of a record that ends early or has no fall | **repaired**: 0.74 / 0.52 / 0.88 % at tt / ss / ff, resolved (first cut 8.85 / 9.40 / 7.03) (`signoff run`); design notes, items 22, 40 and 43 |
+| C3 mode rise overshoot | system bench's rise_dev_pct and wake_us, rows mode_rise (<= 5 %) and wake (<= 20 us); tests/test_post.py::test_rise_deviation_reads_only_20us | **repaired**: resolved at 20 ns, rise 3.55 / 3.78 / 3.79 % (first cut 36.3 / 50.9 / 18.6 on a 1 us record), wake 6.3 / 8.7 / 4.3 us (`signoff run`); design notes, items 22, 40 and 43; 5.27 % at one crossing (D1 below) |
+| C4 supply rejection lost in the core | bench `vccaps` (`make review`): every capacitance on vc, its far node's 1 kHz ripple and mode-edge step; one attempt, the deep n-well on d | table in design notes, item 24: vc at -20.1 dB at tt (first cut -6.6 dB); d, held only by MS and CD, still carries 0.33 of the ripple, so the 1 % budget is missed; psrr_1k 20.6 / 31.9 / 29.9 dB then (stretch row, gates nothing). Since: the supply taken off vc (D11 below): vc at -33 dB at tt, psrr_1k 32.6 / 48.9 / 47.1 dB |
 | C5 the trimmed curve is curvature | bench `currents` (`make review`): every current into vc at 0, 35, 70 C; block runs of the bare pair; one attempt, M3 beside M2 (kept), and the switch GIDL it exposed (NMOS park switches, kept) | **repaired**: tempco 27.0 / 30.3 / 15.2 ppm/C at tt / ss / ff on the extracted core (first cut 105 / 110 / 98; aim <= 75); line_reg 0.153 / 0.159 / 0.169 %/V (`signoff run`); design notes, items 19, 20 and 38 |
 | C6 the layout plan had two holes | layout/core.tcl (island-level common centroid, one deep n-well on d), recava_wells beside the core, signoff/core.toml, layout/ccount.py | **done**: `signoff run signoff/core.toml` SIGNOFF PASS (DRC 0, LVS match, extraction, row vc_code0, the planted fault caught by LVS); C(vc) hand count within 0.7 to 2.4 % of the extraction at codes 00000 and 11111, ss and tt, and within 0.1 % with the islands' area term as the view holds it (design notes, items 25 and 26) |
 | C7 non-regular schematics typed out by scripts | recava_ota, recava_bias and recava_buf drawn in xschem (supply at the top, each pair above its load, wired, the reason for each size beside its device; arrays as vector instances such as MNF[1:88]); recava_loop_gen.py and recava_buf_gen.py removed; only the core's unit array stays typed out (cells/recava_core_gen.py) | **done**: the netlists that `make` writes are the old ones device for device (netgen: circuits match uniquely for each of the three cells; the sorted device lists with nets and sizes are equal; the text differs only in XMNF[1] for XMNF1 and the PININFO line), and fast_loop, supply, startup, buffer_loop, kick and system print byte-identical figures at tt before and after (`signoff sim signoff/recava.toml BENCH --corner tt`) |
@@ -54,7 +54,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 
 | finding | what shows it | result |
 |---|---|---|
-| P1 a fault inside the core cannot move the model row | [[fault]] trim_bits_crossed of signoff/recava.toml (tests/faults/trim_bits_crossed.patch): trim3 and trim4 crossed at the core's instance in spice/recava.spice, a slip between blocks that the block fits cannot see | caught: err_mv 9.3 / 8.8 / 10.0 mV at tt / ss / ff with the patch applied (`signoff run`, faults check) |
+| P1 a fault inside the core cannot move the model row | [[fault]] trim_bits_crossed of signoff/recava.toml (tests/faults/trim_bits_crossed.patch): trim3 and trim4 crossed at the core's instance in spice/recava.spice, a slip between blocks that the block fits cannot see | caught: err_mv 9.6 / 9.1 / 10.2 mV at tt / ss / ff with the patch applied (`signoff run`, faults check) |
 | P2 the junction route reached only vc, and Magic already counts part of it | ports d, x and s0..s4 on recava_core (x, the cascode's source, carries the deep n-well since D11); recava_wells sized by layout/core.tcl, 0.590 of each island's area with its capacitance (0.12 fF/um^2 already extracted) and the rest leakage-only | done: C(vc) and C(s_k) at codes 00000 and 11111, ss and tt, within 0.06 to 0.18 % of the extraction with the islands' area term as the view holds it (the card's whole junction: C(vc) -0.7 to -2.4 %, C(s_k) -2.8 to -4.5 %) (`python3 layout/ccount.py ss 0`, `ss 31`, `tt 0`, `tt 31`) |
 | P3 both well arrangements offered broke tau | islands of several units, groups mirrored about the centre, dummies on vss; C(vc) counted from the floor plan before drawing | done: 660 fF counted before drawing, 727 fF extracted with the repaired buffer (tau 5.61 ms); now 666 fF and 5.91 ms with the cascode, x and 22 fixed units (`make review`), still over 4 ms (budget_tau) |
 | P4 the edge-charge cure fights the crossings and the supply budget | the MOS capacitors MXN/MXP track the transistor corner; edge at both passives crossings; vccaps lists pb's share | held for the crossings (R8 above); pb's share of the supply ripple on vc was 1.28 % (design notes, item 24) and is 1.08 % at tt now that pb follows the supply (item 40): the largest path left (bench `vccaps`, `make review`) |
@@ -65,25 +65,25 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 |---|---|---|
 | D1 mode_rise judged on a record that does not resolve the rise | benches/system.sp: 20 ns steps at most for 30 us after each mode edge (a breakpoint source per edge, Gear); recava.post refuses a record with fewer than 10 points a microsecond in either window (tests/test_post.py::test_system_refuses_an_edge_window_stepped_at_1us, ::test_system_resolution_threshold_is_10_points_a_us); the repair at the cause (design notes, item 43) | **repaired**: resolved, the rise read 5.61 / 6.27 / 4.38 % at tt / ss / ff before the repair and 3.55 / 3.78 / 3.79 % after (`signoff run`); mode_fall and wake restated from the resolved record; at the crossing ss with R and C low 5.27 % (`make crossings`, system), **missed** there after three recorded attempts (signoff/pending, crossing_mode_rise) |
 | D2 charge pumping by a long burst | bench `burst` (benches/burst.sp; `make burst`): 300 kicks, 3 ms at 100 kS/s, at ss, read as kick reads (vref's error 5 us after each connect), reltol 1e-6 (design notes, item 39) | held: vref's error 5 us after each connect is +0.023 mV at the first kick, +0.007 mV at the last, worst +0.023 mV, drift -0.016 mV over the burst (`make burst`, ss, extracted core); the same deck with the gate never closed (`--at kicks=0`) drifts -0.009 mV (the mode edge's tail), so the 300 kicks themselves move vref by -0.007 mV and vc by -6.6 uV (-0.02 uV a kick): within 0.25 mV. The deck solves its fast-mode reference at the default reltol and runs the transient at 1e-5 (design notes, items 39 and 42) |
-| D3 the model gives a reference with no supply | model/recava.va | **open**, with D1 (next piece of work) |
-| D4 no DC load range | | **open**, with D1 |
-| D5 the model's defaults are not the typical card | model/recava.va's defaults | **open**, with D1 (n0 and nref follow the core: 22, 38) |
-| D6 rout and tau per mode tested by nothing | | **open**, with D1 |
-| D7 the comparison covers 5 to 65 C | recava/bench_model.py's grid | **open**, with D1 |
+| D3 the model gives a reference with no supply | model/recava.va's supply-valid step and smooth minimum (design notes, item 44); tests/test_model_fit.py compares the compiled model with its equations down to vdd = 0 | done: the model reads under 1 nV at vdd = 0 and leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.85 V slow, 0.82 V fast; bench model's supply run); start-up and supply loss in time are not modelled, as the model's header and the datasheet say |
+| D4 no DC load range | bench `load` (benches/load.sp, `make load`); the model's current limit fitted from the load run at 0 and 70 C (design notes, items 44 and 45) | done: the range per mode, corner and temperature in the datasheet's pin table; the slow-mode source limit is set by the phase margin there (E5) |
+| D5 the model's defaults are not the typical card | model/recava_tt.card (`make model-card`, generated, its generator in its first line); tests/test_model_card.py | done: the defaults equal the card, refitted on this landing's circuit |
+| D6 rout and tau per mode tested by nothing | tests/test_model_compiled.py with tests/faults/model_rout_modes_swapped.patch, model_rout_slow_doubled.patch, model_tau_fast_halved.patch, model_tau_modes_swapped.patch | done: each patch fails the test (rout_s read 0.010 x and rout_f 98 x, rout_s 2.00 x, tau_f 0.50 x, tau never settling), the committed model passes (pytest) |
+| D7 the comparison covers 5 to 65 C | recava/bench_model.py's grid now 0 to 70 C (72 points) | done: err_mv 0.309 / 0.355 / 0.322 mV at tt / ss / ff (`signoff run`); trim_bits_crossed 9.1 to 10.2 mV |
 | D8 the units do not see the same diffusion edges | layout/core.tcl: every unit in one island outline, [dummy, unit, unit, dummy] or [dummy, unit, off dummy, dummy], (sa, sb) = (1.08, 1.87) um or its mirror; the schematic's units carry them (UNIT_SAB); `signoff sim signoff/recava.toml trim --at stress=1 --corner tt,ss,ff` applies them to the extracted units (Magic writes none) | done: with the drawn stress codes 16 / 25 / 7, tempco 21.0 / 35.7 / 19.1 ppm/C, out27 +0.71 / +1.61 / -0.80 %, bits 0.94 2.06 4.00 8.01 15.99 LSB at tt (0.96 2.10 3.98 7.99 15.98 at ss, 0.95 2.04 4.00 8.01 16.00 at ff); without (`signoff run`): codes 14 / 24 / 6, tempco 27.0 / 30.3 / 15.2 ppm/C, bits 0.94 2.05 4.00 8.01 16.00 at tt. The stress moves the code by 1 to 2 and no bit by more than 0.02 LSB (design notes, items 34, 37 and 41). Trim step judged on the stress run: one unit per LSB, 18.9 ppm/C a code at tt (budget_trim_step) |
 | D9 the deep n-well's tie checked by nothing | layout/core.tcl asks Magic for each well's net on the saved cell and stops on one that is not a port; tests/test_layout.py with tests/faults/dnwell_tie_removed.patch | done: the committed layout builds with the deep n-well on x; with the patch `make layout` stops and writes no recava_wells (pytest) |
 | D10 item 25's part list was stale | `python3 layout/ccount.py ss 0` | done: the parts (M2 470.7, vc islands 239.5, wiring 103.4, fixed M1 65.7, buffer gate 38.1, M3 25.6, lift 7.3, OTA gate 2.8, switches 2.0, MC 0.9 fF) add up to 956.0 fF, the hand count 956.1 fF (design notes, item 25) |
-| D11 both stretch rows missed with one attempt | the cascode MC and x (design notes, item 38); rows line_reg_stretch and psrr_1k of `signoff run` | line_reg_stretch **met**: 0.153 / 0.159 / 0.169 %/V at tt / ss / ff (attempt 1; design target 1 %/V met). psrr_1k **missed at tt** after three recorded attempts (design notes, items 38, 36, 40): attempt 1 the cascode 25.7 / 35.1 / 43.5 dB (schematic core), attempt 2 with the pairs' quiet n-wells 32.3 / 27.8 / 47.0 dB, attempt 3 with the bias cascode MCB and CPB 32.5 / 46.7 / 47.1 dB (`signoff run`, extracted core): printed missed with its best figure, listed in signoff/pending (stretch_psrr_1k) |
+| D11 both stretch rows missed with one attempt | the cascode MC and x (design notes, item 38); rows line_reg_stretch and psrr_1k of `signoff run` | line_reg_stretch **met**: 0.153 / 0.159 / 0.169 %/V at tt / ss / ff (attempt 1; design target 1 %/V met). psrr_1k **missed at tt** after three recorded attempts (design notes, items 38, 36, 40): attempt 1 the cascode 25.7 / 35.1 / 43.5 dB (schematic core), attempt 2 with the pairs' quiet n-wells 32.3 / 27.8 / 47.0 dB, attempt 3 with the bias cascode MCB and CPB 32.5 / 46.7 / 47.1 dB (`signoff run`, extracted core; 32.6 / 48.9 / 47.1 dB after the mode rise's repair): printed missed with its best figure, listed in signoff/pending (stretch_psrr_1k) |
 
 ## Review of the plan after the brief stands
 
 | finding | what shows it | result |
 |---|---|---|
 | E1 moving the well and the drains off d removes vc's start-up lift | CPOR, MPU and MK in recava_core (design notes, item 38); bench startup at ss, 0 C, code 00000 first in each attempt; bench `currents` (lift) and `vccaps` (por) | done: vc peaks at 386 mV 42 us into the ramp at ss and settles from above to 239.0 mV; startup_slow 17.7 ms (row 20 ms met; the project's 15 ms target missed, budget_startup: the trim range wins at ff); the lift's leakage 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C (tt), por 0.13 % of the ripple, 7.3 fF on vc |
-| E2 the cascode alone cannot meet psrr_1k | bench `vccaps` (tt, ss, ff, code 10000; schematic core); psrr at codes 0, 16, 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`); levers: the pairs' n-wells on quiet nodes (item 36), the bias cascode and CPB for MXN/MXP's pb (item 40), the trim switches at L 0.15 (item 38), the OTA's well (item 36) | vc at 2.2 / 3.1 / 0.37 % of the supply at tt / ss / ff; psrr_1k 31.8 to 34.3 dB at tt over codes 0 to 31, 45.1 to 51.1 dB at ss and ff: missed at tt (D11). vccaps runs at code 10000 only (its capacitance list is written for that code); codes 00000 and 11111 are read through bench psrr |
+| E2 the cascode alone cannot meet psrr_1k | bench `vccaps` (tt, ss, ff, code 10000; schematic core); psrr at codes 0, 16, 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`); levers: the pairs' n-wells on quiet nodes (item 36), the bias cascode and CPB for MXN/MXP's pb (item 40), the trim switches at L 0.15 (item 38), the OTA's well (item 36) | vc at 2.2 / 3.1 / 0.37 % of the supply at tt / ss / ff; psrr_1k 31.8 to 34.4 dB at tt over codes 0 to 31, 45.1 to 53.3 dB at ss and ff (after the mode rise's repair, item 43): missed at tt (D11). vccaps runs at code 10000 only (its capacitance list is written for that code); codes 00000 and 11111 are read through bench psrr |
 | E3 a stacked leaker is no cascode; the park switches on d | the native MC; x a port carrying the M1 drains, the park switches MQ_k and the deep n-well | done: M1's V_DS 0.19 to 0.24 V; cost -20 to -22 % of the current and -6.7 to -12.3 mV on vc (design notes, item 38) |
 | E4 holding g or vr in slow mode | recava_ota: in slow mode its inverting gate is its own output (MSS), in fast mode vr (MSF): the OTA follows vc, g waits at vc; no tie of g or vr to vc, no slow-mode current through R; the buffer's bias step is not delayed beyond RL (4 x 180 um) | done: vr starts at 83 % of its target in place of 182 %; iq_slow 9.45 nA at tt (+0.004 nA); edge charge within 0.15 fC at tt, ss, ff (`make review`); kick 0.057 mV worst (design notes, item 43) |
-| E5 the load range read at 1 mV | | **open**, with D4 |
+| E5 the load range read at 1 mV | bench `load` reads 0.5 mV, rout beside it; kick and buffer_loop re-run at ss at that load (`make load`) | done: kick within 0.5 mV each way; **the slow-mode phase margin at the source limit at ss, 0 C is 41.2 deg**, below 45 deg (design notes, item 45; signoff/pending, load_pm_slow_source) |
 
 ## Planted faults
 
@@ -93,9 +93,9 @@ of the project and its build, rebuilds what it touches, and runs the named check
 
 | fault | where | caught by | figure with the fault (the faults check of `signoff run` on a copy, tt / ss / ff) |
 |---|---|---|---|
-| trim_bits_crossed | spice/recava.spice: trim3 and trim4 crossed at the core's instance, a slip between blocks that the fit from block runs cannot see (P1) | row model | err_mv 9.3 / 8.8 / 10.0 mV (limit 3; codes 10 and 19, which have trim3 unlike trim4) |
+| trim_bits_crossed | spice/recava.spice: trim3 and trim4 crossed at the core's instance, a slip between blocks that the fit from block runs cannot see (P1) | row model | err_mv 9.6 / 9.1 / 10.2 mV (limit 3; codes 10 and 19, which have trim3 unlike trim4) |
 | ota_inputs_swapped | cells/recava_ota.sch: the OTA's two input pins carry each other's label; the fast loop latches | row fast_regulation (R9's test) | 68 / 83 / 50 % (limit 2); iq_fast, startup_fast and kick print no figure (design notes, item 33) |
-| miller_on_mirror_side | cells/recava_buf.sch: the Miller capacitor's stage-1 plate on d1 in place of o1 | row buffer_pm_fast | −36.1 / −39.6 / −31.6 degrees (limit 45) (design notes, item 32) |
+| miller_on_mirror_side | cells/recava_buf.sch: the Miller capacitor's stage-1 plate on d1 in place of o1 | row buffer_pm_fast | −39.8 to −32.5 degrees (limit 45) (design notes, item 32) |
 | core_groups_swapped | layout/core.tcl: two trim groups' islands given each other's net | LVS (signoff/core.toml) | LVS mismatch |
 | dnwell_tie_removed | layout/core.tcl: the deep n-well's tie contacts removed; the well floats, DRC, LVS and the extraction still pass | `make layout`'s well-net check (tests/test_layout.py, D9) | the build stops: the deep n-well is on no port |
 
