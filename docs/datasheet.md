@@ -11,8 +11,7 @@ step and current limit (docs/design-notes.md, items 38 to 41, 43 and 44):
 
 - **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
   tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv); `.ci/run`
-  on a clean clone gave the same values.csv but for psrr_1k at ss (46.683 against 46.684 dB; the psrr bench's
-  trim pins were rewired between the two runs). The
+  on a clean clone gave the same values.csv. The
   specification table below comes from it.
 - **`make datasheet-runs`**, which calls `signoff sim signoff/recava.toml` once a bench, one bench at a time; each
   bench's run folders are under `build/signoff/recava.sim.BENCH/spec/BENCH/` and its printed figures are kept in

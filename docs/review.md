@@ -17,10 +17,10 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | R2 C(vc) counted from the array up; tau at ss, 0 C, code 00000 | bench `tau`: the core with its wells' junctions (recava_wells) and every unit, loaded by the OTA's and the buffer's input devices as recava wires them; tau = 1/(2 pi f_3dB) of the impedance at vc; goal `tau.tau_ms` <= 4; layout/ccount.py counts C(vc) part by part against the extraction | **missed**: tau = 5.91 ms, C(vc) = 666 fF at ss, 0 C; 0.45 ms and 657 fF at tt (`make review`). M2 holds two thirds of C(vc) (design notes, items 2, 25 and 38). startup_slow is met: 17.7 ms at ss (`signoff run`). Listed pending (budget_tau, budget_startup) |
 | R3 the OTA cannot drive the follower's gate | bench `fast_loop` prints g_margin_mv = v(pair's common source) - 0.1 V - v(g); goal >= 100 mV (V_SG(pair) - V_GS(follower) >= 0.2 V) | held: 452 mV at tt, 455 mV at ss, 433 mV at ff (`make review`); 363 mV at the crossing fast and hot at 1.62 V (`make crossings`) |
 | R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 6.3 / 8.7 / 4.3 us at tt / ss / ff (`signoff run`, row wake, resolved record) |
-| R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 70.8 to 81.0 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 72.6 to 90.8 degrees at the crossings (`make crossings`) |
+| R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 70.8 to 81.0 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 70.8 to 90.8 degrees at the crossings (`make crossings`) |
 | R6 the model could not fit its offset term | bench `model` (recava/bench_model.py): v_os(mode, T) is fitted from the buffer with its bias and the fast loop, inp driven at the core run's level, in each mode at 0, 20, 40, 60 and 70 C; the comparison with the whole IP runs at codes 3, 10, 19, 27 and 5 to 65 C in 10 C steps, none of them fitted; tests/test_model_fit.py | held: err_mv 0.309 / 0.355 / 0.322 mV at tt / ss / ff (limit 3) over 0 to 70 C (`signoff run`; refitted on this landing's circuit, with the supply step and the current limit, design notes, item 44) |
 | R7 the kick was read as the switch opened | benches/kick.sp and benches/system.sp: the gate opens 5.1 us after each connect, 100 ns after the reading; the reset closes 200 ns later | held by construction (the clock lists of both decks) |
-| R8 mode edges kick the picoamp node | kick and system start in slow mode and raise mode at a stated time; system reads at fixed times after each edge; bench `edge` integrates the charge into vc over each edge with vc held at the core's level, goals within +-0.15 fC | held at every corner: -0.093 / +0.099 fC (rise / fall) at tt, +0.007 / -0.054 at ss, +0.016 / -0.024 at ff (`signoff sim signoff/recava.toml edge --corner tt,ss,ff`, after the rise's repair); at the crossings (`make crossings`) +0.075 / -0.136 (ss cold), -0.058 / +0.016 (ff, R and C high), but **+0.273 / -0.305 fC fast and hot at 1.62 V and +0.156 / -0.209 fC slow with R and C low** (listed pending, budget_edge_crossing; kick there is 0.0004 and 0.18 mV) |
+| R8 mode edges kick the picoamp node | kick and system start in slow mode and raise mode at a stated time; system reads at fixed times after each edge; bench `edge` integrates the charge into vc over each edge with vc held at the core's level, goals within +-0.15 fC | held at every corner: -0.093 / +0.099 fC (rise / fall) at tt, +0.007 / -0.054 at ss, +0.016 / -0.024 at ff (`signoff sim signoff/recava.toml edge --corner tt,ss,ff`, after the rise's repair); at the crossings (`make crossings`) +0.069 / -0.113 (ss cold), -0.040 / +0.034 (ff, R and C high), but **+0.289 / -0.283 fC fast and hot at 1.62 V and +0.150 / -0.189 fC slow with R and C low** (listed pending, budget_edge_crossing; kick there is 0.0004 and 0.17 mV) |
 | R9 a fast loop that never starts passes | recava/post.py prints no idd_na or t_ms in fast mode unless abs(v(vr) - v(vc)) <= 2 % of v(vc); tests/test_post.py::test_r9_fast_loop_must_regulate | held: the tests pass; supply and startup print their figures in fast mode at every corner of `signoff run`. Under mismatch the 2 % is not held at 3 sigma (signoff/pending, budget_r9_mismatch) |
 
 ## Second review of the plan
@@ -109,15 +109,18 @@ corners.
 
 | bench | ss cold | ff hot, 1.62 V | ss, R C low | ff, R C high |
 |---|---|---|---|---|
-| trim: code; tempco ppm/C, out27 %, line %/V | 24; 30.3, +2.84, 0.159 | 6; 16.9, +0.22, 0.169 | 24; 30.3, +2.84, 0.159 | 6; 15.2, +0.27, 0.169 |
-| buffer_loop: pm slow / fast (deg), gbw fast (kHz) | 80.8 / 76.5, 389 | 75.2 / 72.6, 586 | 79.7 / 74.8, 507 | 78.1 / 76.1, 371 |
+| trim: code; tempco ppm/C, out27 %, line %/V | 24; 30.3, +2.84, 0.157 | 6; 16.9, +0.22, 0.169 | 24; 30.3, +2.84, 0.156 | 6; 15.2, +0.27, 0.169 |
+| buffer_loop: pm slow / fast (deg), gbw fast (kHz) | 80.0 / 75.0, 387 | 73.5 / 70.8, 582 | 78.7 / 73.0, 504 | 76.7 / 74.6, 369 |
 | fast_loop: pm (deg), g_margin (mV) | 90.6, 454 | 90.4, 363 | 90.4, 453 | 90.8, 436 |
 | startup at 0 C: slow / fast (ms) | 17.7 / 17.1 | 3.5 / 3.4 | 17.7 / 17.2 | 3.3 / 3.2 |
-| edge: rise / fall (fC) | +0.075 / -0.136 | **+0.273 / -0.305** | **+0.156 / -0.209** | -0.058 / +0.016 |
-| kick (mV) | 0.092 | 0.0004 | 0.179 | 0.0006 |
+| edge: rise / fall (fC) | +0.069 / -0.113 | **+0.289 / -0.283** | +0.150 / **-0.189** | -0.040 / +0.034 |
+| kick (mV) | 0.074 | 0.0004 | 0.167 | 0.0002 |
+| system: rise / fall (%), wake (us), resolved | 4.26 / 0.70, 7.6 | 3.63 / 0.86, 5.6 | **5.27** / 0.97, 6.5 | 2.69 / 0.57, 5.2 |
 
-Run once on the circuit of this landing (the cascode, the bias cascode with CPB, 22 fixed units). Every block works
-and every row holds at the four crossings. The budget missed there is the edge charge: fast and hot at the low
-supply, as before (+0.262 / -0.290 fC on the circuit before), and now also slow with R and C low (+0.057 / -0.100
-before). That miss came with CPB, the MIM on pb, which follows the capacitor corner while MXN/MXP's cancellation
-follows the transistor corner; no run has isolated it. No row misses there (kick 0.18 mV against 0.5); it stays in signoff/pending (budget_edge_crossing).
+`make crossings` on the circuit of this landing (the mode rise repaired, design notes, item 43), and the system bench
+at the same crossings (`signoff sim signoff/crossings/crossings.toml system`). Every block works, and every locked row
+holds at the four crossings. The project's row mode_rise misses at ss with R and C low (5.27 %; signoff/pending,
+crossing_mode_rise). The edge-charge budget misses fast and hot at the low supply (as on every circuit since the
+first cut) and slow with R and C low (since CPB, the MIM on pb, which follows the capacitor corner while MXN/MXP's
+cancellation follows the transistor corner; no run has isolated it). No row misses there (kick 0.17 mV against 0.5);
+it stays in signoff/pending (budget_edge_crossing).
