@@ -103,6 +103,30 @@ set num_threads=1
     return [mf.CoreReading(t, c, s, f[n]) for n, s, t, c in want]
 
 
+
+def _buffer_deck(what: str, header: str, vdd: float, vc_ac: str, extra: str, ctl: list[str]) -> str:
+    """The buffer with its bias and the fast loop, wired as spice/recava.spice wires them, its inp (and the OTA's) on a
+    source vc at the core's level, 2 pF on vref, mode on a source: the block runs' one circuit. extra: more
+    elements; ctl: the control lines."""
+    return f"""* recava model bench: the buffer with its bias and the fast loop, {what}
+* (written by recava/bench_model.py)
+{header}
+{spice.OPTIONS}
+.include {_env('SIGNOFF_NETLIST')}
+Vdd vdd 0 {vdd:g}
+Vmode mode 0 0
+Vc vc 0 dc 0.26 {vc_ac}
+xbias vdd 0 mode g vr pb pt recava_bias
+xota vdd 0 vc vr g pt mode recava_ota
+xbuf vdd 0 vc vref vref pb mode recava_buf
+Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+{extra}.control
+set num_threads=1
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+
 def buffer_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float]) -> tuple[list, dict]:
     ctl = []
     want = []
@@ -120,24 +144,7 @@ def buffer_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float])
                     "ac dec 40 0.1 100meg", "let gdb = db(v(vref))",
                     f"meas ac f3 when gdb=-3 fall=1", f"echo \"{n} = $&f3\""]
             want.append(n)
-    deck = f"""* recava model bench: the buffer with its bias and the fast loop, inp driven at the core's level
-* (written by recava/bench_model.py; design review R6)
-{header}
-{spice.OPTIONS}
-.include {_env('SIGNOFF_NETLIST')}
-Vdd vdd 0 {vdd:g}
-Vmode mode 0 0
-Vc vc 0 dc 0.26 ac 1
-xbias vdd 0 mode g vr pb pt recava_bias
-xota vdd 0 vc vr g pt mode recava_ota
-xbuf vdd 0 vc vref vref pb mode recava_buf
-Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
-.control
-set num_threads=1
-{chr(10).join(ctl)}
-.endc
-.end
-"""
+    deck = _buffer_deck("inp driven at the core's level (design review R6)", header, vdd, "ac 1", "", ctl)
     f = spice.run(deck, folder, "model_buffer", want)
     rows = [mf.BufferReading(fast, t, f[f"b_{fast}_{_tag(t)}_in"], f[f"b_{fast}_{_tag(t)}_out"])
             for fast in (0, 1) for t in FIT_TEMPS]
@@ -172,26 +179,8 @@ def load_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float]) -
                 for q in ("span", "cen", "i_lo", "i_hi"):
                     ctl.append(f"echo \"{tag}_{k}{q} = $&{q}\"")
                     want.append(f"{tag}_{k}{q}")
-    deck = f"""* recava model bench: the buffer with its bias and the fast loop, vref forced each way (load run)
-* (written by recava/bench_model.py; design review D4, E5)
-{header}
-{spice.OPTIONS}
-.include {_env('SIGNOFF_NETLIST')}
-Vdd vdd 0 {vdd:g}
-Vmode mode 0 0
-Vc vc 0 dc 0.26
-xbias vdd 0 mode g vr pb pt recava_bias
-xota vdd 0 vc vr g pt mode recava_ota
-xbuf vdd 0 vc vref vref pb mode recava_buf
-Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
-Vf vf 0 0.26
-Rf vf vref 1e15
-.control
-set num_threads=1
-{chr(10).join(ctl)}
-.endc
-.end
-"""
+    deck = _buffer_deck("vref forced each way (load run; design review D4, E5)", header, vdd, "",
+                        "Vf vf 0 0.26\nRf vf vref 1e15\n", ctl)
     f = spice.run(deck, folder, "model_load", want)
     out = []
     for fast in (0, 1):

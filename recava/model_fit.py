@@ -152,15 +152,20 @@ def fit_core(readings: Iterable[CoreReading]) -> dict[str, float]:
     return p
 
 
+def _mode_reading(r, kind, what: str) -> float:
+    """The temperature of a block-run reading of one mode, after checking its type and its mode (0 or 1)."""
+    if not isinstance(r, kind):
+        raise FitError(f"{what} reading {r!r} is not a {kind.__name__}")
+    if r.fast not in (0, 1):
+        raise FitError(f"{what} reading: mode {r.fast!r} is not 0 or 1")
+    return _finite(f"{what} temperature", r.temp_c)
+
+
 def fit_offset(readings: Iterable[BufferReading]) -> dict[str, float]:
     """vos and dvos for each mode from the buffer (with its bias) driven at the core's level."""
     by_mode: dict[int, list[tuple[float, float]]] = {0: [], 1: []}
     for r in readings:
-        if not isinstance(r, BufferReading):
-            raise FitError(f"buffer reading {r!r} is not a BufferReading")
-        if r.fast not in (0, 1):
-            raise FitError(f"buffer reading: mode {r.fast!r} is not 0 or 1")
-        t = _finite("buffer temperature", r.temp_c)
+        t = _mode_reading(r, BufferReading, "buffer")
         vin = _finite(f"buffer inp, mode {r.fast}, {t} C", r.vin)
         vout = _finite(f"buffer output, mode {r.fast}, {t} C", r.vout)
         vos = vout - vin
@@ -346,11 +351,7 @@ def arrhenius(i_t0, ea, temp_c) -> np.ndarray:
 def check_load(readings: Iterable[LoadReading]) -> list[LoadReading]:
     out = []
     for r in readings:
-        if not isinstance(r, LoadReading):
-            raise FitError(f"load reading {r!r} is not a LoadReading")
-        if r.fast not in (0, 1):
-            raise FitError(f"load reading: mode {r.fast!r} is not 0 or 1")
-        t = _finite("load temperature", r.temp_c)
+        t = _mode_reading(r, LoadReading, "load")
         rout = _finite(f"output resistance, mode {r.fast}, {t} C", r.rout)
         if not rout > 0:
             raise FitError(f"load reading: output resistance {rout:.4g} ohm at mode {r.fast}, {t} C is not positive")
