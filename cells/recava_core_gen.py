@@ -45,6 +45,7 @@ DUMMY_SAB = (1.87, 1.08)
 DUMMY_GROUPS = (0, 1)      # the groups drawn in one-unit islands
 
 L_SW = 0.15                # trim switch MN_k length (see the note at the switches)
+L_PARK = 0.15              # park switch MQ_k length (see the note at MQ_k)
 MC_WL = (1, 0.9)           # native cascode W, L (see the note at MC)
 CPOR = (3, 3)              # start-up lift: MIM vdd -> por, W x L um
 MPU_WL = (0.42, 0.5)       # start-up lift: 5 V NMOS vdd -> vc, gate por
@@ -89,7 +90,9 @@ note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 22 + 
 for i, (pin, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vc")] +
                                [("ipin", f"trim{k}") for k in range(5)] +
                                # well nets, for the junctions beside the core (recava_wells)
-                               [("iopin", "d"), ("iopin", "x")] + [("iopin", f"s{k}") for k in range(5)]):
+                               [("iopin", "d"), ("iopin", "x")] + [("iopin", f"s{k}") for k in range(5)] +
+                               # the park level of the off groups: vref at the top level (design review G1)
+                               [("iopin", "park")]):
     lines.append(f"C {{{pin}.sym}} -380 {-880 + 30 * i} 0 0 {{name=p{i} lab={net}}}")
 
 # shield MS
@@ -100,9 +103,9 @@ note("MS shield 2/1 5V diode: holds d ~0.7 V below vdd, picoamps, no headroom ne
 mos("nfet_03v3_nvt", "MC", 300, -820, MC_WL[0], MC_WL[1], "nfet_03v3_nvt", "d", "vc", "x", "vss")
 note(f"MC native cascode {MC_WL[0]}/{MC_WL[1]}, gate on vc: at the core's picoamps its V_GS is about -0.25 V, so x, every M1",
      360, -900)
-note("drain, sits about 0.25 V above vc whatever d and the supply do (M1's drain-induced barrier lowering no longer sees",
+note("drain, sits about 0.2 V above vc whatever d and the supply do (M1's drain-induced barrier lowering no longer sees",
      360, -870)
-note("the supply: line regulation). x also carries the park side of every off group and the deep n-well (design review E3).",
+note("the supply: line regulation). x also carries the deep n-well (design review E3); off groups park on vref (G1).",
      360, -840)
 note("L 0.9, the kit's longest native (least barrier lowering): M1's V_DS 0.18 to 0.25 V (>= 6 U_T), line 0.15 to 0.17 %/V.",
      360, -810)
@@ -158,14 +161,19 @@ y = Y0 + DY * ((N_FIXED + FIXED_ONE_UNIT + PER_ROW - 1) // PER_ROW) + 80
 # trim groups
 for k, n in enumerate(GROUPS):
     s = f"s{k}"
-    note(f"trim group {k}: {n} unit(s) of 4/0.5 lvt in p-well islands on {s}; trim{k}=1 puts {s} on vc, =0 on d (V_DS=0, no current)",
+    note(f"trim group {k}: {n} unit(s) of 4/0.5 lvt in p-well islands on {s}; trim{k}=1 puts {s} on vc, =0 on park (vref)",
          X0, y - 80)
     # switches
     mos("nfet_01v8", f"MN{k}", -300, y, 0.42, L_SW, "nfet_01v8", s, f"trim{k}", "vc", "vss")
-    # park switch: an NMOS from s_k to d on the complement of trim_k. A PMOS here (the first cut) put its
-    # gate-induced drain leakage into vc whenever its group was on (gate at vdd over a drain at vc: 0.12 pA a
-    # switch at tt, 0 C, 2.5 % of the core current; review C5); an off NMOS sends its GIDL from d to the substrate
-    mos("nfet_01v8", f"MQ{k}", -160, y, 0.42, 1, "nfet_01v8", "x", f"trim{k}_b", s, "vss")
+    # park switch: an NMOS from s_k to park (vref at the top level) on the complement of trim_k. A PMOS here (the
+    # first cut) put its gate-induced drain leakage into vc whenever its group was on (gate at vdd over a drain at
+    # vc: 0.12 pA a switch at tt, 0 C; review C5); an off NMOS sends its GIDL to the substrate. Parked on x (0.21 V
+    # above vc) an off group's wells dumped C(s_k) x 0.21 V onto vc at every write (design review G1): vref is the
+    # buffer's copy of vc, so a write now moves C(s_k) x the buffer's offset; the parked units conduct from x into
+    # vref (MC carries all 54 units at every code), pA that the buffer sinks. L 0.15 (L_PARK), the shortest: when
+    # MQ_k turns off with MN_k on, half its channel charge lands on vc (at L 1, 1.4 fC a switch, -7 mV on a
+    # 00000 -> 11111 write at ss); off, it holds only the buffer's offset (mV), so its leakage is fA at any L
+    mos("nfet_01v8", f"MQ{k}", -160, y, 0.42, L_PARK, "nfet_01v8", "park", f"trim{k}_b", s, "vss")
     # the complement, made here (a min 0.42/1 inverter: static, pA of leakage)
     mos("pfet_01v8", f"MIP{k}", -440, y, 0.42, 1, "pfet_01v8", f"trim{k}_b", f"trim{k}", "vdd", "vdd", pmos=True)
     mos("nfet_01v8", f"MIN{k}", -440, y + 70, 0.42, 1, "nfet_01v8", f"trim{k}_b", f"trim{k}", "vss", "vss")
@@ -185,7 +193,7 @@ for k, n in enumerate(GROUPS):
     rows = (n + PER_ROW - 1) // PER_ROW
     y += DY * max(rows, 2) + 100
 note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA;", -400, y)
-note("the park NMOS MQ only needs to hold s_k near d (no current flows there): weak inversion at ss, 1.62 V is enough", -400, y + 30)
+note("the park NMOS MQ holds s_k on park (vref) and carries the parked units' pA: weak inversion at ss, 1.62 V is enough", -400, y + 30)
 
 note("Drawn (layout/core.tcl): two rows of p-well islands, row B row A turned about the centre, every unit in a [D U U D] island or", 1540, -690)
 note("a one-unit [D U Doff D] one (groups 0, 1 and two fixed units), one deep n-well", 1540, -660)

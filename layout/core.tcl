@@ -7,7 +7,7 @@
 # there, selected and moved, so nothing is ever placed within 16 um of the origin.
 # The schematic it is drawn for: cells/recava_core_gen.py (N = 22 + code: 22 fixed M1 units on vc, trim
 # groups of 1, 2, 4, 8, 16 units, group 0 as two half units W 2; every M1 drain on x, the source of the native
-# cascode MC (drain d, gate vc); M2 5 x 15/5 and M3 0.84/16 on vc; per bit MN_k, the park NMOS MQ_k (s_k to x)
+# cascode MC (drain d, gate vc); M2 5 x 15/5 and M3 0.84/16 on vc; per bit MN_k, the park NMOS MQ_k (s_k to park)
 # and the inverter MIP_k / MIN_k that makes trim_k_b; the start-up lift CPOR, MPU, MK on the internal net por).
 #
 # Floor plan (x right, y up; um):
@@ -22,7 +22,7 @@
 #   left         m3 risers from the channels and drain buses down to the bank
 #   bank         m2 tracks vdd d x s0..s4 vss vc under the deep n-well, ports labelled at its left end
 #   below        per bit k, left to right: MN_k, MIP_k (n-well on vdd, outside the deep n-well), MIN_k,
-#                MQ_k; trim_k joins the first three gates on m1 below them, trim_k_b (an m2 hop over MIN_k's
+#                MQ_k (to park, an m3 track over the switches); trim_k joins the first three gates on m1 below them, trim_k_b (an m2 hop over MIN_k's
 #                vss columns, m1 down between MIN_k and MQ_k) the inverter's drains to MQ_k's gate;
 #                then the cascode MC and the start-up lift MK, MPU, CPOR (por on m1 under MK and MPU)
 #   right        M2 x5, M3 (the long diode beside M2), MS, CD (MIM)
@@ -265,7 +265,7 @@ proc up {x ytop net} {
 }
 
 # ---- switches, per bit k (cells/recava_core_gen.py gives the sizes and reasons) -------------------
-#   MN_k  nfet_01v8 0.42/0.15 s_k - vc, gate trim_k     MQ_k nfet_01v8 0.42/1 x - s_k, gate trim_k_b
+#   MN_k  nfet_01v8 0.42/0.15 s_k - vc, gate trim_k     MQ_k nfet_01v8 0.42/0.15 park - s_k, gate trim_k_b
 #   MIP_k pfet_01v8 0.42/1 vdd -> trim_k_b, gate trim_k, its n-well and n-tap ring on vdd (outside the deep n-well)
 #   MIN_k nfet_01v8 0.42/1 trim_k_b -> vss, gate trim_k
 # Left to right MN_k, MIP_k, MIN_k, MQ_k: trim_k_b (which sits at vdd, with its ripple, while group k is off) then
@@ -277,6 +277,9 @@ set yd 81.2
 set XSW 51.0              ;# MN_0's centre
 set SWP 17.0              ;# pitch of one bit's four devices
 set ytb [expr {$yd + 1.5}]  ;# trim_k_b's m2 hop over MIN_k's vss columns
+# park (vref at the top level, the off groups' level; design review G1): an m3 track over the switches, under
+# the trim_k_b hops and 1.6 um below the bank's vc track, from the port's label at the left to MQ_4
+set ypk [expr {$yd + 1.1}]
 for {set k 0} {$k < 5} {incr k} {
     set xm [expr {$XSW + $SWP*$k}]
     set xp [expr {$xm + 4}]
@@ -286,7 +289,7 @@ for {set k 0} {$k < 5} {incr k} {
     place sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 1 topc 0 botc 1 viagl 100} $xm $yd
     place sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagl 100} $xp $yd
     place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xn $yd
-    place sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 1 topc 0 botc 1 viagr 100} $xq $yd
+    place sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 1 topc 0 botc 1 viagl 100} $xq $yd
     # MN_k: s_k (left) to vc (right), p-tap ring to vss
     up [expr {$xm-0.79}] [expr {$yd+0.8}] vss
     up [expr {$xm-0.22}] [expr {$yd+0.3}] s$k
@@ -312,10 +315,16 @@ for {set k 0} {$k < 5} {incr k} {
     pt metal1 [expr {$xr-0.15}] [expr {$yd-2.0}] [expr {$xr+0.15}] $ytb
     pt metal1 [expr {$xq-0.2}] [expr {$yd-1.6}] [expr {$xq+0.2}] [expr {$yd-0.3}]
     pt metal1 [expr {$xr-0.15}] [expr {$yd-2.0}] [expr {$xq+0.2}] [expr {$yd-1.6}]
-    # MQ_k: s_k (left) to x (right), p-tap ring to vss
-    up [expr {$xq-0.645}] [expr {$yd+0.3}] s$k
-    up [expr {$xq+0.645}] [expr {$yd+0.3}] x
-    up [expr {$xq+1.215}] [expr {$yd+0.8}] vss
+    # MQ_k (L 0.15, drawn as MN_k): s_k (left) to park (right: jogged right on m1 as MN_k's vc column, up to the
+    # park track, via1 and via2 onto it), p-tap ring to vss on the left
+    up [expr {$xq-0.79}] [expr {$yd+0.8}] vss
+    up [expr {$xq-0.22}] [expr {$yd+0.3}] s$k
+    pt metal1 [expr {$xq+0.105}] [expr {$yd+0.3}] [expr {$xq+0.335}] [expr {$yd+0.75}]
+    pt metal1 [expr {$xq+0.105}] [expr {$yd+0.45}] [expr {$xq+0.965}] [expr {$yd+0.75}]
+    pt metal1 [expr {$xq+0.735}] [expr {$yd+0.45}] [expr {$xq+0.965}] $ypk
+    v1 [expr {$xq+0.85}] $ypk
+    v2 [expr {$xq+0.85}] $ypk
+    set xpk [expr {$xq+0.85}]
     # trim_k: MN, MIP and MIN gates joined below them (the port)
     foreach xg [list $xm $xp $xn] {
         pt metal1 [expr {$xg-0.2}] [expr {$yd-2.8}] [expr {$xg+0.2}] [expr {$yd-0.3}]
@@ -324,6 +333,8 @@ for {set k 0} {$k < 5} {incr k} {
     lbl trim$k metal1 [expr {$xm+2}] [expr {$yd-2.6}]
 }
 set xsw_end [expr {$XSW + $SWP*4 + 14}]   ;# right of the last MQ
+pt metal3 $bl [expr {$ypk-0.2}] [expr {$xpk+0.2}] [expr {$ypk+0.2}]
+lbl park metal3 [expr {$bl+0.3}] $ypk
 
 # ---- MC: nfet_03v3_nvt 1/0.9, the native cascode: drain d, gate vc, source x, body vss --------------
 # its gate contact below (botc); vc leaves it on m2 (via1 on the contact), 2.2 um left and 3 um up into the bank's

@@ -194,7 +194,7 @@ def _trimmed(models: str, vdd: float, temp: float, code: int, folder: Path, tag:
 
 def _trim_and_measure(models, vdd, temp, folder, tag, line, nominal=False, netlist=None):
     readings = _readings(models, vdd, folder, tag, nominal, netlist)
-    picked = trim.pick_code(readings)
+    picked = trim.pick_code(trim.dc_readings(readings))
     f = _trimmed(models, vdd, temp, picked.code, folder, tag, line, nominal, netlist)
     tc = measure.box_tc_ppm(TEMPS_BOX, [f[f"box_{k}"] for k in range(len(TEMPS_BOX))])
     out = {"code": picked.code, "tc_ppm": tc, "out27": f["out27"], "slope_uv_per_c": picked.slope_uv_per_c,

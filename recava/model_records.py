@@ -75,7 +75,8 @@ def main(argv: list[str]) -> int:
             wr.writerow(["code", "temp_c", "vref_v"])
             for (c, t), v in sorted(law.items()):
                 wr.writerow([c, t, f"{v:.7f}"])
-        picked = trim.pick_code({c: (law[(c, 0)], law[(c, 70)]) for c in range(trim.N_CODES)})
+        dc = {c: (law[(c, 0)], law[(c, 70)]) for c in range(trim.N_CODES)}
+        picked = trim.pick_code(trim.dc_readings(dc))
         curve = [law[(picked.code, t)] for t in TEMPS]
         tc = measure.box_tc_ppm(TEMPS, curve)
         slopes = [(law[(c, 70)] - law[(c, 0)]) / 70 * 1e6 for c in range(trim.N_CODES)]

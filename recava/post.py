@@ -15,10 +15,14 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
     fast_loop    pm_deg        (g_margin_mv is echoed by the deck itself)
     edge         q_rise_fc, q_fall_fc   charge into vc over each mode edge
     load         i_source_na, i_sink_na, rout_kohm   largest DC load each way within 0.5 mV; rout unloaded (D4, E5)
+    codestep     CASE_peak_pct (the excursion beyond the span of the old and the new code's levels, in % of the new),
+                 CASE_t01_ms, CASE_t002_ms (settling to 0.1 % and 0.02 %) for each trim write (design review G1);
+                 lsb_peak_pct and lsb_t002_ms, the worse of the two one-LSB writes
 """
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import sys
@@ -155,20 +159,20 @@ def burst(d: dict, vref_fast_op: float) -> dict[str, float]:
     return burst_figures(burst_errors(d, vref_fast_op))
 
 
-def mode_edges(t, mode) -> tuple[float, float]:
-    """(rise, fall): the mode pin's first rise through half its swing and the first fall after it."""
+def mode_edges(t, mode, pin: str = "the mode pin") -> tuple[float, float]:
+    """(rise, fall): the pin's first rise through half its swing and the first fall after it."""
     t = np.asarray(t, float)
     m = np.asarray(mode, float)
     half = 0.5 * (np.max(m) + np.min(m))
     if np.max(m) - np.min(m) <= 0:
-        raise PostError("the mode pin never moves")
+        raise PostError(f"{pin} never moves")
     up = np.nonzero((m[:-1] < half) & (m[1:] >= half))[0]
     if up.size == 0:
-        raise PostError("the mode pin never rises")
+        raise PostError(f"{pin} never rises")
     dn = np.nonzero((m[:-1] >= half) & (m[1:] < half))[0]
     dn = dn[dn > up[0]]
     if dn.size == 0:
-        raise PostError("the mode pin never falls after its rise")
+        raise PostError(f"{pin} never falls after its rise")
 
     def cross(k):
         return float(t[k] + (half - m[k]) / (m[k + 1] - m[k]) * (t[k + 1] - t[k]))
@@ -217,6 +221,95 @@ def edge(d: dict) -> dict[str, float]:
     t_rise, t_fall = mode_edges(t, d["mode"])
     return {name: measure.integral(t, i, t0, t0 + EDGE_WINDOW) * 1e15
             for name, t0 in (("q_rise_fc", t_rise), ("q_fall_fc", t_fall))}
+
+
+# codestep (benches/codestep.sp, design review G1): vref while a trim code is written in slow mode. Two IPs in one
+# run, each written at the rise and at the fall of its trim4 pin: dut a 01111 -> 10000 -> 01111 (one LSB, every
+# group switched), dut b 00000 -> 11111 -> 00000. The level each write goes to is the DC operating point at the
+# new code, which the deck prints (level_a_first_mv ...).
+CODESTEP_TOLS = {"t01_ms": 1e-3, "t002_ms": 2e-4}   # settling bands, as a share of the new code's level
+CODESTEP_END = 0.25         # a window's last point must lie within this share of the finest band
+CODESTEP_GAP = 0.5e-6       # a window ends this long before the next write (or at the record's end)
+CODESTEP_RESOLVED = 50e-6   # the span after each write that must be resolved (10 points a microsecond)
+CODESTEP_DUTS = {"a": ("lsb_up", "lsb_dn"), "b": ("full_up", "full_dn")}
+CODESTEP_COLS = ["time", "ta4", "tb4", "vrefa", "vrefb"]
+
+
+def write_response(t, v, t_write: float, t_end: float, level: float, before: float) -> dict[str, float]:
+    """One write from the level `before` to `level`: peak_pct, vref's largest excursion over [t_write, t_end]
+    beyond the span of the two levels (above the higher, positive; below the lower, negative; 0 when vref stays
+    between them), in % of the new level; t01_ms and t002_ms, the time after the write from which vref stays
+    within 0.1 % and 0.02 % of the new level up to t_end. A window whose end lies outside CODESTEP_END of the
+    finest band is refused (vref has not reached the level: the window is too short, or the level is not this
+    code's)."""
+    t, v = measure._time_axis(t, v)
+    if not (level > 0 and before > 0):
+        raise PostError(f"the levels {before:.4g} V and {level:.4g} V are not both positive")
+    if not t[0] <= t_write < t_end <= t[-1]:
+        raise PostError(f"window {t_write:g} .. {t_end:g} s does not lie inside the record")
+    sel = (t > t_write) & (t < t_end)
+    tt = np.concatenate(([t_write], t[sel], [t_end]))
+    err = np.concatenate(([np.interp(t_write, t, v)], v[sel], [np.interp(t_end, t, v)])) - level
+    finest = min(CODESTEP_TOLS.values()) * level
+    if abs(err[-1]) > CODESTEP_END * finest:
+        raise PostError(f"vref is {err[-1] * 1e6:.4g} uV from the level {level * 1e3:.6g} mV at "
+                        f"{t_end * 1e3:.6g} ms, more than {CODESTEP_END:g} of the {finest * 1e6:.3g} uV band")
+    vv = err + level
+    above = float(np.max(vv) - max(level, before))
+    below = float(np.min(vv) - min(level, before))
+    exc = above if above > 0 and above >= -below else (below if below < 0 else 0.0)
+    out = {"peak_pct": exc / level * 100}
+    for name, tol in CODESTEP_TOLS.items():
+        band = tol * level
+        outside = np.nonzero(np.abs(err) > band)[0]
+        if outside.size == 0:
+            out[name] = 0.0
+            continue
+        j = int(outside[-1])
+        e0, e1 = err[j], err[j + 1]
+        edge = math.copysign(band, e0)
+        frac = (e0 - edge) / (e0 - e1) if e0 != e1 else 1.0
+        out[name] = float(tt[j] + frac * (tt[j + 1] - tt[j]) - t_write) * 1e3
+    return out
+
+
+def codestep(d: dict, levels: dict[str, float]) -> dict[str, float]:
+    """The codestep figures from the record and the DC levels in V, {level_a_first, level_a_written, ...}."""
+    t = d["time"]
+    out: dict[str, float] = {}
+    for dut, (up, dn) in CODESTEP_DUTS.items():
+        first, written = levels[f"level_{dut}_first"], levels[f"level_{dut}_written"]
+        v = d[f"vref{dut}"]
+        t1, t2 = mode_edges(t, d[f"t{dut}4"], pin=f"dut {dut}'s trim4")
+        for tw in (t1, t2):
+            check_resolved(t, tw, CODESTEP_RESOLVED)
+        # before the first write vref must sit at the first code's level
+        before = measure.at(t, v, t1 - CODESTEP_GAP) - first
+        if abs(before) > CODESTEP_END * min(CODESTEP_TOLS.values()) * first:
+            raise PostError(f"dut {dut}: vref is {before * 1e6:.4g} uV from its first code's level before the "
+                            "first write")
+        for case, tw, t_end, level, before in ((up, t1, t2 - CODESTEP_GAP, written, first),
+                                               (dn, t2, float(t[-1]), first, written)):
+            for name, x in write_response(t, v, tw, t_end, level, before).items():
+                out[f"{case}_{name}"] = x
+    # the one-LSB write's worst: the larger excursion in magnitude (with its sign), the longer settling
+    peaks = [out["lsb_up_peak_pct"], out["lsb_dn_peak_pct"]]
+    out["lsb_peak_pct"] = max(peaks, key=abs)
+    out["lsb_t002_ms"] = max(out["lsb_up_t002_ms"], out["lsb_dn_t002_ms"])
+    return out
+
+
+def codestep_levels(figs: dict) -> dict[str, float]:
+    """The deck's DC levels (printed in mV) in V; each must be printed, finite and positive."""
+    out = {}
+    for dut in CODESTEP_DUTS:
+        for when in ("first", "written"):
+            name = f"level_{dut}_{when}"
+            x = _need(figs, f"{name}_mv")
+            if not x > 0:
+                raise PostError(f"the deck printed {name}_mv = {x:g}")
+            out[name] = x * 1e-3
+    return out
 
 
 def loop(d: dict) -> dict[str, float]:
@@ -468,6 +561,19 @@ def main(argv: list[str]) -> int:
             d = _rename(measure.read_wrdata(folder / "system.txt"), ["time", "mode", "vref"])
             t_rise, t_fall = mode_edges(d["time"], d["mode"])
             out = system(d, t_rise, t_fall)
+        elif bench == "codestep":
+            text = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+            try:
+                # a failed alter leaves the second operating point at the first code: no level is trusted
+                spice.check_log(text)
+            except spice.SpiceError as e:
+                raise PostError(str(e)) from None
+            if re.search(r"(?im)^\s*warning: source stepping failed", text):
+                # ngspice's last way to an operating point failed, and it prints that point's values all the same
+                raise PostError("an operating point did not converge (source stepping failed)")
+            levels = codestep_levels(_log_figures(folder))
+            d = _rename(measure.read_wrdata(folder / "codestep.txt"), CODESTEP_COLS)
+            out = codestep(d, levels)
         elif bench == "edge":
             d = _rename(measure.read_wrdata(folder / "edge.txt"), ["time", "vdd", "mode", "i"])
             out = edge(d)

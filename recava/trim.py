@@ -7,6 +7,15 @@ any reading it cannot trust raises TrimError with the reason.
 
     slope(code) = (V(code, 70 C) - V(code, 0 C)) / 70 C
     code        = argmin |slope(code)|
+
+Each reading comes with its time: the seconds from the write of its code to the reading. After a write the
+output moves to the new code's level with the core's time constant, milliseconds at 0 C, so a reading taken
+sooner than WRITE_WAIT_S after its write is refused (design review G1). WRITE_WAIT_S is the longest time that
+bench codestep (benches/codestep.sp, recava.post codestep) found for vref to stay within 0.02 % of a new code's
+level at ss, 0 C, where the core is slowest, over its four writes (01111 <-> 10000, 00000 <-> 11111), rounded
+up: `signoff sim signoff/recava.toml codestep --corner tt,ss` (docs/design-notes.md, item 48). A pass writes
+32 codes and reads each at 0 C, so the cold half of a pass takes at least 32 x WRITE_WAIT_S; at 70 C the core
+is about a hundred times faster and the same wait is kept.
 """
 
 from __future__ import annotations
@@ -25,6 +34,9 @@ T_HOT = 70.0
 # broken part, a missing probe or a reading in the wrong unit, never a reference to trim.
 V_MIN = 0.05
 V_MAX = 0.9
+# the least time from a code's write to its reading, s (bench codestep at ss, 0 C; see above)
+WRITE_WAIT_S = 30e-3
+PASS_COLD_S = N_CODES * WRITE_WAIT_S      # the cold half of a trim pass, writes and waits only
 
 
 class TrimError(ValueError):
@@ -75,11 +87,58 @@ def slopes(readings: Mapping[int, Sequence[float]], n_codes: int = N_CODES) -> n
     return out
 
 
-def pick_code(readings: Mapping[int, Sequence[float]], n_codes: int = N_CODES) -> TrimResult:
-    """The code to burn, from {code: (v_0C, v_70C)} in volts.
+def _timed(code: int, name: str, reading) -> float:
+    try:
+        if isinstance(reading, (str, bytes)) or len(reading) != 2:
+            raise TypeError
+        v, t = (float(x) for x in reading)
+    except (TypeError, ValueError):
+        raise TrimError(f"code {code}: the {name} reading {reading!r} is not a pair (volts, seconds after "
+                        "the write)") from None
+    if math.isnan(t) or t < 0:
+        raise TrimError(f"code {code}: the {name} reading's time after the write is {t}")
+    if t < WRITE_WAIT_S:
+        raise TrimError(f"code {code}: the {name} reading was taken {t * 1e3:.4g} ms after the write; the output "
+                        f"needs {WRITE_WAIT_S * 1e3:.4g} ms to settle within 0.02 % (WRITE_WAIT_S)")
+    return v
+
+
+def settled(readings: Mapping[int, Sequence]) -> dict[int, tuple[float, float]]:
+    """{code: (v_0C, v_70C)} from timed readings {code: ((v_0C, t_0C), (v_70C, t_70C))}, each t the seconds from
+    the write of that code to the reading; a reading taken before WRITE_WAIT_S raises TrimError."""
+    if readings is None or len(readings) == 0:
+        raise TrimError("no readings")
+    out = {}
+    for c, pair in readings.items():
+        try:
+            if isinstance(pair, (str, bytes)) or len(pair) != 2:
+                raise TypeError
+            cold, hot = pair
+        except TypeError:
+            raise TrimError(f"code {c!r}: reading {pair!r} is not a pair of timed readings (0 C, 70 C)") from None
+        out[c] = (_timed(c, "0 C", cold), _timed(c, "70 C", hot))
+    return out
+
+
+def dc_readings(readings: Mapping[int, Sequence[float]]) -> dict[int, tuple]:
+    """Timed readings from operating points {code: (v_0C, v_70C)} of a simulation: an operating point is the
+    level that a reading reaches after an unbounded wait (its time is infinite)."""
+    out = {}
+    for c, pair in readings.items():
+        try:
+            cold, hot = pair
+            out[c] = ((cold, math.inf), (hot, math.inf))
+        except (TypeError, ValueError):
+            out[c] = pair           # left as it is, for settled to refuse with the reason
+    return out
+
+
+def pick_code(readings: Mapping[int, Sequence], n_codes: int = N_CODES) -> TrimResult:
+    """The code to burn, from timed readings {code: ((v_0C, t_0C), (v_70C, t_70C))}: volts, and seconds from the
+    write of that code to the reading (see settled; a simulation's operating points go through dc_readings).
 
     Of two codes with equally small slopes, the lower code is taken (it draws less current)."""
-    s = slopes(readings, n_codes)
+    s = slopes(settled(readings), n_codes)
     code = int(np.argmin(np.abs(s)))       # argmin keeps the first, i.e. the lower code, on a tie
     ideal = math.nan
     sign_change = np.nonzero(np.signbit(s[:-1]) != np.signbit(s[1:]))[0]

@@ -340,3 +340,130 @@ def test_check_resolved_refuses_a_record_that_stops_in_the_window():
     t = np.linspace(0, 30e-3 + 10e-6, 1001)
     with pytest.raises(post.PostError, match="ends"):
         post.check_resolved(t, 30e-3)
+
+
+# codestep (design review G1): each write leaves vref at new level + a * exp(-(t - t_write) / tau)
+TW1, TW2, TEND = 1e-3, 61e-3, 121e-3
+
+
+def codestep_time():
+    fine = [np.arange(tw - 1e-6, tw + 59e-6, 20e-9) for tw in (TW1, TW2)]
+    coarse = np.arange(0, TEND + 1e-9, 10e-6)
+    return np.unique(np.concatenate(fine + [coarse, [TW1, TW2]]))
+
+
+def codestep_wave(t, first, written, a_up, tau_up, a_dn, tau_dn):
+    v = np.full_like(t, first)
+    up = (t >= TW1) & (t < TW2)
+    v[up] = written + a_up * np.exp(-(t[up] - TW1) / tau_up)
+    dn = t >= TW2
+    v[dn] = first + a_dn * np.exp(-(t[dn] - TW2) / tau_dn)
+    return v
+
+
+def codestep_record(a=(40e-3, 5e-3, -30e-3, 4e-3), b=(-60e-3, 6e-3, 50e-3, 5e-3), levels=None):
+    lv = levels or {"level_a_first": 0.259, "level_a_written": 0.260, "level_b_first": 0.240,
+                    "level_b_written": 0.270}
+    t = codestep_time()
+    pin = np.where((t > TW1 + 1e-9) & (t <= TW2 + 1e-9), 1.8, 0.0)
+    d = {"time": t, "ta4": pin, "tb4": pin,
+         "vrefa": codestep_wave(t, lv["level_a_first"], lv["level_a_written"], *a),
+         "vrefb": codestep_wave(t, lv["level_b_first"], lv["level_b_written"], *b)}
+    return d, lv
+
+
+def test_codestep_known_answers():
+    d, lv = codestep_record()
+    out = post.codestep(d, lv)
+    # peak: the excursion beyond the span of the two levels, in % of the new; settling: tau * ln(a / (tol * level))
+    for case, a, tau, level, exc in (("lsb_up", 40e-3, 5e-3, 0.260, 40e-3), ("lsb_dn", -30e-3, 4e-3, 0.259, -30e-3),
+                                     ("full_up", -60e-3, 6e-3, 0.270, -30e-3),   # 0.210 V, 30 mV under 0.240
+                                     ("full_dn", 50e-3, 5e-3, 0.240, 20e-3)):    # 0.290 V, 20 mV over 0.270
+        assert out[f"{case}_peak_pct"] == pytest.approx(exc / level * 100, rel=1e-3)
+        assert out[f"{case}_t01_ms"] == pytest.approx(tau * np.log(abs(a) / (1e-3 * level)) * 1e3, rel=2e-3)
+        assert out[f"{case}_t002_ms"] == pytest.approx(tau * np.log(abs(a) / (2e-4 * level)) * 1e3, rel=2e-3)
+    assert out["lsb_peak_pct"] == pytest.approx(40e-3 / 0.260 * 100, rel=1e-3)
+    assert out["lsb_t002_ms"] == pytest.approx(5e-3 * np.log(40e-3 / (2e-4 * 0.260)) * 1e3, rel=2e-3)
+
+
+def test_codestep_lsb_worst_in_both_orders():
+    # the larger excursion in magnitude keeps its sign; the longer settling wins, whichever write has it
+    d, lv = codestep_record(a=(10e-3, 2e-3, -30e-3, 6e-3))
+    out = post.codestep(d, lv)
+    assert out["lsb_peak_pct"] == pytest.approx(-30e-3 / 0.259 * 100, rel=1e-3)
+    assert out["lsb_t002_ms"] == pytest.approx(out["lsb_dn_t002_ms"]) and out["lsb_dn_t002_ms"] > out["lsb_up_t002_ms"]
+    d, lv = codestep_record(a=(30e-3, 6e-3, -10e-3, 2e-3))
+    out = post.codestep(d, lv)
+    assert out["lsb_peak_pct"] == pytest.approx(30e-3 / 0.260 * 100, rel=1e-3)
+    assert out["lsb_t002_ms"] == pytest.approx(out["lsb_up_t002_ms"]) and out["lsb_up_t002_ms"] > out["lsb_dn_t002_ms"]
+
+
+def test_codestep_a_move_between_the_levels_is_no_excursion():
+    # full range, 0.240 -> 0.270 V: from 20 mV short of the new level, up and down, never beyond either level
+    d, lv = codestep_record(b=(-20e-3, 6e-3, 20e-3, 5e-3))
+    out = post.codestep(d, lv)
+    assert out["full_up_peak_pct"] == 0.0 and out["full_dn_peak_pct"] == 0.0
+    assert out["full_up_t002_ms"] == pytest.approx(6e-3 * np.log(20e-3 / (2e-4 * 0.270)) * 1e3, rel=2e-3)
+
+
+def test_codestep_a_write_within_the_band_settles_at_once():
+    d, lv = codestep_record(a=(0.1e-3 * 0.260, 5e-3, -30e-3, 4e-3))
+    out = post.codestep(d, lv)
+    assert out["lsb_up_t01_ms"] == 0.0 and out["lsb_up_t002_ms"] == 0.0
+
+
+@pytest.mark.parametrize("bad", ["unsettled", "wrong_level", "before"])
+def test_codestep_refuses_a_level_not_reached(bad):
+    if bad == "unsettled":          # tau 20 ms: 40 mV is still 2 mV off after 60 ms
+        d, lv = codestep_record(a=(40e-3, 20e-3, -30e-3, 4e-3))
+    elif bad == "wrong_level":      # the written level 0.1 % away from where vref settles
+        d, lv = codestep_record()
+        lv = dict(lv, level_a_written=0.260 * 1.001)
+    else:                           # vref is not at the first code's level before the first write
+        d, lv = codestep_record()
+        lv = dict(lv, level_b_first=0.2405)
+    with pytest.raises(post.PostError):
+        post.codestep(d, lv)
+
+
+def test_codestep_refuses_an_unresolved_write():
+    d, lv = codestep_record()
+    coarse = _coarsen(d, TW2 - 1e-6, TW2 + 60e-6, 0.2e-6)
+    with pytest.raises(post.PostError, match="points"):
+        post.codestep(coarse, lv)
+
+
+LEVELS_LOG = ("level_a_first_mv = 259.0\nlevel_b_first_mv = 240.0\nlevel_a_written_mv = 260.0\n"
+              "level_b_written_mv = 270.0\n")
+
+
+def write_codestep(folder, log, d):
+    (folder / "run.log").write_text(log)
+    lines = ["time v(ta4) v(tb4) v(vrefa) v(vrefb)"]
+    lines += [" ".join(f"{x:.12e}" for x in row) for row in zip(*(d[c] for c in post.CODESTEP_COLS))]
+    (folder / "codestep.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_codestep_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    d, _ = codestep_record()
+    write_codestep(tmp_path, LEVELS_LOG, d)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["codestep"]) == 0
+    figs = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(figs["full_up_peak_pct"]) == pytest.approx(-30e-3 / 0.270 * 100, rel=1e-3)
+    assert float(figs["lsb_t002_ms"]) == pytest.approx(5e-3 * np.log(40e-3 / (2e-4 * 0.260)) * 1e3, rel=2e-3)
+
+
+@pytest.mark.parametrize("log", [
+    LEVELS_LOG.replace("level_b_written_mv = 270.0\n", ""),                       # a level missing
+    LEVELS_LOG.replace("270.0", "-270.0"),                                        # a level not positive
+    LEVELS_LOG + "Error: &vlo: no such variable.\n",                              # the written code not set
+    "Warning: source stepping failed\n" + LEVELS_LOG,                            # an operating point failed
+    ""])
+def test_codestep_main_refuses_a_bad_log(tmp_path, monkeypatch, capsys, log):
+    d, _ = codestep_record()
+    write_codestep(tmp_path, log, d)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["codestep"]) == 1
+    out = capsys.readouterr().out
+    assert "no figure" in out and "_pct =" not in out

@@ -5,14 +5,19 @@ import math
 import numpy as np
 import pytest
 
-from recava.trim import TrimError, code_bits, pick_code
+from recava.trim import WRITE_WAIT_S, TrimError, code_bits, dc_readings, pick_code
 
 V0 = 0.28
 
 
-def readings_from_slopes(slopes_uv):
-    """{code: (v_0C, v_70C)} for given slopes in uV/C, centred on V0 at 35 C."""
-    return {c: (V0 - 35e-6 * s, V0 + 35e-6 * s) for c, s in enumerate(slopes_uv)}
+def T(cold, hot, t=WRITE_WAIT_S):
+    """A code's timed readings: each (volts, seconds from the code's write to the reading)."""
+    return ((cold, t), (hot, t))
+
+
+def readings_from_slopes(slopes_uv, t=WRITE_WAIT_S):
+    """{code: timed readings} for given slopes in uV/C, centred on V0 at 35 C, each read t after its write."""
+    return {c: T(V0 - 35e-6 * s, V0 + 35e-6 * s, t) for c, s in enumerate(slopes_uv)}
 
 
 def log_law(zero_code):
@@ -77,15 +82,18 @@ def good():
 @pytest.mark.parametrize("mutate,words", [
     (lambda r: {}, "no readings"),
     (lambda r: {k: v for k, v in r.items() if k != 7}, "missing readings for codes [7]"),
-    (lambda r: {**r, 32: (0.28, 0.28)}, "outside 0..31"),
-    (lambda r: {**r, 5: (float("nan"), 0.28)}, "not finite"),
-    (lambda r: {**r, 5: (0.28, float("inf"))}, "not finite"),
-    (lambda r: {**r, 5: ("0.28x", 0.28)}, "not a pair of numbers"),
-    (lambda r: {**r, 5: (0.28,)}, "not a pair of numbers"),
-    (lambda r: {**r, 5: "0.28 0.29"}, "not a pair of numbers"),
-    (lambda r: {**r, 5: (280.0, 281.0)}, "outside"),          # millivolts where volts are expected
-    (lambda r: {**r, 5: (0.0, 0.28)}, "outside"),
-    (lambda r: {**{k: v for k, v in r.items() if k != 5}, "5": (0.28, 0.28)}, "not an integer"),
+    (lambda r: {**r, 32: T(0.28, 0.28)}, "outside 0..31"),
+    (lambda r: {**r, 5: T(float("nan"), 0.28)}, "not finite"),
+    (lambda r: {**r, 5: T(0.28, float("inf"))}, "not finite"),
+    (lambda r: {**r, 5: T("0.28x", 0.28)}, "not a pair (volts, seconds"),
+    (lambda r: {**r, 5: (T(0.28, 0.28)[0],)}, "not a pair of timed readings"),
+    (lambda r: {**r, 5: "0.28 0.29"}, "not a pair of timed readings"),
+    (lambda r: {**r, 5: (0.28, 0.28)}, "not a pair (volts, seconds"),    # a reading without its time
+    (lambda r: {**r, 5: T(280.0, 281.0)}, "outside"),          # millivolts where volts are expected
+    (lambda r: {**r, 5: T(0.0, 0.28)}, "outside"),
+    (lambda r: {**{k: v for k, v in r.items() if k != 5}, "5": T(0.28, 0.28)}, "not an integer"),
+    (lambda r: {**r, 5: T(0.28, 0.28, float("nan"))}, "time after the write is nan"),
+    (lambda r: {**r, 5: T(0.28, 0.28, -1e-3)}, "time after the write is -0.001"),
 ])
 def test_bad_input_raises(mutate, words):
     with pytest.raises(TrimError) as e:
@@ -158,3 +166,25 @@ def test_stressed_netlist_takes_a_mirrored_unit_as_the_same_stress():
     from recava.bench_trim import stressed_netlist
     out, sab = stressed_netlist(EXTRACTED, _sch(sa2="1.87", sb2="1.08"))
     assert sab == (1.08, 1.87) and out.count("sa=1.08 sb=1.87 sd=0") == 2
+
+
+def test_a_reading_before_the_wait_is_refused():
+    # design review G1: a reading taken before the output has settled after its write is refused with the reason
+    r = good()
+    early = {**r, 9: ((r[9][0][0], 0.5 * WRITE_WAIT_S), r[9][1])}
+    with pytest.raises(TrimError) as e:
+        pick_code(early)
+    assert "code 9: the 0 C reading was taken" in str(e.value) and "to settle within 0.02 %" in str(e.value)
+    late = {**r, 20: (r[20][0], (r[20][1][0], 0.999 * WRITE_WAIT_S))}
+    with pytest.raises(TrimError, match="code 20: the 70 C reading was taken"):
+        pick_code(late)
+    # at the wait exactly, and long after it, the readings are taken
+    assert pick_code(readings_from_slopes(log_law(12.3), t=WRITE_WAIT_S)).code == 12
+    assert pick_code(readings_from_slopes(log_law(12.3), t=10.0)).code == 12
+
+
+def test_operating_points_are_settled_readings():
+    dc = {c: (V0 - 35e-6 * s, V0 + 35e-6 * s) for c, s in enumerate(log_law(12.3))}
+    assert pick_code(dc_readings(dc)).code == 12
+    with pytest.raises(TrimError, match="not a pair of timed readings"):
+        pick_code(dc_readings({**dc, 3: (0.28,)}))
