@@ -16,8 +16,9 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
     edge         q_rise_fc, q_fall_fc   charge into vc over each mode edge
     load         i_source_na, i_sink_na, rout_kohm   largest DC load each way within 0.5 mV; rout unloaded (D4, E5)
     codestep     CASE_peak_pct (the excursion beyond the span of the old and the new code's levels, in % of the new),
-                 CASE_t01_ms, CASE_t002_ms (settling to 0.1 % and 0.02 %) for each trim write (design review G1);
-                 lsb_peak_pct and lsb_t002_ms, the worse of the two one-LSB writes
+                 CASE_t01_ms, CASE_t002_ms (settling to 0.1 % and 0.02 %), CASE_settled_uv (where vref comes to
+                 rest against the operating point) for each trim write (design review G1); lsb_peak_pct and
+                 lsb_t002_ms, the worse of the two one-LSB writes; worst_t002_ms, the longest of the four
 """
 
 from __future__ import annotations
@@ -226,9 +227,15 @@ def edge(d: dict) -> dict[str, float]:
 # codestep (benches/codestep.sp, design review G1): vref while a trim code is written in slow mode. Two IPs in one
 # run, each written at the rise and at the fall of its trim4 pin: dut a 01111 -> 10000 -> 01111 (one LSB, every
 # group switched), dut b 00000 -> 11111 -> 00000. The level each write goes to is the DC operating point at the
-# new code, which the deck prints (level_a_first_mv ...).
+# new code, which the deck prints (level_a_first_mv ...). At ss, 0 C the transient comes to rest up to 0.013 % of
+# the level away from that operating point (design notes, item 48: the same with abstol 1e-17, so not the Newton
+# tolerance), which is half of the 0.02 % band: the settling times are read against the level the record reaches
+# (its mean over the window's last CODESTEP_TAIL), and a record whose level lies more than one 0.02 % band from
+# the operating point (not this code's level), or that still moves over that tail, is refused.
 CODESTEP_TOLS = {"t01_ms": 1e-3, "t002_ms": 2e-4}   # settling bands, as a share of the new code's level
-CODESTEP_END = 0.25         # a window's last point must lie within this share of the finest band
+CODESTEP_END = 0.25         # the record's level may move by this share of the finest band over the tail
+CODESTEP_OP = 1.0           # ... and lie within this share of the finest band of the operating point
+CODESTEP_TAIL = 5e-3        # s, the end of a window over which the record's level is taken
 CODESTEP_GAP = 0.5e-6       # a window ends this long before the next write (or at the record's end)
 CODESTEP_RESOLVED = 50e-6   # the span after each write that must be resolved (10 points a microsecond)
 CODESTEP_DUTS = {"a": ("lsb_up", "lsb_dn"), "b": ("full_up", "full_dn")}
@@ -236,29 +243,45 @@ CODESTEP_COLS = ["time", "ta4", "tb4", "vrefa", "vrefb"]
 
 
 def write_response(t, v, t_write: float, t_end: float, level: float, before: float) -> dict[str, float]:
-    """One write from the level `before` to `level`: peak_pct, vref's largest excursion over [t_write, t_end]
-    beyond the span of the two levels (above the higher, positive; below the lower, negative; 0 when vref stays
-    between them), in % of the new level; t01_ms and t002_ms, the time after the write from which vref stays
-    within 0.1 % and 0.02 % of the new level up to t_end. A window whose end lies outside CODESTEP_END of the
-    finest band is refused (vref has not reached the level: the window is too short, or the level is not this
-    code's)."""
+    """One write from the operating point `before` to the operating point `level`: peak_pct, vref's largest
+    excursion over [t_write, t_end] beyond the span of the two levels (above the higher, positive; below the lower,
+    negative; 0 when vref stays between them), in % of the new level; t01_ms and t002_ms, the time after the write
+    from which vref stays within 0.1 % and 0.02 % of the new level up to t_end, read against the level the record
+    reaches (its mean over the last CODESTEP_TAIL of the window). Refused: a window shorter than twice the tail, a
+    record that still moves over the tail (its two halves' means differ by more than CODESTEP_END of the finest
+    band), or one that comes to rest more than CODESTEP_OP of that band from `level` (the window is too short, or
+    the level is not this code's); settled_uv gives the rest level's distance from the operating point."""
     t, v = measure._time_axis(t, v)
     if not (level > 0 and before > 0):
         raise PostError(f"the levels {before:.4g} V and {level:.4g} V are not both positive")
     if not t[0] <= t_write < t_end <= t[-1]:
         raise PostError(f"window {t_write:g} .. {t_end:g} s does not lie inside the record")
+    if t_end - t_write < 2 * CODESTEP_TAIL:
+        raise PostError(f"window {t_write:g} .. {t_end:g} s is shorter than twice the {CODESTEP_TAIL:g} s tail")
     sel = (t > t_write) & (t < t_end)
     tt = np.concatenate(([t_write], t[sel], [t_end]))
-    err = np.concatenate(([np.interp(t_write, t, v)], v[sel], [np.interp(t_end, t, v)])) - level
+    vv = np.concatenate(([np.interp(t_write, t, v)], v[sel], [np.interp(t_end, t, v)]))
     finest = min(CODESTEP_TOLS.values()) * level
-    if abs(err[-1]) > CODESTEP_END * finest:
-        raise PostError(f"vref is {err[-1] * 1e6:.4g} uV from the level {level * 1e3:.6g} mV at "
-                        f"{t_end * 1e3:.6g} ms, more than {CODESTEP_END:g} of the {finest * 1e6:.3g} uV band")
-    vv = err + level
+
+    def mean(a, b):
+        g = np.linspace(a, b, 201)
+        return float(np.mean(np.interp(g, tt, vv)))
+
+    mid = t_end - CODESTEP_TAIL / 2
+    first_half, second_half = mean(t_end - CODESTEP_TAIL, mid), mean(mid, t_end)
+    if abs(second_half - first_half) > CODESTEP_END * finest:
+        raise PostError(f"vref still moves by {(second_half - first_half) * 1e6:.4g} uV over the last "
+                        f"{CODESTEP_TAIL * 1e3:g} ms before {t_end * 1e3:.6g} ms, more than {CODESTEP_END:g} of the "
+                        f"{finest * 1e6:.3g} uV band")
+    rest = mean(t_end - CODESTEP_TAIL, t_end)
+    if abs(rest - level) > CODESTEP_OP * finest:
+        raise PostError(f"vref comes to rest {(rest - level) * 1e6:.4g} uV from the level {level * 1e3:.6g} mV "
+                        f"before {t_end * 1e3:.6g} ms, more than {CODESTEP_OP:g} of the {finest * 1e6:.3g} uV band")
+    err = vv - rest
     above = float(np.max(vv) - max(level, before))
     below = float(np.min(vv) - min(level, before))
     exc = above if above > 0 and above >= -below else (below if below < 0 else 0.0)
-    out = {"peak_pct": exc / level * 100}
+    out = {"peak_pct": exc / level * 100, "settled_uv": (rest - level) * 1e6}
     for name, tol in CODESTEP_TOLS.items():
         band = tol * level
         outside = np.nonzero(np.abs(err) > band)[0]
@@ -296,6 +319,8 @@ def codestep(d: dict, levels: dict[str, float]) -> dict[str, float]:
     peaks = [out["lsb_up_peak_pct"], out["lsb_dn_peak_pct"]]
     out["lsb_peak_pct"] = max(peaks, key=abs)
     out["lsb_t002_ms"] = max(out["lsb_up_t002_ms"], out["lsb_dn_t002_ms"])
+    # the longest of the four (the wait per write that the trim procedure states, recava.trim.WRITE_WAIT_S)
+    out["worst_t002_ms"] = max(out[f"{c}_t002_ms"] for cases in CODESTEP_DUTS.values() for c in cases)
     return out
 
 

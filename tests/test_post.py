@@ -372,18 +372,45 @@ def codestep_record(a=(40e-3, 5e-3, -30e-3, 4e-3), b=(-60e-3, 6e-3, 50e-3, 5e-3)
     return d, lv
 
 
+def settle_ms(a, tau, level, tol, up=True):
+    """The known answer: vref = level + a exp(-t / tau) after the write, read against its rest level, the mean
+    over the window's last 5 ms (55 to 60 ms after the write, less the 0.5 us gap before the second write)."""
+    t1, t2 = (54.9995e-3, 59.9995e-3) if up else (55e-3, 60e-3)
+    delta = a * tau / (t2 - t1) * (np.exp(-t1 / tau) - np.exp(-t2 / tau))     # rest - level
+    return tau * np.log(abs(a) / (tol * level + np.sign(a) * delta)) * 1e3
+
+
 def test_codestep_known_answers():
     d, lv = codestep_record()
     out = post.codestep(d, lv)
     # peak: the excursion beyond the span of the two levels, in % of the new; settling: tau * ln(a / (tol * level))
+    # against the rest level
     for case, a, tau, level, exc in (("lsb_up", 40e-3, 5e-3, 0.260, 40e-3), ("lsb_dn", -30e-3, 4e-3, 0.259, -30e-3),
                                      ("full_up", -60e-3, 6e-3, 0.270, -30e-3),   # 0.210 V, 30 mV under 0.240
                                      ("full_dn", 50e-3, 5e-3, 0.240, 20e-3)):    # 0.290 V, 20 mV over 0.270
+        up = case.endswith("_up")
         assert out[f"{case}_peak_pct"] == pytest.approx(exc / level * 100, rel=1e-3)
-        assert out[f"{case}_t01_ms"] == pytest.approx(tau * np.log(abs(a) / (1e-3 * level)) * 1e3, rel=2e-3)
-        assert out[f"{case}_t002_ms"] == pytest.approx(tau * np.log(abs(a) / (2e-4 * level)) * 1e3, rel=2e-3)
+        assert out[f"{case}_t01_ms"] == pytest.approx(settle_ms(a, tau, level, 1e-3, up), rel=1e-3)
+        assert out[f"{case}_t002_ms"] == pytest.approx(settle_ms(a, tau, level, 2e-4, up), rel=1e-3)
     assert out["lsb_peak_pct"] == pytest.approx(40e-3 / 0.260 * 100, rel=1e-3)
-    assert out["lsb_t002_ms"] == pytest.approx(5e-3 * np.log(40e-3 / (2e-4 * 0.260)) * 1e3, rel=2e-3)
+    assert out["lsb_t002_ms"] == pytest.approx(settle_ms(40e-3, 5e-3, 0.260, 2e-4), rel=1e-3)
+    assert out["worst_t002_ms"] == pytest.approx(settle_ms(-60e-3, 6e-3, 0.270, 2e-4), rel=1e-3)
+
+
+def test_codestep_reads_settling_against_the_rest_level():
+    # design notes, item 48: at ss the transient comes to rest up to 0.013 % off the operating point. A record
+    # that rests 20 uV (0.4 of the 0.02 % band) under the written level: the settling is read against where it
+    # rests, and settled_uv says how far that is from the operating point
+    d, lv = codestep_record(a=(40e-3, 2e-3, -30e-3, 4e-3))
+    up = (d["time"] >= TW1) & (d["time"] < TW2)
+    d["vrefa"] = np.where(up, d["vrefa"] - 20e-6, d["vrefa"])
+    out = post.codestep(d, lv)
+    assert out["lsb_up_settled_uv"] == pytest.approx(-20, abs=0.01)
+    assert out["lsb_up_t002_ms"] == pytest.approx(2e-3 * np.log(40e-3 / (2e-4 * 0.260)) * 1e3, rel=1e-3)
+    # 60 uV under it (more than one band) is not this code's level
+    d["vrefa"] = np.where(up, d["vrefa"] - 40e-6, d["vrefa"])
+    with pytest.raises(post.PostError, match="comes to rest"):
+        post.codestep(d, lv)
 
 
 def test_codestep_lsb_worst_in_both_orders():
@@ -403,7 +430,7 @@ def test_codestep_a_move_between_the_levels_is_no_excursion():
     d, lv = codestep_record(b=(-20e-3, 6e-3, 20e-3, 5e-3))
     out = post.codestep(d, lv)
     assert out["full_up_peak_pct"] == 0.0 and out["full_dn_peak_pct"] == 0.0
-    assert out["full_up_t002_ms"] == pytest.approx(6e-3 * np.log(20e-3 / (2e-4 * 0.270)) * 1e3, rel=2e-3)
+    assert out["full_up_t002_ms"] == pytest.approx(settle_ms(-20e-3, 6e-3, 0.270, 2e-4), rel=1e-3)
 
 
 def test_codestep_a_write_within_the_band_settles_at_once():
@@ -412,11 +439,18 @@ def test_codestep_a_write_within_the_band_settles_at_once():
     assert out["lsb_up_t01_ms"] == 0.0 and out["lsb_up_t002_ms"] == 0.0
 
 
-@pytest.mark.parametrize("bad", ["unsettled", "wrong_level", "before"])
+@pytest.mark.parametrize("bad", ["unsettled", "drifting", "wrong_level", "before"])
 def test_codestep_refuses_a_level_not_reached(bad):
-    if bad == "unsettled":          # tau 20 ms: 40 mV is still 2 mV off after 60 ms
+    if bad == "drifting":           # within the band of the level, but still moving 8 uV a ms at the end
+        d, lv = codestep_record()
+        dn = d["time"] >= TW2
+        d["vrefb"] = np.where(dn, d["vrefb"] + 8e-3 * (d["time"] - TEND + 5e-3).clip(0), d["vrefb"])
+        with pytest.raises(post.PostError, match="still moves"):
+            post.codestep(d, lv)
+        return
+    if bad == "unsettled":          # tau 20 ms: 40 mV is still 2 mV off after 60 ms, and moving
         d, lv = codestep_record(a=(40e-3, 20e-3, -30e-3, 4e-3))
-    elif bad == "wrong_level":      # the written level 0.1 % away from where vref settles
+    elif bad == "wrong_level":      # the written level 0.1 % (five bands) away from where vref settles
         d, lv = codestep_record()
         lv = dict(lv, level_a_written=0.260 * 1.001)
     else:                           # vref is not at the first code's level before the first write
@@ -451,7 +485,7 @@ def test_codestep_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert post.main(["codestep"]) == 0
     figs = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
     assert float(figs["full_up_peak_pct"]) == pytest.approx(-30e-3 / 0.270 * 100, rel=1e-3)
-    assert float(figs["lsb_t002_ms"]) == pytest.approx(5e-3 * np.log(40e-3 / (2e-4 * 0.260)) * 1e3, rel=2e-3)
+    assert float(figs["lsb_t002_ms"]) == pytest.approx(settle_ms(40e-3, 5e-3, 0.260, 2e-4), rel=1e-3)
 
 
 @pytest.mark.parametrize("log", [
