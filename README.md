@@ -113,7 +113,7 @@ the core's instance (row model, 9.1 to 10.2 mV), the OTA's input labels swapped 
 and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −40 to −33°). vref's DC load range (`make load`, design review D4, E5) is
 0.30 nA drawn and 1.66 nA pushed in slow mode, 487 nA and 997 nA in fast mode, the worst over tt, ss, ff and 0 to
 70 °C (docs/datasheet.md, "DC load range"; the slow-mode source limit is set by the buffer's phase margin, which falls
-to 41.2° at the 0.5 mV limit of 0.37 nA: signoff/pending). The model gives no output without a supply and limits its
+to 41.2° at the 0.5 mV limit of 0.37 nA: signoff/pending, with four recorded attempts, design notes item 46). The model gives no output without a supply and limits its
 current as the buffer does (design notes, item 44). The design-review runs
 (`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
 docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.

@@ -277,7 +277,10 @@ each temperature's limit (the same `make load`): the kick stays within 0.14 mV, 
 (52.6 to 97.0° slow, 53.7 to 88.0° fast) but for the slow-mode source limit at 0 °C, where it is **41.2°**, below the
 45° that row buffer_pm_slow asks unloaded; it is 56.7° at 0.30 nA drawn (`signoff sim signoff/recava.toml
 buffer_loop --corner ss --at temp=0 --at fast=0 --at iload=3e-10`). The pin table therefore gives 0.30 nA as the
-slow-mode source limit (signoff/pending, load_pm_slow_source). The model limits its output current as these runs do
+slow-mode source limit (signoff/pending, load_pm_slow_source). The cause is the output stage's nulling resistor:
+the drawn current leaves the output NMOS MN3 with less current than the level-shift diode MLS, whose 1/gm sits in
+series with the Miller capacitor, and the zero it makes crosses into the right half-plane; four attempts to move it
+(design notes, item 46) either spent 18 % more slow-mode current or upset the mode edges, and none is in the part. The model limits its output current as these runs do
 (see Verilog-A model).
 
 ## Production trim

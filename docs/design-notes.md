@@ -548,6 +548,40 @@ the project while each leaf was built (those decks are not part of the project a
       slow-mode source limit at 0.30 nA (ss, 0 C), where the margin is 56.7 deg, and signoff/pending holds the
       failure (load_pm_slow_source).
 
+46. **The slow-mode source limit's phase margin: four attempts, none kept (design review E5; signoff/pending,
+    load_pm_slow_source).** Cause, read at the limit (ss, 0 C, slow mode, 0.370 nA drawn; the operating point of a
+    copy of `signoff sim signoff/recava.toml buffer_loop --corner ss --at temp=0 --at fast=0 --at iload=3.7e-10`'s
+    run folder with MN3's and MLS's currents printed): the drawn current comes out of MN3, whose current falls from
+    0.478 nA unloaded to 0.108 nA, below MLS's fixed 0.119 nA (MLY's six units). 1/gm of MLS is the nulling resistor
+    in series with Cc, and the zero it makes, gm3 gm_MLS / (Cc (gm3 - gm_MLS)), runs from the left half-plane to
+    infinity and into the right half-plane as gm3 falls through gm_MLS: the margin falls from 81.0 deg unloaded to
+    56.7 deg at 0.30 nA and 41.2 deg at 0.37 nA. Item 45's guess (the output pole alone) was half of it. Attempts,
+    each judged first on the load run and the loop at that run's own limit (copies of the run folders of `signoff sim
+    signoff/recava.toml load --corner ss --at temp=0 --at fast=0` and of buffer_loop, the buffer's netlist edited,
+    re-run by ngspice with signoff's start-up file), then on the system bench (copies of the folders of `signoff sim
+    ... system --corner tt,ss,ff` and of the crossing ss with R and C low):
+    - ML 18 -> 24 units, MN3 W 3 -> 3.75 (zero systematic offset), RL 4 x 144 um (the same RC with 30 gates on pbl):
+      limit 0.460 nA, **48.3 deg** there (84.7 unloaded); but rise_dev 5.24 % at ss (+13.4 mV 4.0 us after the rise).
+    - The same with RL left at 4 x 180 um, run through `signoff sim signoff/recava.toml system buffer_loop kick supply
+      edge psrr --corner tt,ss,ff` and `signoff sim signoff/crossings/crossings.toml system --corner
+      x_ss_cold,x_ff_hot_low,x_ss_rc_low,x_ff_rc_high` on the edited schematic: 48.3 deg at the limit; rise 4.31 / 3.98
+      / 4.36 %, fall 0.75 / 0.51 / 0.90 %, wake 6.6 / 8.9 / 4.6 us, buffer margins 77.6 to 84.7 deg slow and 75.3 to
+      80.7 deg fast, kick 0.056 / 0.008 / 0.0004 mV, every row at tt, ss, ff met; but iq_slow 11.17 nA at tt (9.45
+      before, +18 %) and iq_fast 1563 nA (1319), and at the crossings rise 4.87 / 4.19 / **5.96** / 3.09 % and fall
+      0.70 / 0.87 / **1.07** / 0.60 %: a second row missed at the crossing ss with R and C low. RL 4 x 220 um: rise 4.18
+      % at ss.
+    - MLS's current halved so that the zero stays left for longer, with MN3's current kept: ML 21 + MLY 3, MLS W 0.42
+      L 1.12 (MN3's density): limit 0.371 nA, 53.9 deg, no current spent; but rise 6.21 / 8.12 / 5.05 % and fall 1.09
+      / 0.88 / 1.22 % (tt / ss / ff): with half the current, ls no longer follows o1 at a mode edge (MLS W 0.75 L 2:
+      52.9 deg, rise 5.37 / 6.29 / 4.87 %, fall 1.14 / 1.04 / 1.27 %).
+    - ML 21, MN3 W 3.375 (halfway): limit 0.415 nA, 44.9 deg; rise 3.93 / 3.81 / 4.09 %, 5.63 % at the crossing
+      (5.27 % with the committed buffer, re-run the same way).
+    Kept: the committed buffer. The one attempt that met 45 deg spends 18 % more slow-mode current on every part, all
+    the time, to lift a limit that only a DC load of a third of a nanoamp at ss and 0 C reaches, and adds a missed row
+    at a crossing; the pin table's slow-mode source limit stays 0.30 nA, where the margin is 56.7 deg. The lever left
+    is a nulling resistor that follows MN3's current, not MLY's (MLS fed from a copy of MN3's current), which moves the
+    mode edges that items 22 and 43 balanced; it waits for the sample-and-hold, which changes the buffer's output (a hold switch between it and vref).
+
 ## The architecture's budgets after the supply was taken off vc
 
 At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),

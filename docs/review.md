@@ -83,7 +83,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | E2 the cascode alone cannot meet psrr_1k | bench `vccaps` (tt, ss, ff, code 10000; schematic core); psrr at codes 0, 16, 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`); levers: the pairs' n-wells on quiet nodes (item 36), the bias cascode and CPB for MXN/MXP's pb (item 40), the trim switches at L 0.15 (item 38), the OTA's well (item 36) | vc at 2.2 / 3.1 / 0.37 % of the supply at tt / ss / ff; psrr_1k 31.8 to 34.4 dB at tt over codes 0 to 31, 45.1 to 53.3 dB at ss and ff (after the mode rise's repair, item 43): missed at tt (D11). vccaps runs at code 10000 only (its capacitance list is written for that code); codes 00000 and 11111 are read through bench psrr |
 | E3 a stacked leaker is no cascode; the park switches on d | the native MC; x a port carrying the M1 drains, the park switches MQ_k and the deep n-well | done: M1's V_DS 0.19 to 0.24 V; cost -20 to -22 % of the current and -6.7 to -12.3 mV on vc (design notes, item 38) |
 | E4 holding g or vr in slow mode | recava_ota: in slow mode its inverting gate is its own output (MSS), in fast mode vr (MSF): the OTA follows vc, g waits at vc; no tie of g or vr to vc, no slow-mode current through R; the buffer's bias step is not delayed beyond RL (4 x 180 um) | done: vr starts at 83 % of its target in place of 182 %; iq_slow 9.45 nA at tt (+0.004 nA); edge charge within 0.15 fC at tt, ss, ff (`make review`); kick 0.057 mV worst (design notes, item 43) |
-| E5 the load range read at 1 mV | bench `load` reads 0.5 mV, rout beside it; kick and buffer_loop re-run at ss at that load (`make load`) | done: kick within 0.5 mV each way; **the slow-mode phase margin at the source limit at ss, 0 C is 41.2 deg**, below 45 deg (design notes, item 45; signoff/pending, load_pm_slow_source) |
+| E5 the load range read at 1 mV | bench `load` reads 0.5 mV, rout beside it; kick and buffer_loop re-run at ss at that load (`make load`) | done: kick within 0.5 mV each way; **the slow-mode phase margin at the source limit at ss, 0 C is 41.2 deg**, below 45 deg (design notes, item 45; signoff/pending, load_pm_slow_source); the datasheet's limit is 0.30 nA (56.7 deg). Four recorded attempts (item 46: copies of the load, buffer_loop and system runs with the buffer edited, and `signoff sim ... system buffer_loop kick supply edge psrr --corner tt,ss,ff` on one of them): the one that met 45 deg (48.3 deg, ML 24 units) cost 18 % of the slow-mode current and put mode_fall at one crossing to 1.07 %; not kept, listed |
 
 ## Planted faults
 
