@@ -37,7 +37,17 @@ TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system model
 
 all: netlists typical
 
-netlists: $(NETLISTS) build/recava_pw2dn.spice layout build/recava.osdi
+# Python packages that the benches' posts, the model's fit and the tests import (requirements.txt), installed before
+# anything imports them, so that `make` on a fresh machine does its own set-up (design review G9); the stamp is
+# remade when requirements.txt changes
+PIP_STAMP := build/.requirements-installed
+$(PIP_STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt || $(PYTHON) -m pip install -q --break-system-packages -r requirements.txt
+	@$(PYTHON) -c 'import numpy, scipy, pytest, matplotlib' || { echo "requirements.txt installed, but a package does not import"; exit 1; }
+	@touch $@
+
+netlists: $(PIP_STAMP) $(NETLISTS) build/recava_pw2dn.spice layout build/recava.osdi
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/recava_wells.spice
@@ -82,7 +92,7 @@ typical: netlists
 
 test: pytest signoff
 
-pytest:
+pytest: $(PIP_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -155,7 +165,7 @@ model-records: netlists
 	set -o pipefail; signoff sim signoff/recava.toml model --corner tt,ss,ff 2>&1 | tee build/model_records_fit.txt
 	$(PYTHON) -m recava.model_records tt ss ff
 
-plots:
+plots: $(PIP_STAMP)
 	$(PYTHON) docs/plots.py
 
 # The datasheet's runs (docs/datasheet.md), one `signoff sim` a bench, one bench at a time, each into signoff's own
@@ -183,7 +193,7 @@ datasheet-runs: netlists
 	run trim_mc --corner ss --samples 40; \
 	echo "== rows (build/datasheet_runs_*.txt)"; grep -h '^row \|^== .*exit' $(DS_RUNS:%=build/datasheet_runs_%.txt) || true
 
-datasheet-plots:  # after datasheet-runs and model-records
+datasheet-plots: $(PIP_STAMP)  # after datasheet-runs and model-records
 	$(PYTHON) docs/datasheet_plots.py
 
 clean:

@@ -103,7 +103,12 @@ def supply(d: dict) -> dict[str, float]:
     if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
         raise NotRegulating(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, "
                             f"vc {d['vc'][-1]:.4g} V")
-    return {"idd_na": measure.mean_over_last(t, idd, 0.2) * 1e9}
+    idd_na = measure.mean_over_last(t, idd, 0.2) * 1e9
+    # the supply delivers current into the IP: a mean of zero or less is a sign or probe fault, never a figure
+    # (design review G6: -9.45 nA passed row iq_slow)
+    if not idd_na > 0:
+        raise PostError(f"the supply current is {idd_na:.4g} nA: the supply must deliver current into the IP")
+    return {"idd_na": idd_na}
 
 
 def startup(d: dict) -> dict[str, float]:

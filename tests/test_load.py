@@ -147,6 +147,24 @@ def test_fast_mode_needs_the_loop_to_regulate_at_the_limit():
     assert post.load_limit(d, OP, "source", False) == pytest.approx(BAND / 540.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("lost_at,caught", [("limit", True), ("before", True), ("past", True), ("start", False),
+                                            ("end", False)])
+def test_regulation_is_read_where_vref_leaves_the_band(lost_at, caught):
+    # design review G6: the loop regulates everywhere but in one place; only a loss at the limit itself (the two
+    # points around the band's edge) refuses the figure, a loss at the ramp's start or end does not
+    d = ramp(linear(540.0, -1), "source")
+    lim = BAND / 540.0
+    j = int(np.nonzero(np.abs(d["i"]) > lim)[0][0])
+    where = {"limit": [j - 1, j], "before": [j - 1], "past": [j], "start": [0, 1], "end": [-2, -1]}[lost_at]
+    d["vr"] = d["vr"].copy()
+    d["vr"][where] = 0.0
+    if caught:
+        with pytest.raises(post.NotRegulating):
+            post.load_limit(d, OP, "source", True)
+    else:
+        assert post.load_limit(d, OP, "source", True) == pytest.approx(lim, rel=1e-6)
+
+
 # the whole run: operating point, rout, both ways ----------------------------------------------------------------
 
 def figs(**kw):

@@ -340,3 +340,41 @@ def test_check_resolved_refuses_a_record_that_stops_in_the_window():
     t = np.linspace(0, 30e-3 + 10e-6, 1001)
     with pytest.raises(post.PostError, match="ends"):
         post.check_resolved(t, 30e-3)
+
+
+# design review G6: one test per mutation that the known-answer tests let through ---------------------------------
+
+@pytest.mark.parametrize("idd", [-9.45e-9, 0.0])
+def test_supply_refuses_a_current_of_zero_or_less(idd):
+    with pytest.raises(post.PostError):
+        post.supply(rec(10e-3, idd, 0.28))
+
+
+def test_supply_is_the_mean_of_a_rippling_current_not_its_last_sample():
+    # 12 nA with 3 nA of 1 kHz ripple, the record ending on a crest: the mean over the last 20 % (2 ms, two whole
+    # periods) is 12 nA, the last sample 15 nA
+    d = rec(10e-3, lambda t: 12e-9 + 3e-9 * np.cos(2 * np.pi * 1e3 * t), 0.28)
+    assert d["idd"][-1] == pytest.approx(15e-9)
+    assert post.supply(d)["idd_na"] == pytest.approx(12.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("worst", [0, post.KICKS - 1])
+def test_kick_error_reads_every_reading_the_first_and_the_sixth(worst):
+    # every reading 0.1 mV off but one, 1.3 mV off: the figure is that one, whichever it is
+    t = np.linspace(0, 260e-6, 260001)
+    v = np.full_like(t, 0.2801)
+    tk = post.kick_times(0.0)[worst]
+    v[np.abs(t - tk) < 1e-6] = 0.2813
+    assert post.kick({"time": t, "vref": v}, 0.28)["err_mv"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_hold_reads_the_checkpoint_200us_after_the_rise():
+    # the record off the slow level only around the 200 us checkpoint (before the first connect): hold_pct reads it
+    d = mode_record()
+    t, v = d["time"], d["vref"].copy()
+    r, f = post.mode_edges(t, d["mode"])
+    t200 = r + post.KICK_FIRST - post.BEFORE_CONNECT
+    v[np.abs(t - t200) < 0.5e-6] += 2.8e-3 - 1e-3        # 0.2828 V there: 1 % above the slow level 0.28 V
+    out = post.system({"time": t, "vref": v, "mode": d["mode"]}, r, f)
+    assert out["hold_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert post.system(d, r, f)["hold_pct"] == pytest.approx(1 / 0.28 * 0.1, rel=1e-3)
