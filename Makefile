@@ -14,8 +14,8 @@
 #                         70 C, the pin table's limits, and kick and buffer_loop re-run at ss at that load (minutes;
 #                         outside `all`, `test` and CI; figures in build/load.txt)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
-#   make model-card       bench model at tt, then its card written to model/recava_tt.card, the typical card that
-#                         model/recava.va's defaults must equal (design review D5; tests/test_model_card.py)
+#   make model-card       bench model at tt, then its card written to model/recava_tt.card and set as the defaults of
+#                         model/recava.va, which must equal it (design review D5; tests/test_model_card.py)
 #   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
 #                         (all 32 codes over temperature) and the trimmed curves (docs/model-records.md)
 #   make datasheet-runs   the datasheet's runs, one `signoff sim` a bench (minutes; outside `all`, `test` and CI)
@@ -112,11 +112,13 @@ burst: netlists
 	set -o pipefail; signoff sim signoff/recava.toml burst --corner ss $(if $(SCHEMATIC),--schematic) 2>&1 \
 	  | tee build/burst.txt
 
-# The typical card (design review D5): bench model at tt in its own folder, then the card from its fit. The .va's
-# defaults are set by hand from it; tests/test_model_card.py fails while they differ.
+# The typical card (design review D5): bench model at tt in its own folder, then the card from its fit, then the
+# .va's defaults set to the card (tests/test_model_card.py fails while they differ).
 model-card: netlists
 	set -o pipefail; signoff sim signoff/recava.toml model --corner tt --out build/model-card 2>&1 | tee build/model_card_fit.txt
 	$(PYTHON) -m recava.bench_model --write-card build/model-card/spec/model/tt/model_fit.json model/recava_tt.card
+	$(PYTHON) -m recava.bench_model --set-defaults model/recava_tt.card model/recava.va
+	$(MAKE) build/recava.osdi
 
 # Design review D4 and E5: vref's DC load range (benches/load.sp, read by recava.post load), each way, in both modes
 # at tt, ss and ff, 0 and 70 C; then the pin table's limits (the smallest current each way and mode, with the corner

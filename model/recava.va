@@ -1,4 +1,6 @@
 // Recava: behavioural model of the whole reference (core, bias loop, OTA, buffer), continuous-time only.
+// Fitted from 0 to 70 C (the block runs and the comparison of bench `model`); outside that range it is an
+// extrapolation: bench `model` prints it against the transistors at -40 and 125 C as a record.
 //
 //   vref's target  vt   = s(vdd, mode) * min(vc + v_os(mode, T), vdd)
 //   vc   = V0 + a1*(T - T0) + a2*(T - T0)^2                       threshold difference of M2 and M3 (the core)
@@ -13,38 +15,54 @@
 //                 0.85 V slow, 0.82 V fast); vdo lies about 14 mV below it, the law's supply term taking the rest.
 //                 min() is a smooth minimum (within 0.2 uV at 1.8 V): vt stays below vdd, and vt = 0 at vdd = 0.
 //
-// The output follows vt with the buffer's closed-loop settling time constant tau(mode, T) (node x), and drives vref
-// through a current limit (design review D4, E5): with u = V(x) - V(vref) the current out of vref is
-//   i(u) = -isnk + (isrc + isnk) / (1 + (isrc/isnk) * exp(-u/ve)),   ve = rout * isrc * isnk / (isrc + isnk)
-// a logistic from the sink limit -isnk to the source limit isrc, zero at u = 0 with slope 1/rout(mode, T) there:
-// the buffer's closed-loop output resistance for small loads, which moves with temperature as the limits do (the
-// output stage's gm follows its current: slow mode's rout is about 290 k, 52 k and 6 k at 0, 27 and 70 C, tt). On
-// the source side the limit is the output stage's current source (slow mode: vref collapses at isrc, about 7 nA at
-// tt, 27 C), on the sink side the output NMOS, whose current rises exponentially with u until the first stage
-// saturates. isrc and isnk are the saturation currents (the
-// buffer's current with vref forced 50 mV from its unloaded level) at T0; each moves with temperature as
-// exp(ea/k * (1/T0 - 1/T)) (slow mode's source limit follows the leakage floor, ea near 0.5 eV), as do rout and tau
-// (slow mode's tau is about 180, 30 and 3 us at 0, 27 and 70 C, tt).
+// The output (design review G4, D4, E5): an error integrator drives an output stage, as the two-stage buffer does.
+//   node y, the integrator:  tau_i * dy/dt = (vt - vref) - k * (y - vt),   tau_i = tau / (1 - m),  k = m / (1 - m)
+//   the output stage:        i = F(gout * (y - vref)) + gres * (vt - vref)     (the current out of vref)
+//   F(z) = -isnk + (isrc + isnk) / (1 + (isrc/isnk) * exp(-z/ie)),   ie = isrc * isnk / (isrc + isnk)
+// with m = gout * rout (below 1). F is a logistic from the sink limit -isnk to the source limit isrc with F(0) = 0 and
+// slope 1 there. What each fitted figure is:
+//   rout   the closed-loop output resistance at small DC loads: vref = vt - rout * i (the leak k sets it); a DC load
+//          i moves vref by rout * F^-1(i), so the DC curve is the logistic of the load run
+//   isrc, isnk   the saturation currents each way (the buffer's current with vref forced 50 mV from its unloaded
+//          level); the DC load at which vref collapses
+//   tau    the closed loop's time constant: with no capacitance on vref the output follows vt as 1/(1 + s*tau)
+//   gout   the output stage's transconductance: with C on vref the closed loop is
+//          1/(1 + s*(tau + rout*C) + s^2*tau*C/gout), a load step recovers through the same two poles (a kick of
+//          charge on vref comes back with them, not at the current limit's slew), and the sourced current slews
+//          at most at isrc
+// tau and gout come from the two-pole fit of the transistors' closed-loop AC response with the 2 pF load (its -3 dB
+// and -90 degree frequencies), rout and the limits from a load run. rout, the limits, tau and gout each move with
+// temperature as exp(ea/k * (1/T0 - 1/T)) (slow mode's source limit follows the leakage floor, ea near 0.5 eV;
+// slow mode's rout is about 290 k, 52 k and 6 k at 0, 27 and 70 C, tt, as the output stage's current moves).
+//
+// Supply current: the current the output sources comes from vdd, the current it sinks goes to vss; the model
+// draws its quiescent current iq(mode, T) = iq_x * exp(eaiq_x/k * (1/T0 - 1/T)) from vdd to vss, fitted at code 11111
+// (the most current, the datasheet's supply table) at 0 and 70 C (27 C held out): slow mode's follows the leakage
+// that biases the core (ea about 0.5 eV). It does not move with the code; below the drop-out it falls with s.
+//
+// Junction clamps (design review G5): vref is clamped to vss and to vdd by diodes (isat, nclamp: the output
+// devices' drain junctions), and the output keeps a residual conductance gres toward vt, so a DC load past either
+// limit has an operating point with vref within a diode drop of a rail.
 //
 // Not modelled: start-up and supply loss in time (the IP takes milliseconds to start; the model follows the supply
-// within tau), the supply current, noise, supply rejection beyond the DC term, the sampling kick and the mode-edge
-// charge. Below the drop-out vt is the smooth step above, not the IP's own low-supply behaviour; the current limits
-// do not fall with the supply. There is no junction clamp on vref: a DC current load past the source limit drives
-// the model's vref far below vss, where the IP's output drain junctions would conduct and hold it.
+// within tau), noise, supply rejection beyond the DC term, the mode-edge charge, the quiescent current's code
+// dependence. Below the drop-out vt is the smooth step above, not the IP's own low-supply behaviour; the current
+// limits do not fall with the supply.
 //
 // The bench `model` (recava/bench_model.py) fits every parameter marked "fit" at each corner from block runs:
 //   core run:   recava_core (extracted) with its wells, alone, in DC at five codes, five temperatures and three
 //               supplies: V0, a1, a2, m0, m1, lambda
 //   buffer run: recava_buf with recava_bias and recava_ota, inp driven at the core's level, in DC and AC in each
-//               mode: vos_s, dvos_s, vos_f, dvos_f, and tau_s, eatau_s, tau_f, eatau_f from the AC runs at 0 and
-//               70 C (27 C held out)  (design review R6)
+//               mode: vos_s, dvos_s, vos_f, dvos_f, and tau_s, eatau_s, gout_s, eagout_s (and the same for fast
+//               mode) from the AC runs at 0 and 70 C (27 C held out)  (design review R6)
 //   load run:   the same blocks with vref forced 20 uV and 50 mV each side of its unloaded level, at 0 and 70 C
 //               (27 C held out), in each mode: rout_s, earout_s, isrc_s, easrc_s, isnk_s, easnk_s, and the same
 //               for fast mode
 //   supply run: the whole IP at code 10000, its supply swept down from the corner's, in each mode: vdo_s, vdw_s,
-//               vdo_f, vdw_f
-// N0, w and N_ref are the design's own numbers (the core's schematic), not fitted. The defaults are the typical
-// card, model/recava_tt.card (`make model-card`); tests/test_model_card.py fails when they differ.
+//               vdo_f, vdw_f; and the whole IP at code 11111 at 0 and 70 C in each mode: iq_s, eaiq_s, iq_f, eaiq_f
+// N0, w and N_ref are the design's own numbers (the core's schematic), not fitted; isat, nclamp and gres are
+// stated, not fitted. The defaults are the typical card, model/recava_tt.card (`make model-card`);
+// tests/test_model_card.py fails when they differ.
 // No cross, timer, transition, idtmod or absdelay: the logic levels are read by smooth steps.
 
 `include "constants.vams"
@@ -53,7 +71,7 @@
 module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     inout vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4;
     electrical vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4;
-    electrical x;                                   // the buffer's settled target, lagged by tau(mode)
+    electrical y;                                   // the error integrator's output (the buffer's first stage)
 
     parameter real t0       = 27;                           // C, the reference temperature of every term
     parameter real n0       = 22 from [1:inf);              // core: fixed leakage units (recava_core)
@@ -73,11 +91,15 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real earout_s = -0.4430366959;                // fit, load run: its activation energy (eV)
     parameter real rout_f   = 537.7798107 from (0:inf);     // fit, load run: closed-loop output resistance, fast (ohm)
     parameter real earout_f = 0.006141194828;               // fit, load run: its activation energy (eV)
-    parameter real tau_s    = 2.946170139e-05 from (0:inf); // fit, buffer run: closed-loop settling time, slow (s)
-    parameter real eatau_s  = -0.4676989469;                // fit, buffer run: its activation energy (eV)
-    parameter real tau_f    = 2.893141713e-07 from (0:inf); // fit, buffer run: closed-loop settling time, fast (s)
-    parameter real eatau_f  = -0.01188242507;               // fit, buffer run: its activation energy (eV)
-    parameter real vdo_s    = 0.8331996021 from (0:inf);     // fit, supply run: supply-valid step at 0.99, slow (V)
+    parameter real tau_s    = 3.685358743e-05 from (0:inf);       // fit, buffer run: closed-loop time constant, slow (s)
+    parameter real eatau_s  = -0.4604141123;                // fit, buffer run: its activation energy (eV)
+    parameter real tau_f    = 3.745118749e-07 from (0:inf);       // fit, buffer run: closed-loop time constant, fast (s)
+    parameter real eatau_f  = -0.008383251792;               // fit, buffer run: its activation energy (eV)
+    parameter real gout_s   = 2.444780638e-07 from (0:inf);       // fit, buffer run: output stage's transconductance, slow (S)
+    parameter real eagout_s = 0.4238765714;                          // fit, buffer run: its activation energy (eV)
+    parameter real gout_f   = 2.027978875e-05 from (0:inf);        // fit, buffer run: output stage's transconductance, fast (S)
+    parameter real eagout_f = -0.008938549083;                          // fit, buffer run: its activation energy (eV)
+    parameter real vdo_s    = 0.8331996021 from (0:inf);    // fit, supply run: supply-valid step at 0.99, slow (V)
     parameter real vdw_s    = 0.1492456466 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
     parameter real vdo_f    = 0.810591533 from (0:inf);     // fit, supply run: supply-valid step at 0.99, fast (V)
     parameter real vdw_f    = 0.1306490138 from (0:inf);    // fit, supply run: width of the supply-valid step, fast (V)
@@ -89,10 +111,20 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real easrc_f  = 0.009440268043;               // fit, load run: its activation energy (eV)
     parameter real isnk_f   = 7.984667948e-05 from (0:inf); // fit, load run: sink limit in fast mode at t0 (A)
     parameter real easnk_f  = -0.06051636095;               // fit, load run: its activation energy (eV)
+    parameter real iq_s     = 9.514996247e-09 from (0:inf);        // fit, supply run: quiescent current, slow, code 11111 (A)
+    parameter real eaiq_s   = 0.4929058284;                         // fit, supply run: its activation energy (eV)
+    parameter real iq_f     = 1.356248187e-06 from (0:inf);        // fit, supply run: quiescent current, fast, code 11111 (A)
+    parameter real eaiq_f   = 0.01095286642;                         // fit, supply run: its activation energy (eV)
+    parameter real isat     = 1e-15 from (0:inf);           // clamps: saturation current of each diode (A), a few
+                                                            // um^2 of the output devices' drain junction
+    parameter real nclamp   = 1 from (0:inf);               // clamps: emission coefficient
+    parameter real gres     = 1e-11 from [0:inf);           // residual output conductance (S): 0.03 % of the slow
+                                                            // source limit at 27 C at the unloaded level
     parameter real vstep    = 0.02 from (0:inf);            // width of the smooth logic steps on mode and trim pins (V)
     parameter real veps     = 1e-3 from (0:inf);            // rounding of the smooth min(vt, vdd) (V)
+    parameter real ieps     = 1e-13 from (0:inf);           // rounding of the output current's split (A)
 
-    real dt, ut, vd, code, n, fast, vc, vos, vl, vs, sv, vt, rout, tau, arr, isrc, isnk, ve, u, iout;
+    real dt, ut, vd, code, n, fast, vc, vos, vl, vs, sv, vt, arr, rout, tau, gout, isrc, isnk, ie, mg, iq, z, iout, ipos;
 
     analog function real high;                      // 0..1: how far the pin sits above half the supply
         input v, vdd_, width;
@@ -119,19 +151,31 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
                              + atanh(0.98)));
         vt = sv * vs;
 
-        // tau, the output resistance and the current limits at this temperature: ea/k * (1/T0 - 1/T), k/q in V/K
+        // tau, the output resistance, gout, the current limits and iq at this temperature: ea/k * (1/T0 - 1/T)
         arr = (`P_Q / `P_K) * (1 / (t0 + `P_CELSIUS0) - 1 / $temperature);
         tau = (1 - fast) * tau_s * exp(eatau_s * arr) + fast * tau_f * exp(eatau_f * arr);
         rout = 1 / ((1 - fast) / (rout_s * exp(earout_s * arr)) + fast / (rout_f * exp(earout_f * arr)));
+        gout = (1 - fast) * gout_s * exp(eagout_s * arr) + fast * gout_f * exp(eagout_f * arr);
         isrc = (1 - fast) * isrc_s * exp(easrc_s * arr) + fast * isrc_f * exp(easrc_f * arr);
         isnk = (1 - fast) * isnk_s * exp(easnk_s * arr) + fast * isnk_f * exp(easnk_f * arr);
-        ve = rout * isrc * isnk / (isrc + isnk);
+        iq = (1 - fast) * iq_s * exp(eaiq_s * arr) + fast * iq_f * exp(eaiq_f * arr);
+        ie = isrc * isnk / (isrc + isnk);
+        mg = gout * rout;                           // below 1 (the fit checks it)
 
-        // x follows vt with tau (1 S against tau farads); vref is driven from x through the limit
-        I(x, vss) <+ V(x, vss) - vt;
-        I(x, vss) <+ tau * ddt(V(x, vss));
-        u = V(x, vss) - V(vref, vss);
-        iout = -isnk + (isrc + isnk) * 0.5 * (1 + tanh(0.5 * (u / ve + ln(isnk / isrc))));
-        I(vref, vss) <+ -iout;
+        // the error integrator (1 S against tau_i farads): tau_i dy/dt = (vt - vref) - k (y - vt)
+        I(y, vss) <+ tau / (1 - mg) * ddt(V(y, vss));
+        I(y, vss) <+ mg / (1 - mg) * (V(y, vss) - vt) - (vt - V(vref, vss));
+        // the output stage: the logistic limit of gout (y - vref), and the residual conductance
+        z = gout * (V(y, vss) - V(vref, vss));
+        iout = -isnk + (isrc + isnk) * 0.5 * (1 + tanh(0.5 * (z / ie + ln(isnk / isrc)))) + gres * (vt - V(vref, vss));
+        // what it sources comes from vdd, what it sinks goes to vss (a smooth split of iout)
+        ipos = 0.5 * (iout + sqrt(iout * iout + ieps * ieps));
+        I(vdd, vref) <+ ipos;
+        I(vref, vss) <+ ipos - iout;
+        // the quiescent current, zero at vdd = 0
+        I(vdd, vss) <+ iq * sv * tanh(vd / vstep);
+        // the output's junction clamps to the rails
+        I(vss, vref) <+ isat * (limexp(V(vss, vref) / (nclamp * ut)) - 1);
+        I(vref, vdd) <+ isat * (limexp(V(vref, vdd) / (nclamp * ut)) - 1);
     end
 endmodule

@@ -29,6 +29,8 @@ fails.
     python3 -m recava.bench_model
     python3 -m recava.bench_model --write-card RUN/model_fit.json model/recava_tt.card
                                     the typical card from a finished tt run (`make model-card`; design review D5)
+    python3 -m recava.bench_model --set-defaults model/recava_tt.card model/recava.va
+                                    model/recava.va's defaults set to the card (`make model-card`)
 """
 
 from __future__ import annotations
@@ -137,19 +139,27 @@ def buffer_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float])
             ctl += [f"set temp={t:g}", f"alter vc dc={vc_at[t]:.9g}", "op",
                     f"echo \"{n}_in = $&v(vc)\"", f"echo \"{n}_out = $&v(vref)\""]
             want += [f"{n}_in", f"{n}_out"]
-        # closed-loop bandwidth at LOAD_TEMPS, at the core's level there (the output resistance: load run)
+        # the closed loop with the 2 pF load at LOAD_TEMPS, at the core's level there: its -3 dB and -90 degree
+        # frequencies (the two-pole fit of tau and gout, with the load run's rout); each measure has its own name,
+        # so that one that fails leaves no old value behind (the echo of a missing vector is an error)
         for t in LOAD_TEMPS:
-            n = f"f3db_{fast}_{_tag(t)}"
+            n = f"{fast}_{_tag(t)}"
             ctl += [f"set temp={t:g}", f"alter vc dc={vc_at[t]:.9g}",
-                    "ac dec 40 0.1 100meg", "let gdb = db(v(vref))",
-                    f"meas ac f3 when gdb=-3 fall=1", f"echo \"{n} = $&f3\""]
-            want.append(n)
-    deck = _buffer_deck("inp driven at the core's level (design review R6)", header, vdd, "ac 1", "", ctl)
+                    "ac dec 40 0.1 100meg", "let gdb = db(v(vref))", "let ph = cph(v(vref))",
+                    f"meas ac f3_{n} when gdb=-3 fall=1", f"meas ac f90_{n} when ph=-1.5707963 fall=1",
+                    f"echo \"f3db_{n} = $&f3_{n}\"", f"echo \"f90_{n} = $&f90_{n}\""]
+            want += [f"f3db_{n}", f"f90_{n}"]
+    # the load's capacitance (the kit MIM of the buffer deck, alone on a source): C = -Im(i)/(2 pi f) at 1 kHz
+    ctl += ["alter vmode dc=0", "ac lin 1 1k 1k", "let cl = -imag(i(vcm))/(2*pi*frequency)",
+            "echo \"c_load = $&cl\""]
+    want.append("c_load")
+    deck = _buffer_deck("inp driven at the core's level (design review R6)", header, vdd, "ac 1",
+                        "Vcm cm 0 dc 0 ac 1\nXcm cm 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1\n", ctl)
     f = spice.run(deck, folder, "model_buffer", want)
     rows = [mf.BufferReading(fast, t, f[f"b_{fast}_{_tag(t)}_in"], f[f"b_{fast}_{_tag(t)}_out"])
             for fast in (0, 1) for t in FIT_TEMPS]
-    taus = {(fast, t): mf.settling_tau(f[f"f3db_{fast}_{_tag(t)}"]) for fast in (0, 1) for t in LOAD_TEMPS}
-    return rows, taus
+    ac = {(fast, t): (f[f"f3db_{fast}_{_tag(t)}"], f[f"f90_{fast}_{_tag(t)}"]) for fast in (0, 1) for t in LOAD_TEMPS}
+    return rows, ac, f["c_load"]
 
 
 def load_run(header: str, folder: Path, vdd: float, vc_at: dict[float, float]) -> list[mf.LoadReading]:
@@ -243,6 +253,121 @@ echo "npts = $&npts"
     return out
 
 
+IQ_CODE = 31                     # code 11111: the most current, the datasheet's supply table
+OUT_TEMPS = (-40.0, 125.0)       # outside the fit: a record, not a row (design review G5)
+KICK_DECK = ROOT / "benches" / "kick.sp"
+
+
+def _ip_body() -> str:
+    return f".include {_env('SIGNOFF_NETLIST')}\n.include {ROOT}/spice/recava.spice\n" \
+           f"Xdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava"
+
+
+def _va_body(card: str) -> str:
+    if not OSDI.is_file():
+        raise spice.SpiceError(f"{OSDI} is missing: `make` compiles model/recava.va with OpenVAF")
+    return f"{card}\nNdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_fit"
+
+
+def _op_deck(header: str, vdd: float, body: str, title: str, points, what: str, pre: str = "") -> tuple[str, list]:
+    """Operating points of the whole IP or the model (body) at points [(fast, temp, code)], echoing v(vref) (what
+    "v") or the supply current -i(vdd) (what "i")."""
+    ctl, want = [], []
+    for fast, t, c in points:
+        n = f"{what}_{fast}_{_tag(t)}_{c}"
+        q = "v(vref)" if what == "v" else "-i(vdd)"
+        ctl += [f"alter vmode dc={vdd * fast:g}", f"set temp={t:g}"] + spice.set_code(c, vdd) + \
+               ["op", f"let q = {q}", f"echo \"{n} = $&q\""]
+        want.append(n)
+    deck = f"""* recava model bench: {title} (written by recava/bench_model.py)
+{header}
+{spice.OPTIONS}
+{body}
+Vdd vdd 0 {vdd:g}
+Vmode mp 0 0
+Rmode mp mode 1k
+{chr(10).join(f'Vt{b} tp{b} 0 0{chr(10)}Rt{b} tp{b} trim{b} 1k' for b in range(5))}
+Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
+.control
+{pre}set num_threads=1
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+    return deck, want
+
+
+def iq_run(header: str, folder: Path, vdd: float) -> dict[tuple[int, float], float]:
+    """The whole IP's supply current at code IQ_CODE, no load, at LOAD_TEMPS in each mode (DC operating points)."""
+    pts = [(fast, t, IQ_CODE) for fast in (0, 1) for t in LOAD_TEMPS]
+    deck, want = _op_deck(header, vdd, _ip_body(), "the whole IP's supply current", pts, "i")
+    f = spice.run(deck, folder, "model_iq_ip", want)
+    return {(fast, t): f[w] for (fast, t, _c), w in zip(pts, want)}
+
+
+def iq_model(header: str, folder: Path, vdd: float, card: str) -> dict[tuple[int, float], float]:
+    pts = [(fast, t, IQ_CODE) for fast in (0, 1) for t in LOAD_TEMPS]
+    deck, want = _op_deck(header, vdd, _va_body(card), "the model's supply current", pts, "i",
+                          pre=f"pre_osdi {OSDI}\n")
+    f = spice.run(deck, folder, "model_iq_va", want)
+    return {(fast, t): f[w] for (fast, t, _c), w in zip(pts, want)}
+
+
+def outside(header: str, folder: Path, vdd: float, card: str) -> list[tuple]:
+    """The model against the whole IP at OUT_TEMPS, CMP_CODES, both modes: [(fast, temp, code, model, ip)]."""
+    pts = [(fast, t, c) for fast in (0, 1) for t in OUT_TEMPS for c in CMP_CODES]
+    deck, want = _op_deck(header, vdd, _ip_body(), "the whole IP outside the fit's temperatures", pts, "v")
+    ip = spice.run(deck, folder, "model_out_ip", want)
+    deck, want = _op_deck(header, vdd, _va_body(card), "the model outside the fit's temperatures", pts, "v",
+                          pre=f"pre_osdi {OSDI}\n")
+    va = spice.run(deck, folder, "model_out_va", want)
+    return [(fast, t, c, va[w], ip[w]) for (fast, t, c), w in zip(pts, want)]
+
+
+def kick_deck(header: str, body: str, name: str, pre: str = "") -> str:
+    """benches/kick.sp's text with the IP (body: the transistors' include and instance, or the card and the model's
+    instance) in place of its include and Xdut line; its waveform written to NAME.txt. Lines that probe the IP's
+    inner nodes (xdut.*) are dropped: the model has none."""
+    text = KICK_DECK.read_text()
+    lines = []
+    for ln in text.splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".include spice/recava.spice"):
+            lines.append(body.split("\nXdut")[0] if "\nXdut" in body else body.split("\nNdut")[0])
+        elif low.startswith("xdut "):
+            lines.append(body.splitlines()[-1])
+        elif "xdut." in low:
+            if low.startswith(".save"):
+                lines.append(".save v(vref)")
+            continue
+        elif low.startswith("wrdata kick.txt"):
+            lines.append(ln.replace("kick.txt", f"{name}.txt"))
+        elif low == ".control":
+            lines += [ln] + ([pre] if pre else [])
+        else:
+            lines.append(ln)
+    deck = f"* recava model bench: benches/kick.sp as {name} (written by recava/bench_model.py)\n{header}\n" + \
+           "\n".join(lines) + "\n"
+    for must in (f"wrdata {name}.txt", "Xdut " if "Xdut" in body else "Ndut "):
+        if must not in deck:
+            raise spice.SpiceError(f"benches/kick.sp: no line for {must!r}: the kick deck changed its form")
+    return deck
+
+
+def kick_run(header: str, folder: Path, card: str) -> dict[str, dict[str, float]]:
+    """The kick bench's deck with the transistors and with the model: post.kick_recovery of each."""
+    from . import post
+    out = {}
+    for name, body, pre in (("kick_ip", _ip_body(), ""), ("kick_va", _va_body(card), f"pre_osdi {OSDI}")):
+        spice.run(kick_deck(header, body, name, pre), folder, name, ["vref_fast_op"])
+        try:
+            d = post._rename(measure.read_wrdata(folder / f"{name}.txt"), ["time", "vref"])
+            out[name] = post.kick_recovery(d)
+        except (measure.MeasureError, post.PostError) as e:
+            raise mf.FitError(f"{name}: {e}") from None
+    return out
+
+
 def _grid():
     return [(fast, t, c) for fast in (0, 1) for t in CMP_TEMPS for c in CMP_CODES]
 
@@ -273,13 +398,9 @@ Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
 
 
 def compare(header: str, folder: Path, vdd: float, card: str) -> tuple[list[float], list[float]]:
-    body = f".include {_env('SIGNOFF_NETLIST')}\n.include {ROOT}/spice/recava.spice\n" \
-           f"Xdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava"
-    deck, want = _compare_deck(header, vdd, body, "the whole IP")
+    deck, want = _compare_deck(header, vdd, _ip_body(), "the whole IP")
     ip = spice.run(deck, folder, "model_ip", want)
-    if not OSDI.is_file():
-        raise spice.SpiceError(f"{OSDI} is missing: `make` compiles model/recava.va with OpenVAF")
-    body = f"{card}\nNdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_fit"
+    body = _va_body(card)
     deck, want2 = _compare_deck(header, vdd, body, "the compiled Verilog-A model", pre=f"pre_osdi {OSDI}\n")
     va = spice.run(deck, folder, "model_va", want2)
     return [va[w] for w in want2], [ip[w] for w in want]
@@ -319,15 +440,43 @@ def write_card(fit_json: Path, out: Path) -> int:
         lines.append(f"* The IP's drop-out there (vref 1 % below its value at {d['vdd']:g} V, code 10000): "
                      f"{sup['dropout_s']:.4f} V slow, {sup['dropout_f']:.4f} V fast.")
     lines.append(card.replace(" recava t0=", " recava\n+ t0=").replace(" vos_s=", "\n+ vos_s=")
-                 .replace(" vdo_s=", "\n+ vdo_s=").replace(" isrc_s=", "\n+ isrc_s="))
+                 .replace(" vdo_s=", "\n+ vdo_s=").replace(" isrc_s=", "\n+ isrc_s=").replace(" gout_s=", "\n+ gout_s=")
+                 .replace(" iq_s=", "\n+ iq_s="))
     Path(out).write_text("\n".join(lines) + "\n")
     print(f"wrote {out}")
+    return 0
+
+
+def set_defaults(card_path: Path, va_path: Path) -> int:
+    """model/recava.va's defaults set to the card's values (each `parameter real NAME = NUMBER` that the card names;
+    the rest of each line kept). Refuses a card that names a parameter the .va lacks."""
+    import re
+    text = Path(va_path).read_text()
+    vals: dict[str, float] = {}
+    for ln in Path(card_path).read_text().splitlines():
+        if ln.startswith("*") or not ln.strip():
+            continue
+        for w in ln.lstrip("+").split():
+            if "=" in w:
+                k, v = w.split("=", 1)
+                vals[k] = float(v)
+    num = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    for k, v in vals.items():
+        pat = re.compile(rf"^(\s*parameter\s+real\s+{k}\s*=\s*)({num})", re.M)
+        if not pat.search(text):
+            print(f"bench_model: {va_path} has no parameter {k}", file=sys.stderr)
+            return 1
+        text = pat.sub(lambda m: m.group(1) + f"{v:.10g}", text, count=1)
+    Path(va_path).write_text(text)
+    print(f"set {len(vals)} defaults of {va_path} from {card_path}")
     return 0
 
 
 def main(argv: list[str]) -> int:
     if len(argv) == 3 and argv[0] == "--write-card":
         return write_card(Path(argv[1]), Path(argv[2]))
+    if len(argv) == 3 and argv[0] == "--set-defaults":
+        return set_defaults(Path(argv[1]), Path(argv[2]))
     if argv:
         print(__doc__, file=sys.stderr)
         return 2
@@ -343,20 +492,34 @@ def main(argv: list[str]) -> int:
         vc_at = {r.temp_c: r.vc for r in core if r.code == code_ref and abs(r.vdd - vdd) < 1e-9}
         # 27 C is not a core temperature: the buffer's AC and load readings take the core's fitted level there
         vc_at[T_AC] = float(mf.core_vc(p, T_AC, code_ref, vdd))
-        rows, taus = buffer_run(header, folder, vdd, vc_at)
+        rows, ac, c_load = buffer_run(header, folder, vdd, vc_at)
         p.update(mf.fit_offset(rows))
-        tau_p, tau_checks = mf.fit_tau(taus)
-        p.update(tau_p)
         loads = load_run(header, folder, vdd, vc_at)
         lim, checks = mf.fit_load(loads)
         p.update(lim)
+        # tau and gout at each temperature from the two-pole fit with that temperature's rout (design review G4)
+        rout_at = {(r.fast, r.temp_c): r.rout for r in loads}
+        dyn = {k: mf.dynamics(f3, f90, rout_at[k], c_load) for k, (f3, f90) in ac.items()}
+        taus = {k: v[0] for k, v in dyn.items()}
+        tau_p, tau_checks = mf.fit_tau(taus)
+        gout_p, gout_checks = mf.fit_gout({k: v[1] for k, v in dyn.items()})
+        p.update(tau_p)
+        p.update(gout_p)
         checks.update(tau_checks)
+        checks.update(gout_checks)
         sweeps = supply_run(header, folder, vdd)
         gate, ip_supply = mf.fit_supply(sweeps, vdd, p["lambda"])
         p.update(gate)
+        iq_ip = iq_run(header, folder, vdd)
+        iq_p, iq_checks = mf.fit_iq(iq_ip)
+        p.update(iq_p)
+        checks.update(iq_checks)
         card = mf.model_card(p)
         va, ip = compare(header, folder, vdd, card)
         err = mf.worst_error(va, ip)
+        iq_va = iq_model(header, folder, vdd, card)
+        kicks = kick_run(header, folder, card)
+        out_pts = outside(header, folder, vdd, card)
     except (spice.SpiceError, mf.FitError) as e:
         print(f"bench_model: failed: {e}", file=sys.stderr)
         return 1
@@ -371,6 +534,8 @@ def main(argv: list[str]) -> int:
         m_src, m_snk = mf.limits(p, r.temp_c, r.fast)
         r_src, r_snk = mf.load_range(p, r.temp_c, r.fast)
         load_rows.append({"fast": r.fast, "temp_c": r.temp_c, "tau": taus[(r.fast, r.temp_c)],
+                          "f3db": ac[(r.fast, r.temp_c)][0], "f90": ac[(r.fast, r.temp_c)][1],
+                          "gout": dyn[(r.fast, r.temp_c)][1], "model_gout": float(mf.gout_at(p, r.temp_c, r.fast)),
                           "model_tau": float(mf.tau_at(p, r.temp_c, r.fast)), "rout": r.rout,
                           "model_rout": float(mf.rout_at(p, r.temp_c, r.fast)), "isrc": r.isrc, "isnk": r.isnk,
                           "isrc_range": r.isrc_range, "isnk_range": r.isnk_range, "model_isrc": float(m_src),
@@ -378,6 +543,11 @@ def main(argv: list[str]) -> int:
     (folder / "model_fit.json").write_text(json.dumps({"corner": os.environ.get("SIGNOFF_CORNER", ""),
                                                        "vdd": vdd, "err_mv": err * 1e3, "params": p, "card": card,
                                                        "load": load_rows, "limit_checks": checks, "supply": ip_supply,
+                                                       "c_load": c_load, "kick": kicks,
+                                                       "iq": [{"fast": f_, "temp_c": t, "ip": iq_ip[(f_, t)],
+                                                               "model": iq_va[(f_, t)]} for f_, t in sorted(iq_ip)],
+                                                       "outside": [dict(zip(("fast", "temp_c", "code", "model", "ip"),
+                                                                            q)) for q in out_pts],
                                                        "limit_dv": mf.LIMIT_DV, "range_dv": mf.RANGE_DV},
                                                       indent=1))
     k = max(range(len(grid)), key=lambda i: abs(va[i] - ip[i]))
@@ -385,6 +555,12 @@ def main(argv: list[str]) -> int:
         e = max(abs(a - b) for (f_, _t, _c), a, b in zip(grid, va, ip) if f_ == fast)
         print(f"err_{name}_mv = {e * 1e3:.4g}")
     print(f"err_mv = {err * 1e3:.4g}")
+    ki, kv = kicks["kick_ip"], kicks["kick_va"]
+    print(f"kick_dip_mv = {ki['dip_mv']:.4g}")
+    print(f"kick_dip_model_mv = {kv['dip_mv']:.4g}")
+    print(f"kick_back_us = {ki['back_us']:.4g}")
+    print(f"kick_back_model_us = {kv['back_us']:.4g}")
+    print(f"kick_back_ratio = {kv['back_us'] / ki['back_us']:.4g}")
     print(f"core_residual_mv = {p['core_residual_mv']:.4g}")
     for fast, name in ((0, "slow"), (1, "fast")):
         m = "sf"[fast]
@@ -413,6 +589,22 @@ def main(argv: list[str]) -> int:
               f"rout {p[f'rout_{m}']:.5g} ohm, ea {p[f'earout_{m}']:.4f} eV; isrc {p[f'isrc_{m}'] * 1e9:.4g} nA, "
               f"ea {p[f'easrc_{m}']:.4f} eV; isnk {p[f'isnk_{m}'] * 1e9:.4g} nA, ea {p[f'easnk_{m}']:.4f} eV")
     print("#   held out (27 C), law / reading - 1: " + ", ".join(f"{k} {v * 100:+.1f} %" for k, v in checks.items()))
+    print(f"# kick (benches/kick.sp, fast mode, code 10000; worst of six kicks), transistors / model: dip "
+          f"{ki['dip_mv']:.4g} / {kv['dip_mv']:.4g} mV, back within 0.5 mV after {ki['back_us']:.4g} / "
+          f"{kv['back_us']:.4g} us (model / transistors {kv['back_us'] / ki['back_us']:.3g}); load {c_load * 1e12:.4g} pF")
+    print("# supply current at code 11111, no load, transistors / model: " + ", ".join(
+        f"{'fast' if f_ else 'slow'} {t:g} C {iq_ip[(f_, t)] * 1e9:.4g} / {iq_va[(f_, t)] * 1e9:.4g} nA"
+        for f_, t in sorted(iq_ip)))
+    for f_, name in ((0, "slow"), (1, "fast")):
+        m = "sf"[f_]
+        print(f"#   fit, {name}: gout {p[f'gout_{m}'] * 1e6:.4g} uS at 27 C, ea {p[f'eagout_{m}']:.4f} eV; "
+              f"iq {p[f'iq_{m}'] * 1e9:.4g} nA, ea {p[f'eaiq_{m}']:.4f} eV")
+    for tt_ in OUT_TEMPS:
+        pts = [q for q in out_pts if q[1] == tt_]
+        w = max(pts, key=lambda q: abs(q[3] - q[4]))
+        print(f"# outside the fit (a record, not a row), {tt_:g} C: worst model - transistors "
+              f"{(w[3] - w[4]) * 1e3:+.3f} mV (mode {w[0]}, code {w[2]}); " + ", ".join(
+                  f"m{q[0]} c{q[2]} {(q[3] - q[4]) * 1e3:+.2f}" for q in pts))
     print(f"# {card}")
     return 0
 

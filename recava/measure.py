@@ -161,6 +161,28 @@ def worst_deviation_over(t, y, t0: float, t1: float, ref: float) -> float:
     return float(np.max(np.abs(yy - ref)))
 
 
+def back_within(t, y, t0: float, t1: float, ref: float, tol: float) -> float:
+    """Time from t0 until y is back within tol of ref for good, judged over [t0, t1] (the crossing interpolated
+    between the last sample outside and the next); 0 if it never leaves. Refuses a window outside the record and a
+    y still outside at t1 (not back: no figure)."""
+    t, y = _time_axis(t, y)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:g} .. {t1:g} s does not lie inside the record ({t[0]:g} .. {t[-1]:g} s)")
+    if not tol > 0:
+        raise MeasureError(f"band {tol:g} is not positive")
+    sel = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[sel], [t1]))
+    dev = np.abs(np.concatenate(([np.interp(t0, t, y)], y[sel], [np.interp(t1, t, y)])) - ref)
+    out = np.flatnonzero(dev > tol)
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    if k + 1 >= ts.size:
+        raise MeasureError(f"still {dev[-1]:.4g} from the level at the window's end, outside {tol:g}")
+    frac = (dev[k] - tol) / (dev[k] - dev[k + 1])
+    return float(ts[k] + frac * (ts[k + 1] - ts[k]) - t0)
+
+
 def wake_time(t, y, t_rise: float, t_check: float, tol: float) -> float:
     """Time from t_rise until y stays within tol of y(t_check), judged over [t_rise, t_check]."""
     t, y = _time_axis(t, y)

@@ -20,6 +20,11 @@ and, outside the DC law (design review D3, D4, E5):
                         its unloaded level) and move with temperature as exp(ea/k * (1/T0 - 1/T)), ea fitted from
                         the 0 C and 70 C readings alone; so do rout (the output stage's gm follows its current)
                         and tau (the loop's bandwidth follows its bias)
+    output dynamics     an error integrator drives the output stage (design review G4): with C on vref the closed
+                        loop is 1/(1 + s*(tau + rout*C) + s^2*tau*C/gout); tau and gout come from the two-pole fit of
+                        the buffer's closed-loop AC response with its 2 pF load (the -3 dB and -90 degree
+                        frequencies), each with its law over temperature as above
+    supply current      iq per mode at code 11111 with its law over temperature, fitted at 0 and 70 C
 
 vc is linear in (V0, a1, a2, m0, m1, lambda) once U_T*ln(N/N_ref) is known for each reading, so the core's fit is a
 linear least-squares problem; so is each mode's offset line. The code law's slope factor m is let move with
@@ -402,34 +407,100 @@ def fit_load(readings: Iterable[LoadReading]) -> tuple[dict[str, float], dict[st
 def fit_tau(taus: dict[tuple[int, float], float]) -> tuple[dict[str, float], dict[str, float]]:
     """tau at T0 and its activation energy for each mode, from {(fast, temp_c): tau} at LIMIT_TEMPS (any other
     temperature held out); returns (parameters, {held-out check: law / reading - 1})."""
+    return _fit_law(taus, "tau", "eatau", "tau")
+
+
+def _fit_law(vals: dict[tuple[int, float], float], q: str, e: str, what: str) -> tuple[dict, dict]:
+    """q at T0 and its activation energy e for each mode, from {(fast, temp_c): value} at LIMIT_TEMPS (any other
+    temperature held out); returns (parameters, {held-out check: law / reading - 1})."""
     p: dict[str, float] = {}
     checks: dict[str, float] = {}
     ta, tb = LIMIT_TEMPS
     for fast, name in ((0, "s"), (1, "f")):
         by_t = {}
-        for (f, t), v in taus.items():
+        for (f, t), v in vals.items():
             if f not in (0, 1):
-                raise FitError(f"tau fit: mode {f!r} is not 0 or 1")
+                raise FitError(f"{what} fit: mode {f!r} is not 0 or 1")
             if f == fast:
-                v = _finite(f"tau, mode {f}, {t} C", v)
+                v = _finite(f"{what}, mode {f}, {t} C", v)
                 if not v > 0:
-                    raise FitError(f"tau fit: tau = {v:.4g} s at mode {f}, {t} C is not positive")
+                    raise FitError(f"{what} fit: {q} = {v:.4g} at mode {f}, {t} C is not positive")
                 by_t[float(t)] = v
         if ta not in by_t or tb not in by_t:
-            raise FitError(f"tau fit, {'fast' if fast else 'slow'} mode: needs {ta:g} and {tb:g} C, has "
+            raise FitError(f"{what} fit, {'fast' if fast else 'slow'} mode: needs {ta:g} and {tb:g} C, has "
                            f"{sorted(by_t)}")
         ea = K_OVER_Q * math.log(by_t[tb] / by_t[ta]) / (1 / (ta + CELSIUS0) - 1 / (tb + CELSIUS0))
-        p[f"tau_{name}"] = by_t[ta] / float(arrhenius(1.0, ea, ta))
-        p[f"eatau_{name}"] = ea
+        p[f"{q}_{name}"] = by_t[ta] / float(arrhenius(1.0, ea, ta))
+        p[f"{e}_{name}"] = ea
         for t, v in by_t.items():
             if t in LIMIT_TEMPS:
                 continue
-            rel = float(arrhenius(p[f"tau_{name}"], ea, t)) / v - 1
-            checks[f"tau_{name}_{t:g}C"] = rel
+            rel = float(arrhenius(p[f"{q}_{name}"], ea, t)) / v - 1
+            checks[f"{q}_{name}_{t:g}C"] = rel
             if abs(rel) > LIMIT_CHECK_MAX:
-                raise FitError(f"tau fit, mode {fast}: the law from {ta:g} and {tb:g} C reads {rel * 100:+.0f} % "
+                raise FitError(f"{what} fit, mode {fast}: the law from {ta:g} and {tb:g} C reads {rel * 100:+.0f} % "
                                f"off the reading at {t:g} C")
     return p, checks
+
+
+def two_pole(f3db_hz: float, f90_hz: float) -> tuple[float, float]:
+    """(b1, b2) of the closed loop 1/(1 + b1*s + b2*s^2) whose -3 dB frequency is f3db and whose phase passes -90
+    degrees at f90 (the natural frequency): zeta from f3db/f90, b2 = 1/wn^2, b1 = 2*zeta/wn."""
+    f3 = _finite("closed-loop -3 dB frequency", f3db_hz)
+    f90 = _finite("closed-loop -90 degree frequency", f90_hz)
+    if not (f3 > 0 and f90 > 0):
+        raise FitError(f"closed-loop frequencies {f3:g} and {f90:g} Hz are not both positive")
+    r2 = (f3 / f90) ** 2
+    a = (r2 * r2 - 1) / (2 * r2)          # 1 - 2 zeta^2, from r^2 = a + sqrt(a^2 + 1)
+    if not a < 1:
+        raise FitError(f"closed loop: f3db / f90 = {f3 / f90:.4g} fits no two-pole response")
+    zeta = math.sqrt((1 - a) / 2)
+    if zeta < 0.3:
+        raise FitError(f"closed loop: damping {zeta:.3g} from f3db / f90 = {f3 / f90:.4g}: the buffer rings")
+    wn = 2 * math.pi * f90
+    return 2 * zeta / wn, 1 / (wn * wn)
+
+
+GOUT_RATIO_MAX = 0.5             # gout * rout must stay below 1 (the integrator's leak); a fit above this is refused
+
+
+def dynamics(f3db_hz: float, f90_hz: float, rout: float, c_load: float) -> tuple[float, float]:
+    """(tau, gout) of the model from the closed loop's -3 dB and -90 degree frequencies with c_load on vref and the
+    output resistance rout at the same temperature: b1 = tau + rout*C, b2 = tau*C/gout (recava.va's closed loop)."""
+    rout = _finite("output resistance", rout)
+    c = _finite("load capacitance", c_load)
+    if not (rout > 0 and c > 0):
+        raise FitError(f"dynamics: rout {rout:.4g} ohm and C {c:.4g} F must be positive")
+    b1, b2 = two_pole(f3db_hz, f90_hz)
+    tau = b1 - rout * c
+    if not tau > 0.5 * b1:
+        raise FitError(f"dynamics: rout*C = {rout * c:.4g} s is not small against b1 = {b1:.4g} s")
+    gout = c * tau / b2
+    if not gout * rout < GOUT_RATIO_MAX:
+        raise FitError(f"dynamics: gout * rout = {gout * rout:.3g}, not below {GOUT_RATIO_MAX:g}")
+    return tau, gout
+
+
+def fit_gout(gouts: dict[tuple[int, float], float]) -> tuple[dict[str, float], dict[str, float]]:
+    """gout at T0 and its activation energy for each mode, from {(fast, temp_c): gout} (as fit_tau)."""
+    return _fit_law(gouts, "gout", "eagout", "gout")
+
+
+def fit_iq(iqs: dict[tuple[int, float], float]) -> tuple[dict[str, float], dict[str, float]]:
+    """The quiescent supply current at T0 and its activation energy for each mode, from {(fast, temp_c): idd} of the
+    whole IP at code 11111 (as fit_tau)."""
+    return _fit_law(iqs, "iq", "eaiq", "supply current")
+
+
+def gout_at(p: dict[str, float], temp_c, fast) -> np.ndarray:
+    fast = np.asarray(fast, dtype=float)
+    return (1 - fast) * arrhenius(p["gout_s"], p["eagout_s"], temp_c) + fast * arrhenius(p["gout_f"], p["eagout_f"],
+                                                                                        temp_c)
+
+
+def iq_at(p: dict[str, float], temp_c, fast) -> np.ndarray:
+    fast = np.asarray(fast, dtype=float)
+    return (1 - fast) * arrhenius(p["iq_s"], p["eaiq_s"], temp_c) + fast * arrhenius(p["iq_f"], p["eaiq_f"], temp_c)
 
 
 def tau_at(p: dict[str, float], temp_c, fast) -> np.ndarray:
@@ -466,6 +537,42 @@ def out_current(p: dict[str, float], u, temp_c, fast) -> np.ndarray:
     return -isnk + (isrc + isnk) * 0.5 * (1 + np.tanh(0.5 * x))
 
 
+GRES = 1e-11                     # S, model/recava.va's residual output conductance (its default, not fitted)
+
+
+def dc_current(p: dict[str, float], u, temp_c, fast) -> np.ndarray:
+    """The model's DC current out of vref when it sits u below its target: the limit and the residual conductance."""
+    return out_current(p, u, temp_c, fast) + GRES * np.asarray(u, dtype=float)
+
+
+def kick_response(p: dict[str, float], temp_c, fast: int, c_load: float, dv: float, t_end: float,
+                  n: int = 4001) -> tuple[np.ndarray, np.ndarray]:
+    """vref's deviation from its unloaded level after a charge step that leaves it dv below at t = 0, with c_load
+    on vref and no DC load, from model/recava.va's equations (the integrator y and the output stage; the residual
+    conductance left out): (t, vref - level) on n points to t_end."""
+    from scipy.integrate import solve_ivp
+    tau = float(tau_at(p, temp_c, fast))
+    gout = float(gout_at(p, temp_c, fast))
+    mg = gout * float(rout_at(p, temp_c, fast))
+    if not 0 < mg < 1:
+        raise FitError(f"kick response: gout * rout = {mg:.3g} is not between 0 and 1")
+    isrc, isnk = (float(x) for x in limits(p, temp_c, fast))
+    ie = isrc * isnk / (isrc + isnk)
+
+    def f(_t, st):
+        e, yy = st                      # vref and y, each less the target
+        z = gout * (yy - e)
+        i = -isnk + (isrc + isnk) * 0.5 * (1 + math.tanh(0.5 * (z / ie + math.log(isnk / isrc))))
+        return [i / c_load, (-e - mg / (1 - mg) * yy) * (1 - mg) / tau]
+
+    t = np.linspace(0.0, t_end, n)
+    sol = solve_ivp(f, (0.0, t_end), [-dv, 0.0], t_eval=t, method="LSODA", rtol=1e-9, atol=1e-12,
+                    max_step=tau / 100)
+    if not sol.success:
+        raise FitError(f"kick response: {sol.message}")
+    return sol.t, sol.y[0]
+
+
 def load_range(p: dict[str, float], temp_c, fast, dv: float = RANGE_DV) -> tuple[float, float]:
     """The model's DC load each way (source, sink) at which vref moves dv (A, both positive)."""
     return (float(out_current(p, dv, temp_c, fast)), float(-out_current(p, -dv, temp_c, fast)))
@@ -474,8 +581,10 @@ def load_range(p: dict[str, float], temp_c, fast, dv: float = RANGE_DV) -> tuple
 SUPPLY_PARAMS = ("vdo_s", "vdw_s", "vdo_f", "vdw_f")
 LIMIT_PARAMS = ("eatau_s", "eatau_f", "earout_s", "earout_f", "isrc_s", "easrc_s", "isnk_s", "easnk_s", "isrc_f",
                 "easrc_f", "isnk_f", "easnk_f")
+DYN_PARAMS = ("gout_s", "eagout_s", "gout_f", "eagout_f")
+IQ_PARAMS = ("iq_s", "eaiq_s", "iq_f", "eaiq_f")
 MODEL_PARAMS = CORE_PARAMS + ("vos_s", "dvos_s", "vos_f", "dvos_f", "rout_s", "rout_f", "tau_s", "tau_f") + \
-    SUPPLY_PARAMS + LIMIT_PARAMS
+    SUPPLY_PARAMS + LIMIT_PARAMS + DYN_PARAMS + IQ_PARAMS
 
 
 def model_card(p: dict[str, float], name: str = "recava_fit") -> str:

@@ -127,6 +127,27 @@ def kick(d: dict, vref_fast_op: float) -> dict[str, float]:
     return {"err_mv": measure.worst_deviation(d["time"], d["vref"], kick_times(0.0), vref_fast_op) * 1e3}
 
 
+def kick_recovery(d: dict) -> dict[str, float]:
+    """The kick's dip and the time back within WAKE_TOL (0.5 mV) of the level just before the connect, the worst
+    of the kicks (design review G4): dip_mv (vref pulled down, positive) and back_us, from the connect to the
+    reading READ_AFTER later. Bench `model` compares the model's with the transistors' (benches/kick.sp)."""
+    t, v = d["time"], d["vref"]
+    dips, backs = [], []
+    for k in range(KICKS):
+        t0 = KICK_FIRST + k * KICK_PERIOD
+        check_resolved(t, t0, READ_AFTER)
+        ref = measure.at(t, v, t0)
+        sel = (t >= t0) & (t <= t0 + READ_AFTER)
+        if not sel.any():
+            raise PostError(f"no point of the record in the kick at {t0 * 1e6:g} us")
+        dips.append(ref - float(np.min(v[sel])))
+        try:
+            backs.append(measure.back_within(t, v, t0, t0 + READ_AFTER, ref, WAKE_TOL))
+        except measure.MeasureError as e:
+            raise PostError(f"kick at {t0 * 1e6:g} us: {e}") from None
+    return {"dip_mv": max(dips) * 1e3, "back_us": max(backs) * 1e6}
+
+
 # burst (benches/burst.sp, design review D2): the kick schedule, 300 kicks long (3 ms at 100 kS/s)
 BURST_KICKS = 300
 BURST_AVG = 10              # err_last_mv and drift_mv average this many readings at each end

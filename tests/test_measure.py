@@ -191,3 +191,18 @@ def test_trim_unit_weights_sees_a_light_bit_and_the_fixed_count():
 def test_trim_unit_weights_bad_input(slopes, n0):
     with pytest.raises(MeasureError):
         measure.trim_unit_weights(slopes, n0)
+
+
+def test_back_within():
+    t = np.linspace(0, 10e-6, 10001)
+    y = 1.0 - 0.02 * np.exp(-t / 1e-6)
+    # 20 mV decaying with 1 us is within 0.5 mV after ln(40) us
+    assert measure.back_within(t, y, 0.0, 10e-6, 1.0, 0.5e-3) == pytest.approx(np.log(40) * 1e-6, rel=1e-4)
+    assert measure.back_within(t, y, 0.0, 10e-6, 1.0, 1e-3) == pytest.approx(np.log(20) * 1e-6, rel=1e-4)
+    assert measure.back_within(t, 1.0 + 0 * t, 0.0, 10e-6, 1.0, 0.5e-3) == 0.0
+    with pytest.raises(MeasureError):
+        measure.back_within(t, y, 0.0, 2e-6, 1.0, 0.5e-3)        # still 2.7 mV out at the end
+    with pytest.raises(MeasureError):
+        measure.back_within(t, y, 0.0, 20e-6, 1.0, 0.5e-3)       # the window leaves the record
+    with pytest.raises(MeasureError):
+        measure.back_within(t, y, 0.0, 10e-6, 1.0, 0.0)

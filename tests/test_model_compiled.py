@@ -29,16 +29,20 @@ from test_model_card import card_values
 ROOT = Path(__file__).resolve().parent.parent
 CARD = ROOT / "model/recava_tt.card"
 T0 = 27.0
-TOL = {"rout": 0.02, "tau": 0.03, "isrc": 0.02, "isnk": 0.02}
+TOL = {"rout": 0.02, "tau": 0.03, "isrc": 0.02, "isnk": 0.02, "iq": 0.02, "fromvdd": 0.02, "kick": 0.15}
+KICK_C = 2.2e-12                 # F on vref in the kick transient (the kick bench's 2 pF load and 200 fF)
+KICK_DV = 22.8e-3                # V, the kick bench's dip (design review G4)
 STEP_VOS = 5e-3                  # V, vos_f moved up in the transient's card
 
 # each planted bug and the figures that must see it
 FAULTS = {
-    "model_rout_modes_swapped.patch": {"rout_s", "rout_f"},
-    "model_tau_modes_swapped.patch": {"tau_s", "tau_f"},
+    "model_rout_modes_swapped.patch": {"rout_s", "rout_f", "kick_f"},
+    "model_tau_modes_swapped.patch": {"tau_s", "tau_f", "kick_f"},
     "model_rout_slow_doubled.patch": {"rout_s"},
-    "model_tau_fast_halved.patch": {"tau_f"},
+    "model_tau_fast_halved.patch": {"tau_f", "kick_f"},
+    "model_gout_fast_doubled.patch": {"kick_f"},
 }
+CLAMP_FAULT = "model_clamps_removed.patch"
 
 
 def _tools():
@@ -68,14 +72,25 @@ def _card_line(vals: dict[str, float], name: str) -> str:
     return f".model {name} recava " + " ".join(f"{k}={v:.12g}" for k, v in vals.items())
 
 
+def kick_back(card: dict, temp: float) -> float:
+    """The time the card's model takes back within 0.5 mV after a KICK_DV charge step on KICK_C in fast mode, from
+    recava.model_fit's equations (an independent integration of the same model)."""
+    t, v = mf.kick_response(card, temp, 1, KICK_C, KICK_DV, 5e-6)
+    return measure.back_within(t, v, 0.0, 5e-6, 0.0, 0.5e-3)
+
+
 def expected(temp: float) -> dict[str, float]:
-    """rout, tau and the limits of each mode that the card gives at temp (its laws over temperature)."""
+    """rout, tau, the limits and the supply current of each mode, and the fast mode's kick recovery, that the card
+    gives at temp (its laws over temperature)."""
     _, card = card_values(CARD.read_text())
     out = {}
     for fast, m in ((0, "s"), (1, "f")):
         out[f"rout_{m}"] = float(mf.rout_at(card, temp, fast))
         out[f"tau_{m}"] = float(mf.tau_at(card, temp, fast))
         out[f"isrc_{m}"], out[f"isnk_{m}"] = (float(x) for x in mf.limits(card, temp, fast))
+        out[f"iq_{m}"] = float(mf.iq_at(card, temp, fast))
+        out[f"fromvdd_{m}"] = 1.0
+    out["kick_f"] = kick_back(card, temp)
     return out
 
 
@@ -99,8 +114,11 @@ def measure_model(osdi: Path, tmp: Path, temp: float = T0) -> dict[str, float]:
                 # past the source limit: a resistor to vss that would draw ten times it at the unloaded level
                 f"alter rsrc = {rsrc[m]:.12g}", "op", f'echo "vsrc_{m} = $&v(vref)"', "alter rsrc = 1e18",
                 # past the sink limit: a resistor from vdd that would push ten times it in
-                f"alter rsnk = {rsnk[m]:.12g}", "op", f'echo "vsnk_{m} = $&v(vref)"', "alter rsnk = 1e18"]
-        want += [f"{q}_{m}" for q in ("dv", "vsrc", "vsnk")]
+                f"alter rsnk = {rsnk[m]:.12g}", "op", f'echo "vsnk_{m} = $&v(vref)"', "alter rsnk = 1e18",
+                # the supply current unloaded, and with half the source limit drawn (it must come from vdd)
+                "op", f'echo "idd0_{m} = $&i(vdd)"', f"alter il dc={0.5 * want_at[f'isrc_{m}']:.12g}", "op",
+                f'echo "idd1_{m} = $&i(vdd)"', "alter il dc=0"]
+        want += [f"{q}_{m}" for q in ("dv", "vsrc", "vsnk", "idd0", "idd1")]
     ctl += ["alter vm dc=0", "alter vdd dc=0", "op", 'echo "v_nosupply = $&v(vref)"']
     want.append("v_nosupply")
     # ngspice's default reltol (1e-3) lets an operating point stop up to 0.1 % of vref off, and the load step moves
@@ -118,6 +136,8 @@ def measure_model(osdi: Path, tmp: Path, temp: float = T0) -> dict[str, float]:
         figs[f"rout_{m}"] = r[f"dv_{m}"] / (2 * di[fast])
         figs[f"isrc_{m}"] = r[f"vsrc_{m}"] / rsrc[m]
         figs[f"isnk_{m}"] = (vdd - r[f"vsnk_{m}"]) / rsnk[m]
+        figs[f"iq_{m}"] = -r[f"idd0_{m}"]
+        figs[f"fromvdd_{m}"] = (r[f"idd0_{m}"] - r[f"idd1_{m}"]) / (0.5 * want_at[f"isrc_{m}"])
 
     # the mode step: slow until t1, fast until t2, slow until the end; steps of tau_f / 50 throughout
     t1 = 2 * want_at["tau_f"]
@@ -138,7 +158,65 @@ def measure_model(osdi: Path, tmp: Path, temp: float = T0) -> dict[str, float]:
     t, v = d["time"], d["v(vref)"]
     figs["tau_f"] = _tau(t, v, t1 + 1e-9, t2)
     figs["tau_s"] = _tau(t, v, t2 + 1e-9, float(t[-1]))
+
+    # the kick (design review G4): fast mode, KICK_C on vref, a 1 ns current pulse that takes KICK_DV off it at
+    # 1 us; steps of 2 ns. The time back within 0.5 mV of the level before it.
+    q = KICK_C * KICK_DV
+    deck = "\n".join(["* compiled model against the typical card: a kick (tests/test_model_compiled.py)",
+                      _card_line(card, "recava_tt"), ".option reltol=1e-6 vntol=1e-10",
+                      f"Vdd vdd 0 {vdd:g}", f"Vm mode 0 {vdd:g}", f"Cl vref 0 {KICK_C:.6g}",
+                      f"Ik vref 0 pwl(0 0 1u 0 1.0001u {q / 1e-9:.6g} 1.0009u {q / 1e-9:.6g} 1.001u 0)"] +
+                     [f"Vt{b} t{b} 0 {vdd if b == 4 else 0:g}" for b in range(5)] +
+                     ["Ndut vdd 0 vref mode t0 t1 t2 t3 t4 recava_tt", ".control", f"pre_osdi {osdi}",
+                      "set num_threads=1", f"set temp={temp:g}", "set wr_vecnames", "set wr_singlescale",
+                      "tran 2n 7u 0 2n", "wrdata kick.txt v(vref)", 'echo "done = 1"', ".endc", ".end", ""])
+    spice.run(deck, tmp / "kick", "kick", ["done"], timeout_s=120)
+    d = measure.read_wrdata(tmp / "kick" / "kick.txt")
+    t, v = d["time"], d["v(vref)"]
+    level = measure.at(t, v, 1e-6)
+    dip = level - float(v[(t > 1e-6) & (t < 1.1e-6)].min())
+    figs["kick_dv"] = dip
+    try:
+        figs["kick_f"] = measure.back_within(t, v, 1e-6, 6e-6, level, 0.5e-3)
+    except measure.MeasureError:
+        figs["kick_f"] = float("inf")
     return figs
+
+
+def measure_clamps(osdi: Path, tmp: Path) -> dict[str, float]:
+    """vref with a DC current load of twice the source limit drawn, and of twice the sink limit pushed in, in each
+    mode at 27 C (design review G5): each must have an operating point."""
+    _, card = card_values(CARD.read_text())
+    want_at = expected(T0)
+    vdd = 1.8
+    ctl, want = [], []
+    for fast in (0, 1):
+        m = "sf"[fast]
+        ctl += [f"alter vm dc={vdd * fast:g}", f"alter il dc={2 * want_at[f'isrc_{m}']:.12g}", "op",
+                f'echo "vsrc_{m} = $&v(vref)"', f"alter il dc={-2 * want_at[f'isnk_{m}']:.12g}", "op",
+                f'echo "vsnk_{m} = $&v(vref)"', "alter il dc=0"]
+        want += [f"vsrc_{m}", f"vsnk_{m}"]
+    deck = "\n".join(["* compiled model against the typical card: DC loads past the limits (tests/test_model_compiled.py)",
+                      _card_line(card, "recava_tt"), f"Vdd vdd 0 {vdd:g}", "Vm mode 0 0", "Il vref 0 dc 0"] +
+                     [f"Vt{b} t{b} 0 {vdd if b == 4 else 0:g}" for b in range(5)] +
+                     ["Ndut vdd 0 vref mode t0 t1 t2 t3 t4 recava_tt", ".control", f"pre_osdi {osdi}",
+                      "set num_threads=1", f"set temp={T0:g}"] + ctl + [".endc", ".end", ""])
+    r = spice.run(deck, tmp / "clamp", "clamp", want, timeout_s=120)
+    return {k: r[k] - (vdd if k.startswith("vsnk") else 0.0) for k in want}
+
+
+DIODE_DROP = 0.8                 # V: "within a diode drop of a rail"
+
+
+def clamp_problems(v: dict[str, float]) -> dict[str, str]:
+    """{case: what is wrong}: vref past the rail it is pulled to, by more than a diode drop, or not past it."""
+    out = {}
+    for k, x in v.items():
+        # vsrc: vref below vss; vsnk: vref above vdd (x is vref less the rail)
+        sign = -1 if k.startswith("vsrc") else 1
+        if not (0 < sign * x < DIODE_DROP):
+            out[k] = f"vref sits {x * 1e3:+.1f} mV from its rail"
+    return out
 
 
 def _tau(t, v, t_edge: float, t_end: float) -> float:
@@ -164,9 +242,11 @@ def problems(figs: dict[str, float], temp: float = T0) -> dict[str, str]:
     """{figure: what is wrong} for every figure off the card (at temp) by more than its tolerance."""
     card = expected(temp)
     out = {}
-    for q in ("rout", "tau", "isrc", "isnk"):
+    for q in ("rout", "tau", "isrc", "isnk", "iq", "fromvdd", "kick"):
         for m in "sf":
             k = f"{q}_{m}"
+            if k not in card:
+                continue
             got, want = figs[k], card[k]
             if not (got == got and abs(got / want - 1) <= TOL[q]):
                 out[k] = f"{got:.5g} against the card's {want:.5g} ({got / want:.3g} times)"
@@ -184,6 +264,31 @@ def test_compiled_model_meets_the_card_in_each_mode(tmp_path, temp):
     assert figs["rout_s"] > 5 * figs["rout_f"] and figs["tau_s"] > 5 * figs["tau_f"]
 
 
+def test_a_dc_load_past_either_limit_has_an_operating_point_near_a_rail(tmp_path):
+    v = measure_clamps(compile_va(tmp_path), tmp_path)
+    assert not clamp_problems(v), f"{clamp_problems(v)}; vref less its rail: {v}"
+
+
+def test_the_clamp_check_fails_without_the_clamps(tmp_path):
+    """The planted bug: the two clamp diodes removed; twice a limit then has no operating point near a rail."""
+    osdi = compile_va(tmp_path, CLAMP_FAULT)
+    try:
+        v = measure_clamps(osdi, tmp_path)
+    except spice.SpiceError:
+        return                          # no operating point at all: caught
+    assert clamp_problems(v), f"{CLAMP_FAULT} was not caught: vref less its rail {v}"
+
+
+def test_the_kick_check_sees_a_factor_of_two():
+    """Design review G4's test: the kick figure's tolerance cannot pass a recovery off by a factor of 2."""
+    assert 2 * (1 - TOL["kick"]) > 1 + TOL["kick"]
+    _, card = card_values(CARD.read_text())
+    base = kick_back(card, T0)
+    slow = kick_back(dict(card, tau_f=2 * card["tau_f"], gout_f=card["gout_f"] / 2), T0)
+    # both poles twice as slow (the logistic limit and rout*C make it not quite 2)
+    assert 1.8 < slow / base < 2.2 and slow / base - 1 > TOL["kick"]
+
+
 @pytest.mark.parametrize("patch", sorted(FAULTS))
 def test_a_planted_model_bug_is_caught(tmp_path, patch):
     figs = measure_model(compile_va(tmp_path, patch), tmp_path)
@@ -193,8 +298,8 @@ def test_a_planted_model_bug_is_caught(tmp_path, patch):
 
 def test_every_model_fault_patch_is_listed():
     on_disk = {p.name for p in (ROOT / "tests/faults").glob("model_*.patch")}
-    assert on_disk == set(FAULTS)
-    for name in FAULTS:
+    assert on_disk == set(FAULTS) | {CLAMP_FAULT}
+    for name in on_disk:
         text = (ROOT / "tests/faults" / name).read_text()
         assert re.search(r"deliberate test bug", "\n".join(text.splitlines()[:3])), name
         assert "+++ b/model/recava.va" in text, name

@@ -27,7 +27,9 @@ SUPPLY = {"vdo_s": 0.85, "vdw_s": 0.16, "vdo_f": 0.82, "vdw_f": 0.14}
 LOAD = {"earout_s": -0.44, "earout_f": 0.006, "isrc_s": 6.9e-9, "easrc_s": 0.49, "isnk_s": 5.2e-5, "easnk_s": -0.025,
         "isrc_f": 9.6e-7, "easrc_f": 0.0094, "isnk_f": 8.0e-5, "easnk_f": -0.06}
 TAU = {"eatau_s": -0.47, "eatau_f": -0.01}
-FULL = {**TRUE, **OFFSET, **BUFFER, **SUPPLY, **LOAD, **TAU}
+DYN = {"gout_s": 2.5e-7, "eagout_s": -0.45, "gout_f": 2.1e-5, "eagout_f": 0.01}
+IQ = {"iq_s": 9.4e-9, "eaiq_s": 0.49, "iq_f": 1.32e-6, "eaiq_f": 0.011}
+FULL = {**TRUE, **OFFSET, **BUFFER, **SUPPLY, **LOAD, **TAU, **DYN, **IQ}
 
 
 def core_data(p=TRUE, temps=(0, 20, 40, 60, 70), codes=(0, 6, 16, 24, 31), supplies=(1.62, 1.8, 1.98)):
@@ -178,7 +180,7 @@ def _vref_loaded(p, t, code, vdd, fast, rload):
     vt = float(mf.vref(p, t, code, vdd, fast))
     if rload is None:
         return vt
-    return brentq(lambda v: v / rload - float(mf.out_current(p, vt - v, t, fast)), 0.0, vt, xtol=1e-12)
+    return brentq(lambda v: v / rload - float(mf.dc_current(p, vt - v, t, fast)), 0.0, vt, xtol=1e-12)
 
 
 def test_compiled_model_computes_the_fits_equation(tmp_path):

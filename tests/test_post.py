@@ -340,3 +340,38 @@ def test_check_resolved_refuses_a_record_that_stops_in_the_window():
     t = np.linspace(0, 30e-3 + 10e-6, 1001)
     with pytest.raises(post.PostError, match="ends"):
         post.check_resolved(t, 30e-3)
+
+
+def test_kick_recovery_dip_and_time_back_within_half_a_millivolt():
+    """Design review G4: a 27 mV dip decaying with tau is back within 0.5 mV after tau * ln(27 / 0.5)."""
+    t = np.linspace(0, 260e-6, 260001)
+    for tau in (0.4e-6, 0.8e-6):
+        r = post.kick_recovery({"time": t, "vref": kicked(t, tau=tau)})
+        # the record's first point past the gate's 2 ns edge is 3 ns after the connect
+        assert r["dip_mv"] == pytest.approx(27 * np.exp(-3e-9 / tau), rel=1e-4)
+        assert r["back_us"] == pytest.approx((tau * np.log(27 / 0.5)) * 1e6, rel=2e-3)
+    # the band is both ways: a kick that leaves vref 2 mV high, decaying with 1 us, is back after ln(4) us
+    v = np.full_like(t, 0.28)
+    for k in range(post.KICKS):
+        tk = post.KICK_FIRST + k * post.KICK_PERIOD
+        sel = t > tk
+        v[sel] += 2e-3 * np.exp(-(t[sel] - tk) / 1e-6)
+    assert post.kick_recovery({"time": t, "vref": v})["back_us"] == pytest.approx(np.log(4), rel=1e-3)
+
+
+def test_kick_recovery_takes_the_worst_kick_and_refuses_a_kick_not_back():
+    t = np.linspace(0, 260e-6, 260001)
+    v = kicked(t, tau=0.4e-6)
+    tk = post.KICK_FIRST + 3 * post.KICK_PERIOD
+    sel = t > tk + 2e-9
+    v[sel] -= 10e-3 * np.exp(-(t[sel] - tk) / 0.4e-6)      # the fourth kick dips 37 mV
+    r = post.kick_recovery({"time": t, "vref": v})
+    assert r["dip_mv"] == pytest.approx(37 * np.exp(-3e-9 / 0.4e-6), rel=1e-4)
+    assert r["back_us"] == pytest.approx(0.4 * np.log(37 / 0.5), rel=2e-3)
+    with pytest.raises(post.PostError):
+        post.kick_recovery({"time": t, "vref": kicked(t, tau=2e-6)})     # 2.2 mV left at 5 us
+    with pytest.raises(post.PostError):
+        post.kick_recovery({"time": t[t < 230e-6], "vref": kicked(t)[t < 230e-6]})
+    coarse = t[::200]                                                   # 5 points a microsecond
+    with pytest.raises(post.PostError):
+        post.kick_recovery({"time": coarse, "vref": kicked(coarse)})
