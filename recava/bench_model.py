@@ -6,8 +6,10 @@ At the corner that signoff sets (process, supply), in DC operating points over t
                 SUPPLIES  -> V0, a1, a2, m0, m1, lambda (recava/model_fit.py)
 2. buffer run:  recava_bias, recava_ota and recava_buf wired as in spice/recava.spice, inp and the OTA's inp driven
                 by a source at the core run's vc (code 10000, the corner's supply) at each of FIT_TEMPS, in each
-                mode  -> vos and dvos per mode; at LOAD_TEMPS also the closed-loop -3 dB frequency with the 2 pF
-                load (-> tau, with its temperature law from 0 and 70 C, 27 C held out) per mode
+                mode  -> vos and dvos per mode; at LOAD_TEMPS also the closed loop's -3 dB and -90 degree
+                frequencies with the 2 pF load, whose capacitance the run measures (-> with the load run's rout,
+                tau and gout of the two-pole closed loop, each with its temperature law from 0 and 70 C, 27 C held
+                out) per mode (design review G4)
 3. load run:    the same blocks with vref forced (DC sweeps of a source on vref: ROUT_DV each side of its unloaded
                 level, then from LIMIT_DV below to LIMIT_DV above) at LOAD_TEMPS in each mode -> the output
                 resistance (the slope at the unloaded level) and the saturation currents each way (at LIMIT_DV),
@@ -16,13 +18,21 @@ At the corner that signoff sets (process, supply), in DC operating points over t
 4. supply run:  the whole IP at code 10000, its supply swept down from the corner's to 0.4 V in DC, in each mode
                 -> the drop-out (the supply at which vref sits 1 % from its value at the corner's supply) and the
                 10 % point, hence the supply-valid step (design review D3)
+   iq run:      the whole IP at code 11111 (the most current), no load, in DC at LOAD_TEMPS in each mode: its supply
+                current -> iq per mode with its temperature law from 0 and 70 C (27 C held out)
 5. comparison:  the whole IP (spice/recava.spice, every block as signoff gives it) and the compiled model
                 (build/recava.osdi, card from steps 1 to 4) at CMP_CODES x CMP_TEMPS in both modes, at the
                 corner's supply; none of these codes was fitted, and of the temperatures only 0 and 70 C are the
-                core run's (design review D7)
+                core run's (design review D7); the model's supply current at the iq run's points
+6. kick:        benches/kick.sp's deck as it stands, once with the whole IP and once with the model in its place
+                (fast mode, code 10000, the 2 pF load, six 200 fF kicks): recava.post.kick_recovery of each, the dip
+                and the time back within 0.5 mV (design review G4; held out: nothing is fitted to it)
+7. outside:     the model against the whole IP at -40 and 125 C (CMP_CODES, both modes): a record, not a row; the
+                fit holds from 0 to 70 C (design review G5)
 
-Prints err_mv (worst abs difference of step 5), the worst by mode, where it fell, the drop-out and the current
-limits, and the fitted card. Writes model_fit.json (the parameters and the load and supply figures) and
+Prints err_mv (worst abs difference of step 5), the worst by mode, where it fell, the kick comparison (kick_dip_mv,
+kick_dip_model_mv, kick_back_us, kick_back_model_us, kick_back_ratio), the drop-out, the current limits, the supply
+current, the record outside 0 to 70 C, and the fitted card. Writes model_fit.json (the parameters and the load and supply figures) and
 model_compare.csv in $SIGNOFF_DIR for the records (`make model-records`). Exits non-zero when a simulation or a fit
 fails.
 

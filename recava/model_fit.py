@@ -444,17 +444,18 @@ def _fit_law(vals: dict[tuple[int, float], float], q: str, e: str, what: str) ->
 
 
 def two_pole(f3db_hz: float, f90_hz: float) -> tuple[float, float]:
-    """(b1, b2) of the closed loop 1/(1 + b1*s + b2*s^2) whose -3 dB frequency is f3db and whose phase passes -90
-    degrees at f90 (the natural frequency): zeta from f3db/f90, b2 = 1/wn^2, b1 = 2*zeta/wn."""
+    """(b1, b2) of the closed loop 1/(1 + b1*s + b2*s^2) whose gain is -3 dB (exactly, as the bench measures it) at
+    f3db and whose phase passes -90 degrees at f90 (the natural frequency wn): with u = f3db/f90,
+    (1 - u^2)^2 + (2*zeta*u)^2 = 10^0.3 gives zeta; b2 = 1/wn^2, b1 = 2*zeta/wn."""
     f3 = _finite("closed-loop -3 dB frequency", f3db_hz)
     f90 = _finite("closed-loop -90 degree frequency", f90_hz)
     if not (f3 > 0 and f90 > 0):
         raise FitError(f"closed-loop frequencies {f3:g} and {f90:g} Hz are not both positive")
-    r2 = (f3 / f90) ** 2
-    a = (r2 * r2 - 1) / (2 * r2)          # 1 - 2 zeta^2, from r^2 = a + sqrt(a^2 + 1)
-    if not a < 1:
+    u2 = (f3 / f90) ** 2
+    z2 = (10 ** 0.3 - (1 - u2) ** 2) / (4 * u2)
+    if not z2 > 0:
         raise FitError(f"closed loop: f3db / f90 = {f3 / f90:.4g} fits no two-pole response")
-    zeta = math.sqrt((1 - a) / 2)
+    zeta = math.sqrt(z2)
     if zeta < 0.3:
         raise FitError(f"closed loop: damping {zeta:.3g} from f3db / f90 = {f3 / f90:.4g}: the buffer rings")
     wn = 2 * math.pi * f90

@@ -394,3 +394,109 @@ def test_limiter_is_rout_for_small_loads_and_saturates_at_the_limits(fast, temp)
     assert float(mf.out_current(p, -1.0, temp, fast)) == pytest.approx(-isnk, rel=1e-6)
     src, snk = mf.load_range(p, temp, fast)
     assert 0 < src < isrc and 0 < snk < isnk and src < mf.RANGE_DV / rout < snk
+
+
+# --- the output's dynamics and the supply current (design review G4, G5)
+
+
+def _two_pole_freqs(b1, b2):
+    """(f3db, f90) of 1/(1 + b1 s + b2 s^2), found numerically (not by two_pole's algebra)."""
+    from scipy.optimize import brentq
+    h = lambda f: 1 / (1 + b1 * 2j * math.pi * f - b2 * (2 * math.pi * f) ** 2)
+    f3 = brentq(lambda f: abs(h(f)) - 10 ** (-3 / 20), 1e-3 / b1, 100 / b1 * 0 + 10 / b1)
+    f90 = 1 / (2 * math.pi * math.sqrt(b2))
+    return f3, f90
+
+
+@pytest.mark.parametrize("b1, b2", [(0.3745e-6, 0.3745e-6 * 2e-12 / 20e-6), (36.9e-6, 36.9e-6 * 2e-12 / 0.245e-6),
+                                    (1e-6, 0.5e-12)])
+def test_two_pole_fit_gives_back_b1_and_b2(b1, b2):
+    f3, f90 = _two_pole_freqs(b1, b2)
+    got1, got2 = mf.two_pole(f3, f90)
+    assert got1 == pytest.approx(b1, rel=1e-6) and got2 == pytest.approx(b2, rel=1e-6)
+
+
+def test_dynamics_gives_tau_and_gout_of_the_models_closed_loop():
+    """recava.va's closed loop with C on vref is 1/(1 + s (tau + rout C) + s^2 tau C / gout)."""
+    tau, gout, rout, c = 0.37e-6, 20e-6, 540.0, 2e-12
+    f3, f90 = _two_pole_freqs(tau + rout * c, tau * c / gout)
+    got_tau, got_gout = mf.dynamics(f3, f90, rout, c)
+    assert got_tau == pytest.approx(tau, rel=1e-6) and got_gout == pytest.approx(gout, rel=1e-6)
+    # the two frequencies swapped, a factor of 2 in C, garbage: each seen
+    with pytest.raises(mf.FitError):
+        mf.dynamics(f90, f3, rout, c)
+    assert mf.dynamics(f3, f90, rout, 2 * c)[1] == pytest.approx(2 * gout, rel=0.01)
+    for bad in ((0.0, f90, rout, c), (f3, float("nan"), rout, c), (f3, f90, -1.0, c), (f3, f90, rout, 0.0)):
+        with pytest.raises(mf.FitError):
+            mf.dynamics(*bad)
+    # an output stage so weak that gout * rout nears 1 is refused
+    with pytest.raises(mf.FitError):
+        mf.dynamics(f3, f90, 0.6 / gout, c)
+
+
+def test_gout_and_iq_fits_recover_known_laws_and_refuse_bad_readings():
+    for fit, q, e in ((mf.fit_gout, "gout", "eagout"), (mf.fit_iq, "iq", "eaiq")):
+        src = {**DYN, **IQ}
+        d = {(fast, t): float(mf.arrhenius(src[f"{q}_{m}"], src[f"{e}_{m}"], t))
+             for fast, m in ((0, "s"), (1, "f")) for t in (0.0, 27.0, 70.0)}
+        got, checks = fit(d)
+        for m in "sf":
+            assert got[f"{q}_{m}"] == pytest.approx(src[f"{q}_{m}"], rel=1e-9)
+            assert got[f"{e}_{m}"] == pytest.approx(src[f"{e}_{m}"], abs=1e-9)
+            assert checks[f"{q}_{m}_27C"] == pytest.approx(0, abs=1e-9)
+        swapped = {(1 - f, t): v for (f, t), v in d.items()}
+        assert fit(swapped)[0][f"{q}_s"] == pytest.approx(src[f"{q}_f"], rel=1e-9)
+        for change in ({(0, 70.0): -1.0}, {(1, 0.0): float("nan")}, {(0, 27.0): 2 * d[(0, 27.0)]}):
+            with pytest.raises(mf.FitError):
+                fit({**d, **change})
+        with pytest.raises(mf.FitError):
+            fit({k: v for k, v in d.items() if k != (1, 70.0)})
+
+
+def test_kick_response_recovers_with_the_closed_loops_poles_not_the_limits_slew():
+    p = dict(FULL)
+    t, v = mf.kick_response(p, 27.0, 1, 2.2e-12, 22.8e-3, 5e-6)
+    assert v[0] == pytest.approx(-22.8e-3) and abs(v[-1]) < 1e-5
+    # the charge 2.2 pF * 22.8 mV at the source limit (0.96 uA) would take 52 ns; the loop takes about 3 tau
+    from recava import measure
+    back = measure.back_within(t, v, 0.0, 5e-6, 0.0, 0.5e-3)
+    assert 2 * p["tau_f"] < back < 5 * p["tau_f"]
+    # it overshoots (two poles), by less than a quarter of the dip
+    assert 0 < v.max() < 0.25 * 22.8e-3
+    # gout four times stronger: the output pole moves out and the recovery shortens
+    t2, v2 = mf.kick_response(dict(p, gout_f=4 * p["gout_f"]), 27.0, 1, 2.2e-12, 22.8e-3, 5e-6)
+    assert measure.back_within(t2, v2, 0.0, 5e-6, 0.0, 0.5e-3) < 0.7 * back
+    with pytest.raises(mf.FitError):
+        mf.kick_response(dict(p, gout_f=1 / p["rout_f"]), 27.0, 1, 2.2e-12, 22.8e-3, 5e-6)
+
+
+def test_kick_deck_puts_the_model_in_place_of_the_ip_and_refuses_a_changed_deck(tmp_path, monkeypatch):
+    from recava import bench_model as bm
+    va = bm.kick_deck("* header", ".model recava_fit recava v0=0.26\nNdut vdd 0 vref mode trim0 trim1 trim2 trim3 "
+                      "trim4 recava_fit", "kick_va", "pre_osdi x.osdi")
+    assert "Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_fit" in va and ".model recava_fit" in va
+    assert "xdut" not in va.lower() and "spice/recava.spice" not in va
+    assert "wrdata kick_va.txt v(vref)" in va and "pre_osdi x.osdi" in va.split(".control")[1].splitlines()[1]
+    assert "Xcs ns 0 sky130_fd_pr__cap_mim_m3_1" in va            # the kick itself is the bench's
+    ip = bm.kick_deck("* header", ".include a.spice\n.include b.spice\nXdut vdd 0 vref mode trim0 trim1 trim2 "
+                      "trim3 trim4 recava", "kick_ip")
+    assert ".include a.spice\n.include b.spice" in ip and "Xdut vdd 0 vref" in ip and "v(xdut.vr)" not in ip
+    changed = tmp_path / "kick.sp"
+    changed.write_text(bm.KICK_DECK.read_text().replace("wrdata kick.txt", "wrdata other.txt"))
+    monkeypatch.setattr(bm, "KICK_DECK", changed)
+    with pytest.raises(Exception, match="kick deck changed"):
+        bm.kick_deck("* header", ".include a.spice\nXdut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava",
+                     "kick_ip")
+
+
+def test_set_defaults_writes_the_cards_values_into_the_va(tmp_path):
+    from recava import bench_model as bm
+    va = tmp_path / "m.va"
+    va.write_text("    parameter real rout_s   = 1.0 from (0:inf); // fit\n    parameter real tau_f = 2e-7; // fit\n")
+    card = tmp_path / "c.card"
+    card.write_text("* a card\n.model recava_tt recava\n+ rout_s=52767.19904 tau_f=3.745e-07\n")
+    assert bm.set_defaults(card, va) == 0
+    text = va.read_text()
+    assert "rout_s   = 52767.19904 from (0:inf); // fit" in text and "tau_f = 3.745e-07; // fit" in text
+    card.write_text(".model recava_tt recava\n+ gout_f=2e-5\n")
+    assert bm.set_defaults(card, va) == 1
