@@ -91,14 +91,14 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real earout_s = -0.4430366959;                // fit, load run: its activation energy (eV)
     parameter real rout_f   = 537.7798107 from (0:inf);     // fit, load run: closed-loop output resistance, fast (ohm)
     parameter real earout_f = 0.006141194828;               // fit, load run: its activation energy (eV)
-    parameter real tau_s    = 3.685358743e-05 from (0:inf);       // fit, buffer run: closed-loop time constant, slow (s)
-    parameter real eatau_s  = -0.4604141123;                // fit, buffer run: its activation energy (eV)
-    parameter real tau_f    = 3.745118749e-07 from (0:inf);       // fit, buffer run: closed-loop time constant, fast (s)
-    parameter real eatau_f  = -0.008383251792;               // fit, buffer run: its activation energy (eV)
-    parameter real gout_s   = 2.444780638e-07 from (0:inf);       // fit, buffer run: output stage's transconductance, slow (S)
-    parameter real eagout_s = 0.4238765714;                          // fit, buffer run: its activation energy (eV)
-    parameter real gout_f   = 2.027978875e-05 from (0:inf);        // fit, buffer run: output stage's transconductance, fast (S)
-    parameter real eagout_f = -0.008938549083;                          // fit, buffer run: its activation energy (eV)
+    parameter real tau_s    = 3.679780273e-05 from (0:inf); // fit, buffer run: closed-loop time constant, slow (s)
+    parameter real eatau_s  = -0.4603921286;                // fit, buffer run: its activation energy (eV)
+    parameter real tau_f    = 3.73983341e-07 from (0:inf);  // fit, buffer run: closed-loop time constant, fast (s)
+    parameter real eatau_f  = -0.008373334211;              // fit, buffer run: its activation energy (eV)
+    parameter real gout_s   = 2.441080012e-07 from (0:inf); // fit, buffer run: output stage's transconductance, slow (S)
+    parameter real eagout_s = 0.4238985551;                 // fit, buffer run: its activation energy (eV)
+    parameter real gout_f   = 2.025116868e-05 from (0:inf); // fit, buffer run: output stage's transconductance, fast (S)
+    parameter real eagout_f = -0.008928631503;              // fit, buffer run: its activation energy (eV)
     parameter real vdo_s    = 0.8331996021 from (0:inf);    // fit, supply run: supply-valid step at 0.99, slow (V)
     parameter real vdw_s    = 0.1492456466 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
     parameter real vdo_f    = 0.810591533 from (0:inf);     // fit, supply run: supply-valid step at 0.99, fast (V)
@@ -111,15 +111,16 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real easrc_f  = 0.009440268043;               // fit, load run: its activation energy (eV)
     parameter real isnk_f   = 7.984667948e-05 from (0:inf); // fit, load run: sink limit in fast mode at t0 (A)
     parameter real easnk_f  = -0.06051636095;               // fit, load run: its activation energy (eV)
-    parameter real iq_s     = 9.514996247e-09 from (0:inf);        // fit, supply run: quiescent current, slow, code 11111 (A)
-    parameter real eaiq_s   = 0.4929058284;                         // fit, supply run: its activation energy (eV)
-    parameter real iq_f     = 1.356248187e-06 from (0:inf);        // fit, supply run: quiescent current, fast, code 11111 (A)
-    parameter real eaiq_f   = 0.01095286642;                         // fit, supply run: its activation energy (eV)
-    parameter real isat     = 1e-15 from (0:inf);           // clamps: saturation current of each diode (A), a few
-                                                            // um^2 of the output devices' drain junction
+    parameter real iq_s     = 9.514996247e-09 from (0:inf); // fit, supply run: quiescent current, slow, code 11111 (A)
+    parameter real eaiq_s   = 0.4929058284;                 // fit, supply run: its activation energy (eV)
+    parameter real iq_f     = 1.356248187e-06 from (0:inf); // fit, supply run: quiescent current, fast, code 11111 (A)
+    parameter real eaiq_f   = 0.01095286642;                // fit, supply run: its activation energy (eV)
+    parameter real isat     = 1e-15 from (0:inf);           // clamps: saturation current of each diode (A); stated,
+                                                            // not fitted: twice a limit puts vref 0.4 to 0.65 V
+                                                            // past its rail (tests/test_model_compiled.py)
     parameter real nclamp   = 1 from (0:inf);               // clamps: emission coefficient
-    parameter real gres     = 1e-11 from [0:inf);           // residual output conductance (S): 0.03 % of the slow
-                                                            // source limit at 27 C at the unloaded level
+    parameter real gres     = 1e-11 from [0:inf);           // residual output conductance (S): 2.6 pA with vref on
+                                                            // vss, 0.04 % of the slow source limit at 27 C
     parameter real vstep    = 0.02 from (0:inf);            // width of the smooth logic steps on mode and trim pins (V)
     parameter real veps     = 1e-3 from (0:inf);            // rounding of the smooth min(vt, vdd) (V)
     parameter real ieps     = 1e-13 from (0:inf);           // rounding of the output current's split (A)
