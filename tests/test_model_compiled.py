@@ -7,7 +7,13 @@ model/recava.va is compiled with OpenVAF into a temporary folder and simulated i
     after the fall. The card's offsets differ by 20 uV between the modes, too little to time, so this deck's card
     is the typical card with vos_f moved 5 mV up (rout and tau are the card's);
   - past the limits: a resistor that would draw ten times the source limit (isrc_s, isrc_f), one from vdd that would
-    push ten times the sink limit in (isnk_s, isnk_f); and vdd = 0 (vref must read near 0 V).
+    push ten times the sink limit in (isnk_s, isnk_f); and vdd = 0 (vref must read near 0 V);
+  - the supply current unloaded (iq_s, iq_f) and with half the source limit drawn, which must come from vdd
+    (fromvdd_s, fromvdd_f: the rise of i(vdd) over the load, 1);
+  - a kick in fast mode (design review G4): 2.2 pF on vref, a charge that takes 22.8 mV off it; the time back within
+    0.5 mV (kick_f) against the same equations integrated in Python (recava.model_fit.kick_response);
+  - and, apart (design review G5), a DC current load of twice each limit in each mode: vref must have an operating
+    point past the rail it is pulled to, within a diode drop of it.
 Each figure must lie within TOL of the card's. Planted model bugs (tests/faults/model_*.patch, each applied to a copy
 of model/recava.va, never to the product) must each be caught, by the figures they break and no others.
 

@@ -114,7 +114,9 @@ and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −4
 0.30 nA drawn and 1.66 nA pushed in slow mode, 487 nA and 997 nA in fast mode, the worst over tt, ss, ff and 0 to
 70 °C (docs/datasheet.md, "DC load range"; the slow-mode source limit is set by the buffer's phase margin, which falls
 to 41.2° at the 0.5 mV limit of 0.37 nA: signoff/pending). The model gives no output without a supply and limits its
-current as the buffer does (design notes, item 44). The design-review runs
+current as the buffer does (design notes, item 44); it recovers from a kick through the loop's two poles as the part does
+(1.10 against 1.14 µs at tt), clamps vref to the rails under a DC load past a limit, draws its supply current from
+vdd, and is fitted from 0 to 70 °C (item 47). The design-review runs
 (`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
 docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.
 

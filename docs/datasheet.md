@@ -378,35 +378,88 @@ of the specification depends on them.
 
 `model/recava.va` is a behavioural model of the whole IP with the ports of `recava` (vdd vss vref mode
 trim0..trim4). It is continuous-time only (no cross, timer, transition, idtmod or absdelay) and compiles with
-OpenVAF; `make` writes build/recava.osdi. It reads like its equations:
+OpenVAF; `make` writes build/recava.osdi. **It is fitted from 0 to 70 °C**, the specification's range; outside it
+the model extrapolates (see "Outside 0 to 70 °C" below). It reads like its equations:
 
     vt      = s(vdd, mode) · min(vc + v_os(mode, T), vdd)           (a smooth minimum)
     vc      = V0 + a1·(T − T0) + a2·(T − T0)² + (m0 + m1·(T − T0))·(kT/q)·ln(N(code)/N_ref) + λ·(vdd − 1.8 V)
     N(code) = 22 + code,  N_ref = 38 (code 10000),  T0 = 27 °C
     v_os    = vos_s + dvos_s·(T − T0) in slow mode,  vos_f + dvos_f·(T − T0) in fast mode
     s       = (1 + tanh((vdd − vdo)/vdw + atanh 0.98)) / 2           the supply-valid step, per mode
-    i(u)    = −isnk + (isrc + isnk) / (1 + (isrc/isnk)·exp(−u/ve)),  u = x − vref,  ve = rout·isrc·isnk/(isrc + isnk)
+    tau_i·dy/dt = (vt − vref) − k·(y − vt),   tau_i = tau/(1 − m),  k = m/(1 − m),  m = gout·rout
+    i       = F(gout·(y − vref)) + gres·(vt − vref)                  the current out of vref
+    F(z)    = −isnk + (isrc + isnk) / (1 + (isrc/isnk)·exp(−z/ie)),  ie = isrc·isnk/(isrc + isnk)
 
-x follows vt with the buffer's closed-loop time constant tau(mode, T), and drives vref through the current limit
-i(u): a logistic from the sink limit −isnk to the source limit +isrc whose slope at zero load is 1/rout(mode, T).
-isrc, isnk, rout and tau each move with temperature as exp(ea/k·(1/T0 − 1/T)) (slow mode's source limit follows
-the leakage floor, ea near 0.5 eV). The model gives no output without a supply: at vdd = 0 it reads under 1 nV, and
-it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.85 V slow, 0.82 V fast, code 10000).
+The output comes from an error integrator y (the buffer's first stage) that drives an output stage of
+transconductance gout through the current limit F, a logistic from the sink limit −isnk to the source limit +isrc
+with F(0) = 0 and slope 1 there (design review G4). What each figure is: **rout**, the closed-loop output
+resistance at small DC loads (vref = vt − rout·i; a DC load i moves vref by rout·F⁻¹(i), the logistic of the load
+run); **isrc, isnk**, the saturation currents (the buffer's current with vref forced 50 mV from its unloaded level);
+**tau**, the closed loop's time constant with nothing on vref (vref follows vt as 1/(1 + s·tau)); **gout**, the
+output stage's transconductance: with C on vref the loop is 1/(1 + s·(tau + rout·C) + s²·tau·C/gout), and a kick of
+charge on vref comes back through those two poles, not at the limit's slew. tau and gout come from the two-pole fit of
+the buffer's closed-loop AC response with its 2 pF load (the −3 dB and −90° frequencies; the run measures the load's
+capacitance), rout and the limits from a load run. Each of isrc, isnk, rout, tau, gout and iq moves with temperature
+as exp(ea/k·(1/T0 − 1/T)) (slow mode's source limit and supply current follow the leakage floor, ea near 0.5 eV). The
+current the output sources comes from vdd and the current it sinks goes to vss; the model draws its quiescent
+current iq(mode, T) from vdd, fitted at code 11111 (the supply table's code). vref is clamped to vss and to vdd by
+diodes (isat = 1 fA, n = 1, stated, not fitted) and keeps a residual conductance gres = 10 pS toward vt, so a DC load
+past either limit has an operating point (design review G5). The model gives no output without a supply: at vdd = 0
+it reads under 1 nV, and it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.85 V slow, 0.82 V
+fast, code 10000).
 **Not modelled:** start-up and supply loss in time (the IP takes milliseconds to start, see Start-up; the model
-follows the supply within tau), the supply current, noise, supply rejection beyond the DC term λ, the sampling kick
-and the mode-edge excursions. The current limits do not fall with the supply, and vref has no junction clamp: a DC
-current load past the source limit drives the model's vref far below vss, where the IP's output junctions would
-hold it. The code law's slope factor m moves with temperature (m1) because M3, the diode beside M2, takes a share
-of the current that moves with temperature (design notes, item 31).
+follows the supply within tau), noise, supply rejection beyond the DC term λ, the mode-edge excursions, and the
+supply current's code dependence: the IP draws 0.7 % less in slow mode and 11 % less in fast mode at code 00000 than
+at 11111 (9.37 against 9.44 nA, 1.18 against 1.32 µA; tt, 27 °C, bench model's supply-current deck re-run by hand at
+codes 0, 16 and 31). The current limits do not fall with the supply. The code law's slope factor m moves with
+temperature (m1) because M3, the diode beside M2, takes a share of the current that moves with temperature (design
+notes, item 31).
 
 Bench `model` (recava/bench_model.py) fits every parameter at each corner from block runs at that corner: the core
 (extracted) alone at codes 0, 6, 16, 24, 31, at 0, 20, 40, 60, 70 °C and at 1.62, 1.8, 1.98 V gives V0, a1, a2,
 m0, m1 and λ; the buffer with its bias and the fast loop, its input driven at the core's level, gives v_os and its
-drift in each mode (design review R6), tau from AC runs and rout and the current limits from a load run, vref
-forced 20 µV and 50 mV each way, at 0 and 70 °C (27 °C held out: the laws land within 0.4 to 4.3 % of it); the whole
-IP with its supply swept down gives the supply step. It then compares the compiled model with the whole IP at codes
-3, 10, 19, 27 and 0 to 70 °C, none of them fitted, in both modes: err_mv is 0.309 / 0.355 / 0.322 mV at tt / ss / ff (row model,
-≤ 3 mV). The fitted parameters, from the run of `make model-records`:
+drift in each mode (design review R6), tau and gout from AC runs and rout and the current limits from a load run,
+vref forced 20 µV and 50 mV each way, at 0 and 70 °C (27 °C held out: the laws land within 0.2 to 4.3 % of it); the
+whole IP with its supply swept down gives the supply step, and the whole IP at code 11111 gives iq (27 °C held out:
+within 0.5 to 4.3 %). It then compares the compiled model with the whole IP at codes 3, 10, 19, 27 and 0 to 70 °C,
+none of them fitted, in both modes: err_mv is 0.309 / 0.355 / 0.322 mV at tt / ss / ff (row model, ≤ 3 mV), and
+runs the kick bench's own deck (benches/kick.sp: fast mode, code 10000, 2 pF, six 200 fF kicks) once with the
+transistors and once with the model in their place, nothing fitted to it:
+
+| kick (worst of six) | tt | ss | ff |
+|---|---|---|---|
+| dip, transistors / model (mV) | 22.77 / 23.26 | 22.78 / 23.22 | 23.44 / 24.01 |
+| back within 0.5 mV, transistors / model (µs) | 1.135 / 1.098 | 1.473 / 1.393 | 0.784 / 0.803 |
+| model / transistors | 0.967 | 0.946 | 1.025 |
+
+(Before this model the kick came back in 53 ns at tt against the transistors' 1.1 µs: the output slewed at the
+source limit; design notes, item 47.) Runs: `make model-card` (`signoff sim signoff/recava.toml model --corner tt`,
+build/model-card/) and `signoff sim signoff/recava.toml model --corner ss`, `... --corner ff`.
+
+The model's supply current against the transistors (code 11111, no load, bench model's DC operating points; the
+supply bench's transient means at tt, `signoff sim signoff/recava.toml supply --corner tt --at temp=0,27,70 --at
+fast=0,1`, read 1.453 / 9.448 / 103.6 nA and 1302 / 1319 / 1430 nA):
+
+| supply current, transistors / model | 0 °C | 27 °C | 70 °C |
+|---|---|---|---|
+| slow, tt (nA) | 1.447 / 1.447 | 9.44 / 9.51 | 103.6 / 103.6 |
+| slow, ss (nA) | 0.651 / 0.651 | 4.56 / 4.61 | 55.2 / 55.2 |
+| slow, ff (nA) | 3.20 / 3.20 | 19.5 / 19.6 | 194.8 / 194.8 |
+| fast, tt (µA) | 1.301 / 1.301 | 1.319 / 1.356 | 1.430 / 1.430 |
+| fast, ss (µA) | 1.107 / 1.107 | 1.116 / 1.135 | 1.172 / 1.172 |
+| fast, ff (µA) | 1.567 / 1.567 | 1.603 / 1.672 | 1.815 / 1.815 |
+
+**Outside 0 to 70 °C** (a record, not a row; bench model, the same codes and both modes): the model reads +9.1 mV
+at −40 °C and −9.0 mV at 125 °C against the transistors at tt (worst of codes 3, 10, 19, 27); +9.7 / −13.1 mV at
+ss, +7.7 / −5.5 mV at ff. Use it between 0 and 70 °C.
+
+With a DC load of twice a limit (tests/test_model_compiled.py, typical card, 27 °C) vref sits 0.41 V below vss
+(slow, 13.9 nA drawn), 0.53 V below vss (fast, 1.92 µA), 0.64 V above vdd (slow, 103 µA pushed in) and 0.65 V above
+vdd (fast, 160 µA); without the clamps (tests/faults/model_clamps_removed.patch) the same loads put it at −694 V,
+−96 kV and millions of volts.
+
+The fitted parameters, from the run of `make model-records` (rout, the limits, the offsets and the DC law; the
+output's dynamics and iq from the runs named above):
 
 | parameter | what | tt | ss | ff |
 |---|---|---|---|---|
@@ -418,11 +471,17 @@ IP with its supply swept down gives the supply step. It then compares the compil
 | vos_s, dvos_s (mV, µV/K) | buffer offset, slow mode | 0.424, 1.19 | 0.475, 1.26 | 0.339, 1.07 |
 | vos_f, dvos_f (mV, µV/K) | buffer offset, fast mode | 0.444, 0.56 | 0.470, 0.82 | 0.382, 0.25 |
 | rout_s, rout_f (Ω) | closed-loop output resistance at 27 °C | 52.8 k, 538 | 117 k, 669 | 21.4 k, 384 |
-| tau_s, tau_f (µs) | closed-loop time constant at 27 °C, 2 pF | 29.5, 0.289 | 70.7, 0.396 | 12.2, 0.203 |
+| tau_s, tau_f (µs) | closed-loop time constant at 27 °C, nothing on vref | 36.8, 0.374 | 85.2, 0.497 | 15.9, 0.271 |
+| gout_s, gout_f (µS) | output stage's transconductance at 27 °C | 0.244, 20.3 | 0.143, 19.6 | 0.415, 21.2 |
 | isrc_s, isnk_s | slow-mode saturation currents at 27 °C | 6.94 nA, 51.5 µA | 3.37 nA, 38.4 µA | 14.3 nA, 66.2 µA |
 | isrc_f, isnk_f | fast-mode saturation currents at 27 °C | 961 nA, 79.8 µA | 804 nA, 67.6 µA | 1180 nA, 93.2 µA |
-| easrc_s (eV) | slow source limit's activation energy (rout, tau and the other limits have their own) | 0.493 | 0.513 | 0.474 |
+| easrc_s (eV) | slow source limit's activation energy (rout, tau, gout and the other limits have their own) | 0.493 | 0.513 | 0.474 |
+| iq_s (nA), eaiq_s (eV) | supply current, slow mode, code 11111, at 27 °C | 9.51, 0.493 | 4.61, 0.513 | 19.6, 0.474 |
+| iq_f (µA), eaiq_f (eV) | supply current, fast mode, code 11111, at 27 °C | 1.356, 0.011 | 1.135, 0.007 | 1.672, 0.017 |
 | vdo_s, vdo_f (V) | supply-valid step at 0.99 | 0.833, 0.811 | 0.792, 0.763 | 0.901, 0.900 |
+
+tau was 1/(2π f−3dB) with 2 pF before (0.289 µs fast at tt); it is now the loop's first-order term, and the −3 dB
+frequency with 2 pF follows from tau and gout together.
 
 The model's defaults are the typical card, model/recava_tt.card (written by `make model-card`; tests/test_model_card.py
 fails when they differ), so a bare instance is the typical part. Every corner's card is in its run folder
@@ -432,9 +491,11 @@ fails when they differ), so a bare instance is the typical part. Every corner's 
 * the typical card (model/recava_tt.card)
 .model recava_tt recava
 + t0=27 n0=22 w=1 nref=38 v0=0.2596871983 a1=8.923543234e-06 a2=-7.328285607e-08 m0=1.344664441 m1=0.002483884525 lambda=0.0004635555556
-+ vos_s=0.0004242737805 dvos_s=1.193292683e-06 vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=52767.19904 rout_f=537.7798107 tau_s=2.946170139e-05 tau_f=2.893141713e-07
-+ vdo_s=0.8331996021 vdw_s=0.1492456466 vdo_f=0.810591533 vdw_f=0.1306490138 eatau_s=-0.4676989469 eatau_f=-0.01188242507 earout_s=-0.4430366959 earout_f=0.006141194828
++ vos_s=0.0004242737805 dvos_s=1.193292683e-06 vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=52767.19904 rout_f=537.7798107 tau_s=3.679780273e-05 tau_f=3.73983341e-07
++ vdo_s=0.8331996021 vdw_s=0.1492456466 vdo_f=0.810591533 vdw_f=0.1306490138 eatau_s=-0.4603921286 eatau_f=-0.008373334211 earout_s=-0.4430366959 earout_f=0.006141194828
 + isrc_s=6.941975305e-09 easrc_s=0.4930517756 isnk_s=5.153643506e-05 easnk_s=-0.02484312499 isrc_f=9.606438382e-07 easrc_f=0.009440268043 isnk_f=7.984667948e-05 easnk_f=-0.06051636095
++ gout_s=2.441080012e-07 eagout_s=0.4238985551 gout_f=2.025116868e-05 eagout_f=-0.008928631503
++ iq_s=9.514996247e-09 eaiq_s=0.4929058284 iq_f=1.356248187e-06 eaiq_f=0.01095286642
 Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_tt
 .control
 pre_osdi build/recava.osdi

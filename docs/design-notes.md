@@ -548,6 +548,37 @@ the project while each leaf was built (those decks are not part of the project a
       slow-mode source limit at 0.30 nA (ss, 0 C), where the margin is 56.7 deg, and signoff/pending holds the
       failure (load_pm_slow_source).
 
+47. **The model recovered from a kick 20 times faster than the part, and had no operating point past a current
+    limit (design review G4, G5).** Cause of G4: node x followed the target with tau and drove vref through the
+    logistic limit, so the model never saw vref's error: the 200 fF kick's charge (52 fC) came back at the source
+    limit's slew (0.96 uA, 53 ns at tt) where the transistors take 1.1 us. The transistors' kick (`signoff sim
+    signoff/recava.toml kick --corner tt`, read by recava.post.kick_recovery) is a two-pole response: 22.77 mV down,
+    back through zero at 0.25 us, 4.2 mV over at 0.5 us, within 0.5 mV after 1.135 us. Fix in model/recava.va: an
+    error integrator y (tau_i dy/dt = (vt - vref) - k (y - vt)) drives an output stage gout through the same limit;
+    with C on vref the loop is 1/(1 + s (tau + rout C) + s^2 tau C/gout), the DC curve is the load run's logistic
+    (rout, isrc, isnk keep their meaning) and with nothing on vref the output follows vt with tau. tau and gout come
+    from the two-pole fit of the buffer's closed loop with its 2 pF (the -3 dB and -90 degree frequencies, the load's
+    capacitance measured in the same run), each with its law from 0 and 70 C (27 C held out within 0.2 to 3.3 %).
+    A Python integration of these equations with tt's figures gave 1.07 us before any ngspice run; bench `model` now
+    runs benches/kick.sp itself with the transistors and with the model: back within 0.5 mV after 1.135 / 1.098 us
+    (tt), 1.473 / 1.393 us (ss), 0.784 / 0.803 us (ff), dips 22.8 / 23.3, 22.8 / 23.2, 23.4 / 24.0 mV. Cause of G5:
+    past a limit the saturated tanh left vref no conductance. Fix: diodes from vss and to vdd on vref (1 fA, n = 1)
+    and 10 pS toward vt: twice a limit puts vref 0.41 / 0.53 V below vss and 0.64 / 0.65 V above vdd (slow / fast;
+    without the diodes -694 V, -96 kV and millions of volts). The supply current: the sourced current now comes from
+    vdd, and iq per mode (code 11111, 0 and 70 C, 27 C held out within 0.5 to 4.3 %) from vdd to vss. Met on the way:
+    - tau changed meaning: it was 1/(2 pi f-3dB) with 2 pF (0.289 us fast at tt); a two-pole loop's -3 dB is not its
+      first-order term, which is now tau (0.374 us).
+    - The first two-pole fit took -3 dB as half power (-3.01 dB); the bench measures the gain at -3.00 dB. The
+      known-answer test (tests/test_model_fit.py) read tau 0.14 % off; model_fit.two_pole now solves at 10^0.3.
+    - The planted bug that swaps rout between the modes now also moves the kick: rout enters the loop, and under the
+      swap gout * rout is 1.07, which turns the integrator's leak negative. Its expected figures now include the kick.
+    - Outside 0 to 70 C the model is an extrapolation: +9.1 mV at -40 C and -9.0 mV at 125 C against the
+      transistors at tt (+9.7 / -13.1 mV at ss, +7.7 / -5.5 mV at ff; bench model's record). The header and the
+      datasheet state the range.
+    - The fast-mode supply current's law reads 1.7 to 4.3 % high at 27 C, and the model's iq does not follow the code:
+      at code 00000 the IP draws 11 % less in fast mode (1.18 against 1.32 uA, tt, 27 C; 0.7 % less in slow mode).
+    - Open: the fast-mode sink range still reads 11 to 17 % high (item 44); the limits do not fall with the supply.
+
 ## The architecture's budgets after the supply was taken off vc
 
 At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),
