@@ -449,6 +449,13 @@ def write_card(fit_json: Path, out: Path) -> int:
     if sup:
         lines.append(f"* The IP's drop-out there (vref 1 % below its value at {d['vdd']:g} V, code 10000): "
                      f"{sup['dropout_s']:.4f} V slow, {sup['dropout_f']:.4f} V fast.")
+    kick = d.get("kick", {}).get("kick_ip")
+    if not kick:
+        print(f"bench_model: {fit_json} holds no kick of the transistors", file=sys.stderr)
+        return 1
+    # the transistors' kick, for tests/test_model_compiled.py (design review G4: the model's within a factor of 2)
+    lines.append(f"* The transistors' kick there (benches/kick.sp, fast mode, code 10000, worst of six): dip "
+                 f"{kick['dip_mv']:.4g} mV, back within 0.5 mV after {kick['back_us']:.4g} us.")
     lines.append(card.replace(" recava t0=", " recava\n+ t0=").replace(" vos_s=", "\n+ vos_s=")
                  .replace(" vdo_s=", "\n+ vdo_s=").replace(" isrc_s=", "\n+ isrc_s=").replace(" gout_s=", "\n+ gout_s=")
                  .replace(" iq_s=", "\n+ iq_s="))

@@ -11,7 +11,9 @@ model/recava.va is compiled with OpenVAF into a temporary folder and simulated i
   - the supply current unloaded (iq_s, iq_f) and with half the source limit drawn, which must come from vdd
     (fromvdd_s, fromvdd_f: the rise of i(vdd) over the load, 1);
   - a kick in fast mode (design review G4): 2.2 pF on vref, a charge that takes 22.8 mV off it; the time back within
-    0.5 mV (kick_f) against the same equations integrated in Python (recava.model_fit.kick_response);
+    0.5 mV (kick_f) against the same equations integrated in Python (recava.model_fit.kick_response), and at 27 C
+    against the transistors' own (kickip_f: within a factor of 2 of the kick bench's time that `make model-card`
+    recorded in the card);
   - and, apart (design review G5), a DC current load of twice each limit in each mode: vref must have an operating
     point past the rail it is pulled to, within a diode drop of it.
 Each figure must lie within TOL of the card's. Planted model bugs (tests/faults/model_*.patch, each applied to a copy
@@ -36,17 +38,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CARD = ROOT / "model/recava_tt.card"
 T0 = 27.0
 TOL = {"rout": 0.02, "tau": 0.03, "isrc": 0.02, "isnk": 0.02, "iq": 0.02, "fromvdd": 0.02, "kick": 0.15}
+KICK_FACTOR = 2.0                # the model's kick against the transistors' (the card's record): within this factor
 KICK_C = 2.2e-12                 # F on vref in the kick transient (the kick bench's 2 pF load and 200 fF)
 KICK_DV = 22.8e-3                # V, the kick bench's dip (design review G4)
 STEP_VOS = 5e-3                  # V, vos_f moved up in the transient's card
 
 # each planted bug and the figures that must see it
 FAULTS = {
-    "model_rout_modes_swapped.patch": {"rout_s", "rout_f", "kick_f"},
-    "model_tau_modes_swapped.patch": {"tau_s", "tau_f", "kick_f"},
+    "model_rout_modes_swapped.patch": {"rout_s", "rout_f", "kick_f", "kickip_f"},
+    "model_tau_modes_swapped.patch": {"tau_s", "tau_f", "kick_f", "kickip_f"},
     "model_rout_slow_doubled.patch": {"rout_s"},
     "model_tau_fast_halved.patch": {"tau_f", "kick_f"},
     "model_gout_fast_doubled.patch": {"kick_f"},
+    "model_output_stiff.patch": {"kick_f", "kickip_f"},
 }
 CLAMP_FAULT = "model_clamps_removed.patch"
 
@@ -76,6 +80,14 @@ def compile_va(tmp: Path, patch: str | None = None) -> Path:
 
 def _card_line(vals: dict[str, float], name: str) -> str:
     return f".model {name} recava " + " ".join(f"{k}={v:.12g}" for k, v in vals.items())
+
+
+def transistors_kick_us() -> float:
+    """The transistors' kick recovery that `make model-card` recorded in the card's comments (bench model at tt)."""
+    m = re.search(r"^\* The transistors' kick there .*back within 0\.5 mV after ([0-9.eE+-]+) us\.", CARD.read_text(),
+                  re.M)
+    assert m, f"{CARD} records no transistors' kick (make model-card writes it)"
+    return float(m.group(1))
 
 
 def kick_back(card: dict, temp: float) -> float:
@@ -256,6 +268,11 @@ def problems(figs: dict[str, float], temp: float = T0) -> dict[str, str]:
             got, want = figs[k], card[k]
             if not (got == got and abs(got / want - 1) <= TOL[q]):
                 out[k] = f"{got:.5g} against the card's {want:.5g} ({got / want:.3g} times)"
+    if temp == T0:
+        # design review G4: the model's kick against the transistors' (the card's record, tt, 27 C)
+        r = figs["kick_f"] / (transistors_kick_us() * 1e-6)
+        if not (r == r and 1 / KICK_FACTOR <= r <= KICK_FACTOR):
+            out["kickip_f"] = f"back after {figs['kick_f'] * 1e6:.4g} us, {r:.3g} times the transistors'"
     if abs(figs["v_nosupply"]) > 1e-3:
         out["v_nosupply"] = f"vref = {figs['v_nosupply'] * 1e3:.3f} mV at vdd = 0"
     return out

@@ -577,6 +577,9 @@ the project while each leaf was built (those decks are not part of the project a
       datasheet state the range.
     - The fast-mode supply current's law reads 1.7 to 4.3 % high at 27 C, and the model's iq does not follow the code:
       at code 00000 the IP draws 11 % less in fast mode (1.18 against 1.32 uA, tt, 27 C; 0.7 % less in slow mode).
+    - tests/test_model_compiled.py checks the compiled model's kick against the card's equations (within 15 %) and
+      against the transistors' time recorded in the card by `make model-card` (within a factor of 2); the
+      planted bug model_output_stiff.patch (the old slew: 0.089 us against 1.135 us) fails both.
     - Open: the fast-mode sink range still reads 11 to 17 % high (item 44); the limits do not fall with the supply.
 
 ## The architecture's budgets after the supply was taken off vc

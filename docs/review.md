@@ -89,7 +89,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 
 | finding | what shows it | result |
 |---|---|---|
-| G4 the model recovers from a kick 20 times faster than the part | model/recava.va: an error integrator drives the output stage gout through the limit; tau and gout from the two-pole fit of the buffer's closed loop (design notes, item 47). Bench `model` runs benches/kick.sp with the transistors and with the model and prints kick_back_us, kick_back_model_us and kick_back_ratio (recava.post.kick_recovery, tests/test_post.py); tests/test_model_compiled.py times the compiled model's kick against the card and fails off by 2 (tests/faults/model_gout_fast_doubled.patch) | done: back within 0.5 mV after 1.135 / 1.098 us at tt, 1.473 / 1.393 us at ss, 0.784 / 0.803 us at ff (model / transistors 0.967, 0.946, 1.025); dips 22.77 / 23.26, 22.78 / 23.22, 23.44 / 24.01 mV (`make model-card` for tt, `signoff sim signoff/recava.toml model --corner ss`, `--corner ff`); err_mv unchanged, 0.309 / 0.355 / 0.322 mV |
+| G4 the model recovers from a kick 20 times faster than the part | model/recava.va: an error integrator drives the output stage gout through the limit; tau and gout from the two-pole fit of the buffer's closed loop (design notes, item 47). Bench `model` runs benches/kick.sp with the transistors and with the model and prints kick_back_us, kick_back_model_us and kick_back_ratio (recava.post.kick_recovery, tests/test_post.py); tests/test_model_compiled.py times the compiled model's kick (2.2 pF, 22.8 mV) against the card's equations (15 %) and against the transistors' time that `make model-card` records in the card (a factor of 2): tests/faults/model_output_stiff.patch (the output stage 50 times too strong, the old slew) reads 0.089 us against the transistors' 1.135 us and fails both, model_gout_fast_doubled.patch reads 0.824 against the card's 1.092 us and fails the first; the committed model reads 1.064 us | done: back within 0.5 mV after 1.135 / 1.098 us at tt, 1.473 / 1.393 us at ss, 0.784 / 0.803 us at ff (model / transistors 0.967, 0.946, 1.025); dips 22.77 / 23.26, 22.78 / 23.22, 23.44 / 24.01 mV (`make model-card` for tt, `signoff sim signoff/recava.toml model --corner ss`, `--corner ff`); err_mv unchanged, 0.309 / 0.355 / 0.322 mV |
 | G5 a DC load past a limit has no operating point; the model holds only from 0 to 70 C; its current comes from vss | clamp diodes to vss and vdd and 10 pS toward vt; tests/test_model_compiled.py draws twice each limit in each mode (tests/faults/model_clamps_removed.patch fails it); the sourced current from vdd and iq per mode (test: iq and the source's current in i(vdd) within 2 % of the card); bench `model` prints the model against the transistors at -40 and 125 C | done: vref 0.41 / 0.53 V below vss and 0.64 / 0.65 V above vdd at twice the limits (slow / fast), -694 V and worse without the clamps; iq within 0.02 % at 0 and 70 C (the fit points) and 0.5 to 4.3 % at 27 C held out, the supply bench's means at tt beside it (datasheet, Verilog-A model); outside the fit +9.1 / -9.0 mV at -40 / 125 C at tt (a record; the header and the datasheet state 0 to 70 C) |
 
 ## Planted faults
