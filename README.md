@@ -162,7 +162,8 @@ model at every corner, then the trim law and trimmed curves on the model; docs/m
 
 The project needs these tools on PATH: `signoff` (this machine's sign-off command, which judges every row), ngspice,
 xschem, Magic (and netgen, which `signoff` calls for LVS), and the SKY130 kit under $PDK_ROOT; Python 3 with numpy,
-scipy, pytest and matplotlib (requirements.txt). The last line of `signoff run` is the verdict: only **SIGNOFF
+scipy, pytest and matplotlib (requirements.txt), which `make` installs itself before anything imports them (design
+review G9; `.ci/run` installs only make, Python and pip and leaves the rest to `make`). The last line of `signoff run` is the verdict: only **SIGNOFF
 PASS** is signed off; both configurations end SIGNOFF PASS. OpenVAF compiles the model (`make`).
 
 ## Layout of the project

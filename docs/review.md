@@ -91,6 +91,9 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 |---|---|---|
 | G4 the model recovers from a kick 20 times faster than the part | model/recava.va: an error integrator drives the output stage gout through the limit; tau and gout from the two-pole fit of the buffer's closed loop (design notes, item 47). Bench `model` runs benches/kick.sp with the transistors and with the model and prints kick_back_us, kick_back_model_us and kick_back_ratio (recava.post.kick_recovery, tests/test_post.py); tests/test_model_compiled.py times the compiled model's kick (2.2 pF, 22.8 mV) against the card's equations (15 %) and against the transistors' time that `make model-card` records in the card (a factor of 2): tests/faults/model_output_stiff.patch (the output stage 50 times too strong, the old slew) reads 0.089 us against the transistors' 1.135 us and fails both, model_gout_fast_doubled.patch reads 0.824 against the card's 1.092 us and fails the first; the committed model reads 1.064 us | done: back within 0.5 mV after 1.135 / 1.098 us at tt, 1.473 / 1.393 us at ss, 0.784 / 0.803 us at ff (model / transistors 0.967, 0.946, 1.025); dips 22.77 / 23.26, 22.78 / 23.22, 23.44 / 24.01 mV (`make model-card` for tt, `signoff sim signoff/recava.toml model --corner ss`, `--corner ff`); err_mv unchanged, 0.309 / 0.355 / 0.322 mV |
 | G5 a DC load past a limit has no operating point; the model holds only from 0 to 70 C; its current comes from vss | clamp diodes to vss and vdd and 10 pS toward vt; tests/test_model_compiled.py draws twice each limit in each mode (tests/faults/model_clamps_removed.patch fails it); the sourced current from vdd and iq per mode (test: iq and the source's current in i(vdd) within 2 % of the card); bench `model` prints the model against the transistors at -40 and 125 C | done: vref 0.41 / 0.53 V below vss and 0.64 / 0.65 V above vdd at twice the limits (slow / fast), -694 V and worse without the clamps; iq within 0.02 % at 0 and 70 C (the fit points) and 0.5 to 4.3 % at 27 C held out, the supply bench's means at tt beside it (datasheet, Verilog-A model); outside the fit +9.1 / -9.0 mV at -40 / 125 C at tt (a record; the header and the datasheet state 0 to 70 C) |
+| G6 known-answer tests let mutations through | recava/post.py: supply refuses a supply current of zero or less; one test per survivor: tests/test_post.py test_supply_refuses_a_current_of_zero_or_less (-9.45 nA and 0), test_supply_is_the_mean_of_a_rippling_current_not_its_last_sample (12 nA with 3 nA of 1 kHz ripple, the record ending on a crest), test_kick_error_reads_every_reading_the_first_and_the_sixth, test_hold_reads_the_checkpoint_200us_after_the_rise; tests/test_load.py test_regulation_is_read_where_vref_leaves_the_band (R9 lost at the limit, just before it or just past it refuses the figure; lost at the ramp's start or end does not) | done: each test fails with its mutation in place and passes without it (the mutations applied one at a time to a copy of recava/post.py, each test run against the copy: the refusal removed; the mean read as the last sample; the kick read at its first five and at its last five readings; the 200 us checkpoint dropped; R9 read only past the band's edge, only before it, only at the ramp's end; a one-off run on 2026-12-25, not repeated by CI); `make pytest` passes |
+| G8 the kick figure read as a wrong unit at one corner | signoff/recava.toml: the kick bench declares `as_printed = ["err_mv"]` (recava.post kick prints err_mv in mV at every corner) | done: `signoff sim signoff/recava.toml kick --corner ss` reads the row met at 0.0044 mV, no unit warning |
+| G9 `make` stops on a fresh machine | Makefile: build/.requirements-installed installs requirements.txt (numpy, scipy, pytest, matplotlib) and checks that each imports, before netlists, pytest, plots and datasheet plots; .ci/run installs only make, python3 and pip and leaves requirements.txt to `make` | done: `make netlists` in a fresh virtual environment with none of the four packages installed them and went on; `.ci/run` on a clean clone with an empty HOME (README, "Sign-off") runs through make |
 
 ## Planted faults
 
