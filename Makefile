@@ -179,7 +179,7 @@ plots: $(PIP_STAMP)
 DS_CORNERS := tt,ss,ff
 DS_JOBS ?= 3
 DS_SIM = signoff sim signoff/recava.toml -j $(DS_JOBS)
-DS_RUNS := trim supply kick system startup trim_mc
+DS_RUNS := trim supply kick system startup trim_mc psrr supplystep
 datasheet-runs: netlists
 	@set -o pipefail; \
 	run() { b=$$1; shift; echo "== signoff sim $$b $$*"; \
@@ -191,6 +191,8 @@ datasheet-runs: netlists
 	run system --corner $(DS_CORNERS); \
 	run startup --corner $(DS_CORNERS); \
 	run trim_mc --corner ss --samples 40; \
+	run psrr --corner $(DS_CORNERS); \
+	run supplystep --corner $(DS_CORNERS) --at fast=0,1; \
 	echo "== rows (build/datasheet_runs_*.txt)"; grep -h '^row \|^== .*exit' $(DS_RUNS:%=build/datasheet_runs_%.txt) || true
 
 datasheet-plots: $(PIP_STAMP)  # after datasheet-runs and model-records

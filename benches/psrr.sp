@@ -1,5 +1,7 @@
 * psrr: supply rejection at 1 kHz, slow mode, mid code (10000) unless `--at code=N` (0 to 31), 2 pF load
-* A 1 V AC signal on the supply; psrr_db = -20 log10 |v(vref)| at 1 kHz. A trim pin's high level is the
+* A 1 V AC signal on the supply; psrr_db = -20 log10 |v(vref)| at 1 kHz (the stretch row psrr_1k), and the same
+* over the band 10 Hz to 100 kHz, 20 points a decade, written to psrr.txt: recava.post psrr prints the band's worst
+* rejection and its frequency (design review G3: at ss the 1 kHz figure sits in a notch where two paths cancel). A trim pin's high level is the
 * supply itself, as a static CMOS level from the same domain would be: each pin has 1 kohm to vdd when its bit
 * is 1, to vss when it is 0 (the other resistor 1e15 ohm).
 .param fast=0
@@ -30,5 +32,10 @@ op
 ac lin 1 1k 1k
 let rej = -db(v(vref))
 echo "psrr_db = $&rej"
+ac dec 20 10 100k
+let rej_db = -db(v(vref))
+set wr_vecnames
+set wr_singlescale
+wrdata psrr.txt rej_db
 .endc
 .end

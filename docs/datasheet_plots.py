@@ -17,9 +17,14 @@ it. Run folders are signoff's own, build/signoff/recava.sim.BENCH/spec/BENCH/POI
     ds_mismatch.png      trim_mc  ss, 1.62 V, 0 C; 40 mismatch draws         ss_sample_{1..40}/command.log
     ds_trim_law.png      model    tt, ss, ff; slow mode; all 32 codes,       build/model/trim_law_{tt,ss,ff}.csv
                                   0..70 C; cards of bench model's run        (`make model-records`)
+    ds_psrr.png          psrr     tt, ss, ff; slow mode, code 10000;         {tt,ss,ff}/psrr.txt, run.log, post.log
+                                  10 Hz to 100 kHz
+    ds_supplystep.png    supplystep tt, ss, ff; both modes, code 10000;      {tt,ss,ff}_fast_{0.0,1.0}/supplystep.txt,
+                                  0.18 V in 1 us and back                    post.log
 
     python3 docs/datasheet_plots.py            every plot
-    python3 docs/datasheet_plots.py NAME ...   some of them (tempco supply kick modes startup mismatch trim_law)
+    python3 docs/datasheet_plots.py NAME ...   some of them (tempco supply kick modes startup mismatch trim_law
+                                               psrr supplystep)
 
 A run folder, a file or a figure that is missing or cannot be read stops the script with a message and exit 1;
 no plot is drawn from part of its runs.
@@ -355,8 +360,60 @@ def trim_law() -> Path:
     return save(fig, "ds_trim_law.png")
 
 
+def _freq(f: float) -> str:
+    return f"{f / 1e3:.3g} kHz" if f >= 1e3 else f"{f:.3g} Hz"
+
+
+def psrr() -> Path:
+    """Bench psrr at tt, ss, ff (slow mode, code 10000): the rejection from 10 Hz to 100 kHz, the 1 kHz figure
+    (row psrr_1k, run.log) and the band's worst (post.log) marked."""
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    for c in CORNERS:
+        f = run_folder("psrr", c)
+        d = waveform(f / "psrr.txt", ["frequency", "rej_db"])
+        at1k = figures(f / "run.log", ["psrr_db"])["psrr_db"]
+        worst = figures(f / "post.log", ["psrr_band_db", "f_worst_khz"])
+        ax.semilogx(d["frequency"], d["rej_db"], color=COLOURS[c],
+                    label=f"{c}: {at1k:.1f} dB at 1 kHz, worst {worst['psrr_band_db']:.1f} dB at "
+                          f"{_freq(worst['f_worst_khz'] * 1e3)}")
+        ax.plot([1e3], [at1k], "o", ms=4, color=COLOURS[c])
+        ax.plot([worst["f_worst_khz"] * 1e3], [worst["psrr_band_db"]], "v", ms=5, color=COLOURS[c])
+    ax.axhline(40, color="k", lw=0.8, ls=":")
+    label(ax, "frequency (Hz)", "supply rejection (dB)",
+          "supply rejection, slow mode, code 10000, 2 pF (recava.sim.psrr); o 1 kHz, v worst", 6.5)
+    return save(fig, "ds_psrr.png")
+
+
+def _step_folder(c: str, mode: int) -> Path:
+    for point in (f"{c}_fast_{mode}.0", f"{c}_fast_{mode}"):
+        if (SIGNOFF / "recava.sim.supplystep" / "spec" / "supplystep" / point).is_dir():
+            return run_folder("supplystep", point)
+    return run_folder("supplystep", f"{c}_fast_{mode}.0")
+
+
+def supplystep() -> Path:
+    """Bench supplystep at tt, ss, ff, both modes: vref against its level before the step, over each segment."""
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
+    for mode, ax in ((0, axes[0]), (1, axes[1])):
+        for c in CORNERS:
+            f = _step_folder(c, mode)
+            d = waveform(f / "supplystep.txt", ["time", "vdd", "vref"])
+            fig_ = figures(f / "post.log", ["step_mv", "settle_ms", "back_mv", "back_settle_ms"])
+            t, v = d["time"], d["vref"]
+            ref = measure.at(t, v, post.STEP_AT - post.STEP_BEFORE)
+            sel = t >= post.STEP_AT - 2e-3
+            ax.plot((t[sel] - post.STEP_AT) * 1e3, (v[sel] - ref) * 1e3, color=COLOURS[c], lw=0.9,
+                    label=f"{c}: {fig_['step_mv']:+.1f} mV, {fig_['settle_ms']:.2g} ms; back "
+                          f"{fig_['back_mv']:+.1f} mV, {fig_['back_settle_ms']:.2g} ms")
+        label(ax, "time after the step (ms)", "vref - level before (mV)" if mode == 0 else "",
+              f"{'fast' if mode else 'slow'} mode", 6)
+    fig.suptitle("supply step 0.18 V in 1 us at 0 ms and back at 20 ms, code 10000 (recava.sim.supplystep)",
+                 fontsize=8)
+    return save(fig, "ds_supplystep.png")
+
+
 PLOTS = {"tempco": tempco, "supply": supply, "kick": kick, "modes": modes, "startup": startup,
-         "mismatch": mismatch, "trim_law": trim_law}
+         "mismatch": mismatch, "trim_law": trim_law, "psrr": psrr, "supplystep": supplystep}
 DEFAULT = list(PLOTS)
 
 

@@ -15,6 +15,9 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
     fast_loop    pm_deg        (g_margin_mv is echoed by the deck itself)
     edge         q_rise_fc, q_fall_fc   charge into vc over each mode edge
     load         i_source_na, i_sink_na, rout_kohm   largest DC load each way within 0.5 mV; rout unloaded (D4, E5)
+    psrr         psrr_band_db, f_worst_khz   the worst supply rejection from 10 Hz to 100 kHz and where it is (G3)
+    supplystep   step_mv, settle_ms, back_mv, back_settle_ms   a 0.18 V supply step in 1 us and back (G3):
+                 the worst excursion from the level before each edge, and the time to 0.1 % of the level after it
 """
 
 from __future__ import annotations
@@ -227,6 +230,70 @@ def edge(d: dict) -> dict[str, float]:
 def loop(d: dict) -> dict[str, float]:
     pm, fu = measure.loop_margin(d["frequency"], d["mag_db"], d["phase_deg"])
     return {"pm_deg": pm, "gbw_khz": fu / 1e3}
+
+
+PSRR_BAND = (10.0, 100e3)   # Hz: the band whose worst rejection the psrr bench prints (design review G3)
+
+
+def psrr_band(d: dict) -> dict[str, float]:
+    """The worst (smallest) supply rejection over PSRR_BAND, dB, and its frequency, kHz, from an AC sweep that must
+    cover the band with at least 10 points a decade."""
+    f, rej = np.asarray(d["frequency"], float), np.asarray(d["rej_db"], float)
+    if f.size < 2 or not np.all(np.isfinite(f)) or not np.all(np.isfinite(rej)):
+        raise PostError("the sweep is empty or not finite")
+    if np.any(np.diff(f) <= 0):
+        raise PostError("the sweep's frequencies do not rise")
+    lo, hi = PSRR_BAND
+    if f[0] > lo * 1.001 or f[-1] < hi * 0.999:
+        raise PostError(f"the sweep covers {f[0]:.4g} to {f[-1]:.4g} Hz, not {lo:g} to {hi:g} Hz")
+    sel = (f >= lo * 0.999) & (f <= hi * 1.001)
+    if np.count_nonzero(sel) < 10 * np.log10(hi / lo):
+        raise PostError(f"{np.count_nonzero(sel)} points in the band; 10 a decade or more are needed")
+    k = int(np.argmin(rej[sel]))
+    return {"psrr_band_db": float(rej[sel][k]), "f_worst_khz": float(f[sel][k]) / 1e3}
+
+
+# supplystep (benches/supplystep.sp, design review G3): the supply steps by 0.18 V in 1 us at STEP_AT, inside the
+# range (up from 1.62 and 1.8 V, down from 1.98 V), and back at STEP_BACK; the record ends at STEP_END
+STEP_AT = 30e-3
+STEP_BACK = 50e-3
+STEP_END = 70e-3
+STEP_TOL = 1e-3             # settling to 0.1 % of the level that the segment ends at
+STEP_BEFORE = 10e-6         # the level before an edge is read this long before it
+
+
+def supply_step_edge(t, v, t_edge: float, t_next: float) -> tuple[float, float]:
+    """(excursion, settling) for one supply edge: the worst deviation of v (V, signed, the larger magnitude) from
+    its level STEP_BEFORE before the edge, between the edge and t_next; and the time (s) after the edge from which v
+    stays within STEP_TOL of the level it ends the segment at (the segment's last tenth, which must be flat)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t[0] > t_edge - STEP_BEFORE or t[-1] < t_next - 1e-9:
+        raise PostError(f"the record ({t[0]:.4g} .. {t[-1]:.4g} s) does not hold {t_edge - STEP_BEFORE:.4g} .. "
+                        f"{t_next:.4g} s")
+    before = measure.at(t, v, t_edge - STEP_BEFORE)
+    seg = (t >= t_edge) & (t <= t_next - 1e-9)
+    dev = v[seg] - before
+    k = int(np.argmax(np.abs(dev)))
+    settle = measure.settle_time(t[seg], v[seg], STEP_TOL, t_edge)
+    return float(dev[k]), settle
+
+
+def supply_step(d: dict) -> dict[str, float]:
+    t, vdd, v = d["time"], np.asarray(d["vdd"], float), d["vref"]
+    check_resolved(t, STEP_AT)
+    check_resolved(t, STEP_BACK)
+    # the supply must step by 0.18 V at STEP_AT and come back at STEP_BACK: a deck whose edges moved is refused
+    v0, v1 = measure.at(t, vdd, STEP_AT - STEP_BEFORE), measure.at(t, vdd, STEP_BACK - STEP_BEFORE)
+    if t[-1] < STEP_END - 1e-9:
+        raise PostError(f"the record ends at {t[-1] * 1e3:.4g} ms, before {STEP_END * 1e3:g} ms")
+    v2 = float(vdd[-1])
+    if abs(abs(v1 - v0) - 0.18) > 1e-3 or abs(v2 - v0) > 1e-3:
+        raise PostError(f"the supply reads {v0:.4g}, {v1:.4g}, {v2:.4g} V: not a 0.18 V step and back")
+    up, t_up = supply_step_edge(t, v, STEP_AT, STEP_BACK)
+    back, t_back = supply_step_edge(t, v, STEP_BACK, STEP_END)
+    return {"step_mv": up * 1e3, "settle_ms": t_up * 1e3, "back_mv": back * 1e3,
+            "back_settle_ms": t_back * 1e3}
 
 
 def _rename(d: dict, names: list[str]) -> dict:
@@ -484,6 +551,10 @@ def main(argv: list[str]) -> int:
             for m in misses:
                 print(f"# load: no figure {m}")
             return 1 if misses else 0
+        elif bench == "psrr":
+            out = psrr_band(_rename(measure.read_wrdata(folder / "psrr.txt"), ["frequency", "rej_db"]))
+        elif bench == "supplystep":
+            out = supply_step(_rename(measure.read_wrdata(folder / "supplystep.txt"), ["time", "vdd", "vref"]))
         elif bench in ("buffer_loop", "fast_loop"):
             d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["frequency", "mag_db", "phase_deg"])
             out = loop(d)

@@ -378,3 +378,96 @@ def test_hold_reads_the_checkpoint_200us_after_the_rise():
     out = post.system({"time": t, "vref": v, "mode": d["mode"]}, r, f)
     assert out["hold_pct"] == pytest.approx(1.0, rel=1e-3)
     assert post.system(d, r, f)["hold_pct"] == pytest.approx(1 / 0.28 * 0.1, rel=1e-3)
+
+
+# psrr across the band (design review G3) -------------------------------------------------------------------------
+
+def psrr_sweep(f_notch=1.3e3, floor=32.0, lo=10.0, hi=100e3, per_decade=20, dip_at=None, dip=None):
+    f = 10 ** np.arange(np.log10(lo), np.log10(hi) + 1e-9, 1 / per_decade)
+    rej = floor + 20 * np.exp(-np.log(f / f_notch) ** 2 / 0.05)      # a cancellation notch of +20 dB at f_notch
+    if dip_at is not None:
+        rej[np.argmin(np.abs(f - dip_at))] = dip
+    return {"frequency": f, "rej_db": rej}
+
+
+@pytest.mark.parametrize("dip_at,dip", [(10.0, 25.0), (100e3, 28.0), (10 ** 4.3, 31.0)])
+def test_psrr_band_reads_the_worst_point_and_where_it_is(dip_at, dip):
+    out = post.psrr_band(psrr_sweep(dip_at=dip_at, dip=dip))
+    assert out["psrr_band_db"] == pytest.approx(dip)
+    assert out["f_worst_khz"] == pytest.approx(dip_at / 1e3, rel=1e-6)
+
+
+def test_psrr_band_is_not_the_notch():
+    # the notch lifts the rejection near 1.3 kHz; the band's worst is the floor, not the 1 kHz reading
+    out = post.psrr_band(psrr_sweep())
+    assert out["psrr_band_db"] == pytest.approx(32.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("lo,hi,per_decade", [(100.0, 100e3, 20), (10.0, 10e3, 20), (10.0, 100e3, 2)])
+def test_psrr_band_refuses_a_sweep_that_does_not_cover_the_band(lo, hi, per_decade):
+    with pytest.raises(post.PostError):
+        post.psrr_band(psrr_sweep(lo=lo, hi=hi, per_decade=per_decade))
+
+
+def test_psrr_band_refuses_a_garbled_sweep():
+    d = psrr_sweep()
+    d["rej_db"][5] = np.nan
+    with pytest.raises(post.PostError):
+        post.psrr_band(d)
+    d = psrr_sweep()
+    d["frequency"] = d["frequency"][::-1].copy()
+    with pytest.raises(post.PostError):
+        post.psrr_band(d)
+
+
+# supply step (design review G3) ------------------------------------------------------------------------------------
+
+def step_record(a_up=6e-3, tau_up=2e-3, a_back=-4e-3, tau_back=1e-3, dv=0.18, vdd=1.62, base=0.26, shift=0.3e-3):
+    """vref jumps by a at each supply edge and decays with tau to its new level (base + shift after the step up,
+    base after the step back); 20 ns steps for 30 us after each edge, 1 us elsewhere."""
+    coarse = np.linspace(0, post.STEP_END, int(round(post.STEP_END / 1e-6)) + 1)
+    fine = np.concatenate([np.arange(e, e + 30e-6, 20e-9) for e in (post.STEP_AT, post.STEP_BACK)])
+    t = np.unique(np.concatenate([coarse, fine]))
+    vdd_t = np.where((t >= post.STEP_AT) & (t < post.STEP_BACK), vdd + dv, vdd)
+    v = np.full_like(t, base)
+    s1 = (t >= post.STEP_AT) & (t < post.STEP_BACK)
+    v[s1] += shift + a_up * np.exp(-(t[s1] - post.STEP_AT) / tau_up)
+    s2 = t >= post.STEP_BACK
+    v[s2] += a_back * np.exp(-(t[s2] - post.STEP_BACK) / tau_back)
+    return {"time": t, "vdd": vdd_t, "vref": v}
+
+
+@pytest.mark.parametrize("a_up,tau_up,a_back,tau_back", [(6e-3, 2e-3, -4e-3, 1e-3), (-3e-3, 0.5e-3, 8e-3, 2e-3)])
+def test_supply_step_excursion_and_settling(a_up, tau_up, a_back, tau_back):
+    base, shift = 0.26, 0.3e-3
+    out = post.supply_step(step_record(a_up, tau_up, a_back, tau_back, base=base, shift=shift))
+    # the excursion is read against the level before the edge, so the first edge's includes the level's shift
+    assert out["step_mv"] == pytest.approx((a_up + shift) * 1e3, rel=1e-3)
+    assert out["back_mv"] == pytest.approx((a_back - shift) * 1e3, rel=1e-3)
+    # within 0.1 % of the new level: tau * ln(|a| / (1e-3 * level))
+    assert out["settle_ms"] == pytest.approx(tau_up * np.log(abs(a_up) / (1e-3 * (base + shift))) * 1e3, rel=2e-3)
+    assert out["back_settle_ms"] == pytest.approx(tau_back * np.log(abs(a_back) / (1e-3 * base)) * 1e3, rel=2e-3)
+
+
+def test_supply_step_down_from_the_top_of_the_range():
+    out = post.supply_step(step_record(dv=-0.18, vdd=1.98))
+    assert out["step_mv"] == pytest.approx(6.3, rel=1e-3)
+
+
+def test_supply_step_refuses_a_segment_that_has_not_settled():
+    with pytest.raises(measure.MeasureError):
+        post.supply_step(step_record(a_up=20e-3, tau_up=50e-3))
+
+
+@pytest.mark.parametrize("dv", [0.09, 0.36])
+def test_supply_step_refuses_a_step_that_is_not_0_18_V(dv):
+    with pytest.raises(post.PostError):
+        post.supply_step(step_record(dv=dv))
+
+
+def test_supply_step_refuses_an_unresolved_edge():
+    d = step_record()
+    keep = (d["time"] < post.STEP_BACK) | (d["time"] > post.STEP_BACK + 30e-6) | \
+        (np.abs(np.round(d["time"] / 1e-6) * 1e-6 - d["time"]) < 1e-12)
+    with pytest.raises(post.PostError):
+        post.supply_step({k: v[keep] for k, v in d.items()})

@@ -256,6 +256,44 @@ to 70 °C, and lies above 25 nA at tt and 70 °C (104 nA), at ss and 70 °C (55.
 *ds_supply.png: supply current at 0, 35 and 70 °C, slow mode (log scale) and fast mode, tt ss ff; supply run
 (build/signoff/recava.sim.supply/spec/supply/{tt,ss,ff}_fast_{0,1}_temp_{0.0,35.0,70.0}/post.log), extracted.*
 
+## Supply rejection and supply steps
+
+Supply rejection in slow mode, code 10000, 2 pF, 1 V of AC on the supply (`signoff sim signoff/recava.toml psrr
+--corner tt,ss,ff`, `make datasheet-runs`; view: extracted). The stretch row psrr_1k reads 1 kHz; the bench also
+sweeps 10 Hz to 100 kHz and prints the band's worst (design review G3):
+
+| corner | 1 kHz (row psrr_1k) | worst from 10 Hz to 100 kHz | where |
+|---|---|---|---|
+| tt | 32.6 dB | 32.2 dB | 1.58 kHz |
+| ss | 48.9 dB | 33.2 dB | 126 Hz |
+| ff | 47.1 dB | 31.6 dB | 28.2 kHz |
+
+![supply rejection](ds_psrr.png)
+
+At ss the 1 kHz figure sits in a notch: vc's own path from the supply and the buffer's supply error, each near
+33 dB, cancel near 1.4 kHz, so the rejection peaks there and falls to its worst a decade below. At ff the worst is
+the buffer's own supply error at tens of kilohertz. Between the corners the band's worst is 31.6 to 33.2 dB: an
+integrator who needs more filters the supply at the IP.
+
+A supply step of 0.18 V in 1 µs inside the range (up from 1.62 and 1.8 V, down from 1.98 V) and back 20 ms later,
+code 10000, 2 pF (`signoff sim signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`, `make
+datasheet-runs`; view: extracted): vref's worst excursion from its level before each edge, and the time after the
+edge from which it stays within 0.1 % of its new level.
+
+| mode | corner | step: excursion, to 0.1 % | back: excursion, to 0.1 % |
+|---|---|---|---|
+| slow | tt | +4.7 mV, 1.57 ms | -3.8 mV, 1.72 ms |
+| slow | ss | +6.1 mV, 15.2 ms | -3.4 mV, 8.14 ms |
+| slow | ff | -4.0 mV, 0.1 ms | +4.5 mV, 0.0714 ms |
+| fast | tt | +4.8 mV, 1.54 ms | -4.7 mV, 1.68 ms |
+| fast | ss | +6.3 mV, 14.9 ms | -4.5 mV, 7.03 ms |
+| fast | ff | -4.9 mV, 0.0982 ms | +5.0 mV, 0.0693 ms |
+
+![supply step](ds_supplystep.png)
+
+In slow mode the step reaches the core's node vc through the same capacitances as the ripple, and vc settles with
+its own time constant, milliseconds at ss and 0 °C; the fast mode's buffer follows vc, so it settles no faster.
+
 ## DC load range
 
 Load run (`make load`: `signoff sim signoff/recava.toml load --corner tt,ss,ff --at temp=0,70 --at fast=0,1`, build/load.txt),
@@ -332,6 +370,8 @@ known.
 | ds_kick.png | six sampling kicks in fast mode, tt ss ff | kick | extracted |
 | ds_startup.png, ds_startup_idd.png | start-up at 0 °C, both modes, tt ss ff | startup | extracted |
 | ds_supply.png | supply current at 0, 35, 70 °C, both modes, tt ss ff | supply | extracted |
+| ds_psrr.png | supply rejection from 10 Hz to 100 kHz, slow mode, tt ss ff | psrr | extracted |
+| ds_supplystep.png | a 0.18 V supply step and back, both modes, tt ss ff | supplystep | extracted |
 | ds_trim_law.png | the trim law: slope against code, tt ss ff | model-records | model |
 | core_layout.png | the drawn core | layout/core.tcl | layout |
 

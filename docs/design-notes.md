@@ -582,6 +582,32 @@ the project while each leaf was built (those decks are not part of the project a
     is a nulling resistor that follows MN3's current, not MLY's (MLS fed from a copy of MN3's current), which moves the
     mode edges that items 22 and 43 balanced; it waits for the sample-and-hold, which changes the buffer's output (a hold switch between it and vref).
 
+50. **Supply rejection across the band, a supply step, and one attempt at item 40's lever (design review G3).**
+    The psrr bench now also sweeps 10 Hz to 100 kHz (20 points a decade) and recava.post psrr prints the band's
+    worst rejection beside the 1 kHz row. `signoff sim signoff/recava.toml psrr --corner tt,ss,ff` on this landing's
+    circuit: 1 kHz 32.6 / 48.9 / 47.1 dB, band worst **32.2 dB at 1.58 kHz / 33.2 dB at 126 Hz / 31.6 dB at 28 kHz**
+    (tt / ss / ff). At ss the 1 kHz figure sits in the notch that the review found: rejection rises from 33 dB at
+    126 Hz to a peak of 55.4 dB at 1.41 kHz, where vc's own path and the buffer's supply error cancel; at ff
+    the worst is the buffer's own supply error at tens of kilohertz. The new bench supplystep steps the supply
+    0.18 V in 1 us (up from 1.62 and 1.8 V, down from 1.98 V) and back 20 ms later (`signoff sim
+    signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`): vref moves +4.7 / +6.1 / -4.0 mV in slow mode
+    and is within 0.1 % after 1.6 / 15.2 / 0.10 ms (the step back: -3.8 / -3.4 / +4.5 mV, 1.7 / 8.1 / 0.07 ms);
+    fast mode +4.8 / +6.3 / -4.9 mV, 1.5 / 14.9 / 0.10 ms. The slow settling at ss is vc's own tau (milliseconds at
+    ss, 1.62 V): the step reaches vc through the same capacitances as the ripple.
+    - The attempt (item 40's lever, one, as the issue asked): MXN/MXP's channel moved from pb to a node pbx that
+      takes a mode-edge step from the mode pin but not pb's ripple: pbx fed from an inverter of mode (W 0.42 L 0.15
+      pair) through a MIM CX, held to vss by a 5 x 5 um MIM, and kept at pb's DC level by an off PMOS (W 0.42 L 4,
+      gate on its source) from pb; copies of the run folders of `signoff sim signoff/recava.toml psrr` and `edge`
+      at tt with the buffer's netlist edited, re-run by ngspice with signoff's start-up file. psrr_1k at tt rose
+      from 32.6 to **37.7 dB** (band worst 36.9 dB at 2 kHz): MX's share of the ripple on vc went. But the edge
+      charge at tt, within 0.15 fC before (-0.091 / +0.097 fC), read +1.04 / -0.51 fC with CX 2.28 x 2.28 um, +1.59
+      / -1.42 fC with 1.6 x 1.6 um, +0.87 / +0.86 fC with 3.2 x 3.2 um: no CX cancels both edges. Cause: pb's step
+      is the bias's own, -0.255 / -0.335 / -0.135 V at tt / ss / ff between the modes (operating points of the
+      buffer_loop runs), 14 / 21 / 7 % of the supply, and it arrives with the bias loop over microseconds, while a
+      step coupled from the mode pin is a fixed share of the supply and instant; ss and ff, whose steps differ from
+      tt's by half and more, were not run. Not kept: the band's worst stays under 40 dB at every corner (target missed,
+      recorded), and ff's worst is not vc's path at all.
+
 ## The architecture's budgets after the supply was taken off vc
 
 At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),

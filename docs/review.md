@@ -85,6 +85,12 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | E4 holding g or vr in slow mode | recava_ota: in slow mode its inverting gate is its own output (MSS), in fast mode vr (MSF): the OTA follows vc, g waits at vc; no tie of g or vr to vc, no slow-mode current through R; the buffer's bias step is not delayed beyond RL (4 x 180 um) | done: vr starts at 83 % of its target in place of 182 %; iq_slow 9.45 nA at tt (+0.004 nA); edge charge within 0.15 fC at tt, ss, ff (`make review`); kick 0.057 mV worst (design notes, item 43) |
 | E5 the load range read at 1 mV | bench `load` reads 0.5 mV, rout beside it; kick and buffer_loop re-run at ss at that load (`make load`) | done: kick within 0.5 mV each way; **the slow-mode phase margin at the source limit at ss, 0 C is 41.2 deg**, below 45 deg (design notes, item 45; signoff/pending, load_pm_slow_source); the datasheet's limit is 0.30 nA (56.7 deg). Four recorded attempts (item 46: copies of the load, buffer_loop and system runs with the buffer edited, and `signoff sim ... system buffer_loop kick supply edge psrr --corner tt,ss,ff` on one of them): the one that met 45 deg (48.3 deg, ML 24 units) cost 18 % of the slow-mode current and put mode_fall at one crossing to 1.07 %; not kept, listed |
 
+## Review of the supply-free core, the mode rise and the model
+
+| finding | what shows it | result |
+|---|---|---|
+| G3 psrr_1k at ss sits in a notch; no band figure, no supply step | bench psrr also sweeps 10 Hz to 100 kHz and recava.post psrr prints the band's worst and its frequency (tests/test_post.py); new bench supplystep (0.18 V in 1 us and back, both modes; recava.post supplystep, tests); the datasheet's curves at tt, ss, ff (docs/ds_psrr.png, docs/ds_supplystep.png); one attempt at item 40's lever (MXN/MXP's channel on a node that takes pb's mode step but not its ripple; design notes, item 50) | band's worst 32.2 dB at 1.58 kHz / 33.2 dB at 126 Hz / 31.6 dB at 28 kHz (tt / ss / ff; 1 kHz 32.6 / 48.9 / 47.1 dB; the ss notch named in the datasheet), `signoff sim signoff/recava.toml psrr --corner tt,ss,ff`; supply step +4.7 / +6.1 / -4.0 mV in slow mode, within 0.1 % after 1.57 / 15.2 / 0.10 ms (fast +4.8 / +6.3 / -4.9 mV, 1.54 / 14.9 / 0.098 ms), `signoff sim signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`; the attempt raised psrr_1k at tt to 37.7 dB but broke the edge charge (+1.04 / -0.51 fC), not kept: **the target of 40 dB over the band is missed at every corner** (signoff/pending, target_psrr_band) |
+
 ## Planted faults
 
 Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy
