@@ -6,7 +6,8 @@
 *   ch    M1 channels (22 fixed + 14 switched-in units of groups 1, 2 and 3, + group 0's two half units), and the
 *         two fixed one-unit islands' off dummies (drain x, source vc, gate vss)
 *   dj    M1 drain junctions (x to the p-well on vc)          sw   switches: off NMOS channels, switch junctions
-*   lift  the start-up lift MPU (vdd to vc, gate por held at vss by MK): its channel and source junction
+*   lift  the start-up lift MPU (vdd to vc, gate por held at vss by MK): its channel and source junction; por's
+*         level is printed beside it (its level clamp MPR / M2R, design review G2, touches no node of vc)
 *   well  p-well to deep n-well (on x) junctions of the islands on vc (vc, s0..s3): recava_wells' diodes, the
 *         card's (xdw_*) and the leakage-only ones (xdl_*) together
 *   m2    M2 channels and drain junctions (out of vc)         m3   M3 channel and drain junction (out of vc)
@@ -26,7 +27,7 @@ xbias vdd 0 mode g vr pb pt recava_bias
 xota vdd 0 vc vr g pt mode recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
 Xcl vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
-.save v(vc) v(vref)
+.save v(vc) v(vref) v(xcore.por)
 .save @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 .save @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 .save @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[ibd]
@@ -73,9 +74,10 @@ repeat 3
   let f = m2[t] * 1e12
   let g = m3[t] * 1e12
   let l = lift[t] * 1e12
+  let pm = v(xcore.por)[t] * 1e3
   let h = bal[t] * 1e12
   let tc = 35 * t
-  echo "T = $&tc C  vc = $&vcm mV  ch = $&a  dj = $&b  well = $&c  sw = $&e  lift = $&l  m2 = $&f  m3 = $&g  sum = $&h pA"
+  echo "T = $&tc C  vc = $&vcm mV  ch = $&a  dj = $&b  well = $&c  sw = $&e  lift = $&l (por at $&pm mV)  m2 = $&f  m3 = $&g  sum = $&h pA"
   let t = t + 1
 end
 .endc

@@ -49,6 +49,10 @@ MC_WL = (1, 0.9)           # native cascode W, L (see the note at MC)
 CPOR = (3, 3)              # start-up lift: MIM vdd -> por, W x L um
 MPU_WL = (0.42, 0.5)       # start-up lift: 5 V NMOS vdd -> vc, gate por
 MK_WL = (4, 0.5)         # start-up lift: lvt NMOS por -> vss, gate vc
+# the lift's level (design review G2): por clamped by a replica of MPU (MPR, the same 0.42/0.5 5 V device, diode
+# por -> pcl) over a replica of M2 (M2R: M2R_UNITS of M2's 15/5 unit, diodes pcl -> vss), so that MPU's source stops
+# short of vc's final value whatever MK does (see the note at the lift)
+M2R_UNITS = 4
 
 AD = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
       "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
@@ -120,7 +124,7 @@ mos("nfet_g5v0d10v5", "MPU", 500, -1100, MPU_WL[0], MPU_WL[1], "nfet_g5v0d10v5",
 mos("nfet_01v8_lvt", "MK", 700, -1100, MK_WL[0], MK_WL[1], "nfet_01v8_lvt", "por", "vc", "vss", "vss")
 note(f"Start-up lift: on the ramp CPOR ({CPOR[0]}x{CPOR[1]} MIM) carries por up with vdd and MPU ({MPU_WL[0]}/{MPU_WL[1]} 5 V NMOS) pulls vc",
      300, -1220)
-note("up until MK (lvt, gate on vc) sinks CPOR's ramp current: the lift ends near vc's final level. Once the ramp is over",
+note("up, no further than the level clamp lets por rise (MPR over M2R, below): it ends short of vc's final level. After the ramp",
      300, -1190)
 note("MK holds por at vss: MPU sits at V_GS = -V(vc), its off leakage from vdd goes to the substrate (an NMOS, item 20), and",
      300, -1160)
@@ -206,6 +210,22 @@ if C_START:
                  f"W={C_START[0]} L={C_START[1]} MF=1 spiceprefix=X}}")
     lab(2000, -630, "vdd", 0)
     lab(2000, -570, "vc", 0)
+
+# the start-up lift's level clamp (design review G2; drawn beside the lift), typed last so that the labels above keep
+# their numbers
+mos("nfet_g5v0d10v5", "MPR", 900, -1100, MPU_WL[0], MPU_WL[1], "nfet_g5v0d10v5", "por", "por", "pcl", "vss")
+for i in range(M2R_UNITS):
+    mos("nfet_g5v0d10v5", f"M2R_{i}", 1100 + 140 * i, -1100, 15, 5, "nfet_g5v0d10v5", "pcl", "pcl", "vss", "vss")
+note(f"Level clamp: por <= V_GS(MPR) + V_GS(M2R) at CPOR's current, MPR a copy of MPU and M2R {M2R_UNITS} of M2's 15/5 units, so MPU's",
+     300, -1400)
+note("source stops short of vc's final value, by level and not by MK's strength (the lift had let go 58 % above it on a 10 us ramp",
+     300, -1370)
+note("and fired again on every fast supply return: design review G2). Sized at ss, 0 C, code 00000, schematic (item 49): 1 / 2 / 3 /",
+     300, -1340)
+note("4 / 6 units: start-up 15.4 / 8.8 / 11.4 / 12.5 / 13.5 ms, after the dip 13.3 / 6.9 / 0.97 / 0.96 / 0.95 ms (1 and 2 let the lift",
+     300, -1310)
+note("fire again on the return). 4 units: twice the 2 that fire. MK still holds por at vss once settled; the clamp then carries nothing.",
+     300, -1280)
 
 with open(OUT, "w") as f:
     f.write("\n".join(lines) + "\n")

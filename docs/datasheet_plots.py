@@ -14,12 +14,15 @@ it. Run folders are signoff's own, build/signoff/recava.sim.BENCH/spec/BENCH/POI
     ds_modes.png         system   tt, ss, ff; code 10000; rise and fall      {tt,ss,ff}/system.txt, post.log
     ds_startup.png       startup  tt, ss, ff; 0 C, code 00000; both modes    {tt,ss,ff}_fast_{0,1}_temp_0/startup.txt,
     ds_startup_idd.png            (vref; supply current)                     post.log
+    ds_brownout.png      startup  tt, ss, ff; 0 C, code 00000; slow mode;    {tt,ss,ff}_dip_1_fast_0_temp_0/startup.txt,
+                                  the dip (design review G2)                 post.log
     ds_mismatch.png      trim_mc  ss, 1.62 V, 0 C; 40 mismatch draws         ss_sample_{1..40}/command.log
     ds_trim_law.png      model    tt, ss, ff; slow mode; all 32 codes,       build/model/trim_law_{tt,ss,ff}.csv
                                   0..70 C; cards of bench model's run        (`make model-records`)
 
     python3 docs/datasheet_plots.py            every plot
-    python3 docs/datasheet_plots.py NAME ...   some of them (tempco supply kick modes startup mismatch trim_law)
+    python3 docs/datasheet_plots.py NAME ...   some of them (tempco supply kick modes startup brownout mismatch
+                                               trim_law)
 
 A run folder, a file or a figure that is missing or cannot be read stops the script with a message and exit 1;
 no plot is drawn from part of its runs.
@@ -219,6 +222,16 @@ def modes() -> Path:
     return save(fig, "ds_modes.png")
 
 
+STARTUP_COLUMNS = ["time", "vdd", "mode", "vref", "idd", "vr", "vc", "por"]
+
+
+def _supply_events(f: Path, d: dict) -> tuple:
+    try:
+        return post.supply_events(d["time"], d["vdd"])
+    except post.PostError as e:
+        raise PlotError(f"{rel(f)}/startup.txt: {e}") from None
+
+
 def _startup_runs():
     """{(corner, mode): (folder, t_ms, data)} of bench startup at 0 C."""
     runs = {}
@@ -226,7 +239,7 @@ def _startup_runs():
         for mode in (0, 1):
             f = run_folder("startup", f"{c}_fast_{mode}_temp_0")
             t_ms = figures(f / "post.log", ["t_ms"])["t_ms"]
-            d = waveform(f / "startup.txt", ["time", "vdd", "mode", "vref", "idd", "vr", "vc"])
+            d = waveform(f / "startup.txt", STARTUP_COLUMNS)
             runs[c, mode] = (f, t_ms, d)
     return runs
 
@@ -242,7 +255,7 @@ def startup() -> list[Path]:
         for mode, ax in enumerate(axes):
             for c in CORNERS:
                 f, t_ms, d = runs[c, mode]
-                t = (d["time"] - post.RAMP_S) * 1e3
+                t = (d["time"] - _supply_events(f, d)[0]) * 1e3
                 if what == "vref":
                     try:
                         final = measure.final_value(d["time"], d["vref"], post.SETTLE_TOL)
@@ -258,7 +271,7 @@ def startup() -> list[Path]:
             if what == "vref":
                 for y in (-100 * post.SETTLE_TOL, 100 * post.SETTLE_TOL):
                     ax.axhline(y, color="red", lw=0.8, ls="--")
-                ax.set_ylim(-3, 30)
+                ax.set_ylim(-30, 5)     # the lift lets go short of the final value: vref rises to it from below
             else:
                 ax.set_yscale("log")
                 ax.set_ylim(0.3, 1e4)
@@ -272,6 +285,47 @@ def startup() -> list[Path]:
                      f"{'vref' if what == 'vref' else 'supply current'}", fontsize=9)
         out.append(save(fig, name))
     return out
+
+
+def brownout() -> Path:
+    """Bench startup's dip case (design review G2) at tt, ss, ff, 0 C, code 00000, slow mode, against time after the
+    supply's return: vref in % of its final value with the 1 % band and each dip_ms (post.log); vc and por on the
+    right, in mV, over the first 300 us."""
+    fig, (av, ac) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    for c in CORNERS:
+        f = run_folder("startup", f"{c}_dip_1_fast_0_temp_0")
+        got = figures(f / "post.log", ["dip_ms", "lift_pct"])
+        d = waveform(f / "startup.txt", STARTUP_COLUMNS)
+        _, down, back = _supply_events(f, d)
+        if down is None:
+            raise PlotError(f"{rel(f)}/startup.txt: the supply does not dip")
+        try:
+            final = measure.final_value(d["time"], d["vref"], post.SETTLE_TOL)
+        except measure.MeasureError as e:
+            raise PlotError(f"{rel(f)}/startup.txt: vref: {e}") from None
+        t = (d["time"] - back) * 1e3
+        s = (t >= -0.3) & (t <= 5)
+        av.plot(t[s], (d["vref"][s] - final) / final * 100, lw=0.8, color=COLOURS[c],
+                label=f"{c}: {got['dip_ms']:.2f} ms")
+        av.axvline(got["dip_ms"], color=COLOURS[c], lw=0.6, ls=":")
+        s = (t >= -0.15) & (t <= 0.3)
+        ac.plot(t[s] * 1e3, d["vc"][s] * 1e3, lw=0.8, color=COLOURS[c], label=f"{c} vc (let go {got['lift_pct']:+.1f} %)")
+        ac.plot(t[s] * 1e3, d["por"][s] * 1e3, lw=0.8, ls="--", color=COLOURS[c], label=f"{c} por")
+    for y in (-100 * post.SETTLE_TOL, 100 * post.SETTLE_TOL):
+        av.axhline(y, color="red", lw=0.8, ls="--")
+    av.set_ylim(-15, 15)
+    av.set_xlabel("time after the supply's return (ms)")
+    av.set_ylabel("vref - final (% of final)")
+    av.set_title("vref, dip_ms (row brownout 5 ms)", fontsize=8)
+    ac.set_xlabel("time after the supply's return (us)")
+    ac.set_ylabel("mV")
+    ac.set_title("vc and the lift's gate por", fontsize=8)
+    for ax in (av, ac):
+        ax.legend(fontsize=5)
+        ax.grid(alpha=0.3)
+    fig.suptitle("brown-out: 0 V for 100 us, 10 us edges, 0 C, code 00000, slow, core extracted (recava.sim.startup)",
+                 fontsize=7)
+    return save(fig, "ds_brownout.png")
 
 
 def mismatch() -> Path:
@@ -356,7 +410,7 @@ def trim_law() -> Path:
 
 
 PLOTS = {"tempco": tempco, "supply": supply, "kick": kick, "modes": modes, "startup": startup,
-         "mismatch": mismatch, "trim_law": trim_law}
+         "brownout": brownout, "mismatch": mismatch, "trim_law": trim_law}
 DEFAULT = list(PLOTS)
 
 

@@ -374,6 +374,46 @@ pt via3 [expr {$xpor-1.2}] [expr {$yvdd-0.2}] [expr {$xpor-0.8}] [expr {$yvdd+0.
 v2 [expr {$xpor-1.0}] $yvdd
 reach vdd [expr {$xpor-1.0}]
 set xsu_end [expr {$xpor + 2.43}]   ;# right of CPOR
+# ---- the lift's level clamp (design review G2): MPR (5 V 0.42/0.5, a copy of MPU, diode: drain and gate por,
+# source pcl) right of CPOR; M2R_0..3 (5 V 15/5, M2's unit, diodes: drain and gate pcl, source vss) in a row of
+# their own below the lift and bit 4's switches, under the por line, so that M2, M3 and vc's track stay where they
+# were (a first draw continued M2's row with them: vc's track 36 um longer, C(vc) +3.8 fF at ss, tau 5.58 ->
+# 5.62 ms on the core alone). MPR's gate contact below joins the por line (extended to it), its drain column
+# rises on m1 and drops on m2 to that line; its source column rises on m1 and drops on m2 (beside the drain's)
+# to pcl, an m2 bar over the M2R row at ypcl; M2R's sources and rings join an m2 bar at yvs, which an m1 riser
+# right of MPR takes up to the bank's vss track. Nothing of the clamp comes near vc's track or its risers.
+set xmpr [expr {$xpor + 4.43}]
+set ympr $yd
+place sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 0.5 nf 1 guard 1 topc 0 botc 1 viagl 100} $xmpr $ympr
+up [expr {$xmpr-1.065}] [expr {$ympr+0.8}] vss
+pt metal1 [expr {$xpor+1.7}] [expr {$ypor-0.2}] [expr {$xmpr+0.2}] [expr {$ypor+0.2}]
+pt metal1 [expr {$xmpr-0.2}] [expr {$ypor-0.2}] [expr {$xmpr+0.2}] [expr {$ympr-0.3}]
+pt metal1 [expr {$xmpr-0.51}] [expr {$ympr+0.3}] [expr {$xmpr-0.28}] [expr {$ympr+1.2}]
+v1 [expr {$xmpr-0.395}] [expr {$ympr+1.0}]
+pt metal2 [expr {$xmpr-0.595}] $ypor [expr {$xmpr-0.195}] [expr {$ympr+1.0}]
+v1 [expr {$xmpr-0.395}] $ypor
+set yR [expr {$ypor - 10.4}]       ;# M2R's centre height: the row's top 1.8 um under the por line
+set ypcl [expr {$yR + 9.4}]
+set yvs [expr {$yR + 8.2}]
+pt metal1 [expr {$xmpr+0.28}] [expr {$ympr+0.3}] [expr {$xmpr+0.51}] [expr {$ympr+1.2}]
+v1 [expr {$xmpr+0.395}] [expr {$ympr+1.0}]
+pt metal2 [expr {$xmpr+0.195}] $ypcl [expr {$xmpr+0.595}] [expr {$ympr+1.0}]
+set XR2 [expr {$xmpr - 30.43}]
+for {set i 0} {$i < 4} {incr i} {
+    set xh [expr {$XR2 + 9*$i}]
+    place sky130_fd_pr__nfet_g5v0d10v5 {w 15 l 5 nf 1 guard 1 topc 0 botc 1 viagr 100} $xh $yR
+    pt metal1 [expr {$xh-2.76}] [expr {$yR-7.735}] [expr {$xh-2.0}] [expr {$yR-7.285}]
+    pt metal1 [expr {$xh-2.76}] [expr {$yR+7.3}] [expr {$xh-2.53}] $ypcl
+    v1 [expr {$xh-2.645}] $ypcl
+    pt metal1 [expr {$xh+2.53}] [expr {$yR+7.3}] [expr {$xh+2.76}] $yvs
+    v1 [expr {$xh+2.645}] $yvs
+    v1 [expr {$xh+3.315}] $yvs
+}
+pt metal2 [expr {$XR2-2.845}] [expr {$ypcl-0.2}] [expr {$xmpr+0.595}] [expr {$ypcl+0.2}]
+set xvs [expr {$xmpr + 2.0}]
+pt metal2 [expr {$XR2+2.445}] [expr {$yvs-0.2}] [expr {$xvs+0.2}] [expr {$yvs+0.2}]
+v1 $xvs $yvs
+up $xvs $yvs vss
 
 # ---- M2: 5 x nfet_g5v0d10v5 15/5 diodes on vc (body and source vss) ---------------------------
 set yh 74.7

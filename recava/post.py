@@ -8,6 +8,13 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
                  loop_err_pct  fast mode: abs(v(vr) - v(vc)) at the end, in % of v(vc) (R9's test, printed always;
                                idd_na is printed only when it is within 2 %)
     startup      t_ms          time after the ramp after which vref and the supply current stay within 1 %
+                 dip_ms        in place of t_ms when the supply dips (the brown-out case): vref's time to 1 % of
+                               final after the return; the part must have settled before the dip
+                 por_mv        the start-up lift's gate node at the end of the record
+                 lift_pct      vc where the lift lets go, in % above vc's final value: the first point after por's
+                               highest value (from the start of the record, or of the dip) at which por <= vc, so
+                               that MPU's V_GS <= 0 (design review G2: on a ramp the lift must stop short of vc's
+                               final value, a negative figure; on a dip's return it must not carry vc past its level)
     kick         err_mv        worst abs(vref 5 us after each connect - the fast-mode DC operating point)
     burst        err_first_mv, err_last_mv, err_worst_mv, drift_mv   300 kicks (design review D2), signed
     system       hold_pct, wake_us, fall_dev_pct, rise_dev_pct
@@ -28,9 +35,10 @@ import numpy as np
 
 from . import measure, spice
 
-RAMP_S = 10e-6              # every supply ramp of the benches
 REGULATES = 0.02            # R9: abs(v(vr) - v(vc)) <= 2 % of v(vc)
 SETTLE_TOL = 0.01           # startup: within 1 % of final
+ON_SHARE = 0.999            # startup: the supply has reached its level (the ramp's or the return's end)
+BEFORE_DIP = 0.1e-3         # startup's dip case: vref must be within 1 % of final this long before the dip
 FLAT_TOL = 0.01             # the last share of a record must be this flat to count as settled
 # sampling schedule shared with benches/kick.sp and benches/system.sp
 KICK_FIRST = 200e-6         # first connect, after mode rises
@@ -106,16 +114,81 @@ def supply(d: dict) -> dict[str, float]:
     return {"idd_na": measure.mean_over_last(t, idd, 0.2) * 1e9}
 
 
+def supply_events(t, vdd) -> tuple[float, float | None, float | None]:
+    """(on, down, back) from the supply's record: on, when it first reaches its final level (the ramp's end);
+    down, when it next falls through half that level (a dip), and back, when it next reaches the level again (the
+    return's end); down and back are None when the supply does not dip. Levels are reached at 99.9 %."""
+    t = np.asarray(t, float)
+    v = np.asarray(vdd, float)
+    if t.size < 2 or t.size != v.size:
+        raise PostError("the supply's record is empty or garbled")
+    level = float(v[-1])
+    if not level > 0:
+        raise PostError(f"the supply ends at {level:.4g} V")
+
+    def first(mask, after):
+        k = np.nonzero(mask & (t > after))[0]
+        return float(t[k[0]]) if k.size else None
+    on = first(v >= ON_SHARE * level, -np.inf)
+    if on is None:
+        raise PostError("the supply never reaches its final level")
+    down = first(v < 0.5 * level, on)
+    if down is None:
+        return on, None, None
+    back = first(v >= ON_SHARE * level, down)
+    if back is None:
+        raise PostError("the supply dips and never returns")
+    return on, down, back
+
+
+def lift_pct(t, vc, por, t_from: float) -> float:
+    """vc where the start-up lift lets go, in % above vc's final value: from t_from (the record's start, or the dip's),
+    the first point after por's highest value at which por <= vc (MPU's V_GS <= 0: MPU, a source follower from
+    vdd with its gate on por, then carries no current into vc)."""
+    t = np.asarray(t, float)
+    vc = np.asarray(vc, float)
+    por = np.asarray(por, float)
+    if not (t.size == vc.size == por.size) or t.size < 2:
+        raise PostError("vc's or por's record is empty or garbled")
+    vc_final = measure.final_value(t, vc, SETTLE_TOL)
+    idx = np.nonzero(t >= t_from)[0]
+    if idx.size == 0:
+        raise PostError("the record ends before the lift's window")
+    kp = idx[np.argmax(por[idx])]
+    off = np.nonzero((np.arange(t.size) > kp) & (por <= vc))[0]
+    if off.size == 0:
+        raise PostError("the lift never lets go: por stays above vc to the end of the record")
+    return (float(vc[off[0]]) / vc_final - 1) * 100
+
+
 def startup(d: dict) -> dict[str, float]:
+    """t_ms after a ramp (counted from the ramp's end); in a record whose supply dips (the brown-out case), dip_ms in
+    its place: vref's time to 1 % of final after the return, the part having settled before the dip. por_mv: the
+    lift's gate node at the end of the record; lift_pct: vc where the lift lets go (lift_pct below)."""
     t = d["time"]
     if t[-1] < 40e-3 * 0.999:
         raise PostError(f"the record is {t[-1] * 1e3:.3g} ms long; startup needs 40 ms or more")
     if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
         raise NotRegulating(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, "
                             f"vc {d['vc'][-1]:.4g} V")
-    tv = measure.settle_time(t, d["vref"], SETTLE_TOL, RAMP_S)
-    ti = measure.settle_time(t, d["idd"], SETTLE_TOL, RAMP_S)
-    return {"t_ms": max(tv, ti) * 1e3}
+    on, down, back = supply_events(t, d["vdd"])
+    out = {}
+    if down is None:
+        tv = measure.settle_time(t, d["vref"], SETTLE_TOL, on)
+        ti = measure.settle_time(t, d["idd"], SETTLE_TOL, on)
+        out["t_ms"] = max(tv, ti) * 1e3
+    else:
+        final = measure.final_value(t, d["vref"], SETTLE_TOL)
+        before = measure.at(t, d["vref"], down - BEFORE_DIP)
+        if abs(before - final) > SETTLE_TOL * abs(final):
+            raise PostError(f"vref is {before:.4g} V before the dip, not within 1 % of its final {final:.4g} V: "
+                            "the part had not settled")
+        out["dip_ms"] = measure.settle_time(t, d["vref"], SETTLE_TOL, back) * 1e3
+    if "por" in d:
+        out["lift_pct"] = lift_pct(t, d["vc"], d["por"], 0.0 if down is None else down)
+    if "por" in d:
+        out["por_mv"] = float(d["por"][-1]) * 1e3
+    return out
 
 
 def kick_times(t_rise: float) -> list[float]:
@@ -439,7 +512,8 @@ def main(argv: list[str]) -> int:
     try:
         folder = _folder()
         if bench in ("supply", "startup"):
-            d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["time", "vdd", "mode", "vref", "idd", "vr", "vc"])
+            cols = ["time", "vdd", "mode", "vref", "idd", "vr", "vc"] + (["por"] if bench == "startup" else [])
+            d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), cols)
             if bench == "supply" and fast_at_end(d):
                 # R9's test as its own figure (row fast_regulation), printed whether or not the loop regulates
                 print(f"loop_err_pct = {loop_error_pct(d):.6g}")

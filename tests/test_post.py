@@ -9,7 +9,7 @@ from recava import measure, post
 def rec(t_end, idd, vref, fast=False, vr=0.28, vc=0.28, n=40001):
     t = np.linspace(0, t_end, n)
     one = np.ones_like(t)
-    return {"time": t, "vdd": 1.8 * one, "mode": (1.8 if fast else 0.0) * one,
+    return {"time": t, "vdd": 1.8 * np.minimum(t / 10e-6, 1.0), "mode": (1.8 if fast else 0.0) * one,
             "vref": vref(t) if callable(vref) else vref * one,
             "idd": idd(t) if callable(idd) else idd * one, "vr": vr * one, "vc": vc * one}
 
@@ -63,6 +63,99 @@ def test_startup_takes_the_later_of_vref_and_current():
 def test_startup_needs_40_ms():
     with pytest.raises(post.PostError):
         post.startup(rec(20e-3, 12e-9, 0.28))
+
+
+def dip_rec(tau=1e-3, t_dip=30e-3, back=30.12e-3, settled=True, n=140001, por=0.0):
+    """A 70 ms record: 10 us ramp, settled vref of 0.28 V; the supply falls to 0 in 10 us at t_dip, is back at `back`;
+    vref recovers from half its level with tau after the return."""
+    t = np.linspace(0, 70e-3, n)
+    vdd = np.interp(t, [0, 10e-6, t_dip, t_dip + 10e-6, back - 10e-6, back, 1], [0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    vref = np.where(t < t_dip, 0.28 if settled else 0.35, 0.28 * (1 - 0.5 * np.exp(-np.maximum(t - back, 0) / tau)))
+    one = np.ones_like(t)
+    return {"time": t, "vdd": vdd, "mode": 0 * one, "vref": vref, "idd": 12e-9 * one, "vr": 0.28 * one,
+            "vc": 0.28 * one, "por": por * one}
+
+
+def test_supply_events_ramp_and_dip():
+    d = dip_rec()
+    on, down, back = post.supply_events(d["time"], d["vdd"])
+    assert on == pytest.approx(10e-6, abs=1e-6)
+    assert down == pytest.approx(30.005e-3, abs=1e-6)
+    assert back == pytest.approx(30.12e-3, abs=1e-6)
+    r = rec(40e-3, 12e-9, 0.28)
+    assert post.supply_events(r["time"], r["vdd"])[1:] == (None, None)
+
+
+@pytest.mark.parametrize("bad", ["empty", "short", "never_on", "no_return"])
+def test_supply_events_refuses_a_garbled_supply(bad):
+    t = np.linspace(0, 40e-3, 1001)
+    v = 1.8 * np.minimum(t / 10e-6, 1.0)
+    if bad == "empty":
+        t, v = t[:0], v[:0]
+    elif bad == "short":
+        v = v[:-1]
+    elif bad == "never_on":
+        v = 0 * t
+    else:
+        v = np.where(t > 20e-3, 0.0, v)
+    with pytest.raises(post.PostError):
+        post.supply_events(t, v)
+
+
+@pytest.mark.parametrize("tau", [0.5e-3, 1e-3])
+def test_dip_time_counts_from_the_return(tau):
+    # vref from half its level back within 1 %: tau ln(50) after the return's end, not after the fall
+    out = post.startup(dip_rec(tau=tau))
+    assert out["dip_ms"] == pytest.approx(tau * np.log(50) * 1e3, rel=2e-3)
+    assert "t_ms" not in out
+    # a later return: the figure follows the return, not the dip's start
+    out2 = post.startup(dip_rec(tau=tau, back=30.52e-3))
+    assert out2["dip_ms"] == pytest.approx(tau * np.log(50) * 1e3, rel=2e-3)
+
+
+def test_dip_needs_a_settled_part():
+    with pytest.raises(post.PostError):
+        post.startup(dip_rec(settled=False))
+
+
+def test_startup_after_a_slow_ramp_counts_from_its_end():
+    t = np.linspace(0, 40e-3, 40001)
+    d = rec(40e-3, 12e-9, lambda t: 0.28 * (1 + 0.5 * np.exp(-t / 2e-3)))
+    d["vdd"] = 1.8 * np.minimum(t / 1e-3, 1.0)
+    assert post.startup(d)["t_ms"] == pytest.approx(2e-3 * np.log(50) * 1e3 - 1.0, rel=2e-3)
+
+
+def test_por_level_is_read_at_the_end():
+    assert post.startup(dip_rec(por=0.0123))["por_mv"] == pytest.approx(12.3)
+    assert "por_mv" not in post.startup(rec(40e-3, 12e-9, 0.28))
+
+
+def test_lift_lets_go_where_por_falls_to_vc():
+    # vc rises from 0 to 0.28 V with 2 ms from the ramp's end; por peaks at 0.6 V at the ramp's end and falls
+    # linearly to 0 by 1 ms: it meets vc where 0.6 (1 - x) = 0.28 (1 - exp(-x / 2)), x in ms, x = 0.8400
+    d = rec(40e-3, 12e-9, 0.28, n=400001)
+    t = d["time"]
+    x = np.maximum(t - 10e-6, 0) * 1e3
+    d["vc"] = 0.28 * (1 - np.exp(-x / 2))
+    d["por"] = np.where(t < 10e-6, 0.6 * t / 10e-6, 0.6 * np.clip(1 - x, 0, None))
+    xs = 0.83996
+    assert post.startup(d)["lift_pct"] == pytest.approx(-100 * np.exp(-xs / 2), abs=0.05)
+
+
+def test_lift_after_a_dip_is_read_after_the_dip():
+    # por pulses to 0.7 V at the first ramp and again at the return; vc sits at its level, 12 % above it while por
+    # is high after the return: the figure is read after the dip (+12 %), not after the first ramp
+    d = dip_rec()
+    t = d["time"]
+    d["por"] = np.where(t < 50e-6, 0.7, np.where((t >= 30.12e-3) & (t < 30.17e-3), 0.7, 0.0))
+    d["vc"] = np.where((t >= 30.12e-3) & (t < 30.171e-3), 0.28 * 1.12, 0.28)
+    assert post.startup(d)["lift_pct"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_lift_that_never_lets_go_is_refused():
+    d = dip_rec(por=0.7)
+    with pytest.raises(post.PostError):
+        post.startup(d)
 
 
 def kicked(t, base=0.28, dip=0.027, tau=0.4e-6, t_rise=0.0):

@@ -78,15 +78,20 @@ extraction holds the same devices).
 | buffer_pm_slow | ≥ 45° | 73.4° | ff | met | core extracted |
 | buffer_pm_fast | ≥ 45° | 70.8° | ff | met | core extracted |
 | fast_loop_pm | ≥ 45° | 90.3° | ff | met | core extracted |
-| startup_slow | ≤ 20 ms | 17.7 ms | ss, 0 °C | met | core extracted |
-| startup_fast | ≤ 20 ms | 17.1 ms | ss, 0 °C | met | core extracted |
+| startup_slow | ≤ 20 ms | 10.3 ms (tt 4.9, ff 2.3; 12.2 ms at ss with code 11111)* | ss, 0 °C | met | core extracted |
+| startup_fast | ≤ 20 ms | 8.5 ms (tt 3.2, ff 1.4; 11.6 ms at ss with code 11111)* | ss, 0 °C | met | core extracted |
 | function_typical | ≤ 1 % | 0.021 % | tt | met | core extracted |
 | function | ≤ 1 % | 0.023 % | ss | met | core extracted |
 | model | ≤ 3 mV | 0.355 mV (tt 0.309, ff 0.322), 0 to 70 °C | ss | met | model against core extracted |
 | line_reg_stretch (stretch) | ≤ 3 %/V | 0.169 %/V (tt 0.154, ss 0.157) | ff | met | core extracted |
 | psrr_1k (stretch) | ≥ 40 dB | 32.6 dB (ss 48.9, ff 47.1) | tt | missed after three recorded attempts, gates nothing | core extracted |
 
-The project's own rows (signoff/recava.toml, not locked; system bench, and the supply bench for fast_regulation):
+\* After the start-up lift's level clamp (design review G2; docs/design-notes.md, item 49), from `signoff sim
+signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m` on branch brownout-g2 (core
+extracted), not yet from a whole `signoff run`; before the clamp 17.7 and 17.1 ms at ss.
+
+The project's own rows (signoff/recava.toml, not locked; system bench, the supply bench for fast_regulation, the
+startup bench's dip for brownout):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -94,6 +99,7 @@ The project's own rows (signoff/recava.toml, not locked; system bench, and the s
 | mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.55 % | 3.78 % | 3.79 % |
 | wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 6.3 µs | 8.7 µs | 4.3 µs |
 | fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 1.00 % | 0.77 % | 1.12 % |
+| brownout: vref to 1 % after a dip to 0 V for 100 µs with a 10 µs return, slow mode, 0 °C (design review G2; the start-up run above*) | ≤ 5 ms | 0.46 ms | 0.97 ms | 0.23 ms |
 
 The system deck steps at 20 ns or less for 30 µs after each mode edge, and recava.post refuses a record that does
 not (design review D1). At the crossing slow and cold with R and C low, mode_rise reads 5.27 % (signoff/pending,
@@ -122,7 +128,8 @@ docs/review.md; the architecture's budgets still missed are in signoff/pending, 
 
 ![recava_core drawn](docs/core_layout.png)
 
-`layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 204 × 58 µm (11 905 µm²). The M1
+`layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 204 × 64 µm (13 055 µm²; 11 905 µm² before the
+lift's level clamp, design notes, item 49). The M1
 units sit in p-well islands in one deep n-well on x (the native cascode MC's source, every M1 drain and the park
 side of the trim groups; three n-tap ties along its bottom edge), common-centroid at island level (row B is row A turned 180 degrees: every trim group,
 group 0's two half units included, shares the array's centroid). Every island has one outline, the kit's
@@ -131,15 +138,17 @@ diffusion, (sa, sb) = (1.08, 1.87) µm or its mirror (design review D8); groups 
 stand in islands of one unit and an off dummy (gate on vss) in the twin's place, and no device has both its drain and its source on x (Magic's
 ext2spice would give such a device all of x's n-diffusion as a junction; design notes, item 37). One all-vss island
 closes each row. M2, M3, the shield MS, MC, the start-up
-lift (MK, MPU, CPOR), the switches with their inverters and the MIM on d sit below the array. It writes
+lift (MK, MPU, CPOR) with its level clamp (MPR beside CPOR, the four M2R units in a row of their own under the lift),
+the switches with their inverters and the MIM on d sit below the array. It writes
 `recava_wells` from the drawn islands, on the nets that Magic finds on the saved cell's wells, and stops when a
 well (an island or the deep n-well) is on no port of the core (tests/test_layout.py removes the deep n-well's tie
 contacts and expects that stop; design review D9). `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**:
 zero DRC errors, LVS match, C-only extraction, the row vc_code0 (238.8 to 243.9 mV over tt, ss, ff, within 214 to
 260 mV, ±10 % of the schematic's 237.2 mV) and the planted floor-plan fault (two trim groups' islands given each
-other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 628.6 fF extracted,
-tau 5.58 ms (5.91 ms and 666 fF with the buffer's and OTA's gates, bench tau, `make review`); with d and x held,
-`python3 layout/ccount.py ss 0` counts 956.1 fF against 941.7 fF extracted (the count with the islands' area term
+other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 628.7 fF extracted,
+tau 5.59 ms (5.92 ms and 666 fF with the buffer's and OTA's gates, bench tau; `signoff sim signoff/recava.toml tau
+--corner ss` on branch brownout-g2, 5.91 ms and 666 fF before the clamp); with d and x held,
+`python3 layout/ccount.py ss 0` counts 956.1 fF against 941.8 fF extracted (941.7 before the clamp) (the count with the islands' area term
 as the view holds it: 941.2 fF, 0.06 %).
 
 ## Use

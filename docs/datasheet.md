@@ -92,7 +92,7 @@ From the Recava specification ("The product"):
 | supply vdd | 1.62 to 1.98 V |
 | temperature | 0 to 70 °C |
 | load on vref | 2 pF, plus in fast mode a 200 fF sampling capacitor that is reset to ground and connected for 5 µs of every 10 µs |
-| supply ramp at power-up | 10 µs (the start-up figures below) |
+| supply ramp at power-up | 10 µs (the rows), also 1 ms; a dip to 0 V for 100 µs with a 10 µs return (Start-up below) |
 
 ## Reference output and trim
 
@@ -205,20 +205,48 @@ after each connect is +0.023 mV at the first kick and +0.007 mV at the last; the
 
 ## Start-up
 
-Start-up run (`signoff sim signoff/recava.toml startup --corner tt,ss,ff`, build/signoff/recava.sim.startup): 10 µs
-supply ramp at 0 °C (the rows' temperature, at every corner), code 00000 (the least core current), 2 pF load, mode
-held at 0 or rising with the supply. t_ms is the time after the ramp after which vref and the supply current both
-stay within 1 % of their final values (the last 10 % of a 40 ms record); in fast mode it counts only if the fast
-loop regulates. View: extracted.
+Start-up runs, slow and fast mode, 0 °C (the rows' temperature, at every corner), 2 pF load, mode held at 0 or
+rising with the supply, the trim pins at 0 or rising with the supply: `signoff sim signoff/recava.toml startup
+--corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m -j 2 --out build/signoff/bo_startup` (the branch brownout-g2,
+core extracted; 36 runs, each row under its own conditions). t_ms is the time after the ramp's end after which
+vref and the supply current both stay within 1 % of their final values (the last 10 % of a 40 ms record); in fast
+mode it counts only if the fast loop regulates. dip_ms (row brownout, design review G2) is vref's time to 1 % of
+its final value after the supply's return, in a 70 ms record where the part settles from the ramp, the supply falls
+to 0 V in 10 µs at 30 ms, stays there 100 µs and returns in 10 µs (steps of 20 ns or less for 40 µs from the start
+of the fall and of the return); the part must be within 1 % before the dip. "Lift lets go" is vc, in % of its
+final value, at the first point after the lift's gate por has peaked where por has fallen to vc (MPU then carries
+nothing): negative on a ramp, the lift stops short of vc's final value.
 
-| figure | row limit | tt | ss | ff |
-|---|---|---|---|---|
-| startup_slow, 0 °C (ms) | ≤ 20 | 7.58 | 17.70 | 3.35 |
-| startup_fast, 0 °C (ms) | ≤ 20 | 7.34 | 17.06 | 3.26 |
+| case | code | tt (ms) | ss (ms) | ff (ms) | lift lets go (% of final vc), tt / ss / ff |
+|---|---|---|---|---|---|
+| 10 µs ramp, slow (row startup_slow, ≤ 20 ms) | 00000 | 4.93 | 10.30 | 2.27 | −20.7 / −22.3 / −19.0 |
+| 10 µs ramp, slow | 11111 | 5.10 | 12.23 | 2.16 | −11.0 / −14.1 / −12.8 |
+| 10 µs ramp, fast (row startup_fast, ≤ 20 ms) | 00000 | 3.24 | 8.52 | 1.37 | −20.9 / −22.7 / −19.7 |
+| 10 µs ramp, fast | 11111 | 4.86 | 11.61 | 2.06 | −14.0 / −14.3 / −13.9 |
+| 1 ms ramp, slow | 00000 | 4.91 | 10.26 | 2.47 | −26.4 / −21.0 / −39.3 |
+| 1 ms ramp, slow | 11111 | 4.86 | 11.98 | 1.94 | −28.8 / −18.7 / −40.7 |
+| 1 ms ramp, fast | 00000 | 2.72 | 8.97 | 2.25 | −26.1 / −21.2 / −38.4 |
+| 1 ms ramp, fast | 11111 | 4.62 | 11.38 | 1.85 | −28.3 / −18.6 / −39.0 |
+| dip, after a 10 µs ramp, slow (row brownout, ≤ 5 ms) | 00000 | 0.46 | 0.97 | 0.23 | +0.9 / +0.6 / +1.5 |
+| dip, after a 10 µs ramp, slow | 11111 | 0.68 | 1.36 | 0.32 | +0.6 / +0.3 / +1.3 |
+| dip, after a 1 ms ramp, slow | 00000 | 0.45 | 0.97 | 0.23 | +0.7 / +0.5 / +1.5 |
+| dip, after a 1 ms ramp, slow | 11111 | 0.68 | 1.38 | 0.32 | +0.6 / +0.3 / +1.3 |
 
-On the ramp a start-up lift inside the core (CPOR, MPU, MK) pulls the core's output up to about 0.38 V, then lets go;
-vref overshoots and settles from above; ss at 0 °C is the slowest (the core's current is least there). The
-project's design target of 15 ms at ss is missed (signoff/pending, budget_startup).
+Run folders: build/signoff/bo_startup/spec/startup/{tt,ss,ff}_fast_{0,1}_ramp_{10u,1m}_temp_0_trim_{0.0,1.0} and
+{tt,ss,ff}_dip_1_fast_0_ramp_{10u,1m}_temp_0_trim_{0.0,1.0}; lift_pct is recava.post's reading of those runs'
+records. The slowest start is ss at code 11111 (12.2 ms), within the project's 15 ms target at every code and
+both ramps; the slowest return is ss at code 11111 (1.38 ms).
+
+On the ramp a start-up lift inside the core (CPOR, MPU, MK) pulls the core's output up, no further than its level
+clamp (MPR over M2R) lets its gate rise: it lets go 11 to 41 % below vc's final value, and vc then rises to it on
+the core's own current, so vref approaches its final value from below at code 00000. At code 11111 vc passes its
+final value after the lift has let go (por at vss), by up to 7.8 % at ss 2 ms after a 10 µs ramp and 11.6 % at ff
+after a 1 ms ramp: the core's own overshoot, not the lift's (design notes, item 49). On a supply return the lift
+lets go within 1.5 % of vc's level (it had carried vc 46 % above it before the clamp), and vref is back within 1 %
+in 0.23 to 1.38 ms. ss at 0 °C is the slowest (the core's current is least there).
+
+The plots below are the rows' own runs (`signoff sim signoff/recava.toml startup --corner tt,ss,ff`,
+build/signoff/recava.sim.startup: code 00000, 10 µs ramp, and the dip; the same figures as the table's runs).
 
 ![start-up, vref](ds_startup.png)
 
@@ -228,6 +256,12 @@ start-up run (build/signoff/recava.sim.startup/spec/startup/{tt,ss,ff}_fast_{0,1
 ![start-up, supply current](ds_startup_idd.png)
 
 *ds_startup_idd.png: supply current during the same start-ups; start-up run, extracted.*
+
+![brown-out](ds_brownout.png)
+
+*ds_brownout.png: the dip case (row brownout) at tt, ss, ff, code 00000, slow mode: vref against time after the
+supply's return with the 1 % band and each dip_ms; vc and the lift's gate por around the return; start-up run
+(build/signoff/recava.sim.startup/spec/startup/{tt,ss,ff}_dip_1_fast_0_temp_0/startup.txt), extracted.*
 
 ## Supply current
 
@@ -328,6 +362,7 @@ known.
 | ds_modes.png | mode rise and fall, tt ss ff | system | extracted |
 | ds_kick.png | six sampling kicks in fast mode, tt ss ff | kick | extracted |
 | ds_startup.png, ds_startup_idd.png | start-up at 0 °C, both modes, tt ss ff | startup | extracted |
+| ds_brownout.png | the dip (row brownout) at 0 °C, slow mode, tt ss ff | startup | extracted |
 | ds_supply.png | supply current at 0, 35, 70 °C, both modes, tt ss ff | supply | extracted |
 | ds_trim_law.png | the trim law: slope against code, tt ss ff | model-records | model |
 | core_layout.png | the drawn core | layout/core.tcl | layout |
@@ -351,8 +386,8 @@ the model with the transistors (core extracted). out27 is read against the typic
 | buffer_pm_slow: 2 pF | ≥ 45° | 77.8 | 81.0 | 73.4 | 73.4 (ff) | met | extracted |
 | buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 74.2 | 76.7 | 70.8 | 70.8 (ff) | met | extracted |
 | fast_loop_pm: OTA, follower, resistor | ≥ 45° | 90.5 | 90.8 | 90.3 | 90.3 (ff) | met | extracted |
-| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 7.58 | 17.71 | 3.35 | 17.71 (ss) | met | extracted |
-| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 7.34 | 17.06 | 3.26 | 17.06 (ss) | met | extracted |
+| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 4.93 | 10.30 | 2.27 | 10.30 (ss) | met (branch brownout-g2's startup run, not yet `signoff run`) | extracted |
+| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 3.24 | 8.52 | 1.37 | 8.52 (ss) | met (the same run) | extracted |
 | function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.021 | | | 0.021 (tt) | met | extracted |
 | function: the same at every corner | ≤ 1 % | 0.021 | 0.023 | 0.006 | 0.023 (ss) | met | extracted |
 | model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.309 | 0.355 | 0.322 | 0.355 (ss) | met | model against extracted |
@@ -362,6 +397,7 @@ the model with the transistors (core extracted). out27 is read against the typic
 | mode_rise (project): deviation from the fast level, 20 µs after the rise, resolved | ≤ 5 % | 3.55 | 3.78 | 3.79 | 3.79 (ff) | met | extracted |
 | wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 6.3 | 8.7 | 4.3 | 8.7 (ss) | met | extracted |
 | fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 1.00 | 0.77 | 1.12 | 1.12 (ff) | met | extracted |
+| brownout (project): vref to 1 % after a dip to 0 V for 100 µs, 10 µs return, slow mode, 0 °C (design review G2) | ≤ 5 ms | 0.46 | 0.97 | 0.23 | 0.97 (ss) | met (branch brownout-g2's startup run; 1.38 ms at ss with code 11111) | extracted |
 
 Every binding row is met; of the two stretch rows, line regulation is met and supply rejection at 1 kHz is missed at
 tt after three recorded attempts (docs/design-notes.md, item 40; it gates nothing). Supply rejection at 1 kHz, slow
@@ -370,7 +406,7 @@ mode, at codes 0 / 16 / 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss
 all three planted circuit faults (trim3 and trim4 crossed at the core: model row; the OTA's input labels swapped:
 fast_regulation; the Miller capacitor on the mirror's side: buffer_pm_fast), and `signoff run signoff/core.toml`
 catches the planted layout fault by LVS. The architecture's design budgets that are still missed (the time constant
-of vc at ss and the 15 ms start-up target, the trim step in ppm/°C, the edge charge at one crossing, R9 under
+of vc at ss, the trim step in ppm/°C, the edge charge at one crossing, R9 under
 mismatch, vc's supply ripple and the psrr_1k stretch row) are listed with their figures in signoff/pending; no row
 of the specification depends on them.
 

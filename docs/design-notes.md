@@ -548,6 +548,74 @@ the project while each leaf was built (those decks are not part of the project a
       slow-mode source limit at 0.30 nA (ss, 0 C), where the margin is 56.7 deg, and signoff/pending holds the
       failure (load_pm_slow_source).
 
+49. **Brown-out and the start-up lift: the lift fired again on every fast supply return, and let go far above vc's
+    final value (design review G2).** Cause: the lift (item 38: CPOR carries por up with the ramp, MPU follows from
+    vdd onto vc) ended only when MK, its gate on vc, sank CPOR's ramp current, so its end was set by MK's strength
+    and not by a level. On a 10 us ramp it carried vc 58 % above its final value, and on a supply return, where vc
+    had sagged only to about 212 mV, CPOR fired again and MPU drove vc 46 % above it. Reproduced on the schematic
+    core with the circuit before the fix (ss, 0 C, code 00000, `signoff sim signoff/recava.toml startup --corner ss
+    --schematic`, build/signoff/bo_size_noclamp): startup_slow 18.3 ms, the lift letting go at +58 %, vref outside
+    1 % for 15.8 ms after the dip's return (the review read 15.7 ms); with MPU removed (bo_size_nolift) 18.6 ms and
+    0.94 ms.
+    - Bench: benches/startup.sp has the review's cases: the 10 us ramp (the rows), a 1 ms ramp (`--at ramp=1m`), the
+      dip (`--at dip=1`: settled at 30 ms, the supply to 0 V in 10 us, 100 us there, back in 10 us, a 70 ms record,
+      steps of 20 ns or less for 40 us from the start of the fall and of the return) and code 11111 (`--at
+      trim=1`, the trim pins rise and dip with the supply); recava.post startup prints dip_ms (vref's time to 1 %
+      after the return; it refuses a part not within 1 % before the dip), lift_pct (vc where the lift lets go: the
+      first point after por's peak at which por has fallen to vc, in % of vc's final value) and por_mv; the new row
+      `brownout` (signoff/recava.toml, not locked) bounds dip_ms at 5 ms at every corner.
+    - Fix: a level clamp on por, MPR (a copy of MPU, diode por to pcl) over M2R (units of M2's 15/5, diodes pcl to
+      vss): por stays under V_GS(MPR) + V_GS(M2R) at CPOR's current, so MPU's source stops about V_GS(M2R) short
+      of it, below vc's final value, whatever MK does. It touches no node of vc; once settled MK holds por at vss
+      and the clamp carries nothing. A first sizing's figures (the gen's comments, runs lost in a machine restart)
+      were re-run. Attempts, schematic core, ss, 0 C, code 00000 (`signoff sim ... startup --corner ss
+      --schematic`, build/signoff/bo_size_u1 .. u6, the generated netlist with M2R units removed or added):
+
+      | M2R | startup_slow | startup_fast | lift lets go | dip_ms | lift lets go after the return |
+      |---|---|---|---|---|---|
+      | none (before) | 18.28 ms | 17.67 ms | +58.3 % | **15.83 ms** | +46.1 % |
+      | 1 unit (W 15) | 15.35 | 14.79 | −8.4 % | **13.33** | +12.3 % |
+      | 2 units (W 30) | 8.78 | 7.73 | −18.0 % | **6.90** | +3.0 % |
+      | 3 units (W 45) | 11.38 | 10.89 | −20.3 % | 0.97 | +1.4 % |
+      | 4 units (W 60), kept | 12.54 | 12.08 | −21.5 % | 0.96 | +1.0 % |
+      | 6 units (W 90) | 13.47 | 13.02 | −22.3 % | 0.95 | +0.7 % |
+
+      One and two units set the clamp so high that CPOR still fires on the return; from three units on the return
+      costs what it costs with no lift at all (0.94 ms). Kept: four units, twice the two that fire. From two
+      units up, fewer units start faster (the lift lets go nearer vc's level) but sit nearer the firing edge; one
+      unit lets the lift run on after the ramp and starts slower again.
+    - Drawn (layout/core.tcl): MPR right of CPOR; a first draw continued M2's row with the four M2R, which moved M2,
+      M3 and the end of vc's track 36 um right: C(vc) on the core alone at ss 632.4 fF and tau 5.62 ms against
+      628.6 fF and 5.58 ms before (`signoff run signoff/core.toml`). Redrawn as a row of their own under the lift
+      and bit 4's switches, below the por line, with pcl and their vss on m2 bars over them and an m1 riser to the
+      bank's vss track: M2 and vc's track where they were, C(vc) 628.7 fF (628.6 before), tau 5.59 ms; SIGNOFF PASS (DRC, LVS,
+      extraction, vc_code0 241.0 / 238.8 / 243.9 mV at tt / ss / ff, the planted floor-plan fault caught); the
+      core 204 x 64 um, 13 055 um² (from 11 905). `python3 layout/ccount.py ss 0`: vc's wiring 103.6 fF (103.4
+      before), the lift's devices 7.3 fF as before, 941.8 fF extracted with d and x held (941.7).
+    - Result, extracted core (`signoff sim signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at
+      ramp=10u,1m`, build/signoff/bo_startup, 36 runs; the datasheet's Start-up table): startup_slow 4.93 / 10.30
+      / 2.27 ms at tt / ss / ff at code 00000 and 5.10 / 12.23 / 2.16 ms at 11111; startup_fast at most 11.61 ms
+      (ss, 11111); after a 1 ms ramp at most 11.98 ms; brownout 0.46 / 0.97 / 0.23 ms at 00000, 0.68 / 1.36 /
+      0.32 ms at 11111 (1.38 ms after a 1 ms ramp), against 5 ms. The lift lets go 11 to 41 % below vc's final
+      value on every ramp and within +1.5 % of vc's level on every return. The project's 15 ms start-up target at
+      ss holds at both codes (budget_startup removed from signoff/pending). At the crossings (`signoff sim
+      signoff/crossings/crossings.toml startup`, build/signoff/bo_crossings): startup_slow at most 10.8 ms (ss, R
+      and C low; 17.7 ms before), brownout at most 0.94 ms.
+    - Seen on the way, not the lift: at code 11111 vc passes its final value after the lift has let go (por at
+      vss): +7.8 % at ss 2 ms after a 10 us ramp, +11.6 % at ff after a 1 ms ramp; it sets the start at 11111
+      (12.2 ms at ss) and was not pursued. vref after the return swings +7 % at ss for about 1 ms while vc is
+      within 1 % (the buffer's own recovery from a supply at 0 V).
+    - vc's budgets with the clamp (extracted core unless named): tau at ss 5.92 ms, C(vc) 665.9 fF (5.91 ms, 666 fF
+      before); mode-edge charge -0.093 / +0.099, +0.007 / -0.054, +0.016 / -0.024 fC (rise / fall) at tt / ss / ff,
+      as before; gmin / 10 moves vc by 0.009 mV at ss (`signoff sim signoff/recava.toml tau edge gmin --corner
+      tt,ss,ff`, build/signoff/bo_review); iq_slow 9.45 nA at tt (`supply`, build/signoff/bo_supply). por's
+      leakage and charge (`currents vccaps --corner tt --schematic`, build/signoff/bo_review_sch): the lift's term
+      into vc 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C with por at 0 mV (as in design review E1), por's ripple
+      0.13 % of the supply's, 0.13 fF of MPU's overlap from por onto vc; once settled por sits at 0.4 to 4 uV at
+      every corner, code and case of the start-up runs (por_mv), so the clamp carries nothing and leaks nothing
+      into vc. On a return, por's pulse (at most 0.74 V at ss, clamped) puts under 0.1 fC onto vc through that
+      overlap; what the lift adds through MPU's channel is the +0.3 to +1.5 % above.
+
 ## The architecture's budgets after the supply was taken off vc
 
 At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),
@@ -560,7 +628,7 @@ to 41.
 | fast mode | whole IP <= 2.0 uA at tt, 27 C | 1.32 uA (`supply`, iq_fast) | met |
 | simulator floor | vc moves <= 0.1 mV when gmin / 10, ss 0 C | 0.011 mV (`gmin` at ss) | met |
 | core start-up | tau <= 4 ms, ss 0 C, code 00000 | 5.91 ms, C(vc) 666 fF (`tau` at ss) | **missed** (items 25, 38) |
-| start-up | startup_slow <= 15 ms at ss, 0 C, code 00000 (design target) | 17.7 ms (17.1 fast) | **missed**; the trim range wins (item 38) |
+| start-up | startup_slow <= 15 ms at ss, 0 C, code 00000 (design target) | 10.3 ms (8.5 fast; 12.2 ms at code 11111), after the lift's level clamp (`startup`, item 49); 17.7 ms before | met (item 49) |
 | headroom | g_margin >= 100 mV | 433 to 455 mV (`fast_loop`) | met |
 | mode edges | <= 0.15 fC into vc per edge | -0.088 / +0.072, +0.013 / -0.080, -0.002 / -0.040 fC (`edge`) | met at the corners |
 | kick | GBW >= 300 kHz with 2.2 pF, PM >= 60 deg, ss | 306 kHz, 78.0 deg (`buffer_loop` at ss, fast) | met |

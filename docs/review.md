@@ -14,7 +14,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | finding | what shows it | result |
 |---|---|---|
 | R1 the simulator's gmin outweighs the leakage | `[spice] options` of signoff/recava.toml (gmin = abstol = 1e-15, in every header) and `spice.OPTIONS` in every deck the command benches write; bench `gmin`: the core alone at code 00000, vc at gmin 1e-15 and again at 1e-16, goal `gmin.gmin_move_mv` <= 0.1 | held: 0.011 mV at ss, 0 C; 0.0015 mV at tt, 0.00005 mV at ff (`make review`; 0.092 mV at ss before the cascode) |
-| R2 C(vc) counted from the array up; tau at ss, 0 C, code 00000 | bench `tau`: the core with its wells' junctions (recava_wells) and every unit, loaded by the OTA's and the buffer's input devices as recava wires them; tau = 1/(2 pi f_3dB) of the impedance at vc; goal `tau.tau_ms` <= 4; layout/ccount.py counts C(vc) part by part against the extraction | **missed**: tau = 5.91 ms, C(vc) = 666 fF at ss, 0 C; 0.45 ms and 657 fF at tt (`make review`). M2 holds two thirds of C(vc) (design notes, items 2, 25 and 38). startup_slow is met: 17.7 ms at ss (`signoff run`). Listed pending (budget_tau, budget_startup) |
+| R2 C(vc) counted from the array up; tau at ss, 0 C, code 00000 | bench `tau`: the core with its wells' junctions (recava_wells) and every unit, loaded by the OTA's and the buffer's input devices as recava wires them; tau = 1/(2 pi f_3dB) of the impedance at vc; goal `tau.tau_ms` <= 4; layout/ccount.py counts C(vc) part by part against the extraction | **missed**: tau = 5.91 ms, C(vc) = 666 fF at ss, 0 C; 0.45 ms and 657 fF at tt (`make review`). M2 holds two thirds of C(vc) (design notes, items 2, 25 and 38). startup_slow is met: 17.7 ms at ss (`signoff run`). Listed pending (budget_tau, budget_startup); after the lift's level clamp (G2 below) startup_slow is 10.3 ms at ss and budget_startup is removed |
 | R3 the OTA cannot drive the follower's gate | bench `fast_loop` prints g_margin_mv = v(pair's common source) - 0.1 V - v(g); goal >= 100 mV (V_SG(pair) - V_GS(follower) >= 0.2 V) | held: 452 mV at tt, 455 mV at ss, 433 mV at ff (`make review`); 363 mV at the crossing fast and hot at 1.62 V (`make crossings`) |
 | R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 6.3 / 8.7 / 4.3 us at tt / ss / ff (`signoff run`, row wake, resolved record) |
 | R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 70.8 to 81.0 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 70.8 to 90.8 degrees at the crossings (`make crossings`) |
@@ -85,6 +85,12 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | E4 holding g or vr in slow mode | recava_ota: in slow mode its inverting gate is its own output (MSS), in fast mode vr (MSF): the OTA follows vc, g waits at vc; no tie of g or vr to vc, no slow-mode current through R; the buffer's bias step is not delayed beyond RL (4 x 180 um) | done: vr starts at 83 % of its target in place of 182 %; iq_slow 9.45 nA at tt (+0.004 nA); edge charge within 0.15 fC at tt, ss, ff (`make review`); kick 0.057 mV worst (design notes, item 43) |
 | E5 the load range read at 1 mV | bench `load` reads 0.5 mV, rout beside it; kick and buffer_loop re-run at ss at that load (`make load`) | done: kick within 0.5 mV each way; **the slow-mode phase margin at the source limit at ss, 0 C is 41.2 deg**, below 45 deg (design notes, item 45; signoff/pending, load_pm_slow_source) |
 
+## Review of the supply-free core, the mode rise and the model
+
+| finding | what shows it | result |
+|---|---|---|
+| G2 the start-up lift fires on every fast supply return, and lets go above vc's final value | the lift's level clamp MPR over M2R in recava_core, drawn (layout/core.tcl); benches/startup.sp's cases: 10 us ramp, 1 ms ramp (`--at ramp=1m`), the dip (`--at dip=1`: 0 V for 100 us, 10 us edges, 20 ns steps near them), code 11111 (`--at trim=1`); recava.post startup's dip_ms, lift_pct (vc where por falls to vc after its peak) and por_mv (tests/test_post.py); the project's row `brownout` (dip_ms <= 5 ms at every corner); bench `currents` prints por's level beside the lift's term | **done** (design notes, item 49): before the clamp, on the schematic at ss, 0 C, code 00000, the dip read 15.8 ms and the lift let go at +58 % (+46 % on the return); three to six clamp units hold the return at 0.95 to 0.97 ms, one and two let it fire (13.3, 6.9 ms). Kept four, extracted (`signoff sim signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m`): brownout 0.46 / 0.97 / 0.23 ms at tt / ss / ff (code 00000), at most 1.38 ms (ss, 11111); startup_slow 10.30 ms at ss (12.23 ms at 11111; 17.7 ms before), so the 15 ms target holds and budget_startup left signoff/pending; the lift lets go 11 to 41 % below vc's final value on every ramp, within +1.5 % of vc's level on every return. The core redrawn: `signoff run signoff/core.toml` SIGNOFF PASS, tau 5.59 ms on the core alone (5.58 before); vc's budgets as before (tau at ss 5.92 ms with the gates, edge charge within 0.1 fC at every corner, iq_slow 9.45 nA at tt; the lift's leakage 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C with por at 0 mV, por's ripple 0.13 %; `signoff sim ... tau edge gmin`, `supply`, `currents vccaps --schematic`) |
+
 ## Planted faults
 
 Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy
@@ -113,9 +119,14 @@ corners.
 | buffer_loop: pm slow / fast (deg), gbw fast (kHz) | 80.0 / 75.0, 387 | 73.5 / 70.8, 582 | 78.7 / 73.0, 504 | 76.7 / 74.6, 369 |
 | fast_loop: pm (deg), g_margin (mV) | 90.6, 454 | 90.4, 363 | 90.4, 453 | 90.8, 436 |
 | startup at 0 C: slow / fast (ms) | 17.7 / 17.1 | 3.5 / 3.4 | 17.7 / 17.2 | 3.3 / 3.2 |
+| startup at 0 C after the lift's level clamp (G2): slow / fast (ms); brownout (ms) | 10.2 / 9.5; 0.74 | 3.3 / 3.2; 0.42 | 10.8 / 10.3; 0.94 | 2.3 / 0.90; 0.50 |
 | edge: rise / fall (fC) | +0.069 / -0.113 | **+0.289 / -0.283** | +0.150 / **-0.189** | -0.040 / +0.034 |
 | kick (mV) | 0.074 | 0.0004 | 0.167 | 0.0002 |
 | system: rise / fall (%), wake (us), resolved | 4.26 / 0.70, 7.6 | 3.63 / 0.86, 5.6 | **5.27** / 0.97, 6.5 | 2.69 / 0.57, 5.2 |
+
+The row after the lift's level clamp is `signoff sim signoff/crossings/crossings.toml startup --corner
+x_ss_cold,x_ff_hot_low,x_ss_rc_low,x_ff_rc_high` on branch brownout-g2 (build/signoff/bo_crossings; design notes,
+item 49): the lift lets go 15 to 29 % below vc's final value and within +2.2 % of its level on the return.
 
 `make crossings` on the circuit of this landing (the mode rise repaired, design notes, item 43), and the system bench
 at the same crossings (`signoff sim signoff/crossings/crossings.toml system`). Every block works, and every locked row
