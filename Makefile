@@ -14,8 +14,8 @@
 #                         70 C, the pin table's limits, and kick and buffer_loop re-run at ss at that load (minutes;
 #                         outside `all`, `test` and CI; figures in build/load.txt)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
-#   make model-card       bench model at tt, then its card written to model/recava_tt.card, the typical card that
-#                         model/recava.va's defaults must equal (design review D5; tests/test_model_card.py)
+#   make model-card       bench model at tt, then its card written to model/recava_tt.card and set as the defaults of
+#                         model/recava.va, which must equal it (design review D5; tests/test_model_card.py)
 #   make model-records    bench model at tt, ss and ff, then the records made with the fitted model: the trim law
 #                         (all 32 codes over temperature) and the trimmed curves (docs/model-records.md)
 #   make datasheet-runs   the datasheet's runs, one `signoff sim` a bench (minutes; outside `all`, `test` and CI)
@@ -37,7 +37,17 @@ TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system model
 
 all: netlists typical
 
-netlists: $(NETLISTS) build/recava_pw2dn.spice layout build/recava.osdi
+# Python packages that the benches' posts, the model's fit and the tests import (requirements.txt), installed before
+# anything imports them, so that `make` on a fresh machine does its own set-up (design review G9); the stamp is
+# remade when requirements.txt changes
+PIP_STAMP := build/.requirements-installed
+$(PIP_STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt || $(PYTHON) -m pip install -q --break-system-packages -r requirements.txt
+	@$(PYTHON) -c 'import numpy, scipy, pytest, matplotlib' || { echo "requirements.txt installed, but a package does not import"; exit 1; }
+	@touch $@
+
+netlists: $(PIP_STAMP) $(NETLISTS) build/recava_pw2dn.spice layout build/recava.osdi
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/recava_wells.spice
@@ -82,7 +92,7 @@ typical: netlists
 
 test: pytest signoff
 
-pytest:
+pytest: $(PIP_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -112,11 +122,13 @@ burst: netlists
 	set -o pipefail; signoff sim signoff/recava.toml burst --corner ss $(if $(SCHEMATIC),--schematic) 2>&1 \
 	  | tee build/burst.txt
 
-# The typical card (design review D5): bench model at tt in its own folder, then the card from its fit. The .va's
-# defaults are set by hand from it; tests/test_model_card.py fails while they differ.
+# The typical card (design review D5): bench model at tt in its own folder, then the card from its fit, then the
+# .va's defaults set to the card (tests/test_model_card.py fails while they differ).
 model-card: netlists
 	set -o pipefail; signoff sim signoff/recava.toml model --corner tt --out build/model-card 2>&1 | tee build/model_card_fit.txt
 	$(PYTHON) -m recava.bench_model --write-card build/model-card/spec/model/tt/model_fit.json model/recava_tt.card
+	$(PYTHON) -m recava.bench_model --set-defaults model/recava_tt.card model/recava.va
+	$(MAKE) build/recava.osdi
 
 # Design review D4 and E5: vref's DC load range (benches/load.sp, read by recava.post load), each way, in both modes
 # at tt, ss and ff, 0 and 70 C; then the pin table's limits (the smallest current each way and mode, with the corner
@@ -155,7 +167,7 @@ model-records: netlists
 	set -o pipefail; signoff sim signoff/recava.toml model --corner tt,ss,ff 2>&1 | tee build/model_records_fit.txt
 	$(PYTHON) -m recava.model_records tt ss ff
 
-plots:
+plots: $(PIP_STAMP)
 	$(PYTHON) docs/plots.py
 
 # The datasheet's runs (docs/datasheet.md), one `signoff sim` a bench, one bench at a time, each into signoff's own
@@ -169,7 +181,7 @@ plots:
 DS_CORNERS := tt,ss,ff
 DS_JOBS ?= 3
 DS_SIM = signoff sim signoff/recava.toml -j $(DS_JOBS)
-DS_RUNS := trim supply kick system startup trim_mc
+DS_RUNS := trim supply kick system startup trim_mc psrr supplystep
 datasheet-runs: netlists
 	@set -o pipefail; \
 	run() { b=$$1; shift; echo "== signoff sim $$b $$*"; \
@@ -181,9 +193,11 @@ datasheet-runs: netlists
 	run system --corner $(DS_CORNERS); \
 	run startup --corner $(DS_CORNERS); \
 	run trim_mc --corner ss --samples 40; \
+	run psrr --corner $(DS_CORNERS); \
+	run supplystep --corner $(DS_CORNERS) --at fast=0,1; \
 	echo "== rows (build/datasheet_runs_*.txt)"; grep -h '^row \|^== .*exit' $(DS_RUNS:%=build/datasheet_runs_%.txt) || true
 
-datasheet-plots:  # after datasheet-runs and model-records
+datasheet-plots: $(PIP_STAMP)  # after datasheet-runs and model-records
 	$(PYTHON) docs/datasheet_plots.py
 
 clean:

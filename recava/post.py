@@ -8,6 +8,13 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
                  loop_err_pct  fast mode: abs(v(vr) - v(vc)) at the end, in % of v(vc) (R9's test, printed always;
                                idd_na is printed only when it is within 2 %)
     startup      t_ms          time after the ramp after which vref and the supply current stay within 1 %
+                 dip_ms        in place of t_ms when the supply dips (the brown-out case): vref's time to 1 % of
+                               final after the return; the part must have settled before the dip
+                 por_mv        the start-up lift's gate node at the end of the record
+                 lift_pct      vc where the lift lets go, in % above vc's final value: the first point after por's
+                               highest value (from the start of the record, or of the dip) at which por <= vc, so
+                               that MPU's V_GS <= 0 (design review G2: on a ramp the lift must stop short of vc's
+                               final value, a negative figure; on a dip's return it must not carry vc past its level)
     kick         err_mv        worst abs(vref 5 us after each connect - the fast-mode DC operating point)
     burst        err_first_mv, err_last_mv, err_worst_mv, drift_mv   300 kicks (design review D2), signed
     system       hold_pct, wake_us, fall_dev_pct, rise_dev_pct
@@ -19,6 +26,9 @@ A figure that cannot be trusted is not printed: the row then fails, as the archi
                  CASE_t01_ms, CASE_t002_ms (settling to 0.1 % and 0.02 %), CASE_settled_uv (where vref comes to
                  rest against the operating point) for each trim write (design review G1); lsb_peak_pct and
                  lsb_t002_ms, the worse of the two one-LSB writes; worst_t002_ms, the longest of the four
+    psrr         psrr_band_db, f_worst_khz   the worst supply rejection from 10 Hz to 100 kHz and where it is (G3)
+    supplystep   step_mv, settle_ms, back_mv, back_settle_ms   a 0.18 V supply step in 1 us and back (G3):
+                 the worst excursion from the level before each edge, and the time to 0.1 % of the level after it
 """
 
 from __future__ import annotations
@@ -33,9 +43,10 @@ import numpy as np
 
 from . import measure, spice
 
-RAMP_S = 10e-6              # every supply ramp of the benches
 REGULATES = 0.02            # R9: abs(v(vr) - v(vc)) <= 2 % of v(vc)
 SETTLE_TOL = 0.01           # startup: within 1 % of final
+ON_SHARE = 0.999            # startup: the supply has reached its level (the ramp's or the return's end)
+BEFORE_DIP = 0.1e-3         # startup's dip case: vref must be within 1 % of final this long before the dip
 FLAT_TOL = 0.01             # the last share of a record must be this flat to count as settled
 # sampling schedule shared with benches/kick.sp and benches/system.sp
 KICK_FIRST = 200e-6         # first connect, after mode rises
@@ -108,19 +119,89 @@ def supply(d: dict) -> dict[str, float]:
     if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
         raise NotRegulating(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, "
                             f"vc {d['vc'][-1]:.4g} V")
-    return {"idd_na": measure.mean_over_last(t, idd, 0.2) * 1e9}
+    idd_na = measure.mean_over_last(t, idd, 0.2) * 1e9
+    # the supply delivers current into the IP: a mean of zero or less is a sign or probe fault, never a figure
+    # (design review G6: -9.45 nA passed row iq_slow)
+    if not idd_na > 0:
+        raise PostError(f"the supply current is {idd_na:.4g} nA: the supply must deliver current into the IP")
+    return {"idd_na": idd_na}
+
+
+def supply_events(t, vdd) -> tuple[float, float | None, float | None]:
+    """(on, down, back) from the supply's record: on, when it first reaches its final level (the ramp's end);
+    down, when it next falls through half that level (a dip), and back, when it next reaches the level again (the
+    return's end); down and back are None when the supply does not dip. Levels are reached at 99.9 %."""
+    t = np.asarray(t, float)
+    v = np.asarray(vdd, float)
+    if t.size < 2 or t.size != v.size:
+        raise PostError("the supply's record is empty or garbled")
+    level = float(v[-1])
+    if not level > 0:
+        raise PostError(f"the supply ends at {level:.4g} V")
+
+    def first(mask, after):
+        k = np.nonzero(mask & (t > after))[0]
+        return float(t[k[0]]) if k.size else None
+    on = first(v >= ON_SHARE * level, -np.inf)
+    if on is None:
+        raise PostError("the supply never reaches its final level")
+    down = first(v < 0.5 * level, on)
+    if down is None:
+        return on, None, None
+    back = first(v >= ON_SHARE * level, down)
+    if back is None:
+        raise PostError("the supply dips and never returns")
+    return on, down, back
+
+
+def lift_pct(t, vc, por, t_from: float) -> float:
+    """vc where the start-up lift lets go, in % above vc's final value: from t_from (the record's start, or the dip's),
+    the first point after por's highest value at which por <= vc (MPU's V_GS <= 0: MPU, a source follower from
+    vdd with its gate on por, then carries no current into vc)."""
+    t = np.asarray(t, float)
+    vc = np.asarray(vc, float)
+    por = np.asarray(por, float)
+    if not (t.size == vc.size == por.size) or t.size < 2:
+        raise PostError("vc's or por's record is empty or garbled")
+    vc_final = measure.final_value(t, vc, SETTLE_TOL)
+    idx = np.nonzero(t >= t_from)[0]
+    if idx.size == 0:
+        raise PostError("the record ends before the lift's window")
+    kp = idx[np.argmax(por[idx])]
+    off = np.nonzero((np.arange(t.size) > kp) & (por <= vc))[0]
+    if off.size == 0:
+        raise PostError("the lift never lets go: por stays above vc to the end of the record")
+    return (float(vc[off[0]]) / vc_final - 1) * 100
 
 
 def startup(d: dict) -> dict[str, float]:
+    """t_ms after a ramp (counted from the ramp's end); in a record whose supply dips (the brown-out case), dip_ms in
+    its place: vref's time to 1 % of final after the return, the part having settled before the dip. por_mv: the
+    lift's gate node at the end of the record; lift_pct: vc where the lift lets go (lift_pct below)."""
     t = d["time"]
     if t[-1] < 40e-3 * 0.999:
         raise PostError(f"the record is {t[-1] * 1e3:.3g} ms long; startup needs 40 ms or more")
     if fast_at_end(d) and not regulates(d["vr"][-1], d["vc"][-1]):
         raise NotRegulating(f"fast mode but the loop does not regulate: vr {d['vr'][-1]:.4g} V, "
                             f"vc {d['vc'][-1]:.4g} V")
-    tv = measure.settle_time(t, d["vref"], SETTLE_TOL, RAMP_S)
-    ti = measure.settle_time(t, d["idd"], SETTLE_TOL, RAMP_S)
-    return {"t_ms": max(tv, ti) * 1e3}
+    on, down, back = supply_events(t, d["vdd"])
+    out = {}
+    if down is None:
+        tv = measure.settle_time(t, d["vref"], SETTLE_TOL, on)
+        ti = measure.settle_time(t, d["idd"], SETTLE_TOL, on)
+        out["t_ms"] = max(tv, ti) * 1e3
+    else:
+        final = measure.final_value(t, d["vref"], SETTLE_TOL)
+        before = measure.at(t, d["vref"], down - BEFORE_DIP)
+        if abs(before - final) > SETTLE_TOL * abs(final):
+            raise PostError(f"vref is {before:.4g} V before the dip, not within 1 % of its final {final:.4g} V: "
+                            "the part had not settled")
+        out["dip_ms"] = measure.settle_time(t, d["vref"], SETTLE_TOL, back) * 1e3
+    if "por" in d:
+        out["lift_pct"] = lift_pct(t, d["vc"], d["por"], 0.0 if down is None else down)
+    if "por" in d:
+        out["por_mv"] = float(d["por"][-1]) * 1e3
+    return out
 
 
 def kick_times(t_rise: float) -> list[float]:
@@ -130,6 +211,27 @@ def kick_times(t_rise: float) -> list[float]:
 
 def kick(d: dict, vref_fast_op: float) -> dict[str, float]:
     return {"err_mv": measure.worst_deviation(d["time"], d["vref"], kick_times(0.0), vref_fast_op) * 1e3}
+
+
+def kick_recovery(d: dict) -> dict[str, float]:
+    """The kick's dip and the time back within WAKE_TOL (0.5 mV) of the level just before the connect, the worst
+    of the kicks (design review G4): dip_mv (vref pulled down, positive) and back_us, from the connect to the
+    reading READ_AFTER later. Bench `model` compares the model's with the transistors' (benches/kick.sp)."""
+    t, v = d["time"], d["vref"]
+    dips, backs = [], []
+    for k in range(KICKS):
+        t0 = KICK_FIRST + k * KICK_PERIOD
+        check_resolved(t, t0, READ_AFTER)
+        ref = measure.at(t, v, t0)
+        sel = (t >= t0) & (t <= t0 + READ_AFTER)
+        if not sel.any():
+            raise PostError(f"no point of the record in the kick at {t0 * 1e6:g} us")
+        dips.append(ref - float(np.min(v[sel])))
+        try:
+            backs.append(measure.back_within(t, v, t0, t0 + READ_AFTER, ref, WAKE_TOL))
+        except measure.MeasureError as e:
+            raise PostError(f"kick at {t0 * 1e6:g} us: {e}") from None
+    return {"dip_mv": max(dips) * 1e3, "back_us": max(backs) * 1e6}
 
 
 # burst (benches/burst.sp, design review D2): the kick schedule, 300 kicks long (3 ms at 100 kS/s)
@@ -340,6 +442,70 @@ def codestep_levels(figs: dict) -> dict[str, float]:
 def loop(d: dict) -> dict[str, float]:
     pm, fu = measure.loop_margin(d["frequency"], d["mag_db"], d["phase_deg"])
     return {"pm_deg": pm, "gbw_khz": fu / 1e3}
+
+
+PSRR_BAND = (10.0, 100e3)   # Hz: the band whose worst rejection the psrr bench prints (design review G3)
+
+
+def psrr_band(d: dict) -> dict[str, float]:
+    """The worst (smallest) supply rejection over PSRR_BAND, dB, and its frequency, kHz, from an AC sweep that must
+    cover the band with at least 10 points a decade."""
+    f, rej = np.asarray(d["frequency"], float), np.asarray(d["rej_db"], float)
+    if f.size < 2 or not np.all(np.isfinite(f)) or not np.all(np.isfinite(rej)):
+        raise PostError("the sweep is empty or not finite")
+    if np.any(np.diff(f) <= 0):
+        raise PostError("the sweep's frequencies do not rise")
+    lo, hi = PSRR_BAND
+    if f[0] > lo * 1.001 or f[-1] < hi * 0.999:
+        raise PostError(f"the sweep covers {f[0]:.4g} to {f[-1]:.4g} Hz, not {lo:g} to {hi:g} Hz")
+    sel = (f >= lo * 0.999) & (f <= hi * 1.001)
+    if np.count_nonzero(sel) < 10 * np.log10(hi / lo):
+        raise PostError(f"{np.count_nonzero(sel)} points in the band; 10 a decade or more are needed")
+    k = int(np.argmin(rej[sel]))
+    return {"psrr_band_db": float(rej[sel][k]), "f_worst_khz": float(f[sel][k]) / 1e3}
+
+
+# supplystep (benches/supplystep.sp, design review G3): the supply steps by 0.18 V in 1 us at STEP_AT, inside the
+# range (up from 1.62 and 1.8 V, down from 1.98 V), and back at STEP_BACK; the record ends at STEP_END
+STEP_AT = 30e-3
+STEP_BACK = 50e-3
+STEP_END = 70e-3
+STEP_TOL = 1e-3             # settling to 0.1 % of the level that the segment ends at
+STEP_BEFORE = 10e-6         # the level before an edge is read this long before it
+
+
+def supply_step_edge(t, v, t_edge: float, t_next: float) -> tuple[float, float]:
+    """(excursion, settling) for one supply edge: the worst deviation of v (V, signed, the larger magnitude) from
+    its level STEP_BEFORE before the edge, between the edge and t_next; and the time (s) after the edge from which v
+    stays within STEP_TOL of the level it ends the segment at (the segment's last tenth, which must be flat)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t[0] > t_edge - STEP_BEFORE or t[-1] < t_next - 1e-9:
+        raise PostError(f"the record ({t[0]:.4g} .. {t[-1]:.4g} s) does not hold {t_edge - STEP_BEFORE:.4g} .. "
+                        f"{t_next:.4g} s")
+    before = measure.at(t, v, t_edge - STEP_BEFORE)
+    seg = (t >= t_edge) & (t <= t_next - 1e-9)
+    dev = v[seg] - before
+    k = int(np.argmax(np.abs(dev)))
+    settle = measure.settle_time(t[seg], v[seg], STEP_TOL, t_edge)
+    return float(dev[k]), settle
+
+
+def supply_step(d: dict) -> dict[str, float]:
+    t, vdd, v = d["time"], np.asarray(d["vdd"], float), d["vref"]
+    check_resolved(t, STEP_AT)
+    check_resolved(t, STEP_BACK)
+    # the supply must step by 0.18 V at STEP_AT and come back at STEP_BACK: a deck whose edges moved is refused
+    v0, v1 = measure.at(t, vdd, STEP_AT - STEP_BEFORE), measure.at(t, vdd, STEP_BACK - STEP_BEFORE)
+    if t[-1] < STEP_END - 1e-9:
+        raise PostError(f"the record ends at {t[-1] * 1e3:.4g} ms, before {STEP_END * 1e3:g} ms")
+    v2 = float(vdd[-1])
+    if abs(abs(v1 - v0) - 0.18) > 1e-3 or abs(v2 - v0) > 1e-3:
+        raise PostError(f"the supply reads {v0:.4g}, {v1:.4g}, {v2:.4g} V: not a 0.18 V step and back")
+    up, t_up = supply_step_edge(t, v, STEP_AT, STEP_BACK)
+    back, t_back = supply_step_edge(t, v, STEP_BACK, STEP_END)
+    return {"step_mv": up * 1e3, "settle_ms": t_up * 1e3, "back_mv": back * 1e3,
+            "back_settle_ms": t_back * 1e3}
 
 
 def _rename(d: dict, names: list[str]) -> dict:
@@ -557,7 +723,8 @@ def main(argv: list[str]) -> int:
     try:
         folder = _folder()
         if bench in ("supply", "startup"):
-            d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["time", "vdd", "mode", "vref", "idd", "vr", "vc"])
+            cols = ["time", "vdd", "mode", "vref", "idd", "vr", "vc"] + (["por"] if bench == "startup" else [])
+            d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), cols)
             if bench == "supply" and fast_at_end(d):
                 # R9's test as its own figure (row fast_regulation), printed whether or not the loop regulates
                 print(f"loop_err_pct = {loop_error_pct(d):.6g}")
@@ -610,6 +777,10 @@ def main(argv: list[str]) -> int:
             for m in misses:
                 print(f"# load: no figure {m}")
             return 1 if misses else 0
+        elif bench == "psrr":
+            out = psrr_band(_rename(measure.read_wrdata(folder / "psrr.txt"), ["frequency", "rej_db"]))
+        elif bench == "supplystep":
+            out = supply_step(_rename(measure.read_wrdata(folder / "supplystep.txt"), ["time", "vdd", "vref"]))
         elif bench in ("buffer_loop", "fast_loop"):
             d = _rename(measure.read_wrdata(folder / f"{bench}.txt"), ["frequency", "mag_db", "phase_deg"])
             out = loop(d)

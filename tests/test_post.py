@@ -9,7 +9,7 @@ from recava import measure, post
 def rec(t_end, idd, vref, fast=False, vr=0.28, vc=0.28, n=40001):
     t = np.linspace(0, t_end, n)
     one = np.ones_like(t)
-    return {"time": t, "vdd": 1.8 * one, "mode": (1.8 if fast else 0.0) * one,
+    return {"time": t, "vdd": 1.8 * np.minimum(t / 10e-6, 1.0), "mode": (1.8 if fast else 0.0) * one,
             "vref": vref(t) if callable(vref) else vref * one,
             "idd": idd(t) if callable(idd) else idd * one, "vr": vr * one, "vc": vc * one}
 
@@ -63,6 +63,99 @@ def test_startup_takes_the_later_of_vref_and_current():
 def test_startup_needs_40_ms():
     with pytest.raises(post.PostError):
         post.startup(rec(20e-3, 12e-9, 0.28))
+
+
+def dip_rec(tau=1e-3, t_dip=30e-3, back=30.12e-3, settled=True, n=140001, por=0.0):
+    """A 70 ms record: 10 us ramp, settled vref of 0.28 V; the supply falls to 0 in 10 us at t_dip, is back at `back`;
+    vref recovers from half its level with tau after the return."""
+    t = np.linspace(0, 70e-3, n)
+    vdd = np.interp(t, [0, 10e-6, t_dip, t_dip + 10e-6, back - 10e-6, back, 1], [0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    vref = np.where(t < t_dip, 0.28 if settled else 0.35, 0.28 * (1 - 0.5 * np.exp(-np.maximum(t - back, 0) / tau)))
+    one = np.ones_like(t)
+    return {"time": t, "vdd": vdd, "mode": 0 * one, "vref": vref, "idd": 12e-9 * one, "vr": 0.28 * one,
+            "vc": 0.28 * one, "por": por * one}
+
+
+def test_supply_events_ramp_and_dip():
+    d = dip_rec()
+    on, down, back = post.supply_events(d["time"], d["vdd"])
+    assert on == pytest.approx(10e-6, abs=1e-6)
+    assert down == pytest.approx(30.005e-3, abs=1e-6)
+    assert back == pytest.approx(30.12e-3, abs=1e-6)
+    r = rec(40e-3, 12e-9, 0.28)
+    assert post.supply_events(r["time"], r["vdd"])[1:] == (None, None)
+
+
+@pytest.mark.parametrize("bad", ["empty", "short", "never_on", "no_return"])
+def test_supply_events_refuses_a_garbled_supply(bad):
+    t = np.linspace(0, 40e-3, 1001)
+    v = 1.8 * np.minimum(t / 10e-6, 1.0)
+    if bad == "empty":
+        t, v = t[:0], v[:0]
+    elif bad == "short":
+        v = v[:-1]
+    elif bad == "never_on":
+        v = 0 * t
+    else:
+        v = np.where(t > 20e-3, 0.0, v)
+    with pytest.raises(post.PostError):
+        post.supply_events(t, v)
+
+
+@pytest.mark.parametrize("tau", [0.5e-3, 1e-3])
+def test_dip_time_counts_from_the_return(tau):
+    # vref from half its level back within 1 %: tau ln(50) after the return's end, not after the fall
+    out = post.startup(dip_rec(tau=tau))
+    assert out["dip_ms"] == pytest.approx(tau * np.log(50) * 1e3, rel=2e-3)
+    assert "t_ms" not in out
+    # a later return: the figure follows the return, not the dip's start
+    out2 = post.startup(dip_rec(tau=tau, back=30.52e-3))
+    assert out2["dip_ms"] == pytest.approx(tau * np.log(50) * 1e3, rel=2e-3)
+
+
+def test_dip_needs_a_settled_part():
+    with pytest.raises(post.PostError):
+        post.startup(dip_rec(settled=False))
+
+
+def test_startup_after_a_slow_ramp_counts_from_its_end():
+    t = np.linspace(0, 40e-3, 40001)
+    d = rec(40e-3, 12e-9, lambda t: 0.28 * (1 + 0.5 * np.exp(-t / 2e-3)))
+    d["vdd"] = 1.8 * np.minimum(t / 1e-3, 1.0)
+    assert post.startup(d)["t_ms"] == pytest.approx(2e-3 * np.log(50) * 1e3 - 1.0, rel=2e-3)
+
+
+def test_por_level_is_read_at_the_end():
+    assert post.startup(dip_rec(por=0.0123))["por_mv"] == pytest.approx(12.3)
+    assert "por_mv" not in post.startup(rec(40e-3, 12e-9, 0.28))
+
+
+def test_lift_lets_go_where_por_falls_to_vc():
+    # vc rises from 0 to 0.28 V with 2 ms from the ramp's end; por peaks at 0.6 V at the ramp's end and falls
+    # linearly to 0 by 1 ms: it meets vc where 0.6 (1 - x) = 0.28 (1 - exp(-x / 2)), x in ms, x = 0.8400
+    d = rec(40e-3, 12e-9, 0.28, n=400001)
+    t = d["time"]
+    x = np.maximum(t - 10e-6, 0) * 1e3
+    d["vc"] = 0.28 * (1 - np.exp(-x / 2))
+    d["por"] = np.where(t < 10e-6, 0.6 * t / 10e-6, 0.6 * np.clip(1 - x, 0, None))
+    xs = 0.83996
+    assert post.startup(d)["lift_pct"] == pytest.approx(-100 * np.exp(-xs / 2), abs=0.05)
+
+
+def test_lift_after_a_dip_is_read_after_the_dip():
+    # por pulses to 0.7 V at the first ramp and again at the return; vc sits at its level, 12 % above it while por
+    # is high after the return: the figure is read after the dip (+12 %), not after the first ramp
+    d = dip_rec()
+    t = d["time"]
+    d["por"] = np.where(t < 50e-6, 0.7, np.where((t >= 30.12e-3) & (t < 30.17e-3), 0.7, 0.0))
+    d["vc"] = np.where((t >= 30.12e-3) & (t < 30.171e-3), 0.28 * 1.12, 0.28)
+    assert post.startup(d)["lift_pct"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_lift_that_never_lets_go_is_refused():
+    d = dip_rec(por=0.7)
+    with pytest.raises(post.PostError):
+        post.startup(d)
 
 
 def kicked(t, base=0.28, dip=0.027, tau=0.4e-6, t_rise=0.0):
@@ -501,3 +594,166 @@ def test_codestep_main_refuses_a_bad_log(tmp_path, monkeypatch, capsys, log):
     assert post.main(["codestep"]) == 1
     out = capsys.readouterr().out
     assert "no figure" in out and "_pct =" not in out
+# design review G6: one test per mutation that the known-answer tests let through ---------------------------------
+
+@pytest.mark.parametrize("idd", [-9.45e-9, 0.0])
+def test_supply_refuses_a_current_of_zero_or_less(idd):
+    with pytest.raises(post.PostError):
+        post.supply(rec(10e-3, idd, 0.28))
+
+
+def test_supply_is_the_mean_of_a_rippling_current_not_its_last_sample():
+    # 12 nA with 3 nA of 1 kHz ripple, the record ending on a crest: the mean over the last 20 % (2 ms, two whole
+    # periods) is 12 nA, the last sample 15 nA
+    d = rec(10e-3, lambda t: 12e-9 + 3e-9 * np.cos(2 * np.pi * 1e3 * t), 0.28)
+    assert d["idd"][-1] == pytest.approx(15e-9)
+    assert post.supply(d)["idd_na"] == pytest.approx(12.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("worst", [0, post.KICKS - 1])
+def test_kick_error_reads_every_reading_the_first_and_the_sixth(worst):
+    # every reading 0.1 mV off but one, 1.3 mV off: the figure is that one, whichever it is
+    t = np.linspace(0, 260e-6, 260001)
+    v = np.full_like(t, 0.2801)
+    tk = post.kick_times(0.0)[worst]
+    v[np.abs(t - tk) < 1e-6] = 0.2813
+    assert post.kick({"time": t, "vref": v}, 0.28)["err_mv"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_hold_reads_the_checkpoint_200us_after_the_rise():
+    # the record off the slow level only around the 200 us checkpoint (before the first connect): hold_pct reads it
+    d = mode_record()
+    t, v = d["time"], d["vref"].copy()
+    r, f = post.mode_edges(t, d["mode"])
+    t200 = r + post.KICK_FIRST - post.BEFORE_CONNECT
+    v[np.abs(t - t200) < 0.5e-6] += 2.8e-3 - 1e-3        # 0.2828 V there: 1 % above the slow level 0.28 V
+    out = post.system({"time": t, "vref": v, "mode": d["mode"]}, r, f)
+    assert out["hold_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert post.system(d, r, f)["hold_pct"] == pytest.approx(1 / 0.28 * 0.1, rel=1e-3)
+
+
+def test_kick_recovery_dip_and_time_back_within_half_a_millivolt():
+    """Design review G4: a 27 mV dip decaying with tau is back within 0.5 mV after tau * ln(27 / 0.5)."""
+    t = np.linspace(0, 260e-6, 260001)
+    for tau in (0.4e-6, 0.8e-6):
+        r = post.kick_recovery({"time": t, "vref": kicked(t, tau=tau)})
+        # the record's first point past the gate's 2 ns edge is 3 ns after the connect
+        assert r["dip_mv"] == pytest.approx(27 * np.exp(-3e-9 / tau), rel=1e-4)
+        assert r["back_us"] == pytest.approx((tau * np.log(27 / 0.5)) * 1e6, rel=2e-3)
+    # the band is both ways: a kick that leaves vref 2 mV high, decaying with 1 us, is back after ln(4) us
+    v = np.full_like(t, 0.28)
+    for k in range(post.KICKS):
+        tk = post.KICK_FIRST + k * post.KICK_PERIOD
+        sel = t > tk
+        v[sel] += 2e-3 * np.exp(-(t[sel] - tk) / 1e-6)
+    assert post.kick_recovery({"time": t, "vref": v})["back_us"] == pytest.approx(np.log(4), rel=1e-3)
+
+
+def test_kick_recovery_takes_the_worst_kick_and_refuses_a_kick_not_back():
+    t = np.linspace(0, 260e-6, 260001)
+    v = kicked(t, tau=0.4e-6)
+    tk = post.KICK_FIRST + 3 * post.KICK_PERIOD
+    sel = t > tk + 2e-9
+    v[sel] -= 10e-3 * np.exp(-(t[sel] - tk) / 0.4e-6)      # the fourth kick dips 37 mV
+    r = post.kick_recovery({"time": t, "vref": v})
+    assert r["dip_mv"] == pytest.approx(37 * np.exp(-3e-9 / 0.4e-6), rel=1e-4)
+    assert r["back_us"] == pytest.approx(0.4 * np.log(37 / 0.5), rel=2e-3)
+    with pytest.raises(post.PostError):
+        post.kick_recovery({"time": t, "vref": kicked(t, tau=2e-6)})     # 2.2 mV left at 5 us
+    with pytest.raises(post.PostError):
+        post.kick_recovery({"time": t[t < 230e-6], "vref": kicked(t)[t < 230e-6]})
+    coarse = t[::200]                                                   # 5 points a microsecond
+    with pytest.raises(post.PostError):
+        post.kick_recovery({"time": coarse, "vref": kicked(coarse)})
+
+# psrr across the band (design review G3) -------------------------------------------------------------------------
+
+def psrr_sweep(f_notch=1.3e3, floor=32.0, lo=10.0, hi=100e3, per_decade=20, dip_at=None, dip=None):
+    f = 10 ** np.arange(np.log10(lo), np.log10(hi) + 1e-9, 1 / per_decade)
+    rej = floor + 20 * np.exp(-np.log(f / f_notch) ** 2 / 0.05)      # a cancellation notch of +20 dB at f_notch
+    if dip_at is not None:
+        rej[np.argmin(np.abs(f - dip_at))] = dip
+    return {"frequency": f, "rej_db": rej}
+
+
+@pytest.mark.parametrize("dip_at,dip", [(10.0, 25.0), (100e3, 28.0), (10 ** 4.3, 31.0)])
+def test_psrr_band_reads_the_worst_point_and_where_it_is(dip_at, dip):
+    out = post.psrr_band(psrr_sweep(dip_at=dip_at, dip=dip))
+    assert out["psrr_band_db"] == pytest.approx(dip)
+    assert out["f_worst_khz"] == pytest.approx(dip_at / 1e3, rel=1e-6)
+
+
+def test_psrr_band_is_not_the_notch():
+    # the notch lifts the rejection near 1.3 kHz; the band's worst is the floor, not the 1 kHz reading
+    out = post.psrr_band(psrr_sweep())
+    assert out["psrr_band_db"] == pytest.approx(32.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("lo,hi,per_decade", [(100.0, 100e3, 20), (10.0, 10e3, 20), (10.0, 100e3, 2)])
+def test_psrr_band_refuses_a_sweep_that_does_not_cover_the_band(lo, hi, per_decade):
+    with pytest.raises(post.PostError):
+        post.psrr_band(psrr_sweep(lo=lo, hi=hi, per_decade=per_decade))
+
+
+def test_psrr_band_refuses_a_garbled_sweep():
+    d = psrr_sweep()
+    d["rej_db"][5] = np.nan
+    with pytest.raises(post.PostError):
+        post.psrr_band(d)
+    d = psrr_sweep()
+    d["frequency"] = d["frequency"][::-1].copy()
+    with pytest.raises(post.PostError):
+        post.psrr_band(d)
+
+
+# supply step (design review G3) ------------------------------------------------------------------------------------
+
+def step_record(a_up=6e-3, tau_up=2e-3, a_back=-4e-3, tau_back=1e-3, dv=0.18, vdd=1.62, base=0.26, shift=0.3e-3):
+    """vref jumps by a at each supply edge and decays with tau to its new level (base + shift after the step up,
+    base after the step back); 20 ns steps for 30 us after each edge, 1 us elsewhere."""
+    coarse = np.linspace(0, post.STEP_END, int(round(post.STEP_END / 1e-6)) + 1)
+    fine = np.concatenate([np.arange(e, e + 30e-6, 20e-9) for e in (post.STEP_AT, post.STEP_BACK)])
+    t = np.unique(np.concatenate([coarse, fine]))
+    vdd_t = np.where((t >= post.STEP_AT) & (t < post.STEP_BACK), vdd + dv, vdd)
+    v = np.full_like(t, base)
+    s1 = (t >= post.STEP_AT) & (t < post.STEP_BACK)
+    v[s1] += shift + a_up * np.exp(-(t[s1] - post.STEP_AT) / tau_up)
+    s2 = t >= post.STEP_BACK
+    v[s2] += a_back * np.exp(-(t[s2] - post.STEP_BACK) / tau_back)
+    return {"time": t, "vdd": vdd_t, "vref": v}
+
+
+@pytest.mark.parametrize("a_up,tau_up,a_back,tau_back", [(6e-3, 2e-3, -4e-3, 1e-3), (-3e-3, 0.5e-3, 8e-3, 2e-3)])
+def test_supply_step_excursion_and_settling(a_up, tau_up, a_back, tau_back):
+    base, shift = 0.26, 0.3e-3
+    out = post.supply_step(step_record(a_up, tau_up, a_back, tau_back, base=base, shift=shift))
+    # the excursion is read against the level before the edge, so the first edge's includes the level's shift
+    assert out["step_mv"] == pytest.approx((a_up + shift) * 1e3, rel=1e-3)
+    assert out["back_mv"] == pytest.approx((a_back - shift) * 1e3, rel=1e-3)
+    # within 0.1 % of the new level: tau * ln(|a| / (1e-3 * level))
+    assert out["settle_ms"] == pytest.approx(tau_up * np.log(abs(a_up) / (1e-3 * (base + shift))) * 1e3, rel=2e-3)
+    assert out["back_settle_ms"] == pytest.approx(tau_back * np.log(abs(a_back) / (1e-3 * base)) * 1e3, rel=2e-3)
+
+
+def test_supply_step_down_from_the_top_of_the_range():
+    out = post.supply_step(step_record(dv=-0.18, vdd=1.98))
+    assert out["step_mv"] == pytest.approx(6.3, rel=1e-3)
+
+
+def test_supply_step_refuses_a_segment_that_has_not_settled():
+    with pytest.raises(measure.MeasureError):
+        post.supply_step(step_record(a_up=20e-3, tau_up=50e-3))
+
+
+@pytest.mark.parametrize("dv", [0.09, 0.36])
+def test_supply_step_refuses_a_step_that_is_not_0_18_V(dv):
+    with pytest.raises(post.PostError):
+        post.supply_step(step_record(dv=dv))
+
+
+def test_supply_step_refuses_an_unresolved_edge():
+    d = step_record()
+    keep = (d["time"] < post.STEP_BACK) | (d["time"] > post.STEP_BACK + 30e-6) | \
+        (np.abs(np.round(d["time"] / 1e-6) * 1e-6 - d["time"]) < 1e-12)
+    with pytest.raises(post.PostError):
+        post.supply_step({k: v[keep] for k, v in d.items()})

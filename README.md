@@ -79,15 +79,20 @@ extraction holds the same devices).
 | buffer_pm_slow | ≥ 45° | 73.4° | ff | met | core extracted |
 | buffer_pm_fast | ≥ 45° | 70.8° | ff | met | core extracted |
 | fast_loop_pm | ≥ 45° | 90.3° | ff | met | core extracted |
-| startup_slow | ≤ 20 ms | 17.7 ms | ss, 0 °C | met | core extracted |
-| startup_fast | ≤ 20 ms | 17.1 ms | ss, 0 °C | met | core extracted |
+| startup_slow | ≤ 20 ms | 10.3 ms (tt 4.9, ff 2.3; 12.2 ms at ss with code 11111)* | ss, 0 °C | met | core extracted |
+| startup_fast | ≤ 20 ms | 8.5 ms (tt 3.2, ff 1.4; 11.6 ms at ss with code 11111)* | ss, 0 °C | met | core extracted |
 | function_typical | ≤ 1 % | 0.021 % | tt | met | core extracted |
 | function | ≤ 1 % | 0.023 % | ss | met | core extracted |
 | model | ≤ 3 mV | 0.355 mV (tt 0.309, ff 0.322), 0 to 70 °C | ss | met | model against core extracted |
 | line_reg_stretch (stretch) | ≤ 3 %/V | 0.169 %/V (tt 0.154, ss 0.157) | ff | met | core extracted |
 | psrr_1k (stretch) | ≥ 40 dB | 32.6 dB (ss 48.9, ff 47.1) | tt | missed after three recorded attempts, gates nothing | core extracted |
 
-The project's own rows (signoff/recava.toml, not locked; system bench, and the supply bench for fast_regulation):
+\* After the start-up lift's level clamp (design review G2; docs/design-notes.md, item 49), from `signoff sim
+signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m` on branch brownout-g2 (core
+extracted), not yet from a whole `signoff run`; before the clamp 17.7 and 17.1 ms at ss.
+
+The project's own rows (signoff/recava.toml, not locked; system bench, the supply bench for fast_regulation, the
+startup bench's dip for brownout):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -95,6 +100,7 @@ The project's own rows (signoff/recava.toml, not locked; system bench, and the s
 | mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.55 % | 3.78 % | 3.79 % |
 | wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 6.3 µs | 8.7 µs | 4.3 µs |
 | fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 1.00 % | 0.77 % | 1.12 % |
+| brownout: vref to 1 % after a dip to 0 V for 100 µs with a 10 µs return, slow mode, 0 °C (design review G2; the start-up run above*) | ≤ 5 ms | 0.46 ms | 0.97 ms | 0.23 ms |
 
 The system deck steps at 20 ns or less for 30 µs after each mode edge, and recava.post refuses a record that does
 not (design review D1). At the crossing slow and cold with R and C low, mode_rise reads 5.27 % (signoff/pending,
@@ -114,8 +120,10 @@ the core's instance (row model, 9.1 to 10.2 mV), the OTA's input labels swapped 
 and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −40 to −33°). vref's DC load range (`make load`, design review D4, E5) is
 0.30 nA drawn and 1.66 nA pushed in slow mode, 487 nA and 997 nA in fast mode, the worst over tt, ss, ff and 0 to
 70 °C (docs/datasheet.md, "DC load range"; the slow-mode source limit is set by the buffer's phase margin, which falls
-to 41.2° at the 0.5 mV limit of 0.37 nA: signoff/pending). The model gives no output without a supply and limits its
-current as the buffer does (design notes, item 44). The design-review runs
+to 41.2° at the 0.5 mV limit of 0.37 nA: signoff/pending, with four recorded attempts, design notes item 46). The model gives no output without a supply and limits its
+current as the buffer does (design notes, item 44); it recovers from a kick through the loop's two poles as the part does
+(1.10 against 1.14 µs at tt), clamps vref to the rails under a DC load past a limit, draws its supply current from
+vdd, and is fitted from 0 to 70 °C (item 47). The design-review runs
 (`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
 docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.
 
@@ -123,7 +131,8 @@ docs/review.md; the architecture's budgets still missed are in signoff/pending, 
 
 ![recava_core drawn](docs/core_layout.png)
 
-`layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 204 × 58 µm (11 905 µm²). The M1
+`layout/core.tcl` draws `recava_core` in Magic with the kit's device generators: 204 × 64 µm (13 055 µm²; 11 905 µm² before the
+lift's level clamp, design notes, item 49). The M1
 units sit in p-well islands in one deep n-well on x (the native cascode MC's source and every M1 drain; three n-tap ties along its bottom edge), common-centroid at island level (row B is row A turned 180 degrees: every trim group,
 group 0's two half units included, shares the array's centroid). Every island has one outline, the kit's
 four-finger device in its own p-tap ring, [dummy, unit, unit, dummy], so that every unit finger sees the same
@@ -131,15 +140,17 @@ diffusion, (sa, sb) = (1.08, 1.87) µm or its mirror (design review D8); groups 
 stand in islands of one unit and an off dummy (gate on vss) in the twin's place, and no device has both its drain and its source on x (Magic's
 ext2spice would give such a device all of x's n-diffusion as a junction; design notes, item 37). One all-vss island
 closes each row. M2, M3, the shield MS, MC, the start-up
-lift (MK, MPU, CPOR), the switches with their inverters and the MIM on d sit below the array. It writes
+lift (MK, MPU, CPOR) with its level clamp (MPR beside CPOR, the four M2R units in a row of their own under the lift),
+the switches with their inverters and the MIM on d sit below the array. It writes
 `recava_wells` from the drawn islands, on the nets that Magic finds on the saved cell's wells, and stops when a
 well (an island or the deep n-well) is on no port of the core (tests/test_layout.py removes the deep n-well's tie
 contacts and expects that stop; design review D9). `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**:
 zero DRC errors, LVS match, C-only extraction, the row vc_code0 (238.8 to 243.9 mV over tt, ss, ff, within 214 to
 260 mV, ±10 % of the schematic's 237.2 mV) and the planted floor-plan fault (two trim groups' islands given each
-other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 628.6 fF extracted,
-tau 5.58 ms (5.91 ms and 666 fF with the buffer's and OTA's gates, bench tau, `make review`); with d and x held,
-`python3 layout/ccount.py ss 0` counts 956.1 fF against 941.7 fF extracted (the count with the islands' area term
+other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 628.7 fF extracted,
+tau 5.59 ms (5.92 ms and 666 fF with the buffer's and OTA's gates, bench tau; `signoff sim signoff/recava.toml tau
+--corner ss` on branch brownout-g2, 5.91 ms and 666 fF before the clamp); with d and x held,
+`python3 layout/ccount.py ss 0` counts 956.1 fF against 941.8 fF extracted (941.7 before the clamp) (the count with the islands' area term
 as the view holds it: 941.2 fF, 0.06 %).
 
 ## Use
@@ -160,7 +171,8 @@ model at every corner, then the trim law and trimmed curves on the model; docs/m
 
 The project needs these tools on PATH: `signoff` (this machine's sign-off command, which judges every row), ngspice,
 xschem, Magic (and netgen, which `signoff` calls for LVS), and the SKY130 kit under $PDK_ROOT; Python 3 with numpy,
-scipy, pytest and matplotlib (requirements.txt). The last line of `signoff run` is the verdict: only **SIGNOFF
+scipy, pytest and matplotlib (requirements.txt), which `make` installs itself before anything imports them (design
+review G9; `.ci/run` installs only make, Python and pip and leaves the rest to `make`). The last line of `signoff run` is the verdict: only **SIGNOFF
 PASS** is signed off; both configurations end SIGNOFF PASS. OpenVAF compiles the model (`make`).
 
 ## Layout of the project

@@ -93,7 +93,7 @@ From the Recava specification ("The product"):
 | supply vdd | 1.62 to 1.98 V |
 | temperature | 0 to 70 °C |
 | load on vref | 2 pF, plus in fast mode a 200 fF sampling capacitor that is reset to ground and connected for 5 µs of every 10 µs |
-| supply ramp at power-up | 10 µs (the start-up figures below) |
+| supply ramp at power-up | 10 µs (the rows), also 1 ms; a dip to 0 V for 100 µs with a 10 µs return (Start-up below) |
 
 ## Reference output and trim
 
@@ -206,20 +206,48 @@ after each connect is +0.023 mV at the first kick and +0.007 mV at the last; the
 
 ## Start-up
 
-Start-up run (`signoff sim signoff/recava.toml startup --corner tt,ss,ff`, build/signoff/recava.sim.startup): 10 µs
-supply ramp at 0 °C (the rows' temperature, at every corner), code 00000 (the least core current), 2 pF load, mode
-held at 0 or rising with the supply. t_ms is the time after the ramp after which vref and the supply current both
-stay within 1 % of their final values (the last 10 % of a 40 ms record); in fast mode it counts only if the fast
-loop regulates. View: extracted.
+Start-up runs, slow and fast mode, 0 °C (the rows' temperature, at every corner), 2 pF load, mode held at 0 or
+rising with the supply, the trim pins at 0 or rising with the supply: `signoff sim signoff/recava.toml startup
+--corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m -j 2 --out build/signoff/bo_startup` (the branch brownout-g2,
+core extracted; 36 runs, each row under its own conditions). t_ms is the time after the ramp's end after which
+vref and the supply current both stay within 1 % of their final values (the last 10 % of a 40 ms record); in fast
+mode it counts only if the fast loop regulates. dip_ms (row brownout, design review G2) is vref's time to 1 % of
+its final value after the supply's return, in a 70 ms record where the part settles from the ramp, the supply falls
+to 0 V in 10 µs at 30 ms, stays there 100 µs and returns in 10 µs (steps of 20 ns or less for 40 µs from the start
+of the fall and of the return); the part must be within 1 % before the dip. "Lift lets go" is vc, in % of its
+final value, at the first point after the lift's gate por has peaked where por has fallen to vc (MPU then carries
+nothing): negative on a ramp, the lift stops short of vc's final value.
 
-| figure | row limit | tt | ss | ff |
-|---|---|---|---|---|
-| startup_slow, 0 °C (ms) | ≤ 20 | 7.58 | 17.70 | 3.35 |
-| startup_fast, 0 °C (ms) | ≤ 20 | 7.34 | 17.06 | 3.26 |
+| case | code | tt (ms) | ss (ms) | ff (ms) | lift lets go (% of final vc), tt / ss / ff |
+|---|---|---|---|---|---|
+| 10 µs ramp, slow (row startup_slow, ≤ 20 ms) | 00000 | 4.93 | 10.30 | 2.27 | −20.7 / −22.3 / −19.0 |
+| 10 µs ramp, slow | 11111 | 5.10 | 12.23 | 2.16 | −11.0 / −14.1 / −12.8 |
+| 10 µs ramp, fast (row startup_fast, ≤ 20 ms) | 00000 | 3.24 | 8.52 | 1.37 | −20.9 / −22.7 / −19.7 |
+| 10 µs ramp, fast | 11111 | 4.86 | 11.61 | 2.06 | −14.0 / −14.3 / −13.9 |
+| 1 ms ramp, slow | 00000 | 4.91 | 10.26 | 2.47 | −26.4 / −21.0 / −39.3 |
+| 1 ms ramp, slow | 11111 | 4.86 | 11.98 | 1.94 | −28.8 / −18.7 / −40.7 |
+| 1 ms ramp, fast | 00000 | 2.72 | 8.97 | 2.25 | −26.1 / −21.2 / −38.4 |
+| 1 ms ramp, fast | 11111 | 4.62 | 11.38 | 1.85 | −28.3 / −18.6 / −39.0 |
+| dip, after a 10 µs ramp, slow (row brownout, ≤ 5 ms) | 00000 | 0.46 | 0.97 | 0.23 | +0.9 / +0.6 / +1.5 |
+| dip, after a 10 µs ramp, slow | 11111 | 0.68 | 1.36 | 0.32 | +0.6 / +0.3 / +1.3 |
+| dip, after a 1 ms ramp, slow | 00000 | 0.45 | 0.97 | 0.23 | +0.7 / +0.5 / +1.5 |
+| dip, after a 1 ms ramp, slow | 11111 | 0.68 | 1.38 | 0.32 | +0.6 / +0.3 / +1.3 |
 
-On the ramp a start-up lift inside the core (CPOR, MPU, MK) pulls the core's output up to about 0.38 V, then lets go;
-vref overshoots and settles from above; ss at 0 °C is the slowest (the core's current is least there). The
-project's design target of 15 ms at ss is missed (signoff/pending, budget_startup).
+Run folders: build/signoff/bo_startup/spec/startup/{tt,ss,ff}_fast_{0,1}_ramp_{10u,1m}_temp_0_trim_{0.0,1.0} and
+{tt,ss,ff}_dip_1_fast_0_ramp_{10u,1m}_temp_0_trim_{0.0,1.0}; lift_pct is recava.post's reading of those runs'
+records. The slowest start is ss at code 11111 (12.2 ms), within the project's 15 ms target at every code and
+both ramps; the slowest return is ss at code 11111 (1.38 ms).
+
+On the ramp a start-up lift inside the core (CPOR, MPU, MK) pulls the core's output up, no further than its level
+clamp (MPR over M2R) lets its gate rise: it lets go 11 to 41 % below vc's final value, and vc then rises to it on
+the core's own current, so vref approaches its final value from below at code 00000. At code 11111 vc passes its
+final value after the lift has let go (por at vss), by up to 7.8 % at ss 2 ms after a 10 µs ramp and 11.6 % at ff
+after a 1 ms ramp: the core's own overshoot, not the lift's (design notes, item 49). On a supply return the lift
+lets go within 1.5 % of vc's level (it had carried vc 46 % above it before the clamp), and vref is back within 1 %
+in 0.23 to 1.38 ms. ss at 0 °C is the slowest (the core's current is least there).
+
+The plots below are the rows' own runs (`signoff sim signoff/recava.toml startup --corner tt,ss,ff`,
+build/signoff/recava.sim.startup: code 00000, 10 µs ramp, and the dip; the same figures as the table's runs).
 
 ![start-up, vref](ds_startup.png)
 
@@ -229,6 +257,12 @@ start-up run (build/signoff/recava.sim.startup/spec/startup/{tt,ss,ff}_fast_{0,1
 ![start-up, supply current](ds_startup_idd.png)
 
 *ds_startup_idd.png: supply current during the same start-ups; start-up run, extracted.*
+
+![brown-out](ds_brownout.png)
+
+*ds_brownout.png: the dip case (row brownout) at tt, ss, ff, code 00000, slow mode: vref against time after the
+supply's return with the 1 % band and each dip_ms; vc and the lift's gate por around the return; start-up run
+(build/signoff/recava.sim.startup/spec/startup/{tt,ss,ff}_dip_1_fast_0_temp_0/startup.txt), extracted.*
 
 ## Supply current
 
@@ -257,6 +291,44 @@ to 70 °C, and lies above 25 nA at tt and 70 °C (104 nA), at ss and 70 °C (55.
 *ds_supply.png: supply current at 0, 35 and 70 °C, slow mode (log scale) and fast mode, tt ss ff; supply run
 (build/signoff/recava.sim.supply/spec/supply/{tt,ss,ff}_fast_{0,1}_temp_{0.0,35.0,70.0}/post.log), extracted.*
 
+## Supply rejection and supply steps
+
+Supply rejection in slow mode, code 10000, 2 pF, 1 V of AC on the supply (`signoff sim signoff/recava.toml psrr
+--corner tt,ss,ff`, `make datasheet-runs`; view: extracted). The stretch row psrr_1k reads 1 kHz; the bench also
+sweeps 10 Hz to 100 kHz and prints the band's worst (design review G3):
+
+| corner | 1 kHz (row psrr_1k) | worst from 10 Hz to 100 kHz | where |
+|---|---|---|---|
+| tt | 32.6 dB | 32.2 dB | 1.58 kHz |
+| ss | 48.9 dB | 33.2 dB | 126 Hz |
+| ff | 47.1 dB | 31.6 dB | 28.2 kHz |
+
+![supply rejection](ds_psrr.png)
+
+At ss the 1 kHz figure sits in a notch: vc's own path from the supply and the buffer's supply error, each near
+33 dB, cancel near 1.4 kHz, so the rejection peaks there and falls to its worst a decade below. At ff the worst is
+the buffer's own supply error at tens of kilohertz. Between the corners the band's worst is 31.6 to 33.2 dB: an
+integrator who needs more filters the supply at the IP.
+
+A supply step of 0.18 V in 1 µs inside the range (up from 1.62 and 1.8 V, down from 1.98 V) and back 20 ms later,
+code 10000, 2 pF (`signoff sim signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`, `make
+datasheet-runs`; view: extracted): vref's worst excursion from its level before each edge, and the time after the
+edge from which it stays within 0.1 % of its new level.
+
+| mode | corner | step: excursion, to 0.1 % | back: excursion, to 0.1 % |
+|---|---|---|---|
+| slow | tt | +4.7 mV, 1.57 ms | -3.8 mV, 1.72 ms |
+| slow | ss | +6.1 mV, 15.2 ms | -3.4 mV, 8.14 ms |
+| slow | ff | -4.0 mV, 0.1 ms | +4.5 mV, 0.0714 ms |
+| fast | tt | +4.8 mV, 1.54 ms | -4.7 mV, 1.68 ms |
+| fast | ss | +6.3 mV, 14.9 ms | -4.5 mV, 7.03 ms |
+| fast | ff | -4.9 mV, 0.0982 ms | +5.0 mV, 0.0693 ms |
+
+![supply step](ds_supplystep.png)
+
+In slow mode the step reaches the core's node vc through the same capacitances as the ripple, and vc settles with
+its own time constant, milliseconds at ss and 0 °C; the fast mode's buffer follows vc, so it settles no faster.
+
 ## DC load range
 
 Load run (`make load`: `signoff sim signoff/recava.toml load --corner tt,ss,ff --at temp=0,70 --at fast=0,1`, build/load.txt),
@@ -278,7 +350,10 @@ each temperature's limit (the same `make load`): the kick stays within 0.14 mV, 
 (52.6 to 97.0° slow, 53.7 to 88.0° fast) but for the slow-mode source limit at 0 °C, where it is **41.2°**, below the
 45° that row buffer_pm_slow asks unloaded; it is 56.7° at 0.30 nA drawn (`signoff sim signoff/recava.toml
 buffer_loop --corner ss --at temp=0 --at fast=0 --at iload=3e-10`). The pin table therefore gives 0.30 nA as the
-slow-mode source limit (signoff/pending, load_pm_slow_source). The model limits its output current as these runs do
+slow-mode source limit (signoff/pending, load_pm_slow_source). The cause is the output stage's nulling resistor:
+the drawn current leaves the output NMOS MN3 with less current than the level-shift diode MLS, whose 1/gm sits in
+series with the Miller capacitor, and the zero it makes crosses into the right half-plane; four attempts to move it
+(design notes, item 46) either spent 18 % more slow-mode current or upset the mode edges, and none is in the part. The model limits its output current as these runs do
 (see Verilog-A model).
 
 ## Production trim
@@ -329,7 +404,10 @@ known.
 | ds_modes.png | mode rise and fall, tt ss ff | system | extracted |
 | ds_kick.png | six sampling kicks in fast mode, tt ss ff | kick | extracted |
 | ds_startup.png, ds_startup_idd.png | start-up at 0 °C, both modes, tt ss ff | startup | extracted |
+| ds_brownout.png | the dip (row brownout) at 0 °C, slow mode, tt ss ff | startup | extracted |
 | ds_supply.png | supply current at 0, 35, 70 °C, both modes, tt ss ff | supply | extracted |
+| ds_psrr.png | supply rejection from 10 Hz to 100 kHz, slow mode, tt ss ff | psrr | extracted |
+| ds_supplystep.png | a 0.18 V supply step and back, both modes, tt ss ff | supplystep | extracted |
 | ds_trim_law.png | the trim law: slope against code, tt ss ff | model-records | model |
 | core_layout.png | the drawn core | layout/core.tcl | layout |
 
@@ -352,8 +430,8 @@ the model with the transistors (core extracted). out27 is read against the typic
 | buffer_pm_slow: 2 pF | ≥ 45° | 77.8 | 81.0 | 73.4 | 73.4 (ff) | met | extracted |
 | buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 74.2 | 76.7 | 70.8 | 70.8 (ff) | met | extracted |
 | fast_loop_pm: OTA, follower, resistor | ≥ 45° | 90.5 | 90.8 | 90.3 | 90.3 (ff) | met | extracted |
-| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 7.58 | 17.71 | 3.35 | 17.71 (ss) | met | extracted |
-| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 7.34 | 17.06 | 3.26 | 17.06 (ss) | met | extracted |
+| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 4.93 | 10.30 | 2.27 | 10.30 (ss) | met (branch brownout-g2's startup run, not yet `signoff run`) | extracted |
+| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 3.24 | 8.52 | 1.37 | 8.52 (ss) | met (the same run) | extracted |
 | function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.021 | | | 0.021 (tt) | met | extracted |
 | function: the same at every corner | ≤ 1 % | 0.021 | 0.023 | 0.006 | 0.023 (ss) | met | extracted |
 | model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.309 | 0.355 | 0.322 | 0.355 (ss) | met | model against extracted |
@@ -363,6 +441,7 @@ the model with the transistors (core extracted). out27 is read against the typic
 | mode_rise (project): deviation from the fast level, 20 µs after the rise, resolved | ≤ 5 % | 3.55 | 3.78 | 3.79 | 3.79 (ff) | met | extracted |
 | wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 6.3 | 8.7 | 4.3 | 8.7 (ss) | met | extracted |
 | fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 1.00 | 0.77 | 1.12 | 1.12 (ff) | met | extracted |
+| brownout (project): vref to 1 % after a dip to 0 V for 100 µs, 10 µs return, slow mode, 0 °C (design review G2) | ≤ 5 ms | 0.46 | 0.97 | 0.23 | 0.97 (ss) | met (branch brownout-g2's startup run; 1.38 ms at ss with code 11111) | extracted |
 
 Every binding row is met; of the two stretch rows, line regulation is met and supply rejection at 1 kHz is missed at
 tt after three recorded attempts (docs/design-notes.md, item 40; it gates nothing). Supply rejection at 1 kHz, slow
@@ -371,7 +450,7 @@ mode, at codes 0 / 16 / 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss
 all three planted circuit faults (trim3 and trim4 crossed at the core: model row; the OTA's input labels swapped:
 fast_regulation; the Miller capacitor on the mirror's side: buffer_pm_fast), and `signoff run signoff/core.toml`
 catches the planted layout fault by LVS. The architecture's design budgets that are still missed (the time constant
-of vc at ss and the 15 ms start-up target, the trim step in ppm/°C, the edge charge at one crossing, R9 under
+of vc at ss, the trim step in ppm/°C, the edge charge at one crossing, R9 under
 mismatch, vc's supply ripple and the psrr_1k stretch row) are listed with their figures in signoff/pending; no row
 of the specification depends on them.
 
@@ -379,35 +458,88 @@ of the specification depends on them.
 
 `model/recava.va` is a behavioural model of the whole IP with the ports of `recava` (vdd vss vref mode
 trim0..trim4). It is continuous-time only (no cross, timer, transition, idtmod or absdelay) and compiles with
-OpenVAF; `make` writes build/recava.osdi. It reads like its equations:
+OpenVAF; `make` writes build/recava.osdi. **It is fitted from 0 to 70 °C**, the specification's range; outside it
+the model extrapolates (see "Outside 0 to 70 °C" below). It reads like its equations:
 
     vt      = s(vdd, mode) · min(vc + v_os(mode, T), vdd)           (a smooth minimum)
     vc      = V0 + a1·(T − T0) + a2·(T − T0)² + (m0 + m1·(T − T0))·(kT/q)·ln(N(code)/N_ref) + λ·(vdd − 1.8 V)
     N(code) = 22 + code,  N_ref = 38 (code 10000),  T0 = 27 °C
     v_os    = vos_s + dvos_s·(T − T0) in slow mode,  vos_f + dvos_f·(T − T0) in fast mode
     s       = (1 + tanh((vdd − vdo)/vdw + atanh 0.98)) / 2           the supply-valid step, per mode
-    i(u)    = −isnk + (isrc + isnk) / (1 + (isrc/isnk)·exp(−u/ve)),  u = x − vref,  ve = rout·isrc·isnk/(isrc + isnk)
+    tau_i·dy/dt = (vt − vref) − k·(y − vt),   tau_i = tau/(1 − m),  k = m/(1 − m),  m = gout·rout
+    i       = F(gout·(y − vref)) + gres·(vt − vref)                  the current out of vref
+    F(z)    = −isnk + (isrc + isnk) / (1 + (isrc/isnk)·exp(−z/ie)),  ie = isrc·isnk/(isrc + isnk)
 
-x follows vt with the buffer's closed-loop time constant tau(mode, T), and drives vref through the current limit
-i(u): a logistic from the sink limit −isnk to the source limit +isrc whose slope at zero load is 1/rout(mode, T).
-isrc, isnk, rout and tau each move with temperature as exp(ea/k·(1/T0 − 1/T)) (slow mode's source limit follows
-the leakage floor, ea near 0.5 eV). The model gives no output without a supply: at vdd = 0 it reads under 1 nV, and
-it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.85 V slow, 0.82 V fast, code 10000).
+The output comes from an error integrator y (the buffer's first stage) that drives an output stage of
+transconductance gout through the current limit F, a logistic from the sink limit −isnk to the source limit +isrc
+with F(0) = 0 and slope 1 there (design review G4). What each figure is: **rout**, the closed-loop output
+resistance at small DC loads (vref = vt − rout·i; a DC load i moves vref by rout·F⁻¹(i), the logistic of the load
+run); **isrc, isnk**, the saturation currents (the buffer's current with vref forced 50 mV from its unloaded level);
+**tau**, the closed loop's time constant with nothing on vref (vref follows vt as 1/(1 + s·tau)); **gout**, the
+output stage's transconductance: with C on vref the loop is 1/(1 + s·(tau + rout·C) + s²·tau·C/gout), and a kick of
+charge on vref comes back through those two poles, not at the limit's slew. tau and gout come from the two-pole fit of
+the buffer's closed-loop AC response with its 2 pF load (the −3 dB and −90° frequencies; the run measures the load's
+capacitance), rout and the limits from a load run. Each of isrc, isnk, rout, tau, gout and iq moves with temperature
+as exp(ea/k·(1/T0 − 1/T)) (slow mode's source limit and supply current follow the leakage floor, ea near 0.5 eV). The
+current the output sources comes from vdd and the current it sinks goes to vss; the model draws its quiescent
+current iq(mode, T) from vdd, fitted at code 11111 (the supply table's code). vref is clamped to vss and to vdd by
+diodes (isat = 1 fA, n = 1, stated, not fitted) and keeps a residual conductance gres = 10 pS toward vt, so a DC load
+past either limit has an operating point (design review G5). The model gives no output without a supply: at vdd = 0
+it reads under 1 nV, and it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.85 V slow, 0.82 V
+fast, code 10000).
 **Not modelled:** start-up and supply loss in time (the IP takes milliseconds to start, see Start-up; the model
-follows the supply within tau), the supply current, noise, supply rejection beyond the DC term λ, the sampling kick
-and the mode-edge excursions. The current limits do not fall with the supply, and vref has no junction clamp: a DC
-current load past the source limit drives the model's vref far below vss, where the IP's output junctions would
-hold it. The code law's slope factor m moves with temperature (m1) because M3, the diode beside M2, takes a share
-of the current that moves with temperature (design notes, item 31).
+follows the supply within tau), noise, supply rejection beyond the DC term λ, the mode-edge excursions, and the
+supply current's code dependence: the IP draws 0.7 % less in slow mode and 11 % less in fast mode at code 00000 than
+at 11111 (9.37 against 9.44 nA, 1.18 against 1.32 µA; tt, 27 °C, bench model's supply-current deck re-run by hand at
+codes 0, 16 and 31). The current limits do not fall with the supply. The code law's slope factor m moves with
+temperature (m1) because M3, the diode beside M2, takes a share of the current that moves with temperature (design
+notes, item 31).
 
 Bench `model` (recava/bench_model.py) fits every parameter at each corner from block runs at that corner: the core
 (extracted) alone at codes 0, 6, 16, 24, 31, at 0, 20, 40, 60, 70 °C and at 1.62, 1.8, 1.98 V gives V0, a1, a2,
 m0, m1 and λ; the buffer with its bias and the fast loop, its input driven at the core's level, gives v_os and its
-drift in each mode (design review R6), tau from AC runs and rout and the current limits from a load run, vref
-forced 20 µV and 50 mV each way, at 0 and 70 °C (27 °C held out: the laws land within 0.4 to 4.3 % of it); the whole
-IP with its supply swept down gives the supply step. It then compares the compiled model with the whole IP at codes
-3, 10, 19, 27 and 0 to 70 °C, none of them fitted, in both modes: err_mv is 0.309 / 0.355 / 0.322 mV at tt / ss / ff (row model,
-≤ 3 mV). The fitted parameters, from the run of `make model-records`:
+drift in each mode (design review R6), tau and gout from AC runs and rout and the current limits from a load run,
+vref forced 20 µV and 50 mV each way, at 0 and 70 °C (27 °C held out: the laws land within 0.2 to 4.3 % of it); the
+whole IP with its supply swept down gives the supply step, and the whole IP at code 11111 gives iq (27 °C held out:
+within 0.5 to 4.3 %). It then compares the compiled model with the whole IP at codes 3, 10, 19, 27 and 0 to 70 °C,
+none of them fitted, in both modes: err_mv is 0.309 / 0.355 / 0.322 mV at tt / ss / ff (row model, ≤ 3 mV), and
+runs the kick bench's own deck (benches/kick.sp: fast mode, code 10000, 2 pF, six 200 fF kicks) once with the
+transistors and once with the model in their place, nothing fitted to it:
+
+| kick (worst of six) | tt | ss | ff |
+|---|---|---|---|
+| dip, transistors / model (mV) | 22.77 / 23.26 | 22.78 / 23.22 | 23.44 / 24.01 |
+| back within 0.5 mV, transistors / model (µs) | 1.135 / 1.098 | 1.473 / 1.393 | 0.784 / 0.803 |
+| model / transistors | 0.967 | 0.946 | 1.025 |
+
+(Before this model the kick came back in 53 ns at tt against the transistors' 1.1 µs: the output slewed at the
+source limit; design notes, item 47.) Runs: `make model-card` (`signoff sim signoff/recava.toml model --corner tt`,
+build/model-card/) and `signoff sim signoff/recava.toml model --corner ss`, `... --corner ff`.
+
+The model's supply current against the transistors (code 11111, no load, bench model's DC operating points; the
+supply bench's transient means at tt, `signoff sim signoff/recava.toml supply --corner tt --at temp=0,27,70 --at
+fast=0,1`, read 1.453 / 9.448 / 103.6 nA and 1302 / 1319 / 1430 nA):
+
+| supply current, transistors / model | 0 °C | 27 °C | 70 °C |
+|---|---|---|---|
+| slow, tt (nA) | 1.447 / 1.447 | 9.44 / 9.51 | 103.6 / 103.6 |
+| slow, ss (nA) | 0.651 / 0.651 | 4.56 / 4.61 | 55.2 / 55.2 |
+| slow, ff (nA) | 3.20 / 3.20 | 19.5 / 19.6 | 194.8 / 194.8 |
+| fast, tt (µA) | 1.301 / 1.301 | 1.319 / 1.356 | 1.430 / 1.430 |
+| fast, ss (µA) | 1.107 / 1.107 | 1.116 / 1.135 | 1.172 / 1.172 |
+| fast, ff (µA) | 1.567 / 1.567 | 1.603 / 1.672 | 1.815 / 1.815 |
+
+**Outside 0 to 70 °C** (a record, not a row; bench model, the same codes and both modes): the model reads +9.1 mV
+at −40 °C and −9.0 mV at 125 °C against the transistors at tt (worst of codes 3, 10, 19, 27); +9.7 / −13.1 mV at
+ss, +7.7 / −5.5 mV at ff. Use it between 0 and 70 °C.
+
+With a DC load of twice a limit (tests/test_model_compiled.py, typical card, 27 °C) vref sits 0.41 V below vss
+(slow, 13.9 nA drawn), 0.53 V below vss (fast, 1.92 µA), 0.64 V above vdd (slow, 103 µA pushed in) and 0.65 V above
+vdd (fast, 160 µA); without the clamps (tests/faults/model_clamps_removed.patch) the same loads put it at −694 V,
+−96 kV and millions of volts.
+
+The fitted parameters, from the run of `make model-records` (rout, the limits, the offsets and the DC law; the
+output's dynamics and iq from the runs named above):
 
 | parameter | what | tt | ss | ff |
 |---|---|---|---|---|
@@ -419,11 +551,17 @@ IP with its supply swept down gives the supply step. It then compares the compil
 | vos_s, dvos_s (mV, µV/K) | buffer offset, slow mode | 0.424, 1.19 | 0.475, 1.26 | 0.339, 1.07 |
 | vos_f, dvos_f (mV, µV/K) | buffer offset, fast mode | 0.444, 0.56 | 0.470, 0.82 | 0.382, 0.25 |
 | rout_s, rout_f (Ω) | closed-loop output resistance at 27 °C | 52.8 k, 538 | 117 k, 669 | 21.4 k, 384 |
-| tau_s, tau_f (µs) | closed-loop time constant at 27 °C, 2 pF | 29.5, 0.289 | 70.7, 0.396 | 12.2, 0.203 |
+| tau_s, tau_f (µs) | closed-loop time constant at 27 °C, nothing on vref | 36.8, 0.374 | 85.2, 0.497 | 15.9, 0.271 |
+| gout_s, gout_f (µS) | output stage's transconductance at 27 °C | 0.244, 20.3 | 0.143, 19.6 | 0.415, 21.2 |
 | isrc_s, isnk_s | slow-mode saturation currents at 27 °C | 6.94 nA, 51.5 µA | 3.37 nA, 38.4 µA | 14.3 nA, 66.2 µA |
 | isrc_f, isnk_f | fast-mode saturation currents at 27 °C | 961 nA, 79.8 µA | 804 nA, 67.6 µA | 1180 nA, 93.2 µA |
-| easrc_s (eV) | slow source limit's activation energy (rout, tau and the other limits have their own) | 0.493 | 0.513 | 0.474 |
+| easrc_s (eV) | slow source limit's activation energy (rout, tau, gout and the other limits have their own) | 0.493 | 0.513 | 0.474 |
+| iq_s (nA), eaiq_s (eV) | supply current, slow mode, code 11111, at 27 °C | 9.51, 0.493 | 4.61, 0.513 | 19.6, 0.474 |
+| iq_f (µA), eaiq_f (eV) | supply current, fast mode, code 11111, at 27 °C | 1.356, 0.011 | 1.135, 0.007 | 1.672, 0.017 |
 | vdo_s, vdo_f (V) | supply-valid step at 0.99 | 0.833, 0.811 | 0.792, 0.763 | 0.901, 0.900 |
+
+tau was 1/(2π f−3dB) with 2 pF before (0.289 µs fast at tt); it is now the loop's first-order term, and the −3 dB
+frequency with 2 pF follows from tau and gout together.
 
 The model's defaults are the typical card, model/recava_tt.card (written by `make model-card`; tests/test_model_card.py
 fails when they differ), so a bare instance is the typical part. Every corner's card is in its run folder
@@ -433,9 +571,11 @@ fails when they differ), so a bare instance is the typical part. Every corner's 
 * the typical card (model/recava_tt.card)
 .model recava_tt recava
 + t0=27 n0=22 w=1 nref=38 v0=0.2596871983 a1=8.923543234e-06 a2=-7.328285607e-08 m0=1.344664441 m1=0.002483884525 lambda=0.0004635555556
-+ vos_s=0.0004242737805 dvos_s=1.193292683e-06 vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=52767.19904 rout_f=537.7798107 tau_s=2.946170139e-05 tau_f=2.893141713e-07
-+ vdo_s=0.8331996021 vdw_s=0.1492456466 vdo_f=0.810591533 vdw_f=0.1306490138 eatau_s=-0.4676989469 eatau_f=-0.01188242507 earout_s=-0.4430366959 earout_f=0.006141194828
++ vos_s=0.0004242737805 dvos_s=1.193292683e-06 vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=52767.19904 rout_f=537.7798107 tau_s=3.679780273e-05 tau_f=3.73983341e-07
++ vdo_s=0.8331996021 vdw_s=0.1492456466 vdo_f=0.810591533 vdw_f=0.1306490138 eatau_s=-0.4603921286 eatau_f=-0.008373334211 earout_s=-0.4430366959 earout_f=0.006141194828
 + isrc_s=6.941975305e-09 easrc_s=0.4930517756 isnk_s=5.153643506e-05 easnk_s=-0.02484312499 isrc_f=9.606438382e-07 easrc_f=0.009440268043 isnk_f=7.984667948e-05 easnk_f=-0.06051636095
++ gout_s=2.441080012e-07 eagout_s=0.4238985551 gout_f=2.025116868e-05 eagout_f=-0.008928631503
++ iq_s=9.514996247e-09 eaiq_s=0.4929058284 iq_f=1.356248187e-06 eaiq_f=0.01095286642
 Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_tt
 .control
 pre_osdi build/recava.osdi

@@ -548,6 +548,168 @@ the project while each leaf was built (those decks are not part of the project a
       slow-mode source limit at 0.30 nA (ss, 0 C), where the margin is 56.7 deg, and signoff/pending holds the
       failure (load_pm_slow_source).
 
+46. **The slow-mode source limit's phase margin: four attempts, none kept (design review E5; signoff/pending,
+    load_pm_slow_source).** Cause, read at the limit (ss, 0 C, slow mode, 0.370 nA drawn; the operating point of a
+    copy of `signoff sim signoff/recava.toml buffer_loop --corner ss --at temp=0 --at fast=0 --at iload=3.7e-10`'s
+    run folder with MN3's and MLS's currents printed): the drawn current comes out of MN3, whose current falls from
+    0.478 nA unloaded to 0.108 nA, below MLS's fixed 0.119 nA (MLY's six units). 1/gm of MLS is the nulling resistor
+    in series with Cc, and the zero it makes, gm3 gm_MLS / (Cc (gm3 - gm_MLS)), runs from the left half-plane to
+    infinity and into the right half-plane as gm3 falls through gm_MLS: the margin falls from 81.0 deg unloaded to
+    56.7 deg at 0.30 nA and 41.2 deg at 0.37 nA. Item 45's guess (the output pole alone) was half of it. Attempts,
+    each judged first on the load run and the loop at that run's own limit (copies of the run folders of `signoff sim
+    signoff/recava.toml load --corner ss --at temp=0 --at fast=0` and of buffer_loop, the buffer's netlist edited,
+    re-run by ngspice with signoff's start-up file), then on the system bench (copies of the folders of `signoff sim
+    ... system --corner tt,ss,ff` and of the crossing ss with R and C low):
+    - ML 18 -> 24 units, MN3 W 3 -> 3.75 (zero systematic offset), RL 4 x 144 um (the same RC with 30 gates on pbl):
+      limit 0.460 nA, **48.3 deg** there (84.7 unloaded); but rise_dev 5.24 % at ss (+13.4 mV 4.0 us after the rise).
+    - The same with RL left at 4 x 180 um, run through `signoff sim signoff/recava.toml system buffer_loop kick supply
+      edge psrr --corner tt,ss,ff` and `signoff sim signoff/crossings/crossings.toml system --corner
+      x_ss_cold,x_ff_hot_low,x_ss_rc_low,x_ff_rc_high` on the edited schematic: 48.3 deg at the limit; rise 4.31 / 3.98
+      / 4.36 %, fall 0.75 / 0.51 / 0.90 %, wake 6.6 / 8.9 / 4.6 us, buffer margins 77.6 to 84.7 deg slow and 75.3 to
+      80.7 deg fast, kick 0.056 / 0.008 / 0.0004 mV, every row at tt, ss, ff met; but iq_slow 11.17 nA at tt (9.45
+      before, +18 %) and iq_fast 1563 nA (1319), and at the crossings rise 4.87 / 4.19 / **5.96** / 3.09 % and fall
+      0.70 / 0.87 / **1.07** / 0.60 %: a second row missed at the crossing ss with R and C low. RL 4 x 220 um: rise 4.18
+      % at ss.
+    - MLS's current halved so that the zero stays left for longer, with MN3's current kept: ML 21 + MLY 3, MLS W 0.42
+      L 1.12 (MN3's density): limit 0.371 nA, 53.9 deg, no current spent; but rise 6.21 / 8.12 / 5.05 % and fall 1.09
+      / 0.88 / 1.22 % (tt / ss / ff): with half the current, ls no longer follows o1 at a mode edge (MLS W 0.75 L 2:
+      52.9 deg, rise 5.37 / 6.29 / 4.87 %, fall 1.14 / 1.04 / 1.27 %).
+    - ML 21, MN3 W 3.375 (halfway): limit 0.415 nA, 44.9 deg; rise 3.93 / 3.81 / 4.09 %, 5.63 % at the crossing
+      (5.27 % with the committed buffer, re-run the same way).
+    Kept: the committed buffer. The one attempt that met 45 deg spends 18 % more slow-mode current on every part, all
+    the time, to lift a limit that only a DC load of a third of a nanoamp at ss and 0 C reaches, and adds a missed row
+    at a crossing; the pin table's slow-mode source limit stays 0.30 nA, where the margin is 56.7 deg. The lever left
+    is a nulling resistor that follows MN3's current, not MLY's (MLS fed from a copy of MN3's current), which moves the
+    mode edges that items 22 and 43 balanced; it waits for the sample-and-hold, which changes the buffer's output (a hold switch between it and vref).
+
+47. **The model recovered from a kick 20 times faster than the part, and had no operating point past a current
+    limit (design review G4, G5).** Cause of G4: node x followed the target with tau and drove vref through the
+    logistic limit, so the model never saw vref's error: the 200 fF kick's charge (52 fC) came back at the source
+    limit's slew (0.96 uA, 53 ns at tt) where the transistors take 1.1 us. The transistors' kick (`signoff sim
+    signoff/recava.toml kick --corner tt`, read by recava.post.kick_recovery) is a two-pole response: 22.77 mV down,
+    back through zero at 0.25 us, 4.2 mV over at 0.5 us, within 0.5 mV after 1.135 us. Fix in model/recava.va: an
+    error integrator y (tau_i dy/dt = (vt - vref) - k (y - vt)) drives an output stage gout through the same limit;
+    with C on vref the loop is 1/(1 + s (tau + rout C) + s^2 tau C/gout), the DC curve is the load run's logistic
+    (rout, isrc, isnk keep their meaning) and with nothing on vref the output follows vt with tau. tau and gout come
+    from the two-pole fit of the buffer's closed loop with its 2 pF (the -3 dB and -90 degree frequencies, the load's
+    capacitance measured in the same run), each with its law from 0 and 70 C (27 C held out within 0.2 to 3.3 %).
+    A Python integration of these equations with tt's figures gave 1.07 us before any ngspice run; bench `model` now
+    runs benches/kick.sp itself with the transistors and with the model: back within 0.5 mV after 1.135 / 1.098 us
+    (tt), 1.473 / 1.393 us (ss), 0.784 / 0.803 us (ff), dips 22.8 / 23.3, 22.8 / 23.2, 23.4 / 24.0 mV. Cause of G5:
+    past a limit the saturated tanh left vref no conductance. Fix: diodes from vss and to vdd on vref (1 fA, n = 1)
+    and 10 pS toward vt: twice a limit puts vref 0.41 / 0.53 V below vss and 0.64 / 0.65 V above vdd (slow / fast;
+    without the diodes -694 V, -96 kV and millions of volts). The supply current: the sourced current now comes from
+    vdd, and iq per mode (code 11111, 0 and 70 C, 27 C held out within 0.5 to 4.3 %) from vdd to vss. Met on the way:
+    - tau changed meaning: it was 1/(2 pi f-3dB) with 2 pF (0.289 us fast at tt); a two-pole loop's -3 dB is not its
+      first-order term, which is now tau (0.374 us).
+    - The first two-pole fit took -3 dB as half power (-3.01 dB); the bench measures the gain at -3.00 dB. The
+      known-answer test (tests/test_model_fit.py) read tau 0.14 % off; model_fit.two_pole now solves at 10^0.3.
+    - The planted bug that swaps rout between the modes now also moves the kick: rout enters the loop, and under the
+      swap gout * rout is 1.07, which turns the integrator's leak negative. Its expected figures now include the kick.
+    - Outside 0 to 70 C the model is an extrapolation: +9.1 mV at -40 C and -9.0 mV at 125 C against the
+      transistors at tt (+9.7 / -13.1 mV at ss, +7.7 / -5.5 mV at ff; bench model's record). The header and the
+      datasheet state the range.
+    - The fast-mode supply current's law reads 1.7 to 4.3 % high at 27 C, and the model's iq does not follow the code:
+      at code 00000 the IP draws 11 % less in fast mode (1.18 against 1.32 uA, tt, 27 C; 0.7 % less in slow mode).
+    - tests/test_model_compiled.py checks the compiled model's kick against the card's equations (within 15 %) and
+      against the transistors' time recorded in the card by `make model-card` (within a factor of 2); the
+      planted bug model_output_stiff.patch (the old slew: 0.089 us against 1.135 us) fails both.
+    - Open: the fast-mode sink range still reads 11 to 17 % high (item 44); the limits do not fall with the supply.
+
+49. **Brown-out and the start-up lift: the lift fired again on every fast supply return, and let go far above vc's
+    final value (design review G2).** Cause: the lift (item 38: CPOR carries por up with the ramp, MPU follows from
+    vdd onto vc) ended only when MK, its gate on vc, sank CPOR's ramp current, so its end was set by MK's strength
+    and not by a level. On a 10 us ramp it carried vc 58 % above its final value, and on a supply return, where vc
+    had sagged only to about 212 mV, CPOR fired again and MPU drove vc 46 % above it. Reproduced on the schematic
+    core with the circuit before the fix (ss, 0 C, code 00000, `signoff sim signoff/recava.toml startup --corner ss
+    --schematic`, build/signoff/bo_size_noclamp): startup_slow 18.3 ms, the lift letting go at +58 %, vref outside
+    1 % for 15.8 ms after the dip's return (the review read 15.7 ms); with MPU removed (bo_size_nolift) 18.6 ms and
+    0.94 ms.
+    - Bench: benches/startup.sp has the review's cases: the 10 us ramp (the rows), a 1 ms ramp (`--at ramp=1m`), the
+      dip (`--at dip=1`: settled at 30 ms, the supply to 0 V in 10 us, 100 us there, back in 10 us, a 70 ms record,
+      steps of 20 ns or less for 40 us from the start of the fall and of the return) and code 11111 (`--at
+      trim=1`, the trim pins rise and dip with the supply); recava.post startup prints dip_ms (vref's time to 1 %
+      after the return; it refuses a part not within 1 % before the dip), lift_pct (vc where the lift lets go: the
+      first point after por's peak at which por has fallen to vc, in % of vc's final value) and por_mv; the new row
+      `brownout` (signoff/recava.toml, not locked) bounds dip_ms at 5 ms at every corner.
+    - Fix: a level clamp on por, MPR (a copy of MPU, diode por to pcl) over M2R (units of M2's 15/5, diodes pcl to
+      vss): por stays under V_GS(MPR) + V_GS(M2R) at CPOR's current, so MPU's source stops about V_GS(M2R) short
+      of it, below vc's final value, whatever MK does. It touches no node of vc; once settled MK holds por at vss
+      and the clamp carries nothing. A first sizing's figures (the gen's comments, runs lost in a machine restart)
+      were re-run. Attempts, schematic core, ss, 0 C, code 00000 (`signoff sim ... startup --corner ss
+      --schematic`, build/signoff/bo_size_u1 .. u6, the generated netlist with M2R units removed or added):
+
+      | M2R | startup_slow | startup_fast | lift lets go | dip_ms | lift lets go after the return |
+      |---|---|---|---|---|---|
+      | none (before) | 18.28 ms | 17.67 ms | +58.3 % | **15.83 ms** | +46.1 % |
+      | 1 unit (W 15) | 15.35 | 14.79 | −8.4 % | **13.33** | +12.3 % |
+      | 2 units (W 30) | 8.78 | 7.73 | −18.0 % | **6.90** | +3.0 % |
+      | 3 units (W 45) | 11.38 | 10.89 | −20.3 % | 0.97 | +1.4 % |
+      | 4 units (W 60), kept | 12.54 | 12.08 | −21.5 % | 0.96 | +1.0 % |
+      | 6 units (W 90) | 13.47 | 13.02 | −22.3 % | 0.95 | +0.7 % |
+
+      One and two units set the clamp so high that CPOR still fires on the return; from three units on the return
+      costs what it costs with no lift at all (0.94 ms). Kept: four units, twice the two that fire. From two
+      units up, fewer units start faster (the lift lets go nearer vc's level) but sit nearer the firing edge; one
+      unit lets the lift run on after the ramp and starts slower again.
+    - Drawn (layout/core.tcl): MPR right of CPOR; a first draw continued M2's row with the four M2R, which moved M2,
+      M3 and the end of vc's track 36 um right: C(vc) on the core alone at ss 632.4 fF and tau 5.62 ms against
+      628.6 fF and 5.58 ms before (`signoff run signoff/core.toml`). Redrawn as a row of their own under the lift
+      and bit 4's switches, below the por line, with pcl and their vss on m2 bars over them and an m1 riser to the
+      bank's vss track: M2 and vc's track where they were, C(vc) 628.7 fF (628.6 before), tau 5.59 ms; SIGNOFF PASS (DRC, LVS,
+      extraction, vc_code0 241.0 / 238.8 / 243.9 mV at tt / ss / ff, the planted floor-plan fault caught); the
+      core 204 x 64 um, 13 055 um² (from 11 905). `python3 layout/ccount.py ss 0`: vc's wiring 103.6 fF (103.4
+      before), the lift's devices 7.3 fF as before, 941.8 fF extracted with d and x held (941.7).
+    - Result, extracted core (`signoff sim signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at
+      ramp=10u,1m`, build/signoff/bo_startup, 36 runs; the datasheet's Start-up table): startup_slow 4.93 / 10.30
+      / 2.27 ms at tt / ss / ff at code 00000 and 5.10 / 12.23 / 2.16 ms at 11111; startup_fast at most 11.61 ms
+      (ss, 11111); after a 1 ms ramp at most 11.98 ms; brownout 0.46 / 0.97 / 0.23 ms at 00000, 0.68 / 1.36 /
+      0.32 ms at 11111 (1.38 ms after a 1 ms ramp), against 5 ms. The lift lets go 11 to 41 % below vc's final
+      value on every ramp and within +1.5 % of vc's level on every return. The project's 15 ms start-up target at
+      ss holds at both codes (budget_startup removed from signoff/pending). At the crossings (`signoff sim
+      signoff/crossings/crossings.toml startup`, build/signoff/bo_crossings): startup_slow at most 10.8 ms (ss, R
+      and C low; 17.7 ms before), brownout at most 0.94 ms.
+    - Seen on the way, not the lift: at code 11111 vc passes its final value after the lift has let go (por at
+      vss): +7.8 % at ss 2 ms after a 10 us ramp, +11.6 % at ff after a 1 ms ramp; it sets the start at 11111
+      (12.2 ms at ss) and was not pursued. vref after the return swings +7 % at ss for about 1 ms while vc is
+      within 1 % (the buffer's own recovery from a supply at 0 V).
+    - vc's budgets with the clamp (extracted core unless named): tau at ss 5.92 ms, C(vc) 665.9 fF (5.91 ms, 666 fF
+      before); mode-edge charge -0.093 / +0.099, +0.007 / -0.054, +0.016 / -0.024 fC (rise / fall) at tt / ss / ff,
+      as before; gmin / 10 moves vc by 0.009 mV at ss (`signoff sim signoff/recava.toml tau edge gmin --corner
+      tt,ss,ff`, build/signoff/bo_review); iq_slow 9.45 nA at tt (`supply`, build/signoff/bo_supply). por's
+      leakage and charge (`currents vccaps --corner tt --schematic`, build/signoff/bo_review_sch): the lift's term
+      into vc 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C with por at 0 mV (as in design review E1), por's ripple
+      0.13 % of the supply's, 0.13 fF of MPU's overlap from por onto vc; once settled por sits at 0.4 to 4 uV at
+      every corner, code and case of the start-up runs (por_mv), so the clamp carries nothing and leaks nothing
+      into vc. On a return, por's pulse (at most 0.74 V at ss, clamped) puts under 0.1 fC onto vc through that
+      overlap; what the lift adds through MPU's channel is the +0.3 to +1.5 % above.
+
+50. **Supply rejection across the band, a supply step, and one attempt at item 40's lever (design review G3).**
+    The psrr bench now also sweeps 10 Hz to 100 kHz (20 points a decade) and recava.post psrr prints the band's
+    worst rejection beside the 1 kHz row. `signoff sim signoff/recava.toml psrr --corner tt,ss,ff` on this landing's
+    circuit: 1 kHz 32.6 / 48.9 / 47.1 dB, band worst **32.2 dB at 1.58 kHz / 33.2 dB at 126 Hz / 31.6 dB at 28 kHz**
+    (tt / ss / ff). At ss the 1 kHz figure sits in the notch that the review found: rejection rises from 33 dB at
+    126 Hz to a peak of 55.4 dB at 1.41 kHz, where vc's own path and the buffer's supply error cancel; at ff
+    the worst is the buffer's own supply error at tens of kilohertz. The new bench supplystep steps the supply
+    0.18 V in 1 us (up from 1.62 and 1.8 V, down from 1.98 V) and back 20 ms later (`signoff sim
+    signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`): vref moves +4.7 / +6.1 / -4.0 mV in slow mode
+    and is within 0.1 % after 1.6 / 15.2 / 0.10 ms (the step back: -3.8 / -3.4 / +4.5 mV, 1.7 / 8.1 / 0.07 ms);
+    fast mode +4.8 / +6.3 / -4.9 mV, 1.5 / 14.9 / 0.10 ms. The slow settling at ss is vc's own tau (milliseconds at
+    ss, 1.62 V): the step reaches vc through the same capacitances as the ripple.
+    - The attempt (item 40's lever, one, as the issue asked): MXN/MXP's channel moved from pb to a node pbx that
+      takes a mode-edge step from the mode pin but not pb's ripple: pbx fed from an inverter of mode (W 0.42 L 0.15
+      pair) through a MIM CX, held to vss by a 5 x 5 um MIM, and kept at pb's DC level by an off PMOS (W 0.42 L 4,
+      gate on its source) from pb; copies of the run folders of `signoff sim signoff/recava.toml psrr` and `edge`
+      at tt with the buffer's netlist edited, re-run by ngspice with signoff's start-up file. psrr_1k at tt rose
+      from 32.6 to **37.7 dB** (band worst 36.9 dB at 2 kHz): MX's share of the ripple on vc went. But the edge
+      charge at tt, within 0.15 fC before (-0.091 / +0.097 fC), read +1.04 / -0.51 fC with CX 2.28 x 2.28 um, +1.59
+      / -1.42 fC with 1.6 x 1.6 um, +0.87 / +0.86 fC with 3.2 x 3.2 um: no CX cancels both edges. Cause: pb's step
+      is the bias's own, -0.255 / -0.335 / -0.135 V at tt / ss / ff between the modes (operating points of the
+      buffer_loop runs), 14 / 21 / 7 % of the supply, and it arrives with the bias loop over microseconds, while a
+      step coupled from the mode pin is a fixed share of the supply and instant; ss and ff, whose steps differ from
+      tt's by half and more, were not run. Not kept: the band's worst stays under 40 dB at every corner (target missed,
+      recorded), and ff's worst is not vc's path at all.
+
 ## The architecture's budgets after the supply was taken off vc
 
 At tt, ss and ff unless named, on the extracted core. Runs: `signoff run signoff/recava.toml` (README's table),
@@ -560,7 +722,7 @@ to 41.
 | fast mode | whole IP <= 2.0 uA at tt, 27 C | 1.32 uA (`supply`, iq_fast) | met |
 | simulator floor | vc moves <= 0.1 mV when gmin / 10, ss 0 C | 0.011 mV (`gmin` at ss) | met |
 | core start-up | tau <= 4 ms, ss 0 C, code 00000 | 5.91 ms, C(vc) 666 fF (`tau` at ss) | **missed** (items 25, 38) |
-| start-up | startup_slow <= 15 ms at ss, 0 C, code 00000 (design target) | 17.7 ms (17.1 fast) | **missed**; the trim range wins (item 38) |
+| start-up | startup_slow <= 15 ms at ss, 0 C, code 00000 (design target) | 10.3 ms (8.5 fast; 12.2 ms at code 11111), after the lift's level clamp (`startup`, item 49); 17.7 ms before | met (item 49) |
 | headroom | g_margin >= 100 mV | 433 to 455 mV (`fast_loop`) | met |
 | mode edges | <= 0.15 fC into vc per edge | -0.088 / +0.072, +0.013 / -0.080, -0.002 / -0.040 fC (`edge`) | met at the corners |
 | kick | GBW >= 300 kHz with 2.2 pF, PM >= 60 deg, ss | 306 kHz, 78.0 deg (`buffer_loop` at ss, fast) | met |

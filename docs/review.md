@@ -14,7 +14,7 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | finding | what shows it | result |
 |---|---|---|
 | R1 the simulator's gmin outweighs the leakage | `[spice] options` of signoff/recava.toml (gmin = abstol = 1e-15, in every header) and `spice.OPTIONS` in every deck the command benches write; bench `gmin`: the core alone at code 00000, vc at gmin 1e-15 and again at 1e-16, goal `gmin.gmin_move_mv` <= 0.1 | held: 0.011 mV at ss, 0 C; 0.0015 mV at tt, 0.00005 mV at ff (`make review`; 0.092 mV at ss before the cascode) |
-| R2 C(vc) counted from the array up; tau at ss, 0 C, code 00000 | bench `tau`: the core with its wells' junctions (recava_wells) and every unit, loaded by the OTA's and the buffer's input devices as recava wires them; tau = 1/(2 pi f_3dB) of the impedance at vc; goal `tau.tau_ms` <= 4; layout/ccount.py counts C(vc) part by part against the extraction | **missed**: tau = 5.91 ms, C(vc) = 666 fF at ss, 0 C; 0.45 ms and 657 fF at tt (`make review`). M2 holds two thirds of C(vc) (design notes, items 2, 25 and 38). startup_slow is met: 17.7 ms at ss (`signoff run`). Listed pending (budget_tau, budget_startup) |
+| R2 C(vc) counted from the array up; tau at ss, 0 C, code 00000 | bench `tau`: the core with its wells' junctions (recava_wells) and every unit, loaded by the OTA's and the buffer's input devices as recava wires them; tau = 1/(2 pi f_3dB) of the impedance at vc; goal `tau.tau_ms` <= 4; layout/ccount.py counts C(vc) part by part against the extraction | **missed**: tau = 5.91 ms, C(vc) = 666 fF at ss, 0 C; 0.45 ms and 657 fF at tt (`make review`). M2 holds two thirds of C(vc) (design notes, items 2, 25 and 38). startup_slow is met: 17.7 ms at ss (`signoff run`). Listed pending (budget_tau, budget_startup); after the lift's level clamp (G2 below) startup_slow is 10.3 ms at ss and budget_startup is removed |
 | R3 the OTA cannot drive the follower's gate | bench `fast_loop` prints g_margin_mv = v(pair's common source) - 0.1 V - v(g); goal >= 100 mV (V_SG(pair) - V_GS(follower) >= 0.2 V) | held: 452 mV at tt, 455 mV at ss, 433 mV at ff (`make review`); 363 mV at the crossing fast and hot at 1.62 V (`make crossings`) |
 | R4 the OTA tail on the leakage line starves the fast loop | recava_bias/recava_ota: the OTA's tail is a share of the pb diode's current, which carries the follower's current; `system` prints wake_us | held: wake_us = 6.3 / 8.7 / 4.3 us at tt / ss / ff (`signoff run`, row wake, resolved record) |
 | R5 the loop-break benches measured other loops | benches/buffer_loop.sp holds all four leaves with the fast loop closed and breaks only the buffer's inn-out feedback; benches/fast_loop.sp breaks between vr and the OTA's inn | held: buffer 70.8 to 81.0 degrees in both modes, fast loop 90.3 to 90.8 degrees at tt, ss, ff (`signoff run`); 70.8 to 90.8 degrees at the crossings (`make crossings`) |
@@ -83,7 +83,24 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 | E2 the cascode alone cannot meet psrr_1k | bench `vccaps` (tt, ss, ff, code 10000; schematic core); psrr at codes 0, 16, 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`); levers: the pairs' n-wells on quiet nodes (item 36), the bias cascode and CPB for MXN/MXP's pb (item 40), the trim switches at L 0.15 (item 38), the OTA's well (item 36) | vc at 2.2 / 3.1 / 0.37 % of the supply at tt / ss / ff; psrr_1k 31.8 to 34.4 dB at tt over codes 0 to 31, 45.1 to 53.3 dB at ss and ff (after the mode rise's repair, item 43): missed at tt (D11). vccaps runs at code 10000 only (its capacitance list is written for that code); codes 00000 and 11111 are read through bench psrr |
 | E3 a stacked leaker is no cascode; the park switches on d | the native MC; x a port carrying the M1 drains, the park switches MQ_k and the deep n-well | done: M1's V_DS 0.19 to 0.24 V; cost -20 to -22 % of the current and -6.7 to -12.3 mV on vc (design notes, item 38) |
 | E4 holding g or vr in slow mode | recava_ota: in slow mode its inverting gate is its own output (MSS), in fast mode vr (MSF): the OTA follows vc, g waits at vc; no tie of g or vr to vc, no slow-mode current through R; the buffer's bias step is not delayed beyond RL (4 x 180 um) | done: vr starts at 83 % of its target in place of 182 %; iq_slow 9.45 nA at tt (+0.004 nA); edge charge within 0.15 fC at tt, ss, ff (`make review`); kick 0.057 mV worst (design notes, item 43) |
-| E5 the load range read at 1 mV | bench `load` reads 0.5 mV, rout beside it; kick and buffer_loop re-run at ss at that load (`make load`) | done: kick within 0.5 mV each way; **the slow-mode phase margin at the source limit at ss, 0 C is 41.2 deg**, below 45 deg (design notes, item 45; signoff/pending, load_pm_slow_source) |
+| E5 the load range read at 1 mV | bench `load` reads 0.5 mV, rout beside it; kick and buffer_loop re-run at ss at that load (`make load`) | done: kick within 0.5 mV each way; **the slow-mode phase margin at the source limit at ss, 0 C is 41.2 deg**, below 45 deg (design notes, item 45; signoff/pending, load_pm_slow_source); the datasheet's limit is 0.30 nA (56.7 deg). Four recorded attempts (item 46: copies of the load, buffer_loop and system runs with the buffer edited, and `signoff sim ... system buffer_loop kick supply edge psrr --corner tt,ss,ff` on one of them): the one that met 45 deg (48.3 deg, ML 24 units) cost 18 % of the slow-mode current and put mode_fall at one crossing to 1.07 %; not kept, listed |
+
+## Review of the supply-free core, the mode rise and the model
+
+| finding | what shows it | result |
+|---|---|---|
+| G3 psrr_1k at ss sits in a notch; no band figure, no supply step | bench psrr also sweeps 10 Hz to 100 kHz and recava.post psrr prints the band's worst and its frequency (tests/test_post.py); new bench supplystep (0.18 V in 1 us and back, both modes; recava.post supplystep, tests); the datasheet's curves at tt, ss, ff (docs/ds_psrr.png, docs/ds_supplystep.png); one attempt at item 40's lever (MXN/MXP's channel on a node that takes pb's mode step but not its ripple; design notes, item 50) | band's worst 32.2 dB at 1.58 kHz / 33.2 dB at 126 Hz / 31.6 dB at 28 kHz (tt / ss / ff; 1 kHz 32.6 / 48.9 / 47.1 dB; the ss notch named in the datasheet), `signoff sim signoff/recava.toml psrr --corner tt,ss,ff`; supply step +4.7 / +6.1 / -4.0 mV in slow mode, within 0.1 % after 1.57 / 15.2 / 0.10 ms (fast +4.8 / +6.3 / -4.9 mV, 1.54 / 14.9 / 0.098 ms), `signoff sim signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`; the attempt raised psrr_1k at tt to 37.7 dB but broke the edge charge (+1.04 / -0.51 fC), not kept: **the target of 40 dB over the band is missed at every corner** (signoff/pending, target_psrr_band) |
+| G4 the model recovers from a kick 20 times faster than the part | model/recava.va: an error integrator drives the output stage gout through the limit; tau and gout from the two-pole fit of the buffer's closed loop (design notes, item 47). Bench `model` runs benches/kick.sp with the transistors and with the model and prints kick_back_us, kick_back_model_us and kick_back_ratio (recava.post.kick_recovery, tests/test_post.py); tests/test_model_compiled.py times the compiled model's kick (2.2 pF, 22.8 mV) against the card's equations (15 %) and against the transistors' time that `make model-card` records in the card (a factor of 2): tests/faults/model_output_stiff.patch (the output stage 50 times too strong, the old slew) reads 0.089 us against the transistors' 1.135 us and fails both, model_gout_fast_doubled.patch reads 0.824 against the card's 1.092 us and fails the first; the committed model reads 1.064 us | done: back within 0.5 mV after 1.135 / 1.098 us at tt, 1.473 / 1.393 us at ss, 0.784 / 0.803 us at ff (model / transistors 0.967, 0.946, 1.025); dips 22.77 / 23.26, 22.78 / 23.22, 23.44 / 24.01 mV (`make model-card` for tt, `signoff sim signoff/recava.toml model --corner ss`, `--corner ff`); err_mv unchanged, 0.309 / 0.355 / 0.322 mV |
+| G5 a DC load past a limit has no operating point; the model holds only from 0 to 70 C; its current comes from vss | clamp diodes to vss and vdd and 10 pS toward vt; tests/test_model_compiled.py draws twice each limit in each mode (tests/faults/model_clamps_removed.patch fails it); the sourced current from vdd and iq per mode (test: iq and the source's current in i(vdd) within 2 % of the card); bench `model` prints the model against the transistors at -40 and 125 C | done: vref 0.41 / 0.53 V below vss and 0.64 / 0.65 V above vdd at twice the limits (slow / fast), -694 V and worse without the clamps; iq within 0.02 % at 0 and 70 C (the fit points) and 0.5 to 4.3 % at 27 C held out, the supply bench's means at tt beside it (datasheet, Verilog-A model); outside the fit +9.1 / -9.0 mV at -40 / 125 C at tt (a record; the header and the datasheet state 0 to 70 C) |
+| G6 known-answer tests let mutations through | recava/post.py: supply refuses a supply current of zero or less; one test per survivor: tests/test_post.py test_supply_refuses_a_current_of_zero_or_less (-9.45 nA and 0), test_supply_is_the_mean_of_a_rippling_current_not_its_last_sample (12 nA with 3 nA of 1 kHz ripple, the record ending on a crest), test_kick_error_reads_every_reading_the_first_and_the_sixth, test_hold_reads_the_checkpoint_200us_after_the_rise; tests/test_load.py test_regulation_is_read_where_vref_leaves_the_band (R9 lost at the limit, just before it or just past it refuses the figure; lost at the ramp's start or end does not) | done: each test fails with its mutation in place and passes without it (the mutations applied one at a time to a copy of recava/post.py, each test run against the copy: the refusal removed; the mean read as the last sample; the kick read at its first five and at its last five readings; the 200 us checkpoint dropped; R9 read only past the band's edge, only before it, only at the ramp's end; a one-off run on 2026-12-25, not repeated by CI); `make pytest` passes |
+| G8 the kick figure read as a wrong unit at one corner | signoff/recava.toml: the kick bench declares `as_printed = ["err_mv"]` (recava.post kick prints err_mv in mV at every corner) | done: `signoff sim signoff/recava.toml kick --corner ss` reads the row met at 0.0044 mV, no unit warning |
+| G9 `make` stops on a fresh machine | Makefile: build/.requirements-installed installs requirements.txt (numpy, scipy, pytest, matplotlib) and checks that each imports, before netlists, pytest, plots and datasheet plots; .ci/run installs only make, python3 and pip and leaves requirements.txt to `make` | done: `make netlists` in a fresh virtual environment with none of the four packages installed them and went on; `.ci/run` on a clean clone with an empty HOME (README, "Sign-off") runs through make |
+
+## Review of the supply-free core, the mode rise and the model
+
+| finding | what shows it | result |
+|---|---|---|
+| G2 the start-up lift fires on every fast supply return, and lets go above vc's final value | the lift's level clamp MPR over M2R in recava_core, drawn (layout/core.tcl); benches/startup.sp's cases: 10 us ramp, 1 ms ramp (`--at ramp=1m`), the dip (`--at dip=1`: 0 V for 100 us, 10 us edges, 20 ns steps near them), code 11111 (`--at trim=1`); recava.post startup's dip_ms, lift_pct (vc where por falls to vc after its peak) and por_mv (tests/test_post.py); the project's row `brownout` (dip_ms <= 5 ms at every corner); bench `currents` prints por's level beside the lift's term | **done** (design notes, item 49): before the clamp, on the schematic at ss, 0 C, code 00000, the dip read 15.8 ms and the lift let go at +58 % (+46 % on the return); three to six clamp units hold the return at 0.95 to 0.97 ms, one and two let it fire (13.3, 6.9 ms). Kept four, extracted (`signoff sim signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m`): brownout 0.46 / 0.97 / 0.23 ms at tt / ss / ff (code 00000), at most 1.38 ms (ss, 11111); startup_slow 10.30 ms at ss (12.23 ms at 11111; 17.7 ms before), so the 15 ms target holds and budget_startup left signoff/pending; the lift lets go 11 to 41 % below vc's final value on every ramp, within +1.5 % of vc's level on every return. The core redrawn: `signoff run signoff/core.toml` SIGNOFF PASS, tau 5.59 ms on the core alone (5.58 before); vc's budgets as before (tau at ss 5.92 ms with the gates, edge charge within 0.1 fC at every corner, iq_slow 9.45 nA at tt; the lift's leakage 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C with por at 0 mV, por's ripple 0.13 %; `signoff sim ... tau edge gmin`, `supply`, `currents vccaps --schematic`) |
 
 ## Planted faults
 
@@ -113,9 +130,14 @@ corners.
 | buffer_loop: pm slow / fast (deg), gbw fast (kHz) | 80.0 / 75.0, 387 | 73.5 / 70.8, 582 | 78.7 / 73.0, 504 | 76.7 / 74.6, 369 |
 | fast_loop: pm (deg), g_margin (mV) | 90.6, 454 | 90.4, 363 | 90.4, 453 | 90.8, 436 |
 | startup at 0 C: slow / fast (ms) | 17.7 / 17.1 | 3.5 / 3.4 | 17.7 / 17.2 | 3.3 / 3.2 |
+| startup at 0 C after the lift's level clamp (G2): slow / fast (ms); brownout (ms) | 10.2 / 9.5; 0.74 | 3.3 / 3.2; 0.42 | 10.8 / 10.3; 0.94 | 2.3 / 0.90; 0.50 |
 | edge: rise / fall (fC) | +0.069 / -0.113 | **+0.289 / -0.283** | +0.150 / **-0.189** | -0.040 / +0.034 |
 | kick (mV) | 0.074 | 0.0004 | 0.167 | 0.0002 |
 | system: rise / fall (%), wake (us), resolved | 4.26 / 0.70, 7.6 | 3.63 / 0.86, 5.6 | **5.27** / 0.97, 6.5 | 2.69 / 0.57, 5.2 |
+
+The row after the lift's level clamp is `signoff sim signoff/crossings/crossings.toml startup --corner
+x_ss_cold,x_ff_hot_low,x_ss_rc_low,x_ff_rc_high` on branch brownout-g2 (build/signoff/bo_crossings; design notes,
+item 49): the lift lets go 15 to 29 % below vc's final value and within +2.2 % of its level on the return.
 
 `make crossings` on the circuit of this landing (the mode rise repaired, design notes, item 43), and the system bench
 at the same crossings (`signoff sim signoff/crossings/crossings.toml system`). Every block works, and every locked row
