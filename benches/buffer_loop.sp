@@ -2,7 +2,7 @@
 * inn-out feedback is broken (design review R5): 1e12 H closes it at DC, 1 F injects the AC test signal into inn,
 * a low-impedance drive into a gate. L = -v(out)/v(inn); pm_deg and gbw_khz by recava.post buffer_loop.
 * Load: 2 pF kit MIM; with fast = 1 also the 200 fF sampling MIM through the kit transmission gate, held closed.
-* Mid code (10000). The core's off groups park on the buffer's output, as in recava.
+* Mid code (10000).
 .param fast=0
 .include spice/recava.spice
 Vdd vdd 0 {vdd}
@@ -13,7 +13,7 @@ Rt0 trim0 0 1k
 Rt1 trim1 0 1k
 Rt2 trim2 0 1k
 Rt3 trim3 0 1k
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 out recava_core
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 * the core's well junctions beside it, as in recava (written by layout/core.tcl)
 xwells vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd 0 mode g vr pb pt recava_bias

@@ -9,10 +9,8 @@ Rt1 trim1 0 1k
 Rt2 trim2 0 1k
 Rt3 trim3 0 1k
 Rt4 trim4 0 1k
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 park recava_core
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xw vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
-* the off groups' park level: in recava the buffer's output, which follows vc; here a unity copy of vc
-Epark park 0 vc 0 1
 Iinj 0 vc dc 0 ac 1
 .control
 set num_threads=1

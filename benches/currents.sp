@@ -20,7 +20,7 @@ Rt1 trim1 hi 1k
 Rt2 trim2 hi 1k
 Rt3 trim3 hi 1k
 Rt4 trim4 0 1k
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 vref recava_core
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 * the core's well junctions beside it, as in recava (written by layout/core.tcl)
 xwells vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd 0 mode g vr pb pt recava_bias
@@ -56,9 +56,9 @@ let ch = n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] + 2 * @m.xcore.x
 let dj = -n_on * @m.xcore.xm1_0.msky130_fd_pr__nfet_01v8_lvt[ibd] - 2 * @m.xcore.xm1_g0_0.msky130_fd_pr__nfet_01v8_lvt[ibd] - 2 * @m.xcore.xm1d_f_0_twin.msky130_fd_pr__nfet_01v8_lvt[ibd]
 * the islands on vc: the fixed units' (vc) and the on groups' (s0..s3), each as the card's diode and the leakage-only one
 let well = -(@d.xwells.xdw_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_vc.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s1.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s1.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdw_s3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] + @d.xwells.xdl_s3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id])
-* on NMOS switches (4): both junctions on vc, to the substrate; off NMOS switch (MN4): channel from s4 on park
-* (vref) into vc, source junction on vc; park NMOS switches of the on groups (4, off): channel from park (vref) into
-* s_k = vc, source junction on vc
+* on NMOS switches (4): both junctions on vc, to the substrate; off NMOS switch (MN4): channel from s4 on park (near
+* vc) into vc, source junction on vc; park NMOS switches of the on groups (4, off): channel from park into s_k = vc,
+* source junction on vc
 let sw = 4 * (@m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibd] + @m.xcore.xmn0.msky130_fd_pr__nfet_01v8[ibs]) + (@m.xcore.xmn4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn4.msky130_fd_pr__nfet_01v8[ibs]) + 4 * (@m.xcore.xmq0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmq0.msky130_fd_pr__nfet_01v8[ibs])
 * the start-up lift MPU, off (gate por at vss): its channel from vdd and its source junction (on vc, to the substrate)
 let lift = @m.xcore.xmpu.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xcore.xmpu.msky130_fd_pr__nfet_g5v0d10v5[ibs]

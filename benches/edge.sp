@@ -13,7 +13,7 @@ Rt0 trim0 0 1k
 Rt1 trim1 0 1k
 Rt2 trim2 0 1k
 Rt3 trim3 0 1k
-xcore vdd 0 vcore trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 vref recava_core
+xcore vdd 0 vcore trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 * the core's well junctions beside it, as in recava (written by layout/core.tcl)
 xwells vdd 0 d x vcore s0 s1 s2 s3 s4 recava_wells
 Vvc vcs 0 dc 0.28

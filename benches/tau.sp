@@ -11,7 +11,7 @@ Rt2 trim2 0 1k
 Rt3 trim3 0 1k
 Rt4 trim4 0 1k
 * the leaves wired as in recava, with vc open to the bench
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 vref recava_core
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 * the core's well junctions beside it, as in recava (written by layout/core.tcl)
 xwells vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd 0 mode g vr pb pt recava_bias

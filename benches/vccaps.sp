@@ -18,7 +18,7 @@ Rt0 trim0 0 1k
 Rt1 trim1 0 1k
 Rt2 trim2 0 1k
 Rt3 trim3 0 1k
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 vref recava_core
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xwells vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd 0 mode g vr pb pt recava_bias
 xota vdd 0 vc vr g pt mode recava_ota

@@ -56,8 +56,5 @@ T {s3} 55 53 0 1 0.15 0.15 {}
 B 5 77.5 77.5 82.5 82.5 {name=s4 dir=inout}
 L 7 60 80 80 80 {}
 T {s4} 55 73 0 1 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=park dir=inout}
-L 7 -80 60 -60 60 {}
-T {park} -55 53 0 0 0.15 0.15 {}
 T {@symname} -40 -5 0 0 0.2 0.2 {}
 T {@name} -40 -125 0 0 0.2 0.2 {}

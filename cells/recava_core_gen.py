@@ -54,6 +54,10 @@ MK_WL = (4, 0.5)         # start-up lift: lvt NMOS por -> vss, gate vc
 # por -> pcl) over a replica of M2 (M2R: M2R_UNITS of M2's 15/5 unit, diodes pcl -> vss), so that MPU's source stops
 # short of vc's final value whatever MK does (see the note at the lift)
 M2R_UNITS = 4
+# the off groups' park level (design review G1): the parked units themselves feed a diode of M2P_UNITS of M2's 15/5
+# unit (park -> vss), so that park sits near vc's level, vc being set the same way by N units into M2's 5 (see the
+# note at MQ_k)
+M2P_UNITS = 3
 
 AD = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
       "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
@@ -94,9 +98,7 @@ note("recava_core: V(vc) = V_T(M2, 5 V nfet L=5) - V_T(M1, lvt) set by N = 22 + 
 for i, (pin, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vc")] +
                                [("ipin", f"trim{k}") for k in range(5)] +
                                # well nets, for the junctions beside the core (recava_wells)
-                               [("iopin", "d"), ("iopin", "x")] + [("iopin", f"s{k}") for k in range(5)] +
-                               # the park level of the off groups: vref at the top level (design review G1)
-                               [("iopin", "park")]):
+                               [("iopin", "d"), ("iopin", "x")] + [("iopin", f"s{k}") for k in range(5)]):
     lines.append(f"C {{{pin}.sym}} -380 {-880 + 30 * i} 0 0 {{name=p{i} lab={net}}}")
 
 # shield MS
@@ -109,7 +111,7 @@ note(f"MC native cascode {MC_WL[0]}/{MC_WL[1]}, gate on vc: at the core's picoam
      360, -900)
 note("drain, sits about 0.2 V above vc whatever d and the supply do (M1's drain-induced barrier lowering no longer sees",
      360, -870)
-note("the supply: line regulation). x also carries the deep n-well (design review E3); off groups park on vref (G1).",
+note("the supply: line regulation). x also carries the deep n-well (design review E3); off groups park on park (G1).",
      360, -840)
 note("L 0.9, the kit's longest native (least barrier lowering): M1's V_DS 0.18 to 0.25 V (>= 6 U_T), line 0.15 to 0.17 %/V.",
      360, -810)
@@ -165,18 +167,22 @@ y = Y0 + DY * ((N_FIXED + FIXED_ONE_UNIT + PER_ROW - 1) // PER_ROW) + 80
 # trim groups
 for k, n in enumerate(GROUPS):
     s = f"s{k}"
-    note(f"trim group {k}: {n} unit(s) of 4/0.5 lvt in p-well islands on {s}; trim{k}=1 puts {s} on vc, =0 on park (vref)",
+    note(f"trim group {k}: {n} unit(s) of 4/0.5 lvt in p-well islands on {s}; trim{k}=1 puts {s} on vc, =0 on park (near vc)",
          X0, y - 80)
     # switches
     mos("nfet_01v8", f"MN{k}", -300, y, 0.42, L_SW, "nfet_01v8", s, f"trim{k}", "vc", "vss")
-    # park switch: an NMOS from s_k to park (vref at the top level) on the complement of trim_k. A PMOS here (the
-    # first cut) put its gate-induced drain leakage into vc whenever its group was on (gate at vdd over a drain at
-    # vc: 0.12 pA a switch at tt, 0 C; review C5); an off NMOS sends its GIDL to the substrate. Parked on x (0.21 V
-    # above vc) an off group's wells dumped C(s_k) x 0.21 V onto vc at every write (design review G1): vref is the
-    # buffer's copy of vc, so a write now moves C(s_k) x the buffer's offset; the parked units conduct from x into
-    # vref (MC carries all 54 units at every code), pA that the buffer sinks. L 0.15 (L_PARK), the shortest: when
-    # MQ_k turns off with MN_k on, half its channel charge lands on vc (at L 1, 1.4 fC a switch, -7 mV on a
-    # 00000 -> 11111 write at ss); off, it holds only the buffer's offset (mV), so its leakage is fA at any L
+    # park switch: an NMOS from s_k to park on the complement of trim_k. A PMOS here (the first cut) put its
+    # gate-induced drain leakage into vc whenever its group was on (gate at vdd over a drain at vc: 0.12 pA a
+    # switch at tt, 0 C; review C5); an off NMOS sends its GIDL to the substrate. Parked on x (0.21 V above vc) an
+    # off group's wells dumped C(s_k) x 0.21 V onto vc at every write (design review G1); parked on vref (the
+    # buffer's copy of vc) the start-up at ss took 19.7 ms, the buffer's own start (design notes, item 48). park is
+    # the core's own: the parked units conduct from x into M2P, as the on units into M2, so park sits within
+    # n U_T ln((N_off / M2P_UNITS) / (N_on / 5)) of vc, less M3's share of vc's current: +0.6 mV at code 15 (the
+    # one-LSB write 01111 -> 10000 swaps every group; 2 units gave +12.1 mV there, item 48), +35 mV at code 0 (ss,
+    # 0 C, schematic); a write moves C(s_k) x that. The cost: the parked units' current (MC carries
+    # all 54 units at every code). L 0.15 (L_PARK), the shortest: when MQ_k turns off with MN_k on, half its
+    # channel charge lands on vc (at L 1, 1.4 fC a switch, -7 mV on a 00000 -> 11111 write at ss); off, it holds
+    # only park - vc (tens of mV), so its leakage is fA at any L
     mos("nfet_01v8", f"MQ{k}", -160, y, 0.42, L_PARK, "nfet_01v8", "park", f"trim{k}_b", s, "vss")
     # the complement, made here (a min 0.42/1 inverter: static, pA of leakage)
     mos("pfet_01v8", f"MIP{k}", -440, y, 0.42, 1, "pfet_01v8", f"trim{k}_b", f"trim{k}", "vdd", "vdd", pmos=True)
@@ -197,7 +203,7 @@ for k, n in enumerate(GROUPS):
     rows = (n + PER_ROW - 1) // PER_ROW
     y += DY * max(rows, 2) + 100
 note("switches 0.42/1: off leakage into vc is fA (off NMOS sees V_GS = -V(vc)); on resistance irrelevant at pA;", -400, y)
-note("the park NMOS MQ holds s_k on park (vref) and carries the parked units' pA: weak inversion at ss, 1.62 V is enough", -400, y + 30)
+note("the park NMOS MQ holds s_k on park and carries the parked units' pA: weak inversion at ss, 1.62 V is enough", -400, y + 30)
 
 note("Drawn (layout/core.tcl): two rows of p-well islands, row B row A turned about the centre, every unit in a [D U U D] island or", 1540, -690)
 note("a one-unit [D U Doff D] one (groups 0, 1 and two fixed units), one deep n-well", 1540, -660)
@@ -234,6 +240,16 @@ note("4 / 6 units: start-up 15.4 / 8.8 / 11.4 / 12.5 / 13.5 ms, after the dip 13
      300, -1310)
 note("fire again on the return). 4 units: twice the 2 that fire. MK still holds por at vss once settled; the clamp then carries nothing.",
      300, -1280)
+
+# the park level (design review G1; drawn in the clamp's row, left of M2R), typed last as the clamp
+for i in range(M2P_UNITS):
+    mos("nfet_g5v0d10v5", f"M2P_{i}", 1100 + 140 * (M2R_UNITS + 1 + i), -1100, 15, 5, "nfet_g5v0d10v5", "park", "park",
+        "vss", "vss")
+note(f"Park level: M2P {M2P_UNITS} of M2's 15/5 units, diodes, fed by the parked units (N_off = 31 - code) as M2 (with M3) by the on ones",
+     300, -1520)
+note("(N_on = 22 + code): park - vc +0.6 mV at code 15, +35 mV at code 0 (ss, 0 C; 2 units: +12.1 mV at 15, item 48);",
+     300, -1490)
+note("with no group off (code 31) it carries nothing and falls toward vss, but then no group is parked on it.", 300, -1460)
 
 with open(OUT, "w") as f:
     f.write("\n".join(lines) + "\n")

@@ -21,8 +21,8 @@ The count takes the card's junction whole; the simulated view holds Magic's line
 the area share that recava_wells gives it (set at 0.7 V reverse, tt), which is less than the card near zero bias
 (the parked groups at code 00000) and more far from it. view_c_* is the count with the area term as the view
 holds it, and diff_view_* compares that with the extraction.
-The deep n-well is on x (the cascode's source, every M1 drain, the park side): the islands' reverse bias is V(x) less
-their net's, and a parked s_k sits at x.
+The deep n-well is on x (the cascode's source, every M1 drain): the islands' reverse bias is V(x) less their net's;
+a parked s_k sits at park, near vc (design review G1).
 Extracted view (the extracted core with recava_wells, bias, OTA and buffer, at the code given), vc, d, x and every
 s_k held at their operating points by sources, imag(Y)/omega at 1 Hz:
   C(vc)   vc driven together with the groups switched onto it (the count's own conditions), against hand_c_vc;
@@ -102,7 +102,7 @@ def split_core(text: str) -> str:
         pins = [(p + "_" + g if re.fullmatch(r"vc|s[0-4]", p) else p) for p in pins]
         out.append(" ".join([w[0]] + pins + w[5:]))
     ports = "vdd vss d x trim0 trim1 trim2 trim3 trim4 vc_m2 vc_m3 vc_m1f vc_sw vc_mc vc_su " + \
-        " ".join(f"s{k}_m1 s{k}_sw" for k in range(5)) + " park"
+        " ".join(f"s{k}_m1 s{k}_sw" for k in range(5))
     return f".subckt core_split {ports}\n" + "\n".join(out) + "\n.ends core_split\n"
 
 
@@ -127,7 +127,7 @@ def main():
     ext_path = Path(sys.argv[3]) if len(sys.argv) > 3 else ROOT / "build/signoff/core/netlists/recava_core.spice"
     ext = ext_path.read_text()
     deck = head + ext + top.format(v=vdd, pins=pins) + """
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 vref recava_core
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xw vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 xota vdd 0 vc vr g pt mode recava_ota
 xbuf vdd 0 vc vref vref pb mode recava_buf
@@ -198,7 +198,7 @@ echo "ext_c_vc = $&c_ff"
         f'let c_h{k} = imag(i(vm_s{k}_sw)) / (2*pi*1) * 1e15\necho "devh_s{k}_sw = $&c_h{k}"' for k in range(5))
     deck = head + core + top.format(v=vdd, pins=pins) + "\n".join(srcs) + """
 xcore vdd 0 d x trim0 trim1 trim2 trim3 trim4 vc_m2 vc_m3 vc_m1f vc_sw vc_mc vc_su """ + \
-        " ".join(f"s{k}_m1 s{k}_sw" for k in range(5)) + """ vref core_split
+        " ".join(f"s{k}_m1 s{k}_sw" for k in range(5)) + """ core_split
 xota vdd 0 vc_ota vr g pt mode recava_ota
 xbuf vdd 0 vc_buf vref vref pb mode recava_buf
 .control

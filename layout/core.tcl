@@ -265,7 +265,7 @@ proc up {x ytop net} {
 }
 
 # ---- switches, per bit k (cells/recava_core_gen.py gives the sizes and reasons) -------------------
-#   MN_k  nfet_01v8 0.42/0.15 s_k - vc, gate trim_k     MQ_k nfet_01v8 0.42/0.15 park - s_k, gate trim_k_b
+#   MN_k  nfet_01v8 0.42/0.15 s_k - vc, gate trim_k     MQ_k nfet_01v8 0.42/0.15 park - s_k, gate trim_k_b (park: the M2P diodes' level)
 #   MIP_k pfet_01v8 0.42/1 vdd -> trim_k_b, gate trim_k, its n-well and n-tap ring on vdd (outside the deep n-well)
 #   MIN_k nfet_01v8 0.42/1 trim_k_b -> vss, gate trim_k
 # Left to right MN_k, MIP_k, MIN_k, MQ_k: trim_k_b (which sits at vdd, with its ripple, while group k is off) then
@@ -277,8 +277,9 @@ set yd 81.2
 set XSW 51.0              ;# MN_0's centre
 set SWP 17.0              ;# pitch of one bit's four devices
 set ytb [expr {$yd + 1.5}]  ;# trim_k_b's m2 hop over MIN_k's vss columns
-# park (vref at the top level, the off groups' level; design review G1): an m3 track over the switches, under
-# the trim_k_b hops and 1.6 um below the bank's vc track, from the port's label at the left to MQ_4
+# park (the off groups' level, set by M2P in the clamp's row below; design review G1): an m3 track over the
+# switches, under the trim_k_b hops and 1.6 um below the bank's vc track, from MQ_0 to MQ_4; at bit 2 it drops on m3
+# to M2P's bar (see the clamp's row)
 set ypk [expr {$yd + 1.1}]
 for {set k 0} {$k < 5} {incr k} {
     set xm [expr {$XSW + $SWP*$k}]
@@ -333,8 +334,6 @@ for {set k 0} {$k < 5} {incr k} {
     lbl trim$k metal1 [expr {$xm+2}] [expr {$yd-2.6}]
 }
 set xsw_end [expr {$XSW + $SWP*4 + 14}]   ;# right of the last MQ
-pt metal3 $bl [expr {$ypk-0.2}] [expr {$xpk+0.2}] [expr {$ypk+0.2}]
-lbl park metal3 [expr {$bl+0.3}] $ypk
 
 # ---- MC: nfet_03v3_nvt 1/0.9, the native cascode: drain d, gate vc, source x, body vss --------------
 # its gate contact below (botc); vc leaves it on m2 (via1 on the contact), 2.2 um left and 3 um up into the bank's
@@ -393,6 +392,10 @@ set xsu_end [expr {$xpor + 2.43}]   ;# right of CPOR
 # rises on m1 and drops on m2 to that line; its source column rises on m1 and drops on m2 (beside the drain's)
 # to pcl, an m2 bar over the M2R row at ypcl; M2R's sources and rings join an m2 bar at yvs, which an m1 riser
 # right of MPR takes up to the bank's vss track. Nothing of the clamp comes near vc's track or its risers.
+# The park level (design review G1): M2P_0..2 (M2's 15/5 unit, diodes: drain and gate park, source vss) continue the
+# row to the left, under bits 2 and 3's switches; their drains join an m2 bar of their own at ypcl, from which an m3
+# riser at M2P_2's drain column climbs to the park track over the switches (ypk), 3.5 um left of MQ_2's park via. Their
+# sources join the row's vss bar, extended to them.
 set xmpr [expr {$xpor + 4.43}]
 set ympr $yd
 place sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 0.5 nf 1 guard 1 topc 0 botc 1 viagl 100} $xmpr $ympr
@@ -421,8 +424,25 @@ for {set i 0} {$i < 4} {incr i} {
     v1 [expr {$xh+3.315}] $yvs
 }
 pt metal2 [expr {$XR2-2.845}] [expr {$ypcl-0.2}] [expr {$xmpr+0.595}] [expr {$ypcl+0.2}]
+set NP 3                  ;# M2P units (cells/recava_core_gen.py, M2P_UNITS)
+for {set i 1} {$i <= $NP} {incr i} {
+    set xh [expr {$XR2 - 9*$i}]
+    place sky130_fd_pr__nfet_g5v0d10v5 {w 15 l 5 nf 1 guard 1 topc 0 botc 1 viagr 100} $xh $yR
+    pt metal1 [expr {$xh-2.76}] [expr {$yR-7.735}] [expr {$xh-2.0}] [expr {$yR-7.285}]
+    pt metal1 [expr {$xh-2.76}] [expr {$yR+7.3}] [expr {$xh-2.53}] $ypcl
+    v1 [expr {$xh-2.645}] $ypcl
+    pt metal1 [expr {$xh+2.53}] [expr {$yR+7.3}] [expr {$xh+2.76}] $yvs
+    v1 [expr {$xh+2.645}] $yvs
+    v1 [expr {$xh+3.315}] $yvs
+}
+set xpv [expr {$XR2 - 9*$NP - 2.645}]   ;# the park riser, on the last M2P's drain column
+pt metal2 [expr {$xpv-0.2}] [expr {$ypcl-0.2}] [expr {$XR2-9-2.445}] [expr {$ypcl+0.2}]
+v2 $xpv $ypcl
+pt metal3 [expr {$xpv-0.2}] $ypcl [expr {$xpv+0.2}] [expr {$ypk+0.2}]
+# the track itself, from MQ_0's park via to MQ_4's
+pt metal3 [expr {$XSW+12.85-0.2}] [expr {$ypk-0.2}] [expr {$xpk+0.2}] [expr {$ypk+0.2}]
 set xvs [expr {$xmpr + 2.0}]
-pt metal2 [expr {$XR2+2.445}] [expr {$yvs-0.2}] [expr {$xvs+0.2}] [expr {$yvs+0.2}]
+pt metal2 [expr {$XR2-9*$NP+2.445}] [expr {$yvs-0.2}] [expr {$xvs+0.2}] [expr {$yvs+0.2}]
 v1 $xvs $yvs
 up $xvs $yvs vss
 

@@ -103,9 +103,7 @@ def core_run(header: str, folder: Path) -> list[mf.CoreReading]:
 .include {_env('SIGNOFF_NETLIST')}
 Vdd vdd 0 1.8
 {chr(10).join(f'Vt{b} trim{b} 0 0' for b in range(5))}
-xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 park recava_core
-* the off groups' park level: in recava the buffer's output, which follows vc; here a unity copy of vc
-Epark park 0 vc 0 1
+xcore vdd 0 vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xwells vdd 0 d x vc s0 s1 s2 s3 s4 recava_wells
 .control
 set num_threads=1

@@ -5,10 +5,8 @@
 *   pb  bias line of the buffer (tail, second-stage load);  pt  the OTA tail's bias line
 *   d, s0..s4  the core's drain node and trim-group wells: ports of the core only so that the p-well to
 *              deep-n-well junctions (recava_wells, written by layout/core.tcl from the drawn wells) reach them
-*   park       the core's off trim groups sit on vref, the buffer's copy of vc, so that a write moves little
-*              charge onto vc (design review G1)
 .subckt recava vdd vss vref mode trim0 trim1 trim2 trim3 trim4
-xcore vdd vss vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 vref recava_core
+xcore vdd vss vc trim0 trim1 trim2 trim3 trim4 d x s0 s1 s2 s3 s4 recava_core
 xwells vdd vss d x vc s0 s1 s2 s3 s4 recava_wells
 xbias vdd vss mode g vr pb pt recava_bias
 xota vdd vss vc vr g pt mode recava_ota

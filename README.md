@@ -34,20 +34,21 @@ every row with its view and run, the trim procedure, the model and the curves.
 | cell | view | ports |
 |---|---|---|
 | `recava` | spice/recava.spice, by hand | vdd vss vref mode trim0 trim1 trim2 trim3 trim4 |
-| `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py; drawn by layout/core.tcl | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 park |
+| `recava_core` | cells/recava_core.sch, typed out by cells/recava_core_gen.py; drawn by layout/core.tcl | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 |
 | `recava_wells` | build/recava_wells.spice, written by layout/core.tcl from the drawn wells | vdd vss d x vc s0 s1 s2 s3 s4 |
 | `recava_bias` | cells/recava_bias.sch, drawn in xschem | vdd vss mode g vr pb pt |
 | `recava_ota` | cells/recava_ota.sch, drawn in xschem | vdd vss inp inn out pt mode |
 | `recava_buf` | cells/recava_buf.sch, drawn in xschem | vdd vss inp inn out pb mode |
 
-`trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 22 + code), a 0 parks it on vref (the
-core's port `park`) through an NMOS switch driven by the group's own inverter, so that a write moves little charge
-onto vc (design review G1; docs/design-notes.md, item 48). `mode` = 1 is fast.
+`trim0` is the LSB; a 1 connects its group of leakage units to vc (N = 22 + code), a 0 parks it on the core's
+node `park` through an NMOS switch driven by the group's own inverter. The parked units feed two of M2's units
+there, as the on units feed M2, so that park sits near vc's level and a write moves little charge onto vc (design
+review G1; docs/design-notes.md, item 48). `mode` = 1 is fast.
 
 Ports added since the plan (the architecture's table of blocks lists the first four leaves' ports): `recava_core`
-has `d x s0 s1 s2 s3 s4 park` after `trim4`. d is the shield's node (the cascode's drain); x is the native
-cascode's source, which carries every M1 drain and the deep n-well; s0..s4 are the five trim groups' well nets;
-park is the off groups' level, wired to vref in recava (design review G1). SKY130's Magic extraction writes no p-well to deep-n-well junction, and LVS compares devices
+has `d x s0 s1 s2 s3 s4` after `trim4`. d is the shield's node (the cascode's drain); x is the native
+cascode's source, which carries every M1 drain and the deep n-well; s0..s4 are the five trim groups' well nets.
+SKY130's Magic extraction writes no p-well to deep-n-well junction, and LVS compares devices
 only, so those junctions travel beside the drawn core in `recava_wells`, which reaches the wells only through these
 ports (x is new with the cascode, design notes, item 38).
 The buffer's `mode` port is used: in slow mode it shorts the delay on the buffer's load line (docs/design-notes.md,

@@ -73,7 +73,7 @@ Inside the IP (spice/recava.spice), for an integrator who reads the netlist:
 
 | cell | ports |
 |---|---|
-| `recava_core` | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 park |
+| `recava_core` | vdd vss vc trim0..trim4 d x s0 s1 s2 s3 s4 |
 | `recava_wells` | vdd vss d x vc s0 s1 s2 s3 s4 |
 | `recava_bias` | vdd vss mode g vr pb pt |
 | `recava_ota` | vdd vss inp inn out pt mode |
@@ -81,8 +81,8 @@ Inside the IP (spice/recava.spice), for an integrator who reads the netlist:
 
 `x` is the core's cascode node (every leakage unit's drain and the deep n-well); `d` the shield's node; s0..s4
 the trim groups' wells. They reach `recava_wells`, which carries the drawn wells' junctions beside the core, and
-nothing outside the IP. `park` is where the off trim groups sit: the top level wires it to vref, the buffer's copy
-of vc, so that a trim write moves little charge onto vc (see Production trim).
+nothing outside the IP. The off trim groups sit on the core's internal node park, near vc's level, so that a trim
+write moves little charge onto vc (see Production trim).
 
 ## Operating conditions
 
