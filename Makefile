@@ -13,6 +13,9 @@
 #   make load             design review D4 and E5: vref's DC load range each way, both modes, tt / ss / ff at 0 and
 #                         70 C, the pin table's limits, and kick and buffer_loop re-run at ss at that load (minutes;
 #                         outside `all`, `test` and CI; figures in build/load.txt)
+#   make codestep         design review G1: trim writes in slow mode (01111 <-> 10000, 00000 <-> 11111), ss at 0 C,
+#                         tt and ff at 27 C (minutes; outside `all`, `test` and CI; figures in build/codestep.txt;
+#                         the wait per write of recava/trim.py and the datasheet's Production trim)
 #   make plots            the README's plots from the last `signoff run` (docs/plots.py)
 #   make model-card       bench model at tt, then its card written to model/recava_tt.card and set as the defaults of
 #                         model/recava.va, which must equal it (design review D5; tests/test_model_card.py)
@@ -32,7 +35,7 @@ CORNER ?= tt
 # cut, C9: `--at fast=1` judged iq_slow against the fast-mode current)
 TT_RUNS := trim supply kick buffer_loop fast_loop psrr startup system model
 
-.PHONY: all layout netlists typical test pytest signoff sim review crossings burst load schematics plots model-records \
+.PHONY: all layout netlists typical test pytest signoff sim review crossings burst load codestep schematics plots model-records \
 	clean model-card datasheet-runs datasheet-plots
 
 all: netlists typical
@@ -161,6 +164,14 @@ load: netlists
 	  done; \
 	done; done; \
 	echo "== load: exit $$fail (build/load.txt)"; exit $$fail
+
+# Design review G1: bench codestep (no row) at the core's slowest, ss at 0 C, and at tt and ff at 27 C, each into a
+# folder of its own (build/signoff/codestep_ss_0C, build/signoff/codestep_27C)
+codestep: netlists
+	set -o pipefail; { signoff sim signoff/recava.toml codestep --corner ss --at temp=0 -j 1 \
+	  --out build/signoff/codestep_ss_0C && \
+	  signoff sim signoff/recava.toml codestep --corner tt,ff --at temp=27 -j 2 --out build/signoff/codestep_27C; } \
+	  2>&1 | tee build/codestep.txt
 
 # Records too long for CI, made with the model fitted at each corner (outside CI; docs/model-records.md)
 model-records: netlists

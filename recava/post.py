@@ -329,11 +329,11 @@ def edge(d: dict) -> dict[str, float]:
 # codestep (benches/codestep.sp, design review G1): vref while a trim code is written in slow mode. Two IPs in one
 # run, each written at the rise and at the fall of its trim4 pin: dut a 01111 -> 10000 -> 01111 (one LSB, every
 # group switched), dut b 00000 -> 11111 -> 00000. The level each write goes to is the DC operating point at the
-# new code, which the deck prints (level_a_first_mv ...). At ss, 0 C the transient comes to rest up to 0.013 % of
-# the level away from that operating point (design notes, item 48: the same with abstol 1e-17, so not the Newton
-# tolerance), which is half of the 0.02 % band: the settling times are read against the level the record reaches
-# (its mean over the window's last CODESTEP_TAIL), and a record whose level lies more than one 0.02 % band from
-# the operating point (not this code's level), or that still moves over that tail, is refused.
+# new code, which the deck prints (level_a_first_mv ...). At ss, 0 C the transient comes to rest up to 0.014 % of
+# the level away from that operating point (design notes, item 48; its cause was not found), most of the 0.02 %
+# band: the settling times are read against the level the record reaches (its mean over the window's last
+# CODESTEP_TAIL), and a record whose level lies more than one 0.02 % band from the operating point (not this
+# code's level), or that still moves over that tail, is refused.
 CODESTEP_TOLS = {"t01_ms": 1e-3, "t002_ms": 2e-4}   # settling bands, as a share of the new code's level
 CODESTEP_END = 0.25         # the record's level may move by this share of the finest band over the tail
 CODESTEP_OP = 1.0           # ... and lie within this share of the finest band of the operating point

@@ -12,10 +12,12 @@ Each reading comes with its time: the seconds from the write of its code to the 
 output moves to the new code's level with the core's time constant, milliseconds at 0 C, so a reading taken
 sooner than WRITE_WAIT_S after its write is refused (design review G1). WRITE_WAIT_S is the longest time that
 bench codestep (benches/codestep.sp, recava.post codestep) found for vref to stay within 0.02 % of a new code's
-level at ss, 0 C, where the core is slowest, over its four writes (01111 <-> 10000, 00000 <-> 11111), rounded
-up: `signoff sim signoff/recava.toml codestep --corner tt,ss` (docs/design-notes.md, item 48). A pass writes
-32 codes and reads each at 0 C, so the cold half of a pass takes at least 32 x WRITE_WAIT_S; at 70 C the core
-is about a hundred times faster and the same wait is kept.
+level at ss, 0 C, where the core is slowest, over its four writes (01111 <-> 10000, 00000 <-> 11111): 43.1 ms, for
+11111 -> 00000, which moves vref 26 mV and ends at the code with the least current; rounded up to 45 ms (`make
+codestep`; docs/design-notes.md, item 48). The one-LSB writes took at most 14.5 ms there, 1.4 ms at tt and
+0.7 ms at ff (27 C). A pass writes 32 codes and reads each at 0 C, so its cold half takes at least
+32 x WRITE_WAIT_S = 1.44 s (PASS_COLD_S); at 70 C the core's current, and so its speed, is far larger (it is
+leakage), and the same wait is kept.
 """
 
 from __future__ import annotations
@@ -35,7 +37,7 @@ T_HOT = 70.0
 V_MIN = 0.05
 V_MAX = 0.9
 # the least time from a code's write to its reading, s (bench codestep at ss, 0 C; see above)
-WRITE_WAIT_S = 30e-3
+WRITE_WAIT_S = 45e-3
 PASS_COLD_S = N_CODES * WRITE_WAIT_S      # the cold half of a trim pass, writes and waits only
 
 

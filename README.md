@@ -70,27 +70,28 @@ extraction holds the same devices).
 
 | row | limit | figure (worst) | corner | status | view |
 |---|---|---|---|---|---|
-| tempco | ≤ 150 ppm/°C | 30.3 ppm/°C (tt 26.9, ff 15.2) | ss | met | core extracted |
-| out27 | within ±10 % | +2.84 % (tt +1.53, ff +0.27) | ss | met | core extracted |
-| line_reg | ≤ 8 %/V | 0.169 %/V (tt 0.154, ss 0.157) | ff | met | core extracted |
-| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 21 to 26, 27.3 to 43.9 ppm/°C, −2.3 to +1.9 %) | ss, 40 draws | met | core extracted |
+| tempco | ≤ 150 ppm/°C | 31.6 ppm/°C (tt 30.3, ff 20.0) | ss | met | core extracted |
+| out27 | within ±10 % | +2.89 % (tt +1.52, ff +0.22) | ss | met | core extracted |
+| line_reg | ≤ 8 %/V | 0.184 %/V (tt 0.158, ss 0.160) | ff | met | core extracted |
+| mismatch | ≥ 38 of 40 | 40 of 40 (share 1.0; codes 22 to 27, 26.6 to 40.0 ppm/°C, −1.3 to +2.5 %) | ss, 40 draws | met | core extracted |
 | iq_slow | ≤ 25 nA | 9.45 nA | tt | met | core extracted |
 | iq_fast | ≤ 2.5 µA | 1.32 µA | tt | met | core extracted |
-| kick | ≤ 0.5 mV | 0.057 mV (ss 0.004, ff 0.0004) | tt | met | core extracted |
+| kick | ≤ 0.5 mV | 0.058 mV (ss 0.003, ff 0.0006) | tt | met | core extracted |
 | buffer_pm_slow | ≥ 45° | 73.4° | ff | met | core extracted |
 | buffer_pm_fast | ≥ 45° | 70.8° | ff | met | core extracted |
 | fast_loop_pm | ≥ 45° | 90.3° | ff | met | core extracted |
-| startup_slow | ≤ 20 ms | 10.3 ms (tt 4.9, ff 2.3; 12.2 ms at ss with code 11111)* | ss, 0 °C | met | core extracted |
-| startup_fast | ≤ 20 ms | 8.5 ms (tt 3.2, ff 1.4; 11.6 ms at ss with code 11111)* | ss, 0 °C | met | core extracted |
+| startup_slow | ≤ 20 ms | 14.3 ms (tt 5.7, ff 2.4)* | ss, 0 °C | met | core extracted |
+| startup_fast | ≤ 20 ms | 13.8 ms (tt 5.5, ff 2.4)* | ss, 0 °C | met | core extracted |
 | function_typical | ≤ 1 % | 0.021 % | tt | met | core extracted |
-| function | ≤ 1 % | 0.023 % | ss | met | core extracted |
-| model | ≤ 3 mV | 0.355 mV (tt 0.309, ff 0.322), 0 to 70 °C | ss | met | model against core extracted |
-| line_reg_stretch (stretch) | ≤ 3 %/V | 0.169 %/V (tt 0.154, ss 0.157) | ff | met | core extracted |
-| psrr_1k (stretch) | ≥ 40 dB | 32.6 dB (ss 48.9, ff 47.1) | tt | missed after three recorded attempts, gates nothing | core extracted |
+| function | ≤ 1 % | 0.035 % | ss | met | core extracted |
+| model | ≤ 3 mV | 0.362 mV (tt 0.316, ff 0.329), 0 to 70 °C | ss | met | model against core extracted |
+| line_reg_stretch (stretch) | ≤ 3 %/V | 0.184 %/V (tt 0.158, ss 0.160) | ff | met | core extracted |
+| psrr_1k (stretch) | ≥ 40 dB | 35.1 dB (ss 54.8, ff 47.3) | tt | missed after three recorded attempts, gates nothing | core extracted |
 
-\* After the start-up lift's level clamp (design review G2; docs/design-notes.md, item 49), from `signoff sim
-signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m` on branch brownout-g2 (core
-extracted), not yet from a whole `signoff run`; before the clamp 17.7 and 17.1 ms at ss.
+\* With the start-up lift's level clamp (design review G2; docs/design-notes.md, item 49) and the off trim groups'
+park level (design review G1; item 48), which slows the start at ss from 10.3 to 14.3 ms (the project's 15 ms
+target holds); before the clamp 17.7 and 17.1 ms at ss. The start-up cases at code 11111 and after a 1 ms ramp are in
+the datasheet, "Start-up".
 
 The project's own rows (signoff/recava.toml, not locked; system bench, the supply bench for fast_regulation, the
 startup bench's dip for brownout):
@@ -98,10 +99,10 @@ startup bench's dip for brownout):
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.74 % | 0.52 % | 0.88 % |
-| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.55 % | 3.78 % | 3.79 % |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.54 % | 3.79 % | 3.79 % |
 | wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 6.3 µs | 8.7 µs | 4.3 µs |
-| fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 1.00 % | 0.77 % | 1.12 % |
-| brownout: vref to 1 % after a dip to 0 V for 100 µs with a 10 µs return, slow mode, 0 °C (design review G2; the start-up run above*) | ≤ 5 ms | 0.46 ms | 0.97 ms | 0.23 ms |
+| fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 1.00 % | 0.76 % | 1.12 % |
+| brownout: vref to 1 % after a dip to 0 V for 100 µs with a 10 µs return, slow mode, 0 °C (design review G2; the start-up run above*) | ≤ 5 ms | 0.62 ms | 0.95 ms | 0.33 ms |
 
 The system deck steps at 20 ns or less for 30 µs after each mode edge, and recava.post refuses a record that does
 not (design review D1). At the crossing slow and cold with R and C low, mode_rise reads 5.27 % (signoff/pending,
@@ -111,8 +112,8 @@ crossing_mode_rise; docs/design-notes.md, item 43).
 ![trimmed output against temperature at tt](docs/tempco_tt.png)
 
 The plots come from that run's typical corner (`make plots`, docs/plots.py). Other figures at tt: trim code 14,
-out27_mv = 258.2 mV (the typical schematic reference 254.3 mV at code 14), a trim step of 4.5 to 5.7 µV/°C a code
-(about 20 ppm/°C), one unit per LSB (bit weights 0.94, 2.05, 4.00, 8.01, 16.00 LSB). With the drawn stress of every
+out27_mv = 258.0 mV (the typical schematic reference 254.2 mV at code 14), a trim step of about 4.5 µV/°C a code there
+(the trim law's b = 250 µV/°C per unit of ln N, 0.65 unit a code, N = 36; about 18 ppm/°C), one unit per LSB (bit weights 0.94, 2.06, 4.00, 8.01, 15.99 LSB). With the drawn stress of every
 unit (`signoff sim signoff/recava.toml trim --at stress=1 --corner tt,ss,ff`, design review D8) the codes are
 16 / 25 / 7 at tt / ss / ff and the tempco 21.0 / 35.7 / 19.1 ppm/°C. The specification bounds the supply current
 at tt and 27 °C only; in slow mode it follows the leakage that biases the core and reaches 104 nA at 70 °C at tt and 195 nA at ff (docs/datasheet.md,
@@ -124,7 +125,10 @@ and the buffer's Miller capacitor on the mirror's side (row buffer_pm_fast, −4
 to 41.2° at the 0.5 mV limit of 0.37 nA: signoff/pending, with four recorded attempts, design notes item 46). The model gives no output without a supply and limits its
 current as the buffer does (design notes, item 44); it recovers from a kick through the loop's two poles as the part does
 (1.10 against 1.14 µs at tt), clamps vref to the rails under a DC load past a limit, draws its supply current from
-vdd, and is fitted from 0 to 70 °C (item 47). The design-review runs
+vdd, and is fitted from 0 to 70 °C (item 47). A trim write in slow mode (`make codestep`, design review G1) no
+longer throws vref high (14.9 % at ss, 0 °C before; now within 0.08 % beyond the two codes' levels), but a one-LSB
+write at ss, 0 °C still takes 14.5 ms to settle within 0.02 %, against the project's 10 ms (signoff/pending,
+codestep_write; design notes, item 48); the production procedure waits 45 ms a write. The design-review runs
 (`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
 docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.
 
@@ -142,17 +146,18 @@ stand in islands of one unit and an off dummy (gate on vss) in the twin's place,
 ext2spice would give such a device all of x's n-diffusion as a junction; design notes, item 37). One all-vss island
 closes each row. M2, M3, the shield MS, MC, the start-up
 lift (MK, MPU, CPOR) with its level clamp (MPR beside CPOR, the four M2R units in a row of their own under the lift),
+the off trim groups' park level (the three M2P units, left of M2R in that row; design review G1, design notes, item 48),
 the switches with their inverters and the MIM on d sit below the array. It writes
 `recava_wells` from the drawn islands, on the nets that Magic finds on the saved cell's wells, and stops when a
 well (an island or the deep n-well) is on no port of the core (tests/test_layout.py removes the deep n-well's tie
 contacts and expects that stop; design review D9). `signoff run signoff/core.toml` (kind analog): **SIGNOFF PASS**:
-zero DRC errors, LVS match, C-only extraction, the row vc_code0 (238.8 to 243.9 mV over tt, ss, ff, within 214 to
+zero DRC errors, LVS match, C-only extraction, the row vc_code0 (240.6 / 238.5 / 243.4 mV at tt / ss / ff, within 214 to
 260 mV, ±10 % of the schematic's 237.2 mV) and the planted floor-plan fault (two trim groups' islands given each
-other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 628.7 fF extracted,
-tau 5.59 ms (5.92 ms and 666 fF with the buffer's and OTA's gates, bench tau; `signoff sim signoff/recava.toml tau
+other's net) caught by LVS. C(vc) at ss, 0 °C, code 00000 on the core alone (bench core) is 632.2 fF extracted,
+tau 5.68 ms with the park level (628.7 fF and 5.59 ms before it; 5.92 ms and 666 fF with the buffer's and OTA's gates, bench tau; `signoff sim signoff/recava.toml tau
 --corner ss` on branch brownout-g2, 5.91 ms and 666 fF before the clamp); with d and x held,
-`python3 layout/ccount.py ss 0` counts 956.1 fF against 941.8 fF extracted (941.7 before the clamp) (the count with the islands' area term
-as the view holds it: 941.2 fF, 0.06 %).
+`python3 layout/ccount.py ss 0` counts 958.5 fF against 943.8 fF extracted (941.8 before the park level, 941.7 before the
+clamp) (the count with the islands' area term as the view holds it: 943.2 fF, 0.06 %).
 
 ## Use
 
@@ -163,7 +168,8 @@ as the view holds it: 941.2 fF, 0.06 %).
 Also: `make sim BENCH=kick CORNER=ss` (one bench at one corner; `AT=fast=1` for a mode), `make review` (gmin, tau,
 edge and fast_loop at every corner; currents and vccaps at tt), `make crossings` (each block's shortest bench at the
 crossings of signoff/crossings/crossings.toml, outside CI), `make burst` (design review D2: 300 sampling kicks at ss,
-outside CI, about 15 minutes; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt), `make load` (vref's DC load range, outside CI; build/load.txt), `make model-card` (the typical card that the
+outside CI, about 15 minutes; `SCHEMATIC=1` simulates the core's schematic; build/burst.txt), `make load` (vref's DC load range, outside CI; build/load.txt), `make codestep` (trim writes in slow
+mode, ss at 0 °C, tt and ff at 27 °C, outside CI; build/codestep.txt), `make model-card` (the typical card that the
 model's defaults must equal), `make layout` (the drawn
 core alone), `make schematics` (types out the core's unit array again), `make plots`, `make model-records` (bench
 model at every corner, then the trim law and trimmed curves on the model; docs/model-records.md),
@@ -186,8 +192,8 @@ PASS** is signed off; both configurations end SIGNOFF PASS. OpenVAF compiles the
 - `spice/recava.spice`: the top level. `spice/make_pw2dn.py` writes the kit's p-well to deep-n-well junction with
   its series resistance at zero (build/recava_pw2dn.spice), because the kit's value breaks ngspice, and a
   leakage-only copy of it for the area that Magic already counts as capacitance.
-- `benches/`: plain ngspice decks (supply, kick, buffer_loop, fast_loop, startup, system, psrr, core, and the
-  review runs gmin, tau, edge, currents, vccaps, burst). trim and trim_mc are command benches in `recava/bench_trim.py`.
+- `benches/`: plain ngspice decks (supply, kick, buffer_loop, fast_loop, startup, system, psrr, supplystep, core,
+  and the review runs gmin, tau, edge, currents, vccaps, burst, codestep). trim and trim_mc are command benches in `recava/bench_trim.py`.
 - `model/recava.va`: the Verilog-A model of the whole IP.
 - `recava/`: the production trim procedure (`trim.py`), the measurements (`measure.py`, `post.py`), the ngspice
   call of the command benches (`spice.py`), the model's fit (`model_fit.py`), its bench (`bench_model.py`) and its

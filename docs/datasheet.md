@@ -369,7 +369,8 @@ Of two codes with equally small slopes, the lower is taken (it draws less curren
 ```python
 from recava import trim
 
-readings = {code: (v_0c, v_70c) for code, v_0c, v_70c in tester_readings}   # volts, all 32 codes
+# volts, and seconds from the write of that code to the reading, all 32 codes
+readings = {code: ((v_0c, t_0c), (v_70c, t_70c)) for code, v_0c, t_0c, v_70c, t_70c in tester_readings}
 result = trim.pick_code(readings)
 result.code              # the code to burn
 result.slope_uv_per_c    # signed slope at that code, uV/C
@@ -379,9 +380,31 @@ trim.code_bits(result.code)   # [trim0, trim1, trim2, trim3, trim4]
 ```
 
 It never falls back to a default code: a missing code, a code outside 0..31, a reading that is not a pair of finite
-numbers, a reading outside 0.05 to 0.9 V, or an empty set raises `trim.TrimError` with the reason. The trim bench
+numbers, a reading taken sooner than `trim.WRITE_WAIT_S` after its code's write, a reading outside 0.05 to 0.9 V, or an empty set raises `trim.TrimError` with the reason. The trim bench
 (recava/bench_trim.py) runs this same procedure on simulated DC readings of the whole IP (slow mode, pins driven
-through 1 kΩ), which is how every trimmed figure above was made.
+through 1 kΩ), which is how every trimmed figure above was made; an operating point is a reading after an unbounded
+wait (`trim.dc_readings`).
+
+**Wait per write.** After a code is written, vref moves to the new code's level with the core's time constant,
+longest at ss and 0 °C. Bench codestep writes a code while the IP runs in slow mode (code step of one LSB that
+swaps every group, 01111 ↔ 10000, and the full range, 00000 ↔ 11111; pins through 1 kΩ, 2 ns edges; 2 pF on
+vref) and reads vref's excursion beyond the two codes' levels and its time to stay within 0.1 % and 0.02 % of the
+new level (`make codestep`, extracted core):
+
+| write | ss, 0 °C: excursion / to 0.1 % / to 0.02 % | tt, 27 °C | ff, 27 °C |
+|---|---|---|---|
+| 01111 → 10000 | −0.00 % / 7.9 ms / 14.5 ms | −0.53 % / 1.01 / 1.40 ms | −0.69 % / 0.51 / 0.72 ms |
+| 10000 → 01111 | −0.08 % / 0.43 ms / 5.0 ms | −0.71 % / 0.93 / 1.41 ms | −0.76 % / 0.45 / 0.67 ms |
+| 00000 → 11111 | +0.46 % / 17.6 ms / 23.0 ms | +0.24 % / 1.27 / 1.73 ms | +0.13 % / 0.53 / 0.79 ms |
+| 11111 → 00000 | −0.07 % / 21.6 ms / 43.1 ms | −0.06 % / 1.76 / 3.64 ms | −0.03 % / 0.91 / 1.60 ms |
+
+The procedure waits `trim.WRITE_WAIT_S` = 45 ms after each write before it reads (the longest of these at ss,
+0 °C, rounded up), and refuses a reading whose time is shorter. A whole trim pass at 0 °C (32 writes, each read
+once) therefore takes at least 32 × 45 ms = 1.44 s of writes and waits (`trim.PASS_COLD_S`), plus the tester's own
+reading time. The off trim groups park on the core's own node near vc's level, so a write moves little charge onto
+vc: before that repair a one-LSB write at ss, 0 °C threw vref 14.9 % high and took 26.4 ms to settle within
+0.02 % (design review G1; design notes, item 48). The project's target for a one-LSB write at ss, 0 °C, within 0.02 % in 10 ms, is not met (14.5 ms;
+signoff/pending, codestep_write).
 
 ## Layout
 

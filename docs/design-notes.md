@@ -616,6 +616,62 @@ the project while each leaf was built (those decks are not part of the project a
       planted bug model_output_stiff.patch (the old slew: 0.089 us against 1.135 us) fails both.
     - Open: the fast-mode sink range still reads 11 to 17 % high (item 44); the limits do not fall with the supply.
 
+48. **Trim writes threw vref 16 % high and took 21 ms to settle at ss, 0 C (design review G1); three attempts,
+    the 10 ms target still missed.** Cause: an off group's units had their source, gate and wells (s_k) parked on
+    x, 0.21 to 0.25 V above vc, so that they carried no current (V_DS = 0); writing a 1 connected s_k to vc and
+    dumped C(s_k) x 0.25 V onto it, and x, coupled to the wells through the deep n-well, dragged vc further while
+    MC recharged it.
+    - Bench: benches/codestep.sp runs two whole IPs in slow mode with 2 pF on vref: one written 01111 -> 10000 at
+      1 ms and back at 61 ms (one LSB that swaps every group), the other 00000 -> 11111 and back; trim pins through
+      1 kohm with 2 ns edges; 20 ns steps for 60 us around each write, at most 1 us elsewhere, Gear, reltol 1e-4
+      (at 1e-3 the record came to rest up to 43 uV from the operating point at ss, against a 0.02 % band of about
+      50 uV). Each code's level is the DC operating point at that code. recava.post codestep prints, per write, the
+      excursion beyond the span of the two levels (% of the new one) and the times to stay within 0.1 % and 0.02 %
+      of the level the record comes to rest at; it refuses a record that still moves over the window's last 5 ms
+      or rests more than one 0.02 % band from the operating point (at ss, 0 C the transient rests up to 34 uV, 0.014
+      % of the level, from the operating point; the cause was not found).
+      `make codestep`: ss at 0 C, tt and ff at 27 C.
+    - Before (park on x; `signoff sim signoff/recava.toml codestep --corner ss --at temp=0` on main with the bench
+      added, extracted core): one LSB +13.7 % / +14.9 % beyond the levels (35 to 38 mV), within 0.1 % after 20.7
+      / 22.1 ms and 0.02 % after 24.2 / 26.4 ms; 00000 -> 11111 +13.2 %, 22.7 ms; 11111 -> 00000 +0.16 %, 34.0 ms.
+    - Attempt 1, park on vref (a core port `park` wired to the buffer's output, the buffer's copy of vc; MQ_k L 1
+      -> 0.15, so that its channel charge on turning off is a third): ss, 0 C, extracted: one LSB -0.22 % / +0.15 %
+      beyond the levels, within 0.02 % after 10.6 / 9.9 ms; full range -0.47 / +0.55 %, 21.0 / 33.7 ms; tt, 27 C:
+      one LSB 0.97 / 0.88 ms. Not kept: startup_slow at ss rose from 10.3 to 19.7 ms (the 15 ms target missed).
+      In slow mode at 0 C the buffer takes about 4 ms to start, and until then vref, and with it every parked
+      well, sits near 80 mV, far under vc; once it starts, the parked wells' swing pulls vc 2.4 mV back and vc
+      creeps up with tau. The parked units also conduct (V_GS = 0, their drain on x) into vref, which the buffer
+      must sink (31 units at code 00000), and the hold state of the sample-and-hold to come would leave them on a
+      sleeping buffer.
+    - Attempt 2, park on a node of the core's own: the parked units feed a diode of M2P_UNITS of M2's 15/5 unit
+      (park -> vss), as the on units feed M2, so park sits near vc's level by the same law, whatever the buffer
+      does; no port. Two units (`signoff sim ... startup`, `codestep --corner ss --at temp=0`, extracted):
+      park - vc +12.1 mV at code 01111 and +46.6 mV at 00000 (operating points at ss, 0 C, schematic): M3 takes a
+      share of vc's current that M2P has no copy of. One LSB +0.78 / +0.71 %, 17.5 / 18.8 ms; full range +1.02 /
+      -0.08 %, 23.0 / 44.2 ms; startup_slow 14.7 ms. Operating points with M2P's second unit at W 15, 20, 25 and
+      30 (total 30 to 45 um) put park - vc at code 01111 at +12.1, +7.7, +3.9 and +0.6 mV.
+    - Attempt 3, kept: three units (W 45). ss, 0 C, extracted (`signoff sim signoff/recava.toml codestep --corner ss
+      --at temp=0`; tt and ff `--at temp=27`; the runs `make codestep` repeats):
+      01111 -> 10000 -0.00 %, within 0.1 % after 7.9 ms and 0.02 % after 14.5 ms; 10000 -> 01111 -0.08 %, 0.43 /
+      5.0 ms; 00000 -> 11111 +0.46 %, 17.6 / 23.0 ms; 11111 -> 00000 -0.07 %, 21.6 / 43.1 ms. tt, 27 C: one LSB
+      -0.53 / -0.71 %, 1.40 / 1.41 ms; full range 1.73 / 3.64 ms. ff, 27 C: one LSB -0.69 / -0.76 %, 0.72 / 0.67
+      ms; full range 0.79 / 1.60 ms. startup_slow 14.35 ms at ss (10.3 before; 15 ms target held), startup_fast
+      13.8 ms, brownout 0.95 ms; trim at ss code 24, 31.6 ppm/C, out27 +2.89 % as before. Drawn (layout/core.tcl):
+      M2P in the clamp's row left of M2R, under bits 2 and 3's switches, park on an m2 bar over them and an m3
+      riser to the park track over the switches; the core keeps 204 x 64 um; `signoff run signoff/core.toml`
+      SIGNOFF PASS, tau on the core alone 5.68 ms (5.59 before).
+    - Why 10 ms is not reached: a one-LSB write moves vc's level by 0.82 mV (0.32 %), and vc reaches a new level
+      only with the core's time constant, about 3.3 ms at code 16 at ss, 0 C (5.7 ms at code 0): 0.32 % to 0.02 %
+      alone takes ln 16 = 2.8 tau, 9 ms, with nothing else moving. The write 01111 -> 10000 holds vref flat from 1
+      to 3 ms after the write before it rises (the record of attempt 3), so a second, slower node (x or park, not
+      saved in the record) settles under it; not pursued. The switches' channel charge sets the rest: the write
+      that turns four switches off and one on lands about -0.6 mV, the reverse about +0.4 mV (attempt 1, where
+      the park level adds next to nothing), both away from the new level.
+    - Left in signoff/pending (codestep_write) with these figures; the procedure's wait per write (recava/trim.py,
+      WRITE_WAIT_S) is the longest write at ss, 0 C, rounded up: 45 ms, a pass at 0 C at least 1.44 s. The cost
+      of the park: every unit conducts at every code (MC carries all 53), so the core's current at code 00000 is
+      53/22 of what it was.
+
 49. **Brown-out and the start-up lift: the lift fired again on every fast supply return, and let go far above vc's
     final value (design review G2).** Cause: the lift (item 38: CPOR carries por up with the ramp, MPU follows from
     vdd onto vc) ended only when MK, its gate on vc, sank CPOR's ramp current, so its end was set by MK's strength
