@@ -21,8 +21,8 @@ The count takes the card's junction whole; the simulated view holds Magic's line
 the area share that recava_wells gives it (set at 0.7 V reverse, tt), which is less than the card near zero bias
 (the parked groups at code 00000) and more far from it. view_c_* is the count with the area term as the view
 holds it, and diff_view_* compares that with the extraction.
-The deep n-well is on x (the cascode's source, every M1 drain, the park side): the islands' reverse bias is V(x) less
-their net's, and a parked s_k sits at x.
+The deep n-well is on x (the cascode's source, every M1 drain): the islands' reverse bias is V(x) less their net's;
+a parked s_k sits at park, near vc (design review G1).
 Extracted view (the extracted core with recava_wells, bias, OTA and buffer, at the code given), vc, d, x and every
 s_k held at their operating points by sources, imag(Y)/omega at 1 Hz:
   C(vc)   vc driven together with the groups switched onto it (the count's own conditions), against hand_c_vc;
