@@ -77,44 +77,44 @@ module recava(vdd, vss, vref, mode, trim0, trim1, trim2, trim3, trim4);
     parameter real n0       = 22 from [1:inf);              // core: fixed leakage units (recava_core)
     parameter real w        = 1 from (0:inf);               // core: units per LSB
     parameter real nref     = 38 from (0:inf);              // core: N at code 10000, where the code law is zero
-    parameter real v0       = 0.2596871983;                 // fit, core run: vc at t0, N_ref, 1.8 V (V)
-    parameter real a1       = 8.923543234e-06;              // fit, core run: slope of vc at N_ref (V/K)
-    parameter real a2       = -7.328285607e-08;             // fit, core run: curvature of vc at N_ref (V/K^2)
-    parameter real m0       = 1.344664441;                  // fit, core run: slope factor of the code law at t0
-    parameter real m1       = 0.002483884525;               // fit, core run: its change with temperature (1/K)
-    parameter real lambda   = 0.0004635555556;              // fit, core run: supply term (V/V)
+    parameter real v0       = 0.2595283263;                 // fit, core run: vc at t0, N_ref, 1.8 V (V)
+    parameter real a1       = 7.828185816e-06;              // fit, core run: slope of vc at N_ref (V/K)
+    parameter real a2       = -7.986842868e-08;             // fit, core run: curvature of vc at N_ref (V/K^2)
+    parameter real m0       = 1.362355893;                  // fit, core run: slope factor of the code law at t0
+    parameter real m1       = 0.002538300491;               // fit, core run: its change with temperature (1/K)
+    parameter real lambda   = 0.0004803333333;              // fit, core run: supply term (V/V)
     parameter real vos_s    = 0.0004242737805;              // fit, buffer run: buffer offset in slow mode at t0 (V)
     parameter real dvos_s   = 1.193292683e-06;              // fit, buffer run: its drift (V/K)
     parameter real vos_f    = 0.000444022561;               // fit, buffer run: buffer offset in fast mode at t0 (V)
     parameter real dvos_f   = 5.615853659e-07;              // fit, buffer run: its drift (V/K)
-    parameter real rout_s   = 52767.19904 from (0:inf);     // fit, load run: closed-loop output resistance, slow (ohm)
-    parameter real earout_s = -0.4430366959;                // fit, load run: its activation energy (eV)
-    parameter real rout_f   = 537.7798107 from (0:inf);     // fit, load run: closed-loop output resistance, fast (ohm)
-    parameter real earout_f = 0.006141194828;               // fit, load run: its activation energy (eV)
-    parameter real tau_s    = 3.679780273e-05 from (0:inf); // fit, buffer run: closed-loop time constant, slow (s)
-    parameter real eatau_s  = -0.4603921286;                // fit, buffer run: its activation energy (eV)
-    parameter real tau_f    = 3.73983341e-07 from (0:inf);  // fit, buffer run: closed-loop time constant, fast (s)
-    parameter real eatau_f  = -0.008373334211;              // fit, buffer run: its activation energy (eV)
-    parameter real gout_s   = 2.441080012e-07 from (0:inf); // fit, buffer run: output stage's transconductance, slow (S)
-    parameter real eagout_s = 0.4238985551;                 // fit, buffer run: its activation energy (eV)
-    parameter real gout_f   = 2.025116868e-05 from (0:inf); // fit, buffer run: output stage's transconductance, fast (S)
-    parameter real eagout_f = -0.008928631503;              // fit, buffer run: its activation energy (eV)
-    parameter real vdo_s    = 0.8331996021 from (0:inf);    // fit, supply run: supply-valid step at 0.99, slow (V)
-    parameter real vdw_s    = 0.1492456466 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
-    parameter real vdo_f    = 0.810591533 from (0:inf);     // fit, supply run: supply-valid step at 0.99, fast (V)
-    parameter real vdw_f    = 0.1306490138 from (0:inf);    // fit, supply run: width of the supply-valid step, fast (V)
-    parameter real isrc_s   = 6.941975305e-09 from (0:inf); // fit, load run: source limit in slow mode at t0 (A)
-    parameter real easrc_s  = 0.4930517756;                 // fit, load run: its activation energy (eV)
-    parameter real isnk_s   = 5.153643506e-05 from (0:inf); // fit, load run: sink limit in slow mode at t0 (A)
-    parameter real easnk_s  = -0.02484312499;               // fit, load run: its activation energy (eV)
-    parameter real isrc_f   = 9.606438382e-07 from (0:inf); // fit, load run: source limit in fast mode at t0 (A)
-    parameter real easrc_f  = 0.009440268043;               // fit, load run: its activation energy (eV)
-    parameter real isnk_f   = 7.984667948e-05 from (0:inf); // fit, load run: sink limit in fast mode at t0 (A)
-    parameter real easnk_f  = -0.06051636095;               // fit, load run: its activation energy (eV)
+    parameter real rout_s   = 52784.31662 from (0:inf);     // fit, load run: closed-loop output resistance, slow (ohm)
+    parameter real earout_s = -0.4430584379;                // fit, load run: its activation energy (eV)
+    parameter real rout_f   = 538.164018 from (0:inf);     // fit, load run: closed-loop output resistance, fast (ohm)
+    parameter real earout_f = 0.006180265117;               // fit, load run: its activation energy (eV)
+    parameter real tau_s    = 3.679822532e-05 from (0:inf); // fit, buffer run: closed-loop time constant, slow (s)
+    parameter real eatau_s  = -0.4603905085;                // fit, buffer run: its activation energy (eV)
+    parameter real tau_f    = 3.7420311e-07 from (0:inf);  // fit, buffer run: closed-loop time constant, fast (s)
+    parameter real eatau_f  = -0.008345344238;              // fit, buffer run: its activation energy (eV)
+    parameter real gout_s   = 2.441205444e-07 from (0:inf); // fit, buffer run: output stage's transconductance, slow (S)
+    parameter real eagout_s = 0.4238982704;                 // fit, buffer run: its activation energy (eV)
+    parameter real gout_f   = 2.024150968e-05 from (0:inf); // fit, buffer run: output stage's transconductance, fast (S)
+    parameter real eagout_f = -0.00895241474;              // fit, buffer run: its activation energy (eV)
+    parameter real vdo_s    = 0.8460450641 from (0:inf);    // fit, supply run: supply-valid step at 0.99, slow (V)
+    parameter real vdw_s    = 0.1439739464 from (0:inf);    // fit, supply run: width of the supply-valid step, slow (V)
+    parameter real vdo_f    = 0.8267102404 from (0:inf);     // fit, supply run: supply-valid step at 0.99, fast (V)
+    parameter real vdw_f    = 0.1283348156 from (0:inf);    // fit, supply run: width of the supply-valid step, fast (V)
+    parameter real isrc_s   = 6.941758591e-09 from (0:inf); // fit, load run: source limit in slow mode at t0 (A)
+    parameter real easrc_s  = 0.4930584921;                 // fit, load run: its activation energy (eV)
+    parameter real isnk_s   = 5.149878822e-05 from (0:inf); // fit, load run: sink limit in slow mode at t0 (A)
+    parameter real easnk_s  = -0.02489069787;               // fit, load run: its activation energy (eV)
+    parameter real isrc_f   = 9.600441687e-07 from (0:inf); // fit, load run: source limit in fast mode at t0 (A)
+    parameter real easrc_f  = 0.009411046153;               // fit, load run: its activation energy (eV)
+    parameter real isnk_f   = 7.978713198e-05 from (0:inf); // fit, load run: sink limit in fast mode at t0 (A)
+    parameter real easnk_f  = -0.06056070723;               // fit, load run: its activation energy (eV)
     parameter real iq_s     = 9.514996247e-09 from (0:inf); // fit, supply run: quiescent current, slow, code 11111 (A)
     parameter real eaiq_s   = 0.4929058284;                 // fit, supply run: its activation energy (eV)
-    parameter real iq_f     = 1.356248187e-06 from (0:inf); // fit, supply run: quiescent current, fast, code 11111 (A)
-    parameter real eaiq_f   = 0.01095286642;                // fit, supply run: its activation energy (eV)
+    parameter real iq_f     = 1.356217266e-06 from (0:inf); // fit, supply run: quiescent current, fast, code 11111 (A)
+    parameter real eaiq_f   = 0.01094891257;                // fit, supply run: its activation energy (eV)
     parameter real isat     = 1e-15 from (0:inf);           // clamps: saturation current of each diode (A); stated,
                                                             // not fitted: twice a limit puts vref 0.4 to 0.65 V
                                                             // past its rail (tests/test_model_compiled.py)
