@@ -89,8 +89,8 @@ extraction holds the same devices).
 | psrr_1k (stretch) | ≥ 40 dB | 35.1 dB (ss 54.8, ff 47.3) | tt | missed after three recorded attempts, gates nothing | core extracted |
 
 \* With the start-up lift's level clamp (design review G2; docs/design-notes.md, item 49) and the off trim groups'
-park level (design review G1; item 48), which slows the start at ss from 10.3 to 14.3 ms (the project's 15 ms
-target holds); before the clamp 17.7 and 17.1 ms at ss. The start-up cases at code 11111 and after a 1 ms ramp are in
+park level (design review G1; item 48), which slows the start at ss from 10.3 to 14.3 ms (15.3 ms after a 1 ms
+ramp, over the project's 15 ms target: signoff/pending, budget_startup); before the clamp 17.7 and 17.1 ms at ss. The start-up cases at code 11111 and after a 1 ms ramp are in
 the datasheet, "Start-up".
 
 The project's own rows (signoff/recava.toml, not locked; system bench, the supply bench for fast_regulation, the
@@ -100,7 +100,7 @@ startup bench's dip for brownout):
 |---|---|---|---|---|
 | mode_fall: worst deviation from the slow level, from the fall to 2 ms after it | ≤ 1 % | 0.74 % | 0.52 % | 0.88 % |
 | mode_rise: worst deviation from the settled fast level in the 20 µs after the rise | ≤ 5 % | 3.54 % | 3.79 % | 3.79 % |
-| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 6.3 µs | 8.7 µs | 4.3 µs |
+| wake: until vref holds within 0.5 mV of its level 200 µs after the rise | ≤ 20 µs | 6.3 µs | 8.8 µs | 4.3 µs |
 | fast_regulation: abs(vr − vc) in % of vc once settled, fast mode (design review R9's test as a row) | ≤ 2 % | 1.00 % | 0.76 % | 1.12 % |
 | brownout: vref to 1 % after a dip to 0 V for 100 µs with a 10 µs return, slow mode, 0 °C (design review G2; the start-up run above*) | ≤ 5 ms | 0.62 ms | 0.95 ms | 0.33 ms |
 
@@ -115,7 +115,7 @@ The plots come from that run's typical corner (`make plots`, docs/plots.py). Oth
 out27_mv = 258.0 mV (the typical schematic reference 254.2 mV at code 14), a trim step of about 4.5 µV/°C a code there
 (the trim law's b = 250 µV/°C per unit of ln N, 0.65 unit a code, N = 36; about 18 ppm/°C), one unit per LSB (bit weights 0.94, 2.06, 4.00, 8.01, 15.99 LSB). With the drawn stress of every
 unit (`signoff sim signoff/recava.toml trim --at stress=1 --corner tt,ss,ff`, design review D8) the codes are
-16 / 25 / 7 at tt / ss / ff and the tempco 21.0 / 35.7 / 19.1 ppm/°C. The specification bounds the supply current
+16 / 25 / 7 at tt / ss / ff and the tempco 23.9 / 36.9 / 24.4 ppm/°C. The specification bounds the supply current
 at tt and 27 °C only; in slow mode it follows the leakage that biases the core and reaches 104 nA at 70 °C at tt and 195 nA at ff (docs/datasheet.md,
 "Supply current"). The same run's faults check catches the three planted circuit faults: trim3 and trim4 crossed at
 the core's instance (row model, 9.1 to 10.2 mV), the OTA's input labels swapped (row fast_regulation, 50 to 83 %)

@@ -5,9 +5,10 @@ that holds the output while a SAR converter samples it.
 
 ## Where the figures come from
 
-Every figure below names its run. Four sets of runs made them, all on 2026-12-25 on the committed circuit with
-the native cascode, the bias cascode with CPB, 22 fixed units, the mode rise's repair and the model with its supply
-step and current limit (docs/design-notes.md, items 38 to 41, 43 and 44):
+Every figure below names its run. Five sets of runs made them, all on 2026-12-25 on the committed circuit with
+the native cascode, the bias cascode with CPB, 22 fixed units, the mode rise's repair, the start-up lift's level
+clamp, the off trim groups' park level and the model with its supply step, current limit, error integrator and
+clamps (docs/design-notes.md, items 38 to 41, 43, 44 and 47 to 49):
 
 - **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
   tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv); `.ci/run`
@@ -20,6 +21,7 @@ step and current limit (docs/design-notes.md, items 38 to 41, 43 and 44):
   figure it shares with `signoff run` is the same.
 - **`make load`**: vref's DC load range (bench load at tt, ss and ff, 0 and 70 °C, both modes) and the kick and
   buffer_loop re-runs at ss at that load; printed figures in build/load.txt.
+- **`make codestep`**: trim writes in slow mode at ss (0 °C), tt and ff (27 °C) (see Production trim).
 - **`make model-records`**: bench `model` at tt, ss and ff (build/signoff/recava.sim.model/), then the records made
   with the model that it fitted (docs/model-records.md).
 
@@ -104,26 +106,26 @@ steps (box method, normalised to the 27 °C value). View: extracted.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | picked code | 14 | 24 | 6 |
-| slope at the picked code (µV/°C) | −0.671 | +1.26 | +2.51 |
-| tempco, box, 0 to 70 °C (ppm/°C) | 27.0 | 30.3 | 15.2 |
-| vref at 27 °C (mV) | 258.21 | 261.56 | 255.02 |
-| vref at 27 °C against the typical value (%) | +1.53 | +2.84 | +0.27 |
-| line regulation, 1.62 to 1.98 V (%/V) | 0.153 | 0.159 | 0.169 |
-| trim bit weights, bit 0 to bit 4 (LSB; one unit per LSB reads 1 2 4 8 16) | 0.94 2.05 4.00 8.01 16.00 | 0.95 2.09 3.99 7.99 15.98 | 0.94 2.03 4.01 8.01 16.01 |
+| slope at the picked code (µV/°C) | −2.07 | +0.6 | +0.1 |
+| tempco, box, 0 to 70 °C (ppm/°C) | 30.3 | 31.6 | 20.0 |
+| vref at 27 °C (mV) | 258.02 | 261.49 | 254.71 |
+| vref at 27 °C against the typical value (%) | +1.52 | +2.89 | +0.22 |
+| line regulation, 1.62 to 1.98 V (%/V) | 0.158 | 0.160 | 0.184 |
+| trim bit weights, bit 0 to bit 4 (LSB; one unit per LSB reads 1 2 4 8 16) | 0.94 2.06 4.00 8.01 15.99 | 0.95 2.10 3.99 8.00 15.98 | 0.94 2.03 4.00 8.01 16.01 |
 
-The typical value against which out27 is read is 254.33 mV at code 14: the tt corner at 1.8 V and 27 °C, trimmed
+The typical value against which out27 is read is 254.15 mV at code 14: the tt corner at 1.8 V and 27 °C, trimmed
 the same way, **schematic** core (the same trim run). Every unit's drawn stress (sa, sb) is in the schematic;
 Magic's extraction writes none, and a run that applies it to the extracted units (`signoff sim
-signoff/recava.toml trim --at stress=1 --corner tt,ss,ff`) picks codes 16 / 25 / 7 with tempco 21.0 / 35.7 /
-19.1 ppm/°C and vref at 27 °C 256.14 / 258.44 / 252.29 mV: a part trims one or two codes higher than the table.
+signoff/recava.toml trim --at stress=1 --corner tt,ss,ff`) picks codes 16 / 25 / 7 with tempco 23.9 / 36.9 /
+24.4 ppm/°C and vref at 27 °C 255.98 / 258.38 / 252.01 mV: a part trims one or two codes higher than the table.
 
 ![trimmed vref against temperature, tt ss ff](ds_tempco.png)
 
 *ds_tempco.png: vref at each corner's picked code, 0 to 70 °C; trim run (build/signoff/recava.sim.trim/spec/trim/{tt,ss,ff}/corner_trimmed.log), extracted.*
 
 The trim law, the slope against every code, is a record too long for CI, so it comes from the Verilog-A model fitted
-at each corner (`make model-records`, docs/model-records.md): the slope moves by 5.21 / 4.50 / 5.99 µV/°C a code at
-tt / ss / ff (about 20 ppm/°C a code at tt), from −91.4 to +70.0 µV/°C over the 32 codes at tt. On the model, the
+at each corner (`make model-records`, docs/model-records.md): the slope moves by 5.29 / 4.58 / 6.08 µV/°C a code at
+tt / ss / ff (about 20 ppm/°C a code at tt), from −94.2 to +69.8 µV/°C over the 32 codes at tt. On the model, the
 production procedure picks codes 14 / 24 / 6 at tt / ss / ff, as the transistors do (trim run above).
 View: model.
 
@@ -137,15 +139,15 @@ slow mode, each corner's supply; the compiled model with the card of bench model
 
 Trim-mismatch run (`signoff sim signoff/recava.toml trim_mc --corner ss --samples 40`,
 build/signoff/recava.sim.trim_mc), 40 fixed-seed mismatch draws at ss (1.62 V, 0 °C), each trimmed by the production
-procedure; dev_pct is the 27 °C output against the trimmed nominal at ss (code 24, 261.56 mV, same run). View:
+procedure; dev_pct is the 27 °C output against the trimmed nominal at ss (code 24, 261.49 mV, same run). View:
 extracted (the specification judges this row on the schematic; the extraction holds the same devices).
 
 | figure | result |
 |---|---|
 | draws within 250 ppm/°C and ±5 % | 40 of 40 |
-| picked code | 21 to 26 (σ 1.10): 1 at 21, 4 at 22, 12 at 23, 14 at 24, 7 at 25, 2 at 26 |
-| tempco after trim (ppm/°C) | 27.3 to 43.9 (σ 3.43) |
-| dev_pct (%) | −2.32 to +1.93 (σ 0.90) |
+| picked code | 22 to 27 (σ 0.94): 1 at 22, 14 at 23, 16 at 24, 8 at 25, 1 at 27 |
+| tempco after trim (ppm/°C) | 26.6 to 40.0 (σ 2.98) |
+| dev_pct (%) | −1.29 to +2.52 (σ 0.80) |
 
 ![mismatch histograms, ss, 40 draws](ds_mismatch.png)
 
@@ -157,7 +159,7 @@ trim_mc run at ss (build/signoff/recava.sim.trim_mc/spec/trim_mc/ss_sample_1..40
 `mode` = 0 is slow (nanoamps, for sleep); `mode` = 1 is fast: the bias forces the core voltage across a resistor
 through an OTA and an NMOS follower, and the buffer's bias rises with it. Both modes give the
 same output: in the system run the fast-mode level at 200 µs after the rise and every reading under sampling stay
-within 0.021 / 0.023 / 0.006 % (tt / ss / ff) of the slow-mode level before the rise (hold_pct).
+within 0.021 / 0.035 / 0.006 % (tt / ss / ff) of the slow-mode level before the rise (hold_pct).
 
 System run (`signoff sim signoff/recava.toml system --corner tt,ss,ff`, build/signoff/recava.sim.system): supply
 ramp, slow mode until settled, mode rises at 30 ms, six 200 fF kicks from 200 µs after the rise, mode falls 270 µs
@@ -165,10 +167,10 @@ after the rise; code 10000; 2 pF load. View: extracted.
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
-| wake: from the rise until vref holds within 0.5 mV of its level 200 µs after the rise (µs) | ≤ 20 | 6.3 | 8.7 | 4.3 |
-| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise (%) | ≤ 5 | 3.55 | 3.78 | 3.79 |
+| wake: from the rise until vref holds within 0.5 mV of its level 200 µs after the rise (µs) | ≤ 20 | 6.3 | 8.8 | 4.3 |
+| mode_rise: worst deviation from the settled fast level in the 20 µs after the rise (%) | ≤ 5 | 3.54 | 3.79 | 3.79 |
 | mode_fall: worst deviation from the slow level from the fall to 2 ms after it (%) | ≤ 1 | 0.74 | 0.52 | 0.88 |
-| hold_pct: worst deviation at the checkpoints from the slow level (%) | ≤ 1 | 0.021 | 0.023 | 0.006 |
+| hold_pct: worst deviation at the checkpoints from the slow level (%) | ≤ 1 | 0.021 | 0.035 | 0.006 |
 
 The system deck steps at 20 ns or less for 30 µs after each edge (design review D1). At the crossing slow and cold
 with R and C low, mode_rise reads 5.27 % (`make crossings`; signoff/pending, crossing_mode_rise).
@@ -192,8 +194,8 @@ connect against the fast-mode DC operating point. View: extracted.
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
-| kick err_mv (mV) | ≤ 0.5 | 0.057 | 0.004 | 0.0004 |
-| fast-mode operating point of vref, code 10000 (mV) | | 260.10 | 255.45 | 269.13 |
+| kick err_mv (mV) | ≤ 0.5 | 0.058 | 0.003 | 0.0006 |
+| fast-mode operating point of vref, code 10000 (mV) | | 259.94 | 255.31 | 268.89 |
 
 A sustained burst (300 kicks, 3 ms at 100 kS/s, ss; `make burst`, design review D2, extracted): the error 5 µs
 after each connect is +0.023 mV at the first kick and +0.007 mV at the last; the kicks themselves move vref by
@@ -208,8 +210,8 @@ after each connect is +0.023 mV at the first kick and +0.007 mV at the last; the
 
 Start-up runs, slow and fast mode, 0 °C (the rows' temperature, at every corner), 2 pF load, mode held at 0 or
 rising with the supply, the trim pins at 0 or rising with the supply: `signoff sim signoff/recava.toml startup
---corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m -j 2 --out build/signoff/bo_startup` (the branch brownout-g2,
-core extracted; 36 runs, each row under its own conditions). t_ms is the time after the ramp's end after which
+--corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m -j 2 --out build/signoff/g1_startup` (core extracted, with the
+off trim groups' park level; 36 runs, each row under its own conditions). t_ms is the time after the ramp's end after which
 vref and the supply current both stay within 1 % of their final values (the last 10 % of a 40 ms record); in fast
 mode it counts only if the fast loop regulates. dip_ms (row brownout, design review G2) is vref's time to 1 % of
 its final value after the supply's return, in a 70 ms record where the part settles from the ramp, the supply falls
@@ -220,31 +222,34 @@ nothing): negative on a ramp, the lift stops short of vc's final value.
 
 | case | code | tt (ms) | ss (ms) | ff (ms) | lift lets go (% of final vc), tt / ss / ff |
 |---|---|---|---|---|---|
-| 10 µs ramp, slow (row startup_slow, ≤ 20 ms) | 00000 | 4.93 | 10.30 | 2.27 | −20.7 / −22.3 / −19.0 |
-| 10 µs ramp, slow | 11111 | 5.10 | 12.23 | 2.16 | −11.0 / −14.1 / −12.8 |
-| 10 µs ramp, fast (row startup_fast, ≤ 20 ms) | 00000 | 3.24 | 8.52 | 1.37 | −20.9 / −22.7 / −19.7 |
-| 10 µs ramp, fast | 11111 | 4.86 | 11.61 | 2.06 | −14.0 / −14.3 / −13.9 |
-| 1 ms ramp, slow | 00000 | 4.91 | 10.26 | 2.47 | −26.4 / −21.0 / −39.3 |
-| 1 ms ramp, slow | 11111 | 4.86 | 11.98 | 1.94 | −28.8 / −18.7 / −40.7 |
-| 1 ms ramp, fast | 00000 | 2.72 | 8.97 | 2.25 | −26.1 / −21.2 / −38.4 |
-| 1 ms ramp, fast | 11111 | 4.62 | 11.38 | 1.85 | −28.3 / −18.6 / −39.0 |
-| dip, after a 10 µs ramp, slow (row brownout, ≤ 5 ms) | 00000 | 0.46 | 0.97 | 0.23 | +0.9 / +0.6 / +1.5 |
+| 10 µs ramp, slow (row startup_slow, ≤ 20 ms) | 00000 | 5.69 | 14.35 | 2.43 | −21.8 / −23.4 / −20.8 |
+| 10 µs ramp, slow | 11111 | 5.10 | 12.20 | 2.15 | −11.4 / −14.4 / −13.2 |
+| 10 µs ramp, fast (row startup_fast, ≤ 20 ms) | 00000 | 5.52 | 13.84 | 2.39 | −22.4 / −23.8 / −21.5 |
+| 10 µs ramp, fast | 11111 | 4.85 | 11.58 | 2.06 | −14.3 / −14.7 / −14.2 |
+| 1 ms ramp, slow | 00000 | 5.22 | **15.34** | 1.91 | −26.8 / −23.1 / −39.7 |
+| 1 ms ramp, slow | 11111 | 4.86 | 11.96 | 1.94 | −29.1 / −19.0 / −40.9 |
+| 1 ms ramp, fast | 00000 | 5.06 | 14.77 | 1.17 | −26.5 / −23.2 / −39.8 |
+| 1 ms ramp, fast | 11111 | 4.62 | 11.35 | 1.85 | −28.6 / −18.9 / −39.2 |
+| dip, after a 10 µs ramp, slow (row brownout, ≤ 5 ms) | 00000 | 0.62 | 0.95 | 0.33 | +0.6 / +0.3 / +0.9 |
 | dip, after a 10 µs ramp, slow | 11111 | 0.68 | 1.36 | 0.32 | +0.6 / +0.3 / +1.3 |
-| dip, after a 1 ms ramp, slow | 00000 | 0.45 | 0.97 | 0.23 | +0.7 / +0.5 / +1.5 |
+| dip, after a 1 ms ramp, slow | 00000 | 0.65 | 0.95 | 0.33 | +0.5 / +0.2 / +0.9 |
 | dip, after a 1 ms ramp, slow | 11111 | 0.68 | 1.38 | 0.32 | +0.6 / +0.3 / +1.3 |
 
-Run folders: build/signoff/bo_startup/spec/startup/{tt,ss,ff}_fast_{0,1}_ramp_{10u,1m}_temp_0_trim_{0.0,1.0} and
+Run folders: build/signoff/g1_startup/spec/startup/{tt,ss,ff}_fast_{0,1}_ramp_{10u,1m}_temp_0_trim_{0.0,1.0} and
 {tt,ss,ff}_dip_1_fast_0_ramp_{10u,1m}_temp_0_trim_{0.0,1.0}; lift_pct is recava.post's reading of those runs'
-records. The slowest start is ss at code 11111 (12.2 ms), within the project's 15 ms target at every code and
-both ramps; the slowest return is ss at code 11111 (1.38 ms).
+records. The slowest start is ss at code 00000 after the 1 ms ramp, 15.34 ms: over the project's 15 ms target
+(signoff/pending, budget_startup), within the row's 20 ms. The off trim groups' park level (design notes, item 48)
+slowed the start at code 00000 (10.3 ms at ss after the 10 µs ramp before it, 14.35 ms now); code 11111, with no
+group parked, starts as before. The slowest return is ss at code 11111 (1.38 ms).
 
 On the ramp a start-up lift inside the core (CPOR, MPU, MK) pulls the core's output up, no further than its level
 clamp (MPR over M2R) lets its gate rise: it lets go 11 to 41 % below vc's final value, and vc then rises to it on
 the core's own current, so vref approaches its final value from below at code 00000. At code 11111 vc passes its
 final value after the lift has let go (por at vss), by up to 7.8 % at ss 2 ms after a 10 µs ramp and 11.6 % at ff
-after a 1 ms ramp: the core's own overshoot, not the lift's (design notes, item 49). On a supply return the lift
-lets go within 1.5 % of vc's level (it had carried vc 46 % above it before the clamp), and vref is back within 1 %
-in 0.23 to 1.38 ms. ss at 0 °C is the slowest (the core's current is least there).
+after a 1 ms ramp: the core's own overshoot, not the lift's (design notes, item 49; read on the records before the
+park level, where code 11111 parks no group). On a supply return the lift
+lets go within 1.3 % of vc's level (it had carried vc 46 % above it before the clamp), and vref is back within 1 %
+in 0.32 to 1.38 ms. ss at 0 °C is the slowest (the core's current is least there).
 
 The plots below are the rows' own runs (`signoff sim signoff/recava.toml startup --corner tt,ss,ff`,
 build/signoff/recava.sim.startup: code 00000, 10 µs ramp, and the dip; the same figures as the table's runs).
@@ -277,7 +282,7 @@ extracted.
 | | ss | 0.66 | 7.62 | 55.2 |
 | | ff | 3.21 | 31.4 | 195 |
 | fast (µA) | tt | 1.302 | 1.328 | 1.430 |
-| | ss | 1.126 | 1.120 | 1.172 |
+| | ss | 1.128 | 1.120 | 1.172 |
 | | ff | 1.567 | 1.621 | 1.815 |
 
 At tt and 27 °C, `signoff run` gives 9.45 nA slow (row iq_slow, ≤ 25 nA) and 1.32 µA fast (row iq_fast,
@@ -299,16 +304,18 @@ sweeps 10 Hz to 100 kHz and prints the band's worst (design review G3):
 
 | corner | 1 kHz (row psrr_1k) | worst from 10 Hz to 100 kHz | where |
 |---|---|---|---|
-| tt | 32.6 dB | 32.2 dB | 1.58 kHz |
-| ss | 48.9 dB | 33.2 dB | 126 Hz |
-| ff | 47.1 dB | 31.6 dB | 28.2 kHz |
+| tt | 35.1 dB | 34.7 dB | 631 Hz |
+| ss | 54.8 dB | 36.1 dB | 40 Hz |
+| ff | 47.3 dB | 33.4 dB | 10 kHz |
 
 ![supply rejection](ds_psrr.png)
 
-At ss the 1 kHz figure sits in a notch: vc's own path from the supply and the buffer's supply error, each near
-33 dB, cancel near 1.4 kHz, so the rejection peaks there and falls to its worst a decade below. At ff the worst is
-the buffer's own supply error at tens of kilohertz. Between the corners the band's worst is 31.6 to 33.2 dB: an
-integrator who needs more filters the supply at the IP.
+At ss the 1 kHz figure sits in a notch: vc's own path from the supply and the buffer's supply error cancel near
+1 kHz, so the rejection peaks there (54.8 dB) and is at its worst at the band's low end. At ff the worst is the
+buffer's own supply error at kilohertz and above. Between the corners the band's worst is 33.4 to 36.1 dB (31.6 to
+33.2 dB before the off trim groups were parked near vc's level, design notes, item 48; read from the two runs, not
+traced: the off groups' switches no longer span x, which carries the supply's ripple through MC, and vc): an integrator who needs more filters the supply at the
+IP.
 
 A supply step of 0.18 V in 1 µs inside the range (up from 1.62 and 1.8 V, down from 1.98 V) and back 20 ms later,
 code 10000, 2 pF (`signoff sim signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`, `make
@@ -317,12 +324,12 @@ edge from which it stays within 0.1 % of its new level.
 
 | mode | corner | step: excursion, to 0.1 % | back: excursion, to 0.1 % |
 |---|---|---|---|
-| slow | tt | +4.7 mV, 1.57 ms | -3.8 mV, 1.72 ms |
-| slow | ss | +6.1 mV, 15.2 ms | -3.4 mV, 8.14 ms |
-| slow | ff | -4.0 mV, 0.1 ms | +4.5 mV, 0.0714 ms |
-| fast | tt | +4.8 mV, 1.54 ms | -4.7 mV, 1.68 ms |
-| fast | ss | +6.3 mV, 14.9 ms | -4.5 mV, 7.03 ms |
-| fast | ff | -4.9 mV, 0.0982 ms | +5.0 mV, 0.0693 ms |
+| slow | tt | +3.8 mV, 1.64 ms | -2.7 mV, 1.60 ms |
+| slow | ss | +5.1 mV, 15.6 ms | -2.4 mV, 12.0 ms |
+| slow | ff | -3.0 mV, 0.092 ms | +3.5 mV, 0.074 ms |
+| fast | tt | +3.6 mV, 1.61 ms | -3.1 mV, 1.56 ms |
+| fast | ss | +5.1 mV, 15.3 ms | -2.9 mV, 11.4 ms |
+| fast | ff | -3.4 mV, 0.090 ms | +3.6 mV, 0.072 ms |
 
 ![supply step](ds_supplystep.png)
 
@@ -343,7 +350,7 @@ vref moves 0.5 mV from its unloaded level, rout the small-signal output resistan
 | slow | ff | 2.02 / 13.9, 107 kΩ | 104 / 338, 2.77 kΩ |
 | fast | tt | 617 / 1453, 526 Ω | 618 / 1299, 554 Ω |
 | fast | ss | 516 / 1199, 635 Ω | 487 / 996, 715 Ω |
-| fast | ff | 794 / 2023, 390 Ω | 861 / 1978, 377 Ω |
+| fast | ff | 793 / 2023, 391 Ω | 860 / 1976, 378 Ω |
 
 In slow mode the limit follows the leakage floor that biases the buffer, tenfold and more from 0 to 70 °C. At ss at
 each temperature's limit (the same `make load`): the kick stays within 0.14 mV, and the buffer's phase margin holds
@@ -443,33 +450,34 @@ the model with the transistors (core extracted). out27 is read against the typic
 
 | row | limit | tt | ss | ff | worst | status | view |
 |---|---|---|---|---|---|---|---|
-| tempco: after trim, 0 to 70 °C, box, slow mode | ≤ 150 ppm/°C | 26.9 | 30.3 | 15.2 | 30.3 (ss) | met | extracted |
-| out27: 27 °C output after trim against the typical value | within ±10 % | +1.53 | +2.84 | +0.27 | +2.84 (ss) | met | extracted (reference: schematic) |
-| line_reg: 1.62 to 1.98 V, slow mode | ≤ 8 %/V | 0.154 | 0.157 | 0.169 | 0.169 (ff) | met | extracted |
+| tempco: after trim, 0 to 70 °C, box, slow mode | ≤ 150 ppm/°C | 30.3 | 31.6 | 20.0 | 31.6 (ss) | met | extracted |
+| out27: 27 °C output after trim against the typical value | within ±10 % | +1.52 | +2.89 | +0.22 | +2.89 (ss) | met | extracted (reference: schematic) |
+| line_reg: 1.62 to 1.98 V, slow mode | ≤ 8 %/V | 0.158 | 0.160 | 0.184 | 0.184 (ff) | met | extracted |
 | mismatch: share of 40 draws at ss trimming to ≤ 250 ppm/°C and within 5 % | ≥ 0.95 | | 1.0 (40 of 40) | | 1.0 | met | extracted |
 | iq_slow: supply current, slow mode, 27 °C | ≤ 25 nA | 9.45 nA | | | 9.45 (tt) | met | extracted |
 | iq_fast: supply current, fast mode, 27 °C | ≤ 2.5 µA | 1.32 µA | | | 1.32 (tt) | met | extracted |
-| kick: error 5 µs after each 200 fF kick | ≤ 0.5 mV | 0.057 | 0.004 | 0.0004 | 0.057 (tt) | met | extracted |
+| kick: error 5 µs after each 200 fF kick | ≤ 0.5 mV | 0.058 | 0.003 | 0.0006 | 0.058 (tt) | met | extracted |
 | buffer_pm_slow: 2 pF | ≥ 45° | 77.8 | 81.0 | 73.4 | 73.4 (ff) | met | extracted |
 | buffer_pm_fast: 2 pF + 200 fF | ≥ 45° | 74.2 | 76.7 | 70.8 | 70.8 (ff) | met | extracted |
 | fast_loop_pm: OTA, follower, resistor | ≥ 45° | 90.5 | 90.8 | 90.3 | 90.3 (ff) | met | extracted |
-| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 4.93 | 10.30 | 2.27 | 10.30 (ss) | met (branch brownout-g2's startup run, not yet `signoff run`) | extracted |
-| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 3.24 | 8.52 | 1.37 | 8.52 (ss) | met (the same run) | extracted |
+| startup_slow: 10 µs ramp, 0 °C | ≤ 20 ms | 5.69 | 14.35 | 2.43 | 14.35 (ss) | met | extracted |
+| startup_fast: 10 µs ramp, 0 °C, loop regulating | ≤ 20 ms | 5.52 | 13.84 | 2.39 | 13.84 (ss) | met | extracted |
 | function_typical: whole circuit over mode changes and sampling | ≤ 1 % | 0.021 | | | 0.021 (tt) | met | extracted |
-| function: the same at every corner | ≤ 1 % | 0.021 | 0.023 | 0.006 | 0.023 (ss) | met | extracted |
-| model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.309 | 0.355 | 0.322 | 0.355 (ss) | met | model against extracted |
-| line_reg_stretch (stretch, gates nothing) | ≤ 3 %/V | 0.154 | 0.157 | 0.169 | 0.169 (ff) | met | extracted |
-| psrr_1k: slow mode, 1 kHz (stretch, gates nothing) | ≥ 40 dB | 32.6 | 48.9 | 47.1 | 32.6 (tt) | missed (three recorded attempts) | extracted |
+| function: the same at every corner | ≤ 1 % | 0.021 | 0.035 | 0.006 | 0.035 (ss) | met | extracted |
+| model: Verilog-A model against the transistors, 0 to 70 °C | ≤ 3 mV | 0.316 | 0.362 | 0.329 | 0.362 (ss) | met | model against extracted |
+| line_reg_stretch (stretch, gates nothing) | ≤ 3 %/V | 0.158 | 0.160 | 0.184 | 0.184 (ff) | met | extracted |
+| psrr_1k: slow mode, 1 kHz (stretch, gates nothing) | ≥ 40 dB | 35.1 | 54.8 | 47.3 | 35.1 (tt) | missed (three recorded attempts) | extracted |
 | mode_fall (project): deviation from the slow level, fall to 2 ms after | ≤ 1 % | 0.74 | 0.52 | 0.88 | 0.88 (ff) | met | extracted |
-| mode_rise (project): deviation from the fast level, 20 µs after the rise, resolved | ≤ 5 % | 3.55 | 3.78 | 3.79 | 3.79 (ff) | met | extracted |
-| wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 6.3 | 8.7 | 4.3 | 8.7 (ss) | met | extracted |
-| fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 1.00 | 0.77 | 1.12 | 1.12 (ff) | met | extracted |
-| brownout (project): vref to 1 % after a dip to 0 V for 100 µs, 10 µs return, slow mode, 0 °C (design review G2) | ≤ 5 ms | 0.46 | 0.97 | 0.23 | 0.97 (ss) | met (branch brownout-g2's startup run; 1.38 ms at ss with code 11111) | extracted |
+| mode_rise (project): deviation from the fast level, 20 µs after the rise, resolved | ≤ 5 % | 3.54 | 3.79 | 3.79 | 3.79 (ff) | met | extracted |
+| wake (project): until within 0.5 mV of the level 200 µs after the rise | ≤ 20 µs | 6.3 | 8.8 | 4.3 | 8.8 (ss) | met | extracted |
+| fast_regulation (project): abs(vr − vc) in % of vc, fast mode (design review R9) | ≤ 2 % | 1.00 | 0.76 | 1.12 | 1.12 (ff) | met | extracted |
+| brownout (project): vref to 1 % after a dip to 0 V for 100 µs, 10 µs return, slow mode, 0 °C (design review G2) | ≤ 5 ms | 0.62 | 0.95 | 0.33 | 0.95 (ss) | met (see Start-up for code 11111) | extracted |
 
 Every binding row is met; of the two stretch rows, line regulation is met and supply rejection at 1 kHz is missed at
 tt after three recorded attempts (docs/design-notes.md, item 40; it gates nothing). Supply rejection at 1 kHz, slow
-mode, at codes 0 / 16 / 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`): 31.8 /
-32.6 / 34.4 dB at tt, 49.1 / 48.9 / 53.3 dB at ss, 45.1 / 47.1 / 47.4 dB at ff. The same run's faults check catches
+mode, at codes 0 / 16 / 31 (`signoff sim signoff/recava.toml psrr --corner tt,ss,ff --at code=0,16,31`, before the
+off trim groups' park level of design review G1, not re-run since): 31.8 / 32.6 / 34.4 dB at tt, 49.1 / 48.9 /
+53.3 dB at ss, 45.1 / 47.1 / 47.4 dB at ff. The same run's faults check catches
 all three planted circuit faults (trim3 and trim4 crossed at the core: model row; the OTA's input labels swapped:
 fast_regulation; the Miller capacitor on the mirror's side: buffer_pm_fast), and `signoff run signoff/core.toml`
 catches the planted layout fault by LVS. The architecture's design budgets that are still missed (the time constant
@@ -508,7 +516,7 @@ current the output sources comes from vdd and the current it sinks goes to vss; 
 current iq(mode, T) from vdd, fitted at code 11111 (the supply table's code). vref is clamped to vss and to vdd by
 diodes (isat = 1 fA, n = 1, stated, not fitted) and keeps a residual conductance gres = 10 pS toward vt, so a DC load
 past either limit has an operating point (design review G5). The model gives no output without a supply: at vdd = 0
-it reads under 1 nV, and it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.85 V slow, 0.82 V
+it reads under 1 nV, and it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.86 V slow, 0.84 V
 fast, code 10000).
 **Not modelled:** start-up and supply loss in time (the IP takes milliseconds to start, see Start-up; the model
 follows the supply within tau), noise, supply rejection beyond the DC term λ, the mode-edge excursions, and the
@@ -525,15 +533,15 @@ drift in each mode (design review R6), tau and gout from AC runs and rout and th
 vref forced 20 µV and 50 mV each way, at 0 and 70 °C (27 °C held out: the laws land within 0.2 to 4.3 % of it); the
 whole IP with its supply swept down gives the supply step, and the whole IP at code 11111 gives iq (27 °C held out:
 within 0.5 to 4.3 %). It then compares the compiled model with the whole IP at codes 3, 10, 19, 27 and 0 to 70 °C,
-none of them fitted, in both modes: err_mv is 0.309 / 0.355 / 0.322 mV at tt / ss / ff (row model, ≤ 3 mV), and
+none of them fitted, in both modes: err_mv is 0.316 / 0.362 / 0.329 mV at tt / ss / ff (row model, ≤ 3 mV), and
 runs the kick bench's own deck (benches/kick.sp: fast mode, code 10000, 2 pF, six 200 fF kicks) once with the
 transistors and once with the model in their place, nothing fitted to it:
 
 | kick (worst of six) | tt | ss | ff |
 |---|---|---|---|
-| dip, transistors / model (mV) | 22.77 / 23.26 | 22.78 / 23.22 | 23.44 / 24.01 |
-| back within 0.5 mV, transistors / model (µs) | 1.135 / 1.098 | 1.473 / 1.393 | 0.784 / 0.803 |
-| model / transistors | 0.967 | 0.946 | 1.025 |
+| dip, transistors / model (mV) | 22.75 / 23.25 | 22.77 / 23.20 | 23.42 / 23.99 |
+| back within 0.5 mV, transistors / model (µs) | 1.135 / 1.098 | 1.474 / 1.393 | 0.784 / 0.804 |
+| model / transistors | 0.968 | 0.946 | 1.025 |
 
 (Before this model the kick came back in 53 ns at tt against the transistors' 1.1 µs: the output slewed at the
 source limit; design notes, item 47.) Runs: `make model-card` (`signoff sim signoff/recava.toml model --corner tt`,
@@ -553,8 +561,8 @@ fast=0,1`, read 1.453 / 9.448 / 103.6 nA and 1302 / 1319 / 1430 nA):
 | fast, ff (µA) | 1.567 / 1.567 | 1.603 / 1.672 | 1.815 / 1.815 |
 
 **Outside 0 to 70 °C** (a record, not a row; bench model, the same codes and both modes): the model reads +9.1 mV
-at −40 °C and −9.0 mV at 125 °C against the transistors at tt (worst of codes 3, 10, 19, 27); +9.7 / −13.1 mV at
-ss, +7.7 / −5.5 mV at ff. Use it between 0 and 70 °C.
+at −40 °C and −9.1 mV at 125 °C against the transistors at tt (worst of codes 3, 10, 19, 27); +9.4 / −13.1 mV at
+ss, +7.7 / −5.6 mV at ff. Use it between 0 and 70 °C.
 
 With a DC load of twice a limit (tests/test_model_compiled.py, typical card, 27 °C) vref sits 0.41 V below vss
 (slow, 13.9 nA drawn), 0.53 V below vss (fast, 1.92 µA), 0.64 V above vdd (slow, 103 µA pushed in) and 0.65 V above
@@ -566,11 +574,11 @@ output's dynamics and iq from the runs named above):
 
 | parameter | what | tt | ss | ff |
 |---|---|---|---|---|
-| v0 (mV) | vc at 27 °C, code 10000, 1.8 V | 259.7 | 254.8 | 265.8 |
-| a1 (µV/K) | slope at code 10000 | +8.9 | -26.0 | +61.7 |
-| a2 (µV/K²) | curvature | -0.073 | -0.405 | +0.197 |
-| m0, m1 (1/K) | code-law factor and its drift | 1.345, 0.00248 | 1.293, 0.00173 | 1.417, 0.00327 |
-| λ (mV/V) | supply term | 0.46 | 0.44 | 0.50 |
+| v0 (mV) | vc at 27 °C, code 10000, 1.8 V | 259.5 | 254.6 | 265.6 |
+| a1 (µV/K) | slope at code 10000 | +7.8 | -26.8 | +60.4 |
+| a2 (µV/K²) | curvature | -0.080 | -0.413 | +0.189 |
+| m0, m1 (1/K) | code-law factor and its drift | 1.362, 0.00254 | 1.311, 0.00178 | 1.435, 0.00333 |
+| λ (mV/V) | supply term | 0.48 | 0.46 | 0.52 |
 | vos_s, dvos_s (mV, µV/K) | buffer offset, slow mode | 0.424, 1.19 | 0.475, 1.26 | 0.339, 1.07 |
 | vos_f, dvos_f (mV, µV/K) | buffer offset, fast mode | 0.444, 0.56 | 0.470, 0.82 | 0.382, 0.25 |
 | rout_s, rout_f (Ω) | closed-loop output resistance at 27 °C | 52.8 k, 538 | 117 k, 669 | 21.4 k, 384 |
@@ -581,7 +589,7 @@ output's dynamics and iq from the runs named above):
 | easrc_s (eV) | slow source limit's activation energy (rout, tau, gout and the other limits have their own) | 0.493 | 0.513 | 0.474 |
 | iq_s (nA), eaiq_s (eV) | supply current, slow mode, code 11111, at 27 °C | 9.51, 0.493 | 4.61, 0.513 | 19.6, 0.474 |
 | iq_f (µA), eaiq_f (eV) | supply current, fast mode, code 11111, at 27 °C | 1.356, 0.011 | 1.135, 0.007 | 1.672, 0.017 |
-| vdo_s, vdo_f (V) | supply-valid step at 0.99 | 0.833, 0.811 | 0.792, 0.763 | 0.901, 0.900 |
+| vdo_s, vdo_f (V) | supply-valid step at 0.99 | 0.846, 0.827 | 0.804, 0.777 | 0.915, 0.915 |
 
 tau was 1/(2π f−3dB) with 2 pF before (0.289 µs fast at tt); it is now the loop's first-order term, and the −3 dB
 frequency with 2 pF follows from tau and gout together.
@@ -593,12 +601,12 @@ fails when they differ), so a bare instance is the typical part. Every corner's 
 ```
 * the typical card (model/recava_tt.card)
 .model recava_tt recava
-+ t0=27 n0=22 w=1 nref=38 v0=0.2596871983 a1=8.923543234e-06 a2=-7.328285607e-08 m0=1.344664441 m1=0.002483884525 lambda=0.0004635555556
-+ vos_s=0.0004242737805 dvos_s=1.193292683e-06 vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=52767.19904 rout_f=537.7798107 tau_s=3.679780273e-05 tau_f=3.73983341e-07
-+ vdo_s=0.8331996021 vdw_s=0.1492456466 vdo_f=0.810591533 vdw_f=0.1306490138 eatau_s=-0.4603921286 eatau_f=-0.008373334211 earout_s=-0.4430366959 earout_f=0.006141194828
-+ isrc_s=6.941975305e-09 easrc_s=0.4930517756 isnk_s=5.153643506e-05 easnk_s=-0.02484312499 isrc_f=9.606438382e-07 easrc_f=0.009440268043 isnk_f=7.984667948e-05 easnk_f=-0.06051636095
-+ gout_s=2.441080012e-07 eagout_s=0.4238985551 gout_f=2.025116868e-05 eagout_f=-0.008928631503
-+ iq_s=9.514996247e-09 eaiq_s=0.4929058284 iq_f=1.356248187e-06 eaiq_f=0.01095286642
++ t0=27 n0=22 w=1 nref=38 v0=0.2595283263 a1=7.828185816e-06 a2=-7.986842868e-08 m0=1.362355893 m1=0.002538300491 lambda=0.0004803333333
++ vos_s=0.0004242737805 dvos_s=1.193292683e-06 vos_f=0.000444022561 dvos_f=5.615853659e-07 rout_s=52784.31662 rout_f=538.164018 tau_s=3.679822532e-05 tau_f=3.7420311e-07
++ vdo_s=0.8460450641 vdw_s=0.1439739464 vdo_f=0.8267102404 vdw_f=0.1283348156 eatau_s=-0.4603905085 eatau_f=-0.008345344238 earout_s=-0.4430584379 earout_f=0.006180265117
++ isrc_s=6.941758591e-09 easrc_s=0.4930584921 isnk_s=5.149878822e-05 easnk_s=-0.02489069787 isrc_f=9.600441687e-07 easrc_f=0.009411046153 isnk_f=7.978713198e-05 easnk_f=-0.06056070723
++ gout_s=2.441205444e-07 eagout_s=0.4238982704 gout_f=2.024150968e-05 eagout_f=-0.00895241474
++ iq_s=9.514996247e-09 eaiq_s=0.4929058284 iq_f=1.356217266e-06 eaiq_f=0.01094891257
 Ndut vdd 0 vref mode trim0 trim1 trim2 trim3 trim4 recava_tt
 .control
 pre_osdi build/recava.osdi
@@ -608,8 +616,8 @@ op
 
 Where the model stands in for the transistors: records too long for CI (the trim law above, docs/model-records.md)
 and system simulations of the chip. Its trimmed tempco is not a figure of the part: the bow left after trim (about
-0.5 mV) is of the size of the model's error, so the model reads 7.8 / 27.0 / 10.8 ppm/°C where the transistors read 26.9 /
-30.3 / 15.2 (docs/model-records.md).
+0.5 mV) is of the size of the model's error, so the model reads 11.6 / 28.3 / 8.9 ppm/°C where the transistors read 30.3 /
+31.6 / 20.0 (docs/model-records.md).
 
 ## Noise
 

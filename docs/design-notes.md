@@ -655,8 +655,9 @@ the project while each leaf was built (those decks are not part of the project a
       01111 -> 10000 -0.00 %, within 0.1 % after 7.9 ms and 0.02 % after 14.5 ms; 10000 -> 01111 -0.08 %, 0.43 /
       5.0 ms; 00000 -> 11111 +0.46 %, 17.6 / 23.0 ms; 11111 -> 00000 -0.07 %, 21.6 / 43.1 ms. tt, 27 C: one LSB
       -0.53 / -0.71 %, 1.40 / 1.41 ms; full range 1.73 / 3.64 ms. ff, 27 C: one LSB -0.69 / -0.76 %, 0.72 / 0.67
-      ms; full range 0.79 / 1.60 ms. startup_slow 14.35 ms at ss (10.3 before; 15 ms target held), startup_fast
-      13.8 ms, brownout 0.95 ms; trim at ss code 24, 31.6 ppm/C, out27 +2.89 % as before. Drawn (layout/core.tcl):
+      ms; full range 0.79 / 1.60 ms. startup_slow 14.35 ms at ss (10.3 before), startup_fast 13.8 ms, brownout
+      0.95 ms; after a 1 ms ramp 15.34 ms at ss, code 00000, over the project's 15 ms start-up target (signoff/pending,
+      budget_startup; `signoff sim signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m`); trim at ss code 24, 31.6 ppm/C, out27 +2.89 % as before. Drawn (layout/core.tcl):
       M2P in the clamp's row left of M2R, under bits 2 and 3's switches, park on an m2 bar over them and an m3
       riser to the park track over the switches; the core keeps 204 x 64 um; `signoff run signoff/core.toml`
       SIGNOFF PASS, tau on the core alone 5.68 ms (5.59 before).

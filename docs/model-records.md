@@ -10,9 +10,9 @@ code whose 0 C and 70 C readings lie closest) to the model's readings.
 
 | corner | vdd (V) | trimmed code | tempco (ppm/C, box) | vref at 27 C (mV) | slope at code 0 (uV/C) | slope at code 31 (uV/C) | slope per code (uV/C) | model's err_mv (bench model) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 14 | 7.8 | 258.23 | -91.4 | +70.0 | 5.21 | 0.309 |
-| ss | 1.62 | 24 | 27.0 | 261.53 | -117.9 | +21.5 | 4.50 | 0.355 |
-| ff | 1.98 | 6 | 10.8 | 255.01 | -49.4 | +136.2 | 5.99 | 0.322 |
+| tt | 1.8 | 14 | 11.6 | 258.05 | -94.2 | +69.8 | 5.29 | 0.316 |
+| ss | 1.62 | 24 | 28.3 | 261.46 | -120.4 | +21.5 | 4.58 | 0.362 |
+| ff | 1.98 | 6 | 8.9 | 254.71 | -52.6 | +135.9 | 6.08 | 0.329 |
 
 What these records are good for: the trim law (the slope against code, its step, which code trims) and the
 output's level. What they are not: the trimmed tempco of the part. The model's curvature is one quadratic

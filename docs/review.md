@@ -89,8 +89,8 @@ or `signoff sim signoff/recava.toml BENCH --corner C`. Every row simulates the c
 
 | finding | what shows it | result |
 |---|---|---|
-| G1 every trim write throws vref about 16 % high, for 9 to 28 ms at 0 C | bench codestep (benches/codestep.sp: two IPs in slow mode written 01111 <-> 10000 and 00000 <-> 11111, 20 ns steps around each write; recava.post codestep, tests/test_post.py; `make codestep` at ss 0 C, tt and ff 27 C); the repair: the off groups park on the core's own node park, which the parked units feed into M2P (3 of M2's 15/5 units), near vc's level, drawn (layout/core.tcl); recava/trim.py takes timed readings and refuses one taken sooner than WRITE_WAIT_S = 45 ms after its write (tests/test_trim.py test_a_reading_before_the_wait_is_refused); the datasheet's Production trim gives the wait and a pass's time at 0 C (1.44 s) | **partly** (design notes, item 48): before, ss, 0 C, extracted, a one-LSB write peaked +13.7 / +14.9 % and settled within 0.02 % after 24.2 / 26.4 ms; after (`signoff sim signoff/recava.toml codestep --corner ss --at temp=0`): -0.00 / -0.08 %, 14.5 / 5.0 ms; full range +0.46 / -0.07 %, 23.0 / 43.1 ms; tt 27 C one LSB 1.40 / 1.41 ms, ff 0.72 / 0.67 ms. The peak target (2 %) is met; **the 10 ms target is missed** after three recorded attempts (park on vref: 10.6 / 9.9 ms but startup_slow 19.7 ms at ss; two M2P units: 17.5 / 18.8 ms; three, kept), signoff/pending codestep_write. The cost: startup_slow at ss 14.35 ms (10.3 before; the 15 ms target holds); `signoff run signoff/core.toml` SIGNOFF PASS, the core still 204 x 64 um |
-| G2 the start-up lift fires on every fast supply return, and lets go above vc's final value | the lift's level clamp MPR over M2R in recava_core, drawn (layout/core.tcl); benches/startup.sp's cases: 10 us ramp, 1 ms ramp (`--at ramp=1m`), the dip (`--at dip=1`: 0 V for 100 us, 10 us edges, 20 ns steps near them), code 11111 (`--at trim=1`); recava.post startup's dip_ms, lift_pct (vc where por falls to vc after its peak) and por_mv (tests/test_post.py); the project's row `brownout` (dip_ms <= 5 ms at every corner); bench `currents` prints por's level beside the lift's term | **done** (design notes, item 49): before the clamp, on the schematic at ss, 0 C, code 00000, the dip read 15.8 ms and the lift let go at +58 % (+46 % on the return); three to six clamp units hold the return at 0.95 to 0.97 ms, one and two let it fire (13.3, 6.9 ms). Kept four, extracted (`signoff sim signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m`): brownout 0.46 / 0.97 / 0.23 ms at tt / ss / ff (code 00000), at most 1.38 ms (ss, 11111); startup_slow 10.30 ms at ss (12.23 ms at 11111; 17.7 ms before), so the 15 ms target holds and budget_startup left signoff/pending; the lift lets go 11 to 41 % below vc's final value on every ramp, within +1.5 % of vc's level on every return. The core redrawn: `signoff run signoff/core.toml` SIGNOFF PASS, tau 5.59 ms on the core alone (5.58 before); vc's budgets as before (tau at ss 5.92 ms with the gates, edge charge within 0.1 fC at every corner, iq_slow 9.45 nA at tt; the lift's leakage 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C with por at 0 mV, por's ripple 0.13 %; `signoff sim ... tau edge gmin`, `supply`, `currents vccaps --schematic`) |
+| G1 every trim write throws vref about 16 % high, for 9 to 28 ms at 0 C | bench codestep (benches/codestep.sp: two IPs in slow mode written 01111 <-> 10000 and 00000 <-> 11111, 20 ns steps around each write; recava.post codestep, tests/test_post.py; `make codestep` at ss 0 C, tt and ff 27 C); the repair: the off groups park on the core's own node park, which the parked units feed into M2P (3 of M2's 15/5 units), near vc's level, drawn (layout/core.tcl); recava/trim.py takes timed readings and refuses one taken sooner than WRITE_WAIT_S = 45 ms after its write (tests/test_trim.py test_a_reading_before_the_wait_is_refused); the datasheet's Production trim gives the wait and a pass's time at 0 C (1.44 s) | **partly** (design notes, item 48): before, ss, 0 C, extracted, a one-LSB write peaked +13.7 / +14.9 % and settled within 0.02 % after 24.2 / 26.4 ms; after (`signoff sim signoff/recava.toml codestep --corner ss --at temp=0`): -0.00 / -0.08 %, 14.5 / 5.0 ms; full range +0.46 / -0.07 %, 23.0 / 43.1 ms; tt 27 C one LSB 1.40 / 1.41 ms, ff 0.72 / 0.67 ms. The peak target (2 %) is met; **the 10 ms target is missed** after three recorded attempts (park on vref: 10.6 / 9.9 ms but startup_slow 19.7 ms at ss; two M2P units: 17.5 / 18.8 ms; three, kept), signoff/pending codestep_write. The cost: startup_slow at ss 14.35 ms (10.3 before) and 15.34 ms after a 1 ms ramp, over the project's 15 ms target (signoff/pending, budget_startup); `signoff run signoff/core.toml` SIGNOFF PASS, the core still 204 x 64 um |
+| G2 the start-up lift fires on every fast supply return, and lets go above vc's final value | the lift's level clamp MPR over M2R in recava_core, drawn (layout/core.tcl); benches/startup.sp's cases: 10 us ramp, 1 ms ramp (`--at ramp=1m`), the dip (`--at dip=1`: 0 V for 100 us, 10 us edges, 20 ns steps near them), code 11111 (`--at trim=1`); recava.post startup's dip_ms, lift_pct (vc where por falls to vc after its peak) and por_mv (tests/test_post.py); the project's row `brownout` (dip_ms <= 5 ms at every corner); bench `currents` prints por's level beside the lift's term | **done** (design notes, item 49): before the clamp, on the schematic at ss, 0 C, code 00000, the dip read 15.8 ms and the lift let go at +58 % (+46 % on the return); three to six clamp units hold the return at 0.95 to 0.97 ms, one and two let it fire (13.3, 6.9 ms). Kept four, extracted (`signoff sim signoff/recava.toml startup --corner tt,ss,ff --at trim=0,1 --at ramp=10u,1m`): brownout 0.46 / 0.97 / 0.23 ms at tt / ss / ff (code 00000), at most 1.38 ms (ss, 11111); startup_slow 10.30 ms at ss (12.23 ms at 11111; 17.7 ms before), so the 15 ms target held and budget_startup left signoff/pending (after G1's park level it is back there: 15.34 ms at ss after a 1 ms ramp, code 00000); the lift lets go 11 to 41 % below vc's final value on every ramp, within +1.5 % of vc's level on every return. The core redrawn: `signoff run signoff/core.toml` SIGNOFF PASS, tau 5.59 ms on the core alone (5.58 before); vc's budgets as before (tau at ss 5.92 ms with the gates, edge charge within 0.1 fC at every corner, iq_slow 9.45 nA at tt; the lift's leakage 0.0002 / 0.008 / 0.076 pA at 0 / 35 / 70 C with por at 0 mV, por's ripple 0.13 %; `signoff sim ... tau edge gmin`, `supply`, `currents vccaps --schematic`) |
 | G3 psrr_1k at ss sits in a notch; no band figure, no supply step | bench psrr also sweeps 10 Hz to 100 kHz and recava.post psrr prints the band's worst and its frequency (tests/test_post.py); new bench supplystep (0.18 V in 1 us and back, both modes; recava.post supplystep, tests); the datasheet's curves at tt, ss, ff (docs/ds_psrr.png, docs/ds_supplystep.png); one attempt at item 40's lever (MXN/MXP's channel on a node that takes pb's mode step but not its ripple; design notes, item 50) | band's worst 32.2 dB at 1.58 kHz / 33.2 dB at 126 Hz / 31.6 dB at 28 kHz (tt / ss / ff; 1 kHz 32.6 / 48.9 / 47.1 dB; the ss notch named in the datasheet), `signoff sim signoff/recava.toml psrr --corner tt,ss,ff`; supply step +4.7 / +6.1 / -4.0 mV in slow mode, within 0.1 % after 1.57 / 15.2 / 0.10 ms (fast +4.8 / +6.3 / -4.9 mV, 1.54 / 14.9 / 0.098 ms), `signoff sim signoff/recava.toml supplystep --corner tt,ss,ff --at fast=0,1`; the attempt raised psrr_1k at tt to 37.7 dB but broke the edge charge (+1.04 / -0.51 fC), not kept: **the target of 40 dB over the band is missed at every corner** (signoff/pending, target_psrr_band) |
 | G4 the model recovers from a kick 20 times faster than the part | model/recava.va: an error integrator drives the output stage gout through the limit; tau and gout from the two-pole fit of the buffer's closed loop (design notes, item 47). Bench `model` runs benches/kick.sp with the transistors and with the model and prints kick_back_us, kick_back_model_us and kick_back_ratio (recava.post.kick_recovery, tests/test_post.py); tests/test_model_compiled.py times the compiled model's kick (2.2 pF, 22.8 mV) against the card's equations (15 %) and against the transistors' time that `make model-card` records in the card (a factor of 2): tests/faults/model_output_stiff.patch (the output stage 50 times too strong, the old slew) reads 0.089 us against the transistors' 1.135 us and fails both, model_gout_fast_doubled.patch reads 0.824 against the card's 1.092 us and fails the first; the committed model reads 1.064 us | done: back within 0.5 mV after 1.135 / 1.098 us at tt, 1.473 / 1.393 us at ss, 0.784 / 0.803 us at ff (model / transistors 0.967, 0.946, 1.025); dips 22.77 / 23.26, 22.78 / 23.22, 23.44 / 24.01 mV (`make model-card` for tt, `signoff sim signoff/recava.toml model --corner ss`, `--corner ff`); err_mv unchanged, 0.309 / 0.355 / 0.322 mV |
 | G5 a DC load past a limit has no operating point; the model holds only from 0 to 70 C; its current comes from vss | clamp diodes to vss and vdd and 10 pS toward vt; tests/test_model_compiled.py draws twice each limit in each mode (tests/faults/model_clamps_removed.patch fails it); the sourced current from vdd and iq per mode (test: iq and the source's current in i(vdd) within 2 % of the card); bench `model` prints the model against the transistors at -40 and 125 C | done: vref 0.41 / 0.53 V below vss and 0.64 / 0.65 V above vdd at twice the limits (slow / fast), -694 V and worse without the clamps; iq within 0.02 % at 0 and 70 C (the fit points) and 0.5 to 4.3 % at 27 C held out, the supply bench's means at tt beside it (datasheet, Verilog-A model); outside the fit +9.1 / -9.0 mV at -40 / 125 C at tt (a record; the header and the datasheet state 0 to 70 C) |
