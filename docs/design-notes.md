@@ -668,6 +668,13 @@ the project while each leaf was built (those decks are not part of the project a
       saved in the record) settles under it; not pursued. The switches' channel charge sets the rest: the write
       that turns four switches off and one on lands about -0.6 mV, the reverse about +0.4 mV (attempt 1, where
       the park level adds next to nothing), both away from the new level.
+    - The start at code 00000 is slower with the park: 14.35 ms at ss after the 10 us ramp (10.3 before) and 15.34 ms
+      after the 1 ms ramp (10.26 before), over the project's 15 ms target (signoff/pending, budget_startup). On the
+      records at ss after the 1 ms ramp, vc ran about 6 mV ahead without the park and passed its level (+0.9 mV at
+      20 ms); with it, vc approaches from below on the core's time constant (park itself sits 35 mV above vc and
+      leads it). One attempt: the lift's clamp M2R from 4 to 3 units (schematic core, ss, code 00000: 16.5 -> 15.3 ms
+      after the 10 us ramp, 17.4 -> 16.9 ms after the 1 ms ramp; the returns unchanged at 0.94 to 0.96 ms), not
+      kept: too little for the 1 ms ramp, and it halves the margin against the lift firing again on a return.
     - Left in signoff/pending (codestep_write) with these figures; the procedure's wait per write (recava/trim.py,
       WRITE_WAIT_S) is the longest write at ss, 0 C, rounded up: 45 ms, a pass at 0 C at least 1.44 s. The cost
       of the park: every unit conducts at every code (MC carries all 53), so the core's current at code 00000 is
