@@ -413,8 +413,10 @@ pt metal1 [expr {$xmpr+0.28}] [expr {$ympr+0.3}] [expr {$xmpr+0.51}] [expr {$ymp
 v1 [expr {$xmpr+0.395}] [expr {$ympr+1.0}]
 pt metal2 [expr {$xmpr+0.195}] $ypcl [expr {$xmpr+0.595}] [expr {$ympr+1.0}]
 set XR2 [expr {$xmpr - 30.43}]
-for {set i 0} {$i < 4} {incr i} {
-    set xh [expr {$XR2 + 9*$i}]
+# one of M2's 15/5 units as a diode in the clamp's row at xh: gate joined to the drain column below, the drain column
+# up to the bar at ypcl (via1), the source column and the ring's via column onto the vss bar at yvs
+proc row_diode {xh} {
+    global yR ypcl yvs
     place sky130_fd_pr__nfet_g5v0d10v5 {w 15 l 5 nf 1 guard 1 topc 0 botc 1 viagr 100} $xh $yR
     pt metal1 [expr {$xh-2.76}] [expr {$yR-7.735}] [expr {$xh-2.0}] [expr {$yR-7.285}]
     pt metal1 [expr {$xh-2.76}] [expr {$yR+7.3}] [expr {$xh-2.53}] $ypcl
@@ -423,18 +425,10 @@ for {set i 0} {$i < 4} {incr i} {
     v1 [expr {$xh+2.645}] $yvs
     v1 [expr {$xh+3.315}] $yvs
 }
+for {set i 0} {$i < 4} {incr i} { row_diode [expr {$XR2 + 9*$i}] }
 pt metal2 [expr {$XR2-2.845}] [expr {$ypcl-0.2}] [expr {$xmpr+0.595}] [expr {$ypcl+0.2}]
 set NP 3                  ;# M2P units (cells/recava_core_gen.py, M2P_UNITS)
-for {set i 1} {$i <= $NP} {incr i} {
-    set xh [expr {$XR2 - 9*$i}]
-    place sky130_fd_pr__nfet_g5v0d10v5 {w 15 l 5 nf 1 guard 1 topc 0 botc 1 viagr 100} $xh $yR
-    pt metal1 [expr {$xh-2.76}] [expr {$yR-7.735}] [expr {$xh-2.0}] [expr {$yR-7.285}]
-    pt metal1 [expr {$xh-2.76}] [expr {$yR+7.3}] [expr {$xh-2.53}] $ypcl
-    v1 [expr {$xh-2.645}] $ypcl
-    pt metal1 [expr {$xh+2.53}] [expr {$yR+7.3}] [expr {$xh+2.76}] $yvs
-    v1 [expr {$xh+2.645}] $yvs
-    v1 [expr {$xh+3.315}] $yvs
-}
+for {set i 1} {$i <= $NP} {incr i} { row_diode [expr {$XR2 - 9*$i}] }
 set xpv [expr {$XR2 - 9*$NP - 2.645}]   ;# the park riser, on the last M2P's drain column
 pt metal2 [expr {$xpv-0.2}] [expr {$ypcl-0.2}] [expr {$XR2-9-2.445}] [expr {$ypcl+0.2}]
 v2 $xpv $ypcl
