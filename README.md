@@ -58,7 +58,7 @@ follows vc and the fast loop's gate waits near its fast level (design review D1,
 ## Results
 
 Figures from `signoff run signoff/recava.toml` (the run that `make test` and CI make; tables in
-build/signoff/recava/spec/), run on 2026-12-25 on the circuit of this landing and again by `.ci/run` on a clean clone (the whole of `.ci/run` in 16 minutes on 8 cores, the same values.csv), verdict **SIGNOFF PASS**, at the three corners of the locked limits:
+build/signoff/recava/spec/), run on 2026-12-25 on the circuit of this landing (the off trim groups' park level, design review G1) and again by `.ci/run` on a clean clone with an empty HOME (the whole of `.ci/run` in 24 minutes on 8 cores; every figure of report.json the same), verdict **SIGNOFF PASS**, at the three corners of the locked limits:
 tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C). The worst corner is named.
 
 Views: every row simulates **recava_core extracted** by Magic (C only, `layout` key in signoff/recava.toml), with

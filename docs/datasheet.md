@@ -11,8 +11,8 @@ clamp, the off trim groups' park level and the model with its supply step, curre
 clamps (docs/design-notes.md, items 38 to 41, 43, 44 and 47 to 49):
 
 - **`signoff run signoff/recava.toml`**, the run that `make test` and CI make: every row of the specification at
-  tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and values.csv); `.ci/run`
-  on a clean clone gave the same values.csv. The
+  tt, ss and ff, with verdict SIGNOFF PASS (table in build/signoff/recava/spec/table.md and report.json); `.ci/run`
+  on a clean clone gave the same figures in report.json. The
   specification table below comes from it.
 - **`make datasheet-runs`**, which calls `signoff sim signoff/recava.toml` once a bench, one bench at a time; each
   bench's run folders are under `build/signoff/recava.sim.BENCH/spec/BENCH/` and its printed figures are kept in
