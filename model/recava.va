@@ -45,8 +45,9 @@
 // limit has an operating point with vref within a diode drop of a rail.
 //
 // Not modelled: start-up and supply loss in time (the IP takes milliseconds to start; the model follows the supply
-// within tau), noise, supply rejection beyond the DC term, the mode-edge charge, the quiescent current's code
-// dependence. Below the drop-out vt is the smooth step above, not the IP's own low-supply behaviour; the current
+// within tau), the core's own settling after a trim write or a supply step (milliseconds at ss and 0 C: the code and
+// the supply act on vt at once, and the output follows within tau), noise, supply rejection beyond the DC term, the
+// mode-edge charge, the quiescent current's code dependence. Below the drop-out vt is the smooth step above, not the IP's own low-supply behaviour; the current
 // limits do not fall with the supply.
 //
 // The bench `model` (recava/bench_model.py) fits every parameter marked "fit" at each corner from block runs:

@@ -519,7 +519,9 @@ past either limit has an operating point (design review G5). The model gives no 
 it reads under 1 nV, and it leaves 1 % and 10 % of its level where the IP does (drop-out at tt 0.86 V slow, 0.84 V
 fast, code 10000).
 **Not modelled:** start-up and supply loss in time (the IP takes milliseconds to start, see Start-up; the model
-follows the supply within tau), noise, supply rejection beyond the DC term λ, the mode-edge excursions, and the
+follows the supply within tau), the core's own settling after a trim write or a supply step (up to 43 ms after a
+write and 15.6 ms after a 0.18 V step at ss and 0 °C, see Production trim and Supply rejection; the model moves
+within tau), noise, supply rejection beyond the DC term λ, the mode-edge excursions, and the
 supply current's code dependence: the IP draws 0.7 % less in slow mode and 11 % less in fast mode at code 00000 than
 at 11111 (9.37 against 9.44 nA, 1.18 against 1.32 µA; tt, 27 °C, bench model's supply-current deck re-run by hand at
 codes 0, 16 and 31). The current limits do not fall with the supply. The code law's slope factor m moves with
