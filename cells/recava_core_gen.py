@@ -180,8 +180,8 @@ for k, n in enumerate(GROUPS):
     # n U_T ln((N_off / M2P_UNITS) / (N_on / 5)) of vc, less M3's share of vc's current: +0.6 mV at code 15 (the
     # one-LSB write 01111 -> 10000 swaps every group; 2 units gave +12.1 mV there, item 48), +35 mV at code 0 (ss,
     # 0 C, schematic); a write moves C(s_k) x that. The cost: the parked units' current (MC carries
-    # all 54 units at every code). L 0.15 (L_PARK), the shortest: when MQ_k turns off with MN_k on, half its
-    # channel charge lands on vc (at L 1, 1.4 fC a switch, -7 mV on a 00000 -> 11111 write at ss); off, it holds
+    # all 53 units, 22 + 31, at every code). L 0.15 (L_PARK), the shortest: when MQ_k turns off with MN_k on, half its
+    # channel charge lands on vc, about a seventh of what L 1 puts there (channel area); off, it holds
     # only park - vc (tens of mV), so its leakage is fA at any L
     mos("nfet_01v8", f"MQ{k}", -160, y, 0.42, L_PARK, "nfet_01v8", "park", f"trim{k}_b", s, "vss")
     # the complement, made here (a min 0.42/1 inverter: static, pA of leakage)

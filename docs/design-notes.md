@@ -616,8 +616,8 @@ the project while each leaf was built (those decks are not part of the project a
       planted bug model_output_stiff.patch (the old slew: 0.089 us against 1.135 us) fails both.
     - Open: the fast-mode sink range still reads 11 to 17 % high (item 44); the limits do not fall with the supply.
 
-48. **Trim writes threw vref 16 % high and took 21 ms to settle at ss, 0 C (design review G1); three attempts,
-    the 10 ms target still missed.** Cause: an off group's units had their source, gate and wells (s_k) parked on
+48. **Trim writes threw vref 15 % high and took 22 ms to settle within 0.1 % at ss, 0 C (design review G1); three
+    attempts, the 10 ms target still missed.** Cause: an off group's units had their source, gate and wells (s_k) parked on
     x, 0.21 to 0.25 V above vc, so that they carried no current (V_DS = 0); writing a 1 connected s_k to vc and
     dumped C(s_k) x 0.25 V onto it, and x, coupled to the wells through the deep n-well, dragged vc further while
     MC recharged it.
@@ -635,7 +635,7 @@ the project while each leaf was built (those decks are not part of the project a
       added, extracted core): one LSB +13.7 % / +14.9 % beyond the levels (35 to 38 mV), within 0.1 % after 20.7
       / 22.1 ms and 0.02 % after 24.2 / 26.4 ms; 00000 -> 11111 +13.2 %, 22.7 ms; 11111 -> 00000 +0.16 %, 34.0 ms.
     - Attempt 1, park on vref (a core port `park` wired to the buffer's output, the buffer's copy of vc; MQ_k L 1
-      -> 0.15, so that its channel charge on turning off is a third): ss, 0 C, extracted: one LSB -0.22 % / +0.15 %
+      -> 0.15, so that its channel charge on turning off is about a seventh): ss, 0 C, extracted: one LSB -0.22 % / +0.15 %
       beyond the levels, within 0.02 % after 10.6 / 9.9 ms; full range -0.47 / +0.55 %, 21.0 / 33.7 ms; tt, 27 C:
       one LSB 0.97 / 0.88 ms. Not kept: startup_slow at ss rose from 10.3 to 19.7 ms (the 15 ms target missed).
       In slow mode at 0 C the buffer takes about 4 ms to start, and until then vref, and with it every parked
@@ -665,9 +665,9 @@ the project while each leaf was built (those decks are not part of the project a
       only with the core's time constant, about 3.3 ms at code 16 at ss, 0 C (5.7 ms at code 0): 0.32 % to 0.02 %
       alone takes ln 16 = 2.8 tau, 9 ms, with nothing else moving. The write 01111 -> 10000 holds vref flat from 1
       to 3 ms after the write before it rises (the record of attempt 3), so a second, slower node (x or park, not
-      saved in the record) settles under it; not pursued. The switches' channel charge sets the rest: the write
-      that turns four switches off and one on lands about -0.6 mV, the reverse about +0.4 mV (attempt 1, where
-      the park level adds next to nothing), both away from the new level.
+      saved in the record) settles under it; not pursued. What else moves vc at the write (the switches' channel
+      charge is one candidate: in attempt 1, where the park level adds next to nothing, the writes still peaked
+      -0.22 and +0.15 % beyond the levels) was not separated.
     - The start at code 00000 is slower with the park: 14.35 ms at ss after the 10 us ramp (10.3 before) and 15.34 ms
       after the 1 ms ramp (10.26 before), over the project's 15 ms target (signoff/pending, budget_startup). On the
       records at ss after the 1 ms ramp, vc ran about 6 mV ahead without the park and passed its level (+0.9 mV at
