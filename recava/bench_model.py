@@ -383,28 +383,8 @@ def _grid():
 
 
 def _compare_deck(header: str, vdd: float, body: str, title: str, pre: str = "") -> tuple[str, list[str]]:
-    ctl, want = [], []
-    for fast, t, c in _grid():
-        n = f"v_{fast}_{_tag(t)}_{c}"
-        ctl += [f"alter vmode dc={vdd * fast:g}", f"set temp={t:g}"] + spice.set_code(c, vdd) + \
-               ["op", f"echo \"{n} = $&v(vref)\""]
-        want.append(n)
-    deck = f"""* recava model bench: {title} (written by recava/bench_model.py)
-{header}
-{spice.OPTIONS}
-{body}
-Vdd vdd 0 {vdd:g}
-Vmode mp 0 0
-Rmode mp mode 1k
-{chr(10).join(f'Vt{b} tp{b} 0 0{chr(10)}Rt{b} tp{b} trim{b} 1k' for b in range(5))}
-Xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1
-.control
-{pre}set num_threads=1
-{chr(10).join(ctl)}
-.endc
-.end
-"""
-    return deck, want
+    """The comparison grid's operating points of v(vref), as _op_deck writes them (names v_FAST_TEMP_CODE)."""
+    return _op_deck(header, vdd, body, title, _grid(), "v", pre)
 
 
 def compare(header: str, folder: Path, vdd: float, card: str) -> tuple[list[float], list[float]]:
