@@ -415,10 +415,12 @@ signoff/pending, codestep_write).
 
 ## Layout
 
-The core `recava_core` is drawn in Magic (layout/core.tcl): 204 × 58 µm (11 905 µm²), clean in DRC and LVS
+The core `recava_core` is drawn in Magic (layout/core.tcl): 204 × 64 µm (13 055 µm²), clean in DRC and LVS
 (`signoff run signoff/core.toml`, SIGNOFF PASS, the run that CI makes). The leakage units sit in p-well islands in
 one deep n-well on the cascode's node x, common-centroid at island level; every unit stands in one island outline
-with a dummy finger at each diffusion end, and one all-vss island closes each row. The bias, OTA and buffer are not drawn yet, so the whole IP's area is not
+with a dummy finger at each diffusion end, and one all-vss island closes each row. Below the switches a row of seven
+of M2's 15/5 units holds the start-up lift's clamp (four, right) and the off trim groups' park level (three, left;
+design notes, items 48 and 49). The bias, OTA and buffer are not drawn yet, so the whole IP's area is not
 known.
 
 ![recava_core drawn](core_layout.png)
