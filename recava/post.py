@@ -391,6 +391,8 @@ def write_response(t, v, t_write: float, t_end: float, level: float, before: flo
             out[name] = 0.0
             continue
         j = int(outside[-1])
+        if j + 1 >= err.size:
+            raise PostError(f"vref is outside the {tol * 100:g} % band at the window's end ({t_end * 1e3:.6g} ms)")
         e0, e1 = err[j], err[j + 1]
         edge = math.copysign(band, e0)
         frac = (e0 - edge) / (e0 - e1) if e0 != e1 else 1.0

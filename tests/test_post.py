@@ -553,6 +553,16 @@ def test_codestep_refuses_a_level_not_reached(bad):
         post.codestep(d, lv)
 
 
+def test_codestep_refuses_a_record_that_ends_outside_the_band():
+    # the tail's mean rests on the level, but the window's last point jumps out of the 0.02 % band: no settling
+    # time can be read (the record would have to go on past the window), so the figure is refused, not read short
+    d, lv = codestep_record()
+    last = d["time"] >= d["time"][-1] - 1e-12
+    d["vrefb"] = np.where(last, d["vrefb"] + 0.5e-3, d["vrefb"])
+    with pytest.raises(post.PostError, match="window's end"):
+        post.codestep(d, lv)
+
+
 def test_codestep_refuses_an_unresolved_write():
     d, lv = codestep_record()
     coarse = _coarsen(d, TW2 - 1e-6, TW2 + 60e-6, 0.2e-6)
