@@ -423,7 +423,8 @@ def codestep(d: dict, levels: dict[str, float]) -> dict[str, float]:
     peaks = [out["lsb_up_peak_pct"], out["lsb_dn_peak_pct"]]
     out["lsb_peak_pct"] = max(peaks, key=abs)
     out["lsb_t002_ms"] = max(out["lsb_up_t002_ms"], out["lsb_dn_t002_ms"])
-    # the longest of the four (the wait per write that the trim procedure states, recava.trim.WRITE_WAIT_S)
+    # the longest of the four, each read against its window's own rest level (not a bound on every write: see
+    # recava.trim's header for what its WRITE_WAIT_S covers)
     out["worst_t002_ms"] = max(out[f"{c}_t002_ms"] for cases in CODESTEP_DUTS.values() for c in cases)
     return out
 

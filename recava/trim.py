@@ -10,14 +10,14 @@ any reading it cannot trust raises TrimError with the reason.
 
 Each reading comes with its time: the seconds from the write of its code to the reading. After a write the
 output moves to the new code's level with the core's time constant, milliseconds at 0 C, so a reading taken
-sooner than WRITE_WAIT_S after its write is refused (design review G1). WRITE_WAIT_S is the longest time that
-bench codestep (benches/codestep.sp, recava.post codestep) found for vref to stay within 0.02 % of a new code's
-level at ss, 0 C, where the core is slowest, over its four writes (01111 <-> 10000, 00000 <-> 11111): 43.1 ms, for
-11111 -> 00000, which moves vref 26 mV and ends at the code with the least current; rounded up to 45 ms (`make
-codestep`; docs/design-notes.md, item 48). The one-LSB writes took at most 14.5 ms there, 1.4 ms at tt and
-0.7 ms at ff (27 C). A pass writes 32 codes and reads each at 0 C, so its cold half takes at least
-32 x WRITE_WAIT_S = 1.44 s (PASS_COLD_S); at 70 C the core's current, and so its speed, is far larger (it is
-leakage), and the same wait is kept.
+sooner than WRITE_WAIT_S after its write is refused (design review G1). WRITE_WAIT_S = 45 ms covers the one-LSB
+writes of bench codestep (benches/codestep.sp, recava.post codestep): at most 14.5 ms to stay within 0.02 % of
+the new code's level at ss, 0 C, where the core is slowest (1.4 ms at tt and 0.7 ms at ff, 27 C; `make codestep`;
+docs/design-notes.md, item 48). It so covers a pass that starts from a settled code 00000 and writes the codes
+in ascending order. It does not cover every write: the write 11111 -> 00000 at ss, 0 C, from a settled 11111,
+fails to settle within 0.02 % in 45 ms. A pass writes 32 codes and reads each at 0 C, so its cold half takes
+at least 32 x WRITE_WAIT_S = 1.44 s (PASS_COLD_S); at 70 C the core's current, and so its speed, is far larger
+(it is leakage), and the same wait is kept.
 """
 
 from __future__ import annotations
@@ -36,7 +36,7 @@ T_HOT = 70.0
 # broken part, a missing probe or a reading in the wrong unit, never a reference to trim.
 V_MIN = 0.05
 V_MAX = 0.9
-# the least time from a code's write to its reading, s (bench codestep at ss, 0 C; see above)
+# the least time from a code's write to its reading, s; the writes it covers, and the one it does not: see above
 WRITE_WAIT_S = 45e-3
 PASS_COLD_S = N_CODES * WRITE_WAIT_S      # the cold half of a trim pass, writes and waits only
 
@@ -100,8 +100,8 @@ def _timed(code: int, name: str, reading) -> float:
     if math.isnan(t) or t < 0:
         raise TrimError(f"code {code}: the {name} reading's time after the write is {t}")
     if t < WRITE_WAIT_S:
-        raise TrimError(f"code {code}: the {name} reading was taken {t * 1e3:.4g} ms after the write; the output "
-                        f"needs {WRITE_WAIT_S * 1e3:.4g} ms to settle within 0.02 % (WRITE_WAIT_S)")
+        raise TrimError(f"code {code}: the {name} reading was taken {t * 1e3:.4g} ms after the write; the "
+                        f"procedure waits {WRITE_WAIT_S * 1e3:.4g} ms after each write (WRITE_WAIT_S)")
     return v
 
 

@@ -169,12 +169,13 @@ def test_stressed_netlist_takes_a_mirrored_unit_as_the_same_stress():
 
 
 def test_a_reading_before_the_wait_is_refused():
-    # design review G1: a reading taken before the output has settled after its write is refused with the reason
+    # design review G1: a reading taken sooner than the procedure's wait after its write is refused with the reason
     r = good()
     early = {**r, 9: ((r[9][0][0], 0.5 * WRITE_WAIT_S), r[9][1])}
     with pytest.raises(TrimError) as e:
         pick_code(early)
-    assert "code 9: the 0 C reading was taken" in str(e.value) and "to settle within 0.02 %" in str(e.value)
+    assert "code 9: the 0 C reading was taken" in str(e.value)
+    assert "the procedure waits 45 ms after each write" in str(e.value)
     late = {**r, 20: (r[20][0], (r[20][1][0], 0.999 * WRITE_WAIT_S))}
     with pytest.raises(TrimError, match="code 20: the 70 C reading was taken"):
         pick_code(late)

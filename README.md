@@ -128,8 +128,9 @@ current as the buffer does (design notes, item 44); it recovers from a kick thro
 vdd, and is fitted from 0 to 70 °C (item 47). A trim write in slow mode (`make codestep`, design review G1) no
 longer throws vref high (14.9 % at ss, 0 °C before; now within 0.08 % beyond the two codes' levels), but a one-LSB
 write at ss, 0 °C still takes 14.5 ms to settle within 0.02 %, against the project's 10 ms (signoff/pending,
-codestep_write; design notes, item 48); the production procedure waits 45 ms a write. The design-review runs
-(`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
+codestep_write; design notes, item 48); the production procedure waits 45 ms a write, enough for the one-LSB
+writes and an ascending pass from a settled 00000, not for 11111 -> 00000 from a settled 11111. The design-review
+runs (`make review`), the crossings (`make crossings`), the long burst (`make burst`) and their results are in
 docs/review.md; the architecture's budgets still missed are in signoff/pending, each with its figure.
 
 ## The drawn core

@@ -54,7 +54,7 @@ units (N = 22 + code) and so the slope against temperature, which production tri
 native cascode holds the units' drains about 0.2 V above the core's output, so the supply reaches it only faintly. A
 PMOS-input two-stage Miller buffer in unity gain drives the output. The `mode` pin selects a slow mode of nanoamps
 for sleep, or a fast mode of about 1.1 to 1.9 µA that holds the output within 0.5 mV while a SAR converter's 200 fF
-sampling capacitor is connected to it. The IP holds no logic: trim and mode are static pins.
+sampling capacitor is connected to it. The IP holds no logic: trim and mode are level pins that drive gates only.
 
 ## Pins
 
@@ -65,11 +65,11 @@ Subcircuit `recava` (spice/recava.spice): `vdd vss vref mode trim0 trim1 trim2 t
 | vdd | supply | 1.62 to 1.98 V | supply |
 | vss | ground | 0 V | ground |
 | vref | output | about 0.26 V: 255.0 to 261.6 mV at 27 °C trimmed (tt, ss, ff; trim run, extracted) | the reference, from the buffer; load 2 pF plus a 200 fF sampling capacitor; DC load at most 0.30 nA drawn or 1.66 nA pushed in slow mode, 487 nA drawn or 997 nA pushed in fast mode, over tt, ss, ff and 0 to 70 °C (see DC load range) |
-| mode | input | static CMOS level, 0 or vdd | 1 = fast, 0 = slow; drives gates only (a switch in the bias, one in the buffer) |
+| mode | input | CMOS level, 0 or vdd, switched with an edge of a few nanoseconds (the mode-edge figures are for 2 ns) | 1 = fast, 0 = slow; drives gates only (a switch in the bias, one in the buffer) |
 | trim0..trim4 | input | static CMOS levels, 0 or vdd | trim code, trim0 the LSB; a 1 connects its group of 2^k leakage units (N = 22 + code); each drives a switch's gate and the group's own inverter |
 
-The pins come from the always-on domain as static levels; in every bench they rise with the supply and are driven
-through 1 kΩ. The core's output `vc` never leaves the IP.
+The trim pins come from the always-on domain as static levels, and mode with the edge the table gives; in every
+bench they rise with the supply and are driven through 1 kΩ. The core's output `vc` never leaves the IP.
 
 Inside the IP (spice/recava.spice), for an integrator who reads the netlist:
 
@@ -177,7 +177,8 @@ with R and C low, mode_rise reads 5.27 % (`make crossings`; signoff/pending, cro
 
 A converter that samples vref waits the wake time after it raises `mode`; the kick figures below were taken from
 200 µs after the rise. The rest of the chip may use vref through both edges within the mode_rise and mode_fall
-deviations.
+deviations for an edge of a few nanoseconds, as the system run's (2 ns through 1 kΩ). A slower edge deepens the
+fall's deviation: with a 10 µs edge it was seen to exceed mode_fall's 1 % (failing).
 
 ![mode rise and fall, tt ss ff](ds_modes.png)
 
@@ -396,22 +397,27 @@ wait (`trim.dc_readings`).
 longest at ss and 0 °C. Bench codestep writes a code while the IP runs in slow mode (code step of one LSB that
 swaps every group, 01111 ↔ 10000, and the full range, 00000 ↔ 11111; pins through 1 kΩ, 2 ns edges; 2 pF on
 vref) and reads vref's excursion beyond the two codes' levels and its time to stay within 0.1 % and 0.02 % of the
-new level (`make codestep`, extracted core):
+new level, the level the record comes to rest at in its window's last 5 ms (`make codestep`, extracted core):
 
 | write | ss, 0 °C: excursion / to 0.1 % / to 0.02 % | tt, 27 °C | ff, 27 °C |
 |---|---|---|---|
 | 01111 → 10000 | −0.00 % / 7.9 ms / 14.5 ms | −0.53 % / 1.01 / 1.40 ms | −0.69 % / 0.51 / 0.72 ms |
 | 10000 → 01111 | −0.08 % / 0.43 ms / 5.0 ms | −0.71 % / 0.93 / 1.41 ms | −0.76 % / 0.45 / 0.67 ms |
 | 00000 → 11111 | +0.46 % / 17.6 ms / 23.0 ms | +0.24 % / 1.27 / 1.73 ms | +0.13 % / 0.53 / 0.79 ms |
-| 11111 → 00000 | −0.07 % / 21.6 ms / 43.1 ms | −0.06 % / 1.76 / 3.64 ms | −0.03 % / 0.91 / 1.60 ms |
+| 11111 → 00000 * | −0.07 % / 21.6 ms / 43.1 ms | −0.06 % / 1.76 / 3.64 ms | −0.03 % / 0.91 / 1.60 ms |
 
-The procedure waits `trim.WRITE_WAIT_S` = 45 ms after each write before it reads (the longest of these at ss,
-0 °C, rounded up), and refuses a reading whose time is shorter. A whole trim pass at 0 °C (32 writes, each read
-once) therefore takes at least 32 × 45 ms = 1.44 s of writes and waits (`trim.PASS_COLD_S`), plus the tester's own
-reading time. The off trim groups park on the core's own node near vc's level, so a write moves little charge onto
-vc: before that repair a one-LSB write at ss, 0 °C threw vref 14.9 % high and took 26.4 ms to settle within
-0.02 % (design review G1; design notes, item 48). The project's target for a one-LSB write at ss, 0 °C, within 0.02 % in 10 ms, is not met (14.5 ms;
-signoff/pending, codestep_write).
+\* Read against the record's own level 60 ms after the write (its mean over the last 5 ms), with 11111 held
+for 60 ms before the write.
+
+The procedure waits `trim.WRITE_WAIT_S` = 45 ms after each write before it reads, and refuses a reading whose
+time is shorter. The wait covers the one-LSB writes (at most 14.5 ms at ss, 0 °C), and so a pass that starts from a
+settled code 00000 and writes the codes in ascending order. The write 11111 → 00000 at ss, 0 °C, from a settled
+11111, fails to settle within 0.02 % in 45 ms. A whole trim pass at 0 °C (32 writes, each read once) takes at
+least 32 × 45 ms = 1.44 s of writes and waits (`trim.PASS_COLD_S`), plus the tester's own reading time. The off
+trim groups park on the core's own node near vc's level, so a write moves little charge onto vc: before that
+repair a one-LSB write at ss, 0 °C threw vref 14.9 % high and took 26.4 ms to settle within 0.02 % (design review
+G1; design notes, item 48). The project's target for a one-LSB write at ss, 0 °C, within 0.02 % in 10 ms, is not
+met (14.5 ms; signoff/pending, codestep_write).
 
 ## Layout
 

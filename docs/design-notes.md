@@ -676,7 +676,7 @@ the project while each leaf was built (those decks are not part of the project a
       after the 10 us ramp, 17.4 -> 16.9 ms after the 1 ms ramp; the returns unchanged at 0.94 to 0.96 ms), not
       kept: too little for the 1 ms ramp, and it halves the margin against the lift firing again on a return.
     - Left in signoff/pending (codestep_write) with these figures; the procedure's wait per write (recava/trim.py,
-      WRITE_WAIT_S) is the longest write at ss, 0 C, rounded up: 45 ms, a pass at 0 C at least 1.44 s. The cost
+      WRITE_WAIT_S) is 45 ms, a pass at 0 C at least 1.44 s; what the wait covers is stated there. The cost
       of the park: every unit conducts at every code (MC carries all 53), so the core's current at code 00000 is
       53/22 of what it was.
 
